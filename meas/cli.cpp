@@ -1,0 +1,353 @@
+// ------------------------------------------------------------------------
+// cli.cpp  Command line of suitra_meas
+// ------------------------------------------------------------------------
+
+#include "cli.h"
+
+#include "measure.h"
+#include "waveform.h"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <ostream>
+#include <set>
+#include <utility>
+
+namespace meas {
+
+namespace {
+
+const char* const usage = R"(usage: suitra_meas COMMAND FILE ARGUMENTS
+
+FILE is an ngspice wrdata table written with wr_singlescale and wr_vecnames
+set. A signal is matched by its exact column name, for example v(xdut.fb).
+Times are in seconds and levels in volts. Edges are threshold crossings,
+interpolated linearly between samples.
+
+period FILE SIGNAL --threshold V [--from S] [--to S]
+    edges                      rising edges in the window
+    period_ps                  mean period
+    freq_mhz                   mean frequency
+    period_jitter_ps           rms deviation of the periods from their mean.
+                               In a noiseless run this is deterministic
+                               jitter, never random jitter.
+
+lock FILE --ref NAME --fb NAME --osc NAME --bb NAME --n N --threshold V
+          --window_ps W [--resolution_ps R] [--csv OUT]
+    cycles                     reference cycles measured
+    lock_cycles                cycles at the end of the record with |e| <= W
+                               and N osc edges
+    transistor_cycles          cycles from the first one with N osc edges and
+                               bb of the right sign (R defaults to 5 ps)
+    phase_error_last_ps        e of the last cycle
+    phase_error_rms_locked_ps  rms of e over the lock cycles, left out when
+                               there are none
+
+    Each reference rising edge after the first fb rising edge is a cycle.
+    Its phase error e is t_fb - t_ref for the nearest fb rising edge, so a
+    positive e means fb is late. The osc rising edges are counted from the
+    previous fb edge to that one. bb is read at the next falling reference
+    edge, and must be high when e > R and low when e < -R. The CSV holds
+    cycle, time, phase error, count and bb of every cycle.
+
+power FILE --current NAME --vdd V --from S --to S
+    power_mw                   mean of -I*V by the trapezoid rule
+
+freqs FILE SIGNAL --threshold V --windows T0,T1,...
+    freq_mhz_K                 mean frequency between TK and TK+1
+
+Errors go to stderr with exit status 2, and no figure is printed after one.
+)";
+
+using Figures = std::vector<std::pair<std::string, std::string>>;
+
+std::string decimal(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string whole(std::size_t value)
+{
+    return std::to_string(value);
+}
+
+double parse_number(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw Error(what + ": '" + text + "' is not a number");
+    return value;
+}
+
+// ------------------------------------------------------------------------
+// Arguments
+// ------------------------------------------------------------------------
+
+class Arguments {
+public:
+    Arguments(const std::vector<std::string>& args, std::size_t positionals,
+              const std::set<std::string>& known)
+    {
+        for (std::size_t k = 1; k < args.size(); ++k) {
+            const std::string& arg = args[k];
+            if (arg.compare(0, 2, "--") != 0) {
+                positional_.push_back(arg);
+                continue;
+            }
+            const std::string name = arg.substr(2);
+            if (known.count(name) == 0)
+                throw Error(args[0] + ": unknown option " + arg);
+            if (k + 1 == args.size())
+                throw Error(args[0] + ": option " + arg + " needs a value");
+            if (!options_.emplace(name, args[++k]).second)
+                throw Error(args[0] + ": option " + arg + " is given twice");
+        }
+        if (positional_.size() != positionals)
+            throw Error(args[0] + ": expected " + std::to_string(positionals) + " arguments before "
+                        "the options, got " + std::to_string(positional_.size()));
+    }
+
+    const std::string& positional(std::size_t k) const { return positional_.at(k); }
+
+    bool has(const std::string& name) const { return options_.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        const auto option = options_.find(name);
+        if (option == options_.end())
+            throw Error("option --" + name + " is required");
+        return option->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        return parse_number(text(name), "--" + name);
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+private:
+    std::vector<std::string>           positional_;
+    std::map<std::string, std::string> options_;
+};
+
+Period period_of_signal(const std::string& signal, const std::vector<double>& edges)
+{
+    try {
+        return period_of(edges);
+    } catch (const Error& error) {
+        throw Error(signal + ": " + error.what());
+    }
+}
+
+// ------------------------------------------------------------------------
+// Commands
+// ------------------------------------------------------------------------
+
+Figures period_command(const Arguments& arguments)
+{
+    const std::string& path   = arguments.positional(0);
+    const std::string& signal = arguments.positional(1);
+    const double threshold = arguments.number("threshold");
+    const double from      = arguments.number("from", -HUGE_VAL);
+    const double to        = arguments.number("to", HUGE_VAL);
+    if (!(from < to))
+        throw Error("--from must be before --to");
+
+    const Waveform wave = read_wrdata(path, {signal});
+    const std::vector<double> edges = rising_edges(wave.trace(signal), threshold);
+    const Period period = period_of_signal(signal, edges_between(edges, from, to));
+
+    return {
+        {"edges",            whole(period.edges)},
+        {"period_ps",        decimal(period.mean * 1e12)},
+        {"freq_mhz",         decimal(1e-6 / period.mean)},
+        {"period_jitter_ps", decimal(period.jitter * 1e12)},
+    };
+}
+
+void write_csv(const std::string& path, const std::vector<Cycle>& cycles)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw Error(path + ": cannot write");
+
+    file << "cycle,time_s,phase_error_ps,count,bb\n";
+    char line[128];
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        const Cycle& cycle = cycles[k];
+        std::snprintf(line, sizeof line, "%zu,%.9e,%.3f,%d,%d\n", k, cycle.time,
+                      cycle.phase_error * 1e12, cycle.count, cycle.bb ? 1 : 0);
+        file << line;
+    }
+    file.close();
+    if (!file)
+        throw Error(path + ": write failed");
+}
+
+Figures lock_command(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional(0);
+    const std::string& ref  = arguments.text("ref");
+    const std::string& fb   = arguments.text("fb");
+    const std::string& osc  = arguments.text("osc");
+    const std::string& bb   = arguments.text("bb");
+    const double n          = arguments.number("n");
+    const double threshold  = arguments.number("threshold");
+    const double window     = arguments.number("window_ps") * 1e-12;
+    const double resolution = arguments.number("resolution_ps", 5.0) * 1e-12;
+    if (n < 1 || n > 1e6 || n != std::floor(n))
+        throw Error("--n must be a positive whole number");
+    if (window < 0 || resolution < 0)
+        throw Error("--window_ps and --resolution_ps must not be negative");
+
+    const Waveform wave = read_wrdata(path, {ref, fb, osc, bb});
+    const Trace ref_trace = wave.trace(ref);
+    LockEdges edges;
+    edges.ref_rise = rising_edges(ref_trace, threshold);
+    edges.ref_fall = falling_edges(ref_trace, threshold);
+    edges.fb_rise  = rising_edges(wave.trace(fb), threshold);
+    edges.osc_rise = rising_edges(wave.trace(osc), threshold);
+
+    const std::vector<Cycle> cycles = reference_cycles(edges, wave.trace(bb), threshold);
+    if (cycles.empty())
+        throw Error(path + ": no reference cycle to measure (" + whole(edges.ref_rise.size())
+                    + " rising edges of " + ref + ", " + whole(edges.fb_rise.size())
+                    + " of " + fb + ")");
+
+    const int divide = static_cast<int>(n);
+    const std::size_t locked = lock_cycles(cycles, divide, window);
+    if (arguments.has("csv"))
+        write_csv(arguments.text("csv"), cycles);
+
+    Figures figures = {
+        {"cycles",              whole(cycles.size())},
+        {"lock_cycles",         whole(locked)},
+        {"transistor_cycles",   whole(transistor_cycles(cycles, divide, resolution))},
+        {"phase_error_last_ps", decimal(cycles.back().phase_error * 1e12)},
+    };
+    if (locked > 0)
+        figures.emplace_back("phase_error_rms_locked_ps", decimal(rms_phase_error(cycles, locked) * 1e12));
+    return figures;
+}
+
+Figures power_command(const Arguments& arguments)
+{
+    const std::string& path    = arguments.positional(0);
+    const std::string& current = arguments.text("current");
+    const double vdd  = arguments.number("vdd");
+    const double from = arguments.number("from");
+    const double to   = arguments.number("to");
+
+    const Waveform wave = read_wrdata(path, {current});
+    const double power = mean_power(wave.trace(current), vdd, from, to);
+
+    return {{"power_mw", decimal(power * 1e3)}};
+}
+
+std::vector<double> parse_windows(const std::string& text)
+{
+    std::vector<double> times;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t comma = text.find(',', start);
+        times.push_back(parse_number(text.substr(start, comma - start), "--windows"));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    if (times.size() < 2)
+        throw Error("--windows needs at least two times");
+    for (std::size_t k = 1; k < times.size(); ++k)
+        if (!(times[k - 1] < times[k]))
+            throw Error("--windows must be in increasing order");
+    return times;
+}
+
+Figures freqs_command(const Arguments& arguments)
+{
+    const std::string& path   = arguments.positional(0);
+    const std::string& signal = arguments.positional(1);
+    const double threshold = arguments.number("threshold");
+    const std::vector<double> windows = parse_windows(arguments.text("windows"));
+
+    const Waveform wave = read_wrdata(path, {signal});
+    const std::vector<double> edges = rising_edges(wave.trace(signal), threshold);
+
+    Figures figures;
+    for (std::size_t k = 0; k + 1 < windows.size(); ++k) {
+        const std::string name = "freq_mhz_" + std::to_string(k);
+        const Period period = period_of_signal(signal + " (" + name + ")",
+                                               edges_between(edges, windows[k], windows[k + 1]));
+        figures.emplace_back(name, decimal(1e-6 / period.mean));
+    }
+    return figures;
+}
+
+struct Command {
+    const char*           name;
+    std::size_t           positionals;
+    std::set<std::string> options;
+    Figures               (*measure)(const Arguments&);
+};
+
+const std::vector<Command> commands = {
+    {"period", 2, {"threshold", "from", "to"}, period_command},
+    {"lock",   1, {"ref", "fb", "osc", "bb", "n", "threshold", "window_ps", "resolution_ps", "csv"},
+                lock_command},
+    {"power",  1, {"current", "vdd", "from", "to"}, power_command},
+    {"freqs",  2, {"threshold", "windows"}, freqs_command},
+};
+
+bool asks_for_help(const std::vector<std::string>& args)
+{
+    if (!args.empty() && (args[0] == "help" || args[0] == "-h"))
+        return true;
+    for (const std::string& arg : args)
+        if (arg == "--help")
+            return true;
+    return false;
+}
+
+}  // namespace
+
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (asks_for_help(args)) {
+        out << usage;
+        return 0;
+    }
+    if (args.empty()) {
+        err << usage;
+        return 2;
+    }
+
+    try {
+        for (const Command& command : commands) {
+            if (args[0] != command.name)
+                continue;
+            const Figures figures = command.measure(Arguments(args, command.positionals, command.options));
+            for (const auto& figure : figures)
+                out << figure.first << " = " << figure.second << '\n';
+            out.flush();
+            return 0;
+        }
+        throw Error("unknown command " + args[0] + " (try --help)");
+    } catch (const std::exception& error) {
+        err << "suitra_meas: " << error.what() << '\n';
+        return 2;
+    }
+}
+
+}  // namespace meas

@@ -1,0 +1,38 @@
+// ------------------------------------------------------------------------
+// lock_signals.h  Synthetic reference, feedback, osc and bb signals
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include "measure.h"
+#include "signals.h"
+
+#include <vector>
+
+namespace signals {
+
+// One entry of errors and bb per reference cycle. The first reference cycle
+// is never measured, because its fb edge has no predecessor.
+struct LockRun {
+    std::vector<double> errors;                // t_fb - t_ref, s
+    std::vector<bool>   bb;                    // level from 1 ns after the reference edge
+    int                 n            = 8;
+    int                 short_cycle  = -1;     // drops one osc pulse before this cycle's fb edge
+    double              tail         = 15e-9;  // record after the last reference edge
+};
+
+struct LockSignals {
+    Signal ref;
+    Signal fb;
+    Signal osc;
+    Signal bb;
+};
+
+constexpr double ref_period = 20e-9;
+constexpr double ref_start  = 5e-9;
+
+LockSignals lock_signals(const LockRun& run);
+
+std::vector<meas::Cycle> measure_cycles(const LockSignals& lock);
+
+}  // namespace signals
