@@ -1,0 +1,4 @@
+Loop latency above three reference cycles
+=========================================
+
+With bb sampled on the falling and then the rising ref edge, and the filter and FIFO write on the following falling edge, the bb sample reached the core 3.01 reference cycles later at N = 8 with tap8 0.7% below the reference rate. The two-stage crossing into tap8 takes up to two tap8 periods, which is two reference cycles at N = 8 and leaves only one cycle for the ref side. The filter now takes the falling-edge sample on the next rising edge and writes the FIFO there, which gives at most 2.51 cycles at N = 8 and 1.50 cycles at N = 16 (test ``latency``).

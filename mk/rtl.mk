@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------
+# rtl.mk  Loop logic build, Icarus tests and behavioural loop
+# ------------------------------------------------------------------------
+
+RTL_SOURCES := $(addprefix $(ROOT)/rtl/,suitra_pkg.sv suitra_reset_sync.sv \
+                 suitra_control.sv suitra_loop_filter.sv suitra_code_fifo.sv \
+                 suitra_code_drive.sv suitra_logic.sv)
+RTL_BUILD   := $(BUILD)/rtl
+LOGIC_TESTS := $(sort $(wildcard $(ROOT)/tests/logic/*.sv))
+LOGIC_BUILD := $(BUILD)/tests/logic
+LOOP_BUILD  := $(BUILD)/loop_behav
+IVERILOG    := iverilog -g2012
+
+.PHONY: rtl test-logic loop-behav
+
+all: rtl
+test: test-logic
+
+# ------------------------------------------------------------------------
+# Co-simulation image for d_cosim
+# ------------------------------------------------------------------------
+
+rtl: $(RTL_BUILD)/suitra_cosim.vvp
+
+$(RTL_BUILD)/suitra_cosim.vvp: $(RTL_SOURCES) $(ROOT)/benches/cosim/suitra_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s suitra_cosim -o $@ $^
+
+# ------------------------------------------------------------------------
+# Self-checking tests
+# ------------------------------------------------------------------------
+
+# A test that does not compile, does not finish or prints no result
+# counts as one failure.
+test-logic:
+	@mkdir -p $(LOGIC_BUILD)
+	@passed=0; failed=0; \
+	for source in $(LOGIC_TESTS); do \
+	    name=$$(basename $$source .sv); \
+	    log=$(LOGIC_BUILD)/$$name.log; \
+	    if $(IVERILOG) -s $$name -o $(LOGIC_BUILD)/$$name.vvp $(RTL_SOURCES) $$source > $$log 2>&1 \
+	       && vvp -n $(LOGIC_BUILD)/$$name.vvp >> $$log 2>&1; then :; else \
+	        echo "FAIL $$name: did not run to the end" >> $$log; \
+	    fi; \
+	    grep -E '^(PASS|FAIL)' $$log || echo "FAIL $$name: printed no result" | tee -a $$log; \
+	    passed=$$((passed + $$(grep -c '^PASS' $$log))); \
+	    failed=$$((failed + $$(grep -c '^FAIL' $$log))); \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+# ------------------------------------------------------------------------
+# Behavioural closed loop
+# ------------------------------------------------------------------------
+
+loop-behav: rtl
+	@mkdir -p $(LOOP_BUILD)
+	@cp $(RTL_BUILD)/suitra_cosim.vvp $(LOOP_BUILD)/
+	@cd $(LOOP_BUILD) && { ngspice -b $(ROOT)/benches/loop_behav.sp > loop_behav.log 2>&1; \
+	    status=$$?; grep -E '^([a-z_]+ = |error)' loop_behav.log; exit $$status; }

@@ -1,0 +1,144 @@
+// ------------------------------------------------------------------------
+// suitra_logic.sv  Loop logic of the Suitra clock generator
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module suitra_logic
+  import suitra_pkg::*;
+(
+  input  logic        ref_clk,
+  input  logic        tap8_clk,
+  input  logic        rst_n,
+  input  logic        bb,
+
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_write,
+  output logic [15:0] reg_rdata,
+
+  output logic [4:0]  coarse,
+  output logic [8:0]  fine,
+  output logic        dsm,
+  output logic [3:0]  trim,
+  output logic [1:0]  rsel,
+  output logic [4:0]  n,
+  output logic        restart,
+  output logic        analog_en,
+  output logic        out_en
+);
+
+  // ----------------------------------------------------------------------
+  // Resets
+  // ----------------------------------------------------------------------
+
+  logic ref_rst_n;
+  logic tap8_rst_n;
+
+  suitra_reset_sync ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .rst_n_sync (ref_rst_n)
+  );
+
+  suitra_reset_sync tap8_reset (
+    .clk        (tap8_clk),
+    .rst_n      (rst_n),
+    .rst_n_sync (tap8_rst_n)
+  );
+
+  // ----------------------------------------------------------------------
+  // Registers and sequencer
+  // ----------------------------------------------------------------------
+
+  logic [4:0] preset_coarse;
+  logic [3:0] preset_trim;
+  logic [8:0] preset_fine;
+  logic [7:0] kp;
+  logic [7:0] ki;
+  logic       filter_run;
+  logic       filter_track;
+
+  suitra_control control (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_write     (reg_write),
+    .reg_rdata     (reg_rdata),
+    .n             (n),
+    .rsel          (rsel),
+    .restart       (restart),
+    .analog_en     (analog_en),
+    .out_en        (out_en),
+    .preset_coarse (preset_coarse),
+    .preset_trim   (preset_trim),
+    .preset_fine   (preset_fine),
+    .kp            (kp),
+    .ki            (ki),
+    .filter_run    (filter_run),
+    .filter_track  (filter_track)
+  );
+
+  // ----------------------------------------------------------------------
+  // Detector sampling
+  // ----------------------------------------------------------------------
+
+  // bb settles within 1 ns of the later input edge and is sampled on the
+  // falling ref edge. The filter takes that sample on the next rising edge,
+  // so the detector's arbiter and this flip-flop resolve metastability
+  // ahead of the arithmetic with half a reference period to spare.
+  logic bb_fall;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      bb_fall <= 1'b0;
+    else
+      bb_fall <= bb;
+  end
+
+  // ----------------------------------------------------------------------
+  // PI filter
+  // ----------------------------------------------------------------------
+
+  logic [WORD_BITS-1:0] loop_word;
+
+  suitra_loop_filter filter (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .bb          (bb_fall),
+    .run         (filter_run),
+    .track       (filter_track),
+    .coarse      (preset_coarse),
+    .preset_fine (preset_fine),
+    .kp          (kp),
+    .ki          (ki),
+    .word        (loop_word)
+  );
+
+  // ----------------------------------------------------------------------
+  // Crossing into tap8
+  // ----------------------------------------------------------------------
+
+  logic [ENTRY_BITS-1:0] tap8_entry;
+
+  suitra_code_fifo fifo (
+    .write_clk   (ref_clk),
+    .write_rst_n (ref_rst_n),
+    .write_data  ({preset_coarse, preset_trim, loop_word}),
+    .read_clk    (tap8_clk),
+    .read_rst_n  (tap8_rst_n),
+    .read_data   (tap8_entry)
+  );
+
+  suitra_code_drive drive (
+    .clk    (tap8_clk),
+    .rst_n  (tap8_rst_n),
+    .entry  (tap8_entry),
+    .coarse (coarse),
+    .trim   (trim),
+    .fine   (fine),
+    .dsm    (dsm)
+  );
+
+endmodule
