@@ -11,6 +11,17 @@ Suitra behavioural closed loop around the loop logic
 .param creserve  = 60p      $ C_S of two trim units
 .param tfll      = 50n
 .param lag_start = 300      $ fb behind ref at restart, ps
+.param detune    = 1        $ preset fine code above the lock code, LSB
+.param freq_step = 0        $ relative DCO step at step_time
+.param step_time = 12u
+.param gear_time = {128/fref}
+.param stop_time = 16u
+
+* C_sub of the preset codes (coarse 2, fine 235) is 1395 c_f. The offset
+* puts the lock code detune LSB below the preset, so the DCO starts slow
+* and the phase error grows until the loop corrects it.
+.param csub_lock   = {8/(r0*2*cfine*(800e6 - 8/(r0*creserve)))}
+.param csub_offset = {csub_lock - 1395 + detune}
 
 .options method=trap
 
@@ -37,7 +48,8 @@ alogic [d_ref d_tap8 d_bb]
 +  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en] suitra_logic
 .model suitra_logic d_cosim delay=20p simulation="ivlng"
 + sim_args=["suitra_cosim.vvp" "+coarse=2" "+fine=235" "+trim=3" "+n=16"
-+           "+kp=178" "+ki=89" "+acq_cycles=128"]
++           "+kp=178" "+ki=89" "+gear_cycles=128" "+shift=1"
++           "+reset_cycles=1" "+restart_cycles=2"]
 
 alogic_out
 + [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
@@ -57,10 +69,16 @@ alogic_out
 bcsub csub 0 v = 680 + (240*(16*v(coarse4) + 8*v(coarse3) + 4*v(coarse2) + 2*v(coarse1) + v(coarse0))
 + + 256*v(fine8) + 128*v(fine7) + 64*v(fine6) + 32*v(fine5) + 16*v(fine4)
 + + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0) + v(dsm)) / {vdd}
-bfcode fcode 0 v = (8/({r0}*2*{cfine}*v(csub)) + 8/({r0}*{creserve})) * 1e-9
+bfcode fcode 0 v = (8/({r0}*2*{cfine}*(v(csub) + {csub_offset})) + 8/({r0}*{creserve}))
++ * 1e-9 * (1 + {freq_step} * u(time - {step_time}))
 
-rfll fcode fosc 1k
+* The FLL starts from the preset codes' frequency and holds it until
+* analog_en rises.
+.param fosc_preset = {(8/(r0*2*cfine*(1395 + csub_offset)) + 8/(r0*creserve)) * 1e-9}
+sfll fcode fcode_on analog_en 0 hold_switch
+rfll fcode_on fosc 1k
 cfll fosc 0 {tfll/1k}
+.ic v(fosc)={fosc_preset}
 
 * ------------------------------------------------------------------------
 * Divider and detector
@@ -92,13 +110,19 @@ adetect d_late d_ref d_zero d_zero d_bb d_bb_n detector
 azero d_zero tie_low
 abb_out [d_bb] [bb] to_analog
 
+* Case settings, read back by the measures
+vcase_gear case_gear 0 {gear_time}
+vcase_step case_step 0 {freq_step}
+vcase_step_time case_step_time 0 {step_time}
+
 * ------------------------------------------------------------------------
 * Run and measures
 * ------------------------------------------------------------------------
 
 .control
 set num_threads=1
-tran 20p 16u 0 100p
+set stop_time = 16u
+tran 20p $stop_time 0 100p
 
 let coarse_code = (16*v(coarse4) + 8*v(coarse3) + 4*v(coarse2) + 2*v(coarse1) + v(coarse0)) / 1.2
 let fine_code = (256*v(fine8) + 128*v(fine7) + 64*v(fine6) + 32*v(fine5) + 16*v(fine4)
@@ -107,29 +131,40 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop_behav.txt v(ref) v(fb) v(bb) v(tap8) v(restart) v(lag) coarse_code fine_code v(dsm)
 
+* Case settings as vectors
+let stop = $stop_time
+let gear_span = v(case_gear)[0]
+let step_size = v(case_step)[0]
+let step_at = v(case_step_time)[0]
+
 * Sentinels, because a failed measure keeps its old value
 let release = -1
 let lag_first = -1e9
+let lock_above = -1
+let lock_below = -1
 let above = -1
 let below = -1
 let lag_high = -1e9
 let lag_low = 1e9
 let fosc_mean = -1
 
-* Settling into +-10 ps, counted from the release of restart
+* Settling into +-10 ps and lock within +-62 ps
 meas tran release when v(restart)=0.6 fall=1
 let first_edge = release + 20n
 meas tran lag_first find v(lag) at=$&first_edge
 meas tran above when v(lag)=10 cross=last
 meas tran below when v(lag)=-10 cross=last
+meas tran lock_above when v(lag)=62 cross=last
+meas tran lock_below when v(lag)=-62 cross=last
 
 * Limit cycle and frequency over the last 4 us
-meas tran lag_high max v(lag) from=12u to=16u
-meas tran lag_low min v(lag) from=12u to=16u
-meas tran fosc_mean avg v(fosc) from=12u to=16u
+let tail_start = stop - 4u
+meas tran lag_high max v(lag) from=$&tail_start to=$&stop
+meas tran lag_low min v(lag) from=$&tail_start to=$&stop
+meas tran fosc_mean avg v(fosc) from=$&tail_start to=$&stop
 
-let stop_time = time[length(time) - 1]
-if stop_time < 15.99u
+let stop_reached = time[length(time) - 1]
+if stop_reached < stop - 10n
   echo "error: the run stopped early"
   quit 1
 end
@@ -158,15 +193,72 @@ if fosc_mean < 0
   quit 1
 end
 
+* Largest excursion after each gear change, over one gear length. The
+* filter starts one cycle after restart falls.
+let gear1_start = release + 20n + gear_span
+let gear2_start = gear1_start + gear_span
+let gear3_start = gear2_start + gear_span
+let gear3_end = gear3_start + gear_span
+let gear1_high = -1e9
+let gear1_low = 1e9
+let gear2_high = -1e9
+let gear2_low = 1e9
+let gear3_high = -1e9
+let gear3_low = 1e9
+meas tran gear1_high max v(lag) from=$&gear1_start to=$&gear2_start
+meas tran gear1_low min v(lag) from=$&gear1_start to=$&gear2_start
+meas tran gear2_high max v(lag) from=$&gear2_start to=$&gear3_start
+meas tran gear2_low min v(lag) from=$&gear2_start to=$&gear3_start
+meas tran gear3_high max v(lag) from=$&gear3_start to=$&gear3_end
+meas tran gear3_low min v(lag) from=$&gear3_start to=$&gear3_end
+if gear1_high < -1e8 | gear2_high < -1e8 | gear3_high < -1e8
+  echo "error: no excursion measured after a gear change"
+  quit 1
+end
+if gear1_low > 1e8 | gear2_low > 1e8 | gear3_low > 1e8
+  echo "error: no excursion measured after a gear change"
+  quit 1
+end
+let gear1_excursion = max(gear1_high, -gear1_low)
+let gear2_excursion = max(gear2_high, -gear2_low)
+let gear3_excursion = max(gear3_high, -gear3_low)
+
 let settled = max(above, below)
 let settle_cycles = floor((settled - release) * 50e6 + 0.5)
+let locked = max(max(lock_above, lock_below), release)
+let lock_cycles = floor(locked * 50e6) + 1
 let limit_cycle_ps = lag_high - lag_low
 let frequency_error_ppm = (fosc_mean / 0.8 - 1) * 1e6
+let release_ns = release * 1e9
+echo "loop_release_ns = $&release_ns"
 echo "loop_initial_error_ps = $&lag_first"
+echo "loop_lock_cycles = $&lock_cycles"
 echo "loop_settle_cycles = $&settle_cycles"
 echo "loop_limit_cycle_ps = $&limit_cycle_ps"
 echo "loop_frequency_error_ppm = $&frequency_error_ppm"
-if settled > 12u
+echo "loop_gear1_excursion_ps = $&gear1_excursion"
+echo "loop_gear2_excursion_ps = $&gear2_excursion"
+echo "loop_gear3_excursion_ps = $&gear3_excursion"
+
+* Frequency step: a phase error beyond one reference period is a slip
+if step_size > 0
+  let step_high = -1e9
+  let step_low = 1e9
+  meas tran step_high max v(lag) from=$&step_at to=$&stop
+  meas tran step_low min v(lag) from=$&step_at to=$&stop
+  if step_high < -1e8 | step_low > 1e8
+    echo "error: no excursion measured after the frequency step"
+    quit 1
+  end
+  let step_excursion = max(step_high, -step_low)
+  let step_slip = 0
+  if step_excursion > 20000
+    let step_slip = 1
+  end
+  echo "loop_step_excursion_ps = $&step_excursion"
+  echo "loop_step_slip = $&step_slip"
+end
+if step_size = 0 & settled > tail_start
   echo "error: still outside the 10 ps band in the last 4 us"
   quit 1
 end

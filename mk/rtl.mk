@@ -57,4 +57,4 @@ loop-behav: rtl
 	@mkdir -p $(LOOP_BUILD)
 	@cp $(RTL_BUILD)/suitra_cosim.vvp $(LOOP_BUILD)/
 	@cd $(LOOP_BUILD) && { ngspice -b $(ROOT)/benches/loop_behav.sp > loop_behav.log 2>&1; \
-	    status=$$?; grep -E '^([a-z_]+ = |error)' loop_behav.log; exit $$status; }
+	    status=$$?; grep -E '^([a-z_0-9]+ = |error)' loop_behav.log; exit $$status; }

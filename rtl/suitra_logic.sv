@@ -56,28 +56,38 @@ module suitra_logic
   logic [8:0] preset_fine;
   logic [7:0] kp;
   logic [7:0] ki;
+  logic       shift_enable;
+  logic [5:0] run_length;
+  logic [2:0] first_gear;
   logic       filter_run;
-  logic       filter_track;
+  logic [2:0] filter_gear;
+  logic       filter_average;
+  logic       filter_load;
 
   suitra_control control (
-    .clk           (ref_clk),
-    .rst_n         (ref_rst_n),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_write     (reg_write),
-    .reg_rdata     (reg_rdata),
-    .n             (n),
-    .rsel          (rsel),
-    .restart       (restart),
-    .analog_en     (analog_en),
-    .out_en        (out_en),
-    .preset_coarse (preset_coarse),
-    .preset_trim   (preset_trim),
-    .preset_fine   (preset_fine),
-    .kp            (kp),
-    .ki            (ki),
-    .filter_run    (filter_run),
-    .filter_track  (filter_track)
+    .clk            (ref_clk),
+    .rst_n          (ref_rst_n),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_write      (reg_write),
+    .reg_rdata      (reg_rdata),
+    .n              (n),
+    .rsel           (rsel),
+    .restart        (restart),
+    .analog_en      (analog_en),
+    .out_en         (out_en),
+    .preset_coarse  (preset_coarse),
+    .preset_trim    (preset_trim),
+    .preset_fine    (preset_fine),
+    .kp             (kp),
+    .ki             (ki),
+    .shift_enable   (shift_enable),
+    .run_length     (run_length),
+    .first_gear     (first_gear),
+    .filter_run     (filter_run),
+    .filter_gear    (filter_gear),
+    .filter_average (filter_average),
+    .filter_load    (filter_load)
   );
 
   // ----------------------------------------------------------------------
@@ -104,16 +114,21 @@ module suitra_logic
   logic [WORD_BITS-1:0] loop_word;
 
   suitra_loop_filter filter (
-    .clk         (ref_clk),
-    .rst_n       (ref_rst_n),
-    .bb          (bb_fall),
-    .run         (filter_run),
-    .track       (filter_track),
-    .coarse      (preset_coarse),
-    .preset_fine (preset_fine),
-    .kp          (kp),
-    .ki          (ki),
-    .word        (loop_word)
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .bb           (bb_fall),
+    .run          (filter_run),
+    .gear         (filter_gear),
+    .first_gear   (first_gear),
+    .average      (filter_average),
+    .load         (filter_load),
+    .shift_enable (shift_enable),
+    .run_length   (run_length),
+    .coarse       (preset_coarse),
+    .preset_fine  (preset_fine),
+    .kp           (kp),
+    .ki           (ki),
+    .word         (loop_word)
   );
 
   // ----------------------------------------------------------------------

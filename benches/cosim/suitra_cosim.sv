@@ -59,16 +59,20 @@ module suitra_cosim (
   // Presets from plusargs
   // ----------------------------------------------------------------------
 
-  integer preset_coarse = RESET_COARSE;
-  integer preset_fine   = RESET_FINE;
-  integer preset_trim   = RESET_TRIM;
-  integer divide        = RESET_N;
-  integer kp            = RESET_KP;
-  integer ki            = RESET_KI;
-  integer acq_cycles    = 16 * RESET_ACQ_LENGTH;
-  integer reset_cycles  = 4;
-  integer output_enable = 1;
-  integer rsel_value    = -1;
+  integer preset_coarse  = RESET_COARSE;
+  integer preset_fine    = RESET_FINE;
+  integer preset_trim    = RESET_TRIM;
+  integer divide         = RESET_N;
+  integer kp             = RESET_KP;
+  integer ki             = RESET_KI;
+  integer gear_cycles    = GEAR_UNIT * RESET_GEAR_LENGTH;
+  integer shift          = RESET_SHIFT_ENABLE;
+  integer first_gear     = RESET_FIRST_GEAR + 1;
+  integer run_length     = 4 * RESET_RUN_LENGTH;
+  integer reset_cycles   = 4;
+  integer restart_cycles = RESET_RESTART_LENGTH + 1;
+  integer output_enable  = 1;
+  integer rsel_value     = -1;
 
   initial begin
     void'($value$plusargs("coarse=%d", preset_coarse));
@@ -77,34 +81,53 @@ module suitra_cosim (
     void'($value$plusargs("n=%d", divide));
     void'($value$plusargs("kp=%d", kp));
     void'($value$plusargs("ki=%d", ki));
-    void'($value$plusargs("acq_cycles=%d", acq_cycles));
+    void'($value$plusargs("gear_cycles=%d", gear_cycles));
+    void'($value$plusargs("first_gear=%d", first_gear));
+    void'($value$plusargs("shift=%d", shift));
+    void'($value$plusargs("run_length=%d", run_length));
     void'($value$plusargs("reset_cycles=%d", reset_cycles));
+    void'($value$plusargs("restart_cycles=%d", restart_cycles));
     void'($value$plusargs("out_en=%d", output_enable));
     void'($value$plusargs("rsel=%d", rsel_value));
-    if (acq_cycles % 16 != 0 || acq_cycles > 240)
-      $display("suitra_cosim: acq_cycles %0d is not a multiple of 16 up to 240, using %0d",
-               acq_cycles, 16 * ((acq_cycles / 16) % 16));
-    $display("suitra_cosim: coarse %0d fine %0d trim %0d n %0d kp %0d ki %0d acq_cycles %0d",
-             preset_coarse, preset_fine, preset_trim, divide, kp, ki, acq_cycles);
+    if (gear_cycles % GEAR_UNIT != 0 || gear_cycles > 15 * GEAR_UNIT)
+      $display("suitra_cosim: gear_cycles %0d is not a multiple of %0d up to %0d, using %0d",
+               gear_cycles, GEAR_UNIT, 15 * GEAR_UNIT, GEAR_UNIT * ((gear_cycles / GEAR_UNIT) % 16));
+    if (first_gear < 1 || first_gear > 4)
+      $display("suitra_cosim: first_gear %0d is outside 1 to 4, using %0d", first_gear,
+               1 + (first_gear - 1) % 4);
+    if (run_length % 4 != 0 || run_length > 60)
+      $display("suitra_cosim: run_length %0d is not a multiple of 4 up to 60, using %0d",
+               run_length, 4 * ((run_length / 4) % 16));
+    if (restart_cycles < RESTART_MIN || restart_cycles > 16)
+      $display("suitra_cosim: restart_cycles %0d is outside %0d to 16, using %0d", restart_cycles,
+               RESTART_MIN, restart_cycles < RESTART_MIN ? RESTART_MIN : 1 + (restart_cycles - 1) % 16);
+    if (reset_cycles < 1)
+      reset_cycles = 1;
+    $display("suitra_cosim: coarse %0d fine %0d trim %0d n %0d kp %0d ki %0d gear_cycles %0d",
+             preset_coarse, preset_fine, preset_trim, divide, kp, ki, gear_cycles);
+    $display("suitra_cosim: first_gear %0d shift %0d run_length %0d reset_cycles %0d restart_cycles %0d",
+             first_gear, shift, run_length, reset_cycles, restart_cycles);
   end
 
   // ----------------------------------------------------------------------
   // Start-up
   // ----------------------------------------------------------------------
 
-  // Register writes are set up on the falling ref edge and taken on the
-  // rising one.
+  // Writes are set up on the falling ref edge and taken on the rising one,
+  // one a cycle. The first is taken on the third rising edge after rst_n
+  // rises, once the reset synchroniser has released the registers.
   task automatic write_register(input logic [2:0] address, input logic [15:0] data);
     @(negedge ref_clk);
     reg_addr  = address;
     reg_wdata = data;
     reg_write = 1'b1;
-    @(negedge ref_clk);
-    reg_write = 1'b0;
   endtask
 
   logic [15:0] ctrl_word;
+  logic [15:0] gain_word;
+  logic [15:0] nref_word;
   logic [15:0] code_word;
+  logic [15:0] fine_word;
 
   initial begin
     rst_n     = 1'b0;
@@ -112,19 +135,33 @@ module suitra_cosim (
     reg_wdata = 16'd0;
     reg_write = 1'b0;
 
+    ctrl_word = {4'(gear_cycles / GEAR_UNIT), 1'(shift), 1'(output_enable), 2'b00,
+                 2'b00, 5'(divide), 1'b1};
+    gain_word = {8'(kp), 8'(ki)};
+    nref_word = {2'(first_gear - 1), 4'(run_length / 4), 10'd0};
+    code_word = {4'(restart_cycles - 1), 1'(rsel_value >= 0), 2'(rsel_value),
+                 4'(preset_trim), 5'(preset_coarse)};
+    fine_word = 16'(preset_fine);
+
     repeat (reset_cycles) @(posedge ref_clk);
+    @(negedge ref_clk);
     rst_n = 1'b1;
-    repeat (3) @(posedge ref_clk);
+    repeat (2) @(posedge ref_clk);
 
-    ctrl_word = {4'(acq_cycles / 16), 1'b0, 1'(output_enable), 1'b0, 1'b1, 2'b00, 5'(divide), 1'b0};
-    code_word = {4'd0, 1'(rsel_value >= 0), 2'(rsel_value), 4'(preset_trim), 5'(preset_coarse)};
-
-    // Presets under hold, then enable
+    // Registers left at their reset values are not written. The presets
+    // go in while the loop is off, so analog_en rises with the last write
+    // and the FLL never runs from the reset codes.
+    if (code_word != {RESET_RESTART_LENGTH, 3'b000, RESET_TRIM, RESET_COARSE})
+      write_register(ADDR_CODE, code_word);
+    if (fine_word != 16'(RESET_FINE))
+      write_register(ADDR_FINE, fine_word);
+    if (gain_word != {RESET_KP, RESET_KI})
+      write_register(ADDR_GAIN, gain_word);
+    if (nref_word != {RESET_FIRST_GEAR, RESET_RUN_LENGTH, 10'd0})
+      write_register(ADDR_NREF, nref_word);
     write_register(ADDR_CTRL, ctrl_word);
-    write_register(ADDR_GAIN, {8'(kp), 8'(ki)});
-    write_register(ADDR_CODE, code_word);
-    write_register(ADDR_FINE, 16'(preset_fine));
-    write_register(ADDR_CTRL, (ctrl_word & ~16'h0100) | 16'h0001);
+    @(negedge ref_clk);
+    reg_write = 1'b0;
   end
 
 endmodule

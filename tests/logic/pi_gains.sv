@@ -140,19 +140,21 @@ module pi_gains;
 
     acquisition_slope = (words[start + 127] - words[start]) / 127.0;
 
-    // Tracking from the 129th update
-    expect_near($sformatf("coarse %0d step into tracking", coarse_code),
-                words[start + 128] - words[start + 127], 7.0 * kp_gain - ki_gain, 2.0 * LSB);
-    expect_near($sformatf("coarse %0d tracking integral step", coarse_code),
-                words[start + 140] - words[start + 139], -ki_gain, 2.0 * LSB);
+    // Second gear from the 129th update. The integrator restarts from its
+    // mean over the last 16 updates, 7.5 steps above its last value.
+    expect_near($sformatf("coarse %0d step into the second gear", coarse_code),
+                words[start + 128] - words[start + 127],
+                4.0 * kp_gain + 7.5 * 64.0 * ki_gain - 16.0 * ki_gain, 2.0 * LSB);
+    expect_near($sformatf("coarse %0d second gear integral step", coarse_code),
+                words[start + 140] - words[start + 139], -16.0 * ki_gain, 2.0 * LSB);
 
     // bb low raises the word
     expect_near($sformatf("coarse %0d reversal", coarse_code), words[200] - words[199],
-                2.0 * kp_gain + ki_gain, 2.0 * LSB);
+                8.0 * kp_gain + 16.0 * ki_gain, 2.0 * LSB);
     expect_near($sformatf("coarse %0d step for bb low", coarse_code), words[202] - words[201],
-                ki_gain, 2.0 * LSB);
+                16.0 * ki_gain, 2.0 * LSB);
 
-    kp_track[band] = (words[200] - words[199] - ki_gain) / 2.0;
+    kp_track[band] = (words[200] - words[199] - 16.0 * ki_gain) / 8.0;
     ki_track[band] = acquisition_slope / 64.0;
   endtask
 
@@ -171,7 +173,7 @@ module pi_gains;
                 0.002);
 
     if (failures == 0)
-      $display("PASS pi_gains: sign, acquisition and tracking gears, and normalisation at coarse 2 and 10");
+      $display("PASS pi_gains: sign, first two gears, boxcar start and normalisation at coarse 2 and 10");
     $finish;
   end
 
