@@ -6,6 +6,11 @@
 
 module suitra_code_drive
   import suitra_pkg::*;
+#(
+  parameter logic [4:0] START_COARSE = RESET_COARSE,
+  parameter logic [3:0] START_TRIM   = RESET_TRIM,
+  parameter logic [8:0] START_FINE   = RESET_FINE
+)
 (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -27,9 +32,9 @@ module suitra_code_drive
   // in the core, so no capacitor switches while it charges.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse      <= RESET_COARSE;
-      trim        <= RESET_TRIM;
-      fine        <= RESET_FINE;
+      coarse      <= START_COARSE;
+      trim        <= START_TRIM;
+      fine        <= START_FINE;
       dsm         <= 1'b0;
       accumulator <= '0;
     end else begin

@@ -6,6 +6,10 @@
 
 module suitra_code_fifo
   import suitra_pkg::*;
+#(
+  parameter logic [ENTRY_BITS-1:0] START_ENTRY =
+    {RESET_COARSE, RESET_TRIM, RESET_FINE, {FRACTION_BITS{1'b0}}}
+)
 (
   // Write side, ref
   input  logic                  write_clk,
@@ -18,9 +22,6 @@ module suitra_code_fifo
   output logic [ENTRY_BITS-1:0] read_data
 );
 
-  localparam logic [ENTRY_BITS-1:0] RESET_ENTRY =
-    {RESET_COARSE, RESET_TRIM, RESET_FINE, {FRACTION_BITS{1'b0}}};
-
   // ----------------------------------------------------------------------
   // Write side
   // ----------------------------------------------------------------------
@@ -32,7 +33,7 @@ module suitra_code_fifo
   always_ff @(posedge write_clk or negedge write_rst_n) begin
     if (!write_rst_n) begin
       for (int i = 0; i < 4; i++)
-        entries[i] <= RESET_ENTRY;
+        entries[i] <= START_ENTRY;
       write_index <= 2'd0;
       write_gray  <= 2'd0;
     end else begin

@@ -6,6 +6,11 @@
 
 module suitra_control
   import suitra_pkg::*;
+#(
+  parameter logic [4:0] START_COARSE = RESET_COARSE,
+  parameter logic [3:0] START_TRIM   = RESET_TRIM,
+  parameter logic [8:0] START_FINE   = RESET_FINE
+)
 (
   input  logic        clk,
   input  logic        rst_n,
@@ -68,12 +73,12 @@ module suitra_control
       run_field        <= RESET_RUN_LENGTH;
       kp               <= RESET_KP;
       ki               <= RESET_KI;
-      preset_coarse    <= RESET_COARSE;
-      preset_trim      <= RESET_TRIM;
+      preset_coarse    <= START_COARSE;
+      preset_trim      <= START_TRIM;
       rsel_value       <= 2'd0;
       rsel_override    <= 1'b0;
       restart_length   <= RESET_RESTART_LENGTH;
-      preset_fine      <= RESET_FINE;
+      preset_fine      <= START_FINE;
     end else if (reg_write) begin
       case (reg_addr)
         ADDR_CTRL: begin

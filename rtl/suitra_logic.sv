@@ -6,6 +6,13 @@
 
 module suitra_logic
   import suitra_pkg::*;
+#(
+  // Codes held from reset until the first register write, so an
+  // integration can start the core near its operating point
+  parameter logic [4:0] START_COARSE = RESET_COARSE,
+  parameter logic [3:0] START_TRIM   = RESET_TRIM,
+  parameter logic [8:0] START_FINE   = RESET_FINE
+)
 (
   input  logic        ref_clk,
   input  logic        tap8_clk,
@@ -64,7 +71,11 @@ module suitra_logic
   logic       filter_average;
   logic       filter_load;
 
-  suitra_control control (
+  suitra_control #(
+    .START_COARSE (START_COARSE),
+    .START_TRIM   (START_TRIM),
+    .START_FINE   (START_FINE)
+  ) control (
     .clk            (ref_clk),
     .rst_n          (ref_rst_n),
     .reg_addr       (reg_addr),
@@ -137,7 +148,9 @@ module suitra_logic
 
   logic [ENTRY_BITS-1:0] tap8_entry;
 
-  suitra_code_fifo fifo (
+  suitra_code_fifo #(
+    .START_ENTRY ({START_COARSE, START_TRIM, START_FINE, {FRACTION_BITS{1'b0}}})
+  ) fifo (
     .write_clk   (ref_clk),
     .write_rst_n (ref_rst_n),
     .write_data  ({preset_coarse, preset_trim, loop_word}),
@@ -146,7 +159,11 @@ module suitra_logic
     .read_data   (tap8_entry)
   );
 
-  suitra_code_drive drive (
+  suitra_code_drive #(
+    .START_COARSE (START_COARSE),
+    .START_TRIM   (START_TRIM),
+    .START_FINE   (START_FINE)
+  ) drive (
     .clk    (tap8_clk),
     .rst_n  (tap8_rst_n),
     .entry  (tap8_entry),

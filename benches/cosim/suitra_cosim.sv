@@ -6,7 +6,13 @@
 
 // d_cosim maps its first listed node to the most significant bit of each
 // vector, so the node lists in the deck follow the order below.
-module suitra_cosim (
+// The start codes are set at compile time (iverilog -P), so the core
+// runs at the preset codes from the first instant of a transient.
+module suitra_cosim #(
+  parameter int START_COARSE = 16,
+  parameter int START_TRIM   = 3,
+  parameter int START_FINE   = 256
+) (
   input  wire  [2:0]  din,    // ref tap8 bb
   output wire  [28:0] dout    // coarse[4:0] fine[8:0] dsm trim[3:0] rsel[1:0] n[4:0] restart analog_en out_en
 );
@@ -33,7 +39,11 @@ module suitra_cosim (
   logic        analog_en;
   logic        out_en;
 
-  suitra_logic dut (
+  suitra_logic #(
+    .START_COARSE (5'(START_COARSE)),
+    .START_TRIM   (4'(START_TRIM)),
+    .START_FINE   (9'(START_FINE))
+  ) dut (
     .ref_clk   (ref_clk),
     .tap8_clk  (tap8_clk),
     .rst_n     (rst_n),
