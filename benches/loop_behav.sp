@@ -41,11 +41,11 @@ vref ref 0 pulse(0 {vdd} 5n 30p 30p {0.5/fref-30p} {1/fref})
 
 aref_in [ref tap8] [d_ref d_tap8] to_digital
 
-alogic [d_ref d_tap8 d_bb]
+alogic [d_ref d_tap8 d_bb d_fb]
 + [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 +  d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +  d_dsm d_trim3 d_trim2 d_trim1 d_trim0 d_rsel1 d_rsel0
-+  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en] suitra_logic
++  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en d_ref_unused] suitra_logic
 .model suitra_logic d_cosim delay=20p simulation="ivlng"
 + sim_args=["suitra_cosim.vvp" "+coarse=2" "+fine=235" "+trim=3" "+n=16"
 +           "+kp=178" "+ki=89" "+gear_cycles=128" "+shift=1"

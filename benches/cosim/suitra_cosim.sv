@@ -13,15 +13,16 @@ module suitra_cosim #(
   parameter int START_TRIM   = 3,
   parameter int START_FINE   = 256
 ) (
-  input  wire  [2:0]  din,    // ref tap8 bb
-  output wire  [28:0] dout    // coarse[4:0] fine[8:0] dsm trim[3:0] rsel[1:0] n[4:0] restart analog_en out_en
+  input  wire  [3:0]  din,    // ref tap8 bb fb
+  output wire  [29:0] dout    // coarse[4:0] fine[8:0] dsm trim[3:0] rsel[1:0] n[4:0] restart analog_en out_en ref_out
 );
 
   import suitra_pkg::*;
 
-  wire ref_clk  = din[2];
-  wire tap8_clk = din[1];
-  wire bb       = din[0];
+  wire ref_clk  = din[3];
+  wire tap8_clk = din[2];
+  wire bb       = din[1];
+  wire fb       = din[0];
 
   logic        rst_n;
   logic [2:0]  reg_addr;
@@ -63,15 +64,17 @@ module suitra_cosim #(
     .out_en    (out_en)
   );
 
-  assign dout = {coarse, fine, dsm, trim, rsel, n, restart, analog_en, out_en};
+  logic ref_out;
+
+  assign dout = {coarse, fine, dsm, trim, rsel, n, restart, analog_en, out_en, ref_out};
 
   // ----------------------------------------------------------------------
   // Presets from plusargs
   // ----------------------------------------------------------------------
 
-  integer preset_coarse  = RESET_COARSE;
-  integer preset_fine    = RESET_FINE;
-  integer preset_trim    = RESET_TRIM;
+  integer preset_coarse  = START_COARSE;
+  integer preset_fine    = START_FINE;
+  integer preset_trim    = START_TRIM;
   integer divide         = RESET_N;
   integer kp             = RESET_KP;
   integer ki             = RESET_KI;
@@ -161,9 +164,9 @@ module suitra_cosim #(
     // Registers left at their reset values are not written. The presets
     // go in while the loop is off, so analog_en rises with the last write
     // and the FLL never runs from the reset codes.
-    if (code_word != {RESET_RESTART_LENGTH, 3'b000, RESET_TRIM, RESET_COARSE})
+    if (code_word != {RESET_RESTART_LENGTH, 3'b000, 4'(START_TRIM), 5'(START_COARSE)})
       write_register(ADDR_CODE, code_word);
-    if (fine_word != 16'(RESET_FINE))
+    if (fine_word != 16'(START_FINE))
       write_register(ADDR_FINE, fine_word);
     if (gain_word != {RESET_KP, RESET_KI})
       write_register(ADDR_GAIN, gain_word);
@@ -172,6 +175,47 @@ module suitra_cosim #(
     write_register(ADDR_CTRL, ctrl_word);
     @(negedge ref_clk);
     reg_write = 1'b0;
+  end
+
+  // ----------------------------------------------------------------------
+  // Reference with one phase step
+  // ----------------------------------------------------------------------
+
+  // A free-running 50 MHz clock for the deck's ref source. With
+  // +align_ps=P it makes one phase step after restart falls: it holds low
+  // through the first fb rising edge and rises one period after that edge
+  // less P ps, so it leads the second fb edge by about P. Every run then
+  // starts from the same phase error whatever the divider's restart
+  // latency. Pairing the step with the second fb edge keeps the detector
+  // from matching a stale ref edge against the wrong fb edge.
+  integer align_ps    = -1;
+  integer half_period = 10000;
+  integer first_ps    = 5000;
+  logic   aligned;
+  logic   restart_seen = 1'b0;
+
+  always @(negedge restart)
+    if (rst_n)
+      restart_seen = 1'b1;
+
+  initial begin
+    void'($value$plusargs("align_ps=%d", align_ps));
+    void'($value$plusargs("ref_first_ps=%d", first_ps));
+    ref_out = 1'b0;
+    aligned = align_ps < 0;
+    #(first_ps * 1ps);
+    forever begin
+      ref_out = 1'b1;
+      #(half_period * 1ps);
+      ref_out = 1'b0;
+      if (!aligned && restart_seen) begin
+        aligned = 1'b1;
+        @(posedge fb);
+        #((2 * half_period - align_ps) * 1ps);
+      end else begin
+        #(half_period * 1ps);
+      end
+    end
   end
 
 endmodule
