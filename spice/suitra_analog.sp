@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * suitra_analog.sp  Analog top: DCO, detector and output buffer
 * ------------------------------------------------------------------------
-.include spice/dco.sp
+.include dco.sp
 
 .subckt suitra_analog vdd vss en ref out_en rsel1 rsel0
 + coarse4 coarse3 coarse2 coarse1 coarse0

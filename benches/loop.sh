@@ -1,0 +1,263 @@
+#!/bin/sh
+# ------------------------------------------------------------------------
+# loop.sh  Closed transistor loop with the logic co-simulated
+# ------------------------------------------------------------------------
+# Two transistor runs at the corner. The first runs the DCO alone at two
+# fine codes around its predicted 800 MHz code and sets the preset by
+# interpolation in the period domain. The second closes the whole analog
+# top around the logic from that preset, with a phase error set by the
+# reference's one phase step, and runs until it has settled and held.
+set -eu
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+meas=$root/build/bin/suitra_meas
+
+fail() { echo "loop: $*" >&2; exit 1; }
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+[ -x "$meas" ] || fail "$meas is not built (run make all)"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -r "$file" ] || fail "cannot read $file"
+done
+
+# ------------------------------------------------------------------------
+# Operating point and run lengths
+# ------------------------------------------------------------------------
+n=16                              # 800 MHz from 50 MHz
+trim=3                            # two trim units, m = 2
+fit_step=96                       # fine LSB either side of the prediction
+fit_segment=130                   # ns a fit segment, 42 ns settling included
+lead_ps=${LOOP_LEAD_PS:-200}      # ref ahead of fb after the phase step
+cycles=${LOOP_CYCLES:-64}         # reference cycles after the phase step
+window_ps=62.5                    # lock: within 5% of the 800 MHz period
+start_ns=190                      # restart falls at 145 ns, step near 190 ns
+
+cd "$run"
+
+# ------------------------------------------------------------------------
+# Kit set-up
+# ------------------------------------------------------------------------
+{
+    echo "set num_threads=1"
+    echo "setcs sourcepath = ( \$sourcepath '$root' )"
+    for model in psp103 psp103_nqs r3_cmc mosvar; do
+        echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    done
+} > .spiceinit
+
+# Code lines of a DCO deck, 30 ps edges through 1 kohm, from a schedule
+# of "time code" pairs for one bus
+code_sources() {
+    bus=$1 width=$2 schedule=$3
+    bit=$((width - 1))
+    while [ $bit -ge 0 ]; do
+        printf 'v%s%d %s%ds 0 pwl(' "$bus" $bit "$bus" $bit
+        first=1
+        for entry in $schedule; do
+            time=${entry%:*} code=${entry#*:}
+            level=$(( (code >> bit) & 1 ))
+            if [ $first -eq 1 ]; then
+                printf '0 %s' "$(calc "$level * $vdd")"
+                first=0
+            else
+                printf ' %sn %s %sn %s' "$time" "$previous" "$(calc "$time + 0.03")" \
+                    "$(calc "$level * $vdd")"
+            fi
+            previous=$(calc "$level * $vdd")
+        done
+        printf ')\nr%s%d %s%ds %s%d 1k\n' "$bus" $bit "$bus" $bit "$bus" $bit
+        bit=$((bit - 1))
+    done
+}
+
+# ------------------------------------------------------------------------
+# Run 1: DCO alone at two codes
+# ------------------------------------------------------------------------
+# LOOP_PRESET="coarse fine vgp" skips this run while a deck is debugged.
+fit_preset() {
+# The prediction scales the design values by the corner's own rhigh and
+# MIM, measured on one kit resistor and capacitor, as the dco bench does.
+cat > predict.sp <<EOF
+* Suitra loop preset prediction
+.include $SIGNOFF_HEADER
+vrt rt 0 dc 0.4 ac 1
+xrt rt 0 0 rhigh w=2u l=4.4u
+vct ct 0 dc 0 ac 1
+xct ct 0 cap_cmim w=19.9u l=19.9u
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let r_unit  = -1/real(i(vrt))
+let c_scale = mag(i(vct))/(2*pi*1e6)/0.6e-12
+let c_800   = 8/(r_unit*c_scale*0.97*800e6)
+let coarse  = floor((c_800 - 1.67e-12 - 100*2.5e-15)/0.6e-12)
+if coarse < 0
+  let coarse = 0
+end
+let fine    = floor((c_800 - 1.67e-12 - coarse*0.6e-12)/2.5e-15 + 0.5)
+echo "prediction $&coarse $&fine"
+.endc
+.end
+EOF
+ngspice -b predict.sp > predict.log 2>&1 || fail "prediction run failed (see predict.log)"
+set -- $(awk '/^prediction/ {printf "%d %d", $2, $3}' predict.log)
+[ $# -eq 2 ] || fail "no prediction in predict.log"
+coarse=$1 fine_guess=$2
+fine_low=$((fine_guess - fit_step)); [ $fine_low -lt 0 ] && fine_low=0
+fine_high=$((fine_low + 2 * fit_step)); [ $fine_high -gt 511 ] && fine_high=511
+
+segment_end=$((2 * fit_segment))
+{
+    echo "* Suitra DCO at two fine codes"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/spice/dco.sp"
+    echo "vdd vdd 0 {vdd}"
+    echo "vhi hi 0 {vdd}"
+    echo "vlo lo 0 0"
+    code_sources coarse 5 "0:$coarse"
+    code_sources fine 9 "0:$fine_low $fit_segment:$fine_high"
+    cat <<EOF
+xdco vdd 0 hi hi hi coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
++ lo lo hi hi hi lo lo lo lo lo osc fb tap8 vgp dco
+.ic v(vgp)=0.45
+* next stages
+xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
+xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
+.control
+set num_threads=1
+option method=trap
+tran 20p ${segment_end}n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata fit.txt v(tap8) v(vgp)
+.endc
+.end
+EOF
+} > fit.sp
+ngspice -b fit.sp > fit.log 2>&1 || fail "DCO fit run failed (see fit.log)"
+[ -s fit.txt ] || fail "DCO fit run wrote no waveform"
+
+settle=60
+"$meas" freqs fit.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
+    --windows "${settle}e-9,${fit_segment}e-9,$((fit_segment + settle))e-9,${segment_end}e-9" \
+    > fit.figures || fail "no frequency in the fit run"
+set -- $(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_1 =/ {b = $3} END {print a, b}' fit.figures)
+[ $# -eq 2 ] || fail "fit run gave no frequencies"
+f_low=$1 f_high=$2
+
+# tap8 period is linear in the fine code to 0.2 LSB over this span
+fine=$(awk -v fl="$f_low" -v fh="$f_high" -v cl="$fine_low" -v ch="$fine_high" 'BEGIN {
+    tl = 8e3 / fl; th = 8e3 / fh; target = 10;
+    code = cl + (target - tl) / (th - tl) * (ch - cl);
+    printf "%d", code + 0.5 }')
+[ "$fine" -ge 0 ] && [ "$fine" -le 511 ] || fail "preset fine code $fine is outside 0 to 511"
+vgp=$(awk -v seg="${fit_segment}e-9" -v cl="$fine_low" -v ch="$fine_high" -v code="$fine" '
+    NR > 1 && $1 > 0.7 * seg && $1 < seg     {low += $3; nl++}
+    NR > 1 && $1 > 1.7 * seg && $1 < 2 * seg {high += $3; nh++}
+    END {if (nl && nh) printf "%.4f", low / nl + (high / nh - low / nl) * (code - cl) / (ch - cl)}' fit.txt)
+[ -n "$vgp" ] || fail "no vgp in the fit run"
+
+echo "fit_coarse = $coarse"
+echo "fit_fine = $fine"
+echo "fit_f_low_mhz = $f_low"
+echo "fit_f_high_mhz = $f_high"
+}
+
+if [ -n "${LOOP_PRESET:-}" ]; then
+    set -- $LOOP_PRESET
+    coarse=$1 fine=$2 vgp=$3
+else
+    fit_preset
+fi
+
+# ------------------------------------------------------------------------
+# Run 2: whole analog top with the logic
+# ------------------------------------------------------------------------
+iverilog -g2012 -s suitra_cosim -o suitra_cosim.vvp \
+    -Psuitra_cosim.START_COARSE="$coarse" -Psuitra_cosim.START_FINE="$fine" \
+    -Psuitra_cosim.START_TRIM="$trim" \
+    "$root"/rtl/suitra_pkg.sv "$root"/rtl/suitra_reset_sync.sv \
+    "$root"/rtl/suitra_control.sv "$root"/rtl/suitra_loop_filter.sv \
+    "$root"/rtl/suitra_code_fifo.sv "$root"/rtl/suitra_code_drive.sv \
+    "$root"/rtl/suitra_logic.sv "$root"/benches/cosim/suitra_cosim.sv \
+    > logic.log 2>&1 || fail "logic does not compile (see logic.log)"
+
+stop_ns=$((start_ns + 20 * cycles))
+cat > loop.sp <<EOF
+* Suitra closed loop on transistors
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/spice/suitra_analog.sp
+
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+
+* The analog enable is held high from the start, so the FLL settles from
+* its preset before restart falls.
+xtop vdd 0 hi ref out_en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
++ trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart
++ bb tap8 fb osc clk_out vgp suitra_analog
+.ic v(vgp)=$vgp
+
+* clock-tree input
+xload clk_out 0 cap_cmim w=8.16u l=8.16u
+
+* reference through its source impedance
+rref ref_drive ref 200
+
+* logic
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+ain [ref tap8 bb fb] [d_ref d_tap8 d_bb d_fb] to_digital
+alogic [d_ref d_tap8 d_bb d_fb]
++ [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
++  d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++  d_dsm d_trim3 d_trim2 d_trim1 d_trim0 d_rsel1 d_rsel0
++  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en d_ref_out] suitra_logic
+.model suitra_logic d_cosim delay=20p simulation="ivlng"
++ sim_args=["suitra_cosim.vvp" "+n=$n" "+reset_cycles=1" "+restart_cycles=2"
++           "+align_ps=$lead_ps"]
+aout
++ [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
++  d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++  d_dsm d_trim3 d_trim2 d_trim1 d_trim0 d_rsel1 d_rsel0
++  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en d_ref_out]
++ [coarse4 coarse3 coarse2 coarse1 coarse0
++  fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++  dsm trim3 trim2 trim1 trim0 rsel1 rsel0
++  n4 n3 n2 n1 n0 restart analog_en out_en ref_drive] to_analog
+
+.control
+set num_threads=1
+option method=trap
+* The ring has no stable operating point, and ngspice's default 10 us
+* transient search for one never ends here, so a 2 ns power-up serves.
+optran 1 1 1 10p 2n 0
+tran 20p ${stop_ns}n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v(vgp)
+.endc
+.end
+EOF
+ngspice -b loop.sp > loop.log 2>&1 || fail "loop run failed (see loop.log)"
+[ -s loop.txt ] || fail "loop run wrote no waveform"
+
+# ------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------
+"$meas" lock loop.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(osc)' --bb 'v(bb)' \
+    --n "$n" --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \
+    --csv phase.csv > lock.figures || fail "lock measurement failed"
+cat lock.figures
+
+# power over the last 20 reference cycles, where the loop holds lock
+power_from=$(calc "($stop_ns - 400 > $start_ns ? $stop_ns - 400 : $start_ns) * 1e-9")
+"$meas" power loop.txt --current 'i(vdd)' --vdd "$vdd" \
+    --from "$power_from" --to "${stop_ns}e-9" || fail "power measurement failed"
