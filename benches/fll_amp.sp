@@ -1,0 +1,60 @@
+fll_amp testbench
+* ------------------------------------------------------------------------
+* fll_amp.sp  Open-loop gain, crossover and phase margin
+* ------------------------------------------------------------------------
+* inn is held at the mirror voltage by an ideal follower, so the internal
+* integrating capacitor loads out as its whole 20 pF. In the FLL out sees
+* it in series with the inn node, a lighter load, so the margin there is
+* larger than the one measured here.
+
+* ------------------------------------------------------------------------
+* Supply, bias and input common mode
+* ------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en vr ib_amp ib_ring vg bias
+xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
+xlvg  vg vg vr 0 sg13_lv_nmos w=400u l=0.5u            $ regulator gates of swcap_core
+
+* mirror diode of swcap_core at two units, 250 uA
+imir cm 0 250u
+xmir cm cm vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
+
+* ------------------------------------------------------------------------
+* Amplifier, loaded by the ring
+* ------------------------------------------------------------------------
+ehold inn 0 cm 0 1
+vin inp cm dc 0 ac 1
+vdda vdda 0 {vdd}
+xdut vdda 0 inp inn out ib_amp en fll_amp
+xlring vdd out vdd vdd sg13_lv_pmos w=16u l=0.26u       $ starve gates of the ring
+
+.control
+set num_threads=1
+
+* transfer and input offset
+dc vin -20m 20m 20u
+let gain = abs(deriv(v(out)))
+let gain_max = vecmax(gain)
+let gain_db = 20*log10(gain_max)
+meas dc v_os when v(out)=0.6
+echo "gain_db = $&gain_db"
+
+* open loop with the offset nulled
+alter vin dc=v_os
+ac dec 40 1e3 1e9
+let a_mag = mag(v(out))
+let a_deg = 180*cph(v(out))/pi
+meas ac ugf when a_mag=1 fall=last
+meas ac a_at_ugf find a_deg at=ugf
+let pm = 180 + a_at_ugf
+let ugf_mhz = ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&pm"
+
+* supply power of the amplifier
+op
+let power_uw = -i(vdda)*v(vdda)*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end
