@@ -2,11 +2,14 @@
 # ------------------------------------------------------------------------
 # loop.sh  Closed transistor loop with the logic co-simulated
 # ------------------------------------------------------------------------
-# Two transistor runs at the corner. The first runs the DCO alone at two
-# fine codes around its predicted 800 MHz code and sets the preset by
-# interpolation in the period domain. The second closes the whole analog
-# top around the logic from that preset, with a phase error set by the
-# reference's one phase step, and runs until it has settled and held.
+# A settled run of the whole transistor loop takes over 30 CPU-minutes a
+# corner (more than 34 for 1.47 us at the typical corner), so three runs
+# serve, as the specification allows. Each figure names its run:
+#   fit          transistor DCO alone at two fine codes; sets the preset
+#   settle_*     settling run: behavioural oscillator and dividers fitted
+#                to the fit run, behavioural detector, the real logic
+#   transistor_* the whole transistor analog top with the logic, started
+#                in lock from the preset, for twelve reference cycles
 set -eu
 
 root=$(pwd)
@@ -28,8 +31,9 @@ n=16                              # 800 MHz from 50 MHz
 trim=3                            # two trim units, m = 2
 fit_step=96                       # fine LSB either side of the prediction
 fit_segment=130                   # ns a fit segment, 42 ns settling included
-lead_ps=${LOOP_LEAD_PS:-200}      # ref ahead of fb after the phase step
-cycles=${LOOP_CYCLES:-64}         # reference cycles after the phase step
+lead_ps=${LOOP_LEAD_PS:-20}       # ref ahead of fb after the phase step
+cycles=${LOOP_CYCLES:-12}         # reference cycles after the phase step
+settle_lag_ps=300                 # phase error of the settling run
 window_ps=62.5                    # lock: within 5% of the 800 MHz period
 start_ns=190                      # restart falls at 145 ns, step near 190 ns
 
@@ -74,8 +78,6 @@ code_sources() {
 # ------------------------------------------------------------------------
 # Run 1: DCO alone at two codes
 # ------------------------------------------------------------------------
-# LOOP_PRESET="coarse fine vgp" skips this run while a deck is debugged.
-fit_preset() {
 # The prediction scales the design values by the corner's own rhigh and
 # MIM, measured on one kit resistor and capacitor, as the dco bench does.
 cat > predict.sp <<EOF
@@ -122,7 +124,8 @@ segment_end=$((2 * fit_segment))
 xdco vdd 0 hi hi hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
 + lo lo hi hi hi lo lo lo lo lo osc fb tap8 vgp dco
-.ic v(vgp)=0.45
+.param vs0=0.4
+.ic v(vgp)=0.45 v(xdco.xcore.xu0.s)={vs0} v(xdco.xcore.xu1.s)={vs0}
 * next stages
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -131,6 +134,15 @@ xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .control
 set num_threads=1
 option method=trap
+* The enabled reservoirs start at V_R from an operating point, so M1
+* conducts at once and the FLL does not start against a rail. A 2 ns
+* power-up stands in where the operating point does not converge.
+optran 1 1 1 10p 2n 0
+op
+let v_r = v(xdco.vr)
+echo "reservoir \$&v_r"
+alterparam vs0 = \$&v_r
+reset
 tran 20p ${segment_end}n 0 20p
 set wr_singlescale
 set wr_vecnames
@@ -146,13 +158,14 @@ settle=60
 "$meas" freqs fit.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
     --windows "${settle}e-9,${fit_segment}e-9,$((fit_segment + settle))e-9,${segment_end}e-9" \
     > fit.figures || fail "no frequency in the fit run"
-set -- $(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_1 =/ {b = $3} END {print a, b}' fit.figures)
+set -- $(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_2 =/ {b = $3} END {print a, b}' fit.figures)
 [ $# -eq 2 ] || fail "fit run gave no frequencies"
 f_low=$1 f_high=$2
 
-# tap8 period is linear in the fine code to 0.2 LSB over this span
+# The tap8 period (ns) is linear in the fine code to 0.2 LSB over this
+# span. The middle window of the three holds the code step.
 fine=$(awk -v fl="$f_low" -v fh="$f_high" -v cl="$fine_low" -v ch="$fine_high" 'BEGIN {
-    tl = 8e3 / fl; th = 8e3 / fh; target = 10;
+    tl = 1e3 / fl; th = 1e3 / fh; target = 8e3 / 800;
     code = cl + (target - tl) / (th - tl) * (ch - cl);
     printf "%d", code + 0.5 }')
 [ "$fine" -ge 0 ] && [ "$fine" -le 511 ] || fail "preset fine code $fine is outside 0 to 511"
@@ -162,21 +175,16 @@ vgp=$(awk -v seg="${fit_segment}e-9" -v cl="$fine_low" -v ch="$fine_high" -v cod
     END {if (nl && nh) printf "%.4f", low / nl + (high / nh - low / nl) * (code - cl) / (ch - cl)}' fit.txt)
 [ -n "$vgp" ] || fail "no vgp in the fit run"
 
+v_reservoir=$(awk '/^reservoir/ {printf "%.4f", $2}' fit.log)
+[ -n "$v_reservoir" ] || fail "no V_R in the fit run"
+
 echo "fit_coarse = $coarse"
 echo "fit_fine = $fine"
-echo "fit_f_low_mhz = $f_low"
-echo "fit_f_high_mhz = $f_high"
-}
-
-if [ -n "${LOOP_PRESET:-}" ]; then
-    set -- $LOOP_PRESET
-    coarse=$1 fine=$2 vgp=$3
-else
-    fit_preset
-fi
+echo "fit_f_low_mhz = $(calc "8 * $f_low")"
+echo "fit_f_high_mhz = $(calc "8 * $f_high")"
 
 # ------------------------------------------------------------------------
-# Run 2: whole analog top with the logic
+# Logic
 # ------------------------------------------------------------------------
 iverilog -g2012 -s suitra_cosim -o suitra_cosim.vvp \
     -Psuitra_cosim.START_COARSE="$coarse" -Psuitra_cosim.START_FINE="$fine" \
@@ -187,6 +195,30 @@ iverilog -g2012 -s suitra_cosim -o suitra_cosim.vvp \
     "$root"/rtl/suitra_logic.sv "$root"/benches/cosim/suitra_cosim.sv \
     > logic.log 2>&1 || fail "logic does not compile (see logic.log)"
 
+# ------------------------------------------------------------------------
+# Run 2: settling run on the fitted oscillator
+# ------------------------------------------------------------------------
+slope=$(calc "(1e3 / $f_high - 1e3 / $f_low) / ($fine_high - $fine_low)")
+sed -e "s/^\.param fit_period  = 0 /.param fit_period  = $(calc "1e3 / $f_low") /" \
+    -e "s/^\.param fit_slope   = 0 /.param fit_slope   = $slope /" \
+    -e "s/^\.param fit_code    = 0/.param fit_code    = $fine_low/" \
+    -e "s/^\.param preset_fine = 235/.param preset_fine = $fine/" \
+    -e "s/^\.param lag_start = 300/.param lag_start = $settle_lag_ps/" \
+    -e "s/^\.param vdd       = 1.2/.param vdd       = $vdd/" \
+    -e "s/\"+coarse=2\" \"+fine=235\"/\"+coarse=$coarse\" \"+fine=$fine\"/" \
+    "$root/benches/loop_behav.sp" > settle.sp
+grep -q "fit_period  = $(calc "1e3 / $f_low") " settle.sp || fail "settling deck was not fitted"
+ngspice -b settle.sp > settle.log 2>&1 || fail "settling run failed (see settle.log)"
+"$meas" lock loop_behav.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(tap8)' --bb 'v(bb)' \
+    --n $((n / 8)) --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \
+    --csv settle_phase.csv > settle.figures || fail "lock measurement of the settling run failed"
+awk '/^cycles =/                    {print "settle_cycles = " $3}
+     /^lock_cycles =/               {print "lock_cycles = " $3}
+     /^phase_error_rms_locked_ps =/ {print "settle_phase_error_rms_ps = " $3}' settle.figures
+
+# ------------------------------------------------------------------------
+# Run 3: transistor loop started in lock
+# ------------------------------------------------------------------------
 stop_ns=$((start_ns + 20 * cycles))
 cat > loop.sp <<EOF
 * Suitra closed loop on transistors
@@ -203,7 +235,7 @@ xtop vdd 0 hi ref out_en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
 + trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart
 + bb tap8 fb osc clk_out vgp suitra_analog
-.ic v(vgp)=$vgp
+.ic v(vgp)=$vgp v(xtop.xdco.xcore.xu0.s)=$v_reservoir v(xtop.xdco.xcore.xu1.s)=$v_reservoir
 
 * clock-tree input
 xload clk_out 0 cap_cmim w=8.16u l=8.16u
@@ -254,10 +286,13 @@ ngspice -b loop.sp > loop.log 2>&1 || fail "loop run failed (see loop.log)"
 # ------------------------------------------------------------------------
 "$meas" lock loop.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(osc)' --bb 'v(bb)' \
     --n "$n" --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \
-    --csv phase.csv > lock.figures || fail "lock measurement failed"
-cat lock.figures
+    --csv transistor_phase.csv > transistor.figures || fail "lock measurement of the transistor run failed"
+awk '/^cycles =/              {print "transistor_cycles_run = " $3}
+     /^transistor_cycles =/   {print "transistor_cycles = " $3}
+     /^lock_cycles =/         {print "transistor_lock_cycles = " $3}
+     /^phase_error_last_ps =/ {print "transistor_phase_error_last_ps = " $3}' transistor.figures
 
-# power over the last 20 reference cycles, where the loop holds lock
-power_from=$(calc "($stop_ns - 400 > $start_ns ? $stop_ns - 400 : $start_ns) * 1e-9")
+# power over the cycles after the phase step, where the loop holds lock
+power_from=$(calc "$start_ns * 1e-9")
 "$meas" power loop.txt --current 'i(vdd)' --vdd "$vdd" \
     --from "$power_from" --to "${stop_ns}e-9" || fail "power measurement failed"

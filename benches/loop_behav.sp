@@ -17,6 +17,13 @@ Suitra behavioural closed loop around the loop logic
 .param gear_time = {128/fref}
 .param stop_time = 16u
 
+* A transistor fit at a corner replaces the design values: the tap8
+* period at fit_code and its slope per fine LSB, with the preset fine code.
+.param fit_period  = 0      $ ns, 0 keeps the design values
+.param fit_slope   = 0      $ ns a fine LSB
+.param fit_code    = 0
+.param preset_fine = 235
+
 * C_sub of the preset codes (coarse 2, fine 235) is 1395 c_f. The offset
 * puts the lock code detune LSB below the preset, so the DCO starts slow
 * and the phase error grows until the loop corrects it.
@@ -69,12 +76,18 @@ alogic_out
 bcsub csub 0 v = 680 + (240*(16*v(coarse4) + 8*v(coarse3) + 4*v(coarse2) + 2*v(coarse1) + v(coarse0))
 + + 256*v(fine8) + 128*v(fine7) + 64*v(fine6) + 32*v(fine5) + 16*v(fine4)
 + + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0) + v(dsm)) / {vdd}
-bfcode fcode 0 v = (8/({r0}*2*{cfine}*(v(csub) + {csub_offset})) + 8/({r0}*{creserve}))
-+ * 1e-9 * (1 + {freq_step} * u(time - {step_time}))
+bfine finecode 0 v = (256*v(fine8) + 128*v(fine7) + 64*v(fine6) + 32*v(fine5) + 16*v(fine4)
++ + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0) + v(dsm)) / {vdd}
+bfcode fcode 0 v = ({fit_period} > 0
++ ? 8/({fit_period} + {fit_slope}*(v(finecode) - {fit_code}))
++ : (8/({r0}*2*{cfine}*(v(csub) + {csub_offset})) + 8/({r0}*{creserve})) * 1e-9)
++ * (1 + {freq_step} * u(time - {step_time}))
 
 * The FLL starts from the preset codes' frequency and holds it until
 * analog_en rises.
-.param fosc_preset = {(8/(r0*2*cfine*(1395 + csub_offset)) + 8/(r0*creserve)) * 1e-9}
+.param fosc_preset = {fit_period > 0
++ ? 8/(fit_period + fit_slope*(preset_fine - fit_code))
++ : (8/(r0*2*cfine*(1395 + csub_offset)) + 8/(r0*creserve)) * 1e-9}
 sfll fcode fcode_on analog_en 0 hold_switch
 rfll fcode_on fosc 1k
 cfll fosc 0 {tfll/1k}

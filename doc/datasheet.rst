@@ -91,7 +91,123 @@ BLOCKS_SECTION
 4 Logic
 =======
 
-LOGIC_SECTION
+The logic runs from two clocks: the reference, and tap8 for the code register and the
+delta-sigma modulator. The detector's bb is sampled on the falling reference edge and
+taken by the filter on the next rising edge, so the arbiter and one flip-flop resolve
+metastability with half a reference period to spare.
+
+4.1 Loop filter
+---------------
+
+Each reference cycle the PI filter adds K_P·bb to its output and K_I·bb to its
+integrator, with bb = +1 when the DCO is late. bb high lowers the fine code, because
+less capacitance raises the frequency. The gains are scaled by C_sub of the coarse code
+(936 + 240·coarse in units of c_f), so K_P·beta is the same in every band. The output
+word is the preset fine code plus the integrator and the proportional term, with 16
+fraction bits, saturated to the fine range.
+
+The filter starts in a gear with K_P·2^g and K_I·4^g and steps down one gear at a
+time to tracking (g = 0). At each step the integrator is loaded with its mean over the
+last 16 cycles of the previous gear, so the frequency error left to the next gear is
+within what its K_P holds. A run of equal bb values longer than the set run length
+returns the filter to the first gear's gains until bb reverses. The table gives the
+reset values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Setting
+     - Reset value
+     - Meaning
+   * - K_P (GAIN[15:8])
+     - 178
+     - 0.060 fine LSB at coarse 2, so K_P·beta·T_ref is about 0.8 ps
+   * - K_I (GAIN[7:0])
+     - 89
+     - K_P/128
+   * - first gear (NREF[15:14])
+     - 3
+     - K_P·8 and K_I·64
+   * - cycles a gear (CTRL[15:12])
+     - 128
+     - in steps of 16
+   * - run length (NREF[13:10])
+     - 16
+     - in steps of 4
+   * - restart hold (CODE[15:12])
+     - 16
+     - reference cycles, 2 to 16
+
+4.2 Code crossing
+-----------------
+
+The filter's word crosses into tap8 through a four-entry dual-clock FIFO with Gray
+pointers. The reader takes the newest entry each tap8 cycle, so the writer never
+stalls. In tap8 a first-order delta-sigma modulator turns the 16-bit fraction into the
+dsm bit, and one register drives coarse, fine, dsm and trim, all on the falling tap8
+edge, which starts phi2 in the core. The latency from the bb sample to the code at the
+core is 1.0 to 1.5 reference cycles at N = 16 and 1.5 to 2.5 at N = 8 (logic test
+``latency``).
+
+4.3 Registers
+-------------
+
+The register port is synchronous to the reference, with a 3-bit address and 16-bit
+data. Fields of parts not built yet read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Address
+     - Name
+     - Contents
+   * - 0
+     - CTRL
+     - [0] enable, [5:1] n, [8] hold, [9] restart, [10] output enable, [11] gain shift
+       enable, [15:12] cycles a gear / 16
+   * - 1
+     - NREF
+     - [15:14] first gear - 1, [13:10] run length / 4
+   * - 2
+     - GAIN
+     - [15:8] K_P, [7:0] K_I
+   * - 3
+     - CODE
+     - [4:0] coarse, [8:5] trim, [10:9] rsel value, [11] rsel override, [15:12] restart
+       hold - 1
+   * - 4
+     - FINE
+     - [8:0] preset fine code
+   * - 5
+     - STATUS
+     - [9:8] loop state, [12:10] gear
+   * - 6, 7
+     - MONCNT, NCNT
+     - not built
+
+The start codes (coarse, trim, fine) are parameters of ``suitra_logic`` and hold from
+reset until the first register write, so an integration can start the core at its
+operating point.
+
+4.4 Sequencer rules not built yet
+---------------------------------
+
+The start-up sequencer, lock detection, band hops and the noise trim are not built.
+The rules below were fixed by the second review of the plan and will hold when they
+are:
+
+- Lock is declared from a matching tap8 count and bounded runs of bb, with run limits
+  taken from the modelled distribution in lock, not from integrator movement alone.
+- The coarse search runs at fine code 128, and a fine search follows every coarse
+  search, with longer counts for its last bits. Acquisition gains and lengths are set
+  from the error that remains.
+- A band hop happens when the fine code leaves 64 to 448, with hysteresis, so a hop of
+  300 LSB (c_f 20% low) settles in one band.
+- The trim range is made wide enough that the end settings differ in N_CNT by several
+  times its scatter, and the N_REF targets are chosen so that no single trim setting
+  meets all three.
 
 5 Results
 =========
