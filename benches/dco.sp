@@ -8,7 +8,7 @@ dco testbench
 * from the measured weights in the period domain.
 .include spice/dco.sp
 
-.param vgp0=0.40 vs0=0.40
+.param vgp0=0.40 vs0=0.40 ven0=0.72
 .param rsel_hi=0 rsel_lo=0
 .param tb=300n tc=450n td=600n te=750n tf=950n
 .param k4_a=0 k4_b=0 k4_c=0 k4_d=0 k4_e=0 k4_f=0
@@ -88,11 +88,9 @@ xdco vdd 0 en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
 + lo lo hi hi n4 n3 lo lo lo restart osc fb tap8 vgp dco
 .ic v(vgp)={vgp0}
-* The reservoirs start at V_R, read from an operating point, so M1 carries
-* its working current at once and vgp alone has to move. err_n is left
-* free because holding it too kept the operating point from converging
-* under mismatch.
-.ic v(xdco.xcore.xu0.s)={vs0} v(xdco.xcore.xu1.s)={vs0}
+* The loop starts balanced: reservoirs at V_R and err_n at err_p, both
+* read from an operating point, so vgp alone has to move.
+.ic v(xdco.xcore.xu0.s)={vs0} v(xdco.xcore.xu1.s)={vs0} v(xdco.err_n)={ven0}
 
 * next stages: output buffer, detector and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -108,7 +106,7 @@ xrt rt 0 0 rhigh w=2u l=4.4u
 vct ct 0 dc 0 ac 1
 xct ct 0 cap_cmim w=19.9u l=19.9u
 
-.save v(vdd) v(vgp) v(tap8) i(vdd) i(vrt) i(vct) v(xdco.vr)
+.save v(vdd) v(vgp) v(tap8) i(vdd) i(vrt) i(vct) v(xdco.vr) v(xdco.err_p)
 
 .control
 set num_threads=1
@@ -132,7 +130,9 @@ let coarse_mid = 0
 op
 let const.r_unit = -0.4/i(vrt)
 let v_r = v(xdco.vr)
+let v_errp = v(xdco.err_p)
 alterparam vs0 = $&v_r
+alterparam ven0 = $&v_errp
 ac lin 1 1e6 1e6
 let const.c_scale = mag(i(vct))/(2*pi*1e6)/0.6e-12
 

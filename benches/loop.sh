@@ -271,7 +271,9 @@ option method=trap
 * The ring has no stable operating point, and ngspice's default 10 us
 * transient search for one never ends here, so a 2 ns power-up serves.
 optran 1 1 1 10p 2n 0
-tran 20p ${stop_ns}n 0 20p
+* The record starts after restart falls (125 ns), so no cycle of the held
+* divider is measured.
+tran 20p ${stop_ns}n 150n 20p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v(vgp)
