@@ -86,7 +86,69 @@ change on the falling edge of tap8.
 3 Circuits
 ==========
 
-BLOCKS_SECTION
+Every block is one hand-written subcircuit in ``spice/`` with the reason for each size
+beside the device. The assembly levels ``dco`` and ``suitra_analog`` only wire leaf
+blocks and add estimated wire loads with the kit's ``cparasitic``.
+
+3.1 Bias
+--------
+
+A beta multiplier with both NMOS in weak inversion gives about 10 uA, with a start-up
+device that releases once the loop conducts. Its current through an rhigh sets
+V_R = 0.40 V, and a diode at the current density of the core's regulators gives their
+gate voltage, so R_u sits at V_R. A second rhigh branch halves the PTAT rise of V_R at
+125 C.
+
+3.2 Ring
+--------
+
+Three current-starved inverters with L = 0.26 um are starved by PMOS on vgp and NMOS on
+vgn. A replica inside the ring derives vgn from vgp, so higher vgp slows the ring.
+rsel switches 0.5 and 1.0 units of starving width beside a fixed 1.2 units, so the
+control stays near 0.55 V at tt for every N. A weak unstarved keeper in each stage
+removes a mid-rail stuck state and holds the ring above about 165 MHz, so tap8 never
+stops. Restoring inverters give a rail-to-rail osc.
+
+3.3 Switched-capacitor FLL
+--------------------------
+
+Each of the four trim units holds R_u = 3.2 kohm, a matched pair of regulators (M2 on
+R_u, M1 on the reservoir node S), its own reservoir C_S of 30 pF and its own bank: C_fix
+of 1.67 pF with the bus parasitics, five coarse bits of 0.60 pF and nine fine bits plus
+the dsm bit of 2.5 fF. Code switches are static, and one pair of bus switches charges
+the enabled bank from S in phi1 and empties it in phi2. A PMOS mirror compares M1 with
+M2, and ``fll_amp``, a two-stage Miller amplifier with a 20 pF integrating capacitor,
+holds the comparison node at the mirror's diode voltage and drives vgp. A ring that
+runs fast draws more charge, pulls the comparison node down and raises vgp, which slows
+it (design review, finding 1). The enabled reservoirs must start at V_R: from an
+operating point with the bank idle, M1 is off and the FLL starts against a rail, so
+every bench sets them with ``.ic``.
+
+3.4 Dividers
+------------
+
+``div2`` is a TSPC divide-by-two with static output inverters. ``counter`` is a static
+down-counter on div2 loaded with N/2. For odd N it alternates N/2 and N/2 + 1 div2
+periods, and both halves reach one TSPC flip-flop on osc, so every fb edge is launched
+by an osc edge through one path (design review, finding 9). fb is high for two osc
+periods. tap8 is a free-running divide-by-four of div2. fb rises on the Nth osc edge
+after the div2 edge that samples restart low.
+
+3.5 Detector
+------------
+
+``bbpfd`` has two matched precharged flags for ref and fb. A cross-coupled NAND arbiter
+decides which rose first, a sense amplifier clocked by the both-flags edge settles
+what the arbiter has not resolved, and a NAND latch holds bb until the next decision.
+A long-channel delay clears the flags about 0.8 ns after the later edge.
+
+3.6 Phase generator and output
+------------------------------
+
+``sc_phase`` makes phi1 within the high phase of tap8 and phi2 within its low phase,
+each gated by the other's delayed inverse. ``outbuf`` synchronises out_en on two
+falling edges of the clock, gates the clock with it and drives the 100 fF clock-tree
+input through a 5/2.5 um and a 16/8 um stage.
 
 4 Logic
 =======

@@ -58,8 +58,9 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - serious
      - Reservoir pole 5x above the crossover, alpha scaled as 1/m, crossover 3 to 10 MHz
        with 45 degrees at every corner
-     - partly: crossover and settling measured at the typical corner by the dco bench;
-       slow and fast corners not yet covered
+     - partly: FLL settling after a one-code step measured at the typical corner by the
+       dco bench (figure ``dco.settle_ns``); margin at the slow and fast corners not yet
+       covered
    * - 6
      - Coarse search at mid fine could not reach 700 to 800 MHz at the slow corner and
        raised cal_fail on a good part
@@ -91,8 +92,10 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - serious
      - Speed measured on the first DCO and loop, bit weights with a superposition check,
        two-run substitute where a settled run exceeds 30 minutes
-     - CPU time measured on the transistor DCO and loop at the typical corner
-       (datasheet, section on simulation cost)
+     - CPU time measured on the transistor DCO (about 16 CPU-minutes a simulated
+       microsecond) and on the whole transistor loop (more than 34 CPU-minutes for
+       1.47 us, not finished), so the loop bench uses the specification's two runs
+       (datasheet, section 6)
    * - 12
      - Monitor latency at N = 8 reached 2146 cycles
      - moderate
