@@ -274,12 +274,262 @@ are:
 5 Results
 =========
 
-RESULTS_SECTION
+All figures below are from the schematic (no block is drawn yet) unless marked as
+behavioural. None is random jitter: every transient is noiseless. The sign-off run is
+``signoff run signoff/suitra.toml`` as continuous integration runs it, and a block
+bench alone is ``signoff sim signoff/suitra.toml BENCH --corner CORNER``.
+
+5.1 Closed loop
+---------------
+
+A settled run of the whole transistor loop takes more than 30 CPU-minutes at the
+typical corner (section 6), so the loop bench serves it with the specification's two
+runs after a transistor fit of the DCO. The table gives the loop bench's figures at the
+typical corner from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 32
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - DCO fit: frequency at coarse 2, fine 52 and 244 (MHz)
+     - 829.6, 724.5
+     -
+     - fit (schematic)
+   * - preset interpolated for 800 MHz
+     - coarse 2, fine 101
+     -
+     - fit (schematic)
+   * - reference cycles held in lock at the end of the settling run
+     - 750 of 793
+     - at least 20
+     - settling run (behavioural oscillator, dividers and detector fitted to the
+       schematic DCO, real logic)
+   * - rms phase error over those cycles (ps, noiseless)
+     - 16.5
+     -
+     - settling run
+   * - cycles with the right count and correction sign
+     - 12 of 12
+     - at least 10
+     - transistor run (schematic, logic in d_cosim)
+   * - phase error at the end of the transistor run (ps)
+     - -3324
+     -
+     - transistor run (schematic)
+   * - supply power of the analog top near 808 MHz (mW)
+     - 1.83
+     - at most 22
+     - transistor run (schematic); the logic's power is not included
+
+At the fast corner the same bench gives 766 cycles held in the settling run, 12 of 12
+right cycles and 3.49 mW in the transistor run. At the slow corner the fit run sees
+fewer than three tap8 edges in its first window, so the bench stops there.
+
+The transistor run is meant to start in lock, but it does not: its preset, interpolated
+from the fit, is about 0.9% fast, so fb leads by about 1 ns at the first cycle and
+drifts about 200 ps a cycle. In every measured cycle the count is N and bb has the sign
+that corrects the error, which is what the row asks, but the run shows no lock on
+transistors. The power figure is taken over the same run, near 808 MHz rather than in
+lock at 800 MHz.
+
+5.2 Oscillator
+--------------
+
+The DCO bench steps one transistor DCO through six preset codes and builds the bands
+from measured bit weights. The figures come from the sign-off run at each corner. At
+the slow corner the transient's operating point does not converge, so no figure exists
+there yet. Of the five mismatch samples at the typical corner, two fail their operating
+point, and in samples 4 and 5 a one-LSB fine step no longer moves the frequency the
+right way (FLL sign figure 0), so the fine-step figure there is meaningless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - fast
+     - slow
+     - Limit
+   * - lowest frequency of the band coverage (MHz)
+     - 327.8
+     - 391.7
+     - none
+     - at most 400
+   * - highest frequency of the band coverage (MHz)
+     - 889.7
+     - 924.5
+     - none
+     - at least 800
+   * - least band overlap (%)
+     - 62.9
+     - 59.3
+     - none
+     - at least 10
+   * - fine step error against design (%)
+     - 12.9
+     - 9.1
+     - none
+     - at most 20
+   * - FLL sign (1 is right)
+     - 1
+     - 1
+     - none
+     -
+   * - settling after a one-LSB step (ns)
+     - 69
+     - 136
+     - none
+     -
+   * - superposition error (%)
+     - 8.0
+     - 6.0
+     - none
+     -
+   * - DCO power at 800 MHz (mW)
+     - 1.57
+     - 3.23
+     - none
+     -
+
+At the typical corner the 800 MHz code is coarse 2, fine 122 (796.9 MHz, vgp 0.359 V)
+with rsel 0, and the gain is about -1770 MHz/V over that band. The fine-step design
+value assumes k = C_S/(C_S + C_sub), but M1 never fully restores the reservoir within
+a tap period, so the measured k is 0.97 to 0.99 and the design value carries a few
+percent of built-in error.
+
+5.3 Blocks
+----------
+
+Each block bench holds its own rows at every corner. The table gives the figures of the
+block benches at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 13 13 21
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Row
+   * - ring lowest frequency (MHz)
+     - 178.4
+     - 169.2
+     - 165.5
+     - at most 360
+   * - ring highest frequency (MHz)
+     - 1500.6
+     - 1311.1
+     - 1568.2
+     - at least 880
+   * - div2 highest frequency divided (MHz, highest tried)
+     - 2800
+     - 2800
+     - 2800
+     - at least 1100
+   * - counter count errors, N = 8, 15, 16
+     - 0
+     - 0
+     - 0
+     - 0
+   * - counter fb skew at N = 15 (ps)
+     - 1.0
+     - 0.71
+     - 0.63
+     - at most 3
+   * - bbpfd resolution (ps)
+     - 1
+     - 1
+     - 1
+     - at most 3
+   * - bbpfd settling (ps)
+     - 474.9
+     - 815.5
+     - 365.3
+     - at most 1000
+   * - sc_phase least gap (ps)
+     - 303.6
+     - 395.5
+     - 251.9
+     - at least 150
+   * - outbuf slew into 100 fF (ps)
+     - 44.2
+     - 56.4
+     - 35.6
+     - at most 100
+   * - outbuf duty error (%)
+     - 0.72
+     - 0.85
+     - 0.54
+     - at most 3
+   * - swcap_core least saturation margin (mV)
+     - 180.8
+     - 180.4
+     - 54.0
+     - at least 25
+   * - fll_amp open-loop gain (dB)
+     - 51.2
+     - 54.6
+     - 45.8
+     - at least 40
+   * - fll_amp phase margin (deg)
+     - 57.6
+     - 61.6
+     - 56.3
+     - at least 45
+   * - V_R (V)
+     - 0.401
+     - 0.355
+     - 0.523
+     - 0.30 to 0.60
+
+The sign-off run notes that the operating points of the dco, swcap_core and bbpfd
+benches converged only through ngspice's transient fallback, so a node there may start
+unsettled. Each of those benches runs long enough after time zero for its figures to
+settle, but the operating points are to be made to converge directly.
+
+The ring's supply pushing at fixed vgp is 4.65% per 1% of supply at 800 MHz, which the
+FLL removes inside its bandwidth. The FLL crossover is estimated at 4.5 MHz at the
+typical corner with about 55 degrees of margin, from the measured gain, bias and
+integrating capacitor rather than a simulated loop gain.
 
 6 Simulation cost
 =================
 
-COST_SECTION
+CPU time was measured on single-threaded ngspice runs at the typical corner. The
+counter holds about 390 of the DCO's 650 transistors and dominates its cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - CPU time
+     - Simulated
+   * - transistor DCO (dco bench)
+     - 20 to 25 min
+     - 1.1 to 1.2 us
+   * - whole transistor loop from a 200 ps phase error, stopped unfinished
+     - more than 54 min
+     - less than 1.47 us
+   * - loop bench: DCO fit, settling run and transistor run
+     - about 25 min
+     - 0.26, 16 and 0.43 us
+   * - behavioural loop with the real logic
+     - 0.55 s a simulated us
+     -
+
+A settled whole-transistor run would take well over 30 minutes a corner, so the loop
+bench runs a settling run on the behavioural oscillator and dividers, fitted at the
+corner, and a short transistor run, as the specification allows. The sign-off run
+starts every bench and corner at once on the machine's cores. The DCO bench's eight
+runs (three corners and five mismatch samples) and the loop bench's three set its
+length.
 
 7 Open items
 ============

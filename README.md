@@ -18,7 +18,25 @@ loop logic is SystemVerilog clocked by the reference.
 
 ## Results
 
-RESULTS_TABLE
+This is the first closed loop: every block is a first cut, simulated as a schematic
+(nothing is drawn yet), and the loop is closed at the typical corner. The table gives
+the main figures at the typical corner; the datasheet (doc/datasheet.rst, section 5)
+gives every figure with its corners and runs. Every transient is noiseless, so no
+figure here is random jitter.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| reference cycles held in lock at the end of the settling run | 750 | at least 20 | loop bench, settling run on the behavioural oscillator and dividers fitted to the transistor DCO (model) |
+| cycles with the right count and correction sign, whole transistor loop | 12 | at least 10 | loop bench, transistor run (schematic) |
+| supply power of the transistor loop near 800 MHz | 1.83 mW | at most 22 mW | loop bench, transistor run (schematic) |
+| band coverage of the transistor DCO | 327.8 to 889.7 MHz | 400 to 800 MHz | dco bench (schematic) |
+| least band overlap | 62.9% | at least 10% | dco bench (schematic) |
+| fine step against its design value | 12.9% | at most 20% | dco bench (schematic) |
+
+The loop and dco figures come from `signoff run signoff/suitra.toml` as continuous
+integration runs it. The slow corner does not work yet, the supply-step bench, the
+loop model, the sequencer, the self-test, the layout and the logic flow are not built,
+and every such item stands in `signoff/pending` with its reason.
 
 ## Use
 
