@@ -150,7 +150,10 @@ the part's description in the datasheet and the case stands in the pending list.
      - serious
      - Raise both gains when bb runs one way longer than lock explains; test a supply
        step and a band hop with the loop closed
-     - not yet covered: the gain shift and the closed-loop step test are not built
+     - partly: the filter returns to the first gear's gains while bb runs one way
+       (CTRL[11]) and loads the integrator at the reversal (logic test
+       ``boxcar_load``); no committed run steps the supply or hops a band with the
+       loop closed
    * - R2.4
      - With c_f 10% low the hop is 267 LSB, wider than the 128 to 384 window, so the loop
        hops between two bands
