@@ -406,7 +406,7 @@ percent of built-in error.
 ----------
 
 Each block bench holds its own rows at every corner. The table gives the figures of the
-block benches at the three corners.
+block benches at the three corners, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
