@@ -3,7 +3,7 @@
 # loop.sh  Closed transistor loop with the logic co-simulated
 # ------------------------------------------------------------------------
 # A settled run of the whole transistor loop takes over 30 CPU-minutes a
-# corner (more than 34 for 1.47 us at the typical corner), so three runs
+# corner (stopped unfinished after 54 at the typical corner), so three runs
 # serve, as the specification allows. Each figure names its run:
 #   fit          transistor DCO alone at two fine codes; sets the preset
 #   settle_*     settling run: behavioural oscillator and dividers fitted
@@ -35,7 +35,7 @@ lead_ps=${LOOP_LEAD_PS:-20}       # ref ahead of fb after the phase step
 cycles=${LOOP_CYCLES:-12}         # reference cycles after the phase step
 settle_lag_ps=300                 # phase error of the settling run
 window_ps=62.5                    # lock: within 5% of the 800 MHz period
-start_ns=190                      # restart falls at 145 ns, step near 190 ns
+start_ns=190                      # restart falls at 125 ns, step near 165 ns
 
 cd "$run"
 
@@ -207,7 +207,10 @@ sed -e "s/^\.param fit_period  = 0 /.param fit_period  = $(calc "1e3 / $f_low") 
     -e "s/^\.param vdd       = 1.2/.param vdd       = $vdd/" \
     -e "s/\"+coarse=2\" \"+fine=235\"/\"+coarse=$coarse\" \"+fine=$fine\"/" \
     "$root/benches/loop_behav.sp" > settle.sp
-grep -q "fit_period  = $(calc "1e3 / $f_low") " settle.sp || fail "settling deck was not fitted"
+for fitted in "fit_period  = $(calc "1e3 / $f_low") " "fit_slope   = $slope " \
+              "fit_code    = $fine_low" "preset_fine = $fine" "+fine=$fine\""; do
+    grep -qF "$fitted" settle.sp || fail "settling deck was not fitted ($fitted)"
+done
 ngspice -b settle.sp > settle.log 2>&1 || fail "settling run failed (see settle.log)"
 "$meas" lock loop_behav.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(tap8)' --bb 'v(bb)' \
     --n $((n / 8)) --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \

@@ -93,8 +93,8 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - Speed measured on the first DCO and loop, bit weights with a superposition check,
        two-run substitute where a settled run exceeds 30 minutes
      - CPU time measured on the transistor DCO (about 16 CPU-minutes a simulated
-       microsecond) and on the whole transistor loop (more than 34 CPU-minutes for
-       1.47 us, not finished), so the loop bench uses the specification's two runs
+       microsecond) and on the whole transistor loop (stopped unfinished after 54
+       CPU-minutes, short of 1.47 us), so the loop bench uses the specification's two runs
        (datasheet, section 6)
    * - 12
      - Monitor latency at N = 8 reached 2146 cycles
