@@ -32,8 +32,20 @@ module suitra_logic
   output logic [4:0]  n,
   output logic        restart,
   output logic        analog_en,
-  output logic        out_en
+  output logic        out_en,
+
+  output logic        lock,
+  output logic        cal_fail,
+  output logic        trim_done,
+  output logic        mon_valid,
+  output logic        mon_fail
 );
+
+  assign lock      = 1'b0;
+  assign cal_fail  = 1'b0;
+  assign trim_done = 1'b0;
+  assign mon_valid = 1'b0;
+  assign mon_fail  = 1'b0;
 
   // ----------------------------------------------------------------------
   // Resets

@@ -25,6 +25,11 @@ module pi_gains;
   logic        restart;
   logic        analog_en;
   logic        out_en;
+  logic        lock;
+  logic        cal_fail;
+  logic        trim_done;
+  logic        mon_valid;
+  logic        mon_fail;
 
   suitra_logic dut (.*);
 

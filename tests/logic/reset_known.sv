@@ -26,6 +26,11 @@ module reset_known;
   logic        restart;
   logic        analog_en;
   logic        out_en;
+  logic        lock;
+  logic        cal_fail;
+  logic        trim_done;
+  logic        mon_valid;
+  logic        mon_fail;
 
   suitra_logic dut (.*);
 
