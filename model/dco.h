@@ -1,0 +1,113 @@
+// ------------------------------------------------------------------------
+// dco.h  Switched-capacitor FLL oscillator
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include "noise.h"
+#include "params.h"
+
+#include <memory>
+#include <vector>
+
+namespace model {
+
+struct DcoCode {
+    int coarse = 0;
+    int fine   = 0;
+    int dsm    = 0;
+    int trim   = 3;
+
+    bool operator==(const DcoCode& other) const
+    {
+        return coarse == other.coarse && fine == other.fine && dsm == other.dsm
+            && trim == other.trim;
+    }
+    bool operator!=(const DcoCode& other) const { return !(*this == other); }
+};
+
+// Supply deviation from the corner's vdd, as steps and one sinusoid
+class Supply {
+public:
+    void add_step(double time_s, double step_v);
+    void set_ripple(double start_s, double amplitude_v, double frequency_hz);
+    bool active() const { return !steps_.empty() || ripple_amplitude_v_ != 0.0; }
+
+    double deviation_v(double time_s) const;
+
+    // The deviation through a first-order lag, started from zero
+    double lagged_v(double time_s, double lag_s) const;
+
+private:
+    struct Step {
+        double time_s;
+        double step_v;
+    };
+    std::vector<Step> steps_;
+    double ripple_start_s_     = 0.0;
+    double ripple_amplitude_v_ = 0.0;
+    double ripple_hz_          = 0.0;
+};
+
+class Dco {
+public:
+    Dco(const Params& params, Random& random, bool noise);
+
+    // Settled period at a code (the datasheet's bit-weight sum)
+    double settled_period_s(const DcoCode& code) const;
+
+    // Power and codes
+    void enable();
+    void finish_start();
+    void apply_code(const DcoCode& code);
+    bool running() const { return running_; }
+
+    // Phase in output cycles
+    void   advance_to(double time_s);
+    double time_of_phase(double phase_cycles) const;
+    void   next_cycle();
+    double phase_cycles() const { return phase_; }
+    double time_s() const { return time_; }
+    double frequency_hz() const;
+    double settled_frequency_hz() const { return target_hz_; }
+
+    // Disturbances and faults
+    Supply& supply() { return supply_; }
+    void set_offset(double fractional) { offset_ = fractional; }
+    void freeze_codes(bool frozen) { frozen_ = frozen; }
+    bool frozen() const { return frozen_; }
+
+private:
+    double fll_hz(double elapsed_s) const;
+    double supply_fraction(double time_s) const;
+    double phase_gain(double elapsed_s) const;
+
+    const Params& params_;
+    Random&       random_;
+    bool          noise_;
+    Supply        supply_;
+
+    bool   running_  = false;
+    bool   starting_ = false;
+    bool   frozen_   = false;
+    double time_     = 0.0;
+    double phase_    = 0.0;
+
+    // FLL state: frequency through the lag, and the code's settled target
+    double fll_now_hz_ = 0.0;
+    double target_hz_  = 0.0;
+    double lag_s_      = 0.0;
+
+    // Noise held over the current cycle
+    double noise_fraction_ = 0.0;
+    double ring_lowpass_   = 0.0;
+    double fll_lowpass_    = 0.0;
+    double ring_white_density_ = 0.0;
+    double fll_white_density_  = 0.0;
+    std::unique_ptr<FlickerSource> flicker_;
+
+    double offset_ = 0.0;
+    int    units_  = 2;
+};
+
+}  // namespace model

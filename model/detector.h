@@ -1,0 +1,45 @@
+// ------------------------------------------------------------------------
+// detector.h  Bang-bang phase and frequency detector
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include "noise.h"
+#include "params.h"
+
+namespace model {
+
+// Tri-state flags for ref and fb: the first edge raises its flag, the
+// second decides and clears both. bb is high when ref leads fb, and inside
+// the metastable region it is high with probability
+// Phi((t_fb - t_ref + offset) / sigma).
+class Detector {
+public:
+    struct Decision {
+        bool   made = false;
+        bool   bb   = false;
+        double time_s = 0.0;
+    };
+
+    Detector(const Params& params, Random& random) : params_(params), random_(random) {}
+
+    Decision ref_edge(double time_s);
+    Decision fb_edge(double time_s);
+
+    bool   bb() const { return bb_; }
+    double last_error_s() const { return last_error_s_; }
+
+private:
+    Decision decide(double ref_s, double fb_s, double later_s);
+
+    const Params& params_;
+    Random&       random_;
+    bool   ref_flag_ = false;
+    bool   fb_flag_  = false;
+    double ref_s_    = 0.0;
+    double fb_s_     = 0.0;
+    bool   bb_       = false;
+    double last_error_s_ = 0.0;
+};
+
+}  // namespace model
