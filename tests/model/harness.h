@@ -1,0 +1,42 @@
+// ------------------------------------------------------------------------
+// harness.h  Minimal test harness of the model tests
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace harness {
+
+using Body = void (*)();
+
+struct Case {
+    const char* name;
+    Body        body;
+};
+
+std::vector<Case>& cases();
+
+struct Register {
+    Register(const char* name, Body body) { cases().push_back({name, body}); }
+};
+
+void check(bool ok, const std::string& what, const char* file, int line);
+void check_near(double actual, double expected, double tolerance, const char* what,
+                const char* file, int line);
+
+// Folder of the committed test inputs
+const std::string& case_folder();
+
+}  // namespace harness
+
+#define TEST_CASE(name)                                      \
+    static void name();                                      \
+    static const harness::Register name##_case(#name, name); \
+    static void name()
+
+#define CHECK(expression) harness::check((expression), #expression, __FILE__, __LINE__)
+
+#define CHECK_NEAR(actual, expected, tolerance) \
+    harness::check_near((actual), (expected), (tolerance), #actual, __FILE__, __LINE__)

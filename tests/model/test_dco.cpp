@@ -1,0 +1,142 @@
+// ------------------------------------------------------------------------
+// test_dco.cpp  Oscillator phase, FLL step and supply pushing
+// ------------------------------------------------------------------------
+
+#include "dco.h"
+#include "harness.h"
+
+#include <cmath>
+
+using namespace model;
+
+namespace {
+
+Params design()
+{
+    return load_params(harness::case_folder() + "/design_tt.params");
+}
+
+// Started, then settled far beyond the start's own lag
+void settle(Dco& dco, const DcoCode& code, const Params& p)
+{
+    dco.apply_code(code);
+    dco.enable();
+    dco.advance_to(p.fll_start_s);
+    dco.finish_start();
+    dco.advance_to(p.fll_start_s + 2e-6);
+}
+
+}  // namespace
+
+// Coarse 2, fine 247 (bits 0 to 2 and 4 to 7), m = 2, typed from the file
+TEST_CASE(dco_noiseless_phase_after_known_time)
+{
+    Params p = design();
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode code{2, 247, 0, 3};
+    settle(dco, code, p);
+
+    double period = 6.6624e-10 + 3.8522e-10 + 8.0254e-13 + 1.6051e-12 + 3.2101e-12
+                  + 1.2841e-11 + 2.5681e-11 + 5.1362e-11 + 1.0272e-10;
+    CHECK_NEAR(dco.settled_period_s(code), period, 1e-24);
+
+    double start = dco.time_s();
+    double phase = dco.phase_cycles();
+    dco.advance_to(start + 1e-6);
+    CHECK_NEAR(dco.phase_cycles() - phase, 1e-6 / period, 1e-6);
+    CHECK_NEAR(dco.time_of_phase(dco.phase_cycles() + 800.0), start + 1e-6 + 800.0 * period,
+               1e-16);
+}
+
+TEST_CASE(dco_fll_step_follows_exponential)
+{
+    Params p = design();
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode before{2, 200, 0, 3};
+    DcoCode after{2, 300, 0, 3};
+    settle(dco, before, p);
+
+    double f_before = 1.0 / dco.settled_period_s(before);
+    double f_after  = 1.0 / dco.settled_period_s(after);
+    double start    = dco.time_s();
+    double phase    = dco.phase_cycles();
+    dco.apply_code(after);
+
+    for (double t : {1e-9, 10e-9, 35e-9, 100e-9, 300e-9}) {
+        dco.advance_to(start + t);
+        double expected = f_after + (f_before - f_after) * std::exp(-t / p.fll_lag_s);
+        CHECK_NEAR(dco.frequency_hz() / expected, 1.0, 1e-12);
+    }
+
+    // Cycles over the step are the integral of that exponential
+    double t = 300e-9;
+    double cycles = f_after * t + (f_before - f_after) * p.fll_lag_s * (1.0 - std::exp(-t / p.fll_lag_s));
+    CHECK_NEAR(dco.phase_cycles() - phase, cycles, 1e-7);
+
+    // One lag takes 63.2% of the step, for either direction
+    CHECK(f_after < f_before);
+}
+
+TEST_CASE(dco_supply_pushing_open_then_residue)
+{
+    Params p = design();
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode code{2, 247, 0, 3};
+    settle(dco, code, p);
+
+    double f0    = dco.frequency_hz();
+    double start = dco.time_s();
+    dco.supply().add_step(start, 0.012);
+
+    dco.advance_to(start + 1e-12);
+    CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, p.pushing_open_per_v * 0.012, 1e-6);
+    dco.advance_to(start + 40 * p.fll_lag_s);
+    CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, p.fll_residue_per_v * 0.012, 1e-9);
+}
+
+TEST_CASE(dco_trim_ratio_scales_period)
+{
+    Params p = design();
+    p.trim_ratio_s_per_s[0] = 1.004;
+    p.trim_ratio_s_per_s[3] = 0.997;
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode two{2, 247, 0, 0b0011};
+    DcoCode one{2, 247, 0, 0b0100};
+    DcoCode four{2, 247, 0, 0b1111};
+    CHECK_NEAR(dco.settled_period_s(one) / dco.settled_period_s(two), 1.004, 1e-12);
+    CHECK_NEAR(dco.settled_period_s(four) / dco.settled_period_s(two), 0.997, 1e-12);
+}
+
+// White ring noise of 0.5 ps a period, FLL and flicker removed: the period
+// spread over many cycles well above the FLL's bandwidth
+TEST_CASE(dco_ring_period_jitter)
+{
+    Params p = design();
+    p.ring_flicker_corner_hz      = 0.0;
+    p.fll_phase_noise_dbc_hz_1mhz = -300.0;
+    p.fll_lag_s                   = 1e-3;
+    Random random(3);
+    Dco dco(p, random, true);
+    DcoCode code{2, 247, 0, 3};
+    settle(dco, code, p);
+
+    double sum = 0.0, square = 0.0;
+    int count = 20000;
+    double last = dco.time_of_phase(std::ceil(dco.phase_cycles()));
+    dco.advance_to(last);
+    dco.next_cycle();
+    for (int i = 0; i < count; i++) {
+        double next = dco.time_of_phase(dco.phase_cycles() + 1.0);
+        dco.advance_to(next);
+        dco.next_cycle();
+        sum += next - last;
+        square += (next - last) * (next - last);
+        last = next;
+    }
+    double mean = sum / count;
+    CHECK_NEAR(std::sqrt(square / count - mean * mean), 0.5e-12, 0.03e-12);
+}

@@ -1,0 +1,71 @@
+// ------------------------------------------------------------------------
+// test_params.cpp  Parameter file reading and refusal
+// ------------------------------------------------------------------------
+
+#include "harness.h"
+#include "params.h"
+
+using namespace model;
+
+namespace {
+
+std::string refusal(const std::string& path)
+{
+    try {
+        load_params(path);
+    } catch (const ParamError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+}  // namespace
+
+TEST_CASE(params_design_file_reads)
+{
+    Params p = load_params(harness::case_folder() + "/design_tt.params");
+    CHECK(p.corner == "tt");
+    CHECK_NEAR(p.ref_hz, 50e6, 0.0);
+    CHECK_NEAR(p.period_fine_bit_s[8], 2.0545e-10, 0.0);
+    CHECK_NEAR(p.trim_ratio_s_per_s[3], 1.0, 0.0);
+    CHECK_NEAR(p.fll_phase_noise_dbc_hz_1mhz, -97.5, 0.0);
+}
+
+TEST_CASE(params_missing_file_refused)
+{
+    std::string message = refusal(harness::case_folder() + "/no_such_file.params");
+    CHECK(contains(message, "cannot read"));
+}
+
+TEST_CASE(params_missing_field_refused)
+{
+    std::string message = refusal(harness::case_folder() + "/missing_field.params");
+    CHECK(contains(message, "missing field fll_lag_s"));
+}
+
+TEST_CASE(params_garbled_field_refused)
+{
+    std::string message = refusal(harness::case_folder() + "/garbled.params");
+    CHECK(contains(message, "bbpfd_sigma_s"));
+    CHECK(contains(message, "not a number"));
+}
+
+TEST_CASE(params_garbled_lines_refused)
+{
+    auto message = [](const std::string& text) {
+        try {
+            parse_params(text, "text");
+        } catch (const ParamError& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    CHECK(contains(message("corner tt\n"), "no '='"));
+    CHECK(contains(message("corner = tt\ncorner = slow\n"), "given twice"));
+    CHECK(contains(message("corner = typical\n"), "field corner"));
+}
