@@ -4,9 +4,11 @@
 
 #include "cli.h"
 
+#include "lock.h"
 #include "measure.h"
 #include "waveform.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -37,22 +39,45 @@ period FILE SIGNAL --threshold V [--from S] [--to S]
                                jitter, never random jitter.
 
 lock FILE --ref NAME --fb NAME --osc NAME --bb NAME --n N --threshold V
-          --window_ps W [--resolution_ps R] [--csv OUT]
+          --codes CODES [--from S] [--band_ps B] [--run_limit R]
+          [--window_ps W] [--resolution_ps R] [--csv OUT]
     cycles                     reference cycles measured
-    lock_cycles                cycles at the end of the record with |e| <= W
-                               and N osc edges
-    transistor_cycles          cycles from the first one with N osc edges and
-                               bb of the right sign (R defaults to 5 ps)
+    tracking_cycles            cycles whose bb the tracking gear took
+    lock_cycles                cycles held in lock at the end of the record
+    phase_error_mean_ps        mean phase error over the lock cycles
+    phase_error_spread_ps      rms deviation from that mean
+    frequency_error_ppm        DCO frequency error from the phase slope
+    transistor_cycles          cycles from the first one with N osc edges,
+                               |e| <= W, bb of the sign of e and a code step
+                               against bb (only with --window_ps)
+    phase_error_first_ps       e of the first cycle
     phase_error_last_ps        e of the last cycle
-    phase_error_rms_locked_ps  rms of e over the lock cycles, left out when
-                               there are none
 
-    Each reference rising edge after the first fb rising edge is a cycle.
-    Its phase error e is t_fb - t_ref for the nearest fb rising edge, so a
-    positive e means fb is late. The osc rising edges are counted from the
-    previous fb edge to that one. bb is read at the next falling reference
-    edge, and must be high when e > R and low when e < -R. The CSV holds
-    cycle, time, phase error, count and bb of every cycle.
+    Each reference rising edge after the first fb rising edge and after
+    --from is a cycle. Its phase error e is t_fb - t_ref for the nearest fb
+    rising edge, so a positive e means fb is late. The osc rising edges are
+    counted from the previous fb edge to that one. bb is read at the next
+    falling reference edge, and must be high when e > R (5 ps by default)
+    and low when e < -R. CODES is the logic recorder's table (time_s,
+    tracking, word_lsb, one row after each rising reference edge). A cycle's
+    code step is the change of the word up to the next cycle's row, and it
+    must be negative when bb is high.
+
+    A cycle is held in lock when every cycle from it to the end of the record
+    tracks, counts N and ends a bb run of at most R cycles (16 by default),
+    every phase error of that tail lies within B ps (20 by default) of the
+    tail's mean, and the phase slope is under 10 ppm over the last 64 cycles,
+    or under 60 ppm over a tail shorter than 64 cycles. The mean, spread and
+    frequency error are printed only when there is a lock. The CSV holds
+    cycle, time, phase error, count, bb, tracking and code step.
+
+compare --model CSV --transistor CSV --cycles K
+    model_error_pct            rms difference of the two phase errors over
+                               the first K cycles, in percent of the
+                               transistor run's first phase error
+
+    Both tables have a phase_error_ps column whose first row is the first
+    comparison after the phase step.
 
 power FILE --current NAME --vdd V --from S --to S
     power_mw                   mean of -I*V by the trapezoid rule
@@ -183,17 +208,25 @@ void write_csv(const std::string& path, const std::vector<Cycle>& cycles)
     if (!file)
         throw Error(path + ": cannot write");
 
-    file << "cycle,time_s,phase_error_ps,count,bb\n";
-    char line[128];
+    file << "cycle,time_s,phase_error_ps,count,bb,tracking,code_step_lsb\n";
+    char line[160];
     for (std::size_t k = 0; k < cycles.size(); ++k) {
         const Cycle& cycle = cycles[k];
-        std::snprintf(line, sizeof line, "%zu,%.9e,%.3f,%d,%d\n", k, cycle.time,
-                      cycle.phase_error * 1e12, cycle.count, cycle.bb ? 1 : 0);
+        std::snprintf(line, sizeof line, "%zu,%.9e,%.3f,%d,%d,%d,%.6f\n", k, cycle.time,
+                      cycle.phase_error * 1e12, cycle.count, cycle.bb ? 1 : 0,
+                      cycle.tracking ? 1 : 0, std::isfinite(cycle.code_step) ? cycle.code_step : 0.0);
         file << line;
     }
     file.close();
     if (!file)
         throw Error(path + ": write failed");
+}
+
+int whole_number(const std::string& name, double value, double low)
+{
+    if (value < low || value > 1e6 || value != std::floor(value))
+        throw Error("--" + name + " must be a whole number from " + decimal(low));
+    return static_cast<int>(value);
 }
 
 Figures lock_command(const Arguments& arguments)
@@ -203,15 +236,21 @@ Figures lock_command(const Arguments& arguments)
     const std::string& fb   = arguments.text("fb");
     const std::string& osc  = arguments.text("osc");
     const std::string& bb   = arguments.text("bb");
-    const double n          = arguments.number("n");
     const double threshold  = arguments.number("threshold");
-    const double window     = arguments.number("window_ps") * 1e-12;
-    const double resolution = arguments.number("resolution_ps", 5.0) * 1e-12;
-    if (n < 1 || n > 1e6 || n != std::floor(n))
-        throw Error("--n must be a positive whole number");
-    if (window < 0 || resolution < 0)
-        throw Error("--window_ps and --resolution_ps must not be negative");
+    const double from       = arguments.number("from", -HUGE_VAL);
 
+    LockRule lock_rule;
+    lock_rule.n         = whole_number("n", arguments.number("n"), 1);
+    lock_rule.band      = arguments.number("band_ps", 20.0) * 1e-12;
+    lock_rule.run_limit = whole_number("run_limit", arguments.number("run_limit", 16), 1);
+    TransistorRule transistor_rule;
+    transistor_rule.n          = lock_rule.n;
+    transistor_rule.resolution = arguments.number("resolution_ps", 5.0) * 1e-12;
+    transistor_rule.window     = arguments.number("window_ps", 0.0) * 1e-12;
+    if (!(lock_rule.band > 0) || transistor_rule.resolution < 0 || transistor_rule.window < 0)
+        throw Error("--band_ps must be positive, --window_ps and --resolution_ps not negative");
+
+    const std::vector<CodeRecord> records = read_codes(arguments.text("codes"));
     const Waveform wave = read_wrdata(path, {ref, fb, osc, bb});
     const Trace ref_trace = wave.trace(ref);
     LockEdges edges;
@@ -220,26 +259,45 @@ Figures lock_command(const Arguments& arguments)
     edges.fb_rise  = rising_edges(wave.trace(fb), threshold);
     edges.osc_rise = rising_edges(wave.trace(osc), threshold);
 
-    const std::vector<Cycle> cycles = reference_cycles(edges, wave.trace(bb), threshold);
+    std::vector<Cycle> cycles = reference_cycles(edges, wave.trace(bb), threshold);
+    cycles.erase(cycles.begin(),
+                 std::find_if(cycles.begin(), cycles.end(), [from](const Cycle& c) { return c.time >= from; }));
     if (cycles.empty())
         throw Error(path + ": no reference cycle to measure (" + whole(edges.ref_rise.size())
                     + " rising edges of " + ref + ", " + whole(edges.fb_rise.size())
                     + " of " + fb + ")");
+    attach_codes(cycles, records);
 
-    const int divide = static_cast<int>(n);
-    const std::size_t locked = lock_cycles(cycles, divide, window);
+    const Lock lock = held_in_lock(cycles, lock_rule);
     if (arguments.has("csv"))
         write_csv(arguments.text("csv"), cycles);
 
+    const std::size_t tracking = static_cast<std::size_t>(
+        std::count_if(cycles.begin(), cycles.end(), [](const Cycle& c) { return c.tracking; }));
     Figures figures = {
-        {"cycles",              whole(cycles.size())},
-        {"lock_cycles",         whole(locked)},
-        {"transistor_cycles",   whole(transistor_cycles(cycles, divide, resolution))},
-        {"phase_error_last_ps", decimal(cycles.back().phase_error * 1e12)},
+        {"cycles",          whole(cycles.size())},
+        {"tracking_cycles", whole(tracking)},
+        {"lock_cycles",     whole(lock.cycles)},
     };
-    if (locked > 0)
-        figures.emplace_back("phase_error_rms_locked_ps", decimal(rms_phase_error(cycles, locked) * 1e12));
+    if (lock.cycles > 0) {
+        figures.emplace_back("phase_error_mean_ps",   decimal(lock.mean * 1e12));
+        figures.emplace_back("phase_error_spread_ps", decimal(lock.spread * 1e12));
+        figures.emplace_back("frequency_error_ppm",   decimal(-lock.slope * 1e6));
+    }
+    if (arguments.has("window_ps"))
+        figures.emplace_back("transistor_cycles", whole(transistor_cycles(cycles, transistor_rule)));
+    figures.emplace_back("phase_error_first_ps", decimal(cycles.front().phase_error * 1e12));
+    figures.emplace_back("phase_error_last_ps",  decimal(cycles.back().phase_error * 1e12));
     return figures;
+}
+
+Figures compare_command(const Arguments& arguments)
+{
+    const int cycles = whole_number("cycles", arguments.number("cycles"), 2);
+    const std::vector<double> model      = read_phase_errors(arguments.text("model"));
+    const std::vector<double> transistor = read_phase_errors(arguments.text("transistor"));
+    const double error = step_response_error(model, transistor, static_cast<std::size_t>(cycles));
+    return {{"model_error_pct", decimal(error)}};
 }
 
 Figures power_command(const Arguments& arguments)
@@ -303,11 +361,13 @@ struct Command {
 };
 
 const std::vector<Command> commands = {
-    {"period", 2, {"threshold", "from", "to"}, period_command},
-    {"lock",   1, {"ref", "fb", "osc", "bb", "n", "threshold", "window_ps", "resolution_ps", "csv"},
-                lock_command},
-    {"power",  1, {"current", "vdd", "from", "to"}, power_command},
-    {"freqs",  2, {"threshold", "windows"}, freqs_command},
+    {"period",  2, {"threshold", "from", "to"}, period_command},
+    {"lock",    1, {"ref", "fb", "osc", "bb", "n", "threshold", "codes", "from", "band_ps",
+                    "run_limit", "window_ps", "resolution_ps", "csv"},
+                 lock_command},
+    {"compare", 0, {"model", "transistor", "cycles"}, compare_command},
+    {"power",   1, {"current", "vdd", "from", "to"}, power_command},
+    {"freqs",   2, {"threshold", "windows"}, freqs_command},
 };
 
 bool asks_for_help(const std::vector<std::string>& args)

@@ -155,43 +155,6 @@ std::vector<Cycle> reference_cycles(const LockEdges& edges, const Trace& bb, dou
     return cycles;
 }
 
-std::size_t lock_cycles(const std::vector<Cycle>& cycles, int n, double window)
-{
-    std::size_t locked = 0;
-    for (auto cycle = cycles.rbegin(); cycle != cycles.rend(); ++cycle) {
-        if (std::fabs(cycle->phase_error) > window || cycle->count != n)
-            break;
-        ++locked;
-    }
-    return locked;
-}
-
-// bb high means fb late (e > 0), so the loop must speed the DCO up.
-std::size_t transistor_cycles(const std::vector<Cycle>& cycles, int n, double resolution)
-{
-    std::size_t good = 0;
-    for (const Cycle& cycle : cycles) {
-        const bool late  = cycle.phase_error > resolution;
-        const bool early = cycle.phase_error < -resolution;
-        if (cycle.count != n || (late && !cycle.bb) || (early && cycle.bb))
-            break;
-        ++good;
-    }
-    return good;
-}
-
-double rms_phase_error(const std::vector<Cycle>& cycles, std::size_t last)
-{
-    if (last == 0 || last > cycles.size())
-        throw Error("rms phase error over " + std::to_string(last) + " of "
-                    + std::to_string(cycles.size()) + " cycles");
-
-    double sum_square = 0.0;
-    for (std::size_t k = cycles.size() - last; k < cycles.size(); ++k)
-        sum_square += cycles[k].phase_error * cycles[k].phase_error;
-    return std::sqrt(sum_square / static_cast<double>(last));
-}
-
 // ------------------------------------------------------------------------
 // Power
 // ------------------------------------------------------------------------

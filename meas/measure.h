@@ -6,6 +6,7 @@
 
 #include "waveform.h"
 
+#include <cmath>
 #include <cstddef>
 #include <vector>
 
@@ -35,16 +36,15 @@ struct LockEdges {
 };
 
 struct Cycle {
-    double time;         // reference rising edge, s
-    double phase_error;  // t_fb - t_ref, s
-    int    count;        // osc rising edges since the previous fb edge
-    bool   bb;           // bb at the next falling reference edge
+    double time;                  // reference rising edge, s
+    double phase_error;           // t_fb - t_ref, s
+    int    count;                 // osc rising edges since the previous fb edge
+    bool   bb;                    // bb at the next falling reference edge
+    bool   tracking  = false;     // filter in its tracking gear when it takes bb
+    double code_step = std::nan("");  // filter word change on taking bb, fine LSB
 };
 
 std::vector<Cycle> reference_cycles(const LockEdges& edges, const Trace& bb, double threshold);
-std::size_t lock_cycles(const std::vector<Cycle>& cycles, int n, double window);
-std::size_t transistor_cycles(const std::vector<Cycle>& cycles, int n, double resolution);
-double rms_phase_error(const std::vector<Cycle>& cycles, std::size_t last);
 
 // Power
 double mean_power(const Trace& current, double vdd, double from, double to);

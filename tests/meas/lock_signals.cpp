@@ -21,7 +21,7 @@ LockSignals lock_signals(const LockRun& run)
         toggles.push_back(rise);
         toggles.push_back(rise + 3e-9);
     }
-    lock.fb = logic(toggles, 40e-12, stop);
+    lock.fb = logic(toggles, run.fb_edge, stop);
 
     // osc rises 1.25 ns after each fb slot and falls 10 ps after the
     // reference edges, so counting falling edges would go wrong.
@@ -49,6 +49,28 @@ LockSignals lock_signals(const LockRun& run)
     lock.bb = logic(toggles, 50e-12, stop);
 
     return lock;
+}
+
+std::vector<meas::CodeRecord> code_records(const LockRun& run)
+{
+    std::vector<meas::CodeRecord> records;
+    double word = 200;
+    for (std::size_t k = 0; k < run.errors.size(); ++k) {
+        if (!run.words.empty())
+            word = run.words[k];
+        else if (k > 0)
+            word += run.bb[k - 1] ? -0.06 : 0.06;
+        const bool tracking = run.tracking.empty() || run.tracking[k];
+        records.push_back(meas::CodeRecord{ref_start + k * ref_period + 1e-9, tracking, word});
+    }
+    return records;
+}
+
+std::vector<meas::Cycle> measure_cycles(const LockRun& run)
+{
+    std::vector<meas::Cycle> cycles = measure_cycles(lock_signals(run));
+    meas::attach_codes(cycles, code_records(run));
+    return cycles;
 }
 
 std::vector<meas::Cycle> measure_cycles(const LockSignals& lock)

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include "lock.h"
 #include "measure.h"
 #include "signals.h"
 
@@ -19,6 +20,9 @@ struct LockRun {
     int                 n            = 8;
     int                 short_cycle  = -1;     // drops one osc pulse before this cycle's fb edge
     double              tail         = 15e-9;  // record after the last reference edge
+    double              fb_edge      = 40e-12;
+    std::vector<bool>   tracking;              // empty: every cycle tracks
+    std::vector<double> words;                 // empty: 0.06 LSB steps against bb
 };
 
 struct LockSignals {
@@ -33,6 +37,10 @@ constexpr double ref_start  = 5e-9;
 
 LockSignals lock_signals(const LockRun& run);
 
+// One record 1 ns after each reference edge
+std::vector<meas::CodeRecord> code_records(const LockRun& run);
+
 std::vector<meas::Cycle> measure_cycles(const LockSignals& lock);
+std::vector<meas::Cycle> measure_cycles(const LockRun& run);
 
 }  // namespace signals

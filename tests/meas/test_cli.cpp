@@ -4,6 +4,7 @@
 
 #include "cli.h"
 #include "harness.h"
+#include "lock.h"
 #include "lock_signals.h"
 #include "signals.h"
 
@@ -97,13 +98,32 @@ std::string write_lock(const std::string& name, int fb_edges)
     const std::string path = scratch(name);
     signals::write_wrdata(path, {"v(ref)", "v(xdut.fb)", "v(xdut.osc)", "v(xdut.bb)"},
                           {lock.ref, lock.fb, lock.osc, lock.bb});
+
+    std::ostringstream codes;
+    codes << "time_s tracking word_lsb\n";
+    codes.precision(12);
+    for (const meas::CodeRecord& record : signals::code_records(run))
+        codes << record.time << ' ' << (record.tracking ? 1 : 0) << ' ' << record.word << '\n';
+    signals::write_text(path + ".codes", codes.str());
     return path;
 }
 
-std::vector<std::string> lock_args(const std::string& path, const std::string& window_ps)
+std::vector<std::string> lock_args(const std::string& path, const std::string& band_ps)
 {
     return {"lock", path, "--ref", "v(ref)", "--fb", "v(xdut.fb)", "--osc", "v(xdut.osc)",
-            "--bb", "v(xdut.bb)", "--n", "8", "--threshold", "0.6", "--window_ps", window_ps};
+            "--bb", "v(xdut.bb)", "--n", "8", "--threshold", "0.6", "--codes", path + ".codes",
+            "--band_ps", band_ps};
+}
+
+std::string write_cycles(const std::string& name, const std::vector<double>& errors_ps)
+{
+    std::ostringstream table;
+    table << "cycle,phase_error_ps\n";
+    for (std::size_t k = 0; k < errors_ps.size(); ++k)
+        table << k << ',' << errors_ps[k] << '\n';
+    const std::string path = scratch(name);
+    signals::write_text(path, table.str());
+    return path;
 }
 
 }  // namespace
@@ -179,59 +199,128 @@ TEST_CASE(cli_lock_figures_and_csv)
 {
     const std::string csv = scratch("lock.csv");
     std::remove(csv.c_str());
-    std::vector<std::string> args = lock_args(write_lock("lock.txt", 12), "50");
-    args.insert(args.end(), {"--csv", csv});
+    std::vector<std::string> args = lock_args(write_lock("lock.txt", 12), "20");
+    args.insert(args.end(), {"--csv", csv, "--window_ps", "200"});
 
+    // The six settled cycles alone show a slope, but the record's slope is
+    // far beyond 60 ppm, so there is no lock.
     const Result result = run(args);
     CHECK(result.status == 0);
     std::map<std::string, double> figures = figures_of(result.out);
-    CHECK(figures.size() == 5);
+    CHECK(figures.size() == 6);
     CHECK(figures["cycles"] == 11);
-    CHECK(figures["lock_cycles"] == 6);
-    CHECK(figures["transistor_cycles"] == 11);
+    CHECK(figures["tracking_cycles"] == 11);
+    CHECK(figures["lock_cycles"] == 0);
+    CHECK(figures.count("phase_error_mean_ps") == 0);
+    CHECK(figures["transistor_cycles"] == 10);
+    CHECK_NEAR(figures["phase_error_first_ps"], -150, 0.01);
     CHECK_NEAR(figures["phase_error_last_ps"], -4, 0.01);
-    CHECK_NEAR(figures["phase_error_rms_locked_ps"], std::sqrt(80.0), 0.01);
 
     std::ifstream file(csv);
     std::string header;
     std::string first;
     std::getline(file, header);
     std::getline(file, first);
-    CHECK(header == "cycle,time_s,phase_error_ps,count,bb");
-    CHECK(contains(first, ",-150.000,8,0"));
+    CHECK(header == "cycle,time_s,phase_error_ps,count,bb,tracking,code_step_lsb");
+    CHECK(contains(first, ",-150.000,8,0,1,0.060000"));
     int rows = 2;
     for (std::string line; std::getline(file, line);)
         ++rows;
     CHECK(rows == 12);
 }
 
-TEST_CASE(cli_lock_without_lock_leaves_rms_out)
+TEST_CASE(cli_lock_from_the_settled_cycles)
 {
-    const Result result = run(lock_args(write_lock("lock_tight.txt", 12), "1"));
+    const std::vector<std::string> args = lock_args(write_lock("lock_from.txt", 12), "20");
+    std::vector<std::string> settled = args;
+    settled.insert(settled.end(), {"--from", "140e-9"});
+
+    const Result result = run(settled);
     CHECK(result.status == 0);
     std::map<std::string, double> figures = figures_of(result.out);
-    CHECK(figures.size() == 4);
-    CHECK(figures["lock_cycles"] == 0);
-    CHECK(figures.count("phase_error_rms_locked_ps") == 0);
+    CHECK(figures.size() == 8);
+    CHECK(figures["cycles"] == 5);
+    CHECK(figures["lock_cycles"] == 5);
+    CHECK_NEAR(figures["phase_error_mean_ps"], 2.4, 0.01);
+    CHECK_NEAR(figures["phase_error_spread_ps"], std::sqrt(61.44), 0.01);
+    CHECK(std::fabs(figures["frequency_error_ppm"]) < 60);
+    CHECK(figures.count("transistor_cycles") == 0);
+
+    std::vector<std::string> tight = settled;
+    tight[tight.size() - 3] = "7";
+    const std::map<std::string, double> none = figures_of(run(tight).out);
+    CHECK(none.at("lock_cycles") == 0);
+    CHECK(none.count("phase_error_spread_ps") == 0);
 }
 
 TEST_CASE(cli_lock_short_record_fails)
 {
-    check_failed(run(lock_args(write_lock("lock_short.txt", 1), "50")), "no reference cycle to measure");
+    check_failed(run(lock_args(write_lock("lock_short.txt", 1), "20")), "no reference cycle to measure");
 }
 
 TEST_CASE(cli_lock_bad_csv_prints_no_figure)
 {
-    std::vector<std::string> args = lock_args(write_lock("lock_csv.txt", 12), "50");
+    std::vector<std::string> args = lock_args(write_lock("lock_csv.txt", 12), "20");
     args.insert(args.end(), {"--csv", scratch("no_such_folder/lock.csv")});
     check_failed(run(args), "cannot write");
 }
 
 TEST_CASE(cli_lock_bad_n_fails)
 {
-    std::vector<std::string> args = lock_args(write_lock("lock_n.txt", 12), "50");
+    std::vector<std::string> args = lock_args(write_lock("lock_n.txt", 12), "20");
     args[11] = "8.5";
-    check_failed(run(args), "--n must be a positive whole number");
+    check_failed(run(args), "--n must be a whole number");
+}
+
+TEST_CASE(cli_lock_codes_must_be_read)
+{
+    const std::string path = write_lock("lock_codes.txt", 12);
+    std::vector<std::string> args = lock_args(path, "20");
+    args[15] = case_file("codes_garbled.txt");
+    check_failed(run(args), "codes_garbled.txt:4: field '2.0x' is not a number");
+    args[15] = case_file("codes_tracking.txt");
+    check_failed(run(args), "row 2: tracking must be 0 or 1");
+    args[15] = case_file("no_such_codes.txt");
+    check_failed(run(args), "no_such_codes.txt: cannot open");
+    args[15] = case_file("clock.txt");
+    check_failed(run(args), "clock.txt:1: no column named time_s");
+    args.erase(args.begin() + 14, args.begin() + 16);
+    check_failed(run(args), "--codes is required");
+}
+
+// ------------------------------------------------------------------------
+// compare
+// ------------------------------------------------------------------------
+
+TEST_CASE(cli_compare_step_responses)
+{
+    const std::string transistor = write_cycles("step_transistor.csv", {20, 19, 18, 17});
+    const std::string model      = write_cycles("step_model.csv", {22, 21, 20, 19, 18});
+    const Result result = run({"compare", "--model", model, "--transistor", transistor, "--cycles", "4"});
+    CHECK(result.status == 0);
+    std::map<std::string, double> figures = figures_of(result.out);
+    CHECK(figures.size() == 1);
+    CHECK_NEAR(figures["model_error_pct"], 10, 1e-6);
+
+    const Result swapped = run({"compare", "--model", transistor, "--transistor", model, "--cycles", "4"});
+    CHECK_NEAR(figures_of(swapped.out)["model_error_pct"], 100.0 * 2 / 22, 1e-6);
+}
+
+TEST_CASE(cli_compare_fails_without_a_full_response)
+{
+    const std::string transistor = write_cycles("short_transistor.csv", {20, 19, 18});
+    const std::string model      = write_cycles("short_model.csv", {22, 21, 20, 19});
+    check_failed(run({"compare", "--model", model, "--transistor", transistor, "--cycles", "4"}),
+                 "the transistor run 3");
+    const std::string unnamed = scratch("unnamed.csv");
+    signals::write_text(unnamed, "cycle,error_ps\n0,20\n1,19\n2,18\n");
+    check_failed(run({"compare", "--model", model, "--transistor", unnamed, "--cycles", "3"}),
+                 "unnamed.csv:1: no column named phase_error_ps");
+    check_failed(run({"compare", "--model", model, "--transistor", case_file("cycles_garbled.csv"),
+                      "--cycles", "3"}),
+                 "cycles_garbled.csv:3: field '-1.2e' is not a number");
+    const std::string flat = write_cycles("flat_transistor.csv", {0.2, 0.1, 0.0});
+    check_failed(run({"compare", "--model", model, "--transistor", flat, "--cycles", "3"}), "no step");
 }
 
 // ------------------------------------------------------------------------
