@@ -2,6 +2,7 @@
 // main.cpp  Command line of the loop model
 // ------------------------------------------------------------------------
 
+#include "design.h"
 #include "loop.h"
 #include "params.h"
 
@@ -62,6 +63,19 @@ int main(int argc, char** argv)
     std::vector<std::string> args(argv + 1, argv + argc);
     if (args.empty())
         return usage();
+
+    if (args[0] == "design") {
+        if (args.size() != 3 || args[1] != "--corner")
+            return usage();
+        try {
+            std::fputs(design_params(args[2]).c_str(), stdout);
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "suitra_model: %s\n", error.what());
+            return 1;
+        }
+        return 0;
+    }
+
 
     std::string params_path;
     unsigned long seed = 1;

@@ -37,8 +37,8 @@ TEST_CASE(dco_noiseless_phase_after_known_time)
     DcoCode code{2, 247, 0, 3};
     settle(dco, code, p);
 
-    double period = 6.6624e-10 + 3.8522e-10 + 8.0254e-13 + 1.6051e-12 + 3.2101e-12
-                  + 1.2841e-11 + 2.5681e-11 + 5.1362e-11 + 1.0272e-10;
+    double period = 6.66253e-10 + 3.85205e-10 + 8.02511e-13 + 1.60502e-12 + 3.21004e-12
+                  + 1.28402e-11 + 2.56804e-11 + 5.13607e-11 + 1.02721e-10;
     CHECK_NEAR(dco.settled_period_s(code), period, 1e-24);
 
     double start = dco.time_s();

@@ -1,0 +1,122 @@
+// ------------------------------------------------------------------------
+// design.cpp  Parameter file from the architecture's design values
+// ------------------------------------------------------------------------
+
+#include "design.h"
+
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+// ------------------------------------------------------------------------
+// Design values
+// ------------------------------------------------------------------------
+
+const double unit_resistance_ohm = 3.2e3;
+const double fixed_c             = 1.67e-12;
+const double coarse_unit_c       = 0.60e-12;
+const double fine_unit_c         = 2.5e-15;
+const double reservoir_c         = 30e-12;
+
+// The typical corner's 800 MHz code, coarse 2 with a fine part of 247.4
+const double operating_c = fixed_c + 2 * coarse_unit_c + 247.4 * fine_unit_c;
+
+struct Corner {
+    const char* name;
+    double      vdd_v;
+    double      rc_scale;
+    double      fll_lag_s;
+};
+
+const Corner corners[] = {
+    {"tt",   1.20, 1.000, 35e-9},
+    {"slow", 1.14, 1.600, 53e-9},
+    {"fast", 1.26, 0.536, 20e-9},
+};
+
+void line(std::string& text, const char* format, ...) __attribute__((format(printf, 2, 3)));
+
+void line(std::string& text, const char* format, ...)
+{
+    char buffer[256];
+    va_list args;
+    va_start(args, format);
+    std::vsnprintf(buffer, sizeof buffer, format, args);
+    va_end(args);
+    text += buffer;
+    text += '\n';
+}
+
+}  // namespace
+
+// period = R_u C_sub k / 8 with k = C_S / (C_S + C_sub), linearised at the
+// operating point: each capacitor adds R_u k^2 / 8 per farad
+std::string design_params(const std::string& corner_name)
+{
+    const Corner* corner = nullptr;
+    for (const Corner& c : corners)
+        if (corner_name == c.name)
+            corner = &c;
+    if (!corner)
+        throw std::runtime_error("no design values for corner " + corner_name);
+
+    double k          = reservoir_c / (reservoir_c + operating_c);
+    double per_farad  = unit_resistance_ohm * k * k / 8.0 * corner->rc_scale;
+    double period_800 = 1.25e-9 * corner->rc_scale;
+    double base       = period_800 - per_farad * (operating_c - fixed_c);
+
+    std::string text;
+    line(text, "# Suitra loop model parameters, %s corner, design values", corner->name);
+    line(text, "# Written by suitra_model design --corner %s (model/design.cpp). These are", corner->name);
+    line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
+    line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
+    line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (section 6)," , k, corner->rc_scale);
+    line(text, "# the FLL lag from its crossover (section 4.1) and the noise budget (section 5).");
+    line(text, "%s", "");
+    line(text, "corner = %s", corner->name);
+    line(text, "vdd_v  = %.2f", corner->vdd_v);
+    line(text, "ref_hz = 50e6");
+    line(text, "%s", "");
+
+    line(text, "# Code to period");
+    line(text, "period_base_s         = %.5e", base);
+    for (int i = 0; i < 5; i++)
+        line(text, "period_coarse_bit%d_s  = %.5e", i, per_farad * coarse_unit_c * (1 << i));
+    for (int i = 0; i < 9; i++)
+        line(text, "period_fine_bit%d_s    = %.5e", i, per_farad * fine_unit_c * (1 << i));
+    line(text, "period_dsm_s          = %.5e", per_farad * fine_unit_c);
+    for (int m = 1; m <= 4; m++)
+        line(text, "trim_ratio_m%d_s_per_s = 1.0", m);
+    line(text, "%s", "");
+
+    // 1%/% open loop, 40 ppm per 1% of supply settled
+    line(text, "# FLL");
+    line(text, "fll_lag_s             = %.3g", corner->fll_lag_s);
+    line(text, "fll_delay_s           = 5e-9");
+    line(text, "fll_start_s           = 3e-6");
+    line(text, "pushing_open_per_v    = %.4g", 0.01 / (0.01 * corner->vdd_v));
+    line(text, "fll_residue_per_v     = %.4g", 40e-6 / (0.01 * corner->vdd_v));
+    line(text, "%s", "");
+
+    // FLL term L = f^2 (4kT gamma + 4kT) / (I_IN V_R df^2) at m = 2, 27 C
+    double kt    = 1.380649e-23 * 300.15;
+    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (250e-6 * 0.40 * 1e12);
+    line(text, "# Noise");
+    line(text, "ring_period_jitter_s        = 0.5e-12");
+    line(text, "ring_flicker_corner_hz      = 1e6");
+    line(text, "fll_phase_noise_dbc_hz_1mhz = %.1f", 10.0 * std::log10(level));
+    line(text, "%s", "");
+
+    line(text, "# Detector and reference");
+    line(text, "bbpfd_offset_s = 0");
+    line(text, "bbpfd_sigma_s  = 1e-12");
+    line(text, "ref_jitter_s   = 1e-12");
+    return text;
+}
+
+}  // namespace model
