@@ -2,16 +2,14 @@
 # rtl.mk  Loop logic build, Icarus tests and behavioural loop
 # ------------------------------------------------------------------------
 
-RTL_SOURCES := $(addprefix $(ROOT)/rtl/,suitra_pkg.sv suitra_reset_sync.sv \
-                 suitra_control.sv suitra_loop_filter.sv suitra_code_fifo.sv \
-                 suitra_code_drive.sv suitra_logic.sv)
+RTL_SOURCES := $(addprefix $(ROOT)/,$(shell cat $(ROOT)/rtl/files.f))
 RTL_BUILD   := $(BUILD)/rtl
 LOGIC_TESTS := $(sort $(wildcard $(ROOT)/tests/logic/*.sv))
 LOGIC_BUILD := $(BUILD)/tests/logic
 LOOP_BUILD  := $(BUILD)/loop_behav
 IVERILOG    := iverilog -g2012
 
-.PHONY: rtl test-logic loop-behav
+.PHONY: rtl test-logic logic-reset logic-lint loop-behav
 
 all: rtl
 test: test-logic
@@ -38,7 +36,7 @@ test-logic:
 	for source in $(LOGIC_TESTS); do \
 	    name=$$(basename $$source .sv); \
 	    log=$(LOGIC_BUILD)/$$name.log; \
-	    if $(IVERILOG) -s $$name -o $(LOGIC_BUILD)/$$name.vvp $(RTL_SOURCES) $$source > $$log 2>&1 \
+	    if $(IVERILOG) -I $(ROOT)/tests/logic -s $$name -o $(LOGIC_BUILD)/$$name.vvp $(RTL_SOURCES) $$source > $$log 2>&1 \
 	       && vvp -n $(LOGIC_BUILD)/$$name.vvp >> $$log 2>&1; then :; else \
 	        echo "FAIL $$name: did not run to the end" >> $$log; \
 	    fi; \
@@ -48,6 +46,24 @@ test-logic:
 	done; \
 	echo "$$passed passed, $$failed failed"; \
 	test $$failed -eq 0
+
+# ------------------------------------------------------------------------
+# Sign-off reset test and lint
+# ------------------------------------------------------------------------
+
+# Prints only the count of outputs that were ever unknown after reset.
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	@$(IVERILOG) -I $(ROOT)/tests/logic -s reset_known -o $(LOGIC_BUILD)/reset_known.vvp \
+	    $(RTL_SOURCES) $(ROOT)/tests/logic/reset_known.sv > $(LOGIC_BUILD)/reset_known.log 2>&1 \
+	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }
+	@vvp -n $(LOGIC_BUILD)/reset_known.vvp >> $(LOGIC_BUILD)/reset_known.log 2>&1 \
+	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }
+	@grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset_known.log \
+	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }
+
+logic-lint:
+	verilator --lint-only -Wall --top-module suitra_logic $(RTL_SOURCES)
 
 # ------------------------------------------------------------------------
 # Behavioural closed loop

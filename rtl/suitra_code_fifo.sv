@@ -11,7 +11,7 @@ module suitra_code_fifo
     {RESET_COARSE, RESET_TRIM, RESET_FINE, {FRACTION_BITS{1'b0}}}
 )
 (
-  // Write side, ref
+  // Write side, falling ref edge
   input  logic                  write_clk,
   input  logic                  write_rst_n,
   input  logic [ENTRY_BITS-1:0] write_data,
@@ -30,7 +30,8 @@ module suitra_code_fifo
   logic [1:0]            write_index;
   logic [1:0]            write_gray;
 
-  always_ff @(posedge write_clk or negedge write_rst_n) begin
+  // Written on the falling ref edge, where the filter takes bb
+  always_ff @(negedge write_clk or negedge write_rst_n) begin
     if (!write_rst_n) begin
       for (int i = 0; i < 4; i++)
         entries[i] <= START_ENTRY;

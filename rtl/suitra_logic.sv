@@ -41,12 +41,6 @@ module suitra_logic
   output logic        mon_fail
 );
 
-  assign lock      = 1'b0;
-  assign cal_fail  = 1'b0;
-  assign trim_done = 1'b0;
-  assign mon_valid = 1'b0;
-  assign mon_fail  = 1'b0;
-
   // ----------------------------------------------------------------------
   // Resets
   // ----------------------------------------------------------------------
@@ -67,67 +61,195 @@ module suitra_logic
   );
 
   // ----------------------------------------------------------------------
-  // Registers and sequencer
+  // Registers
   // ----------------------------------------------------------------------
 
-  logic [4:0] preset_coarse;
-  logic [3:0] preset_trim;
-  logic [8:0] preset_fine;
-  logic [7:0] kp;
-  logic [7:0] ki;
-  logic       shift_enable;
-  logic [5:0] run_length;
-  logic [2:0] first_gear;
+  logic        enable;
+  logic        auto_trim;
+  logic        monitor_enable;
+  logic        hold;
+  logic        restart_request;
+  logic        out_override;
+  logic        search;
+  logic        polarity;
+  logic [2:0]  boost;
+  logic [9:0]  nref;
+  logic [5:0]  run_limit;
+  logic [7:0]  kp;
+  logic [7:0]  ki;
+  logic [4:0]  preset_coarse;
+  logic [3:0]  preset_trim;
+  logic [1:0]  rsel_value;
+  logic        rsel_override;
+  logic [3:0]  gear_length;
+  logic [8:0]  preset_fine;
+  logic [2:0]  first_gear;
+  logic [3:0]  settle;
+  logic [8:0]  preset_hop;
+  logic [7:0]  power_wait;
+
+  logic        loss;
+  logic        hop_found;
+  logic [8:0]  hop_size;
+  logic [4:0]  loop_coarse;
+  logic [3:0]  loop_trim;
+  logic [8:0]  fine_integer;
+  logic [15:0] monitor_count;
+  logic [9:0]  noise_count;
+  logic [3:0]  state;
+
+  suitra_registers #(
+    .START_COARSE (START_COARSE),
+    .START_TRIM   (START_TRIM),
+    .START_FINE   (START_FINE)
+  ) registers (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_write       (reg_write),
+    .reg_rdata       (reg_rdata),
+    .enable          (enable),
+    .n               (n),
+    .auto_trim       (auto_trim),
+    .monitor_enable  (monitor_enable),
+    .hold            (hold),
+    .restart_request (restart_request),
+    .out_override    (out_override),
+    .search          (search),
+    .polarity        (polarity),
+    .boost           (boost),
+    .nref            (nref),
+    .run_limit       (run_limit),
+    .kp              (kp),
+    .ki              (ki),
+    .preset_coarse   (preset_coarse),
+    .preset_trim     (preset_trim),
+    .rsel_value      (rsel_value),
+    .rsel_override   (rsel_override),
+    .gear_length     (gear_length),
+    .preset_fine     (preset_fine),
+    .first_gear      (first_gear),
+    .settle          (settle),
+    .preset_hop      (preset_hop),
+    .power_wait      (power_wait),
+    .lock            (lock),
+    .loss_event      (loss),
+    .cal_fail        (cal_fail),
+    .trim_done       (trim_done),
+    .mon_valid       (mon_valid),
+    .mon_fail        (mon_fail),
+    .hop_found       (hop_found),
+    .hop_size        (hop_size),
+    .live_coarse     (loop_coarse),
+    .live_trim       (loop_trim),
+    .live_fine       (fine_integer),
+    .live_rsel       (rsel),
+    .monitor_count   (monitor_count),
+    .noise_count     (noise_count),
+    .state           (state)
+  );
+
+  // ----------------------------------------------------------------------
+  // Detector samples
+  // ----------------------------------------------------------------------
+
+  // bb settles within 1 ns of the later input edge. The filter takes it
+  // on the falling ref edge directly, and these flip-flops keep that
+  // sample and the one before for the searches and N_CNT.
+  logic bb_fall;
+  logic bb_before;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bb_fall   <= 1'b0;
+      bb_before <= 1'b0;
+    end else begin
+      bb_fall   <= bb;
+      bb_before <= bb_fall;
+    end
+  end
+
+  // ----------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------
+
+  logic [8:0] start_fine;
+  logic [7:0] run_length;
+  logic       hop_up;
+  logic       hop_down;
   logic       filter_run;
   logic [2:0] filter_gear;
   logic       filter_average;
   logic       filter_load;
+  logic       lock_clear;
+  logic       lock_enable;
+  logic       noise_done;
 
-  suitra_control #(
+  suitra_sequencer #(
     .START_COARSE (START_COARSE),
     .START_TRIM   (START_TRIM),
     .START_FINE   (START_FINE)
-  ) control (
-    .clk            (ref_clk),
-    .rst_n          (ref_rst_n),
-    .reg_addr       (reg_addr),
-    .reg_wdata      (reg_wdata),
-    .reg_write      (reg_write),
-    .reg_rdata      (reg_rdata),
-    .n              (n),
-    .rsel           (rsel),
-    .restart        (restart),
-    .analog_en      (analog_en),
-    .out_en         (out_en),
-    .preset_coarse  (preset_coarse),
-    .preset_trim    (preset_trim),
-    .preset_fine    (preset_fine),
-    .kp             (kp),
-    .ki             (ki),
-    .shift_enable   (shift_enable),
-    .run_length     (run_length),
-    .first_gear     (first_gear),
-    .filter_run     (filter_run),
-    .filter_gear    (filter_gear),
-    .filter_average (filter_average),
-    .filter_load    (filter_load)
+  ) sequencer (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .enable          (enable),
+    .hold            (hold),
+    .restart_request (restart_request),
+    .search          (search),
+    .auto_trim       (auto_trim),
+    .polarity        (polarity),
+    .out_override    (out_override),
+    .nref            (nref),
+    .preset_coarse   (preset_coarse),
+    .preset_trim     (preset_trim),
+    .preset_fine     (preset_fine),
+    .preset_hop      (preset_hop),
+    .settle          (settle),
+    .power_wait      (power_wait),
+    .first_gear      (first_gear),
+    .gear_length     (gear_length),
+    .bb_sample       (bb_fall),
+    .run_length      (run_length),
+    .run_limit       (run_limit),
+    .fine_integer    (fine_integer),
+    .lock            (lock),
+    .loss            (loss),
+    .noise_count     (noise_count),
+    .noise_done      (noise_done),
+    .state           (state),
+    .coarse          (loop_coarse),
+    .trim            (loop_trim),
+    .start_fine      (start_fine),
+    .restart         (restart),
+    .out_en          (out_en),
+    .cal_fail        (cal_fail),
+    .trim_done       (trim_done),
+    .hop_size        (hop_size),
+    .hop_found       (hop_found),
+    .hop_up          (hop_up),
+    .hop_down        (hop_down),
+    .filter_run      (filter_run),
+    .filter_gear     (filter_gear),
+    .filter_average  (filter_average),
+    .filter_load     (filter_load),
+    .lock_clear      (lock_clear),
+    .lock_enable     (lock_enable)
   );
 
-  // ----------------------------------------------------------------------
-  // Detector sampling
-  // ----------------------------------------------------------------------
+  assign analog_en = enable;
 
-  // bb settles within 1 ns of the later input edge and is sampled on the
-  // falling ref edge. The filter takes that sample on the next rising edge,
-  // so the detector's arbiter and this flip-flop resolve metastability
-  // ahead of the arithmetic with half a reference period to spare.
-  logic bb_fall;
-
-  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      bb_fall <= 1'b0;
+  always_comb begin
+    if (rsel_override)
+      rsel = rsel_value;
+    else if (n <= 5'd9)
+      rsel = 2'd0;
+    else if (n <= 5'd11)
+      rsel = 2'd1;
+    else if (n <= 5'd13)
+      rsel = 2'd2;
     else
-      bb_fall <= bb;
+      rsel = 2'd3;
   end
 
   // ----------------------------------------------------------------------
@@ -139,19 +261,71 @@ module suitra_logic
   suitra_loop_filter filter (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
-    .bb           (bb_fall),
+    .bb           (bb),
     .run          (filter_run),
     .gear         (filter_gear),
-    .first_gear   (first_gear),
     .average      (filter_average),
     .load         (filter_load),
-    .shift_enable (shift_enable),
-    .run_length   (run_length),
-    .coarse       (preset_coarse),
-    .preset_fine  (preset_fine),
+    .boost        (boost),
+    .run_limit    (run_limit),
+    .coarse       (loop_coarse),
+    .start_fine   (start_fine),
     .kp           (kp),
     .ki           (ki),
-    .word         (loop_word)
+    .hop_up       (hop_up),
+    .hop_down     (hop_down),
+    .hop_size     (hop_size),
+    .word         (loop_word),
+    .fine_integer (fine_integer),
+    .run_length   (run_length)
+  );
+
+  // ----------------------------------------------------------------------
+  // Lock, monitor and N_CNT
+  // ----------------------------------------------------------------------
+
+  logic [15:0] tap8_count;
+
+  suitra_tap8_count tap8_counter (
+    .tap8_clk   (tap8_clk),
+    .tap8_rst_n (tap8_rst_n),
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .count      (tap8_count)
+  );
+
+  suitra_lock_detect lock_detect (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .clear      (lock_clear),
+    .enable     (lock_enable),
+    .n          (n),
+    .run_limit  (run_limit),
+    .run_length (run_length),
+    .tap8_count (tap8_count),
+    .lock       (lock),
+    .loss       (loss)
+  );
+
+  suitra_monitor monitor (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .enable        (monitor_enable && out_en),
+    .n             (n),
+    .tap8_count    (tap8_count),
+    .monitor_count (monitor_count),
+    .mon_valid     (mon_valid),
+    .mon_fail      (mon_fail)
+  );
+
+  suitra_noise_count noise (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .enable      (lock_enable),
+    .bb_now      (bb_fall),
+    .bb_before   (bb_before),
+    .noise_count (noise_count),
+    .done        (noise_done)
   );
 
   // ----------------------------------------------------------------------
@@ -165,7 +339,7 @@ module suitra_logic
   ) fifo (
     .write_clk   (ref_clk),
     .write_rst_n (ref_rst_n),
-    .write_data  ({preset_coarse, preset_trim, loop_word}),
+    .write_data  ({loop_coarse, loop_trim, loop_word}),
     .read_clk    (tap8_clk),
     .read_rst_n  (tap8_rst_n),
     .read_data   (tap8_entry)

@@ -12,22 +12,31 @@ module suitra_loop_filter
   input  logic                 bb,
   input  logic                 run,
   input  logic [2:0]           gear,
-  input  logic [2:0]           first_gear,
   input  logic                 average,
   input  logic                 load,
-  input  logic                 shift_enable,
-  input  logic [5:0]           run_length,
+  input  logic [2:0]           boost,
+  input  logic [5:0]           run_limit,
   input  logic [4:0]           coarse,
-  input  logic [8:0]           preset_fine,
+  input  logic [8:0]           start_fine,
   input  logic [7:0]           kp,
   input  logic [7:0]           ki,
-  output logic [WORD_BITS-1:0] word
+  input  logic                 hop_up,
+  input  logic                 hop_down,
+  input  logic [8:0]           hop_size,
+  output logic [WORD_BITS-1:0] word,
+  output logic [8:0]           fine_integer,
+  output logic [7:0]           run_length
 );
 
-  // The integrator and the sums carry 28 fraction bits of a fine LSB.
+  // The integrator holds the fine code itself with 28 fraction bits.
   localparam int SCALE = 28;
 
+  localparam logic signed [39:0] FINE_TOP = (40'sd512 <<< SCALE) - 40'sd1;
+
+  // ----------------------------------------------------------------------
   // Gain normalisation
+  // ----------------------------------------------------------------------
+
   // C_sub(coarse) at mid fine in units of c_f is 680 + 240 coarse + 256, and
   // kp, ki are given per 1024 c_f, so K_P and K_I scale with C_sub and
   // K_P beta is the same in every band.
@@ -35,43 +44,37 @@ module suitra_loop_filter
   logic [21:0] kp_scaled;
   logic [21:0] ki_scaled;
 
-  assign csub      = 14'd936 + 14'd240 * coarse;
+  assign csub      = 14'd936 + 14'd240 * 14'(coarse);
   assign kp_scaled = kp * csub;
   assign ki_scaled = ki * csub;
 
   // ----------------------------------------------------------------------
-  // Gain shift
+  // Run length and K_I boost
   // ----------------------------------------------------------------------
 
-  // A run of equal decisions longer than the limit cycle makes means a
-  // frequency step, so the first gear's gains act until bb reverses. The
-  // integrator then overshoots by about the step, and the mean of its
-  // values at the start and the end of the run is loaded instead.
+  // A run far beyond the in-lock limit in tracking means a frequency step
+  // (a supply step through the FLL's residue). K_I alone is raised until bb
+  // reverses, because raising K_P as well starts a limit cycle.
   logic       bb_last;
-  logic [5:0] run_count;
-  logic [5:0] run_next;
-  logic       shifted;
-  logic       shifted_last;
-  logic [2:0] active_gear;
+  logic [7:0] run_next;
+  logic [7:0] boost_run;
+  logic       boosted;
 
-  assign run_next    = (bb != bb_last) ? 6'd1 : (run_count == 6'd63) ? run_count
-                                                                    : run_count + 6'd1;
-  assign shifted     = shift_enable && run_length != 6'd0 && run_next >= run_length;
-  assign active_gear = (shifted && first_gear > gear) ? first_gear : gear;
+  assign run_next  = (bb != bb_last) ? 8'd1 : (run_length == 8'd255) ? run_length
+                                                                    : run_length + 8'd1;
+  assign boost_run = 8'(run_limit) << BOOST_RUN_SHIFT;
+  assign boosted   = gear == 3'd0 && boost != 3'd0 && run_limit != 6'd0 && run_next >= boost_run;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bb_last      <= 1'b0;
-      run_count    <= 6'd0;
-      shifted_last <= 1'b0;
+      bb_last    <= 1'b0;
+      run_length <= 8'd0;
     end else if (!run) begin
-      bb_last      <= 1'b0;
-      run_count    <= 6'd0;
-      shifted_last <= 1'b0;
+      bb_last    <= 1'b0;
+      run_length <= 8'd0;
     end else begin
-      bb_last      <= bb;
-      run_count    <= run_next;
-      shifted_last <= shifted;
+      bb_last    <= bb;
+      run_length <= run_next;
     end
   end
 
@@ -84,8 +87,8 @@ module suitra_loop_filter
   logic signed [39:0] kp_step;
   logic signed [39:0] ki_step;
 
-  assign kp_step = 40'(kp_scaled) <<< (6 + active_gear);
-  assign ki_step = 40'(ki_scaled) <<< (2 * active_gear);
+  assign kp_step = 40'(kp_scaled) <<< (6 + gear);
+  assign ki_step = 40'(ki_scaled) <<< (2 * gear + (boosted ? boost : 3'd0));
 
   // ----------------------------------------------------------------------
   // Integrator
@@ -94,85 +97,73 @@ module suitra_loop_filter
   // At a gear change the integrator starts from its mean over the last
   // cycles of the previous gear rather than from a point of its limit
   // cycle, so the next gear's K_P can hold the frequency error left over.
-  logic signed [39:0]             integral;
   logic signed [39+BOXCAR_BITS:0] boxcar_sum;
   logic signed [39:0]             boxcar_mean;
-  logic signed [40:0]             shift_sum;
-  logic signed [39:0]             shift_start;
+  logic signed [39:0]             integral;
   logic signed [39:0]             integral_base;
+  logic signed [39:0]             hop_step;
 
   assign boxcar_mean = 40'(boxcar_sum >>> BOXCAR_BITS);
-  assign shift_sum   = 41'(shift_start) + 41'(integral);
+  assign hop_step    = 40'(hop_size) <<< SCALE;
 
   always_comb begin
-    if (load)
-      integral_base = boxcar_mean;
-    else if (shifted_last && !shifted)
-      integral_base = 40'(shift_sum >>> 1);
-    else
-      integral_base = integral;
+    integral_base = load ? boxcar_mean : integral;
+    if (hop_up)
+      integral_base = integral_base - hop_step;
+    else if (hop_down)
+      integral_base = integral_base + hop_step;
   end
 
   // bb high means the DCO is late, so capacitance must go down
   logic signed [39:0] integral_sum;
-  logic signed [39:0] integral_low;
-  logic signed [39:0] integral_high;
   logic signed [39:0] integral_next;
+  logic signed [39:0] total_raw;
+
+  // Only the word's bits of the clamped sum are used
+  /* verilator lint_off UNUSEDSIGNAL */
   logic signed [39:0] total;
-  logic signed [39:0] total_high;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  assign integral_sum  = bb ? integral_base - ki_step : integral_base + ki_step;
-  assign integral_low  = -(40'(preset_fine) <<< SCALE);
-  assign integral_high = (40'(10'd512 - preset_fine) <<< SCALE) - 40'sd1;
-  assign total_high    = (40'sd512 <<< SCALE) - 40'sd1;
+  assign integral_sum = bb ? integral_base - ki_step : integral_base + ki_step;
 
-  // Integrator held within the fine range
   always_comb begin
-    if (integral_sum < integral_low)
-      integral_next = integral_low;
-    else if (integral_sum > integral_high)
-      integral_next = integral_high;
+    if (integral_sum < 0)
+      integral_next = 40'sd0;
+    else if (integral_sum > FINE_TOP)
+      integral_next = FINE_TOP;
     else
       integral_next = integral_sum;
   end
 
-  // Output word
-  logic signed [39:0] total_raw;
-
-  assign total_raw = (40'(preset_fine) <<< SCALE) + integral_next
-                   + (bb ? -kp_step : kp_step);
+  assign total_raw = bb ? integral_next - kp_step : integral_next + kp_step;
 
   always_comb begin
     if (!run)
-      total = 40'(preset_fine) <<< SCALE;
+      total = 40'(start_fine) <<< SCALE;
     else if (total_raw < 0)
       total = 40'sd0;
-    else if (total_raw > total_high)
-      total = total_high;
+    else if (total_raw > FINE_TOP)
+      total = FINE_TOP;
     else
       total = total_raw;
   end
 
-  assign word = total[SCALE+8 : SCALE-FRACTION_BITS];
+  assign word         = total[SCALE+8 : SCALE-FRACTION_BITS];
+  assign fine_integer = integral[SCALE+8 : SCALE];
 
-  // Integrator and boxcar, cleared while the filter is stopped
-  always_ff @(posedge clk or negedge rst_n) begin
+  // bb is taken on the falling ref edge that samples it, half a cycle
+  // after the detector settles, so the arithmetic has that half cycle.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integral    <= 40'sd0;
-      boxcar_sum  <= '0;
-      shift_start <= 40'sd0;
+      integral   <= 40'sd0;
+      boxcar_sum <= '0;
     end else if (!run) begin
-      integral    <= 40'sd0;
-      boxcar_sum  <= '0;
-      shift_start <= 40'sd0;
+      integral   <= 40'(start_fine) <<< SCALE;
+      boxcar_sum <= '0;
     end else begin
       integral <= integral_next;
-      if (shifted && !shifted_last)
-        shift_start <= integral;
       if (!average)
         boxcar_sum <= '0;
-      else if (load)
-        boxcar_sum <= (BOXCAR_BITS+40)'(integral_next);
       else
         boxcar_sum <= boxcar_sum + (BOXCAR_BITS+40)'(integral_next);
     end
