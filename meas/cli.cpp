@@ -39,7 +39,8 @@ period FILE SIGNAL --threshold V [--from S] [--to S]
                                jitter, never random jitter.
 
 lock FILE --ref NAME --fb NAME --osc NAME --bb NAME --n N --threshold V
-          --codes CODES [--from S] [--band_ps B] [--run_limit R]
+          --codes CODES [--fb_threshold V] [--from S] [--band_ps B]
+          [--run_limit R]
           [--window_ps W] [--resolution_ps R] [--csv OUT]
     cycles                     reference cycles measured
     tracking_cycles            cycles whose bb the tracking gear took
@@ -53,8 +54,9 @@ lock FILE --ref NAME --fb NAME --osc NAME --bb NAME --n N --threshold V
     phase_error_first_ps       e of the first cycle
     phase_error_last_ps        e of the last cycle
 
-    Each reference rising edge after the first fb rising edge and after
-    --from is a cycle. Its phase error e is t_fb - t_ref for the nearest fb
+    fb crosses --fb_threshold where given, for example a behavioural phase
+    signal that rises through 0. Each reference rising edge after the first
+    fb rising edge and after --from is a cycle. Its phase error e is t_fb - t_ref for the nearest fb
     rising edge, so a positive e means fb is late. The osc rising edges are
     counted from the previous fb edge to that one. bb is read at the next
     falling reference edge, and must be high when e > R (5 ps by default)
@@ -237,6 +239,7 @@ Figures lock_command(const Arguments& arguments)
     const std::string& osc  = arguments.text("osc");
     const std::string& bb   = arguments.text("bb");
     const double threshold  = arguments.number("threshold");
+    const double fb_level   = arguments.number("fb_threshold", threshold);
     const double from       = arguments.number("from", -HUGE_VAL);
 
     LockRule lock_rule;
@@ -256,7 +259,7 @@ Figures lock_command(const Arguments& arguments)
     LockEdges edges;
     edges.ref_rise = rising_edges(ref_trace, threshold);
     edges.ref_fall = falling_edges(ref_trace, threshold);
-    edges.fb_rise  = rising_edges(wave.trace(fb), threshold);
+    edges.fb_rise  = rising_edges(wave.trace(fb), fb_level);
     edges.osc_rise = rising_edges(wave.trace(osc), threshold);
 
     std::vector<Cycle> cycles = reference_cycles(edges, wave.trace(bb), threshold);
@@ -362,7 +365,7 @@ struct Command {
 
 const std::vector<Command> commands = {
     {"period",  2, {"threshold", "from", "to"}, period_command},
-    {"lock",    1, {"ref", "fb", "osc", "bb", "n", "threshold", "codes", "from", "band_ps",
+    {"lock",    1, {"ref", "fb", "osc", "bb", "n", "threshold", "codes", "fb_threshold", "from", "band_ps",
                     "run_limit", "window_ps", "resolution_ps", "csv"},
                  lock_command},
     {"compare", 0, {"model", "transistor", "cycles"}, compare_command},

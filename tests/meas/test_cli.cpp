@@ -253,6 +253,18 @@ TEST_CASE(cli_lock_from_the_settled_cycles)
     CHECK(none.count("phase_error_spread_ps") == 0);
 }
 
+TEST_CASE(cli_lock_fb_threshold_of_its_own)
+{
+    // A quarter of the way up a 40 ps edge is 10 ps early.
+    std::vector<std::string> args = lock_args(write_lock("lock_level.txt", 12), "20");
+    args.insert(args.end(), {"--fb_threshold", "0.3"});
+    const Result result = run(args);
+    CHECK(result.status == 0);
+    std::map<std::string, double> figures = figures_of(result.out);
+    CHECK_NEAR(figures["phase_error_first_ps"], -160, 0.01);
+    CHECK_NEAR(figures["phase_error_last_ps"], -14, 0.01);
+}
+
 TEST_CASE(cli_lock_short_record_fails)
 {
     check_failed(run(lock_args(write_lock("lock_short.txt", 1), "20")), "no reference cycle to measure");
