@@ -1,4 +1,4 @@
-Ring oscillator frequency range and start-up over rsel and vgp
+Ring oscillator frequency range and start-up over rsel and vctl
 * ------------------------------------------------------------------------
 * ring.sp  Ring frequency range and power-up start
 * ------------------------------------------------------------------------
@@ -12,8 +12,8 @@ Ring oscillator frequency range and start-up over rsel and vgp
 * power-up start at that control voltage.
 vsup vdd 0 pwl(0 0 1n {vdd})
 
-vctl vgpset 0 0.6
-rctl vgpset vgp 2k                        $ integrator output resistance
+vamp ampout 0 0.6
+ramp ampout vctl 2k                       $ amplifier output resistance
 
 vsel1 rsel1set 0 0
 vsel0 rsel0set 0 0
@@ -23,7 +23,7 @@ rsel0 rsel0set rsel0 1k
 * ------------------------------------------------------------------------
 * Ring and its load
 * ------------------------------------------------------------------------
-xdut vdd 0 vgp vgn rsel1 rsel0 osc ring
+xdut vdd 0 vctl rsel1 rsel0 osc ring
 
 * wire estimate to div2, the fb retime flip-flop and outbuf
 xwire osc 0 cparasitic c=20f
@@ -60,11 +60,11 @@ foreach sel 0 1 2 3
 
   foreach step 0 1 2 3 4 5 6
     let vg = 0.15 + $step*(vsupply - 0.3)/6
-    alter vctl dc = $&vg
+    alter vamp dc = $&vg
 
     * Slow points get a longer run for six edges and a coarser step that
     * still gives more than 50 steps a cycle below 1 GHz.
-    if vg < 0.5
+    if vg > 0.5
       tran 10p 30n 0 10p
     else
       tran 15p 100n 0 15p
@@ -88,7 +88,7 @@ foreach sel 0 1 2 3
     destroy all
   end
 
-  echo rsel $sel MHz at vgp from 0.15 V to vdd - 0.15 V in six steps: $row
+  echo rsel $sel MHz at vctl from 0.15 V to vdd - 0.15 V in six steps: $row
 end
 
 * A stopped ring fails both rows.

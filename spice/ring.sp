@@ -2,15 +2,21 @@
 * ring.sp  Three-stage current-starved ring oscillator
 * ------------------------------------------------------------------------
 
-.subckt ring vdd vss vgp vgn rsel1 rsel0 osc
+.subckt ring vdd vss vctl rsel1 rsel0 osc
 
 * ------------------------------------------------------------------------
-* NMOS bias replica
+* Control transconductor and starve bias
 * ------------------------------------------------------------------------
-* Half a starve unit on each side, so every NMOS starve unit carries twice
-* the replica current, as its PMOS partner does.
-xrepp  vgn vgp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2
-xrepn  vgn vgn vss vss sg13_lv_nmos w=1u l=0.26u
+* vctl sets a current through rhigh, and the PMOS diode turns it into vgp
+* referenced to vdd, so a supply step leaves V_SG of the starve devices
+* unchanged. vgn copies the same current down to vss.
+xgm    vgp  vctl sgm  vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrdeg  sgm  vss  vss rhigh w=1u l=2u
+xdiop  vgp  vgp  vdd  vdd sg13_lv_pmos w=4u l=0.26u ng=4
+xcgp   vdd  vgp  cap_cmim w=11.5u l=11.5u
+xrepp  vgn  vgp  vdd  vdd sg13_lv_pmos w=4u l=0.26u ng=4
+xrepn  vgn  vgn  vss  vss sg13_lv_nmos w=2u l=0.26u ng=2
+xcgn   vgn  vss  cap_cmim w=8.2u l=8.2u
 
 * ------------------------------------------------------------------------
 * Range select
