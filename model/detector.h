@@ -26,6 +26,10 @@ public:
     Decision ref_edge(double time_s);
     Decision fb_edge(double time_s);
 
+    // Drops both flags, as a detector cleared while the counter is held
+    // would. The bbpfd has no such input, so only what-if runs use it.
+    void clear() { ref_flag_ = fb_flag_ = false; }
+
     bool   bb() const { return bb_; }
     double last_error_s() const { return last_error_s_; }
 

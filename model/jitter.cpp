@@ -164,4 +164,60 @@ double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz)
     return std::sqrt(sum);
 }
 
+// ------------------------------------------------------------------------
+// Tone fit
+// ------------------------------------------------------------------------
+
+double Tone::amplitude() const
+{
+    return std::hypot(sine, cosine);
+}
+
+Tone fit_tone(const std::vector<double>& time_s, const std::vector<double>& value,
+              double frequency_hz, double start_s)
+{
+    const int size = 4;
+    size_t count = time_s.size();
+    if (count < 8 || value.size() != count)
+        throw std::runtime_error("tone fit needs at least 8 points");
+    double middle = 0.5 * (time_s.front() + time_s.back());
+    double span   = time_s.back() - time_s.front();
+
+    // Normal equations
+    double matrix[size][size + 1] = {};
+    for (size_t i = 0; i < count; i++) {
+        double angle = 2.0 * M_PI * frequency_hz * (time_s[i] - start_s);
+        double basis[size] = {std::sin(angle), std::cos(angle), 1.0,
+                              (time_s[i] - middle) / span};
+        for (int r = 0; r < size; r++) {
+            for (int c = 0; c < size; c++)
+                matrix[r][c] += basis[r] * basis[c];
+            matrix[r][size] += basis[r] * value[i];
+        }
+    }
+
+    // Gauss-Jordan with partial pivoting
+    for (int column = 0; column < size; column++) {
+        int pivot = column;
+        for (int r = column + 1; r < size; r++)
+            if (std::fabs(matrix[r][column]) > std::fabs(matrix[pivot][column]))
+                pivot = r;
+        for (int c = 0; c <= size; c++)
+            std::swap(matrix[column][c], matrix[pivot][c]);
+        if (matrix[column][column] == 0.0)
+            throw std::runtime_error("tone fit is singular");
+        for (int r = 0; r < size; r++) {
+            if (r == column)
+                continue;
+            double factor = matrix[r][column] / matrix[column][column];
+            for (int c = column; c <= size; c++)
+                matrix[r][c] -= factor * matrix[column][c];
+        }
+    }
+    Tone tone;
+    tone.sine   = matrix[0][size] / matrix[0][0];
+    tone.cosine = matrix[1][size] / matrix[1][1];
+    return tone;
+}
+
 }  // namespace model

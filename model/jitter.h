@@ -39,4 +39,14 @@ Spectrum error_spectrum(const std::vector<double>& error_s, double step_s, int s
 // rms of the density integrated from low_hz to high_hz
 double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz);
 
+// Least-squares fit of a sin(w (t - start)) + b cos(w (t - start)) with an
+// offset and a slope, for the response to a known sinusoid
+struct Tone {
+    double sine   = 0.0;
+    double cosine = 0.0;
+    double amplitude() const;
+};
+Tone fit_tone(const std::vector<double>& time_s, const std::vector<double>& value,
+              double frequency_hz, double start_s);
+
 }  // namespace model

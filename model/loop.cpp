@@ -22,9 +22,9 @@ const double reset_release_s = 100e-9;
 
 double Reference::modulation_s(double time_s) const
 {
-    if (modulation_s_ == 0.0)
+    if (modulation_s_ == 0.0 || time_s < modulation_start_)
         return 0.0;
-    return modulation_s_ * std::sin(2.0 * M_PI * modulation_hz_ * time_s);
+    return modulation_s_ * std::sin(2.0 * M_PI * modulation_hz_ * (time_s - modulation_start_));
 }
 
 double Reference::rise_s(std::int64_t index)
@@ -43,7 +43,8 @@ Loop::Loop(const Params& params, const LoopOptions& options)
       random_(options.seed),
       reference_(params, random_, options.noise),
       dco_(params, random_, options.noise),
-      detector_(params, random_)
+      detector_(params, random_),
+      clear_on_restart_(options.clear_detector_on_restart)
 {
     logic_.set_reset(true);
     at(reset_release_s, [this] { logic_.set_reset(false); });
@@ -118,6 +119,8 @@ void Loop::ref_rise()
         bool bb = decision.bb;
         at(decision.time_s, [this, bb] { logic_.set_bb(bb); });
     }
+    if (clear_on_restart_ && !divider_.counting())
+        detector_.clear();
 
     logic_.ref_edge(true);
     follow_outputs();
@@ -170,6 +173,7 @@ void Loop::follow_outputs()
     const LogicOutputs& out = logic_.outputs();
     divider_.set_n(out.n);
     divider_.set_restart(out.restart);
+
 
     if (out.code != logic_code_) {
         logic_code_ = out.code;

@@ -26,10 +26,12 @@ public:
         : period_s_(1.0 / params.ref_hz), jitter_s_(noise ? params.ref_jitter_s : 0.0),
           random_(random) {}
 
-    void set_modulation(double amplitude_s, double frequency_hz)
+    // Starts at zero phase at start_s
+    void set_modulation(double amplitude_s, double frequency_hz, double start_s)
     {
-        modulation_s_  = amplitude_s;
-        modulation_hz_ = frequency_hz;
+        modulation_s_     = amplitude_s;
+        modulation_hz_    = frequency_hz;
+        modulation_start_ = start_s;
     }
 
     double period_s() const { return period_s_; }
@@ -44,6 +46,7 @@ private:
     double  start_s_       = 5e-9;
     double  modulation_s_  = 0.0;
     double  modulation_hz_ = 0.0;
+    double  modulation_start_ = 0.0;
 };
 
 struct FbEdge {
@@ -54,6 +57,7 @@ struct FbEdge {
 struct LoopOptions {
     std::uint64_t seed  = 1;
     bool          noise = true;
+    bool          clear_detector_on_restart = false;
 };
 
 class Loop {
@@ -73,6 +77,7 @@ public:
     const Params& params() const { return params_; }
     Random&       random() { return random_; }
     Reference&    reference() { return reference_; }
+    const Reference& reference() const { return reference_; }
     Dco&          dco() { return dco_; }
     Divider&      divider() { return divider_; }
     Detector&     detector() { return detector_; }
@@ -125,6 +130,7 @@ private:
     double       next_fall_s_ = 0.0;
     double       osc_phase_   = 0.0;
 
+    bool    clear_on_restart_;
     DcoCode logic_code_;
     DcoCode core_code_;
     bool    analog_on_ = false;

@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------------
 
 #include "design.h"
+#include "figures.h"
 #include "loop.h"
+#include "session.h"
 #include "params.h"
 
 #include <cmath>
@@ -18,41 +20,47 @@ namespace {
 
 int usage()
 {
-    std::fprintf(stderr, "usage: suitra_model run --params FILE [--seed N] [--n N] [--coarse C] [--fine F] [--noiseless]\n");
+    std::fprintf(stderr, "usage: suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
+                 "       [--write ADDRESS=VALUE] [--clear-detector]\n");
     return 2;
 }
 
-int run_preset(const Params& params, unsigned long seed, bool noise, int n, int coarse, int fine)
+// Cold start with every sequencer step and code change printed
+int run_trace(const Params& params, const LoopOptions& options, int n, double limit_s,
+              const std::vector<std::pair<int, int>>& writes)
 {
-    LoopOptions options;
-    options.seed = seed;
-    options.noise = noise;
-    Loop loop(params, options);
+    Session session(params, options);
+    unsigned long seed = options.seed;
     std::printf("seed = %lu\n", seed);
+    StartOptions start;
+    start.n = n;
+    for (const auto& write : writes)
+        session.loop.logic().write(write.first, write.second);
+    session.start(start);
 
-    // Preset codes, then the codes held while the FLL starts
-    loop.logic().write(3, (3 << 5) | coarse);
-    loop.logic().write(4, fine);
-    loop.logic().write(0, 0x8800 | 1 | (n << 1) | 0x100);
-    loop.at(4e-6, [&loop, n] { loop.logic().write(0, 0x8800 | 1 | (n << 1)); });
-    loop.run_until(40e-6);
-
-    // Phase error of the last cycles
-    double sum = 0, square = 0;
-    int count = 0;
-    for (const FbEdge& edge : loop.fb_edges) {
-        if (edge.time_s < 30e-6)
-            continue;
-        double error = edge.time_s - loop.reference().nominal_s(edge.ref_index);
-        sum += error;
-        square += error * error;
-        count++;
-    }
-    double mean = sum / count;
-    std::printf("fb edges = %zu\nmean_error_ps = %.3f\nrms_error_ps = %.3f\n",
-                loop.fb_edges.size(), mean * 1e12,
-                std::sqrt(square / count - mean * mean) * 1e12);
-    std::printf("code = %d %d\n", loop.core_code().coarse, loop.core_code().fine);
+    Loop& loop = session.loop;
+    Step last_step = Step::off;
+    DcoCode last_code;
+    loop.on_ref_rise = [&] {
+        Step step = session.step();
+        DcoCode code = loop.outputs().code;
+        bool changed = step != last_step || code.coarse != last_code.coarse
+                    || code.trim != last_code.trim;
+        if (changed || loop.ref_index() % 100 == 0) {
+            double error = 0.0;
+            if (!loop.fb_edges.empty()) {
+                const FbEdge& edge = loop.fb_edges.back();
+                error = edge.time_s - loop.reference().nominal_s(edge.ref_index);
+            }
+            std::printf("%9.3f us  %-10s coarse %2d fine %3d trim %x  f %9.4f MHz  "
+                        "error %10.1f ps  status %04x\n",
+                        loop.time_s() * 1e6, step_name(step), code.coarse, code.fine, code.trim,
+                        loop.dco().frequency_hz() / 1e6, error * 1e12, session.status());
+        }
+        last_step = step;
+        last_code = code;
+    };
+    loop.run_until(limit_s);
     return 0;
 }
 
@@ -79,11 +87,17 @@ int main(int argc, char** argv)
 
     std::string params_path;
     unsigned long seed = 1;
-    int n = 16, coarse = 2, fine = 247;
-    bool noise = true;
+    int n = 16;
+    double limit_us = 100.0;
+    bool noise = true, clear = false;
+    std::vector<std::pair<int, int>> writes;
     for (size_t i = 1; i < args.size(); i++) {
         if (args[i] == "--noiseless") {
             noise = false;
+            continue;
+        }
+        if (args[i] == "--clear-detector") {
+            clear = true;
             continue;
         }
         if (i + 1 >= args.size())
@@ -91,15 +105,29 @@ int main(int argc, char** argv)
         if (args[i] == "--params") params_path = args[i + 1];
         else if (args[i] == "--seed") seed = std::stoul(args[i + 1]);
         else if (args[i] == "--n") n = std::stoi(args[i + 1]);
-        else if (args[i] == "--coarse") coarse = std::stoi(args[i + 1]);
-        else if (args[i] == "--fine") fine = std::stoi(args[i + 1]);
+        else if (args[i] == "--us") limit_us = std::stod(args[i + 1]);
+        else if (args[i] == "--write") {
+            size_t equals = args[i + 1].find('=');
+            if (equals == std::string::npos)
+                return usage();
+            writes.push_back({std::stoi(args[i + 1].substr(0, equals)),
+                              std::stoi(args[i + 1].substr(equals + 1), nullptr, 0)});
+        }
         else return usage();
         i++;
     }
     try {
         Params params = load_params(params_path);
         if (args[0] == "run")
-            return run_preset(params, seed, noise, n, coarse, fine);
+            {
+            LoopOptions options{seed, noise, clear};
+            return run_trace(params, options, n, limit_us * 1e-6, writes);
+        }
+        if (args[0] == "figures") {
+            FigureOptions options;
+            options.seed = seed;
+            return print_figures(params, options) == 0 ? 0 : 1;
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "suitra_model: %s\n", error.what());
         return 1;

@@ -1,0 +1,420 @@
+// ------------------------------------------------------------------------
+// figures.cpp  Figures of the model bench
+// ------------------------------------------------------------------------
+
+#include "figures.h"
+
+#include "jitter.h"
+#include "session.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+
+namespace model {
+
+namespace {
+
+// ------------------------------------------------------------------------
+// Settings
+// ------------------------------------------------------------------------
+
+const int    divide_ratios[]    = {8, 12, 16};
+const double start_limit_s      = 150e-6;
+const double hold_check_s       = 20e-6;
+const double jtf_amplitude_s    = 3e-12;
+const double jtf_frequencies[]  = {0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6,
+                                   2.0e6, 2.8e6, 4.0e6, 5.6e6, 8.0e6, 11e6};
+const double jitter_run_s       = 700e-6;
+const int    jitter_segment     = 1 << 14;
+const double monitor_offsets[]  = {0.0101, -0.0101, 0.05, -0.05};
+const double monitor_moments[]  = {3e-6, 23e-6};
+const int    monitor_cycles     = 2048;
+const int    false_flag_windows = 16;
+
+// Architecture's start-up budget, section 4.3
+struct BudgetStep {
+    const char* name;
+    double      budget_us;
+    Step        steps[2];
+};
+const BudgetStep budget[] = {
+    {"power",   3.0,  {Step::power, Step::power}},
+    {"coarse",  4.7,  {Step::coarse, Step::coarse}},
+    {"fine",    11.7, {Step::fine, Step::hop}},
+    {"acquire", 2.0,  {Step::acquire, Step::acquire}},
+    {"lock",    10.2, {Step::lock, Step::lock}},
+    {"trim",    24.4, {Step::trim, Step::trim_count}},
+};
+
+struct Clock {
+    std::clock_t start = std::clock();
+    double simulated_s = 0.0;
+    double cpu_s() const { return double(std::clock() - start) / CLOCKS_PER_SEC; }
+};
+
+Clock cpu;
+
+void report_failure(int& failures, const char* figure, const std::string& why)
+{
+    failures++;
+    std::printf("# %s not printed: %s\n", figure, why.c_str());
+}
+
+// Cold start to clk_out enabled, then the model's own lock check
+struct ColdStart {
+    bool        ok = false;
+    std::string failure;
+    StartResult result;
+};
+
+ColdStart cold_start(Session& session, const StartOptions& start)
+{
+    ColdStart run;
+    session.start(start);
+    run.result = session.run_to_ready(start_limit_s);
+    if (run.result.cal_fail) {
+        run.failure = "cal_fail set at N = " + std::to_string(start.n);
+        return run;
+    }
+    if (!run.result.ready) {
+        run.failure = "clk_out not enabled within " + std::to_string(start_limit_s * 1e6)
+                    + " us at N = " + std::to_string(start.n);
+        return run;
+    }
+
+    double ready = session.loop.time_s();
+    session.loop.run_until(ready + hold_check_s);
+    PhaseCheck check = session.check_phase(64);
+    bool lock_bit = session.status() & reg::status_lock;
+    if (!check.locked || !lock_bit || session.slipped_since(ready)) {
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "N = %d not held in lock after clk_out enable (lock bit %d, worst %.1f ps, "
+                      "slope %.1f ppm)", start.n, lock_bit ? 1 : 0, check.worst_s * 1e12,
+                      check.slope_ppm);
+        run.failure = text;
+        return run;
+    }
+    run.ok = true;
+    return run;
+}
+
+// ------------------------------------------------------------------------
+// Lock time
+// ------------------------------------------------------------------------
+
+int lock_time(const Params& params, const FigureOptions& options)
+{
+    int failures = 0;
+    double worst = 0.0;
+    for (int n : divide_ratios) {
+        Session session(params, options.seed + n);
+        StartOptions start;
+        start.n  = n;
+        start.kp = options.kp;
+        start.ki = options.ki;
+        ColdStart run = cold_start(session, start);
+        cpu.simulated_s += session.loop.time_s();
+        if (!run.ok) {
+            report_failure(failures, "lock_time_us", run.failure);
+            continue;
+        }
+
+        double total = (run.result.ready_s - run.result.enable_s) * 1e6;
+        worst = std::max(worst, total);
+        std::printf("lock_time_n%d_us = %.2f\n", n, total);
+        for (const BudgetStep& step : budget) {
+            double spent = run.result.step_s[static_cast<int>(step.steps[0])];
+            if (step.steps[1] != step.steps[0])
+                spent += run.result.step_s[static_cast<int>(step.steps[1])];
+            std::printf("lock_step_%s_n%d_us = %.2f  # budget %.1f us%s\n", step.name, n,
+                        spent * 1e6, step.budget_us,
+                        spent * 1e6 > step.budget_us ? ", over" : "");
+        }
+    }
+    if (failures == 0)
+        std::printf("lock_time_us = %.2f  # worst of N = 8, 12, 16, enable to clk_out\n", worst);
+    return failures;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------
+// Jitter transfer
+// ------------------------------------------------------------------------
+
+JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed, int kp, int ki,
+                      double amplitude_s)
+{
+    JtfResult jtf;
+    Session session(params, seed);
+    StartOptions start;
+    start.n  = n;
+    start.kp = kp;
+    start.ki = ki;
+    ColdStart run = cold_start(session, start);
+    if (!run.ok) {
+        jtf.failure = run.failure;
+        cpu.simulated_s += session.loop.time_s();
+        return jtf;
+    }
+    jtf.lock_time_s = run.result.ready_s - run.result.enable_s;
+
+    Loop& loop = session.loop;
+    for (double frequency : jtf_frequencies) {
+        double period  = 1.0 / frequency;
+        double start_s = loop.time_s();
+        double settle  = std::max(4e-6, 2.0 * period);
+        double window  = std::ceil(std::max(30e-6, 8.0 * period) / period) * period;
+        loop.reference().set_modulation(amplitude_s, frequency, start_s);
+        size_t first = loop.fb_edges.size();
+        loop.run_until(start_s + settle + window);
+
+        std::vector<double> time, error;
+        for (size_t i = first; i < loop.fb_edges.size(); i++) {
+            const FbEdge& edge = loop.fb_edges[i];
+            double nominal = loop.reference().nominal_s(edge.ref_index);
+            if (nominal < start_s + settle)
+                continue;
+            time.push_back(nominal);
+            error.push_back(edge.time_s - nominal);
+        }
+        Tone tone = fit_tone(time, error, frequency, start_s);
+        jtf.points.push_back({frequency, 20.0 * std::log10(tone.amplitude() / amplitude_s)});
+    }
+    loop.reference().set_modulation(0.0, 0.0, 0.0);
+    cpu.simulated_s += loop.time_s();
+
+    // The loop must still be locked after the sweep
+    loop.run_until(loop.time_s() + 5e-6);
+    if (!session.check_phase(64).locked || session.slipped_since(loop.time_s() - 4e-6)) {
+        jtf.failure = "loop not locked after the modulation sweep at N = " + std::to_string(n);
+        return jtf;
+    }
+
+    // -3 dB point, interpolated in log frequency
+    const auto& points = jtf.points;
+    if (points.front().gain_db < -3.0) {
+        jtf.failure = "bandwidth below the lowest modulation frequency";
+        return jtf;
+    }
+    for (size_t i = 1; i < points.size(); i++) {
+        if (points[i].gain_db < -3.0) {
+            double low  = std::log(points[i - 1].frequency_hz);
+            double high = std::log(points[i].frequency_hz);
+            double share = (-3.0 - points[i - 1].gain_db) / (points[i].gain_db - points[i - 1].gain_db);
+            jtf.bandwidth_hz = std::exp(low + share * (high - low));
+            break;
+        }
+    }
+    if (jtf.bandwidth_hz == 0.0) {
+        jtf.failure = "bandwidth above the highest modulation frequency";
+        return jtf;
+    }
+    for (const JtfPoint& point : points)
+        jtf.peaking_db = std::max(jtf.peaking_db, point.gain_db);
+    jtf.ok = true;
+    return jtf;
+}
+
+namespace {
+
+int jitter_transfer(const Params& params, const FigureOptions& options)
+{
+    int failures = 0;
+    double least = 1e99, greatest = 0.0, peaking = 0.0;
+    for (int n : divide_ratios) {
+        JtfResult jtf = measure_jtf(params, n, options.seed + 100 + n, options.kp, options.ki,
+                                    jtf_amplitude_s);
+        if (!jtf.ok) {
+            report_failure(failures, "jtf_bw_mhz and jtf_peaking_db", jtf.failure);
+            continue;
+        }
+        std::printf("# jitter transfer at N = %d, %.0f ps sinusoidal reference modulation:", n,
+                    jtf_amplitude_s * 1e12);
+        for (const JtfPoint& point : jtf.points)
+            std::printf(" %.2g MHz %.2f dB,", point.frequency_hz / 1e6, point.gain_db);
+        std::printf("\n");
+        std::printf("jtf_bw_n%d_mhz = %.3f\njtf_peaking_n%d_db = %.2f\n", n,
+                    jtf.bandwidth_hz / 1e6, n, jtf.peaking_db);
+        least    = std::min(least, jtf.bandwidth_hz);
+        greatest = std::max(greatest, jtf.bandwidth_hz);
+        peaking  = std::max(peaking, jtf.peaking_db);
+    }
+    if (failures == 0) {
+        std::printf("jtf_bw_mhz_min = %.3f\njtf_bw_mhz_max = %.3f\n", least / 1e6, greatest / 1e6);
+        std::printf("jtf_bw_mhz = %.3f  # least of N = 8, 12, 16\n", least / 1e6);
+        std::printf("jtf_bw_mhz = %.3f  # greatest of N = 8, 12, 16\n", greatest / 1e6);
+        std::printf("jtf_peaking_db = %.2f  # worst of N = 8, 12, 16\n", peaking);
+    }
+    return failures;
+}
+
+// ------------------------------------------------------------------------
+// Integrated jitter
+// ------------------------------------------------------------------------
+
+int integrated_jitter(const Params& params, const FigureOptions& options)
+{
+    int failures = 0;
+    Session session(params, options.seed + 200);
+    StartOptions start;
+    start.n  = 16;
+    start.kp = options.kp;
+    start.ki = options.ki;
+    ColdStart run = cold_start(session, start);
+    if (!run.ok) {
+        report_failure(failures, "jitter_ps", run.failure);
+        cpu.simulated_s += session.loop.time_s();
+        return failures;
+    }
+
+    // Every eighth osc edge, so the series is sampled at 100 MHz
+    Loop& loop = session.loop;
+    loop.record_osc = true;
+    double from = loop.time_s();
+    loop.run_until(from + jitter_run_s);
+    cpu.simulated_s += loop.time_s();
+
+    std::vector<double> error;
+    double period = 1.0 / (params.ref_hz * 16);
+    for (size_t i = 0; i < loop.osc_edges.size(); i += 8)
+        error.push_back(loop.osc_edges[i] - loop.osc_edges[0] - i * period);
+
+    if (!session.check_phase(64).locked || session.slipped_since(from)) {
+        report_failure(failures, "jitter_ps", "loop lost lock during the jitter run");
+        return failures;
+    }
+    Spectrum spectrum = error_spectrum(error, 8.0 * period, jitter_segment);
+    double jitter = integrated_rms(spectrum, 10e3, 25e6);
+    std::printf("jitter_ps = %.2f  # estimate from the ISF and .noise parameters of the "
+                "corner, integrated 10 kHz to 25 MHz at 800 MHz, not a measured random jitter\n",
+                jitter * 1e12);
+    std::printf("jitter_trim_units = %d\n", __builtin_popcount(loop.core_code().trim));
+    return failures;
+}
+
+// ------------------------------------------------------------------------
+// Monitor
+// ------------------------------------------------------------------------
+
+int monitor(const Params& params, const FigureOptions& options)
+{
+    int failures = 0, missed = 0, cases = 0, false_flags = 0;
+    std::uint64_t seed = options.seed + 300;
+
+    // Outputs pushed off frequency with the codes frozen, from two moments
+    for (int n : divide_ratios) {
+        for (double offset : monitor_offsets) {
+            for (double moment : monitor_moments) {
+                Session session(params, seed++);
+                StartOptions start;
+                start.n  = n;
+                start.kp = options.kp;
+                start.ki = options.ki;
+                ColdStart run = cold_start(session, start);
+                if (!run.ok) {
+                    report_failure(failures, "monitor_missed", run.failure);
+                    cpu.simulated_s += session.loop.time_s();
+                    continue;
+                }
+                Loop& loop = session.loop;
+                loop.run_until(loop.time_s() + moment);
+                if (loop.outputs().mon_fail) {
+                    report_failure(failures, "monitor_missed", "monitor flagged before the offset");
+                    continue;
+                }
+                loop.dco().freeze_codes(true);
+                loop.dco().set_offset(offset);
+                double from = loop.time_s();
+                double limit = from + monitor_cycles / params.ref_hz;
+                bool flagged = loop.run_until(limit, [&] { return loop.outputs().mon_fail; });
+                cpu.simulated_s += loop.time_s();
+                cases++;
+                if (!flagged) {
+                    missed++;
+                    std::printf("# monitor missed %+.2f%% at N = %d, from %.0f us after enable\n",
+                                offset * 100, n, moment * 1e6);
+                } else {
+                    std::printf("# monitor flagged %+.2f%% at N = %d after %.0f cycles\n",
+                                offset * 100, n, (loop.time_s() - from) * params.ref_hz);
+                }
+            }
+        }
+    }
+    if (failures == 0)
+        std::printf("monitor_missed = %d  # of %d offsets of 1.01%% and 5%%, both signs, N = 8, 12, 16\n",
+                    missed, cases);
+
+    // Locked loops left running with noise
+    int false_failures = 0;
+    for (int n : divide_ratios) {
+        Session session(params, seed++);
+        StartOptions start;
+        start.n  = n;
+        start.kp = options.kp;
+        start.ki = options.ki;
+        ColdStart run = cold_start(session, start);
+        if (!run.ok) {
+            report_failure(false_failures, "monitor_false_flags", run.failure);
+            cpu.simulated_s += session.loop.time_s();
+            continue;
+        }
+        Loop& loop = session.loop;
+        bool last = loop.outputs().mon_fail;
+        int flags = last ? 1 : 0;
+        bool valid_seen = false;
+        loop.on_ref_rise = [&] {
+            bool now = loop.outputs().mon_fail;
+            if (now && !last)
+                flags++;
+            last = now;
+            valid_seen = valid_seen || loop.outputs().mon_valid;
+        };
+        loop.run_until(loop.time_s() + false_flag_windows * monitor_cycles / params.ref_hz);
+        loop.on_ref_rise = nullptr;
+        cpu.simulated_s += loop.time_s();
+        if (!valid_seen) {
+            report_failure(false_failures, "monitor_false_flags", "mon_valid never set");
+            continue;
+        }
+        false_flags += flags;
+        std::printf("# monitor flags on a locked loop at N = %d over %d windows: %d\n", n,
+                    false_flag_windows, flags);
+    }
+    if (false_failures == 0)
+        std::printf("monitor_false_flags = %d\n", false_flags);
+    return failures + false_failures;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------
+// All figures
+// ------------------------------------------------------------------------
+
+int print_figures(const Params& params, const FigureOptions& options)
+{
+    cpu = Clock{};
+    std::printf("# suitra_model figures, corner %s, seed %llu\n", params.corner.c_str(),
+                static_cast<unsigned long long>(options.seed));
+    std::printf("seed = %llu\n", static_cast<unsigned long long>(options.seed));
+    std::fflush(stdout);
+
+    int failures = 0;
+    failures += lock_time(params, options);
+    std::fflush(stdout);
+    failures += jitter_transfer(params, options);
+    std::fflush(stdout);
+    failures += integrated_jitter(params, options);
+    std::fflush(stdout);
+    failures += monitor(params, options);
+
+    std::printf("cpu_s_per_us = %.4f  # CPU seconds a simulated microsecond, %.0f us in %.1f s\n",
+                cpu.cpu_s() / (cpu.simulated_s * 1e6), cpu.simulated_s * 1e6, cpu.cpu_s());
+    return failures;
+}
+
+}  // namespace model
