@@ -73,6 +73,12 @@ lock FILE --ref NAME --fb NAME --osc NAME --bb NAME --n N --threshold V
     frequency error are printed only when there is a lock. The CSV holds
     cycle, time, phase error, count, bb, tracking and code step.
 
+cycles CSV --n N [--from S] [--band_ps B] [--run_limit R] [--window_ps W]
+           [--resolution_ps R]
+    The figures of lock from a cycle table with the columns that lock's
+    CSV holds, for a run that writes cycles rather than waveforms (the
+    model). A code step of 0 counts as none.
+
 compare --model CSV --transistor CSV --cycles K
     model_error_pct            rms difference of the two phase errors over
                                the first K cycles, in percent of the
@@ -231,6 +237,39 @@ int whole_number(const std::string& name, double value, double low)
     return static_cast<int>(value);
 }
 
+Figures lock_figures(const std::vector<Cycle>& cycles, const Arguments& arguments, int n)
+{
+    LockRule lock_rule;
+    lock_rule.n         = n;
+    lock_rule.band      = arguments.number("band_ps", 20.0) * 1e-12;
+    lock_rule.run_limit = whole_number("run_limit", arguments.number("run_limit", 16), 1);
+    TransistorRule transistor_rule;
+    transistor_rule.n          = n;
+    transistor_rule.resolution = arguments.number("resolution_ps", 5.0) * 1e-12;
+    transistor_rule.window     = arguments.number("window_ps", 0.0) * 1e-12;
+    if (!(lock_rule.band > 0) || transistor_rule.resolution < 0 || transistor_rule.window < 0)
+        throw Error("--band_ps must be positive, --window_ps and --resolution_ps not negative");
+
+    const Lock lock = held_in_lock(cycles, lock_rule);
+    const std::size_t tracking = static_cast<std::size_t>(
+        std::count_if(cycles.begin(), cycles.end(), [](const Cycle& c) { return c.tracking; }));
+    Figures figures = {
+        {"cycles",          whole(cycles.size())},
+        {"tracking_cycles", whole(tracking)},
+        {"lock_cycles",     whole(lock.cycles)},
+    };
+    if (lock.cycles > 0) {
+        figures.emplace_back("phase_error_mean_ps",   decimal(lock.mean * 1e12));
+        figures.emplace_back("phase_error_spread_ps", decimal(lock.spread * 1e12));
+        figures.emplace_back("frequency_error_ppm",   decimal(-lock.slope * 1e6));
+    }
+    if (arguments.has("window_ps"))
+        figures.emplace_back("transistor_cycles", whole(transistor_cycles(cycles, transistor_rule)));
+    figures.emplace_back("phase_error_first_ps", decimal(cycles.front().phase_error * 1e12));
+    figures.emplace_back("phase_error_last_ps",  decimal(cycles.back().phase_error * 1e12));
+    return figures;
+}
+
 Figures lock_command(const Arguments& arguments)
 {
     const std::string& path = arguments.positional(0);
@@ -241,17 +280,7 @@ Figures lock_command(const Arguments& arguments)
     const double threshold  = arguments.number("threshold");
     const double fb_level   = arguments.number("fb_threshold", threshold);
     const double from       = arguments.number("from", -HUGE_VAL);
-
-    LockRule lock_rule;
-    lock_rule.n         = whole_number("n", arguments.number("n"), 1);
-    lock_rule.band      = arguments.number("band_ps", 20.0) * 1e-12;
-    lock_rule.run_limit = whole_number("run_limit", arguments.number("run_limit", 16), 1);
-    TransistorRule transistor_rule;
-    transistor_rule.n          = lock_rule.n;
-    transistor_rule.resolution = arguments.number("resolution_ps", 5.0) * 1e-12;
-    transistor_rule.window     = arguments.number("window_ps", 0.0) * 1e-12;
-    if (!(lock_rule.band > 0) || transistor_rule.resolution < 0 || transistor_rule.window < 0)
-        throw Error("--band_ps must be positive, --window_ps and --resolution_ps not negative");
+    const int n             = whole_number("n", arguments.number("n"), 1);
 
     const std::vector<CodeRecord> records = read_codes(arguments.text("codes"));
     const Waveform wave = read_wrdata(path, {ref, fb, osc, bb});
@@ -270,28 +299,25 @@ Figures lock_command(const Arguments& arguments)
                     + " rising edges of " + ref + ", " + whole(edges.fb_rise.size())
                     + " of " + fb + ")");
     attach_codes(cycles, records);
-
-    const Lock lock = held_in_lock(cycles, lock_rule);
     if (arguments.has("csv"))
         write_csv(arguments.text("csv"), cycles);
+    return lock_figures(cycles, arguments, n);
+}
 
-    const std::size_t tracking = static_cast<std::size_t>(
-        std::count_if(cycles.begin(), cycles.end(), [](const Cycle& c) { return c.tracking; }));
-    Figures figures = {
-        {"cycles",          whole(cycles.size())},
-        {"tracking_cycles", whole(tracking)},
-        {"lock_cycles",     whole(lock.cycles)},
-    };
-    if (lock.cycles > 0) {
-        figures.emplace_back("phase_error_mean_ps",   decimal(lock.mean * 1e12));
-        figures.emplace_back("phase_error_spread_ps", decimal(lock.spread * 1e12));
-        figures.emplace_back("frequency_error_ppm",   decimal(-lock.slope * 1e6));
-    }
-    if (arguments.has("window_ps"))
-        figures.emplace_back("transistor_cycles", whole(transistor_cycles(cycles, transistor_rule)));
-    figures.emplace_back("phase_error_first_ps", decimal(cycles.front().phase_error * 1e12));
-    figures.emplace_back("phase_error_last_ps",  decimal(cycles.back().phase_error * 1e12));
-    return figures;
+Figures cycles_command(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional(0);
+    const double from = arguments.number("from", -HUGE_VAL);
+    const int n = whole_number("n", arguments.number("n"), 1);
+    std::vector<Cycle> cycles = read_cycles(path);
+    cycles.erase(cycles.begin(),
+                 std::find_if(cycles.begin(), cycles.end(), [from](const Cycle& c) { return c.time >= from; }));
+    if (cycles.empty())
+        throw Error(path + ": no cycle after --from");
+    for (Cycle& cycle : cycles)
+        if (cycle.code_step == 0)
+            cycle.code_step = std::nan("");
+    return lock_figures(cycles, arguments, n);
 }
 
 Figures compare_command(const Arguments& arguments)
@@ -368,6 +394,8 @@ const std::vector<Command> commands = {
     {"lock",    1, {"ref", "fb", "osc", "bb", "n", "threshold", "codes", "fb_threshold", "from", "band_ps",
                     "run_limit", "window_ps", "resolution_ps", "csv"},
                  lock_command},
+    {"cycles",  1, {"n", "from", "band_ps", "run_limit", "window_ps", "resolution_ps"},
+                 cycles_command},
     {"compare", 0, {"model", "transistor", "cycles"}, compare_command},
     {"power",   1, {"current", "vdd", "from", "to"}, power_command},
     {"freqs",   2, {"threshold", "windows"}, freqs_command},

@@ -264,6 +264,38 @@ std::size_t transistor_cycles(const std::vector<Cycle>& cycles, const Transistor
 // Step response
 // ------------------------------------------------------------------------
 
+std::vector<Cycle> read_cycles(const std::string& path)
+{
+    const Table table = read_table(path, ',');
+    const std::size_t time     = table.column(path, "time_s");
+    const std::size_t error    = table.column(path, "phase_error_ps");
+    const std::size_t count    = table.column(path, "count");
+    const std::size_t bb       = table.column(path, "bb");
+    const std::size_t tracking = table.column(path, "tracking");
+    const std::size_t step     = table.column(path, "code_step_lsb");
+
+    std::vector<Cycle> cycles;
+    for (std::size_t k = 0; k < table.rows.size(); ++k) {
+        const std::vector<double>& row = table.rows[k];
+        const std::string where = path + ": row " + std::to_string(k + 1) + ": ";
+        if ((row[bb] != 0 && row[bb] != 1) || (row[tracking] != 0 && row[tracking] != 1))
+            throw Error(where + "bb and tracking must be 0 or 1");
+        if (row[count] != std::floor(row[count]) || row[count] < 0)
+            throw Error(where + "count must be a whole number");
+        if (!cycles.empty() && row[time] <= cycles.back().time)
+            throw Error(where + "time does not increase");
+        Cycle cycle;
+        cycle.time        = row[time];
+        cycle.phase_error = row[error] * 1e-12;
+        cycle.count       = static_cast<int>(row[count]);
+        cycle.bb          = row[bb] == 1;
+        cycle.tracking    = row[tracking] == 1;
+        cycle.code_step   = row[step];
+        cycles.push_back(cycle);
+    }
+    return cycles;
+}
+
 std::vector<double> read_phase_errors(const std::string& path)
 {
     const Table table = read_table(path, ',');

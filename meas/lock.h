@@ -73,6 +73,10 @@ std::size_t transistor_cycles(const std::vector<Cycle>& cycles, const Transistor
 // Step response
 // ------------------------------------------------------------------------
 
+// Cycle table as the lock command writes it (cycle, time_s, phase_error_ps,
+// count, bb, tracking, code_step_lsb), from a run that has no waveform
+std::vector<Cycle> read_cycles(const std::string& path);
+
 // Phase errors (s) from the phase_error_ps column of a cycle table
 std::vector<double> read_phase_errors(const std::string& path);
 

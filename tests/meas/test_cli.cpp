@@ -301,6 +301,41 @@ TEST_CASE(cli_lock_codes_must_be_read)
 }
 
 // ------------------------------------------------------------------------
+// cycles
+// ------------------------------------------------------------------------
+
+TEST_CASE(cli_cycles_agree_with_lock)
+{
+    const std::string path = write_lock("lock_table.txt", 12);
+    const std::string csv  = scratch("lock_table.csv");
+    std::vector<std::string> args = lock_args(path, "20");
+    args.insert(args.end(), {"--csv", csv, "--window_ps", "200", "--from", "140e-9"});
+    const Result from_wave = run(args);
+    const Result from_table = run({"cycles", csv, "--n", "8", "--band_ps", "20", "--window_ps", "200"});
+    CHECK(from_wave.status == 0);
+    CHECK(from_table.status == 0);
+    std::map<std::string, double> wave_figures  = figures_of(from_wave.out);
+    std::map<std::string, double> table_figures = figures_of(from_table.out);
+    CHECK(table_figures.size() == wave_figures.size());
+    for (const auto& figure : wave_figures)
+        CHECK_NEAR(table_figures[figure.first], figure.second, 1e-3);
+    CHECK(table_figures["lock_cycles"] == 5);
+    CHECK(table_figures["transistor_cycles"] == 4);
+}
+
+TEST_CASE(cli_cycles_table_must_be_whole)
+{
+    const std::string bad = scratch("bad_cycles.csv");
+    signals::write_text(bad, "cycle,time_s,phase_error_ps,count,bb,tracking,code_step_lsb\n"
+                             "0,1e-7,12,16,2,1,-0.06\n");
+    check_failed(run({"cycles", bad, "--n", "16"}), "row 1: bb and tracking must be 0 or 1");
+    const std::string short_table = scratch("short_cycles.csv");
+    signals::write_text(short_table, "cycle,time_s,phase_error_ps,count,bb\n0,1e-7,12,16,1\n");
+    check_failed(run({"cycles", short_table, "--n", "16"}), "no column named tracking");
+    check_failed(run({"cycles", case_file("cycles_garbled.csv"), "--n", "16"}), "cycles_garbled.csv:3:");
+}
+
+// ------------------------------------------------------------------------
 // compare
 // ------------------------------------------------------------------------
 
