@@ -9,9 +9,20 @@ module suitra_logic
 #(
   // Codes held from reset until the first register write, so an
   // integration can start the core near its operating point
-  parameter logic [4:0] START_COARSE = RESET_COARSE,
-  parameter logic [3:0] START_TRIM   = RESET_TRIM,
-  parameter logic [8:0] START_FINE   = RESET_FINE
+  parameter logic [4:0] START_COARSE      = RESET_COARSE,
+  parameter logic [3:0] START_TRIM        = RESET_TRIM,
+  parameter logic [8:0] START_FINE        = RESET_FINE,
+
+  // Search counts and sequencer lengths, ref cycles
+  parameter int         COARSE_CYCLES     = COARSE_COUNT,
+  parameter int         FINE_SHORT_CYCLES = FINE_COUNT_SHORT,
+  parameter int         FINE_LONG_CYCLES  = FINE_COUNT_LONG,
+  parameter int         HOP_SHORT_CYCLES  = HOP_COUNT_SHORT,
+  parameter int         HOP_LONG_CYCLES   = HOP_COUNT_LONG,
+  parameter int         TRIM_GEAR_START   = TRIM_GEAR,
+  parameter int         REVERSALS         = GEAR_REVERSALS,
+  parameter int         HOLD_CYCLES       = HOP_HOLD,
+  parameter int         LOCK_TIMEOUT      = TIMEOUT_CYCLES
 )
 (
   input  logic        ref_clk,
@@ -187,9 +198,18 @@ module suitra_logic
   logic       noise_done;
 
   suitra_sequencer #(
-    .START_COARSE (START_COARSE),
-    .START_TRIM   (START_TRIM),
-    .START_FINE   (START_FINE)
+    .START_COARSE      (START_COARSE),
+    .START_TRIM        (START_TRIM),
+    .START_FINE        (START_FINE),
+    .COARSE_CYCLES     (COARSE_CYCLES),
+    .FINE_SHORT_CYCLES (FINE_SHORT_CYCLES),
+    .FINE_LONG_CYCLES  (FINE_LONG_CYCLES),
+    .HOP_SHORT_CYCLES  (HOP_SHORT_CYCLES),
+    .HOP_LONG_CYCLES   (HOP_LONG_CYCLES),
+    .TRIM_GEAR_START   (TRIM_GEAR_START),
+    .REVERSALS         (REVERSALS),
+    .HOLD_CYCLES       (HOLD_CYCLES),
+    .LOCK_TIMEOUT      (LOCK_TIMEOUT)
   ) sequencer (
     .clk             (ref_clk),
     .rst_n           (ref_rst_n),

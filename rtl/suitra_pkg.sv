@@ -34,7 +34,7 @@ package suitra_pkg;
   localparam logic [7:0] RESET_KP          = 8'd178;  // 0.060 LSB at coarse 2
   localparam logic [7:0] RESET_KI          = 8'd89;   // K_P / 128
   localparam logic [3:0] RESET_GEAR_LENGTH = 4'd2;    // 2 x 16 = 32 cycles a gear
-  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd5;    // K_P x32 and K_I x1024
+  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd4;    // K_P x16 and K_I x256
   localparam logic [3:0] RESET_SETTLE      = 4'd12;
   localparam logic [7:0] RESET_POWER_WAIT  = 8'd150;  // 3 us for bias and FLL
   localparam logic [8:0] RESET_HOP         = 9'd240;  // C_u / c_f by design
@@ -47,7 +47,7 @@ package suitra_pkg;
   // ----------------------------------------------------------------------
 
   localparam int COARSE_COUNT     = 32;
-  localparam int FINE_COUNT_SHORT = 16;
+  localparam int FINE_COUNT_SHORT = 32;
   localparam int FINE_COUNT_LONG  = 32;
   localparam int FINE_LONG_BITS   = 3;     // fine bits 2 to 0 count long
   localparam int HOP_COUNT_SHORT  = 16;
@@ -55,6 +55,7 @@ package suitra_pkg;
   localparam int HOP_LONG_BITS    = 2;
   localparam int HOP_WINDOW_BITS  = 7;     // hop sizes of nominal -64 to +63
   localparam int TRIM_GEAR        = 2;
+  localparam int GEAR_REVERSALS   = 4;     // bb reversals a gear needs to end
   localparam int NCNT_CYCLES      = 512;
   localparam int LOCK_CYCLES      = 256;
   localparam int MONITOR_CYCLES   = 2048;

@@ -7,9 +7,18 @@
 module suitra_sequencer
   import suitra_pkg::*;
 #(
-  parameter logic [4:0] START_COARSE = RESET_COARSE,
-  parameter logic [3:0] START_TRIM   = RESET_TRIM,
-  parameter logic [8:0] START_FINE   = RESET_FINE
+  parameter logic [4:0] START_COARSE      = RESET_COARSE,
+  parameter logic [3:0] START_TRIM        = RESET_TRIM,
+  parameter logic [8:0] START_FINE        = RESET_FINE,
+  parameter int         COARSE_CYCLES     = COARSE_COUNT,
+  parameter int         FINE_SHORT_CYCLES = FINE_COUNT_SHORT,
+  parameter int         FINE_LONG_CYCLES  = FINE_COUNT_LONG,
+  parameter int         HOP_SHORT_CYCLES  = HOP_COUNT_SHORT,
+  parameter int         HOP_LONG_CYCLES   = HOP_COUNT_LONG,
+  parameter int         TRIM_GEAR_START   = TRIM_GEAR,
+  parameter int         REVERSALS         = GEAR_REVERSALS,
+  parameter int         HOLD_CYCLES       = HOP_HOLD,
+  parameter int         LOCK_TIMEOUT      = TIMEOUT_CYCLES
 )
 (
   input  logic       clk,
@@ -74,16 +83,16 @@ module suitra_sequencer
 
   logic       tracking;
   logic [3:0] bit_index;
-  logic [5:0] measure_cycles;
+  logic [7:0] measure_cycles;
   logic [3:0] settle_cycles;
 
   always_comb begin
     case (state)
-      SEQ_COARSE: measure_cycles = 6'(COARSE_COUNT);
-      SEQ_FINE:   measure_cycles = (bit_index < 4'(FINE_LONG_BITS)) ? 6'(FINE_COUNT_LONG)
-                                                                    : 6'(FINE_COUNT_SHORT);
-      default:    measure_cycles = (bit_index < 4'(HOP_LONG_BITS)) ? 6'(HOP_COUNT_LONG)
-                                                                   : 6'(HOP_COUNT_SHORT);
+      SEQ_COARSE: measure_cycles = 8'(COARSE_CYCLES);
+      SEQ_FINE:   measure_cycles = (bit_index < 4'(FINE_LONG_BITS)) ? 8'(FINE_LONG_CYCLES)
+                                                                    : 8'(FINE_SHORT_CYCLES);
+      default:    measure_cycles = (bit_index < 4'(HOP_LONG_BITS)) ? 8'(HOP_LONG_CYCLES)
+                                                                   : 8'(HOP_SHORT_CYCLES);
     endcase
   end
 
@@ -174,7 +183,7 @@ module suitra_sequencer
   logic        timeout;
 
   assign timeout = !lock_reached && !lock && state != SEQ_FAIL
-                && elapsed == 12'(TIMEOUT_CYCLES - 1);
+                && elapsed == 12'(LOCK_TIMEOUT - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -260,7 +269,7 @@ module suitra_sequencer
         hop_up       <= hop_wanted_up;
         hop_down     <= hop_wanted_down;
         hop_last_up  <= hop_wanted_up;
-        hop_hold     <= 10'(HOP_HOLD);
+        hop_hold     <= 10'(HOLD_CYCLES);
         hop_learning <= 1'b1;
       end
 
@@ -303,7 +312,7 @@ module suitra_sequencer
                 restart    <= 1'b0;
                 step_count <= 10'd0;
               end
-            end else if (step_count == 10'(measure_cycles - 6'd1)) begin
+            end else if (step_count == 10'(measure_cycles - 8'd1)) begin
               settling   <= 1'b1;
               restart    <= 1'b1;
               step_count <= 10'd0;
@@ -407,7 +416,10 @@ module suitra_sequencer
           end
 
           // Step 6: a trim change freezes the codes with the counter held,
-          // then re-acquires from a lower gear
+          // then re-acquires from a lower gear. The second change goes to a
+          // setting that the first count has already chosen, so clk_out is
+          // enabled once it has re-acquired and its N_CNT is counted in
+          // SEQ_READY.
           SEQ_TRIM: begin
             if (settling) begin
               step_count <= step_count + 10'd1;
@@ -417,6 +429,9 @@ module suitra_sequencer
                 loop_run   <= 1'b1;
                 step_count <= 10'd0;
               end
+            end else if (tracking && trim_second) begin
+              trim_done <= 1'b1;
+              state     <= SEQ_READY;
             end else if (tracking) begin
               state <= SEQ_TRIM_COUNT;
             end
@@ -424,7 +439,7 @@ module suitra_sequencer
 
           SEQ_TRIM_COUNT: begin
             if (noise_done && lock) begin
-              if (trim_second || meets) begin
+              if (meets) begin
                 trim_done <= 1'b1;
                 state     <= SEQ_READY;
               end else begin
@@ -458,17 +473,19 @@ module suitra_sequencer
 
   // The filter starts one cycle after restart falls, when the first fb
   // edge has been compared. Gear g multiplies K_P by 2^g and K_I by 4^g.
-  // A gear is repeated while its last cycles hold a bb run beyond the
-  // in-lock limit, because the next gear could not pull in the phase
-  // error left over.
+  // A gear is repeated while it holds a bb run beyond the in-lock limit
+  // or too few reversals. The loop is then still slewing, the boxcar mean
+  // would be taken on a swing, and the next gear could not pull in the
+  // rest, because a swing settles in a time that grows as 8^-g.
   logic [2:0] start_gear;
   logic [7:0] gear_cycles;
   logic [7:0] gear_count;
   logic       gear_run_over;
+  logic [2:0] gear_reversals;
 
   assign gear_cycles = 8'(gear_length) * 8'(GEAR_UNIT);
   assign start_gear  = (gear_length == 4'd0) ? 3'd0
-                     : (state == SEQ_TRIM && first_gear > 3'(TRIM_GEAR)) ? 3'(TRIM_GEAR)
+                     : (state == SEQ_TRIM && first_gear > 3'(TRIM_GEAR_START)) ? 3'(TRIM_GEAR_START)
                      : first_gear;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -479,12 +496,17 @@ module suitra_sequencer
       filter_load    <= 1'b0;
       gear_count     <= 8'd0;
       gear_run_over  <= 1'b0;
+      gear_reversals <= 3'd0;
     end else begin
       filter_run <= loop_run;
-      if (!filter_average)
+      if (!filter_run || loss || gear_count == 8'd0)
         gear_run_over <= 1'b0;
       else if (run_length > 8'(run_limit))
         gear_run_over <= 1'b1;
+      if (!filter_run || loss || filter_load)
+        gear_reversals <= 3'd0;
+      else if (run_length == 8'd1 && gear_reversals != 3'd7)
+        gear_reversals <= gear_reversals + 3'd1;
 
       if (!filter_run) begin
         filter_gear    <= start_gear;
@@ -498,7 +520,8 @@ module suitra_sequencer
         filter_load    <= 1'b0;
         gear_count     <= 8'd0;
       end else if (filter_gear != 3'd0 && gear_count == gear_cycles - 8'd1) begin
-        if (!gear_run_over && run_length <= 8'(run_limit)) begin
+        if (!gear_run_over && run_length <= 8'(run_limit)
+            && gear_reversals >= 3'(REVERSALS)) begin
           filter_gear <= filter_gear - 3'd1;
           filter_load <= 1'b1;
         end

@@ -36,6 +36,8 @@ module behav_loop #(
   integer osc_count = 0;
   integer divide_count = 0;
   integer pfd_state = 0;
+  real    ref_edge_ns = 0.0;
+  real    phase_ps = 0.0;
 
   function automatic integer units(input logic [3:0] code);
     integer count;
@@ -76,6 +78,7 @@ module behav_loop #(
         if (divide_count >= n) begin
           divide_count = 0;
           pfd_state    = (pfd_state > 0) ? 0 : -1;
+          phase_ps     = ($realtime - ref_edge_ns) * 1000.0;
         end
       end
     end
@@ -85,6 +88,7 @@ module behav_loop #(
   initial bb = 1'b0;
 
   always @(posedge ref_clk) begin
+    ref_edge_ns = $realtime;
     if (restart !== 1'b1) begin
       if (pfd_state < 0) begin
         pfd_state = 0;

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// boxcar_load.sv  Integrator loads at gear changes and shift exits
+// boxcar_load.sv  Integrator loads at gear changes and K_I boost
 // ------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -13,16 +13,20 @@ module boxcar_load;
   logic                 bb = 1'b0;
   logic                 run = 1'b0;
   logic [2:0]           gear = 3'd3;
-  logic [2:0]           first_gear = 3'd3;
   logic                 average = 1'b0;
   logic                 load = 1'b0;
-  logic                 shift_enable = 1'b0;
-  logic [5:0]           run_length = 6'd16;
+  logic [2:0]           boost = 3'd0;
+  logic [5:0]           run_limit = 6'd6;
   logic [4:0]           coarse = 5'd2;
-  logic [8:0]           preset_fine = 9'd256;
+  logic [8:0]           start_fine = 9'd256;
   logic [7:0]           kp = 8'd178;
   logic [7:0]           ki = 8'd89;
+  logic                 hop_up = 1'b0;
+  logic                 hop_down = 1'b0;
+  logic [8:0]           hop_size = 9'd240;
   logic [WORD_BITS-1:0] word;
+  logic [8:0]           fine_integer;
+  logic [7:0]           run_length;
 
   suitra_loop_filter dut (.*);
 
@@ -38,6 +42,10 @@ module boxcar_load;
     $display("FAIL boxcar_load: %s", message);
   endtask
 
+  function automatic logic signed [39:0] ki_step(input integer shift);
+    return 40'(ki * (936 + 240 * coarse)) <<< shift;
+  endfunction
+
   // ----------------------------------------------------------------------
   // Gear change
   // ----------------------------------------------------------------------
@@ -45,23 +53,23 @@ module boxcar_load;
   // Random bb through a gear of the given length, with the boxcar window
   // over its last cycles, then one update with load in the next gear. The
   // integrator must equal the exact mean of the window's values plus one
-  // step of the new gear.
+  // step of the new gear. Inputs change after the rising edge and the
+  // filter updates on the falling one.
   task automatic gear_change(input integer length, input integer from_gear);
     logic signed [39:0]  values [BOXCAR];
     integer              count;
     logic signed [47:0]  total;
     logic signed [39:0]  mean;
-    logic signed [39:0]  ki_change;
     logic signed [39:0]  expected;
 
     count = 0;
     gear  = 3'(from_gear);
     for (int i = 0; i < length; i++) begin
-      @(negedge clk);
+      @(posedge clk);
       bb      = $random(seed);
       average = i >= length - BOXCAR;
       load    = 1'b0;
-      @(posedge clk) #1;
+      @(negedge clk) #1;
       if (average && count < BOXCAR) begin
         values[count] = dut.integral;
         count++;
@@ -73,14 +81,13 @@ module boxcar_load;
       total += values[i];
     mean = 40'(total >>> BOXCAR_BITS);
 
-    @(negedge clk);
-    bb      = 1'b1;
-    gear    = 3'(from_gear - 1);
-    average = length == BOXCAR;
-    load    = 1'b1;
-    ki_change = 40'(ki * (936 + 240 * coarse)) <<< (2 * (from_gear - 1));
-    expected = mean - ki_change;
-    @(posedge clk) #1;
+    @(posedge clk);
+    bb       = 1'b1;
+    gear     = 3'(from_gear - 1);
+    average  = 1'b0;
+    load     = 1'b1;
+    expected = mean - ki_step(2 * (from_gear - 1));
+    @(negedge clk) #1;
     load = 1'b0;
     if (count != BOXCAR)
       fail($sformatf("window held %0d values", count));
@@ -90,72 +97,101 @@ module boxcar_load;
   endtask
 
   // ----------------------------------------------------------------------
-  // Shift exit
+  // K_I boost
   // ----------------------------------------------------------------------
 
-  // A run of bb high longer than run_length switches to the first gear's
-  // gains. On the first reversal the integrator is loaded with the mean of
-  // its values at the start and at the end of the shift.
-  task automatic shift_exit(input integer run_cycles);
-    logic signed [39:0] at_start;
-    logic signed [39:0] at_end;
+  // In the tracking gear a run of bb high steps the integrator by K_I until
+  // it reaches four times the in-lock limit, and by K_I x 2^boost from
+  // there. K_P stays the same throughout, and the reversal loads nothing.
+  task automatic boost_run(input integer run_cycles, input integer boost_shift);
     logic signed [39:0] integral_before;
+    logic signed [39:0] kp_term;
     logic signed [39:0] expected;
-    integer             shifted_steps;
+    integer             boosted_steps;
+    integer             plain_steps;
 
     gear          = 3'd0;
-    shift_enable  = 1'b1;
     average       = 1'b0;
-    shifted_steps = 0;
+    boost         = 3'(boost_shift);
+    boosted_steps = 0;
+    plain_steps   = 0;
+    kp_term       = 40'(kp * (936 + 240 * coarse)) <<< 6;
 
-    // Alternate first so the run_cycles starts clean
+    // Alternate first so the run starts clean
     for (int i = 0; i < 4; i++) begin
-      @(negedge clk) bb = i[0];
-      @(posedge clk) #1;
+      @(posedge clk) bb = i[0];
+      @(negedge clk) #1;
     end
-    @(negedge clk) bb = 1'b0;
-    @(posedge clk) #1;
+    @(posedge clk) bb = 1'b0;
+    @(negedge clk) #1;
     for (int i = 1; i <= run_cycles; i++) begin
-      @(negedge clk) bb = 1'b1;
+      @(posedge clk) bb = 1'b1;
       integral_before = dut.integral;
-      if (i == run_length)
-        at_start = dut.integral;
-      @(posedge clk) #1;
-      if (integral_before - dut.integral == 40'(ki * (936 + 240 * coarse)) <<< (2 * first_gear))
-        shifted_steps++;
+      #1;
+      if ((40'(dut.integral_next) - 40'(dut.total)) != kp_term && dut.total != 0)
+        fail($sformatf("run of %0d, cycle %0d: K_P term changed", run_cycles, i));
+      @(negedge clk) #1;
+      if (integral_before - dut.integral == ki_step(boost_shift))
+        boosted_steps++;
+      else if (integral_before - dut.integral == ki_step(0))
+        plain_steps++;
     end
-    at_end = dut.integral;
 
-    @(negedge clk) bb = 1'b0;
-    expected = 40'((41'(at_start) + 41'(at_end)) >>> 1) + 40'(ki * (936 + 240 * coarse));
-    @(posedge clk) #1;
-    if (shifted_steps != run_cycles - run_length + 1)
-      fail($sformatf("run of %0d: %0d steps at the first gear's K_I, expected %0d", run_cycles,
-                     shifted_steps, run_cycles - run_length + 1));
+    @(posedge clk) bb = 1'b0;
+    expected = dut.integral + ki_step(0);
+    @(negedge clk) #1;
+    if (boosted_steps != run_cycles - 4 * run_limit + 1 || plain_steps != 4 * run_limit - 1)
+      fail($sformatf("run of %0d: %0d boosted and %0d plain steps, expected %0d and %0d",
+                     run_cycles, boosted_steps, plain_steps, run_cycles - 4 * run_limit + 1,
+                     4 * run_limit - 1));
     if (dut.integral != expected)
       fail($sformatf("run of %0d: integral %0d after the reversal, expected %0d", run_cycles,
                      dut.integral, expected));
-    shift_enable = 1'b0;
+  endtask
+
+  // A run of 16, which the earlier gain shift acted on, now changes nothing
+  task automatic no_shift();
+    integer plain_steps;
+    logic signed [39:0] integral_before;
+
+    gear        = 3'd0;
+    boost       = 3'd4;
+    run_limit   = 6'd24;
+    plain_steps = 0;
+    @(posedge clk) bb = 1'b0;
+    @(negedge clk) #1;
+    for (int i = 1; i <= 16; i++) begin
+      @(posedge clk) bb = 1'b1;
+      integral_before = dut.integral;
+      @(negedge clk) #1;
+      if (integral_before - dut.integral == ki_step(0))
+        plain_steps++;
+    end
+    if (plain_steps != 16)
+      fail($sformatf("tracking run of 16 with a limit of 24: %0d of 16 steps at K_I", plain_steps));
   endtask
 
   initial begin
     #0.5 rst_n = 1'b0;
     #12 rst_n = 1'b1;
-    @(negedge clk) run = 1'b1;
+    @(posedge clk) run = 1'b1;
 
     gear_change(48, 3);
     gear_change(16, 2);
     gear_change(100, 4);
     gear_change(32, 1);
+    gear_change(64, 7);
     if (failures == 0)
       $display("PASS boxcar_load: integrator starts every gear from the exact mean of the last %0d values",
                BOXCAR);
 
-    shift_exit(20);
-    shift_exit(16);
-    shift_exit(40);
+    boost_run(40, 4);
+    boost_run(24, 2);
+    run_limit = 6'd10;
+    boost_run(60, 6);
+    no_shift();
     if (failures == 0)
-      $display("PASS boxcar_load: a run of bb switches to the first gear's K_I and its reversal loads the midpoint");
+      $display("PASS boxcar_load: a run beyond four times the in-lock limit boosts K_I alone, a run of 16 in lock changes no gain");
     $finish;
   end
 

@@ -8,30 +8,7 @@ module code_edges;
 
   import suitra_pkg::*;
 
-  logic        ref_clk = 1'b0;
-  logic        tap8_clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        bb = 1'b0;
-  logic [2:0]  reg_addr = 3'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic        reg_write = 1'b0;
-  logic [15:0] reg_rdata;
-  logic [4:0]  coarse;
-  logic [8:0]  fine;
-  logic        dsm;
-  logic [3:0]  trim;
-  logic [1:0]  rsel;
-  logic [4:0]  n;
-  logic        restart;
-  logic        analog_en;
-  logic        out_en;
-  logic        lock;
-  logic        cal_fail;
-  logic        trim_done;
-  logic        mon_valid;
-  logic        mon_fail;
-
-  suitra_logic dut (.*);
+  `include "suitra_tb.svh"
 
   // ----------------------------------------------------------------------
   // Clocks
@@ -42,6 +19,7 @@ module code_edges;
   always #10 ref_clk = ~ref_clk;
 
   initial begin
+    tap8_clk = 1'b0;
     #3.3;
     forever begin
       #(tap8_half) tap8_clk = ~tap8_clk;
@@ -86,28 +64,22 @@ module code_edges;
   // Stimulus
   // ----------------------------------------------------------------------
 
-  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr  = address;
-    reg_wdata = data;
-    reg_write = 1'b1;
-    @(negedge ref_clk);
-    reg_write = 1'b0;
-  endtask
-
-  // Presets under hold, then enable with n = 16 and 128 acquisition cycles
+  // Presets under hold, then enable with n = 16, straight into tracking
   task automatic start_loop(input logic [4:0] coarse_preset, input logic [3:0] trim_preset,
                             input logic [8:0] fine_preset);
-    write_register(ADDR_CTRL, 16'h8120);
+    write_register(ADDR_CTRL, 16'h0120);
+    write_register(ADDR_MONCNT, 16'd2);
     write_register(ADDR_CODE, {7'd0, trim_preset, coarse_preset});
     write_register(ADDR_FINE, {7'd0, fine_preset});
-    write_register(ADDR_CTRL, 16'h8021);
+    write_register(ADDR_CTRL, 16'h0021);
   endtask
 
   integer seed = 11;
   real    halves [4] = '{4.55, 9.85, 10.15, 6.685};
 
   initial begin
+    rst_n = 1'b0;
+    bb = 1'b0;
     #25 rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
 

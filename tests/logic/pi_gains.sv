@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// pi_gains.sv  PI filter sign, gears and band normalisation
+// pi_gains.sv  Filter sign, gear gains and band normalisation
 // ------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,33 +8,14 @@ module pi_gains;
 
   import suitra_pkg::*;
 
-  logic        ref_clk = 1'b0;
-  logic        tap8_clk = 1'b0;
-  logic        rst_n;
-  logic        bb = 1'b1;
-  logic [2:0]  reg_addr = 3'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic        reg_write = 1'b0;
-  logic [15:0] reg_rdata;
-  logic [4:0]  coarse;
-  logic [8:0]  fine;
-  logic        dsm;
-  logic [3:0]  trim;
-  logic [1:0]  rsel;
-  logic [4:0]  n;
-  logic        restart;
-  logic        analog_en;
-  logic        out_en;
-  logic        lock;
-  logic        cal_fail;
-  logic        trim_done;
-  logic        mon_valid;
-  logic        mon_fail;
-
-  suitra_logic dut (.*);
+  `include "suitra_tb.svh"
 
   always #10 ref_clk = ~ref_clk;
-  always #4.7 tap8_clk = ~tap8_clk;
+
+  initial begin
+    tap8_clk = 1'b0;
+    forever #4.7 tap8_clk = ~tap8_clk;
+  end
 
   // ----------------------------------------------------------------------
   // Expected gains from the capacitor values
@@ -52,10 +33,6 @@ module pi_gains;
     return (C_FIX + coarse_code * C_UNIT + 256 * C_FINE) / (1024.0 * C_FINE);
   endfunction
 
-  function automatic real word_value(input logic [WORD_BITS-1:0] word);
-    return word * LSB;
-  endfunction
-
   task automatic expect_near(input string what, input real measured, input real expected,
                              input real tolerance);
     if (measured - expected > tolerance || expected - measured > tolerance) begin
@@ -65,33 +42,32 @@ module pi_gains;
   endtask
 
   // ----------------------------------------------------------------------
-  // Stimulus
+  // Recording
   // ----------------------------------------------------------------------
 
-  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr  = address;
-    reg_wdata = data;
-    reg_write = 1'b1;
-    @(negedge ref_clk);
-    reg_write = 1'b0;
-  endtask
+  // The word the FIFO takes on each falling ref edge, read just before it.
+  // bb is held high for 200 cycles, then alternates.
+  localparam int CYCLES = 400;
 
-  // The word written into the FIFO on each rising ref edge, with bb low
-  // from the 200th write on
-  real words [0:203];
-  real times [0:203];
-  real restart_fall;
+  real    words [CYCLES];
+  integer gears [CYCLES];
+  logic   running [CYCLES];
+  real    first_write;
+  real    restart_fall;
 
   always @(negedge restart) restart_fall = $realtime;
 
   task automatic record_words();
-    for (int i = 0; i < 204; i++) begin
+    first_write = -1.0;
+    for (int i = 0; i < CYCLES; i++) begin
       @(posedge ref_clk);
-      words[i] = word_value(dut.loop_word);
-      times[i] = $realtime;
-      if (i == 199)
-        #3 bb = 1'b0;
+      #3 bb = (i < 200) ? 1'b1 : i[0];
+      #6;
+      words[i]   = dut.loop_word * LSB;
+      gears[i]   = dut.filter_gear;
+      running[i] = dut.filter_run;
+      if (running[i] && first_write < 0.0)
+        first_write = $realtime + 1.0;
     end
   endtask
 
@@ -99,68 +75,73 @@ module pi_gains;
   real ki_track [2];
 
   task automatic check_band(input integer band, input integer coarse_code);
-    real kp_gain;
-    real ki_gain;
-    real acquisition_slope;
+    real    kp_gain;
+    real    ki_gain;
     integer start;
+    integer track;
 
     kp_gain = 178.0 / 4096.0 * gain_scale(coarse_code);
     ki_gain = 89.0 / 262144.0 * gain_scale(coarse_code);
 
+    // Presets under hold: gear 3 first, 32 cycles a gear, no search or trim
     bb = 1'b1;
-    write_register(ADDR_CTRL, 16'h8120);
+    write_register(ADDR_CTRL, 16'h0120);
+    write_register(ADDR_MONCNT, 16'd2);
+    write_register(ADDR_NREF, {6'd24, 10'd0});
     write_register(ADDR_GAIN, {8'd178, 8'd89});
-    write_register(ADDR_CODE, {7'd0, 4'b0011, 5'(coarse_code)});
-    write_register(ADDR_FINE, 16'd256);
-    write_register(ADDR_CTRL, 16'h8021);
+    write_register(ADDR_CODE, {4'd2, 3'd0, 4'b0011, 5'(coarse_code)});
+    write_register(ADDR_FINE, {4'd2, 3'd3, 9'd256});
+    write_register(ADDR_CTRL, 16'h0021);
     record_words();
 
-    // First update of the filter
     start = -1;
-    for (int i = 0; i < 200; i++)
-      if (start < 0 && words[i] != 256.0)
+    track = -1;
+    for (int i = 0; i < CYCLES; i++) begin
+      if (start < 0 && running[i])
         start = i;
-    if (start < 0) begin
+      if (track < 0 && running[i] && gears[i] == 0)
+        track = i;
+    end
+    if (start < 0 || track < 0) begin
       failures = failures + 1;
-      $display("FAIL pi_gains: coarse %0d, the filter never moved", coarse_code);
+      $display("FAIL pi_gains: coarse %0d, the filter did not run down to the tracking gear",
+               coarse_code);
       return;
     end
 
-    // The first update uses the comparison of the first fb edge, one cycle
-    // after restart falls
-    if (times[start] - restart_fall != 40.0) begin
+    // The first word is written on the falling edge 1.5 cycles after
+    // restart falls, taking the comparison of the first fb edge
+    if (first_write - restart_fall != 30.0) begin
       failures = failures + 1;
-      $display("FAIL pi_gains: first update %0.1f ns after restart falls, expected 40 ns",
-               times[start] - restart_fall);
+      $display("FAIL pi_gains: first word %0.1f ns after restart falls, expected 30 ns",
+               first_write - restart_fall);
     end
 
-    // Acquisition: K_P x 8 at once, then K_I x 64 a cycle, downwards for bb high
+    // Gear 3: K_P x 8 at once, then K_I x 64 a cycle, downwards for bb high
     expect_near($sformatf("coarse %0d first step", coarse_code), words[start] - 256.0,
                 -8.0 * kp_gain - 64.0 * ki_gain, 2.0 * LSB);
-    expect_near($sformatf("coarse %0d acquisition integral step", coarse_code),
+    expect_near($sformatf("coarse %0d gear 3 integral step", coarse_code),
                 words[start + 50] - words[start + 49], -64.0 * ki_gain, 2.0 * LSB);
-    expect_near($sformatf("coarse %0d acquisition sum after 128 cycles", coarse_code),
-                words[start + 127] - 256.0, -8.0 * kp_gain - 128.0 * 64.0 * ki_gain,
-                4.0 * LSB);
 
-    acquisition_slope = (words[start + 127] - words[start]) / 127.0;
-
-    // Second gear from the 129th update. The integrator restarts from its
-    // mean over the last 16 updates, 7.5 steps above its last value.
-    expect_near($sformatf("coarse %0d step into the second gear", coarse_code),
-                words[start + 128] - words[start + 127],
-                4.0 * kp_gain + 7.5 * 64.0 * ki_gain - 16.0 * ki_gain, 2.0 * LSB);
-    expect_near($sformatf("coarse %0d second gear integral step", coarse_code),
-                words[start + 140] - words[start + 139], -16.0 * ki_gain, 2.0 * LSB);
+    // A run beyond the in-lock limit holds the gear
+    if (gears[199] != 3) begin
+      failures = failures + 1;
+      $display("FAIL pi_gains: coarse %0d, gear %0d after 190 cycles of bb high, expected 3",
+               coarse_code, gears[199]);
+    end
 
     // bb low raises the word
     expect_near($sformatf("coarse %0d reversal", coarse_code), words[200] - words[199],
-                8.0 * kp_gain + 16.0 * ki_gain, 2.0 * LSB);
-    expect_near($sformatf("coarse %0d step for bb low", coarse_code), words[202] - words[201],
-                16.0 * ki_gain, 2.0 * LSB);
+                16.0 * kp_gain + 64.0 * ki_gain, 2.0 * LSB);
 
-    kp_track[band] = (words[200] - words[199] - 16.0 * ki_gain) / 8.0;
-    ki_track[band] = acquisition_slope / 64.0;
+    // Tracking gear, bb alternating: each step is 2 K_P + K_I
+    expect_near($sformatf("coarse %0d tracking step", coarse_code),
+                words[track + 11] > words[track + 10] ? words[track + 11] - words[track + 10]
+                                                      : words[track + 10] - words[track + 11],
+                2.0 * kp_gain + ki_gain, 2.0 * LSB);
+
+    kp_track[band] = (words[200] - words[199] - 64.0 * ki_gain) / 16.0;
+    ki_track[band] = (words[start + 49] - words[start + 50]) / 64.0;
   endtask
 
   initial begin
@@ -178,7 +159,7 @@ module pi_gains;
                 0.002);
 
     if (failures == 0)
-      $display("PASS pi_gains: sign, first two gears, boxcar start and normalisation at coarse 2 and 10");
+      $display("PASS pi_gains: sign, gear 3 and tracking gains, gear held on a long run, normalisation at coarse 2 and 10");
     $finish;
   end
 

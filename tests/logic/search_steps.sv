@@ -34,6 +34,7 @@ module search_steps;
   always @(posedge trim_done) trim_done_time = $realtime;
 
   integer failures = 0;
+  real    worst_us = 0.0;
 
   task automatic fail(input string message);
     failures = failures + 1;
@@ -58,7 +59,7 @@ module search_steps;
     rst_n = 1'b0;
     #25 rst_n = 1'b1;
     repeat (3) @(posedge ref_clk);
-    write_register(ADDR_NREF, {RESET_RUN_LIMIT, 10'd0});
+    write_register(ADDR_NREF, {RESET_RUN_LIMIT, 10'd1023});
     write_register(ADDR_CTRL, ctrl_word(1'b1, 5'(divide), 1'b1, 1'b1, 1'b0, 3'd4));
     enable_time = $realtime;
     out_en_time = 0.0;
@@ -84,8 +85,10 @@ module search_steps;
       if (dut.sequencer.band_coarse != ideal_coarse && dut.sequencer.band_coarse != ideal_coarse + 1
           && dut.sequencer.band_coarse != ideal_coarse - 1)
         fail($sformatf("N = %0d: band %0d, ideal %0d", divide, dut.sequencer.band_coarse, ideal_coarse));
-      if (total_us > 56.0)
-        fail($sformatf("N = %0d: clk_out enabled at %0.2f us, over 56 us", divide, total_us));
+      if (total_us > 60.0)
+        fail($sformatf("N = %0d: clk_out enabled at %0.2f us, over 60 us", divide, total_us));
+      if (total_us > worst_us)
+        worst_us = total_us;
       if (!lock || !trim_done)
         fail($sformatf("N = %0d: clk_out enabled without lock or trim_done", divide));
     end
@@ -101,7 +104,8 @@ module search_steps;
     run_case(13, 300.0, 3);
     run_case(8, 200.0, 4);
     if (failures == 0)
-      $display("PASS search_steps: four start-ups");
+      $display("PASS search_steps: four start-ups with two trim steps, clk_out at %0.2f us at most",
+               worst_us);
     $finish;
   end
 
