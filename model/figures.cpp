@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <ctime>
+#include <string>
 
 namespace model {
 
@@ -22,8 +23,9 @@ namespace {
 
 const int    divide_ratios[]    = {8, 12, 16};
 const double start_limit_s      = 150e-6;
-const double hold_check_s       = 20e-6;
-const double jtf_amplitude_s    = 3e-12;
+const double hold_check_s       = 22e-6;
+const double jtf_amplitude_s    = 5e-12;
+const double jtf_window_s       = 150e-6;
 const double jtf_frequencies[]  = {0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6,
                                    2.0e6, 2.8e6, 4.0e6, 5.6e6, 8.0e6, 11e6};
 const double jitter_run_s       = 700e-6;
@@ -62,6 +64,21 @@ void report_failure(int& failures, const char* figure, const std::string& why)
     std::printf("# %s not printed: %s\n", figure, why.c_str());
 }
 
+// Preset codes, no search and no trim: the locked-loop figures start this
+// way so that they do not depend on the calibration sequence
+StartOptions preset_start(int n, const FigureOptions& options)
+{
+    StartOptions start;
+    start.first_gear = options.first_gear;
+    start.n         = n;
+    start.kp        = options.kp;
+    start.ki        = options.ki;
+    start.run_limit = options.run_limit;
+    start.search    = false;
+    start.auto_trim = false;
+    return start;
+}
+
 // Cold start to clk_out enabled, then the model's own lock check
 struct ColdStart {
     bool        ok = false;
@@ -86,7 +103,7 @@ ColdStart cold_start(Session& session, const StartOptions& start)
 
     double ready = session.loop.time_s();
     session.loop.run_until(ready + hold_check_s);
-    PhaseCheck check = session.check_phase(64);
+    PhaseCheck check = session.check_phase(lock_check_cycles);
     bool lock_bit = session.status() & reg::status_lock;
     if (!check.locked || !lock_bit || session.slipped_since(ready)) {
         char text[200];
@@ -112,9 +129,11 @@ int lock_time(const Params& params, const FigureOptions& options)
     for (int n : divide_ratios) {
         Session session(params, options.seed + n);
         StartOptions start;
-        start.n  = n;
-        start.kp = options.kp;
-        start.ki = options.ki;
+        start.n         = n;
+        start.kp        = options.kp;
+        start.ki        = options.ki;
+        start.run_limit  = options.run_limit;
+        start.first_gear = options.first_gear;
         ColdStart run = cold_start(session, start);
         cpu.simulated_s += session.loop.time_s();
         if (!run.ok) {
@@ -145,16 +164,12 @@ int lock_time(const Params& params, const FigureOptions& options)
 // Jitter transfer
 // ------------------------------------------------------------------------
 
-JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed, int kp, int ki,
-                      double amplitude_s)
+JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed,
+                      const FigureOptions& options, double amplitude_s)
 {
     JtfResult jtf;
     Session session(params, seed);
-    StartOptions start;
-    start.n  = n;
-    start.kp = kp;
-    start.ki = ki;
-    ColdStart run = cold_start(session, start);
+    ColdStart run = cold_start(session, preset_start(n, options));
     if (!run.ok) {
         jtf.failure = run.failure;
         cpu.simulated_s += session.loop.time_s();
@@ -167,7 +182,7 @@ JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed, int kp, i
         double period  = 1.0 / frequency;
         double start_s = loop.time_s();
         double settle  = std::max(4e-6, 2.0 * period);
-        double window  = std::ceil(std::max(30e-6, 8.0 * period) / period) * period;
+        double window  = std::ceil(std::max(jtf_window_s, 8.0 * period) / period) * period;
         loop.reference().set_modulation(amplitude_s, frequency, start_s);
         size_t first = loop.fb_edges.size();
         loop.run_until(start_s + settle + window);
@@ -188,8 +203,9 @@ JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed, int kp, i
     cpu.simulated_s += loop.time_s();
 
     // The loop must still be locked after the sweep
-    loop.run_until(loop.time_s() + 5e-6);
-    if (!session.check_phase(64).locked || session.slipped_since(loop.time_s() - 4e-6)) {
+    double sweep_end = loop.time_s();
+    loop.run_until(sweep_end + hold_check_s);
+    if (!session.check_phase(lock_check_cycles).locked || session.slipped_since(sweep_end)) {
         jtf.failure = "loop not locked after the modulation sweep at N = " + std::to_string(n);
         return jtf;
     }
@@ -226,8 +242,7 @@ int jitter_transfer(const Params& params, const FigureOptions& options)
     int failures = 0;
     double least = 1e99, greatest = 0.0, peaking = 0.0;
     for (int n : divide_ratios) {
-        JtfResult jtf = measure_jtf(params, n, options.seed + 100 + n, options.kp, options.ki,
-                                    jtf_amplitude_s);
+        JtfResult jtf = measure_jtf(params, n, options.seed + 100 + n, options, jtf_amplitude_s);
         if (!jtf.ok) {
             report_failure(failures, "jtf_bw_mhz and jtf_peaking_db", jtf.failure);
             continue;
@@ -260,11 +275,7 @@ int integrated_jitter(const Params& params, const FigureOptions& options)
 {
     int failures = 0;
     Session session(params, options.seed + 200);
-    StartOptions start;
-    start.n  = 16;
-    start.kp = options.kp;
-    start.ki = options.ki;
-    ColdStart run = cold_start(session, start);
+    ColdStart run = cold_start(session, preset_start(16, options));
     if (!run.ok) {
         report_failure(failures, "jitter_ps", run.failure);
         cpu.simulated_s += session.loop.time_s();
@@ -283,7 +294,7 @@ int integrated_jitter(const Params& params, const FigureOptions& options)
     for (size_t i = 0; i < loop.osc_edges.size(); i += 8)
         error.push_back(loop.osc_edges[i] - loop.osc_edges[0] - i * period);
 
-    if (!session.check_phase(64).locked || session.slipped_since(from)) {
+    if (!session.check_phase(lock_check_cycles).locked || session.slipped_since(from)) {
         report_failure(failures, "jitter_ps", "loop lost lock during the jitter run");
         return failures;
     }
@@ -310,11 +321,7 @@ int monitor(const Params& params, const FigureOptions& options)
         for (double offset : monitor_offsets) {
             for (double moment : monitor_moments) {
                 Session session(params, seed++);
-                StartOptions start;
-                start.n  = n;
-                start.kp = options.kp;
-                start.ki = options.ki;
-                ColdStart run = cold_start(session, start);
+                ColdStart run = cold_start(session, preset_start(n, options));
                 if (!run.ok) {
                     report_failure(failures, "monitor_missed", run.failure);
                     cpu.simulated_s += session.loop.time_s();
@@ -352,11 +359,7 @@ int monitor(const Params& params, const FigureOptions& options)
     int false_failures = 0;
     for (int n : divide_ratios) {
         Session session(params, seed++);
-        StartOptions start;
-        start.n  = n;
-        start.kp = options.kp;
-        start.ki = options.ki;
-        ColdStart run = cold_start(session, start);
+        ColdStart run = cold_start(session, preset_start(n, options));
         if (!run.ok) {
             report_failure(false_failures, "monitor_false_flags", run.failure);
             cpu.simulated_s += session.loop.time_s();
@@ -401,6 +404,11 @@ int print_figures(const Params& params, const FigureOptions& options)
     std::printf("# suitra_model figures, corner %s, seed %llu\n", params.corner.c_str(),
                 static_cast<unsigned long long>(options.seed));
     std::printf("seed = %llu\n", static_cast<unsigned long long>(options.seed));
+    std::printf("# register settings before enable: K_P %s, K_I %s, first gear %d, "
+                "in-lock run limit %d\n",
+                options.kp < 0 ? "reset" : std::to_string(options.kp).c_str(),
+                options.ki < 0 ? "reset" : std::to_string(options.ki).c_str(),
+                options.first_gear, options.run_limit);
     std::fflush(stdout);
 
     int failures = 0;

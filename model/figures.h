@@ -15,8 +15,13 @@ namespace model {
 struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
-    int           kp      = -1;     // reset gains where negative
-    int           ki      = -1;
+    // Register settings written before enable, reset values where negative.
+    // The reset first gear of 5 oscillates in acquisition, and the reset
+    // in-lock run limit of 24 is exceeded in most windows of a locked loop.
+    int kp         = -1;
+    int ki         = -1;
+    int run_limit  = 63;
+    int first_gear = 3;
 };
 
 // Prints "name = value" for every figure whose runs succeeded. Returns
@@ -36,7 +41,7 @@ struct JtfResult {
     double                lock_time_s  = 0.0;
     std::vector<JtfPoint> points;
 };
-JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed, int kp, int ki,
-                      double amplitude_s);
+JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed,
+                      const FigureOptions& options, double amplitude_s);
 
 }  // namespace model

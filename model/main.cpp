@@ -4,6 +4,7 @@
 
 #include "design.h"
 #include "figures.h"
+#include "gains.h"
 #include "loop.h"
 #include "session.h"
 #include "params.h"
@@ -21,19 +22,27 @@ namespace {
 int usage()
 {
     std::fprintf(stderr, "usage: suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
-                 "       [--write ADDRESS=VALUE] [--clear-detector]\n");
+                 "       [--write ADDRESS=VALUE] [--clear-detector] [--preset]\n");
     return 2;
 }
 
 // Cold start with every sequencer step and code change printed
 int run_trace(const Params& params, const LoopOptions& options, int n, double limit_s,
-              const std::vector<std::pair<int, int>>& writes)
+              const std::vector<std::pair<int, int>>& writes, bool preset)
 {
     Session session(params, options);
     unsigned long seed = options.seed;
     std::printf("seed = %lu\n", seed);
     StartOptions start;
     start.n = n;
+    if (preset) {
+        start.search    = false;
+        start.auto_trim = false;
+    }
+    if (const char* gear = std::getenv("SUITRA_FIRST_GEAR"))
+        start.first_gear = std::atoi(gear);
+    if (const char* length = std::getenv("SUITRA_GEAR_LENGTH"))
+        start.gear_length = std::atoi(length);
     for (const auto& write : writes)
         session.loop.logic().write(write.first, write.second);
     session.start(start);
@@ -89,7 +98,7 @@ int main(int argc, char** argv)
     unsigned long seed = 1;
     int n = 16;
     double limit_us = 100.0;
-    bool noise = true, clear = false;
+    bool noise = true, clear = false, preset = false;
     std::vector<std::pair<int, int>> writes;
     for (size_t i = 1; i < args.size(); i++) {
         if (args[i] == "--noiseless") {
@@ -98,6 +107,10 @@ int main(int argc, char** argv)
         }
         if (args[i] == "--clear-detector") {
             clear = true;
+            continue;
+        }
+        if (args[i] == "--preset") {
+            preset = true;
             continue;
         }
         if (i + 1 >= args.size())
@@ -121,8 +134,12 @@ int main(int argc, char** argv)
         if (args[0] == "run")
             {
             LoopOptions options{seed, noise, clear};
-            return run_trace(params, options, n, limit_us * 1e-6, writes);
+            return run_trace(params, options, n, limit_us * 1e-6, writes, preset);
         }
+        if (args[0] == "runs")
+            return print_run_lengths(params, seed, -1, -1) == 0 ? 0 : 1;
+        if (args[0] == "gains")
+            return print_gain_search(params, seed) == 0 ? 0 : 1;
         if (args[0] == "figures") {
             FigureOptions options;
             options.seed = seed;

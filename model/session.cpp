@@ -5,6 +5,7 @@
 #include "session.h"
 
 #include <cmath>
+#include <stdexcept>
 
 namespace model {
 
@@ -14,6 +15,43 @@ const char* step_name(Step step)
                                   "lock", "trim", "trim_count", "ready", "fail"};
     int index = static_cast<int>(step);
     return index >= 0 && index < static_cast<int>(Step::count) ? names[index] : "unknown";
+}
+
+DcoCode preset_code(const Params& params, int n, int trim)
+{
+    Random unused(0);
+    Dco dco(params, unused, false);
+    double target = 1.0 / (params.ref_hz * n);
+    DcoCode best{0, 0, 0, trim};
+    double best_distance = 1e99;
+    for (int coarse = 0; coarse < 32; coarse++) {
+        DcoCode low{coarse, 0, 0, trim};
+        double lsb = (dco.settled_period_s(DcoCode{coarse, 1, 0, trim})
+                      - dco.settled_period_s(low));
+        int fine = static_cast<int>(std::lround((target - dco.settled_period_s(low)) / lsb));
+        if (fine < 0 || fine > 511)
+            continue;
+        double distance = std::fabs(fine - 256.0);
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = DcoCode{coarse, fine, 0, trim};
+        }
+    }
+    if (best_distance > 256.0)
+        throw std::runtime_error("no code reaches " + std::to_string(1e-6 / target) + " MHz");
+
+    // Nearest code by the full bit-weight sum
+    for (int step = 0; step < 3; step++)
+        for (int fine : {best.fine - 1, best.fine + 1}) {
+            if (fine < 0 || fine > 511)
+                continue;
+            DcoCode other = best;
+            other.fine = fine;
+            if (std::fabs(dco.settled_period_s(other) - target)
+                < std::fabs(dco.settled_period_s(best) - target))
+                best = other;
+        }
+    return best;
 }
 
 Session::Session(const Params& params, std::uint64_t seed, bool noise)
@@ -27,10 +65,12 @@ Session::Session(const Params& params, const LoopOptions& options) : loop(params
 
 int Session::ctrl_word(const StartOptions& start) const
 {
-    int word = reg::ctrl_enable | (start.n << 1) | reg::ctrl_monitor | reg::ctrl_search
-             | reg::ctrl_polarity | reg::ctrl_boost;
+    int word = reg::ctrl_enable | (start.n << 1) | reg::ctrl_monitor | reg::ctrl_polarity
+             | reg::ctrl_boost;
     if (start.auto_trim)
         word |= reg::ctrl_auto_trim;
+    if (start.search)
+        word |= reg::ctrl_search;
     return word;
 }
 
@@ -39,10 +79,27 @@ void Session::start(const StartOptions& start)
     options = start;
     if (start.kp >= 0 && start.ki >= 0)
         loop.logic().write(reg::gain, (start.kp << 8) | start.ki);
-    if (start.nref >= 0) {
-        int run_limit = loop.logic().read(reg::nref) >> 10;
-        loop.logic().write(reg::nref, (run_limit << 10) | start.nref);
+    if (start.nref >= 0 || start.run_limit >= 0) {
+        int value     = loop.logic().read(reg::nref);
+        int run_limit = start.run_limit >= 0 ? start.run_limit : value >> 10;
+        int nref      = start.nref >= 0 ? start.nref : value & 0x3ff;
+        loop.logic().write(reg::nref, (run_limit << 10) | nref);
     }
+
+    // Codes and gears share two registers, so both are written whole
+    int code_value = loop.logic().read(reg::code);
+    int fine_value = loop.logic().read(reg::fine);
+    int coarse = code_value & 0x1f, trim = (code_value >> 5) & 0xf, fine = fine_value & 0x1ff;
+    if (!start.search) {
+        DcoCode code = preset_code(loop.params(), start.n, start.trim);
+        coarse = code.coarse;
+        trim   = start.trim;
+        fine   = code.fine;
+    }
+    int gear_length = start.gear_length >= 0 ? start.gear_length : code_value >> 12;
+    int first_gear  = start.first_gear >= 0 ? start.first_gear : (fine_value >> 9) & 7;
+    loop.logic().write(reg::code, (gear_length << 12) | (code_value & 0x0e00) | (trim << 5) | coarse);
+    loop.logic().write(reg::fine, (fine_value & 0xf000) | (first_gear << 9) | fine);
     loop.logic().write(reg::ctrl, ctrl_word(start));
 }
 
@@ -143,7 +200,8 @@ PhaseCheck Session::check_phase_between(double from_s, double to_s) const
     check.slope_ppm = cross / spread * 1e6;
 
     // One fb edge in every reference cycle
-    check.locked = whole && worst <= 20e-12 && std::fabs(check.slope_ppm) < 10.0;
+    check.locked = whole && check.rms_s <= 15e-12 && worst <= 60e-12
+                && std::fabs(check.slope_ppm) < 10.0;
     return check;
 }
 

@@ -53,8 +53,17 @@ struct StartOptions {
     int  kp        = -1;        // reset value where negative
     int  ki        = -1;
     int  nref      = -1;
+    int  run_limit = -1;
+    int  first_gear  = -1;
+    int  gear_length = -1;
     bool auto_trim = true;
+    bool search    = true;
+    int  trim      = 0b0011;    // preset trim where the search is off
 };
+
+// Code whose settled period is nearest T_ref / N, in the band that puts
+// fine nearest mid-range
+DcoCode preset_code(const Params& params, int n, int trim);
 
 struct StartResult {
     bool   ready     = false;
@@ -65,8 +74,11 @@ struct StartResult {
     int    hops      = 0;
 };
 
-// The model's own lock test over the last cycles: every phase error within
-// 20 ps of the mean, and a frequency error from the slope under 10 ppm
+// The model's own lock test with noise, over 1024 cycles: one fb edge a
+// cycle, phase error within 15 ps rms and 60 ps of its mean, and a
+// frequency error from the slope under 10 ppm. The noiseless rule of 20 ps
+// over 64 cycles fails a locked loop whose phase wanders 5 to 10 ps rms.
+const int lock_check_cycles = 1024;
 struct PhaseCheck {
     bool   locked     = false;
     double mean_s     = 0.0;
@@ -75,6 +87,8 @@ struct PhaseCheck {
     double slope_ppm  = 0.0;
     int    cycles     = 0;
 };
+
+// Phase error of one settled interval
 
 class Session {
 public:

@@ -1,0 +1,412 @@
+// ------------------------------------------------------------------------
+// dco.cpp  DCO code steps: schedule, bit weights, lag and supply residue
+// ------------------------------------------------------------------------
+
+#include "dco.h"
+
+#include "edges.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <ostream>
+#include <sstream>
+
+namespace fit {
+
+namespace {
+
+constexpr double edge_s       = 30e-12;
+constexpr int    divide_tap   = 8;
+constexpr double rail_margin  = 0.05;
+
+std::string bit_label(const char* bus, int bit)
+{
+    return std::string(bus) + std::to_string(bit);
+}
+
+double line_level(const Segment& segment, const std::string& line, double vdd_v)
+{
+    int bit = 0;
+    if (line.rfind("coarse", 0) == 0)
+        bit = segment.code.coarse >> std::stoi(line.substr(6)) & 1;
+    else if (line.rfind("fine", 0) == 0)
+        bit = segment.code.fine >> std::stoi(line.substr(4)) & 1;
+    else if (line == "dsm")
+        bit = segment.code.dsm;
+    else if (line == "rsel1")
+        bit = segment.rsel >> 1 & 1;
+    else if (line == "rsel0")
+        bit = segment.rsel & 1;
+    return bit * vdd_v;
+}
+
+void write_pwl(std::ostream& out, const std::string& name, const std::string& node,
+               const std::vector<double>& times, const std::vector<double>& levels)
+{
+    out << "v" << name << " " << node << " 0 pwl(0 " << levels.front();
+    for (std::size_t i = 1; i < levels.size(); ++i)
+        if (levels[i] != levels[i - 1])
+            out << " " << times[i] << " " << levels[i - 1] << " " << times[i] + edge_s << " "
+                << levels[i];
+    out << ")\n";
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------
+// Prediction and schedule
+// ------------------------------------------------------------------------
+
+double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code)
+{
+    const double c_sub = scale.capacitance_scale *
+                         (design.fixed_f + code.coarse * design.coarse_unit_f +
+                          (code.fine + code.dsm) * design.fine_unit_f);
+    const double c_s = scale.capacitance_scale * design.reservoir_f;
+    return 8.0 / scale.unit_resistor_ohm * (1.0 / c_sub + 1.0 / c_s);
+}
+
+int rsel_for(double frequency_hz)
+{
+    const double n = std::round(frequency_hz / 50e6);
+    if (n <= 9)
+        return 0;
+    if (n <= 11)
+        return 1;
+    if (n <= 13)
+        return 2;
+    return 3;
+}
+
+Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, double vdd_v,
+                       const PlanOptions& options)
+{
+    Schedule schedule;
+    schedule.frequency_low_hz  = options.low_hz;
+    schedule.frequency_high_hz = options.high_hz;
+
+    // base: the highest coarse code at fine 0 that is not above the target
+    Code base;
+    while (base.coarse < 31 && predicted_frequency_hz(design, scale, base) > options.target_hz)
+        ++base.coarse;
+    if (base.coarse > 0) {
+        Code above = base;
+        --above.coarse;
+        if (predicted_frequency_hz(design, scale, above) <= options.high_hz &&
+            std::fabs(predicted_frequency_hz(design, scale, above) - options.target_hz) <
+                std::fabs(predicted_frequency_hz(design, scale, base) - options.target_hz))
+            base = above;
+    }
+
+    double time = 0.0;
+    auto add = [&](const std::string& label, const Code& code, double length, double vdd) {
+        const double f = predicted_frequency_hz(design, scale, code);
+        schedule.segments.push_back({label, time, time + length, code, rsel_for(f), vdd});
+        time += length;
+    };
+    auto in_range = [&](const Code& code) {
+        const double f = predicted_frequency_hz(design, scale, code);
+        return f >= options.low_hz && f <= options.high_hz;
+    };
+
+    add("base", base, options.first_s, vdd_v);
+
+    std::vector<std::string> bits = options.bits;
+    if (bits.empty()) {
+        bits.push_back("dsm");
+        for (int bit = 0; bit < 9; ++bit)
+            bits.push_back(bit_label("fine", bit));
+        for (int bit = 0; bit < 5; ++bit)
+            bits.push_back(bit_label("coarse", bit));
+    }
+    Code last = base;
+    for (const std::string& label : bits) {
+        Code toggled = base;
+        if (label == "dsm")
+            toggled.dsm = 1;
+        else if (label.rfind("fine", 0) == 0)
+            toggled.fine = 1 << std::stoi(label.substr(4));
+        else if (label.rfind("coarse", 0) == 0)
+            toggled.coarse = base.coarse ^ (1 << std::stoi(label.substr(6)));
+        else
+            throw Error("unknown bit " + label);
+        if (in_range(toggled)) {
+            add(label, toggled, options.segment_s, vdd_v);
+            last = toggled;
+        }
+    }
+    add("supply", last, options.segment_s, vdd_v * (1.0 + options.supply_step));
+    return schedule;
+}
+
+void write_schedule(std::ostream& out, const Schedule& schedule)
+{
+    out << "# frequency_low_hz " << schedule.frequency_low_hz << "\n";
+    out << "# frequency_high_hz " << schedule.frequency_high_hz << "\n";
+    out << "# label      start_s        end_s          coarse fine dsm rsel vdd_v\n";
+    out << std::setprecision(9);
+    for (const Segment& s : schedule.segments)
+        out << std::left << std::setw(12) << s.label << " " << std::setw(14) << s.start_s << " "
+            << std::setw(14) << s.end_s << " " << std::setw(6) << s.code.coarse << " "
+            << std::setw(4) << s.code.fine << " " << std::setw(3) << s.code.dsm << " "
+            << std::setw(4) << s.rsel << " " << s.vdd_v << "\n";
+}
+
+Schedule read_schedule(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error("cannot read " + path);
+    Schedule schedule;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        if (!(words >> first))
+            continue;
+        if (first == "#") {
+            std::string key;
+            double value = 0.0;
+            if (words >> key >> value) {
+                if (key == "frequency_low_hz")
+                    schedule.frequency_low_hz = value;
+                else if (key == "frequency_high_hz")
+                    schedule.frequency_high_hz = value;
+            }
+            continue;
+        }
+        Segment s;
+        s.label = first;
+        if (!(words >> s.start_s >> s.end_s >> s.code.coarse >> s.code.fine >> s.code.dsm >> s.rsel >>
+              s.vdd_v) ||
+            s.end_s <= s.start_s)
+            throw Error(path + ":" + std::to_string(number) + ": not a schedule line");
+        schedule.segments.push_back(s);
+    }
+    if (schedule.segments.empty() || schedule.segments.front().label != "base")
+        throw Error(path + ": the schedule does not start with its base segment");
+    return schedule;
+}
+
+void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v)
+{
+    std::vector<double> times;
+    for (const Segment& s : schedule.segments)
+        times.push_back(s.start_s);
+
+    std::vector<std::string> lines;
+    for (int bit = 4; bit >= 0; --bit)
+        lines.push_back(bit_label("coarse", bit));
+    for (int bit = 8; bit >= 0; --bit)
+        lines.push_back(bit_label("fine", bit));
+    lines.push_back("dsm");
+    lines.push_back("rsel1");
+    lines.push_back("rsel0");
+
+    out << std::setprecision(9);
+    for (const std::string& line : lines) {
+        std::vector<double> levels;
+        for (const Segment& s : schedule.segments)
+            levels.push_back(line_level(s, line, vdd_v));
+        write_pwl(out, line + "s", line + "s", times, levels);
+        out << "r" << line << " " << line << "s " << line << " 1k\n";
+    }
+
+    std::vector<double> supplies;
+    for (const Segment& s : schedule.segments)
+        supplies.push_back(s.vdd_v);
+    write_pwl(out, "dd", "vdd", times, supplies);
+}
+
+// ------------------------------------------------------------------------
+// Step response
+// ------------------------------------------------------------------------
+
+StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
+                      double period_before_s, double period_after_s)
+{
+    // Pair periods cancel the fb load on every second tap8 period.
+    const std::vector<double> after = edges_between(edges, step_s, end_s);
+    const double span = period_after_s - period_before_s;
+    if (std::fabs(span) <= 0.0)
+        throw Error("code step with no period change");
+
+    // Only the rise up to its first pass of 90% is fitted; the FLL can
+    // overshoot and ring after it.
+    std::vector<double> mid, level, width;
+    double peak = 0.0;
+    bool   risen = false;
+    for (std::size_t k = 0; k + 2 < after.size(); ++k) {
+        const double pair = 0.5 * (after[k + 2] - after[k]);
+        const double y    = (pair - period_before_s) / span;
+        peak = std::max(peak, y);
+        risen = risen || y >= 0.9;
+        if (!risen && y > 0.1) {
+            mid.push_back(0.5 * (after[k] + after[k + 2]));
+            level.push_back(std::log(1.0 - y));
+            width.push_back(after[k + 2] - after[k]);
+        }
+    }
+    if (mid.size() < 3)
+        throw Error("fewer than three pair periods inside 10% to 90% of the code step");
+
+    // slope of log(1 - y) against time
+    const double n = static_cast<double>(mid.size());
+    double mean_t = 0.0, mean_u = 0.0;
+    for (std::size_t k = 0; k < mid.size(); ++k) {
+        mean_t += mid[k] / n;
+        mean_u += level[k] / n;
+    }
+    double sxy = 0.0, sxx = 0.0;
+    for (std::size_t k = 0; k < mid.size(); ++k) {
+        sxy += (mid[k] - mean_t) * (level[k] - mean_u);
+        sxx += (mid[k] - mean_t) * (mid[k] - mean_t);
+    }
+    if (sxx <= 0.0 || sxy >= 0.0)
+        throw Error("code step response does not decay");
+    StepResponse response;
+    response.lag_s = -sxx / sxy;
+
+    // A pair period averages the exponential over its width w, which scales
+    // it by (2 tau / w) sinh(w / 2 tau). The start time is solved with that.
+    double start = 0.0;
+    for (std::size_t k = 0; k < mid.size(); ++k) {
+        const double x     = width[k] / (2.0 * response.lag_s);
+        const double scale = std::log(std::sinh(x) / x);
+        start += (mid[k] + response.lag_s * (level[k] - scale)) / n;
+    }
+    response.delay_s   = start - step_s;
+    response.overshoot = peak - 1.0;
+    return response;
+}
+
+// ------------------------------------------------------------------------
+// Segments
+// ------------------------------------------------------------------------
+
+DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
+               const std::string& control_column, double threshold_v, const SettleRule& rule)
+{
+    const std::vector<double> edges = rising_edges(table.time, table.column(tap_column), threshold_v);
+    const std::vector<double>& control = table.column(control_column);
+    if (table.time.back() < schedule.segments.back().end_s * 0.999)
+        throw Error(table.path + ": the run ends before the last segment");
+    if (rule.window_cycles < 4 || rule.window_cycles % 2 != 0)
+        throw Error("the settling window must be an even count of at least four tap8 periods");
+
+    DcoFit result{};
+    double previous_period = 0.0;
+    for (const Segment& s : schedule.segments) {
+        SegmentResult r;
+        r.label = s.label;
+        std::vector<double> inside = edges_between(edges, s.start_s, s.end_s);
+        if (inside.size() < rule.window_cycles + 1)
+            throw Error("segment " + s.label + ": the oscillator gives fewer than " +
+                        std::to_string(rule.window_cycles) + " tap8 periods");
+        const std::size_t last = inside.size() - 1;
+        const double      from = inside[last - rule.window_cycles];
+        r.period_s = (inside[last] - from) / static_cast<double>(rule.window_cycles * divide_tap);
+        const double pair_last = inside[last] - inside[last - 2];
+        const double pair_prev = inside[last - 2] - inside[last - 4];
+        r.drift_s   = std::fabs(pair_last - pair_prev) / (2.0 * divide_tap);
+        r.control_v = mean_between(table.time, control, from, inside[last]);
+
+        const double step = previous_period > 0.0 ? std::fabs(r.period_s - previous_period) : 0.0;
+        r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor_s);
+        if (!r.settled)
+            throw Error("segment " + s.label + " did not settle: drift " +
+                        std::to_string(r.drift_s * 1e12) + " ps a period");
+        if (r.control_v < rail_margin || r.control_v > s.vdd_v - rail_margin)
+            throw Error("segment " + s.label + ": control at a rail (" +
+                        std::to_string(r.control_v) + " V)");
+        result.segments.push_back(r);
+        previous_period = r.period_s;
+    }
+
+    auto find = [&](const std::string& label) -> const SegmentResult* {
+        for (const SegmentResult& r : result.segments)
+            if (r.label == label)
+                return &r;
+        return nullptr;
+    };
+    auto segment_of = [&](const std::string& label) -> const Segment& {
+        for (const Segment& s : schedule.segments)
+            if (s.label == label)
+                return s;
+        throw Error("no segment " + label);
+    };
+
+    const SegmentResult* base = find("base");
+    const Code base_code      = schedule.segments.front().code;
+    result.base_control_v     = base->control_v;
+
+    // bit weights, each against the base
+    auto weight = [&](const std::string& label, bool& measured) {
+        const SegmentResult* r = find(label);
+        measured = r != nullptr;
+        if (!r)
+            return 0.0;
+        const Code& code = segment_of(label).code;
+        const bool added = code.coarse > base_code.coarse || code.fine > base_code.fine ||
+                           code.dsm > base_code.dsm;
+        return (added ? 1.0 : -1.0) * (r->period_s - base->period_s);
+    };
+    for (int bit = 0; bit < 9; ++bit)
+        result.fine_bit_s[bit] = weight(bit_label("fine", bit), result.fine_measured[bit]);
+    for (int bit = 0; bit < 5; ++bit)
+        result.coarse_bit_s[bit] = weight(bit_label("coarse", bit), result.coarse_measured[bit]);
+    result.dsm_s = weight("dsm", result.dsm_measured);
+
+    // A bit that was not run takes the weight of the nearest bit that was,
+    // scaled by its count of unit cells: the banks are binary counts of one
+    // coarse and one fine cell, and the dsm bit is one fine cell.
+    auto fill = [](double* weights, const bool* measured, int count, const char* bus) {
+        for (int bit = 0; bit < count; ++bit) {
+            if (measured[bit])
+                continue;
+            int nearest = -1;
+            for (int other = 0; other < count; ++other)
+                if (measured[other] && (nearest < 0 || std::abs(other - bit) < std::abs(nearest - bit)))
+                    nearest = other;
+            if (nearest < 0)
+                throw Error(std::string("no ") + bus + " bit was run inside the ring's range");
+            weights[bit] = std::ldexp(weights[nearest], bit - nearest);
+        }
+    };
+    fill(result.fine_bit_s, result.fine_measured, 9, "fine");
+    fill(result.coarse_bit_s, result.coarse_measured, 5, "coarse");
+    if (!result.dsm_measured)
+        result.dsm_s = result.fine_bit_s[0];
+
+    result.period_base_s = base->period_s;
+    for (int bit = 0; bit < 5; ++bit)
+        if (base_code.coarse >> bit & 1)
+            result.period_base_s -= result.coarse_bit_s[bit];
+
+    // supply residue with codes frozen, in fractional frequency per volt
+    const Segment& supply_segment = segment_of("supply");
+    const SegmentResult* supply   = find("supply");
+    const SegmentResult* before   = &result.segments[result.segments.size() - 2];
+    const Segment& before_segment = schedule.segments[schedule.segments.size() - 2];
+    const double dv = supply_segment.vdd_v - before_segment.vdd_v;
+    if (dv == 0.0)
+        throw Error("the supply segment has no supply step");
+    result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
+
+    // step response of the first code step after the base
+    if (schedule.segments.size() < 3)
+        throw Error("no code step to fit the FLL response to");
+    const Segment& first_step = schedule.segments[1];
+    result.step_label         = first_step.label;
+    result.step = fit_step(edges, first_step.start_s, first_step.end_s,
+                           divide_tap * result.segments[0].period_s,
+                           divide_tap * result.segments[1].period_s);
+    return result;
+}
+
+}  // namespace fit

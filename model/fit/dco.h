@@ -1,0 +1,125 @@
+// ------------------------------------------------------------------------
+// dco.h  DCO code steps: schedule, bit weights, lag and supply residue
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include "table.h"
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+namespace fit {
+
+// Design values of the switched-capacitor core, at the kit's typical
+// capacitance (architecture, sections 3.2 and 3.3)
+struct CoreDesign {
+    double unit_resistor_ohm = 3200.0;
+    double fixed_f           = 1.67e-12;
+    double coarse_unit_f     = 0.60e-12;
+    double fine_unit_f       = 2.5e-15;
+    double reservoir_f       = 30e-12;
+};
+
+// Corner scale read from a kit resistor and capacitor
+struct CornerScale {
+    double unit_resistor_ohm;
+    double capacitance_scale;
+};
+
+struct Code {
+    int coarse = 0;
+    int fine   = 0;
+    int dsm    = 0;
+};
+
+struct Segment {
+    std::string label;      // base, dsm, fine0..fine8, coarse0..coarse4, return, supply
+    double      start_s;
+    double      end_s;
+    Code        code;
+    int         rsel;
+    double      vdd_v;
+};
+
+struct Schedule {
+    std::vector<Segment> segments;
+    double               frequency_low_hz;   // codes predicted below this are not run
+    double               frequency_high_hz;
+};
+
+// Output frequency predicted at m = 2 from f = 8/(R_u C_sub k), k = C_S/(C_S + C_sub)
+double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code);
+
+// rsel as the logic sets it from N = f / 50 MHz
+int rsel_for(double frequency_hz);
+
+struct PlanOptions {
+    double first_s     = 150e-9;   // from the initial state to the first window
+    double segment_s   = 80e-9;
+    double supply_step = 0.05;     // fraction of vdd in the last segment
+    double target_hz   = 800e6;
+    double low_hz      = 400e6;
+    double high_hz     = 900e6;
+    std::vector<std::string> bits;   // labels to run, in order; empty runs every bit
+};
+
+// Base code at fine 0 near the target, then one segment a bit with that
+// bit toggled, and a supply step with the last code frozen. A bit whose
+// code leaves the ring's range is not run.
+Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, double vdd_v,
+                       const PlanOptions& options);
+
+void write_schedule(std::ostream& out, const Schedule& schedule);
+Schedule read_schedule(const std::string& path);
+
+// PWL sources with 30 ps edges through 1 kohm for every code line, rsel,
+// the fixed controls and the supply
+void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v);
+
+struct SettleRule {
+    std::size_t window_cycles = 4;      // tap8 periods averaged at a segment's end
+    double      tolerance     = 0.03;   // drift allowed, as a fraction of the step
+    double      floor_s       = 0.02e-12;
+};
+
+struct SegmentResult {
+    std::string label;
+    double      period_s;     // output period, s
+    double      drift_s;      // last pair of tap8 periods against the pair before, per output period
+    double      control_v;    // mean control voltage over the window
+    bool        settled;
+};
+
+struct StepResponse {
+    double lag_s;
+    double delay_s;
+    double overshoot;     // peak beyond the settled step, as a fraction of it
+};
+
+struct DcoFit {
+    std::vector<SegmentResult> segments;
+    double                     period_base_s;
+    double                     coarse_bit_s[5];
+    bool                       coarse_measured[5];
+    double                     fine_bit_s[9];
+    bool                       fine_measured[9];
+    double                     dsm_s;
+    bool                       dsm_measured;
+    StepResponse               step;
+    std::string                step_label;
+    double                     residue_per_v;
+    double                     base_control_v;
+};
+
+// Output period = tap8 period / 8. A segment that does not settle, a
+// stopped oscillator or a control at a rail throws.
+DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
+               const std::string& control_column, double threshold_v, const SettleRule& rule);
+
+// First-order response with dead time fitted to pair periods after a step
+StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
+                      double period_before_s, double period_after_s);
+
+}  // namespace fit

@@ -1,0 +1,24 @@
+// ------------------------------------------------------------------------
+// fll.h  Phase noise of the FLL's own current reference
+// ------------------------------------------------------------------------
+
+#pragma once
+
+namespace fit {
+
+struct FllNoise {
+    double input_current_a;         // I_IN = V_R / R0
+    double paper_dbc_hz;            // the paper's expression
+    double measured_dbc_hz;         // the same with the .noise current density
+};
+
+// L(f) = alpha^2 f_out^2 (4kT gamma + 4kT) / (I_IN V_R f^2), from "A 2.5ps
+// 0.8-to-3.2GHz Bang-Bang Phase- and Frequency-Detector-Based All-Digital
+// PLL with Noise Self-Adjustment" (ISSCC 2017, paper 8.4), the FLL noise
+// of its Fig. 8.4.1. The current noise of R0 and M2 is (4kT gamma + 4kT)
+// I_IN / V_R there, so a measured density S_I stands in as S_I / I_IN^2.
+FllNoise fll_noise(double v_r, double unit_resistor_ohm, int units, double output_hz,
+                   double offset_hz, double temperature_c, double gamma,
+                   double current_density_a2_per_hz);
+
+}  // namespace fit
