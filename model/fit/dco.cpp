@@ -88,18 +88,19 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
     schedule.frequency_low_hz  = options.low_hz;
     schedule.frequency_high_hz = options.high_hz;
 
-    // base: the highest coarse code at fine 0 that is not above the target
+    // Base: coarse bit 0 and fine bit 8 clear, nearest the target, so that
+    // either bit adds about a sixth of the period and stays in range.
     Code base;
-    while (base.coarse < 31 && predicted_frequency_hz(design, scale, base) > options.target_hz)
-        ++base.coarse;
-    if (base.coarse > 0) {
-        Code above = base;
-        --above.coarse;
-        if (predicted_frequency_hz(design, scale, above) <= options.high_hz &&
-            std::fabs(predicted_frequency_hz(design, scale, above) - options.target_hz) <
-                std::fabs(predicted_frequency_hz(design, scale, base) - options.target_hz))
-            base = above;
-    }
+    double best = 1e300;
+    for (int coarse = 0; coarse < 32; coarse += 2)
+        for (int fine = 0; fine < 256; ++fine) {
+            const Code code{coarse, fine, 0};
+            const double error = std::fabs(predicted_frequency_hz(design, scale, code) - options.target_hz);
+            if (error < best) {
+                best = error;
+                base = code;
+            }
+        }
 
     double time = 0.0;
     auto add = [&](const std::string& label, const Code& code, double length, double vdd) {
@@ -128,7 +129,7 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
         if (label == "dsm")
             toggled.dsm = 1;
         else if (label.rfind("fine", 0) == 0)
-            toggled.fine = 1 << std::stoi(label.substr(4));
+            toggled.fine = base.fine ^ (1 << std::stoi(label.substr(4)));
         else if (label.rfind("coarse", 0) == 0)
             toggled.coarse = base.coarse ^ (1 << std::stoi(label.substr(6)));
         else

@@ -65,9 +65,9 @@ struct PlanOptions {
     std::vector<std::string> bits;   // labels to run, in order; empty runs every bit
 };
 
-// Base code at fine 0 near the target, then one segment a bit with that
-// bit toggled, and a supply step with the last code frozen. A bit whose
-// code leaves the ring's range is not run.
+// Base code near the target, then one segment a bit with that bit toggled,
+// and a supply step with the last code frozen. A bit whose code leaves the
+// ring's range is not run.
 Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, double vdd_v,
                        const PlanOptions& options);
 

@@ -329,8 +329,10 @@ int fll(const Arguments& a)
                   static_cast<int>(a.number("units")), a.number("output-hz"), 1e6, a.number("temp"),
                   a.number("gamma", 2.0 / 3.0), figure(f, "i_noise_density", source));
     print("fll_input_current_a", result.input_current_a);
-    print("fll_phase_noise_dbc_hz_1mhz", result.paper_dbc_hz);
-    print("fll_noise_measured_dbc_hz_1mhz", result.measured_dbc_hz);
+    // The .noise figure carries the mirror and bias as well as R0 and M2,
+    // so it is the one the model gets; the paper's expression is printed.
+    print("fll_phase_noise_dbc_hz_1mhz", result.measured_dbc_hz);
+    print("fll_noise_paper_dbc_hz_1mhz", result.paper_dbc_hz);
     return 0;
 }
 

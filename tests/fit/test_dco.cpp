@@ -1,0 +1,168 @@
+// ------------------------------------------------------------------------
+// test_dco.cpp  Tests of the DCO schedule, bit weights and step response
+// ------------------------------------------------------------------------
+
+#include "dco.h"
+#include "edges.h"
+#include "harness.h"
+#include "signals.h"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+fit::Schedule four_segments()
+{
+    fit::Schedule schedule;
+    schedule.frequency_low_hz  = 400e6;
+    schedule.frequency_high_hz = 900e6;
+    schedule.segments = {
+        {"base", 0, 300 * ns, {2, 255, 0}, 3, 1.2},
+        {"fine8", 300 * ns, 500 * ns, {2, 511, 0}, 3, 1.2},
+        {"coarse0", 500 * ns, 700 * ns, {3, 255, 0}, 3, 1.2},
+        {"supply", 700 * ns, 900 * ns, {3, 255, 0}, 3, 1.26},
+    };
+    return schedule;
+}
+
+// Output periods of the four segments; the supply step raises the
+// frequency by 0.004 per volt.
+const double settled[4] = {1.25 * ns, 1.45 * ns, 1.44 * ns, 1.44 * ns * (1 - 0.004 * 0.06)};
+
+// tap8 period after first-order steps of `lag` at each segment start,
+// each delayed by `delay`
+double tap_period(double t, double lag, double delay)
+{
+    const double starts[4] = {0, 300 * ns, 500 * ns, 700 * ns};
+    double period = 8 * settled[0];
+    for (int k = 1; k < 4; ++k) {
+        const double since = t - starts[k] - delay;
+        if (since > 0)
+            period += 8 * (settled[k] - settled[k - 1]) * (1 - std::exp(-since / lag));
+    }
+    return period;
+}
+
+fit::Table dco_table(double lag, double delay, double stop_s, double control)
+{
+    const std::vector<double> edges =
+        signals::edges_of([=](double t) { return tap_period(t, lag, delay); }, 0, stop_s, 1 * ps);
+    fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, 900 * ns, "v(tap8)");
+    signals::add_column(table, "v(vctl)", [=](double) { return control; });
+    return table;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------
+// Step response
+// ------------------------------------------------------------------------
+
+TEST_CASE(first_order_step_gives_its_lag_and_delay)
+{
+    const double lag = 30 * ns, delay = 5 * ns, step = 100 * ns;
+    auto period = [=](double t) {
+        const double since = t - step - delay;
+        return 10 * ns + (since > 0 ? 1 * ns * (1 - std::exp(-since / lag)) : 0.0);
+    };
+    const std::vector<double> edges = signals::edges_of(period, 0, 400 * ns, 1 * ps);
+    const fit::StepResponse response = fit::fit_step(edges, step, 400 * ns, 10 * ns, 11 * ns);
+    CHECK_NEAR(response.lag_s, lag, 0.03 * lag);
+    CHECK_NEAR(response.delay_s, delay, 1.5 * ns);
+    CHECK(response.overshoot < 0.01);
+}
+
+TEST_CASE(step_without_change_fails)
+{
+    const std::vector<double> edges = signals::edges_of([](double) { return 10 * ns; }, 0, 200 * ns, 1 * ps);
+    CHECK_THROWS(fit::fit_step(edges, 50 * ns, 200 * ns, 10 * ns, 10 * ns));
+}
+
+// ------------------------------------------------------------------------
+// Bit weights
+// ------------------------------------------------------------------------
+
+TEST_CASE(bit_weights_from_settled_segments)
+{
+    const fit::DcoFit result = fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 900 * ns, 0.6),
+                                            "v(tap8)", "v(vctl)", 0.6, fit::SettleRule{});
+    CHECK(result.fine_measured[8] && !result.fine_measured[0]);
+    CHECK_NEAR(result.fine_bit_s[8], 0.2 * ns, 0.1 * ps);
+    CHECK_NEAR(result.fine_bit_s[0], 0.2 * ns / 256, 0.001 * ps);
+    CHECK_NEAR(result.dsm_s, result.fine_bit_s[0], 1e-18);
+    CHECK_NEAR(result.coarse_bit_s[0], 0.19 * ns, 0.1 * ps);
+    CHECK_NEAR(result.coarse_bit_s[4], 16 * 0.19 * ns, 1 * ps);
+
+    // base coarse 2 holds bit 1, which the base period takes off
+    CHECK_NEAR(result.period_base_s, 1.25 * ns - 2 * 0.19 * ns, 0.2 * ps);
+    CHECK_NEAR(result.residue_per_v, 0.004, 2e-4);
+    CHECK_NEAR(result.step.lag_s, 20 * ns, 1 * ns);
+    CHECK_NEAR(result.step.delay_s, 3 * ns, 1.5 * ns);
+}
+
+TEST_CASE(unsettled_segment_fails)
+{
+    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 900 * ns, 0.6), "v(tap8)",
+                              "v(vctl)", 0.6, fit::SettleRule{}));
+}
+
+TEST_CASE(stopped_oscillator_fails)
+{
+    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 420 * ns, 0.6), "v(tap8)",
+                              "v(vctl)", 0.6, fit::SettleRule{}));
+}
+
+TEST_CASE(control_at_a_rail_fails)
+{
+    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 900 * ns, 0.01), "v(tap8)",
+                              "v(vctl)", 0.6, fit::SettleRule{}));
+}
+
+// ------------------------------------------------------------------------
+// Schedule
+// ------------------------------------------------------------------------
+
+TEST_CASE(plan_keeps_the_toggled_bits_clear_in_the_base)
+{
+    fit::PlanOptions options;
+    options.bits = {"fine8", "coarse0"};
+    const fit::Schedule schedule =
+        fit::plan_schedule(fit::CoreDesign{}, fit::CornerScale{3200, 1.0}, 1.2, options);
+    CHECK(schedule.segments.size() == 4);
+    const fit::Code base = schedule.segments[0].code;
+    CHECK((base.coarse & 1) == 0 && base.fine < 256);
+    const double f = fit::predicted_frequency_hz(fit::CoreDesign{}, fit::CornerScale{3200, 1.0}, base);
+    CHECK_NEAR(f, 800e6, 5e6);
+    CHECK(schedule.segments[1].code.fine == (base.fine | 256));
+    CHECK(schedule.segments[2].code.coarse == (base.coarse | 1));
+    CHECK(schedule.segments[3].label == "supply");
+    CHECK_NEAR(schedule.segments[3].vdd_v, 1.26, 1e-12);
+}
+
+TEST_CASE(schedule_survives_its_file)
+{
+    const std::string path = harness::scratch_folder() + "/schedule.txt";
+    {
+        std::ofstream out(path);
+        fit::write_schedule(out, four_segments());
+    }
+    const fit::Schedule back = fit::read_schedule(path);
+    CHECK(back.segments.size() == 4);
+    CHECK(back.segments[2].label == "coarse0" && back.segments[2].code.coarse == 3);
+    CHECK_NEAR(back.segments[3].vdd_v, 1.26, 1e-12);
+}
+
+TEST_CASE(sources_step_each_line_at_its_segment)
+{
+    std::ostringstream out;
+    fit::write_sources(out, four_segments(), 1.2);
+    const std::string text = out.str();
+    CHECK(text.find("vfine8s fine8s 0 pwl(0 0 3e-07 0 3.0003e-07 1.2 5e-07 1.2 5.0003e-07 0)") !=
+          std::string::npos);
+    CHECK(text.find("vdd vdd 0 pwl(0 1.2 7e-07 1.2 7.0003e-07 1.26)") != std::string::npos);
+}
