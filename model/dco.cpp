@@ -132,8 +132,16 @@ void Dco::apply_code(const DcoCode& code)
 {
     if (frozen_ && target_hz_ > 0.0)
         return;
-    target_hz_ = 1.0 / settled_period_s(code);
+    code_      = code;
+    target_hz_ = 1.0 / (settled_period_s(code) * period_scale_);
     units_     = __builtin_popcount(code.trim & 0xf);
+}
+
+void Dco::set_period_scale(double scale)
+{
+    period_scale_ = scale;
+    if (target_hz_ > 0.0)
+        target_hz_ = 1.0 / (settled_period_s(code_) * period_scale_);
 }
 
 // Settled-path frequency, first order towards the target

@@ -70,6 +70,10 @@ public:
     double time_s() const { return time_; }
     double frequency_hz() const;
     double settled_frequency_hz() const { return target_hz_; }
+    double fll_frequency_hz() const { return fll_now_hz_; }
+
+    // Every period scaled, as temperature moves R0 (rhigh -2300 ppm/K)
+    void set_period_scale(double scale);
 
     // Disturbances and faults
     Supply& supply() { return supply_; }
@@ -106,8 +110,10 @@ private:
     double fll_white_density_  = 0.0;
     std::unique_ptr<FlickerSource> flicker_;
 
-    double offset_ = 0.0;
-    int    units_  = 2;
+    double  offset_ = 0.0;
+    int     units_  = 2;
+    double  period_scale_ = 1.0;
+    DcoCode code_;
 };
 
 }  // namespace model

@@ -117,7 +117,7 @@ void Loop::ref_rise()
     Detector::Decision decision = detector_.ref_edge(time_s_);
     if (decision.made) {
         bool bb = decision.bb;
-        at(decision.time_s, [this, bb] { logic_.set_bb(bb); });
+        at(decision.time_s, [this, bb] { logic_.set_bb(bb_forced_ >= 0 ? bb_forced_ : bb); });
     }
     if (clear_on_restart_ && !divider_.counting())
         detector_.clear();
@@ -126,6 +126,12 @@ void Loop::ref_rise()
     follow_outputs();
     if (on_ref_rise)
         on_ref_rise();
+}
+
+void Loop::force_bb(int value)
+{
+    bb_forced_ = value;
+    logic_.set_bb(value >= 0 ? value : detector_.bb());
 }
 
 void Loop::ref_fall()
@@ -143,6 +149,8 @@ void Loop::osc_edge()
     dco_.next_cycle();
     if (record_osc)
         osc_edges.push_back(time_s_);
+    if (on_osc_edge)
+        on_osc_edge();
 
     Divider::Edges edges = divider_.osc_edge();
     if (edges.tap8_rise)
@@ -161,7 +169,7 @@ void Loop::osc_edge()
         Detector::Decision decision = detector_.fb_edge(time_s_);
         if (decision.made) {
             bool bb = decision.bb;
-            at(decision.time_s, [this, bb] { logic_.set_bb(bb); });
+            at(decision.time_s, [this, bb] { logic_.set_bb(bb_forced_ >= 0 ? bb_forced_ : bb); });
         }
     }
 }

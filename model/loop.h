@@ -96,6 +96,11 @@ public:
 
     std::function<void()> on_ref_rise;
     std::function<void()> on_code_arrival;
+    std::function<void()> on_osc_edge;
+
+    // Holds the logic's bb input at 0 or 1 in place of the detector; -1
+    // returns it to the detector
+    void force_bb(int value);
 
 private:
     struct Event {
@@ -131,6 +136,7 @@ private:
     double       osc_phase_   = 0.0;
 
     bool    clear_on_restart_;
+    int     bb_forced_ = -1;
     DcoCode logic_code_;
     DcoCode core_code_;
     bool    analog_on_ = false;

@@ -2,6 +2,7 @@
 // main.cpp  Command line of the loop model
 // ------------------------------------------------------------------------
 
+#include "cases.h"
 #include "design.h"
 #include "figures.h"
 #include "gains.h"
@@ -21,8 +22,13 @@ namespace {
 
 int usage()
 {
-    std::fprintf(stderr, "usage: suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
-                 "       [--write ADDRESS=VALUE] [--clear-detector] [--preset]\n");
+    std::fprintf(stderr,
+                 "usage: suitra_model figures --params FILE [--seed N]\n"
+                 "       suitra_model cases --cases FOLDER [--seed N] [--only NAME]\n"
+                 "       suitra_model gains|runs --params FILE [--seed N]\n"
+                 "       suitra_model design --corner tt|slow|fast\n"
+                 "       suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
+                 "                        [--write ADDRESS=VALUE] [--clear-detector] [--preset]\n");
     return 2;
 }
 
@@ -80,71 +86,68 @@ int main(int argc, char** argv)
     std::vector<std::string> args(argv + 1, argv + argc);
     if (args.empty())
         return usage();
+    const std::string command = args[0];
 
-    if (args[0] == "design") {
-        if (args.size() != 3 || args[1] != "--corner")
-            return usage();
-        try {
-            std::fputs(design_params(args[2]).c_str(), stdout);
-        } catch (const std::exception& error) {
-            std::fprintf(stderr, "suitra_model: %s\n", error.what());
-            return 1;
-        }
-        return 0;
-    }
-
-
-    std::string params_path;
+    // Options
+    std::string params_path, folder, only, corner;
     unsigned long seed = 1;
     int n = 16;
     double limit_us = 100.0;
     bool noise = true, clear = false, preset = false;
     std::vector<std::pair<int, int>> writes;
     for (size_t i = 1; i < args.size(); i++) {
-        if (args[i] == "--noiseless") {
-            noise = false;
-            continue;
-        }
-        if (args[i] == "--clear-detector") {
-            clear = true;
-            continue;
-        }
-        if (args[i] == "--preset") {
-            preset = true;
-            continue;
-        }
+        const std::string& option = args[i];
+        if (option == "--noiseless") { noise = false; continue; }
+        if (option == "--clear-detector") { clear = true; continue; }
+        if (option == "--preset") { preset = true; continue; }
         if (i + 1 >= args.size())
             return usage();
-        if (args[i] == "--params") params_path = args[i + 1];
-        else if (args[i] == "--seed") seed = std::stoul(args[i + 1]);
-        else if (args[i] == "--n") n = std::stoi(args[i + 1]);
-        else if (args[i] == "--us") limit_us = std::stod(args[i + 1]);
-        else if (args[i] == "--write") {
-            size_t equals = args[i + 1].find('=');
+        const std::string& value = args[++i];
+        if (option == "--params") params_path = value;
+        else if (option == "--cases") folder = value;
+        else if (option == "--only") only = value;
+        else if (option == "--corner") corner = value;
+        else if (option == "--seed") seed = std::stoul(value);
+        else if (option == "--n") n = std::stoi(value);
+        else if (option == "--us") limit_us = std::stod(value);
+        else if (option == "--write") {
+            size_t equals = value.find('=');
             if (equals == std::string::npos)
                 return usage();
-            writes.push_back({std::stoi(args[i + 1].substr(0, equals)),
-                              std::stoi(args[i + 1].substr(equals + 1), nullptr, 0)});
+            writes.push_back({std::stoi(value.substr(0, equals)),
+                              std::stoi(value.substr(equals + 1), nullptr, 0)});
+        } else {
+            return usage();
         }
-        else return usage();
-        i++;
     }
+
     try {
-        Params params = load_params(params_path);
-        if (args[0] == "run")
-            {
-            LoopOptions options{seed, noise, clear};
-            return run_trace(params, options, n, limit_us * 1e-6, writes, preset);
+        if (command == "design") {
+            std::fputs(design_params(corner).c_str(), stdout);
+            return 0;
         }
-        if (args[0] == "runs")
-            return print_run_lengths(params, seed, -1, -1) == 0 ? 0 : 1;
-        if (args[0] == "gains")
-            return print_gain_search(params, seed) == 0 ? 0 : 1;
-        if (args[0] == "figures") {
+        if (command == "cases") {
+            if (folder.empty())
+                return usage();
+            run_cases(folder, seed, only);
+            return 0;
+        }
+
+        if (params_path.empty())
+            return usage();
+        Params params = load_params(params_path);
+        if (command == "figures") {
             FigureOptions options;
             options.seed = seed;
             return print_figures(params, options) == 0 ? 0 : 1;
         }
+        if (command == "runs")
+            return print_run_lengths(params, seed, -1, -1) == 0 ? 0 : 1;
+        if (command == "gains")
+            return print_gain_search(params, seed) == 0 ? 0 : 1;
+        if (command == "run")
+            return run_trace(params, LoopOptions{seed, noise, clear}, n, limit_us * 1e-6, writes,
+                             preset);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "suitra_model: %s\n", error.what());
         return 1;

@@ -92,9 +92,9 @@ void Session::start(const StartOptions& start)
     int coarse = code_value & 0x1f, trim = (code_value >> 5) & 0xf, fine = fine_value & 0x1ff;
     if (!start.search) {
         DcoCode code = preset_code(loop.params(), start.n, start.trim);
-        coarse = code.coarse;
+        coarse = start.preset_coarse >= 0 ? start.preset_coarse : code.coarse;
         trim   = start.trim;
-        fine   = code.fine;
+        fine   = start.preset_fine >= 0 ? start.preset_fine : code.fine;
     }
     int gear_length = start.gear_length >= 0 ? start.gear_length : code_value >> 12;
     int first_gear  = start.first_gear >= 0 ? start.first_gear : (fine_value >> 9) & 7;

@@ -59,6 +59,8 @@ struct StartOptions {
     bool auto_trim = true;
     bool search    = true;
     int  trim      = 0b0011;    // preset trim where the search is off
+    int  preset_coarse = -1;    // codes from preset_code where negative
+    int  preset_fine   = -1;
 };
 
 // Code whose settled period is nearest T_ref / N, in the band that puts
