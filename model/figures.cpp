@@ -34,6 +34,8 @@ const double monitor_offsets[]  = {0.0101, -0.0101, 0.05, -0.05};
 const double monitor_moments[]  = {3e-6, 23e-6};
 const int    monitor_cycles     = 2048;
 const int    false_flag_windows = 16;
+const double ripple_v           = 10e-3;
+const double ripple_frequencies[] = {0.1e6, 0.3e6, 1e6, 3e6, 10e6, 25e6};
 
 // Architecture's start-up budget, section 4.3
 struct BudgetStep {
@@ -432,6 +434,60 @@ int monitor(const Params& params, const FigureOptions& options)
     return failures + false_failures;
 }
 
+// ------------------------------------------------------------------------
+// Supply ripple
+// ------------------------------------------------------------------------
+
+// Output phase at every eighth osc edge, fitted at the ripple frequency:
+// twice the fitted amplitude is the peak-to-peak jitter that the ripple adds
+int supply_ripple(const Params& params, const FigureOptions& options)
+{
+    int failures = 0;
+    Session session(params, options.seed + 400);
+    ColdStart run = cold_start(session, preset_start(16, options));
+    if (!run.ok) {
+        report_failure(failures, "ripple_jitter_pp_ps", run.failure);
+        cpu.simulated_s += session.loop.time_s();
+        return failures;
+    }
+    Loop& loop = session.loop;
+    double period = 1.0 / (params.ref_hz * 16);
+    double worst = 0.0;
+    std::printf("# supply ripple of %.0f mV, added peak-to-peak jitter at N = 16:", ripple_v * 1e3);
+    for (double frequency : ripple_frequencies) {
+        double start_s = loop.time_s();
+        double settle  = std::max(5e-6, 2.0 / frequency);
+        double window  = std::ceil(std::max(20e-6, 10.0 / frequency) * frequency) / frequency;
+        loop.dco().supply().set_ripple(start_s, ripple_v, frequency);
+        loop.osc_edges.clear();
+        loop.record_osc = true;
+        loop.run_until(start_s + settle + window);
+        loop.record_osc = false;
+
+        std::vector<double> time, error;
+        double first = loop.osc_edges.empty() ? 0.0 : loop.osc_edges[0];
+        for (size_t i = 0; i < loop.osc_edges.size(); i += 8) {
+            if (loop.osc_edges[i] < start_s + settle)
+                continue;
+            time.push_back(loop.osc_edges[i]);
+            error.push_back(loop.osc_edges[i] - first - i * period);
+        }
+        double added = 2.0 * fit_tone(time, error, frequency, start_s).amplitude();
+        worst = std::max(worst, added);
+        std::printf(" %.2g MHz %.2f ps,", frequency / 1e6, added * 1e12);
+    }
+    std::printf("\n");
+    loop.dco().supply().set_ripple(0.0, 0.0, 0.0);
+    cpu.simulated_s += loop.time_s();
+    if (!session.check_phase(lock_check_cycles).locked) {
+        report_failure(failures, "ripple_jitter_pp_ps", "loop not locked at the end of the ripple sweep");
+        return failures;
+    }
+    std::printf("ripple_jitter_pp_ps = %.2f  # worst of 100 kHz to 25 MHz, %.0f mV amplitude\n",
+                worst * 1e12, ripple_v * 1e3);
+    return failures;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------
@@ -459,6 +515,9 @@ int print_figures(const Params& params, const FigureOptions& options)
     failures += integrated_jitter(params, options);
     std::fflush(stdout);
     failures += monitor(params, options);
+    std::fflush(stdout);
+    if (options.stretch)
+        failures += supply_ripple(params, options);
 
     std::printf("cpu_s_per_us = %.4f  # CPU seconds a simulated microsecond, %.0f us in %.1f s\n",
                 cpu.cpu_s() / (cpu.simulated_s * 1e6), cpu.simulated_s * 1e6, cpu.cpu_s());
