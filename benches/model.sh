@@ -29,7 +29,7 @@ done
 # ------------------------------------------------------------------------
 first_ns=300                      # .ic state to the first settled window
 segment_ns=200                    # one code step, settling and window
-control_guess=0.55                # vgp at the start, near its 800 MHz value
+control_guess=0.57                # vctl at the start, near its 800 MHz value
 units=2                           # trim 0011
 output_hz=800e6
 
@@ -128,9 +128,9 @@ spice ring_isf
 step isf isf --wave ring_isf.txt --osc 'v(osc)' --vdd "$vdd" \
     --first "$(value kick_first_s kicks.figures)" --spacing "$(value kick_spacing_s kicks.figures)" \
     --count "$kicks" --charge "$kick_charge" --from "$(value bias_from_s kicks.figures)" \
-    --nodes 'v(xring.n1),v(xring.n2),v(xring.n3),v(vgn)' --points 24 --bias bias.txt --isf isf.txt
+    --nodes 'v(xring.n1),v(xring.n2),v(xring.n3),v(xring.vgp),v(xring.vgn)' --points 24 --bias bias.txt --isf isf.txt
 
-"$fit" noise-plan --bias bias.txt --sources vn1,vn2,vn3,vvgn --output 'v(isense)' --input vn1 \
+"$fit" noise-plan --bias bias.txt --sources vn1,vn2,vn3,vvgp,vvgn --output 'v(isense)' --input vn1 \
     > points.inc || fail "no noise plan"
 deck ring_noise CONTROL="$control" POINTS="<points.inc"
 spice ring_noise

@@ -38,14 +38,16 @@ xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-.save v(tap8) v(vctl) v(xdco.vr)
+.save v(tap8) v(vctl) v(xdco.vr) v(xdco.err_p)
 
 .control
 set num_threads=1
 option method=trap
 
-* The ring has no stable operating point, so a 2 ns power-up stands in
-* for the operating point that gives V_R and the mirror voltage.
+* A 1 Gohm shunt on every node lets the operating point converge with the
+* dividers' dynamic nodes. The ring has no stable operating point, so a
+* 2 ns power-up stands in for the one that gives V_R and the mirror voltage.
+option rshunt=1e9
 optran 1 1 1 10p 2n 0
 op
 let v_r = v(xdco.vr)
