@@ -478,13 +478,98 @@ int supply_ripple(const Params& params, const FigureOptions& options)
     }
     std::printf("\n");
     loop.dco().supply().set_ripple(0.0, 0.0, 0.0);
+    double quiet = loop.time_s();
+    loop.run_until(quiet + hold_check_s);
     cpu.simulated_s += loop.time_s();
-    if (!session.check_phase(lock_check_cycles).locked) {
+    if (!session.check_phase(lock_check_cycles).locked || session.slipped_since(quiet)) {
         report_failure(failures, "ripple_jitter_pp_ps", "loop not locked at the end of the ripple sweep");
         return failures;
     }
     std::printf("ripple_jitter_pp_ps = %.2f  # worst of 100 kHz to 25 MHz, %.0f mV amplitude\n",
                 worst * 1e12, ripple_v * 1e3);
+    return failures;
+}
+
+// ------------------------------------------------------------------------
+// Noise trim
+// ------------------------------------------------------------------------
+
+const int    trim_codes[]    = {0b0001, 0b0011, 0b0111, 0b1111};
+const double trim_jitter_s   = 400e-6;
+const double trim_limit_s    = 300e-6;
+const int    ncnt_frames     = 8;
+const int    ncnt_cycles     = 512;
+
+// Integrated jitter of a locked loop at N = 16 over the next run
+double jitter_of(Loop& loop, double run_s)
+{
+    loop.osc_edges.clear();
+    loop.record_osc = true;
+    loop.run_until(loop.time_s() + run_s);
+    loop.record_osc = false;
+    double period = 1.0 / (loop.params().ref_hz * 16);
+    std::vector<double> error;
+    for (size_t i = 0; i < loop.osc_edges.size(); i += 8)
+        error.push_back(loop.osc_edges[i] - loop.osc_edges[0] - i * period);
+    loop.osc_edges.clear();
+    return integrated_rms(error_spectrum(error, 8.0 * period, jitter_segment), 10e3, 25e6);
+}
+
+// N_CNT against jitter at each trim, then the trim's own search at three
+// N_REF settings between them
+int noise_trim(const Params& params, const FigureOptions& options)
+{
+    int failures = 0;
+    std::vector<double> counts, jitters;
+    for (int code : trim_codes) {
+        Session session(params, options.seed + 500 + code);
+        StartOptions start = preset_start(16, options);
+        start.trim = code;
+        ColdStart run = cold_start(session, start);
+        if (!run.ok) {
+            report_failure(failures, "trim_error_pct", run.failure);
+            cpu.simulated_s += session.loop.time_s();
+            return failures;
+        }
+        double count = 0.0;
+        for (int frame = 0; frame < ncnt_frames; frame++) {
+            session.loop.run_until(session.loop.time_s() + ncnt_cycles / params.ref_hz);
+            count += (session.loop.logic().read(reg::ncnt) & 0x3ff) / double(ncnt_frames);
+        }
+        counts.push_back(count);
+        jitters.push_back(jitter_of(session.loop, trim_jitter_s));
+        cpu.simulated_s += session.loop.time_s();
+        std::printf("# trim units %d: N_CNT %.1f, jitter %.2f ps (estimate)\n",
+                    __builtin_popcount(code), count, jitters.back() * 1e12);
+    }
+
+    double worst = 0.0;
+    for (int i = 0; i < 3; i++) {
+        double nref   = 0.5 * (counts[i] + counts[i + 1]);
+        double target = 0.5 * (jitters[i] + jitters[i + 1]);
+        Session session(params, options.seed + 600 + i);
+        StartOptions start = preset_start(16, options);
+        start.auto_trim = true;
+        start.nref      = static_cast<int>(std::lround(nref));
+        session.start(start);
+        StartResult result = session.run_to_ready(trim_limit_s);
+        if (!result.ready) {
+            report_failure(failures, "trim_error_pct",
+                           "noise trim at N_REF " + std::to_string(start.nref) + " did not finish");
+            cpu.simulated_s += session.loop.time_s();
+            continue;
+        }
+        double jitter = jitter_of(session.loop, trim_jitter_s);
+        cpu.simulated_s += session.loop.time_s();
+        double error = std::fabs(jitter - target) / target * 100.0;
+        worst = std::max(worst, error);
+        std::printf("# N_REF %d: trim units %d, jitter %.2f ps against a target of %.2f ps\n",
+                    start.nref, __builtin_popcount(session.loop.core_code().trim), jitter * 1e12,
+                    target * 1e12);
+    }
+    if (failures == 0)
+        std::printf("trim_error_pct = %.1f  # worst of three N_REF settings, jitter estimates\n",
+                    worst);
     return failures;
 }
 
@@ -516,8 +601,11 @@ int print_figures(const Params& params, const FigureOptions& options)
     std::fflush(stdout);
     failures += monitor(params, options);
     std::fflush(stdout);
-    if (options.stretch)
+    if (options.stretch) {
         failures += supply_ripple(params, options);
+        std::fflush(stdout);
+        failures += noise_trim(params, options);
+    }
 
     std::printf("cpu_s_per_us = %.4f  # CPU seconds a simulated microsecond, %.0f us in %.1f s\n",
                 cpu.cpu_s() / (cpu.simulated_s * 1e6), cpu.simulated_s * 1e6, cpu.cpu_s());

@@ -7,12 +7,11 @@
 #include "figures.h"
 #include "gains.h"
 #include "loop.h"
-#include "session.h"
 #include "params.h"
+#include "session.h"
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <string>
 #include <vector>
 
@@ -28,27 +27,24 @@ int usage()
                  "       suitra_model gains|runs --params FILE [--seed N]\n"
                  "       suitra_model design --corner tt|slow|fast\n"
                  "       suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
-                 "                        [--write ADDRESS=VALUE] [--clear-detector] [--preset]\n");
+                 "                        [--first-gear G] [--write ADDRESS=VALUE] [--clear-detector]\n"
+                 "                        [--preset]\n");
     return 2;
 }
 
 // Cold start with every sequencer step and code change printed
 int run_trace(const Params& params, const LoopOptions& options, int n, double limit_s,
-              const std::vector<std::pair<int, int>>& writes, bool preset)
+              const std::vector<std::pair<int, int>>& writes, bool preset, int first_gear)
 {
     Session session(params, options);
-    unsigned long seed = options.seed;
-    std::printf("seed = %lu\n", seed);
+    std::printf("seed = %llu\n", static_cast<unsigned long long>(options.seed));
     StartOptions start;
     start.n = n;
     if (preset) {
         start.search    = false;
         start.auto_trim = false;
     }
-    if (const char* gear = std::getenv("SUITRA_FIRST_GEAR"))
-        start.first_gear = std::atoi(gear);
-    if (const char* length = std::getenv("SUITRA_GEAR_LENGTH"))
-        start.gear_length = std::atoi(length);
+    start.first_gear = first_gear;
     for (const auto& write : writes)
         session.loop.logic().write(write.first, write.second);
     session.start(start);
@@ -91,7 +87,7 @@ int main(int argc, char** argv)
     // Options
     std::string params_path, folder, only, corner;
     unsigned long seed = 1;
-    int n = 16;
+    int n = 16, first_gear = -1;
     double limit_us = 100.0;
     bool noise = true, clear = false, preset = false;
     std::vector<std::pair<int, int>> writes;
@@ -109,6 +105,7 @@ int main(int argc, char** argv)
         else if (option == "--corner") corner = value;
         else if (option == "--seed") seed = std::stoul(value);
         else if (option == "--n") n = std::stoi(value);
+        else if (option == "--first-gear") first_gear = std::stoi(value);
         else if (option == "--us") limit_us = std::stod(value);
         else if (option == "--write") {
             size_t equals = value.find('=');
@@ -147,7 +144,7 @@ int main(int argc, char** argv)
             return print_gain_search(params, seed) == 0 ? 0 : 1;
         if (command == "run")
             return run_trace(params, LoopOptions{seed, noise, clear}, n, limit_us * 1e-6, writes,
-                             preset);
+                             preset, first_gear);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "suitra_model: %s\n", error.what());
         return 1;

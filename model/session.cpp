@@ -114,7 +114,6 @@ StartResult Session::run_to_ready(double limit_s)
     result_ = StartResult{};
     Step   last      = step();
     double last_s    = loop.time_s();
-    int    last_coarse = loop.outputs().code.coarse;
     bool   enabled   = false;
 
     auto watch = [&]() {
@@ -130,11 +129,6 @@ StartResult Session::run_to_ready(double limit_s)
             last   = now;
             last_s = loop.time_s();
         }
-        if (now == Step::lock || now == Step::ready) {
-            if (out.code.coarse != last_coarse)
-                result_.hops++;
-        }
-        last_coarse = out.code.coarse;
         if (out.out_en && now == Step::ready) {
             result_.ready   = true;
             result_.ready_s = loop.time_s();

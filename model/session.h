@@ -48,18 +48,19 @@ enum class Step {
 };
 const char* step_name(Step step);
 
+// Register fields keep their reset values where negative
 struct StartOptions {
-    int  n         = 16;
-    int  kp        = -1;        // reset value where negative
-    int  ki        = -1;
-    int  nref      = -1;
-    int  run_limit = -1;
-    int  first_gear  = -1;
-    int  gear_length = -1;
-    bool auto_trim = true;
-    bool search    = true;
-    int  trim      = 0b0011;    // preset trim where the search is off
-    int  preset_coarse = -1;    // codes from preset_code where negative
+    int  n             = 16;
+    int  kp            = -1;
+    int  ki            = -1;
+    int  nref          = -1;
+    int  run_limit     = -1;
+    int  first_gear    = -1;
+    int  gear_length   = -1;
+    bool auto_trim     = true;
+    bool search        = true;
+    int  trim          = 0b0011;    // preset trim where the search is off
+    int  preset_coarse = -1;        // codes from preset_code where negative
     int  preset_fine   = -1;
 };
 
@@ -68,12 +69,11 @@ struct StartOptions {
 DcoCode preset_code(const Params& params, int n, int trim);
 
 struct StartResult {
-    bool   ready     = false;
-    bool   cal_fail  = false;
-    double enable_s  = 0.0;
-    double ready_s   = 0.0;
+    bool   ready    = false;
+    bool   cal_fail = false;
+    double enable_s = 0.0;
+    double ready_s  = 0.0;
     double step_s[static_cast<int>(Step::count)] = {};
-    int    hops      = 0;
 };
 
 // The model's own lock test with noise, over 1024 cycles: one fb edge a
@@ -81,16 +81,15 @@ struct StartResult {
 // frequency error from the slope under 10 ppm. The noiseless rule of 20 ps
 // over 64 cycles fails a locked loop whose phase wanders 5 to 10 ps rms.
 const int lock_check_cycles = 1024;
-struct PhaseCheck {
-    bool   locked     = false;
-    double mean_s     = 0.0;
-    double rms_s      = 0.0;
-    double worst_s    = 0.0;
-    double slope_ppm  = 0.0;
-    int    cycles     = 0;
-};
 
-// Phase error of one settled interval
+struct PhaseCheck {
+    bool   locked    = false;
+    double mean_s    = 0.0;
+    double rms_s     = 0.0;
+    double worst_s   = 0.0;
+    double slope_ppm = 0.0;
+    int    cycles    = 0;
+};
 
 class Session {
 public:
