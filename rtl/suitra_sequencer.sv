@@ -159,7 +159,7 @@ module suitra_sequencer
   logic [9:0]  hop_error;
   logic [9:0]  hop_learnt;
 
-  assign hop_allowed     = tracking && hop_hold == 10'd0 && !noise_done && !loss
+  assign hop_allowed     = tracking && hop_hold == 10'd0 && !hop_learning && !noise_done && !loss
                         && (state == SEQ_LOCK || state == SEQ_READY);
   assign hop_wanted_up   = hop_allowed && fine_integer > 9'(HOP_HIGH) && coarse != 5'd31;
   assign hop_wanted_down = hop_allowed && fine_integer < 9'(HOP_LOW) && coarse != 5'd0;
@@ -250,16 +250,15 @@ module suitra_sequencer
       if (!lock_reached && !lock && state != SEQ_FAIL)
         elapsed <= elapsed + 12'd1;
 
-      // Band hops in tracking. The hop size is corrected once the loop has
-      // settled in the new band.
+      // Band hops in tracking. The hop size is corrected once the hold has
+      // passed and the loop is locked in the new band, which after a wrong
+      // first hop includes the re-acquisition.
       if (hop_hold != 10'd0)
         hop_hold <= hop_hold - 10'd1;
       hop_capture <= hop_wanted_up || hop_wanted_down;
       if (hop_capture)
         hop_after <= fine_integer;
-      if (loss || !tracking)
-        hop_learning <= 1'b0;
-      else if (hop_learning && hop_hold == 10'd1) begin
+      if (hop_learning && hop_hold == 10'd0 && tracking && lock) begin
         hop_learning <= 1'b0;
         if (!hop_learnt[9] && hop_learnt != 10'd0)
           hop_size <= hop_learnt[8:0];
