@@ -2,23 +2,24 @@ fll_amp testbench
 * ------------------------------------------------------------------------
 * fll_amp.sp  Open-loop gain, crossover and phase margin
 * ------------------------------------------------------------------------
-* inn is held at the mirror voltage by an ideal follower, so the internal
-* integrating capacitor loads out as its whole 20 pF. In the FLL out sees
-* it in series with the inn node, a lighter load, so the margin there is
-* larger than the one measured here.
+* inn is held at the mirror voltage by a bench follower, so the enabled
+* integrating slices load out as their whole capacitance. In the FLL out
+* sees them in series with the inn node, a lighter load, so the margin
+* there is larger than the one measured here. All four slices are enabled
+* (m = 4, 80 pF), the heaviest load.
 
 * ------------------------------------------------------------------------
 * Supply, bias and input common mode
 * ------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en vr ib_amp ib_ring vg bias
+xbias vdd 0 en vr ib_amp ib_ring vg ok bias
 xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
-xlvg  vg vg vr 0 sg13_lv_nmos w=400u l=0.5u            $ regulator gates of swcap_core
+xlvg  vr vg vr 0 sg13_lv_nmos w=1600u l=0.5u ng=160   $ regulator gates of swcap_core
 
 * mirror diode of swcap_core at two units, 250 uA
 imir cm 0 250u
-xmir cm cm vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
+xmir cm cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 m=2
 
 * ------------------------------------------------------------------------
 * Amplifier, loaded by the ring
@@ -26,8 +27,11 @@ xmir cm cm vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
 ehold inn 0 cm 0 1
 vin inp cm dc 0 ac 1
 vdda vdda 0 {vdd}
-xdut vdda 0 inp inn out ib_amp en fll_amp
-xlring vdd out vdd vdd sg13_lv_pmos w=16u l=0.26u       $ starve gates of the ring
+xdut vdda 0 inp inn out ib_amp en ok en en en en fll_amp
+xlring vgpl out sgml 0 sg13_lv_nmos w=8u l=0.5u ng=2    $ control transconductor of the ring
+xlrdeg sgml 0 0 rhigh w=1u l=2u
+xlrdio vgpl vgpl vdd vdd sg13_lv_pmos w=4u l=0.26u ng=4
+xwout out 0 cparasitic c=10f                             $ wire estimate
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ swcap_core testbench
 * ------------------------------------------------------------------------
 * swcap_core.sp  Charge drawn by the bank and headroom
 * ------------------------------------------------------------------------
-* The bank is clocked open loop at a known tap8 rate. An ideal loop holds
+* The bank is clocked open loop at a known tap8 rate. A bench source holds
 * err_n at err_p, as fll_amp does, and carries the error current.
 
 .param tap=100e6 c4=0 c3=0 c2=0 c1=1 c0=0 f8=1
@@ -12,7 +12,8 @@ swcap_core testbench
 * ------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en vr ib_amp ib_ring vg bias
+xbias vdd 0 en vr ib_amp ib_ring vg ok bias
+xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u                $ fll_amp enable gate
 xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u         $ fll_amp input mirror
 xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
 
@@ -47,8 +48,9 @@ rt1 hi trim1 1k
 rt0 hi trim0 1k
 
 vddc vddc 0 {vdd}
-xdut vddc 0 vr phi1 phi2 coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 lo lo lo lo lo lo lo lo lo lo lo trim1 trim0 err_p err_n vg swcap_core
+xdut vddc 0 vg phi1 phi2 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 lo lo lo lo lo lo lo lo lo lo lo trim1 trim0 err_p err_n swcap_core
+xwvg vg 0 cparasitic c=30f                              $ wire estimate
 
 * error current loop
 eh eh 0 err_p 0 1
@@ -60,8 +62,9 @@ vmeas eh err_n 0
 + @n.xdut.xu0.xm2.nsg13_lv_nmos[vds] @n.xdut.xu0.xm2.nsg13_lv_nmos[vdss]
 + @n.xdut.xu1.xm1.nsg13_lv_nmos[vds] @n.xdut.xu1.xm1.nsg13_lv_nmos[vdss]
 + @n.xdut.xu1.xm2.nsg13_lv_nmos[vds] @n.xdut.xu1.xm2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmpd.nsg13_lv_pmos[vds] @n.xdut.xmpd.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpo.nsg13_lv_pmos[vds] @n.xdut.xmpo.nsg13_lv_pmos[vdss]
++ @n.xdut.xu0.xmpd.nsg13_lv_pmos[vds] @n.xdut.xu0.xmpd.nsg13_lv_pmos[vdss]
++ @n.xdut.xu0.xmpo.nsg13_lv_pmos[vds] @n.xdut.xu0.xmpo.nsg13_lv_pmos[vdss]
++ v(xdut.xu2.s) v(xdut.xu0.s) v(vr)
 
 .control
 set num_threads=1
@@ -89,14 +92,17 @@ foreach point 800 400
   let m2a = @n.xdut.xu0.xm2.nsg13_lv_nmos[vds] - @n.xdut.xu0.xm2.nsg13_lv_nmos[vdss]
   let m1b = @n.xdut.xu1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xu1.xm1.nsg13_lv_nmos[vdss]
   let m2b = @n.xdut.xu1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xu1.xm2.nsg13_lv_nmos[vdss]
-  let mpd = @n.xdut.xmpd.nsg13_lv_pmos[vds] - @n.xdut.xmpd.nsg13_lv_pmos[vdss]
-  let mpo = @n.xdut.xmpo.nsg13_lv_pmos[vds] - @n.xdut.xmpo.nsg13_lv_pmos[vdss]
+  let mpd = @n.xdut.xu0.xmpd.nsg13_lv_pmos[vds] - @n.xdut.xu0.xmpd.nsg13_lv_pmos[vdss]
+  let mpo = @n.xdut.xu0.xmpo.nsg13_lv_pmos[vds] - @n.xdut.xu0.xmpo.nsg13_lv_pmos[vdss]
   meas tran s_m1a min m1a from=400n to=600n
   meas tran s_m2a min m2a from=400n to=600n
   meas tran s_m1b min m1b from=400n to=600n
   meas tran s_m2b min m2b from=400n to=600n
   meas tran s_mpd min mpd from=400n to=600n
   meas tran s_mpo min mpo from=400n to=600n
+  meas tran v_idle avg v(xdut.xu2.s) from=400n to=600n
+  meas tran v_bias avg v(vr) from=400n to=600n
+  meas tran v_idle_end avg v(xdut.xu2.s) from=580n to=600n
 
 * design bank of two units at this code
   if $point = 800
@@ -129,6 +135,10 @@ foreach point 800 400
     let const.margin_min = least
   end
 end
+
+* idle reservoir against V_R, held by its own unit
+let idle_mv = (v_idle - v_bias)*1e3
+echo "idle_s_minus_vr_mv = $&idle_mv"
 
 * least vds - vdsat over M1, M2, the mirror diode and its copy
 let margin_mv = margin_min*1e3

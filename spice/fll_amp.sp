@@ -1,16 +1,21 @@
 * ------------------------------------------------------------------------
 * fll_amp.sp  Two-stage Miller integrator of the FLL
 * ------------------------------------------------------------------------
-.subckt fll_amp vdd vss inp inn out ib en
+.subckt fll_amp vdd vss inp inn out ib en ok trim3 trim2 trim1 trim0
 
-* enable
-* Disabled, the output rests at vss, so the ring runs fast and tap8
-* keeps toggling when the loop starts.
-xmeni enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmoffb ib  enb vss vss sg13_lv_nmos w=1u l=0.13u
-xmoff1 o1  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmoffo out enb vss vss sg13_lv_nmos w=1u l=0.13u
+* enable on en and bias good
+* Disabled, the output rests at vss, where the ring runs at its slowest
+* and the dividers are sure to follow, so tap8 toggles when the loop
+* starts and the integrator only has to pull vctl up.
+xmnap act_b en  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmnbp act_b ok  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmnan act_b en  nax vss sg13_lv_nmos w=0.6u l=0.13u
+xmnbn nax   ok  vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmacp act   act_b vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xmacn act   act_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmoffb ib  act_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmoff1 o1  act   vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmoffo out act_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * bias mirror
 xmb  ib ib vss vss sg13_lv_nmos w=4u l=1u            $ 10 uA in
@@ -32,7 +37,25 @@ xm6  out ib vss vss sg13_lv_nmos w=80u l=1u ng=8
 xrz  o1 cz vss rhigh w=1u l=0.5u                      $ above 1/gm of xm5, zero in the left half
 xcc  cz out cap_cmim w=36.5u l=36.5u                  $ 2.0 pF
 
-* integrating capacitor
-xcint inn out cap_cmim w=115u l=115u                  $ 20 pF, sets the FLL crossover
+* ------------------------------------------------------------------------
+* Integrating capacitor, one slice a trim unit
+* ------------------------------------------------------------------------
+* The error current grows with the number of enabled units, so each unit
+* brings its own slice and the crossover stays put across the trim. An
+* idle slice floats at its out side, so enabling it pulls vctl toward the
+* voltage of inn by up to half their difference, which the FLL then
+* recovers like any other error.
+.subckt fll_amp_slice vdd vss inn out en
+xinv  enb en  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinn  enb en  vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtgn  ci  en  out vss sg13_lv_nmos w=4u   l=0.13u
+xtgp  ci  enb out vdd sg13_lv_pmos w=8u   l=0.13u
+xcint inn ci cap_cmim w=115u l=115u                   $ 20 pF, sets the FLL crossover
+.ends fll_amp_slice
+
+xslice0 vdd vss inn out trim0 fll_amp_slice
+xslice1 vdd vss inn out trim1 fll_amp_slice
+xslice2 vdd vss inn out trim2 fll_amp_slice
+xslice3 vdd vss inn out trim3 fll_amp_slice
 
 .ends fll_amp

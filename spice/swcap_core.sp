@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------
 * swcap_core.sp  Switched-capacitor frequency sensor and current mirror
 * ------------------------------------------------------------------------
-.subckt swcap_core vdd vss vr phi1 phi2
+.subckt swcap_core vdd vss vg phi1 phi2
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
-+ trim3 trim2 trim1 trim0 err_p err_n vg
++ trim3 trim2 trim1 trim0 err_p err_n
 
 * ------------------------------------------------------------------------
 * Gates
@@ -24,23 +24,35 @@ xmnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
 * ------------------------------------------------------------------------
 * Trim unit
 * ------------------------------------------------------------------------
-.subckt swcap_unit vdd vss vr vg phi1 phi2 en
-+ c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 dsm d1 d2
+.subckt swcap_unit vdd vss vg phi1 phi2 en err_p err_n
++ c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 dsm
 
-* enable
 xinven vdd vss en enb swcap_inv
-xtgn   vg en  vgu vss sg13_lv_nmos w=2u l=0.13u
-xtgp   vg enb vgu vdd sg13_lv_pmos w=2u l=0.13u
-xoffg  vgu enb vss vss sg13_lv_nmos w=1u l=0.13u
-xhold  s enb vr vss sg13_lv_nmos w=1u l=0.13u        $ idle reservoir kept at V_R
 
 * regulators, matched pair
-xm2 d2 vgu r vss sg13_lv_nmos w=200u l=0.5u ng=20  $ weak inversion, gm for the s pole
-xm1 d1 vgu s vss sg13_lv_nmos w=200u l=0.5u ng=20
-xru r vss vss rhigh w=2u l=4.4u                     $ R_u 3.2 kohm
+* M1 feeds the mirror diode and M2 the copy, so a bank that draws too much
+* charge lifts err_n and the integrator pulls vctl down.
+xm2 err_n vg r vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
+xm1 err_p vg s vss sg13_lv_nmos w=200u l=0.5u ng=20
+
+* R_u, opened at its ground end in an idle unit
+* An idle unit keeps its gates on vg. With R_u open and the bank idle, M1
+* and M2 carry only leakage and hold s and r near V_R from the unit
+* itself, so the bias never charges an idle reservoir.
+xru  r  rb vss rhigh w=2u l=4.4u                      $ R_u 3.2 kohm
+xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm, inside R_u's corner spread
 
 * reservoir C_S
-xcs s vss cap_cmim w=100u l=100u m=2                 $ 30 pF
+xcs s vss cap_cmim w=100u l=100u m=2                  $ 30 pF
+
+* mirror slice, switched with the unit
+* The gates are switched, never the drains, so no switch carries the
+* mirror current. An idle slice has its gate at vdd.
+xgn  err_p en  gu  vss sg13_lv_nmos w=1u l=0.13u
+xgp  err_p enb gu  vdd sg13_lv_pmos w=1u l=0.13u
+xgof gu    en  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpd err_p gu vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   $ diode, low V_SG for headroom at 1.14 V
+xmpo err_n gu vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   $ copy
 
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand
@@ -60,9 +72,8 @@ xcfix  bus vss cap_cmim w=31.6u l=31.6u                     $ C_fix 1.67 pF with
 * Code-switched cells
 * ------------------------------------------------------------------------
 * A code switch holds its state for a whole tap period, so its cells are
-* charged from the bus in phi1 and emptied through the bus in phi2. Each
-* bit is m unit cells in parallel, and the plate-side junction and overlap
-* of a cell count as part of its value.
+* charged from the bus in phi1 and emptied through the bus in phi2. The
+* plate-side junction and overlap of a cell count as part of its value.
 
 * coarse, binary of C_u = 0.60 pF (tau 0.4 ns a cell)
 xk4s bus c4 t4 vss sg13_lv_nmos w=2u l=0.13u m=16
@@ -77,50 +88,96 @@ xk0s bus c0 t0 vss sg13_lv_nmos w=2u l=0.13u
 xk0c t0 vss cap_cmim w=19.9u l=19.9u
 
 * fine and dsm, binary of c_f = 2.5 fF (least switch, least MIM)
-xj8s bus f8  u8 vss sg13_lv_nmos w=0.15u l=0.13u m=256
-xj8c u8 vss cap_cmim w=1.14u l=1.18u m=256
-xj7s bus f7  u7 vss sg13_lv_nmos w=0.15u l=0.13u m=128
-xj7c u7 vss cap_cmim w=1.14u l=1.18u m=128
-xj6s bus f6  u6 vss sg13_lv_nmos w=0.15u l=0.13u m=64
-xj6c u6 vss cap_cmim w=1.14u l=1.18u m=64
-xj5s bus f5  u5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xj5c u5 vss cap_cmim w=1.14u l=1.18u m=32
-xj4s bus f4  u4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xj4c u4 vss cap_cmim w=1.14u l=1.18u m=16
-xj3s bus f3  u3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xj3c u3 vss cap_cmim w=1.14u l=1.18u m=8
-xj2s bus f2  u2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xj2c u2 vss cap_cmim w=1.14u l=1.18u m=4
-xj1s bus f1  u1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xj1c u1 vss cap_cmim w=1.14u l=1.18u m=2
-xj0s bus f0  u0 vss sg13_lv_nmos w=0.15u l=0.13u
-xj0c u0 vss cap_cmim w=1.14u l=1.18u
-xjds bus dsm ud vss sg13_lv_nmos w=0.15u l=0.13u
-xjdc ud vss cap_cmim w=1.14u l=1.18u
+* Bits above 16 cells are built of separate 16-cell instances, so a
+* mismatch sample draws each group on its own as silicon does.
+xj8s0  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s1  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s2  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s3  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s4  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s5  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s6  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s7  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s8  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s9  bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s10 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s11 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s12 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s13 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s14 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8s15 bus f8 u8 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj8c0  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c1  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c2  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c3  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c4  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c5  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c6  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c7  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c8  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c9  u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c10 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c11 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c12 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c13 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c14 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj8c15 u8 vss cap_cmim w=1.14u l=1.18u m=16
+xj7s0  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s1  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s2  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s3  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s4  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s5  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s6  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7s7  bus f7 u7 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj7c0  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c1  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c2  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c3  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c4  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c5  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c6  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj7c7  u7 vss cap_cmim w=1.14u l=1.18u m=16
+xj6s0  bus f6 u6 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj6s1  bus f6 u6 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj6s2  bus f6 u6 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj6s3  bus f6 u6 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj6c0  u6 vss cap_cmim w=1.14u l=1.18u m=16
+xj6c1  u6 vss cap_cmim w=1.14u l=1.18u m=16
+xj6c2  u6 vss cap_cmim w=1.14u l=1.18u m=16
+xj6c3  u6 vss cap_cmim w=1.14u l=1.18u m=16
+xj5s0  bus f5 u5 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj5s1  bus f5 u5 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj5c0  u5 vss cap_cmim w=1.14u l=1.18u m=16
+xj5c1  u5 vss cap_cmim w=1.14u l=1.18u m=16
+xj4s   bus f4 u4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xj4c   u4 vss cap_cmim w=1.14u l=1.18u m=16
+xj3s   bus f3 u3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
+xj3c   u3 vss cap_cmim w=1.14u l=1.18u m=8
+xj2s   bus f2 u2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
+xj2c   u2 vss cap_cmim w=1.14u l=1.18u m=4
+xj1s   bus f1 u1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
+xj1c   u1 vss cap_cmim w=1.14u l=1.18u m=2
+xj0s   bus f0 u0 vss sg13_lv_nmos w=0.15u l=0.13u
+xj0c   u0 vss cap_cmim w=1.14u l=1.18u
+xjds   bus dsm ud vss sg13_lv_nmos w=0.15u l=0.13u
+xjdc   ud vss cap_cmim w=1.14u l=1.18u
 .ends swcap_unit
 
 * ------------------------------------------------------------------------
 * Four trim units
 * ------------------------------------------------------------------------
-xu0 vdd vss vr vg phi1 phi2 trim0
+xu0 vdd vss vg phi1 phi2 trim0 err_p err_n
 + coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm err_n err_p swcap_unit
-xu1 vdd vss vr vg phi1 phi2 trim1
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
+xu1 vdd vss vg phi1 phi2 trim1 err_p err_n
 + coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm err_n err_p swcap_unit
-xu2 vdd vss vr vg phi1 phi2 trim2
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
+xu2 vdd vss vg phi1 phi2 trim2 err_p err_n
 + coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm err_n err_p swcap_unit
-xu3 vdd vss vr vg phi1 phi2 trim3
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
+xu3 vdd vss vg phi1 phi2 trim3 err_p err_n
 + coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm err_n err_p swcap_unit
-
-* ------------------------------------------------------------------------
-* PMOS mirror
-* ------------------------------------------------------------------------
-* err_p is the diode fed by the R_u branches, err_n the copy that meets
-* the reservoir branches. fll_amp holds err_n at err_p.
-xmpd err_p err_p vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20   $ low V_SG for headroom at 1.14 V
-xmpo err_n err_p vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
 
 .ends swcap_core
