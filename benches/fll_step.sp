@@ -156,7 +156,8 @@ tran 20p 3.65u
 let v_half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_ok when v(xdco.ok)=v_half rise=1
 
-* frequency over whole tap8 periods, eight osc periods each
+* frequency over whole tap8 periods, eight osc periods each, placed at
+* the middle of its period
 let step_list = vector(4)
 let step_list[0] = 1.6e-6
 let step_list[1] = 2.2e-6
@@ -168,7 +169,8 @@ let rise_min = 1
 let failed = 0
 let m = 1
 while m <= 4
-  let t_step = step_list[m-1]
+  let index = m - 1
+  let t_step = step_list[index]
   let t_from = t_step - 0.08e-6
   let n_edges = 31
   let edges = vector(n_edges)
@@ -177,11 +179,11 @@ while m <= 4
   while k < n_edges
     meas tran t_edge when v(tap8)=v_half rise=1 td=$&t_next
     let edges[k] = t_edge
-    let t_next = t_edge + 1e-12
+    let t_next = t_edge + 1e-9
     let k = k + 1
   end
   let freq = 8/(edges[1,n_edges-1] - edges[0,n_edges-2])
-  let times = edges[1,n_edges-1]
+  let times = (edges[1,n_edges-1] + edges[0,n_edges-2])/2
 
   * before the step, and settled after it
   let f_before = 0
@@ -219,7 +221,7 @@ while m <= 4
   let f_before = f_before/count_before
   let f_after = f_after/count_after
   let f_step = f_after - f_before
-  let direction = sgn(f_step)
+  let direction = f_step/abs(f_step)
   let f_step_size = abs(f_step)
 
   * overshoot beyond the settled value in the step's direction
@@ -227,6 +229,8 @@ while m <= 4
   let t_10 = 0
   let t_90 = 0
   let t_settle = 0
+  let progress_last = 0
+  let time_last = t_step
   let k = 0
   while k < n_edges - 1
     if times[k] > t_step
@@ -237,17 +241,19 @@ while m <= 4
       let progress = direction*(freq[k] - f_before)/f_step_size
       if t_10 = 0
         if progress >= 0.1
-          let t_10 = times[k]
+          let t_10 = time_last + (0.1 - progress_last)/(progress - progress_last)*(times[k] - time_last)
         end
       end
       if t_90 = 0
         if progress >= 0.9
-          let t_90 = times[k]
+          let t_90 = time_last + (0.9 - progress_last)/(progress - progress_last)*(times[k] - time_last)
         end
       end
       if abs(freq[k] - f_after) > 0.05*f_step_size
         let t_settle = times[k]
       end
+      let progress_last = progress
+      let time_last = times[k]
     end
     let k = k + 1
   end
