@@ -337,9 +337,10 @@ module suitra_sequencer
                     // band has none.
                     if ((fine_kept == 9'd511 && coarse == 5'd31)
                         || (fine_kept == 9'd0 && coarse == 5'd0)) begin
-                      state    <= SEQ_FAIL;
-                      cal_fail <= 1'b1;
-                      settling <= 1'b0;
+                      state      <= SEQ_FAIL;
+                      cal_fail   <= 1'b1;
+                      settling   <= 1'b0;
+                      start_fine <= fine_kept;
                     end else begin
                       coarse     <= (fine_kept == 9'd511) ? coarse + 5'd1 : coarse - 5'd1;
                       start_fine <= 9'd256;
@@ -476,6 +477,7 @@ module suitra_sequencer
   // or too few reversals. The loop is then still slewing, the boxcar mean
   // would be taken on a swing, and the next gear could not pull in the
   // rest, because a swing settles in a time that grows as 8^-g.
+  logic       run_delayed;
   logic [2:0] start_gear;
   logic [7:0] gear_cycles;
   logic [7:0] gear_count;
@@ -489,7 +491,7 @@ module suitra_sequencer
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      filter_run     <= 1'b0;
+      run_delayed    <= 1'b0;
       filter_gear    <= 3'd0;
       filter_average <= 1'b0;
       filter_load    <= 1'b0;
@@ -497,7 +499,7 @@ module suitra_sequencer
       gear_run_over  <= 1'b0;
       gear_reversals <= 3'd0;
     end else begin
-      filter_run <= loop_run;
+      run_delayed <= loop_run;
       if (!filter_run || loss || gear_count == 8'd0)
         gear_run_over <= 1'b0;
       else if (run_length > 8'(run_limit))
@@ -536,7 +538,10 @@ module suitra_sequencer
     end
   end
 
-  assign tracking = filter_run && filter_gear == 3'd0;
+  // The filter stops on the edge that stops the loop, so a trim change
+  // and the frozen codes share one FIFO entry
+  assign filter_run = run_delayed && loop_run;
+  assign tracking   = filter_run && filter_gear == 3'd0;
 
   // ----------------------------------------------------------------------
   // Detector windows and clk_out
