@@ -39,6 +39,11 @@ module suitra_cosim #(
   logic        restart;
   logic        analog_en;
   logic        out_en;
+  logic        lock;
+  logic        cal_fail;
+  logic        trim_done;
+  logic        mon_valid;
+  logic        mon_fail;
 
   suitra_logic #(
     .START_COARSE (5'(START_COARSE)),
@@ -61,7 +66,12 @@ module suitra_cosim #(
     .n         (n),
     .restart   (restart),
     .analog_en (analog_en),
-    .out_en    (out_en)
+    .out_en    (out_en),
+    .lock      (lock),
+    .cal_fail  (cal_fail),
+    .trim_done (trim_done),
+    .mon_valid (mon_valid),
+    .mon_fail  (mon_fail)
   );
 
   logic ref_out;
@@ -72,6 +82,8 @@ module suitra_cosim #(
   // Presets from plusargs
   // ----------------------------------------------------------------------
 
+  // Without +search=1 the loop starts from the preset codes, with restart
+  // held for restart_cycles after the enable and no noise trim.
   integer preset_coarse  = START_COARSE;
   integer preset_fine    = START_FINE;
   integer preset_trim    = START_TRIM;
@@ -79,11 +91,16 @@ module suitra_cosim #(
   integer kp             = RESET_KP;
   integer ki             = RESET_KI;
   integer gear_cycles    = GEAR_UNIT * RESET_GEAR_LENGTH;
-  integer shift          = RESET_SHIFT_ENABLE;
-  integer first_gear     = RESET_FIRST_GEAR + 1;
-  integer run_length     = 4 * RESET_RUN_LENGTH;
+  integer first_gear     = RESET_FIRST_GEAR;
+  integer run_limit      = RESET_RUN_LIMIT;
+  integer boost          = RESET_BOOST;
+  integer nref           = RESET_NREF;
+  integer hop            = RESET_HOP;
+  integer settle         = RESET_SETTLE;
   integer reset_cycles   = 4;
-  integer restart_cycles = RESET_RESTART_LENGTH + 1;
+  integer restart_cycles = 2;
+  integer search         = 0;
+  integer auto_trim      = 0;
   integer output_enable  = 1;
   integer rsel_value     = -1;
 
@@ -96,30 +113,35 @@ module suitra_cosim #(
     void'($value$plusargs("ki=%d", ki));
     void'($value$plusargs("gear_cycles=%d", gear_cycles));
     void'($value$plusargs("first_gear=%d", first_gear));
-    void'($value$plusargs("shift=%d", shift));
-    void'($value$plusargs("run_length=%d", run_length));
+    void'($value$plusargs("run_limit=%d", run_limit));
+    void'($value$plusargs("boost=%d", boost));
+    void'($value$plusargs("nref=%d", nref));
+    void'($value$plusargs("hop=%d", hop));
+    void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("reset_cycles=%d", reset_cycles));
     void'($value$plusargs("restart_cycles=%d", restart_cycles));
+    void'($value$plusargs("search=%d", search));
+    void'($value$plusargs("auto_trim=%d", auto_trim));
     void'($value$plusargs("out_en=%d", output_enable));
     void'($value$plusargs("rsel=%d", rsel_value));
+    if ($test$plusargs("shift") || $test$plusargs("run_length"))
+      $display("suitra_cosim: +shift and +run_length are ignored, the gain shift was removed");
     if (gear_cycles % GEAR_UNIT != 0 || gear_cycles > 15 * GEAR_UNIT)
       $display("suitra_cosim: gear_cycles %0d is not a multiple of %0d up to %0d, using %0d",
                gear_cycles, GEAR_UNIT, 15 * GEAR_UNIT, GEAR_UNIT * ((gear_cycles / GEAR_UNIT) % 16));
-    if (first_gear < 1 || first_gear > 4)
-      $display("suitra_cosim: first_gear %0d is outside 1 to 4, using %0d", first_gear,
-               1 + (first_gear - 1) % 4);
-    if (run_length % 4 != 0 || run_length > 60)
-      $display("suitra_cosim: run_length %0d is not a multiple of 4 up to 60, using %0d",
-               run_length, 4 * ((run_length / 4) % 16));
-    if (restart_cycles < RESTART_MIN || restart_cycles > 16)
-      $display("suitra_cosim: restart_cycles %0d is outside %0d to 16, using %0d", restart_cycles,
-               RESTART_MIN, restart_cycles < RESTART_MIN ? RESTART_MIN : 1 + (restart_cycles - 1) % 16);
+    if (first_gear < 0 || first_gear > 7)
+      $display("suitra_cosim: first_gear %0d is outside 0 to 7, using %0d", first_gear,
+               first_gear % 8);
+    if (restart_cycles < 2 || restart_cycles > 257) begin
+      $display("suitra_cosim: restart_cycles %0d is outside 2 to 257, using 2", restart_cycles);
+      restart_cycles = 2;
+    end
     if (reset_cycles < 1)
       reset_cycles = 1;
     $display("suitra_cosim: coarse %0d fine %0d trim %0d n %0d kp %0d ki %0d gear_cycles %0d",
              preset_coarse, preset_fine, preset_trim, divide, kp, ki, gear_cycles);
-    $display("suitra_cosim: first_gear %0d shift %0d run_length %0d reset_cycles %0d restart_cycles %0d",
-             first_gear, shift, run_length, reset_cycles, restart_cycles);
+    $display("suitra_cosim: first_gear %0d run_limit %0d boost %0d reset_cycles %0d restart_cycles %0d search %0d auto_trim %0d",
+             first_gear, run_limit, boost, reset_cycles, restart_cycles, search, auto_trim);
   end
 
   // ----------------------------------------------------------------------
@@ -137,10 +159,12 @@ module suitra_cosim #(
   endtask
 
   logic [15:0] ctrl_word;
-  logic [15:0] gain_word;
   logic [15:0] nref_word;
+  logic [15:0] gain_word;
   logic [15:0] code_word;
   logic [15:0] fine_word;
+  logic [15:0] hop_word;
+  logic [15:0] wait_word;
 
   initial begin
     rst_n     = 1'b0;
@@ -148,13 +172,15 @@ module suitra_cosim #(
     reg_wdata = 16'd0;
     reg_write = 1'b0;
 
-    ctrl_word = {4'(gear_cycles / GEAR_UNIT), 1'(shift), 1'(output_enable), 2'b00,
-                 2'b00, 5'(divide), 1'b1};
+    ctrl_word = {3'(boost), 1'b1, 1'(search), 1'(output_enable), 2'b00, 1'b1,
+                 1'(auto_trim), 5'(divide), 1'b1};
+    nref_word = {6'(run_limit), 10'(nref)};
     gain_word = {8'(kp), 8'(ki)};
-    nref_word = {2'(first_gear - 1), 4'(run_length / 4), 10'd0};
-    code_word = {4'(restart_cycles - 1), 1'(rsel_value >= 0), 2'(rsel_value),
+    code_word = {4'(gear_cycles / GEAR_UNIT), 1'(rsel_value >= 0), 2'(rsel_value),
                  4'(preset_trim), 5'(preset_coarse)};
-    fine_word = 16'(preset_fine);
+    fine_word = {4'(settle), 3'(first_gear), 9'(preset_fine)};
+    hop_word  = {9'(hop), 7'd0};
+    wait_word = 16'(restart_cycles - 2);
 
     repeat (reset_cycles) @(posedge ref_clk);
     @(negedge ref_clk);
@@ -163,15 +189,20 @@ module suitra_cosim #(
 
     // Registers left at their reset values are not written. The presets
     // go in while the loop is off, so analog_en rises with the last write
-    // and the FLL never runs from the reset codes.
-    if (code_word != {RESET_RESTART_LENGTH, 3'b000, 4'(START_TRIM), 5'(START_COARSE)})
+    // and the FLL never runs from the reset codes. The restart hold is the
+    // power-on wait plus the two cycles the sequencer takes to leave it.
+    if (code_word != {RESET_GEAR_LENGTH, 3'b000, 4'(START_TRIM), 5'(START_COARSE)})
       write_register(ADDR_CODE, code_word);
-    if (fine_word != 16'(START_FINE))
+    if (fine_word != {RESET_SETTLE, RESET_FIRST_GEAR, 9'(START_FINE)})
       write_register(ADDR_FINE, fine_word);
     if (gain_word != {RESET_KP, RESET_KI})
       write_register(ADDR_GAIN, gain_word);
-    if (nref_word != {RESET_FIRST_GEAR, RESET_RUN_LENGTH, 10'd0})
+    if (nref_word != {RESET_RUN_LIMIT, RESET_NREF})
       write_register(ADDR_NREF, nref_word);
+    if (hop_word != {RESET_HOP, 7'd0})
+      write_register(ADDR_STATUS, hop_word);
+    if (wait_word != 16'(RESET_POWER_WAIT))
+      write_register(ADDR_MONCNT, wait_word);
     write_register(ADDR_CTRL, ctrl_word);
     @(negedge ref_clk);
     reg_write = 1'b0;
