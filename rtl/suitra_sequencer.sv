@@ -226,7 +226,7 @@ module suitra_sequencer
       restart      <= 1'b1;
       step_count   <= 10'd0;
       coarse       <= preset_coarse;
-      trim         <= preset_trim;
+      trim         <= auto_trim ? TRIM_TWO : preset_trim;
       start_fine   <= preset_fine;
       hop_size     <= preset_hop;
       hop_found    <= 1'b0;
