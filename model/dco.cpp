@@ -92,7 +92,8 @@ Dco::Dco(const Params& params, Random& random, bool noise)
             flicker_lowest_hz, flicker_highest_hz, random_);
 }
 
-// period = r(m) (P0 + sum of code bits times their weights)
+// period = r(m) (P0 + sum of code bits times their weights), the bit-weight
+// sum of the architecture, section 3.3
 double Dco::settled_period_s(const DcoCode& code) const
 {
     int m = __builtin_popcount(code.trim & 0xf);
@@ -243,6 +244,7 @@ void Dco::next_cycle()
     ring_lowpass_ += alpha * (ring - ring_lowpass_);
 
     // The FLL's noise falls as 1/m with the unit current I_IN = V_R m / R_u
+    // (the architecture, section 5)
     double fll_density = fll_white_density_ * 2.0 / units_;
     double fll = std::sqrt(fll_density / (2.0 * period)) * random_.gaussian();
     fll_lowpass_ += alpha * (fll - fll_lowpass_);

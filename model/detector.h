@@ -13,6 +13,9 @@ namespace model {
 // second decides and clears both. bb is high when ref leads fb, and inside
 // the metastable region it is high with probability
 // Phi((t_fb - t_ref + offset) / sigma).
+//
+// As in the bbpfd, a ref flag raised while the counter holds fb stays up,
+// so the first fb edge after a restart is compared with a stale ref edge.
 class Detector {
 public:
     struct Decision {

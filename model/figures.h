@@ -16,10 +16,11 @@ struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
     // Register settings written before enable, reset values where negative.
-    // The reset first gear of 5 oscillates in acquisition, and the reset
-    // in-lock run limit of 24 is exceeded in most windows of a locked loop.
-    int kp         = -1;
-    int ki         = -1;
+    // K_P and K_I are the model's choice for every corner. The reset first
+    // gear of 5 oscillates in acquisition, and the reset in-lock run limit
+    // of 24 is exceeded in most windows of a locked loop.
+    int kp         = 208;
+    int ki         = 104;
     int run_limit  = 63;
     int first_gear = 3;
 };

@@ -18,7 +18,7 @@ namespace {
 const int    window_cycles   = 256;
 const double record_s        = 2e-3;
 const int    widest_run      = 63;
-const int    gain_grid[]     = {134, 178, 238};
+const int    gain_grid[]     = {178, 208, 238};
 
 }  // namespace
 

@@ -91,7 +91,7 @@ public:
     bool record_osc = false;
     bool record_bb  = false;
 
-    // Codes that reached the core, with the time they arrived
+    // Codes as they reach the core, after the FLL dead time
     DcoCode core_code() const { return core_code_; }
 
     std::function<void()> on_ref_rise;
