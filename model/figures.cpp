@@ -576,6 +576,53 @@ int noise_trim(const Params& params, const FigureOptions& options)
 }  // namespace
 
 // ------------------------------------------------------------------------
+// Phase step
+// ------------------------------------------------------------------------
+
+int print_phase_step(const Params& params, int n, double step_s, std::uint64_t seed, bool noise)
+{
+    FigureOptions options;
+    Session session(params, LoopOptions{seed, noise, false});
+    ColdStart run = cold_start(session, preset_start(n, options));
+    if (!run.ok) {
+        std::printf("# phase step not run: %s\n", run.failure.c_str());
+        return 1;
+    }
+    Loop& loop = session.loop;
+    double period = loop.reference().period_s();
+    std::int64_t first = loop.ref_index() + 2;
+    double at = loop.reference().nominal_s(first) - 0.25 * period;
+    loop.reference().set_phase_step(at, step_s);
+    size_t from = loop.fb_edges.size();
+    loop.run_until(at + 400 * period);
+
+    std::printf("# seed %llu, N = %d, reference edges %.1f ps late from cycle 0, %s\n",
+                static_cast<unsigned long long>(seed), n, step_s * 1e12,
+                noise ? "with noise" : "noiseless");
+    std::printf("# cycle  phase error of fb against the moved reference (ps)\n");
+    double settle = -1.0;
+    for (size_t i = from; i < loop.fb_edges.size(); i++) {
+        const FbEdge& edge = loop.fb_edges[i];
+        std::int64_t cycle = edge.ref_index - first;
+        if (cycle < -4)
+            continue;
+        double moved = loop.reference().nominal_s(edge.ref_index) + (cycle >= 0 ? step_s : 0.0);
+        double error = edge.time_s - moved;
+        std::printf("%6lld  %9.2f\n", static_cast<long long>(cycle), error * 1e12);
+        if (cycle >= 0 && std::fabs(error) > 0.1 * std::fabs(step_s))
+            settle = -1.0;
+        else if (cycle >= 0 && settle < 0.0)
+            settle = cycle;
+    }
+    if (settle < 0.0) {
+        std::printf("# the phase error did not settle within 10%% of the step\n");
+        return 1;
+    }
+    std::printf("step_settle_cycles = %.0f  # to within 10%% of the step for good\n", settle);
+    return 0;
+}
+
+// ------------------------------------------------------------------------
 // All figures
 // ------------------------------------------------------------------------
 

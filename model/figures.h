@@ -42,6 +42,10 @@ struct JtfResult {
     double                lock_time_s  = 0.0;
     std::vector<JtfPoint> points;
 };
+// Phase error of every fb edge after a reference phase step in lock, for
+// the comparison with the transistor loop
+int print_phase_step(const Params& params, int n, double step_s, std::uint64_t seed, bool noise);
+
 JtfResult measure_jtf(const Params& params, int n, std::uint64_t seed,
                       const FigureOptions& options, double amplitude_s);
 

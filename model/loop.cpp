@@ -31,7 +31,8 @@ double Reference::rise_s(std::int64_t index)
 {
     double nominal = nominal_s(index);
     double jitter  = jitter_s_ > 0.0 ? jitter_s_ * random_.gaussian() : 0.0;
-    return nominal + jitter + modulation_s(nominal);
+    double step    = (step_s_ != 0.0 && nominal >= step_time_s_) ? step_s_ : 0.0;
+    return nominal + jitter + modulation_s(nominal) + step;
 }
 
 // ------------------------------------------------------------------------

@@ -34,6 +34,13 @@ public:
         modulation_start_ = start_s;
     }
 
+    // Every reference edge from time_s on moves by step_s
+    void set_phase_step(double time_s, double step_s)
+    {
+        step_time_s_ = time_s;
+        step_s_      = step_s;
+    }
+
     double period_s() const { return period_s_; }
     double nominal_s(std::int64_t index) const { return start_s_ + index * period_s_; }
     double modulation_s(double time_s) const;
@@ -47,6 +54,8 @@ private:
     double  modulation_s_  = 0.0;
     double  modulation_hz_ = 0.0;
     double  modulation_start_ = 0.0;
+    double  step_time_s_      = 0.0;
+    double  step_s_           = 0.0;
 };
 
 struct FbEdge {

@@ -25,6 +25,7 @@ int usage()
                  "usage: suitra_model figures --params FILE [--seed N]\n"
                  "       suitra_model cases --cases FOLDER [--seed N] [--only NAME]\n"
                  "       suitra_model gains|runs --params FILE [--seed N]\n"
+                 "       suitra_model step --params FILE [--n N] [--step-ps P] [--seed N] [--noiseless]\n"
                  "       suitra_model design --corner tt|slow|fast\n"
                  "       suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
                  "                        [--first-gear G] [--write ADDRESS=VALUE] [--clear-detector]\n"
@@ -88,7 +89,7 @@ int main(int argc, char** argv)
     std::string params_path, folder, only, corner;
     unsigned long seed = 1;
     int n = 16, first_gear = -1;
-    double limit_us = 100.0;
+    double limit_us = 100.0, step_ps = 200.0;
     bool noise = true, clear = false, preset = false;
     std::vector<std::pair<int, int>> writes;
     for (size_t i = 1; i < args.size(); i++) {
@@ -107,6 +108,7 @@ int main(int argc, char** argv)
         else if (option == "--n") n = std::stoi(value);
         else if (option == "--first-gear") first_gear = std::stoi(value);
         else if (option == "--us") limit_us = std::stod(value);
+        else if (option == "--step-ps") step_ps = std::stod(value);
         else if (option == "--write") {
             size_t equals = value.find('=');
             if (equals == std::string::npos)
@@ -138,6 +140,8 @@ int main(int argc, char** argv)
             options.seed = seed;
             return print_figures(params, options) == 0 ? 0 : 1;
         }
+        if (command == "step")
+            return print_phase_step(params, n, step_ps * 1e-12, seed, noise);
         if (command == "runs")
             return print_run_lengths(params, seed, -1, -1) == 0 ? 0 : 1;
         if (command == "gains")
