@@ -20,6 +20,8 @@ module suitra_logic
   parameter int         HOP_SHORT_CYCLES  = HOP_COUNT_SHORT,
   parameter int         HOP_LONG_CYCLES   = HOP_COUNT_LONG,
   parameter int         TRIM_GEAR_START   = TRIM_GEAR,
+  parameter int         FREEZE_CYCLES     = TRIM_FREEZE,
+  parameter int         RESTART_AT_TRIM   = TRIM_RESTART,
   parameter int         REVERSALS         = GEAR_REVERSALS,
   parameter int         HOLD_CYCLES       = HOP_HOLD,
   parameter int         LOCK_TIMEOUT      = TIMEOUT_CYCLES
@@ -193,6 +195,8 @@ module suitra_logic
   logic [2:0] filter_gear;
   logic       filter_average;
   logic       filter_load;
+  logic       freeze;
+  logic       fine_load;
   logic       lock_clear;
   logic       lock_enable;
   logic       noise_done;
@@ -207,6 +211,8 @@ module suitra_logic
     .HOP_SHORT_CYCLES  (HOP_SHORT_CYCLES),
     .HOP_LONG_CYCLES   (HOP_LONG_CYCLES),
     .TRIM_GEAR_START   (TRIM_GEAR_START),
+    .FREEZE_CYCLES     (FREEZE_CYCLES),
+    .RESTART_AT_TRIM   (RESTART_AT_TRIM),
     .REVERSALS         (REVERSALS),
     .HOLD_CYCLES       (HOLD_CYCLES),
     .LOCK_TIMEOUT      (LOCK_TIMEOUT)
@@ -253,6 +259,8 @@ module suitra_logic
     .filter_gear     (filter_gear),
     .filter_average  (filter_average),
     .filter_load     (filter_load),
+    .freeze          (freeze),
+    .fine_load       (fine_load),
     .lock_clear      (lock_clear),
     .lock_enable     (lock_enable)
   );
@@ -286,6 +294,8 @@ module suitra_logic
     .gear         (filter_gear),
     .average      (filter_average),
     .load         (filter_load),
+    .freeze       (freeze),
+    .fine_load    (fine_load),
     .boost        (boost),
     .run_limit    (run_limit),
     .coarse       (loop_coarse),

@@ -14,6 +14,8 @@ module suitra_loop_filter
   input  logic [2:0]           gear,
   input  logic                 average,
   input  logic                 load,
+  input  logic                 freeze,
+  input  logic                 fine_load,
   input  logic [2:0]           boost,
   input  logic [5:0]           run_limit,
   input  logic [4:0]           coarse,
@@ -69,7 +71,7 @@ module suitra_loop_filter
     if (!rst_n) begin
       bb_last    <= 1'b0;
       run_length <= 8'd0;
-    end else if (!run) begin
+    end else if (!run || freeze || fine_load) begin
       bb_last    <= 1'b0;
       run_length <= 8'd0;
     end else begin
@@ -138,8 +140,10 @@ module suitra_loop_filter
   assign total_raw = bb ? integral_next - kp_step : integral_next + kp_step;
 
   always_comb begin
-    if (!run)
+    if (!run || fine_load)
       total = 40'(start_fine) <<< SCALE;
+    else if (freeze)
+      total = integral;
     else if (total_raw < 0)
       total = 40'sd0;
     else if (total_raw > FINE_TOP)
@@ -157,8 +161,10 @@ module suitra_loop_filter
     if (!rst_n) begin
       integral   <= 40'sd0;
       boxcar_sum <= '0;
-    end else if (!run) begin
+    end else if (!run || fine_load) begin
       integral   <= 40'(start_fine) <<< SCALE;
+      boxcar_sum <= '0;
+    end else if (freeze) begin
       boxcar_sum <= '0;
     end else begin
       integral <= integral_next;

@@ -54,7 +54,9 @@ package suitra_pkg;
   localparam int HOP_COUNT_LONG   = 32;
   localparam int HOP_LONG_BITS    = 2;
   localparam int HOP_WINDOW_BITS  = 7;     // hop sizes of nominal -64 to +63
-  localparam int TRIM_GEAR        = 2;
+  localparam int TRIM_GEAR        = 4;
+  localparam int TRIM_FREEZE      = 12;    // FLL settling after a trim change
+  localparam int TRIM_RESTART     = 1;     // counter restarted at a trim change
   localparam int GEAR_REVERSALS   = 4;     // bb reversals a gear needs to end
   localparam int NCNT_CYCLES      = 512;
   localparam int LOCK_CYCLES      = 256;

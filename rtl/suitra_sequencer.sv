@@ -16,6 +16,8 @@ module suitra_sequencer
   parameter int         HOP_SHORT_CYCLES  = HOP_COUNT_SHORT,
   parameter int         HOP_LONG_CYCLES   = HOP_COUNT_LONG,
   parameter int         TRIM_GEAR_START   = TRIM_GEAR,
+  parameter int         FREEZE_CYCLES     = TRIM_FREEZE,
+  parameter int         RESTART_AT_TRIM   = TRIM_RESTART,
   parameter int         REVERSALS         = GEAR_REVERSALS,
   parameter int         HOLD_CYCLES       = HOP_HOLD,
   parameter int         LOCK_TIMEOUT      = TIMEOUT_CYCLES
@@ -68,6 +70,8 @@ module suitra_sequencer
   output logic [2:0] filter_gear,
   output logic       filter_average,
   output logic       filter_load,
+  output logic       freeze,
+  output logic       fine_load,
   output logic       lock_clear,
   output logic       lock_enable
 );
@@ -144,6 +148,20 @@ module suitra_sequencer
   assign hop_measured = band_up ? 10'(band_fine) - 10'(window_code)
                                 : 10'(window_code) - 10'(band_fine);
 
+  // A result at an end of the window only bounds the hop. The preset is
+  // kept unless it lies beyond that bound, and the bound is taken then.
+  logic window_bottom;
+  logic window_top;
+  logic bound_low;
+  logic bound_high;
+  logic hop_in_window;
+
+  assign window_bottom = offset_kept == 9'd0;
+  assign window_top    = offset_kept == 9'(2 ** HOP_WINDOW_BITS - 1);
+  assign hop_in_window = !window_bottom && !window_top;
+  assign bound_low     = band_up ? window_bottom : window_top;
+  assign bound_high    = band_up ? window_top : window_bottom;
+
   // ----------------------------------------------------------------------
   // Band hops
   // ----------------------------------------------------------------------
@@ -218,6 +236,7 @@ module suitra_sequencer
       meets_base   <= 1'b0;
       saved_coarse <= 5'd0;
       saved_fine   <= 9'd0;
+      fine_load    <= 1'b0;
     end else if (!enable || hold || restart_request || state == SEQ_OFF || state == SEQ_HOLD) begin
       // Off, held or starting again: codes from the registers
       state        <= (!enable) ? SEQ_OFF : hold ? SEQ_HOLD : SEQ_POWER;
@@ -240,6 +259,7 @@ module suitra_sequencer
       cal_fail     <= 1'b0;
       trim_done    <= 1'b0;
       trim_second  <= 1'b0;
+      fine_load    <= 1'b0;
     end else begin
       hop_up   <= 1'b0;
       hop_down <= 1'b0;
@@ -364,16 +384,15 @@ module suitra_sequencer
                     hop_offset <= offset_kept | bit_below;
                     start_fine <= hop_base + (offset_kept | bit_below);
                   end else begin
-                    // A result at a window or code end bounds the hop
-                    // from below and is used as it is.
                     state      <= SEQ_ACQUIRE;
                     coarse     <= band_coarse;
                     start_fine <= band_fine;
-                    if (!hop_measured[9] && hop_measured != 10'd0)
+                    hop_found  <= hop_in_window;
+                    if (!hop_measured[9] && hop_measured != 10'd0
+                        && (hop_in_window
+                            || (bound_low && hop_measured > 10'(hop_size))
+                            || (bound_high && hop_measured < 10'(hop_size))))
                       hop_size <= hop_measured[8:0];
-                    hop_found <= offset_kept != 9'd0
-                              && offset_kept != 9'(2 ** HOP_WINDOW_BITS - 1)
-                              && window_code != 9'd0 && window_code != 9'd511;
                   end
                 end
               endcase
@@ -404,10 +423,10 @@ module suitra_sequencer
                 saved_fine   <= fine_integer;
                 trim         <= meets ? TRIM_ONE : TRIM_THREE;
                 start_fine   <= fine_integer;
+                restart      <= RESTART_AT_TRIM != 0;
+                loop_run     <= RESTART_AT_TRIM == 0;
                 state        <= SEQ_TRIM;
                 settling     <= 1'b1;
-                restart      <= 1'b1;
-                loop_run     <= 1'b0;
                 step_count   <= 10'd0;
               end else begin
                 state <= SEQ_READY;
@@ -415,15 +434,17 @@ module suitra_sequencer
             end
           end
 
-          // Step 6: a trim change freezes the codes with the counter held,
-          // then re-acquires from a lower gear. The second change goes to a
-          // setting that the first count has already chosen, so clk_out is
-          // enabled once it has re-acquired and its N_CNT is counted in
-          // SEQ_READY.
+          // Step 6: a trim change freezes the codes while the FLL settles,
+          // by default with the counter held so that the phase starts again
+          // from the restart offset, then re-acquires. The second change
+          // goes to a setting that the first count has already chosen, so
+          // clk_out is enabled once it has re-acquired and its N_CNT is
+          // counted in SEQ_READY.
           SEQ_TRIM: begin
+            fine_load <= 1'b0;
             if (settling) begin
               step_count <= step_count + 10'd1;
-              if (step_count == 10'(settle_cycles - 4'd1)) begin
+              if (step_count == 10'(FREEZE_CYCLES - 1)) begin
                 settling   <= 1'b0;
                 restart    <= 1'b0;
                 loop_run   <= 1'b1;
@@ -447,10 +468,11 @@ module suitra_sequencer
                 trim        <= meets_base ? TRIM_TWO : TRIM_FOUR;
                 coarse      <= meets_base ? saved_coarse : coarse;
                 start_fine  <= meets_base ? saved_fine : fine_integer;
+                fine_load   <= meets_base;
+                restart     <= RESTART_AT_TRIM != 0;
+                loop_run    <= RESTART_AT_TRIM == 0;
                 state       <= SEQ_TRIM;
                 settling    <= 1'b1;
-                restart     <= 1'b1;
-                loop_run    <= 1'b0;
                 step_count  <= 10'd0;
               end
             end
@@ -509,7 +531,7 @@ module suitra_sequencer
       else if (run_length == 8'd1 && gear_reversals != 3'd7)
         gear_reversals <= gear_reversals + 3'd1;
 
-      if (!filter_run) begin
+      if (!filter_run || freeze) begin
         filter_gear    <= start_gear;
         filter_average <= 1'b0;
         filter_load    <= 1'b0;
@@ -541,7 +563,8 @@ module suitra_sequencer
   // The filter stops on the edge that stops the loop, so a trim change
   // and the frozen codes share one FIFO entry
   assign filter_run = run_delayed && loop_run;
-  assign tracking   = filter_run && filter_gear == 3'd0;
+  assign freeze     = state == SEQ_TRIM && settling;
+  assign tracking   = filter_run && !freeze && filter_gear == 3'd0;
 
   // ----------------------------------------------------------------------
   // Detector windows and clk_out

@@ -15,6 +15,8 @@ module boxcar_load;
   logic [2:0]           gear = 3'd3;
   logic                 average = 1'b0;
   logic                 load = 1'b0;
+  logic                 freeze = 1'b0;
+  logic                 fine_load = 1'b0;
   logic [2:0]           boost = 3'd0;
   logic [5:0]           run_limit = 6'd6;
   logic [4:0]           coarse = 5'd2;

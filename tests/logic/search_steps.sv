@@ -42,7 +42,8 @@ module search_steps;
   endtask
 
   // Ideal codes for the target period at the behavioural hop
-  task automatic run_case(input integer divide, input real hop, input integer seed);
+  task automatic run_case(input integer divide, input real hop, input real drift,
+                          input integer seed);
     real    target_c;
     integer ideal_coarse;
     real    ideal_fine;
@@ -50,10 +51,12 @@ module search_steps;
     real    total_us;
     logic [15:0] status;
 
-    loop.hop  = hop;
-    loop.seed = seed;
-    target_c  = 20000.0 / divide / loop.PS_PER_C;
-    ideal_coarse = $rtoi((target_c - loop.C_FIX - SEARCH_FINE) / hop);
+    loop.hop   = hop;
+    loop.seed  = seed;
+    loop.drift = drift;
+    target_c   = 20000.0 / divide / loop.PS_PER_C / drift;
+    ideal_coarse = (target_c - loop.C_FIX - SEARCH_FINE) / hop < 0.0 ? 0
+                 : $rtoi((target_c - loop.C_FIX - SEARCH_FINE) / hop);
     ideal_fine   = target_c - loop.C_FIX - hop * ideal_coarse;
 
     rst_n = 1'b0;
@@ -99,12 +102,19 @@ module search_steps;
 
   initial begin
     #0.5;
-    run_case(16, 240.0, 1);
-    run_case(13, 240.0, 2);
-    run_case(13, 300.0, 3);
-    run_case(8, 200.0, 4);
+    run_case(16, 240.0, 1.0, 1);
+    run_case(13, 240.0, 1.0, 2);
+    run_case(13, 300.0, 1.0, 3);
+    run_case(8, 200.0, 1.0, 4);
+
+    // Slow corner at 800 MHz: coarse 0 at fine 128 is too slow, so the
+    // coarse search ends at 0 and the fine search must find fine 100
+    run_case(16, 240.0, 3380.2 / 780.0, 5);
+    if (dut.sequencer.band_coarse != 5'd0 || dut.hop_size != 9'd240)
+      fail($sformatf("slow corner: band %0d and hop %0d, expected 0 and the preset 240",
+                     dut.sequencer.band_coarse, dut.hop_size));
     if (failures == 0)
-      $display("PASS search_steps: four start-ups with two trim steps, clk_out at %0.2f us at most",
+      $display("PASS search_steps: five start-ups with two trim steps, one from coarse 0, clk_out at %0.2f us at most",
                worst_us);
     $finish;
   end

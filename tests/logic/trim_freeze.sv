@@ -27,9 +27,9 @@ module trim_freeze;
   // Checks during the trim
   // ----------------------------------------------------------------------
 
-  // From each trim change until restart falls, the core's codes must not
-  // move and restart must be high. Once lock is declared it must hold to
-  // the end, and N_CNT must count only in the tracking gear.
+  // From each trim change until the freeze ends, the core's codes must not
+  // move and the counter must be held. Once lock is declared it must hold
+  // to the end, and N_CNT must count only in the tracking gear.
   logic [3:0]  trim_last;
   logic [13:0] frozen_code;
   logic        freezing = 1'b0;
@@ -48,7 +48,7 @@ module trim_freeze;
     if (rst_n && trim !== trim_last && dut.state == SEQ_TRIM) begin
       trim_changes = trim_changes + 1;
       if (!restart)
-        fail("trim changed with restart low");
+        fail("trim changed with the counter running");
       #0.1;
       freezing    = 1'b1;
       frozen_code = {coarse, fine};
@@ -56,7 +56,7 @@ module trim_freeze;
     trim_last = trim;
   end
 
-  always @(negedge restart) freezing = 1'b0;
+  always @(negedge dut.freeze) freezing = 1'b0;
 
   always @(coarse or fine)
     if (freezing && {coarse, fine} != frozen_code)
