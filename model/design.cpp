@@ -75,8 +75,11 @@ std::string design_params(const std::string& corner_name)
     line(text, "# Written by suitra_model design --corner %s (model/design.cpp). These are", corner->name);
     line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
     line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
-    line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (section 6)," , k, corner->rc_scale);
-    line(text, "# the FLL lag from its crossover (section 4.1) and the noise budget (section 5).");
+    line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (section 6),", k, corner->rc_scale);
+    line(text, "# the FLL lag of section 4.1 and the FLL noise formula of section 5. The ring's");
+    line(text, "# period jitter and flicker corner and the reference jitter are assumed values,");
+    line(text, "# and the detector's resolution is the bbpfd bench's 1 ps, until the model");
+    line(text, "# bench fits them.");
     line(text, "%s", "");
     line(text, "corner = %s", corner->name);
     line(text, "vdd_v  = %.2f", corner->vdd_v);

@@ -12,6 +12,10 @@
 
 namespace model {
 
+// Loop gains chosen with the model for every corner (GAIN register fields)
+const int model_kp = 208;
+const int model_ki = 104;
+
 struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
@@ -19,8 +23,8 @@ struct FigureOptions {
     // K_P and K_I are the model's choice for every corner. The reset first
     // gear of 5 oscillates in acquisition, and the reset in-lock run limit
     // of 24 is exceeded in most windows of a locked loop.
-    int kp         = 208;
-    int ki         = 104;
+    int kp         = model_kp;
+    int ki         = model_ki;
     int run_limit  = 63;
     int first_gear = 3;
 };

@@ -143,7 +143,7 @@ int main(int argc, char** argv)
         if (command == "step")
             return print_phase_step(params, n, step_ps * 1e-12, seed, noise);
         if (command == "runs")
-            return print_run_lengths(params, seed, -1, -1) == 0 ? 0 : 1;
+            return print_run_lengths(params, seed, model_kp, model_ki) == 0 ? 0 : 1;
         if (command == "gains")
             return print_gain_search(params, seed) == 0 ? 0 : 1;
         if (command == "run")
