@@ -194,6 +194,7 @@ module suitra_logic
   logic       filter_run;
   logic [2:0] filter_gear;
   logic       filter_average;
+  logic       filter_window;
   logic       filter_load;
   logic       freeze;
   logic       fine_load;
@@ -258,6 +259,7 @@ module suitra_logic
     .filter_run      (filter_run),
     .filter_gear     (filter_gear),
     .filter_average  (filter_average),
+    .filter_window   (filter_window),
     .filter_load     (filter_load),
     .freeze          (freeze),
     .fine_load       (fine_load),
@@ -293,6 +295,7 @@ module suitra_logic
     .run          (filter_run),
     .gear         (filter_gear),
     .average      (filter_average),
+    .window       (filter_window),
     .load         (filter_load),
     .freeze       (freeze),
     .fine_load    (fine_load),

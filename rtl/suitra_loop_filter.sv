@@ -13,6 +13,7 @@ module suitra_loop_filter
   input  logic                 run,
   input  logic [2:0]           gear,
   input  logic                 average,
+  input  logic                 window,
   input  logic                 load,
   input  logic                 freeze,
   input  logic                 fine_load,
@@ -85,12 +86,15 @@ module suitra_loop_filter
   // ----------------------------------------------------------------------
 
   // kp_scaled is in units of 2^-22 LSB and ki_scaled of 2^-28 LSB. Gear g
-  // multiplies K_P by 2^g and K_I by 4^g, which keeps the damping.
+  // multiplies K_P by 2^g and K_I by 2^floor(1.5 g). K_I x 4^g let the
+  // higher gears swing for hundreds of cycles at a latency of 3 to 5.
   logic signed [39:0] kp_step;
   logic signed [39:0] ki_step;
+  logic [3:0]         ki_shift;
 
-  assign kp_step = 40'(kp_scaled) <<< (6 + gear);
-  assign ki_step = 40'(ki_scaled) <<< (2 * gear + (boosted ? boost : 3'd0));
+  assign ki_shift = {1'b0, gear} + {2'b00, gear[2:1]} + (boosted ? {1'b0, boost} : 4'd0);
+  assign kp_step  = 40'(kp_scaled) <<< (6 + gear);
+  assign ki_step  = 40'(ki_scaled) <<< ki_shift;
 
   // ----------------------------------------------------------------------
   // Integrator
@@ -170,6 +174,8 @@ module suitra_loop_filter
       integral <= integral_next;
       if (!average)
         boxcar_sum <= '0;
+      else if (window)
+        boxcar_sum <= (BOXCAR_BITS+40)'(integral_next);
       else
         boxcar_sum <= boxcar_sum + (BOXCAR_BITS+40)'(integral_next);
     end

@@ -33,8 +33,8 @@ package suitra_pkg;
   localparam logic [5:0] RESET_RUN_LIMIT   = 6'd24;
   localparam logic [7:0] RESET_KP          = 8'd178;  // 0.060 LSB at coarse 2
   localparam logic [7:0] RESET_KI          = 8'd89;   // K_P / 128
-  localparam logic [3:0] RESET_GEAR_LENGTH = 4'd2;    // 2 x 16 = 32 cycles a gear
-  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd4;    // K_P x16 and K_I x256
+  localparam logic [3:0] RESET_GEAR_LENGTH = 4'd1;    // 16 cycles a gear
+  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd5;    // K_P x32 and K_I x128
   localparam logic [3:0] RESET_SETTLE      = 4'd12;
   localparam logic [7:0] RESET_POWER_WAIT  = 8'd150;  // 3 us for bias and FLL
   localparam logic [8:0] RESET_HOP         = 9'd240;  // C_u / c_f by design

@@ -69,6 +69,7 @@ module suitra_sequencer
   output logic       filter_run,
   output logic [2:0] filter_gear,
   output logic       filter_average,
+  output logic       filter_window,
   output logic       filter_load,
   output logic       freeze,
   output logic       fine_load,
@@ -515,7 +516,6 @@ module suitra_sequencer
     if (!rst_n) begin
       run_delayed    <= 1'b0;
       filter_gear    <= 3'd0;
-      filter_average <= 1'b0;
       filter_load    <= 1'b0;
       gear_count     <= 8'd0;
       gear_run_over  <= 1'b0;
@@ -533,13 +533,11 @@ module suitra_sequencer
 
       if (!filter_run || freeze) begin
         filter_gear    <= start_gear;
-        filter_average <= 1'b0;
         filter_load    <= 1'b0;
         gear_count     <= 8'd0;
       end else if (loss) begin
         // Loss of lock returns the filter to the acquisition gains
         filter_gear    <= (gear_length == 4'd0) ? 3'd0 : first_gear;
-        filter_average <= 1'b0;
         filter_load    <= 1'b0;
         gear_count     <= 8'd0;
       end else if (filter_gear != 3'd0 && gear_count == gear_cycles - 8'd1) begin
@@ -548,12 +546,9 @@ module suitra_sequencer
           filter_gear <= filter_gear - 3'd1;
           filter_load <= 1'b1;
         end
-        filter_average <= 1'b0;
-        gear_count     <= 8'd0;
+        gear_count <= 8'd0;
       end else begin
-        filter_load    <= 1'b0;
-        filter_average <= filter_gear != 3'd0
-                       && gear_count + 8'd1 >= gear_cycles - 8'(2 ** BOXCAR_BITS);
+        filter_load <= 1'b0;
         if (filter_gear != 3'd0)
           gear_count <= gear_count + 8'd1;
       end
@@ -565,6 +560,11 @@ module suitra_sequencer
   assign filter_run = run_delayed && loop_run;
   assign freeze     = state == SEQ_TRIM && settling;
   assign tracking   = filter_run && !freeze && filter_gear == 3'd0;
+
+  // Boxcar window over the last cycles of every attempt at a gear
+  assign filter_average = filter_run && !freeze && filter_gear != 3'd0
+                       && gear_count >= gear_cycles - 8'(2 ** BOXCAR_BITS);
+  assign filter_window  = filter_average && gear_count == gear_cycles - 8'(2 ** BOXCAR_BITS);
 
   // ----------------------------------------------------------------------
   // Detector windows and clk_out

@@ -14,6 +14,7 @@ module boxcar_load;
   logic                 run = 1'b0;
   logic [2:0]           gear = 3'd3;
   logic                 average = 1'b0;
+  logic                 window = 1'b0;
   logic                 load = 1'b0;
   logic                 freeze = 1'b0;
   logic                 fine_load = 1'b0;
@@ -55,7 +56,7 @@ module boxcar_load;
   // Random bb through a gear of the given length, with the boxcar window
   // over its last cycles, then one update with load in the next gear. The
   // integrator must equal the exact mean of the window's values plus one
-  // step of the new gear. Inputs change after the rising edge and the
+  // step of the new gear, K_I x 2^floor(1.5 g). Inputs change after the rising edge and the
   // filter updates on the falling one.
   task automatic gear_change(input integer length, input integer from_gear);
     logic signed [39:0]  values [BOXCAR];
@@ -70,6 +71,7 @@ module boxcar_load;
       @(posedge clk);
       bb      = $random(seed);
       average = i >= length - BOXCAR;
+      window  = i == length - BOXCAR;
       load    = 1'b0;
       @(negedge clk) #1;
       if (average && count < BOXCAR) begin
@@ -87,8 +89,9 @@ module boxcar_load;
     bb       = 1'b1;
     gear     = 3'(from_gear - 1);
     average  = 1'b0;
+    window   = 1'b0;
     load     = 1'b1;
-    expected = mean - ki_step(2 * (from_gear - 1));
+    expected = mean - ki_step((from_gear - 1) + (from_gear - 1) / 2);
     @(negedge clk) #1;
     load = 1'b0;
     if (count != BOXCAR)

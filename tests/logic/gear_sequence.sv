@@ -105,7 +105,7 @@ module gear_sequence;
       if (i > 0 && running[i - 1] && gear_at[i] == gear_at[i - 1]) begin
         gear     = gear_at[i];
         step     = words[i] > words[i - 1] ? words[i] - words[i - 1] : words[i - 1] - words[i];
-        expected = 2.0 * kp_gain * 2.0 ** gear + ki_gain * 4.0 ** gear;
+        expected = 2.0 * kp_gain * 2.0 ** gear + ki_gain * 2.0 ** (gear + gear / 2);
         if (step - expected > 2.0 * LSB || expected - step > 2.0 * LSB) begin
           fail($sformatf("first gear %0d, update %0d: step %0.5f LSB, expected %0.5f for gear %0d",
                          first_gear, i, step, expected, gear));
@@ -138,7 +138,7 @@ module gear_sequence;
     check(6, 1);
 
     if (failures == 0)
-      $display("PASS gear_sequence: power-on wait, gears from 6 down to tracking, K_P x 2^g and K_I x 4^g");
+      $display("PASS gear_sequence: power-on wait, gears from 6 down to tracking, K_P x 2^g and K_I x 2^floor(1.5 g)");
     $finish;
   end
 

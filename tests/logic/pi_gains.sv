@@ -117,11 +117,11 @@ module pi_gains;
                first_write - restart_fall);
     end
 
-    // Gear 3: K_P x 8 at once, then K_I x 64 a cycle, downwards for bb high
+    // Gear 3: K_P x 8 at once, then K_I x 16 a cycle, downwards for bb high
     expect_near($sformatf("coarse %0d first step", coarse_code), words[start] - 256.0,
-                -8.0 * kp_gain - 64.0 * ki_gain, 2.0 * LSB);
+                -8.0 * kp_gain - 16.0 * ki_gain, 2.0 * LSB);
     expect_near($sformatf("coarse %0d gear 3 integral step", coarse_code),
-                words[start + 50] - words[start + 49], -64.0 * ki_gain, 2.0 * LSB);
+                words[start + 50] - words[start + 49], -16.0 * ki_gain, 2.0 * LSB);
 
     // A run beyond the in-lock limit holds the gear
     if (gears[199] != 3) begin
@@ -132,7 +132,7 @@ module pi_gains;
 
     // bb low raises the word
     expect_near($sformatf("coarse %0d reversal", coarse_code), words[200] - words[199],
-                16.0 * kp_gain + 64.0 * ki_gain, 2.0 * LSB);
+                16.0 * kp_gain + 16.0 * ki_gain, 2.0 * LSB);
 
     // Tracking gear, bb alternating: each step is 2 K_P + K_I
     expect_near($sformatf("coarse %0d tracking step", coarse_code),
@@ -140,8 +140,8 @@ module pi_gains;
                                                       : words[track + 10] - words[track + 11],
                 2.0 * kp_gain + ki_gain, 2.0 * LSB);
 
-    kp_track[band] = (words[200] - words[199] - 64.0 * ki_gain) / 16.0;
-    ki_track[band] = (words[start + 49] - words[start + 50]) / 64.0;
+    kp_track[band] = (words[200] - words[199] - 16.0 * ki_gain) / 16.0;
+    ki_track[band] = (words[start + 49] - words[start + 50]) / 16.0;
   endtask
 
   initial begin
