@@ -38,7 +38,18 @@ module band_hop;
     loop.drift = TARGET_C / (loop.C_FIX + 300.0 * 8 + ideal_fine);
 
   integer hops;
+  integer losses = 0;
   logic [4:0] coarse_last;
+
+  // A declared loss of lock returns the filter to the acquisition gains
+  always @(posedge ref_clk)
+    if (dut.loss) begin
+      losses = losses + 1;
+      @(posedge ref_clk) #1;
+      if (dut.filter_gear != RESET_FIRST_GEAR)
+        fail($sformatf("gear %0d after a loss of lock, expected %0d", dut.filter_gear,
+                       RESET_FIRST_GEAR));
+    end
 
   always @(posedge ref_clk) begin
     if (dut.loop_coarse != coarse_last)
@@ -93,8 +104,11 @@ module band_hop;
     coarse_last = 5'd0;
     run_case(300, 1'b1);
     run_case(240, 1'b0);
+    if (losses == 0)
+      fail("the wrong hop did not declare a loss of lock");
     if (failures == 0)
-      $display("PASS band_hop: one hop down a band with lock kept at a learnt size, and a hop of 300 learnt from a preset of 240");
+      $display("PASS band_hop: one hop down a band with lock kept at a learnt size, a hop of 300 learnt from a preset of 240, and %0d loss of lock sending the filter back to gear %0d",
+               losses, RESET_FIRST_GEAR);
     $finish;
   end
 
