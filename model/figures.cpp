@@ -31,7 +31,7 @@ const double jtf_frequencies[]  = {0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.
 const double jitter_run_s       = 700e-6;
 const int    jitter_segment     = 1 << 14;
 const double monitor_offsets[]  = {0.0101, -0.0101, 0.05, -0.05};
-const double monitor_moments[]  = {3e-6, 23e-6};
+const double monitor_moments[]  = {3e-6, 8.5e-6, 14e-6, 19.5e-6};
 const int    monitor_cycles     = 2048;
 const int    false_flag_windows = 16;
 const double ripple_v           = 10e-3;
@@ -632,11 +632,10 @@ int print_figures(const Params& params, const FigureOptions& options)
     std::printf("# suitra_model figures, corner %s, seed %llu\n", params.corner.c_str(),
                 static_cast<unsigned long long>(options.seed));
     std::printf("seed = %llu\n", static_cast<unsigned long long>(options.seed));
-    std::printf("# register settings before enable: K_P %s, K_I %s, first gear %d, "
-                "in-lock run limit %d\n",
-                options.kp < 0 ? "reset" : std::to_string(options.kp).c_str(),
-                options.ki < 0 ? "reset" : std::to_string(options.ki).c_str(),
-                options.first_gear, options.run_limit);
+    auto field = [](int value) { return value < 0 ? std::string("reset") : std::to_string(value); };
+    std::printf("# register settings before enable: K_P %s, K_I %s, first gear %s, "
+                "in-lock run limit %s\n", field(options.kp).c_str(), field(options.ki).c_str(),
+                field(options.first_gear).c_str(), field(options.run_limit).c_str());
     std::fflush(stdout);
 
     int failures = 0;

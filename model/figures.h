@@ -20,13 +20,12 @@ struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
     // Register settings written before enable, reset values where negative.
-    // K_P and K_I are the model's choice for every corner. The reset first
-    // gear of 5 oscillates in acquisition, and the reset in-lock run limit
-    // of 24 is exceeded in most windows of a locked loop.
+    // K_P and K_I are the model's choice for every corner, and the reset
+    // in-lock run limit of 24 is exceeded in most windows of a locked loop.
     int kp         = model_kp;
     int ki         = model_ki;
     int run_limit  = 63;
-    int first_gear = 3;
+    int first_gear = -1;
 };
 
 // Prints "name = value" for every figure whose runs succeeded. Returns

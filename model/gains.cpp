@@ -36,7 +36,6 @@ int print_run_lengths(const Params& params, std::uint64_t seed, int kp, int ki)
         start.search    = false;
         start.auto_trim = false;
         start.run_limit  = widest_run;
-        start.first_gear = 3;
         session.start(start);
 
         Loop& loop = session.loop;
@@ -112,7 +111,6 @@ int print_gain_search(const Params& params, std::uint64_t seed)
             options.kp        = kp;
             options.ki        = ki;
             options.run_limit  = widest_run;
-            options.first_gear = 3;
             JtfResult jtf = measure_jtf(params, n, seed + n, options, 5e-12);
             if (!jtf.ok) {
                 failures++;
