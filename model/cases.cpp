@@ -222,41 +222,61 @@ Outcome band_hop(Params params, std::uint64_t seed)
     return outcome;
 }
 
-// c_f 20% low makes the hop 300 LSB. Temperature rises until fine passes
-// the top of the window and about 100 LSB beyond.
+// c_f 20% low makes the hop 300 LSB. The corner is moved so that the
+// search lands near fine 90 or 390, and the temperature then moves fine
+// towards the nearer end of the hop window, at a fifth of the slew of
+// K_I, until it has passed that end by 20 LSB.
 Outcome temperature_ramp(Params params, std::uint64_t seed)
 {
     Outcome outcome;
+    const int n = 16;
     for (double& weight : params.period_fine_bit_s)
         weight *= 0.8;
     params.period_dsm_s *= 0.8;
+    DcoCode code = preset_code(params, n, 0b0011);
+    Random unused(0);
+    Dco dco(params, unused, false);
+    double period = 1.0 / (params.ref_hz * n);
+    params.period_base_s += period - dco.settled_period_s(DcoCode{code.coarse, 90, 0, 0b0011});
 
     Session session(params, seed);
-    if (!reach_lock(session, base_start(16), outcome))
+    if (!reach_lock(session, base_start(n), outcome))
         return outcome;
 
     Loop& loop = session.loop;
     DcoCode start_code = loop.core_code();
-    double period = 1.0 / (params.ref_hz * 16);
-    double lsb    = params.period_fine_bit_s[0];
-    double span   = (448 - start_code.fine + 100) * lsb / period;
-    double from   = loop.time_s();
-    double length = 500e-6;
+    double lsb        = params.period_fine_bit_s[0];
+    double slew       = model_ki * (936.0 + 240.0 * start_code.coarse) / (1 << 28) * params.ref_hz;
+    double rate       = slew / 5.0 * lsb / period;
+    bool   down       = start_code.fine < 256;
+    double distance   = down ? start_code.fine - 64 + 20 : 448 - start_code.fine + 20;
+    double travel     = (down ? 1.0 : -1.0) * distance * lsb / period;
+    double from       = loop.time_s();
+    double length     = std::fabs(travel) / rate;
     int coarse_changes = 0, last_coarse = start_code.coarse;
+    double hop_s = -1.0, loss_s = -1.0;
     loop.on_ref_rise = [&] {
         double share = std::min(1.0, (loop.time_s() - from) / length);
-        loop.dco().set_period_scale(1.0 + span * share);
+        loop.dco().set_period_scale(1.0 + travel * share);
         if (loop.outputs().code.coarse != last_coarse) {
             coarse_changes++;
             last_coarse = loop.outputs().code.coarse;
+            hop_s = loop.time_s() - from;
         }
+        if (loss_s < 0.0 && loop.ref_index() % 16 == 0 && loss_flagged(session))
+            loss_s = loop.time_s() - from;
     };
     loop.run_until(from + length + 20e-6);
     bool slipped = session.slipped_since(from);
     bool lost    = loss_flagged(session);
     outcome.pass = coarse_changes == 1 && !slipped && !lost;
-    outcome.detail = format("%.0f band changes over a ramp of %.1f%%, slip or loss %.0f, fine now %.0f",
-                            coarse_changes, span * 100, slipped || lost, loop.core_code().fine);
+    outcome.detail = format("%.0f band changes over %.0f us from fine %.0f, fine now %.0f",
+                            coarse_changes, length * 1e6, start_code.fine, loop.core_code().fine);
+    outcome.detail += format(", slip %.0f, loss of lock %.0f", slipped, lost);
+    if (hop_s >= 0.0)
+        outcome.detail += format(", hop at %.0f us", hop_s * 1e6);
+    if (loss_s >= 0.0)
+        outcome.detail += format(", loss first seen at %.0f us", loss_s * 1e6);
     return outcome;
 }
 

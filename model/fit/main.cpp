@@ -192,10 +192,11 @@ int pushing(const Arguments& a)
 }
 
 // Kicks walk through the cycle in `count` steps, ten periods apart, after
-// 20 ns of free running that also gives the bias points.
+// 50 ns of free running that also gives the bias points. The ring's control
+// decoupling still moved the period by 40 ps a cycle at 20 ns.
 int kick_plan(const Arguments& a)
 {
-    constexpr double settle_s      = 20e-9;
+    constexpr double settle_s      = 50e-9;
     constexpr double periods_apart = 10.0;
     constexpr double kick_width_s  = 10e-12;
     const double period = 1.0 / a.number("frequency");
@@ -226,7 +227,8 @@ int isf(const Arguments& a)
     train.spacing_s = a.number("spacing");
     train.count     = static_cast<std::size_t>(a.number("count"));
     train.charge_c  = a.number("charge");
-    const std::vector<Kick> kicks = fit_kicks(edges, train);
+    std::size_t rejected = 0;
+    const std::vector<Kick> kicks = fit_kicks(edges, train, &rejected);
 
     const double from   = a.number("from");
     const double period = period_before(edges, train.first_s, 4);
@@ -250,6 +252,8 @@ int isf(const Arguments& a)
     }
     print("ring_period_s", period);
     print("ring_isf_peak_s_per_c", peak);
+    print("ring_kicks_used", static_cast<double>(kicks.size()));
+    print("ring_kicks_dropped", static_cast<double>(rejected));
     return 0;
 }
 

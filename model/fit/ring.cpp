@@ -61,7 +61,8 @@ Pushing fit_pushing(const std::vector<double>& edges, const std::vector<SupplyWi
 // Impulse sensitivity from charge kicks
 // ------------------------------------------------------------------------
 
-std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& train)
+std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& train,
+                            std::size_t* rejected)
 {
     constexpr std::size_t before_edges = 4;
     constexpr std::size_t skip_edges   = 2;
@@ -70,6 +71,7 @@ std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& t
     if (train.charge_c == 0.0)
         throw Error("kicks carry no charge");
     std::vector<Kick> kicks;
+    std::size_t dropped = 0;
     for (std::size_t k = 0; k < train.count; ++k) {
         const double t_kick = train.first_s + static_cast<double>(k) * train.spacing_s;
         const auto   next   = std::upper_bound(edges.begin(), edges.end(), t_kick);
@@ -112,6 +114,17 @@ std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& t
         const double period = sxy / sxx;
         const double shift  = (mean_t[1] - period * mean_i[1]) - (mean_t[0] - period * mean_i[0]);
 
+        double worst = 0.0;
+        for (std::size_t j = 0; j < index.size(); ++j) {
+            const int s = side[j] > 0.5;
+            const double line = mean_t[s] + period * (index[j] - mean_i[s]);
+            worst = std::max(worst, std::fabs(time[j] - line));
+        }
+        if (worst > 0.01 * period || std::fabs(shift) > 0.1 * period) {
+            ++dropped;
+            continue;
+        }
+
         Kick kick;
         kick.phase = (t_kick - edges[first_after - 1]) / period;
         kick.phase -= std::floor(kick.phase);
@@ -119,6 +132,11 @@ std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& t
         kick.sensitivity_s_per_c = shift / train.charge_c;
         kicks.push_back(kick);
     }
+    if (kicks.size() < std::min<std::size_t>(20, train.count))
+        throw Error(std::to_string(dropped) + " of " + std::to_string(train.count) +
+                    " kicks left edges off their lines");
+    if (rejected)
+        *rejected = dropped;
     std::sort(kicks.begin(), kicks.end(), [](const Kick& a, const Kick& b) { return a.phase < b.phase; });
     return kicks;
 }

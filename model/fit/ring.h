@@ -49,8 +49,12 @@ struct KickTrain {
 };
 
 // Free-running edges before and after each kick are fitted by lines; the
-// shift is their difference at the kick.
-std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& train);
+// shift is their difference at the kick. A kick whose edges stray from
+// those lines by 1% of a period, or that shifts them by a tenth, is left
+// out and counted; fewer than 20 kicks left (or all of a shorter train)
+// throws.
+std::vector<Kick> fit_kicks(const std::vector<double>& edges, const KickTrain& train,
+                            std::size_t* rejected = nullptr);
 
 // Sensitivity at a phase, periodic linear interpolation between kicks
 double sensitivity_at(const std::vector<Kick>& kicks, double phase);
