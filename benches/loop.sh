@@ -1,21 +1,26 @@
 #!/bin/sh
 # ------------------------------------------------------------------------
-# loop.sh  Closed transistor loop with the logic co-simulated
+# loop.sh  Closed loop on transistors, settling run and model
 # ------------------------------------------------------------------------
-# A settled run of the whole transistor loop takes over 30 CPU-minutes a
-# corner (stopped unfinished after 54 at the typical corner), so three runs
-# serve, as the specification allows. Each figure names its run:
-#   fit          transistor DCO alone at two fine codes; sets the preset
-#   settle_*     settling run: behavioural oscillator and dividers fitted
-#                to the fit run, behavioural detector, the real logic
-#   transistor_* the whole transistor analog top with the logic, started
-#                in lock from the preset, for twelve reference cycles
+# A settled run of the whole transistor loop does not fit in 30 CPU-minutes
+# a corner, so the specification's two runs serve, after a preset run.
+# Each figure names its run:
+#   preset_*     transistor DCO alone at the preset code, dsm low and high
+#   settle_*     settling run: behavioural oscillator and dividers fitted to
+#                the preset run, behavioural detector, the real logic
+#   transistor_* the whole transistor analog top with the logic, started in
+#                lock and in the tracking gear, for a phase step
+#   model_*      the C++ model with the corner's parameters, same step
+# The first argument is the corner's model parameter file. Without it the
+# preset starts from the model's design values and no model run is made.
 set -eu
 
 root=$(pwd)
+params=${1:-}
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 meas=$root/build/bin/suitra_meas
+model=$root/build/bin/suitra_model
 
 fail() { echo "loop: $*" >&2; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
@@ -23,19 +28,36 @@ calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
     [ -r "$file" ] || fail "cannot read $file"
 done
+[ -z "$params" ] || [ -r "$params" ] || fail "cannot read the parameter file $params"
+case $params in /*|'') ;; *) params=$root/$params ;; esac
+
+# CPU seconds of the shell's children between two marks. times must run in
+# this shell, never in a command substitution, where it sees no children.
+cpu_mark() { times > "cpu_$1.times"; }
+cpu_between() {
+    awk 'FNR == 2 { split($1, u, "m"); split($2, s, "m"); t[FILENAME] = u[1] * 60 + u[2] + s[1] * 60 + s[2] }
+         END { printf "%.1f", t[ARGV[2]] - t[ARGV[1]] }' "cpu_$1.times" "cpu_$2.times"
+}
 
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
 n=16                              # 800 MHz from 50 MHz
 trim=3                            # two trim units, m = 2
-fit_step=96                       # fine LSB either side of the prediction
-fit_segment=130                   # ns a fit segment, 42 ns settling included
-lead_ps=${LOOP_LEAD_PS:-20}       # ref ahead of fb after the phase step
-cycles=${LOOP_CYCLES:-12}         # reference cycles after the phase step
+rsel=3                            # the logic's rsel for N = 16
+period_ps=1250                    # osc period at 800 MHz
+first_ns=300                      # preset run: start state to the first window
+hold_ns=60                        # preset run: dsm step to its window
+window_ns=60                      # preset run: whole tap8 periods, three in each half
+attempts=2                        # preset runs before giving up
+drift_ppm=60                      # preset run: largest drift between half windows
+step_ps=${LOOP_STEP_PS:-20}       # ref ahead of fb after the phase step
+cycles=${LOOP_CYCLES:-12}         # transistor cycles after the phase step
 settle_lag_ps=300                 # phase error of the settling run
-window_ps=62.5                    # lock: within 5% of the 800 MHz period
-start_ns=190                      # restart falls at 125 ns, step near 165 ns
+band_ps=20                        # lock band about the mean phase
+
+run_limit=$(awk '/RESET_RUN_LIMIT/ { sub(/.*6.d/, ""); print $1 + 0; exit }' "$root/rtl/suitra_pkg.sv")
+[ -n "$run_limit" ] && [ "$run_limit" -gt 0 ] || fail "no in-lock run limit in rtl/suitra_pkg.sv"
 
 cd "$run"
 
@@ -45,185 +67,447 @@ cd "$run"
 {
     echo "set num_threads=1"
     echo "setcs sourcepath = ( \$sourcepath '$root' )"
-    for model in psp103 psp103_nqs r3_cmc mosvar; do
-        echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    for model_file in psp103 psp103_nqs r3_cmc mosvar; do
+        echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model_file.osdi'"
     done
 } > .spiceinit
 
-# Code lines of a DCO deck, 30 ps edges through 1 kohm, from a schedule
-# of "time code" pairs for one bus
-code_sources() {
-    bus=$1 width=$2 schedule=$3
-    bit=$((width - 1))
-    while [ $bit -ge 0 ]; do
-        printf 'v%s%d %s%ds 0 pwl(' "$bus" $bit "$bus" $bit
-        first=1
-        for entry in $schedule; do
-            time=${entry%:*} code=${entry#*:}
-            level=$(( (code >> bit) & 1 ))
-            if [ $first -eq 1 ]; then
-                printf '0 %s' "$(calc "$level * $vdd")"
-                first=0
-            else
-                printf ' %sn %s %sn %s' "$time" "$previous" "$(calc "$time + 0.03")" \
-                    "$(calc "$level * $vdd")"
-            fi
-            previous=$(calc "$level * $vdd")
-        done
-        printf ')\nr%s%d %s%ds %s%d 1k\n' "$bus" $bit "$bus" $bit "$bus" $bit
-        bit=$((bit - 1))
-    done
+# Ports of a subcircuit, in order
+ports_of() {
+    awk -v cell="$1" '
+        $1 == ".subckt" && $2 == cell { found = 1; for (k = 3; k <= NF; k++) print $k; next }
+        found && $1 == "+" { for (k = 2; k <= NF; k++) print $k; next }
+        found { exit }' "$2"
+}
+
+# The node each port of an assembly is wired to in these decks. Code and
+# control lines keep the port's name.
+node_of() {
+    case $1 in
+        vss) echo 0 ;;
+        en)  echo hi ;;
+        *)   echo "$1" ;;
+    esac
+}
+
+dco_ports=$(ports_of dco "$root/spice/dco.sp")
+top_ports=$(ports_of suitra_analog "$root/spice/suitra_analog.sp")
+[ -n "$dco_ports" ] && [ -n "$top_ports" ] || fail "no dco or suitra_analog subcircuit"
+control=$(echo "$dco_ports" | tail -n 1)
+case $control in vctl|vgp) ;; *) fail "last dco port is $control, expected the ring control" ;; esac
+
+# Fixed lines of a DCO deck, 30 ps edges through 1 kohm
+level() { calc "$((($2 >> $1) & 1)) * $vdd"; }
+fixed_line() {
+    printf 'v%s %ss 0 %s\nr%s %ss %s 1k\n' "$1" "$1" "$2" "$1" "$1" "$1"
 }
 
 # ------------------------------------------------------------------------
-# Run 1: DCO alone at two codes
+# Preset start
 # ------------------------------------------------------------------------
-# The prediction scales the design values by the corner's own rhigh and
-# MIM, measured on one kit resistor and capacitor, as the dco bench does.
-cat > predict.sp <<EOF
-* Suitra loop preset prediction
-.include $SIGNOFF_HEADER
-vrt rt 0 dc 0.4 ac 1
-xrt rt 0 0 rhigh w=2u l=4.4u
-vct ct 0 dc 0 ac 1
-xct ct 0 cap_cmim w=19.9u l=19.9u
-.control
-set num_threads=1
-ac lin 1 1e6 1e6
-let r_unit  = -1/real(i(vrt))
-let c_scale = mag(i(vct))/(2*pi*1e6)/0.6e-12
-let c_800   = 8/(r_unit*c_scale*0.97*800e6)
-let coarse  = floor((c_800 - 1.67e-12 - 100*2.5e-15)/0.6e-12)
-if coarse < 0
-  let coarse = 0
-end
-let fine    = floor((c_800 - 1.67e-12 - coarse*0.6e-12)/2.5e-15 + 0.5)
-echo "prediction $&coarse $&fine"
-.endc
-.end
-EOF
-ngspice -b predict.sp > predict.log 2>&1 || fail "prediction run failed (see predict.log)"
-set -- $(awk '/^prediction/ {printf "%d %d", $2, $3}' predict.log)
-[ $# -eq 2 ] || fail "no prediction in predict.log"
-coarse=$1 fine_guess=$2
-fine_low=$((fine_guess - fit_step)); [ $fine_low -lt 0 ] && fine_low=0
-fine_high=$((fine_low + 2 * fit_step)); [ $fine_high -gt 511 ] && fine_high=511
+# With a parameter file, the coarse band puts the fine code nearest mid
+# range and the fine code follows from the measured bit weights.
+preset_from_params() {
+    awk -v target="${period_ps}e-12" '
+        /^[ \t]*#/ || NF < 3 { next }
+        $2 == "=" { value[$1] = $3 }
+        END {
+            base = value["period_base_s"]
+            for (k = 0; k < 5; k++) coarse_bit[k] = value["period_coarse_bit" k "_s"]
+            for (k = 0; k < 9; k++) fine_bit[k] = value["period_fine_bit" k "_s"]
+            if (base == "" || coarse_bit[4] == "" || fine_bit[8] == "") exit 1
+            best = -1
+            for (coarse = 0; coarse < 32; coarse++) {
+                period = base
+                for (k = 0; k < 5; k++) if (int(coarse / 2 ^ k) % 2) period += coarse_bit[k]
+                remaining = target - period
+                if (remaining < 0) continue
+                # greedy fine code from the top bit
+                fine = 0
+                for (k = 8; k >= 0; k--) if (fine_bit[k] <= remaining) { fine += 2 ^ k; remaining -= fine_bit[k] }
+                if (best < 0 || (fine - 256) ^ 2 < (best_fine - 256) ^ 2) { best = coarse; best_fine = fine }
+            }
+            if (best < 0) exit 1
+            printf "%d %d", best, best_fine
+        }' "$1"
+}
 
-segment_end=$((2 * fit_segment))
-{
-    echo "* Suitra DCO at two fine codes"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include $root/spice/dco.sp"
-    echo "vdd vdd 0 {vdd}"
-    echo "vhi hi 0 {vdd}"
-    echo "vlo lo 0 0"
-    code_sources coarse 5 "0:$coarse"
-    code_sources fine 9 "0:$fine_low $fit_segment:$fine_high"
-    cat <<EOF
-xdco vdd 0 hi hi hi coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
-+ lo lo hi hi hi lo lo lo lo lo osc fb tap8 vgp dco
-.param vs0=0.4
-.ic v(vgp)=0.45 v(xdco.xcore.xu0.s)={vs0} v(xdco.xcore.xu1.s)={vs0}
+start_params=$params
+if [ -z "$params" ]; then
+    [ -x "$model" ] || fail "$model is not built, and no parameter file was given"
+    start_params=$run/design.params
+    "$model" design --corner "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}" > "$start_params" \
+        || fail "no design parameters for corner $SIGNOFF_CORNER"
+fi
+set -- $(preset_from_params "$start_params")
+[ $# -eq 2 ] || fail "no preset from the bit weights of $start_params"
+coarse=$1 fine=$2
+
+# ------------------------------------------------------------------------
+# Preset runs: DCO alone at the code, dsm low then high
+# ------------------------------------------------------------------------
+# The period at fine code c with dsm low and high brackets what the logic's
+# modulator gives at c plus a fraction, so the fraction for 800 MHz is read
+# from the two. A fraction outside 0 to 1 moves c and the run is repeated.
+# The run ends with the DCO's node voltages on a 5 ns grid, and the
+# transistor loop starts from the last of them.
+cpu_mark preset_start
+control_start=0.57
+attempt=1
+while :; do
+    low_end=$((first_ns + window_ns))
+    dsm_at=$low_end
+    high_from=$((dsm_at + hold_ns))
+    window_end=$((high_from + window_ns))
+    {
+        echo "* Suitra DCO at the preset code"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/spice/dco.sp"
+        echo "vdd vdd 0 {vdd}"
+        echo "vhi hi 0 {vdd}"
+        echo "vlo lo 0 0"
+        bit=4; while [ $bit -ge 0 ]; do fixed_line coarse$bit "$(level $bit "$coarse")"; bit=$((bit - 1)); done
+        bit=8; while [ $bit -ge 0 ]; do fixed_line fine$bit "$(level $bit "$fine")"; bit=$((bit - 1)); done
+        bit=3; while [ $bit -ge 0 ]; do fixed_line trim$bit "$(level $bit "$trim")"; bit=$((bit - 1)); done
+        bit=4; while [ $bit -ge 0 ]; do fixed_line n$bit "$(level $bit "$n")"; bit=$((bit - 1)); done
+        bit=1; while [ $bit -ge 0 ]; do fixed_line rsel$bit "$(level $bit "$rsel")"; bit=$((bit - 1)); done
+        fixed_line restart 0
+        printf 'vdsm dsms 0 pwl(0 0 %sn 0 %sn %s)\nrdsm dsms dsm 1k\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
+        printf 'xdco'; for port in $dco_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' dco'
+        cat <<EOF
+* The operating point does not start the bias, so the reservoirs and the
+* mirror start at their design values of V_R and the mirror voltage.
+.ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
+.ic v(xdco.err_n)=0.72
+
 * next stages
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
 xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlfp fb_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
 .control
 set num_threads=1
 option method=trap
-* The enabled reservoirs start at V_R from an operating point, so M1
-* conducts at once and the FLL does not start against a rail. A 2 ns
-* power-up stands in where the operating point does not converge.
+* A 2 ns power-up stands in for the operating point, which the ring
+* does not have.
 optran 1 1 1 10p 2n 0
-op
-let v_r = v(xdco.vr)
-echo "reservoir \$&v_r"
-alterparam vs0 = \$&v_r
-reset
-tran 20p ${segment_end}n 0 20p
+tran 5n ${window_end}n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata fit.txt v(tap8) v(vgp)
+wrdata preset.txt v(tap8) v($control) v(xdco.vr)
+linearize
+set filetype=ascii
+write preset_state.raw
 .endc
 .end
 EOF
-} > fit.sp
-ngspice -b fit.sp > fit.log 2>&1 || fail "DCO fit run failed (see fit.log)"
-[ -s fit.txt ] || fail "DCO fit run wrote no waveform"
+    } > preset.sp
+    ngspice -b preset.sp > preset.log 2>&1 || fail "preset run failed (see preset.log)"
+    [ -s preset.txt ] && [ -s preset_state.raw ] || fail "preset run wrote no waveform"
 
-settle=60
-"$meas" freqs fit.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
-    --windows "${settle}e-9,${fit_segment}e-9,$((fit_segment + settle))e-9,${segment_end}e-9" \
-    > fit.figures || fail "no frequency in the fit run"
-set -- $(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_2 =/ {b = $3} END {print a, b}' fit.figures)
-[ $# -eq 2 ] || fail "fit run gave no frequencies"
-f_low=$1 f_high=$2
+    # Whole tap8 periods in the windows before and after the dsm step
+    "$meas" freqs preset.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
+        --windows "${first_ns}e-9,${low_end}e-9,${high_from}e-9,${window_end}e-9" \
+        > preset.figures || fail "no tap8 frequency in the preset run"
+    set -- $(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_2 =/ {b = $3} END {print a, b}' preset.figures)
+    [ $# -eq 2 ] || fail "preset run gave no frequencies"
+    period_low=$(calc "1e6 / 8 / $1")
+    period_high=$(calc "1e6 / 8 / $2")
 
-# The tap8 period (ns) is linear in the fine code to 0.2 LSB over this
-# span. The middle window of the three holds the code step.
-fine=$(awk -v fl="$f_low" -v fh="$f_high" -v cl="$fine_low" -v ch="$fine_high" 'BEGIN {
-    tl = 1e3 / fl; th = 1e3 / fh; target = 8e3 / 800;
-    code = cl + (target - tl) / (th - tl) * (ch - cl);
-    printf "%d", code + 0.5 }')
-[ "$fine" -ge 0 ] && [ "$fine" -le 511 ] || fail "preset fine code $fine is outside 0 to 511"
-vgp=$(awk -v seg="${fit_segment}e-9" -v cl="$fine_low" -v ch="$fine_high" -v code="$fine" '
-    NR > 1 && $1 > 0.7 * seg && $1 < seg     {low += $3; nl++}
-    NR > 1 && $1 > 1.7 * seg && $1 < 2 * seg {high += $3; nh++}
-    END {if (nl && nh) printf "%.4f", low / nl + (high / nh - low / nl) * (code - cl) / (ch - cl)}' fit.txt)
-[ -n "$vgp" ] || fail "no vgp in the fit run"
+    # Settling check: the two halves of each window must agree within the
+    # frequency error that the lock window allows.
+    half=$((window_ns / 2))
+    "$meas" freqs preset.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
+        --windows "${first_ns}e-9,$((first_ns + half))e-9,${low_end}e-9,${high_from}e-9,$((high_from + half))e-9,${window_end}e-9" \
+        > preset_halves.figures || fail "no tap8 frequency in the preset run's half windows"
+    drift=$(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_1 =/ {b = $3} /^freq_mhz_3 =/ {c = $3} /^freq_mhz_4 =/ {d = $3}
+        END { da = 1e6 * (a / b - 1); dc = 1e6 * (c / d - 1)
+              if (da < 0) da = -da; if (dc < 0) dc = -dc; printf "%.1f", da > dc ? da : dc }' preset_halves.figures)
+    echo "preset_drift_ppm = $drift" >&2
+    awk -v d="$drift" -v limit="$drift_ppm" 'BEGIN { exit !(d < limit) }' \
+        || fail "the DCO has not settled in the preset run's windows ($drift ppm between halves)"
+    awk -v a="$period_low" -v b="$period_high" 'BEGIN { exit !(b > a) }' \
+        || fail "the dsm bit does not slow the DCO ($period_low ps low, $period_high ps high)"
 
-v_reservoir=$(awk '/^reservoir/ {printf "%.4f", $2}' fit.log)
-[ -n "$v_reservoir" ] || fail "no V_R in the fit run"
+    fraction=$(calc "($period_ps - $period_low) / ($period_high - $period_low)")
+    move=$(awk -v x="$fraction" 'BEGIN { m = int(x); if (x < 0 && m != x) m -= 1; print m }')
+    [ "$move" -eq 0 ] && break
+    [ $attempt -lt $attempts ] || fail "no preset after $attempts preset runs (fraction $fraction at fine $fine)"
+    fine=$((fine + move))
+    [ $fine -ge 0 ] && [ $fine -le 510 ] || fail "preset fine code $fine is outside the bank"
+    control_start=$(awk 'NR > 1 { c = $3 } END { printf "%.4f", c }' preset.txt)
+    attempt=$((attempt + 1))
+done
 
-echo "fit_coarse = $coarse"
-echo "fit_fine = $fine"
-echo "fit_f_low_mhz = $(calc "8 * $f_low")"
-echo "fit_f_high_mhz = $(calc "8 * $f_high")"
+# Node voltages of the DCO at the end of the run, for the transistor loop
+awk '
+    /^No. Variables:/ { count = $3 }
+    /^Variables:/     { reading = "names"; next }
+    /^Values:/        { reading = "values"; next }
+    reading == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
+    reading == "values" && NF > 0 { if (NF == 2) { index_now = 0; value[0] = $2 } else value[++index_now] = $1 }
+    END {
+        for (k = 0; k < count; k++)
+            if (kind[k] == "voltage" && name[k] ~ /^v\(xdco\./ && name[k] !~ /#/)
+                printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
+    }' preset_state.raw > preset_state.ic
+[ "$(wc -l < preset_state.ic)" -gt 50 ] || fail "no DCO state at the end of the preset run"
+cpu_mark preset_end
+
+echo "preset_coarse = $coarse"
+echo "preset_fine = $fine"
+echo "preset_fraction = $fraction"
+echo "preset_runs = $attempt"
+echo "preset_period_low_ps = $period_low"
+echo "preset_period_high_ps = $period_high"
+echo "preset_cpu_s = $(cpu_between preset_start preset_end)"
 
 # ------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------
-iverilog -g2012 -s suitra_cosim -o suitra_cosim.vvp \
-    -Psuitra_cosim.START_COARSE="$coarse" -Psuitra_cosim.START_FINE="$fine" \
-    -Psuitra_cosim.START_TRIM="$trim" \
-    "$root"/rtl/suitra_pkg.sv "$root"/rtl/suitra_reset_sync.sv \
-    "$root"/rtl/suitra_control.sv "$root"/rtl/suitra_loop_filter.sv \
-    "$root"/rtl/suitra_code_fifo.sv "$root"/rtl/suitra_code_drive.sv \
-    "$root"/rtl/suitra_logic.sv "$root"/benches/cosim/suitra_cosim.sv \
+# The bench's wrapper starts the logic at the preset codes with the search
+# and the noise trim off, so gear_length 0 starts the filter in tracking.
+# It records the filter word and gear after every rising reference edge,
+# and holds the filter at the preset fraction until the filter runs,
+# because the FINE register takes whole codes only.
+fraction_word=$(awk -v c="$fine" -v x="$fraction" 'BEGIN { printf "%.0f", (c + x) * 2 ^ 28 }')
+cat > loop_cosim.sv <<EOF
+\`timescale 1ns / 1ps
+
+// ------------------------------------------------------------------------
+// loop_cosim.sv  Loop logic in the loop bench's d_cosim runs
+// ------------------------------------------------------------------------
+
+// d_cosim maps its first listed node to the most significant bit, so the
+// node lists of the decks follow the order of din and dout.
+module loop_cosim #(
+  parameter int START_COARSE = 16,
+  parameter int START_TRIM   = 3,
+  parameter int START_FINE   = 256
+) (
+  input  wire  [3:0]  din,    // ref tap8 bb fb
+  output wire  [29:0] dout    // coarse fine dsm trim rsel n restart analog_en out_en ref_out
+);
+
+  import suitra_pkg::*;
+
+  wire ref_clk  = din[3];
+  wire tap8_clk = din[2];
+  wire bb       = din[1];
+  wire fb       = din[0];
+
+  logic        rst_n;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_write;
+  logic [15:0] reg_rdata;
+  logic [4:0]  coarse;
+  logic [8:0]  fine;
+  logic        dsm;
+  logic [3:0]  trim;
+  logic [1:0]  rsel;
+  logic [4:0]  n;
+  logic        restart;
+  logic        analog_en;
+  logic        out_en;
+  logic        ref_out;
+
+  suitra_logic #(
+    .START_COARSE (5'(START_COARSE)),
+    .START_TRIM   (4'(START_TRIM)),
+    .START_FINE   (9'(START_FINE))
+  ) dut (
+    .ref_clk   (ref_clk),
+    .tap8_clk  (tap8_clk),
+    .rst_n     (rst_n),
+    .bb        (bb),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_write (reg_write),
+    .reg_rdata (reg_rdata),
+    .coarse    (coarse),
+    .fine      (fine),
+    .dsm       (dsm),
+    .trim      (trim),
+    .rsel      (rsel),
+    .n         (n),
+    .restart   (restart),
+    .analog_en (analog_en),
+    .out_en    (out_en),
+    .lock      (),
+    .cal_fail  (),
+    .trim_done (),
+    .mon_valid (),
+    .mon_fail  ()
+  );
+
+  assign dout = {coarse, fine, dsm, trim, rsel, n, restart, analog_en, out_en, ref_out};
+
+  // ----------------------------------------------------------------------
+  // Start at the preset codes
+  // ----------------------------------------------------------------------
+
+  integer divide       = 16;
+  integer gear_length  = 0;
+  integer power_cycles = 0;
+
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+  endtask
+
+  // The start codes are the registers' reset values. The gear length and
+  // the power-up wait go in while the loop is off, then the enable with the
+  // search and the noise trim off and the output enabled. The analog
+  // blocks start from the preset run's state, so no power-up wait is kept.
+  initial begin
+    void'(\$value\$plusargs("n=%d", divide));
+    void'(\$value\$plusargs("gear_length=%d", gear_length));
+    void'(\$value\$plusargs("power_cycles=%d", power_cycles));
+    rst_n     = 1'b0;
+    reg_addr  = 3'd0;
+    reg_wdata = 16'd0;
+    reg_write = 1'b0;
+    @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+
+    write_register(ADDR_CODE, {4'(gear_length), 3'b000, 4'(START_TRIM), 5'(START_COARSE)});
+    write_register(ADDR_MONCNT, 16'(power_cycles));
+    write_register(ADDR_CTRL, {RESET_BOOST, RESET_POLARITY, 1'b0, 1'b1, 1'b0, 1'b0,
+                               RESET_MONITOR, 1'b0, 5'(divide), 1'b1});
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  end
+
+  // ----------------------------------------------------------------------
+  // Preset fraction
+  // ----------------------------------------------------------------------
+
+  logic signed [39:0] start_integral = 40'sd$fraction_word;
+
+  initial
+    if (\$test\$plusargs("fraction")) begin
+      force dut.filter.integral = start_integral;
+      force dut.loop_word = start_integral[36:12];
+      @(posedge dut.filter_run);
+      #1;
+      release dut.filter.integral;
+      release dut.loop_word;
+    end
+
+  // ----------------------------------------------------------------------
+  // Record of the filter
+  // ----------------------------------------------------------------------
+
+  integer record;
+
+  initial begin
+    record = \$fopen("codes.txt");
+    \$fdisplay(record, "time_s tracking word_lsb");
+  end
+
+  always @(posedge ref_clk) begin
+    #1;
+    \$fdisplay(record, "%.9e %0d %.6f", \$realtime * 1e-9,
+              dut.filter_run && dut.filter_gear == 3'd0, dut.loop_word / 65536.0);
+  end
+
+  // ----------------------------------------------------------------------
+  // Reference with one phase step
+  // ----------------------------------------------------------------------
+
+  // With +align_ps=P the reference runs at 200 MHz through the register
+  // writes and the restart, which only count its edges, to save simulated
+  // time. It then holds low through the first fb rising edge after restart
+  // falls and rises 20 ns after it less P ps, so it leads the second fb
+  // edge by about P whatever the restart latency, and runs at 50 MHz.
+  integer align_ps     = -1;
+  integer half_period  = 10000;
+  logic   aligned;
+  logic   restart_seen = 1'b0;
+
+  always @(negedge restart)
+    if (rst_n)
+      restart_seen = 1'b1;
+
+  initial begin
+    void'(\$value\$plusargs("align_ps=%d", align_ps));
+    ref_out = 1'b0;
+    aligned = align_ps < 0;
+    if (!aligned)
+      half_period = 2500;
+    #5;
+    forever begin
+      ref_out = 1'b1;
+      #(half_period * 1ps);
+      ref_out = 1'b0;
+      if (!aligned && restart_seen) begin
+        aligned     = 1'b1;
+        half_period = 10000;
+        @(posedge fb);
+        #((2 * half_period - align_ps) * 1ps);
+      end else begin
+        #(half_period * 1ps);
+      end
+    end
+  end
+
+endmodule
+EOF
+sources=$(sed "s|^|$root/|" "$root/rtl/files.f")
+iverilog -g2012 -s loop_cosim -o loop_cosim.vvp \
+    -Ploop_cosim.START_COARSE="$coarse" -Ploop_cosim.START_FINE="$fine" \
+    -Ploop_cosim.START_TRIM="$trim" $sources loop_cosim.sv \
     > logic.log 2>&1 || fail "logic does not compile (see logic.log)"
 
 # ------------------------------------------------------------------------
-# Run 2: settling run on the fitted oscillator
+# Settling run on the fitted oscillator
 # ------------------------------------------------------------------------
-slope=$(calc "(1e3 / $f_high - 1e3 / $f_low) / ($fine_high - $fine_low)")
-sed -e "s/^\.param fit_period  = 0 /.param fit_period  = $(calc "1e3 / $f_low") /" \
+cpu_mark settle_start
+slope=$(calc "8e-3 * ($period_high - $period_low)")
+sed -e "s/^\.param fit_period  = 0 /.param fit_period  = $(calc "8e-3 * $period_low") /" \
     -e "s/^\.param fit_slope   = 0 /.param fit_slope   = $slope /" \
-    -e "s/^\.param fit_code    = 0/.param fit_code    = $fine_low/" \
+    -e "s/^\.param fit_code    = 0/.param fit_code    = $fine/" \
     -e "s/^\.param preset_fine = 235/.param preset_fine = $fine/" \
     -e "s/^\.param lag_start = 300/.param lag_start = $settle_lag_ps/" \
     -e "s/^\.param vdd       = 1.2/.param vdd       = $vdd/" \
-    -e "s/\"+coarse=2\" \"+fine=235\"/\"+coarse=$coarse\" \"+fine=$fine\"/" \
     "$root/benches/loop_behav.sp" > settle.sp
-for fitted in "fit_period  = $(calc "1e3 / $f_low") " "fit_slope   = $slope " \
-              "fit_code    = $fine_low" "preset_fine = $fine" "+fine=$fine\""; do
+for fitted in "fit_period  = $(calc "8e-3 * $period_low") " "fit_slope   = $slope " \
+              "fit_code    = $fine" "preset_fine = $fine"; do
     grep -qF "$fitted" settle.sp || fail "settling deck was not fitted ($fitted)"
 done
 ngspice -b settle.sp > settle.log 2>&1 || fail "settling run failed (see settle.log)"
-"$meas" lock loop_behav.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(tap8)' --bb 'v(bb)' \
-    --n $((n / 8)) --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \
-    --csv settle_phase.csv > settle.figures || fail "lock measurement of the settling run failed"
-awk '/^cycles =/                    {print "settle_cycles = " $3}
-     /^lock_cycles =/               {print "lock_cycles = " $3}
-     /^phase_error_rms_locked_ps =/ {print "settle_phase_error_rms_ps = " $3}' settle.figures
+mv codes.txt settle_codes.txt
+"$meas" lock loop_behav.txt --ref 'v(ref)' --fb 'v(fb_phase)' --fb_threshold 0 --osc 'v(tap8)' \
+    --bb 'v(bb)' --n $((n / 8)) --threshold "$(calc "$vdd / 2")" --codes settle_codes.txt \
+    --band_ps "$band_ps" --run_limit "$run_limit" --csv settle_phase.csv \
+    > settle.figures || fail "lock measurement of the settling run failed"
+awk '/^cycles =/                {print "settle_cycles = " $3}
+     /^lock_cycles =/           {print "lock_cycles = " $3}
+     /^phase_error_mean_ps =/   {print "settle_phase_error_mean_ps = " $3}
+     /^phase_error_spread_ps =/ {print "settle_phase_error_spread_ps = " $3}
+     /^frequency_error_ppm =/   {print "settle_frequency_error_ppm = " $3}' settle.figures
+cpu_mark settle_end
+echo "settle_cpu_s = $(cpu_between settle_start settle_end)"
 
 # ------------------------------------------------------------------------
-# Run 3: transistor loop started in lock
+# Transistor loop started in lock
 # ------------------------------------------------------------------------
-stop_ns=$((start_ns + 20 * cycles))
-cat > loop.sp <<EOF
+# Restart falls near 40 ns on the fast reference, and the step's first
+# comparison comes about 42 ns later.
+cpu_mark transistor_start
+record_ns=30
+stop_ns=$((130 + 20 * cycles))
+{
+    cat <<EOF
 * Suitra closed loop on transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -232,13 +516,12 @@ cat > loop.sp <<EOF
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 
-* The analog enable is held high from the start, so the FLL settles from
-* its preset before restart falls.
-xtop vdd 0 hi ref out_en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
-+ trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart
-+ bb tap8 fb osc clk_out vgp suitra_analog
-.ic v(vgp)=$vgp v(xtop.xdco.xcore.xu0.s)=$v_reservoir v(xtop.xdco.xcore.xu1.s)=$v_reservoir
+* The analog enable is held high from the start, and the DCO starts from
+* the state that the preset run settled to, one fine code away at most.
+EOF
+    printf 'xtop'; for port in $top_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' suitra_analog'
+    cat <<EOF
+.include preset_state.ic
 
 * clock-tree input
 xload clk_out 0 cap_cmim w=8.16u l=8.16u
@@ -256,8 +539,7 @@ alogic [d_ref d_tap8 d_bb d_fb]
 +  d_dsm d_trim3 d_trim2 d_trim1 d_trim0 d_rsel1 d_rsel0
 +  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en d_ref_out] suitra_logic
 .model suitra_logic d_cosim delay=20p simulation="ivlng"
-+ sim_args=["suitra_cosim.vvp" "+n=$n" "+reset_cycles=1" "+restart_cycles=2"
-+           "+align_ps=$lead_ps"]
++ sim_args=["loop_cosim.vvp" "+n=$n" "+gear_length=0" "+align_ps=$step_ps" "+fraction"]
 aout
 + [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 +  d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
@@ -271,33 +553,63 @@ aout
 .control
 set num_threads=1
 option method=trap
-* The ring has no stable operating point, and ngspice's default 10 us
-* transient search for one never ends here, so a 2 ns power-up serves.
-optran 1 1 1 10p 2n 0
-* The record starts after restart falls (125 ns), so no cycle of the held
-* divider is measured.
-tran 20p ${stop_ns}n 150n 20p
+* The DCO's state is given whole, so the run starts from it rather than
+* from an operating point, which the ring does not have.
+tran 20p ${stop_ns}n ${record_ns}n 20p uic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v(vgp)
+wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v($control)
 .endc
 .end
 EOF
+} > loop.sp
 ngspice -b loop.sp > loop.log 2>&1 || fail "loop run failed (see loop.log)"
 [ -s loop.txt ] || fail "loop run wrote no waveform"
+mv codes.txt transistor_codes.txt
+cpu_mark transistor_end
 
 # ------------------------------------------------------------------------
-# Figures
+# Transistor figures
 # ------------------------------------------------------------------------
+# Cycles are counted from the first comparison after the phase step, which
+# follows the first tracking record by about 20 ns, and the window allows
+# the step and the lock band.
+track_ns=$(awk 'NR > 1 && $2 == 1 { printf "%.3f", $1 * 1e9; exit }' transistor_codes.txt)
+[ -n "$track_ns" ] || fail "the filter never tracks in the transistor run"
+start_ns=$(calc "$track_ns + 9")
 "$meas" lock loop.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(osc)' --bb 'v(bb)' \
-    --n "$n" --threshold "$(calc "$vdd / 2")" --window_ps "$window_ps" \
+    --n "$n" --threshold "$(calc "$vdd / 2")" --codes transistor_codes.txt --from "${start_ns}e-9" \
+    --band_ps "$band_ps" --run_limit "$run_limit" --window_ps "$(calc "$step_ps + $band_ps")" \
     --csv transistor_phase.csv > transistor.figures || fail "lock measurement of the transistor run failed"
-awk '/^cycles =/              {print "transistor_cycles_run = " $3}
-     /^transistor_cycles =/   {print "transistor_cycles = " $3}
-     /^lock_cycles =/         {print "transistor_lock_cycles = " $3}
-     /^phase_error_last_ps =/ {print "transistor_phase_error_last_ps = " $3}' transistor.figures
+awk '/^cycles =/               {print "transistor_cycles_run = " $3}
+     /^transistor_cycles =/    {print "transistor_cycles = " $3}
+     /^phase_error_first_ps =/ {print "transistor_phase_error_first_ps = " $3}
+     /^phase_error_last_ps =/  {print "transistor_phase_error_last_ps = " $3}' transistor.figures
+echo "transistor_cpu_s = $(cpu_between transistor_start transistor_end)"
 
-# power over the cycles after the phase step, where the loop holds lock
-power_from=$(calc "$start_ns * 1e-9")
-"$meas" power loop.txt --current 'i(vdd)' --vdd "$vdd" \
-    --from "$power_from" --to "${stop_ns}e-9" || fail "power measurement failed"
+# Power of the analog top alone over the cycles after the phase step, given
+# only where the output runs within 0.1% of 800 MHz there
+"$meas" period loop.txt 'v(osc)' --threshold "$(calc "$vdd / 2")" \
+    --from "${start_ns}e-9" --to "${stop_ns}e-9" > transistor_period.figures \
+    || fail "no osc period in the transistor run"
+osc_mhz=$(awk '/^freq_mhz =/ {print $3}' transistor_period.figures)
+echo "transistor_freq_mhz = $osc_mhz"
+if awk -v f="$osc_mhz" 'BEGIN { exit !(f > 799.2 && f < 800.8) }'; then
+    "$meas" power loop.txt --current 'i(vdd)' --vdd "$vdd" \
+        --from "${start_ns}e-9" --to "${stop_ns}e-9" || fail "power measurement failed"
+else
+    echo "loop: the transistor run is not near 800 MHz, so no power is given" >&2
+fi
+
+# ------------------------------------------------------------------------
+# Model on the same phase step
+# ------------------------------------------------------------------------
+if [ -n "$params" ] && [ -x "$model" ] && "$model" step --help > /dev/null 2>&1; then
+    "$model" step --params "$params" --n "$n" --coarse "$coarse" --fine "$fine" \
+        --fraction "$fraction" --lead_ps "$step_ps" --cycles "$cycles" --csv model_phase.csv \
+        > model.log 2>&1 || fail "model step run failed (see model.log)"
+    "$meas" compare --model model_phase.csv --transistor transistor_phase.csv --cycles "$cycles" \
+        || fail "model comparison failed"
+else
+    echo "loop: no model step run, so model_error_pct is not measured" >&2
+fi

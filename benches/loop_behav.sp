@@ -2,7 +2,7 @@ Suitra behavioural closed loop around the loop logic
 * ------------------------------------------------------------------------
 * loop_behav.sp  Behavioural PLL around the co-simulated logic
 * ------------------------------------------------------------------------
-* Run from a folder that holds suitra_cosim.vvp (make loop-behav).
+* Run from a folder that holds the loop bench's loop_cosim.vvp.
 
 .param vdd       = 1.2
 .param fref      = 50e6
@@ -54,9 +54,7 @@ alogic [d_ref d_tap8 d_bb d_fb]
 +  d_dsm d_trim3 d_trim2 d_trim1 d_trim0 d_rsel1 d_rsel0
 +  d_n4 d_n3 d_n2 d_n1 d_n0 d_restart d_analog_en d_out_en d_ref_unused] suitra_logic
 .model suitra_logic d_cosim delay=20p simulation="ivlng"
-+ sim_args=["suitra_cosim.vvp" "+coarse=2" "+fine=235" "+trim=3" "+n=16"
-+           "+kp=178" "+ki=89" "+gear_cycles=128" "+shift=1"
-+           "+reset_cycles=1" "+restart_cycles=2"]
++ sim_args=["loop_cosim.vvp" "+n=16" "+gear_length=2"]
 
 alogic_out
 + [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
@@ -142,7 +140,7 @@ let fine_code = (256*v(fine8) + 128*v(fine7) + 64*v(fine6) + 32*v(fine5) + 16*v(
 + + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0)) / 1.2
 set wr_singlescale
 set wr_vecnames
-wrdata loop_behav.txt v(ref) v(fb) v(bb) v(tap8) v(restart) v(lag) coarse_code fine_code v(dsm)
+wrdata loop_behav.txt v(ref) v(fb) v(fb_phase) v(bb) v(tap8) v(restart) v(lag) coarse_code fine_code v(dsm)
 
 * Case settings as vectors
 let stop = $stop_time
@@ -153,22 +151,18 @@ let step_at = v(case_step_time)[0]
 * Sentinels, because a failed measure keeps its old value
 let release = -1
 let lag_first = -1e9
-let lock_above = -1
-let lock_below = -1
 let above = -1
 let below = -1
 let lag_high = -1e9
 let lag_low = 1e9
 let fosc_mean = -1
 
-* Settling into +-10 ps and lock within +-62 ps
+* Settling into +-10 ps
 meas tran release when v(restart)=0.6 fall=1
 let first_edge = release + 20n
 meas tran lag_first find v(lag) at=$&first_edge
 meas tran above when v(lag)=10 cross=last
 meas tran below when v(lag)=-10 cross=last
-meas tran lock_above when v(lag)=62 cross=last
-meas tran lock_below when v(lag)=-62 cross=last
 
 * Limit cycle and frequency over the last 4 us
 let tail_start = stop - 4u
@@ -238,14 +232,11 @@ let gear3_excursion = max(gear3_high, -gear3_low)
 
 let settled = max(above, below)
 let settle_cycles = floor((settled - release) * 50e6 + 0.5)
-let locked = max(max(lock_above, lock_below), release)
-let lock_cycles = floor(locked * 50e6) + 1
 let limit_cycle_ps = lag_high - lag_low
 let frequency_error_ppm = (fosc_mean / 0.8 - 1) * 1e6
 let release_ns = release * 1e9
 echo "loop_release_ns = $&release_ns"
 echo "loop_initial_error_ps = $&lag_first"
-echo "loop_lock_cycles = $&lock_cycles"
 echo "loop_settle_cycles = $&settle_cycles"
 echo "loop_limit_cycle_ps = $&limit_cycle_ps"
 echo "loop_frequency_error_ppm = $&frequency_error_ppm"
