@@ -15,10 +15,10 @@ namespace model {
 
 namespace {
 
-const int    window_cycles   = 256;
-const double record_s        = 2e-3;
-const int    widest_run      = 63;
-const int    gain_grid[]     = {178, 208, 238};
+const int    window_cycles = 256;
+const double record_s      = 2e-3;
+const int    widest_run    = 63;
+const int    gain_grid[]   = {178, 208, 238};
 
 }  // namespace
 
@@ -35,7 +35,7 @@ int print_run_lengths(const Params& params, std::uint64_t seed, int kp, int ki)
         start.ki        = ki;
         start.search    = false;
         start.auto_trim = false;
-        start.run_limit  = widest_run;
+        start.run_limit = widest_run;
         session.start(start);
 
         Loop& loop = session.loop;
