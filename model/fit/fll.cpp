@@ -29,7 +29,8 @@ FllNoise fll_noise(double v_r, double unit_resistor_ohm, int units, double outpu
     FllNoise noise;
     noise.input_current_a = i_in;
     noise.paper_dbc_hz    = 10.0 * std::log10(scale * (4.0 * kt * gamma + 4.0 * kt) / (i_in * v_r));
-    noise.measured_dbc_hz = 10.0 * std::log10(scale * current_density_a2_per_hz / (i_in * i_in));
+    const double carrier  = output_hz * output_hz / (offset_hz * offset_hz);
+    noise.measured_dbc_hz = 10.0 * std::log10(0.5 * carrier * current_density_a2_per_hz / (i_in * i_in));
     return noise;
 }
 

@@ -15,8 +15,9 @@ struct FllNoise {
 // L(f) = alpha^2 f_out^2 (4kT gamma + 4kT) / (I_IN V_R f^2), from "A 2.5ps
 // 0.8-to-3.2GHz Bang-Bang Phase- and Frequency-Detector-Based All-Digital
 // PLL with Noise Self-Adjustment" (ISSCC 2017, paper 8.4), the FLL noise
-// of its Fig. 8.4.1. The current noise of R0 and M2 is (4kT gamma + 4kT)
-// I_IN / V_R there, so a measured density S_I stands in as S_I / I_IN^2.
+// of its Fig. 8.4.1. The measured figure takes S_I, the noise current that
+// the integrator sees, as fractional frequency noise S_I / I_IN^2, so
+// L(f) = f_out^2 S_I / (2 I_IN^2 f^2) with no division ratio.
 FllNoise fll_noise(double v_r, double unit_resistor_ohm, int units, double output_hz,
                    double offset_hz, double temperature_c, double gamma,
                    double current_density_a2_per_hz);

@@ -19,7 +19,8 @@ TEST_CASE(fll_noise_of_the_paper_at_m2)
     CHECK_NEAR(noise.input_current_a, 2.5e-4, 1e-12);
     CHECK_NEAR(noise.paper_dbc_hz, expected, 1e-9);
     CHECK_NEAR(noise.paper_dbc_hz, -103.55, 0.01);
-    CHECK_NEAR(noise.measured_dbc_hz, noise.paper_dbc_hz, 1e-9);
+    // the measured form has no division ratio and takes half for one sideband
+    CHECK_NEAR(noise.measured_dbc_hz, noise.paper_dbc_hz + 10 * std::log10(2.0), 1e-9);
 }
 
 TEST_CASE(fll_noise_needs_a_density)
