@@ -26,7 +26,7 @@ const char* usage =
     "usage: suitra_fit COMMAND [--option value]...\n"
     "  plan      --predict LOG --vdd V --schedule FILE --sources FILE\n"
     "            [--first-ns N --segment-ns N --bits LABEL,...]\n"
-    "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL]\n"
+    "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL --tolerance F]\n"
     "  pushing   --wave FILE --osc SIGNAL --vdd V --windows END:STEP,... [--cycles N]\n"
     "  kick-plan --frequency F --count N --charge C\n"
     "  isf       --wave FILE --osc SIGNAL --vdd V --first S --spacing S --count N --charge C\n"
@@ -137,9 +137,11 @@ int dco(const Arguments& a)
 {
     const Schedule schedule = read_schedule(a.text("schedule"));
     const std::string tap     = a.text("tap", "v(tap8)");
-    const std::string control = a.text("control", "v(vgp)");
+    const std::string control = a.text("control", "v(vctl)");
     const Table table         = read_wrdata(a.text("wave"), {tap, control});
-    const DcoFit result = fit_dco(schedule, table, tap, control, 0.5 * a.number("vdd"), SettleRule{});
+    SettleRule rule;
+    rule.tolerance = a.number("tolerance", rule.tolerance);
+    const DcoFit result = fit_dco(schedule, table, tap, control, 0.5 * a.number("vdd"), rule);
 
     for (const SegmentResult& s : result.segments)
         std::cout << "# segment " << std::left << std::setw(8) << s.label << " period "
