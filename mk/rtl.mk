@@ -11,7 +11,9 @@ IVERILOG    := iverilog -g2012
 
 .PHONY: rtl test-logic logic-reset logic-lint loop-behav
 
-all: rtl
+RESET_IMAGE := $(LOGIC_BUILD)/reset_known.vvp
+
+all: rtl $(RESET_IMAGE)
 test: test-logic
 
 # ------------------------------------------------------------------------
@@ -51,13 +53,14 @@ test-logic:
 # Sign-off reset test and lint
 # ------------------------------------------------------------------------
 
+# The image is part of the build, so the logic bench only runs it.
+$(RESET_IMAGE): $(RTL_SOURCES) $(ROOT)/tests/logic/reset_known.sv $(wildcard $(ROOT)/tests/logic/*.svh)
+	@mkdir -p $(@D)
+	$(IVERILOG) -I $(ROOT)/tests/logic -s reset_known -o $@ $(RTL_SOURCES) $(ROOT)/tests/logic/reset_known.sv
+
 # Prints only the count of outputs that were ever unknown after reset.
-logic-reset:
-	@mkdir -p $(LOGIC_BUILD)
-	@$(IVERILOG) -I $(ROOT)/tests/logic -s reset_known -o $(LOGIC_BUILD)/reset_known.vvp \
-	    $(RTL_SOURCES) $(ROOT)/tests/logic/reset_known.sv > $(LOGIC_BUILD)/reset_known.log 2>&1 \
-	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }
-	@vvp -n $(LOGIC_BUILD)/reset_known.vvp >> $(LOGIC_BUILD)/reset_known.log 2>&1 \
+logic-reset: $(RESET_IMAGE)
+	@vvp -n $(RESET_IMAGE) > $(LOGIC_BUILD)/reset_known.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }
 	@grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset_known.log \
 	    || { cat $(LOGIC_BUILD)/reset_known.log >&2; exit 1; }

@@ -24,7 +24,6 @@ namespace {
 const double lock_budget_s  = 60e-6;
 const double start_limit_s  = 100e-6;
 const double hold_check_s   = 22e-6;
-const int    run_limit      = 63;
 const double supply_step_v  = 0.012;
 const double supply_watch_s = 60e-6;
 
@@ -46,7 +45,6 @@ StartOptions base_start(int n)
     start.n          = n;
     start.kp         = model_kp;
     start.ki         = model_ki;
-    start.run_limit  = run_limit;
     return start;
 }
 
@@ -405,8 +403,7 @@ int run_cases(const std::string& folder, std::uint64_t seed, const std::string& 
     Params slow = load_params(folder + "/design_slow.params");
     Params fast = load_params(folder + "/design_fast.params");
     std::printf("# logic cases, seed %llu, register settings before enable: K_P %d, K_I %d, "
-                "in-lock run limit %d, the rest at reset\n", static_cast<unsigned long long>(seed),
-                model_kp, model_ki, run_limit);
+                "the rest at reset\n", static_cast<unsigned long long>(seed), model_kp, model_ki);
 
     struct Case {
         std::string             name;

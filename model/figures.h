@@ -19,12 +19,10 @@ const int model_ki = 104;
 struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
-    // Register settings written before enable, reset values where negative.
-    // K_P and K_I are the model's choice for every corner, and the reset
-    // in-lock run limit of 24 is exceeded in most windows of a locked loop.
+    // Register settings written before enable, reset values where negative
     int kp         = model_kp;
     int ki         = model_ki;
-    int run_limit  = 63;
+    int run_limit  = -1;
     int first_gear = -1;
 };
 

@@ -17,7 +17,8 @@ namespace {
 
 const int    window_cycles = 256;
 const double record_s      = 2e-3;
-const int    widest_run    = 63;
+const int    widest_field  = 63;    // in-lock run limit field, units of 2 cycles
+const int    widest_run    = 2 * widest_field;
 const int    gain_grid[]   = {178, 208, 238};
 
 }  // namespace
@@ -35,7 +36,7 @@ int print_run_lengths(const Params& params, std::uint64_t seed, int kp, int ki)
         start.ki        = ki;
         start.search    = false;
         start.auto_trim = false;
-        start.run_limit = widest_run;
+        start.run_limit = widest_field;
         session.start(start);
 
         Loop& loop = session.loop;
@@ -110,7 +111,7 @@ int print_gain_search(const Params& params, std::uint64_t seed)
             FigureOptions options;
             options.kp        = kp;
             options.ki        = ki;
-            options.run_limit  = widest_run;
+            options.run_limit  = widest_field;
             JtfResult jtf = measure_jtf(params, n, seed + n, options, 5e-12);
             if (!jtf.ok) {
                 failures++;

@@ -7,23 +7,28 @@
 module suitra_lock_detect
   import suitra_pkg::*;
 (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        clear,
-  input  logic        enable,
-  input  logic [4:0]  n,
-  input  logic [5:0]  run_limit,
-  input  logic [7:0]  run_length,
-  input  logic [15:0] tap8_count,
-  output logic        lock,
-  output logic        loss
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic                clear,
+  input  logic                enable,
+  input  logic [4:0]          n,
+  input  logic [6:0]          run_limit,
+  input  logic [RUN_BITS-1:0] run_length,
+  input  logic [15:0]         tap8_count,
+  output logic                lock,
+  output logic                loss
 );
+
+  localparam logic [RUN_BITS-1:0] RUN_END = '1;
 
   logic [7:0]  cycles;
   logic [15:0] window_start;
   logic        run_over;
-  logic        run_over_last;
+  logic        run_new;
+  logic        run_new_last;
   logic        run_seen;
+  logic        run_crossing;
+  logic        run_stuck;
   logic [15:0] window_count;
   logic [15:0] error;
   logic [15:0] error_size;
@@ -36,35 +41,53 @@ module suitra_lock_detect
   assign error_size   = error[15] ? -error : error;
   assign count_near   = error_size <= 16'd1;
   assign count_off    = error_size > 16'd2;
-  assign run_seen     = run_over || run_length > {2'b00, run_limit};
+
+  // Lock needs a window free of long runs. Loss needs a new long run in
+  // each of two windows, so a single run across a window boundary, as
+  // after a supply step, counts once. A run that fills the counter means
+  // the loop has stopped correcting.
+  assign run_crossing = run_length == RUN_BITS'(run_limit) + 1'b1;
+  assign run_seen     = run_over || run_length > RUN_BITS'(run_limit);
+  assign run_stuck    = run_length == RUN_END;
 
   // Windows start afresh each time the detector is enabled, and lock holds
   // its value while it is disabled, so a trim change cannot drop it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycles        <= 8'd0;
-      window_start  <= 16'd0;
-      run_over      <= 1'b0;
-      run_over_last <= 1'b0;
-      lock          <= 1'b0;
-      loss          <= 1'b0;
+      cycles       <= 8'd0;
+      window_start <= 16'd0;
+      run_over     <= 1'b0;
+      run_new      <= 1'b0;
+      run_new_last <= 1'b0;
+      lock         <= 1'b0;
+      loss         <= 1'b0;
     end else if (clear || !enable) begin
-      cycles        <= 8'd0;
-      window_start  <= tap8_count;
-      run_over      <= 1'b0;
-      run_over_last <= 1'b0;
-      loss          <= 1'b0;
+      cycles       <= 8'd0;
+      window_start <= tap8_count;
+      run_over     <= 1'b0;
+      run_new      <= 1'b0;
+      run_new_last <= 1'b0;
+      loss         <= 1'b0;
       if (clear)
         lock <= 1'b0;
+    end else if (lock && run_stuck) begin
+      cycles       <= 8'd0;
+      window_start <= tap8_count;
+      run_over     <= 1'b0;
+      run_new      <= 1'b0;
+      run_new_last <= 1'b0;
+      lock         <= 1'b0;
+      loss         <= 1'b1;
     end else if (cycles == 8'(LOCK_CYCLES - 1)) begin
-      cycles        <= 8'd0;
-      window_start  <= tap8_count;
-      run_over      <= 1'b0;
-      run_over_last <= run_seen;
+      cycles       <= 8'd0;
+      window_start <= tap8_count;
+      run_over     <= 1'b0;
+      run_new      <= 1'b0;
+      run_new_last <= run_new || run_crossing;
       if (!lock) begin
         lock <= count_near && !run_seen;
         loss <= 1'b0;
-      end else if (count_off || (run_seen && run_over_last)) begin
+      end else if (count_off || ((run_new || run_crossing) && run_new_last)) begin
         lock <= 1'b0;
         loss <= 1'b1;
       end else begin
@@ -73,6 +96,7 @@ module suitra_lock_detect
     end else begin
       cycles   <= cycles + 8'd1;
       run_over <= run_seen;
+      run_new  <= run_new || run_crossing;
       loss     <= 1'b0;
     end
   end

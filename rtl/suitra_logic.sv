@@ -87,7 +87,7 @@ module suitra_logic
   logic        polarity;
   logic [2:0]  boost;
   logic [9:0]  nref;
-  logic [5:0]  run_limit;
+  logic [6:0]  run_limit;
   logic [7:0]  kp;
   logic [7:0]  ki;
   logic [4:0]  preset_coarse;
@@ -188,7 +188,7 @@ module suitra_logic
   // ----------------------------------------------------------------------
 
   logic [8:0] start_fine;
-  logic [7:0] run_length;
+  logic [RUN_BITS-1:0] run_length;
   logic       hop_up;
   logic       hop_down;
   logic       filter_run;

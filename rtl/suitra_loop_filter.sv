@@ -18,7 +18,7 @@ module suitra_loop_filter
   input  logic                 freeze,
   input  logic                 fine_load,
   input  logic [2:0]           boost,
-  input  logic [5:0]           run_limit,
+  input  logic [6:0]           run_limit,
   input  logic [4:0]           coarse,
   input  logic [8:0]           start_fine,
   input  logic [7:0]           kp,
@@ -28,7 +28,7 @@ module suitra_loop_filter
   input  logic [8:0]           hop_size,
   output logic [WORD_BITS-1:0] word,
   output logic [8:0]           fine_integer,
-  output logic [7:0]           run_length
+  output logic [RUN_BITS-1:0]  run_length
 );
 
   // The integrator holds the fine code itself with 28 fraction bits.
@@ -57,24 +57,28 @@ module suitra_loop_filter
 
   // A run far beyond the in-lock limit in tracking means a frequency step
   // (a supply step through the FLL's residue). K_I alone is raised until bb
-  // reverses, because raising K_P as well starts a limit cycle.
-  logic       bb_last;
-  logic [7:0] run_next;
-  logic [7:0] boost_run;
-  logic       boosted;
+  // reverses, because raising K_P as well starts a limit cycle. The raised
+  // part ramps in its own register and is dropped at the reversal, since
+  // leaving it in the integrator overshoots by more than the step.
+  localparam logic [RUN_BITS-1:0] RUN_END = '1;
 
-  assign run_next  = (bb != bb_last) ? 8'd1 : (run_length == 8'd255) ? run_length
-                                                                    : run_length + 8'd1;
-  assign boost_run = 8'(run_limit) << BOOST_RUN_SHIFT;
-  assign boosted   = gear == 3'd0 && boost != 3'd0 && run_limit != 6'd0 && run_next >= boost_run;
+  logic                bb_last;
+  logic [RUN_BITS-1:0] run_next;
+  logic [RUN_BITS-1:0] boost_run;
+  logic                boosted;
+
+  assign run_next  = (bb != bb_last) ? RUN_BITS'(1) : (run_length == RUN_END) ? run_length
+                                                                            : run_length + 1'b1;
+  assign boost_run = RUN_BITS'(run_limit) << BOOST_RUN_SHIFT;
+  assign boosted   = gear == 3'd0 && boost != 3'd0 && run_limit != 7'd0 && run_next >= boost_run;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bb_last    <= 1'b0;
-      run_length <= 8'd0;
+      run_length <= '0;
     end else if (!run || freeze || fine_load) begin
       bb_last    <= 1'b0;
-      run_length <= 8'd0;
+      run_length <= '0;
     end else begin
       bb_last    <= bb;
       run_length <= run_next;
@@ -90,11 +94,13 @@ module suitra_loop_filter
   // higher gears swing for hundreds of cycles at a latency of 3 to 5.
   logic signed [39:0] kp_step;
   logic signed [39:0] ki_step;
+  logic signed [39:0] boost_step;
   logic [3:0]         ki_shift;
 
-  assign ki_shift = {1'b0, gear} + {2'b00, gear[2:1]} + (boosted ? {1'b0, boost} : 4'd0);
-  assign kp_step  = 40'(kp_scaled) <<< (6 + gear);
-  assign ki_step  = 40'(ki_scaled) <<< ki_shift;
+  assign ki_shift   = {1'b0, gear} + {2'b00, gear[2:1]};
+  assign kp_step    = 40'(kp_scaled) <<< (6 + gear);
+  assign ki_step    = 40'(ki_scaled) <<< ki_shift;
+  assign boost_step = boosted ? (40'(ki_scaled) <<< boost) - 40'(ki_scaled) : 40'sd0;
 
   // ----------------------------------------------------------------------
   // Integrator
@@ -123,6 +129,8 @@ module suitra_loop_filter
   // bb high means the DCO is late, so capacitance must go down
   logic signed [39:0] integral_sum;
   logic signed [39:0] integral_next;
+  logic signed [39:0] boost_sum;
+  logic signed [39:0] boost_next;
   logic signed [39:0] total_raw;
 
   // Only the word's bits of the clamped sum are used
@@ -141,7 +149,8 @@ module suitra_loop_filter
       integral_next = integral_sum;
   end
 
-  assign total_raw = bb ? integral_next - kp_step : integral_next + kp_step;
+  assign boost_next = !boosted ? 40'sd0 : bb ? boost_sum - boost_step : boost_sum + boost_step;
+  assign total_raw  = bb ? integral_next + boost_next - kp_step : integral_next + boost_next + kp_step;
 
   always_comb begin
     if (!run || fine_load)
@@ -164,14 +173,18 @@ module suitra_loop_filter
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral   <= 40'sd0;
+      boost_sum  <= 40'sd0;
       boxcar_sum <= '0;
     end else if (!run || fine_load) begin
       integral   <= 40'(start_fine) <<< SCALE;
+      boost_sum  <= 40'sd0;
       boxcar_sum <= '0;
     end else if (freeze) begin
+      boost_sum  <= 40'sd0;
       boxcar_sum <= '0;
     end else begin
-      integral <= integral_next;
+      integral  <= integral_next;
+      boost_sum <= boost_next;
       if (!average)
         boxcar_sum <= '0;
       else if (window)

@@ -28,11 +28,11 @@ package suitra_pkg;
   localparam logic       RESET_MONITOR     = 1'b1;
   localparam logic       RESET_SEARCH      = 1'b1;
   localparam logic       RESET_POLARITY    = 1'b1;    // N_CNT above N_REF asks for more units
-  localparam logic [2:0] RESET_BOOST       = 3'd4;    // K_I x16 on a run of 4 x RUN_LIMIT
+  localparam logic [2:0] RESET_BOOST       = 3'd4;    // K_I x16 on a run of 2 x run limit
   localparam logic [9:0] RESET_NREF        = 10'd320;
-  localparam logic [5:0] RESET_RUN_LIMIT   = 6'd24;
-  localparam logic [7:0] RESET_KP          = 8'd178;  // 0.060 LSB at coarse 2
-  localparam logic [7:0] RESET_KI          = 8'd89;   // K_P / 128
+  localparam logic [5:0] RESET_RUN_LIMIT   = 6'd56;   // 112 cycles
+  localparam logic [7:0] RESET_KP          = 8'd208;  // 0.070 LSB at coarse 2
+  localparam logic [7:0] RESET_KI          = 8'd104;  // K_P / 128
   localparam logic [3:0] RESET_GEAR_LENGTH = 4'd1;    // 16 cycles a gear
   localparam logic [2:0] RESET_FIRST_GEAR  = 3'd5;    // K_P x32 and K_I x128
   localparam logic [3:0] RESET_SETTLE      = 4'd12;
@@ -66,7 +66,8 @@ package suitra_pkg;
   localparam int HOP_LOW          = 64;
   localparam int HOP_HIGH         = 448;
   localparam int HOP_HOLD         = 512;
-  localparam int BOOST_RUN_SHIFT  = 2;     // boost from 4 x RUN_LIMIT
+  localparam int BOOST_RUN_SHIFT  = 1;     // boost from 2 x run limit
+  localparam int RUN_BITS         = 10;    // run counter, saturates at 1023
   localparam int SETTLE_MIN       = 2;
 
   // The integrator is loaded with its mean over the last 2^BOXCAR_BITS

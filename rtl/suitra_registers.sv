@@ -32,7 +32,7 @@ module suitra_registers
   output logic        polarity,
   output logic [2:0]  boost,
   output logic [9:0]  nref,
-  output logic [5:0]  run_limit,
+  output logic [6:0]  run_limit,
   output logic [7:0]  kp,
   output logic [7:0]  ki,
   output logic [4:0]  preset_coarse,
@@ -64,8 +64,12 @@ module suitra_registers
   input  logic [3:0]  state
 );
 
-  logic loss_of_lock;
-  logic codes_open;
+  logic       loss_of_lock;
+  logic       codes_open;
+  logic [5:0] run_field;
+
+  // The in-lock run limit is written in units of two cycles
+  assign run_limit = {run_field, 1'b0};
 
   // Codes and the hop size move only while the loop is held or off
   assign codes_open = hold || !enable;
@@ -87,7 +91,7 @@ module suitra_registers
       polarity        <= RESET_POLARITY;
       boost           <= RESET_BOOST;
       nref            <= RESET_NREF;
-      run_limit       <= RESET_RUN_LIMIT;
+      run_field       <= RESET_RUN_LIMIT;
       kp              <= RESET_KP;
       ki              <= RESET_KI;
       preset_coarse   <= START_COARSE;
@@ -122,7 +126,7 @@ module suitra_registers
           end
           ADDR_NREF: begin
             nref      <= reg_wdata[9:0];
-            run_limit <= reg_wdata[15:10];
+            run_field <= reg_wdata[15:10];
           end
           ADDR_GAIN: begin
             kp <= reg_wdata[15:8];
@@ -164,7 +168,7 @@ module suitra_registers
     case (reg_addr)
       ADDR_CTRL:   reg_rdata = {boost, polarity, search, out_override, 1'b0, hold,
                                 monitor_enable, auto_trim, n, enable};
-      ADDR_NREF:   reg_rdata = {run_limit, nref};
+      ADDR_NREF:   reg_rdata = {run_field, nref};
       ADDR_GAIN:   reg_rdata = {kp, ki};
       ADDR_CODE:   reg_rdata = {gear_length, rsel_override, live_rsel, live_trim, live_coarse};
       ADDR_FINE:   reg_rdata = {settle, first_gear, live_fine};

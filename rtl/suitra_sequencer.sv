@@ -46,8 +46,8 @@ module suitra_sequencer
 
   // Loop
   input  logic       bb_sample,
-  input  logic [7:0] run_length,
-  input  logic [5:0] run_limit,
+  input  logic [RUN_BITS-1:0] run_length,
+  input  logic [6:0] run_limit,
   input  logic [8:0] fine_integer,
   input  logic       lock,
   input  logic       loss,
@@ -524,11 +524,11 @@ module suitra_sequencer
       run_delayed <= loop_run;
       if (!filter_run || loss || gear_count == 8'd0)
         gear_run_over <= 1'b0;
-      else if (run_length > 8'(run_limit))
+      else if (run_length > RUN_BITS'(run_limit))
         gear_run_over <= 1'b1;
       if (!filter_run || loss || filter_load)
         gear_reversals <= 3'd0;
-      else if (run_length == 8'd1 && gear_reversals != 3'd7)
+      else if (run_length == RUN_BITS'(1) && gear_reversals != 3'd7)
         gear_reversals <= gear_reversals + 3'd1;
 
       if (!filter_run || freeze) begin
@@ -541,7 +541,7 @@ module suitra_sequencer
         filter_load    <= 1'b0;
         gear_count     <= 8'd0;
       end else if (filter_gear != 3'd0 && gear_count == gear_cycles - 8'd1) begin
-        if (!gear_run_over && run_length <= 8'(run_limit)
+        if (!gear_run_over && run_length <= RUN_BITS'(run_limit)
             && gear_reversals >= 3'(REVERSALS)) begin
           filter_gear <= filter_gear - 3'd1;
           filter_load <= 1'b1;

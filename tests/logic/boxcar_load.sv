@@ -19,17 +19,17 @@ module boxcar_load;
   logic                 freeze = 1'b0;
   logic                 fine_load = 1'b0;
   logic [2:0]           boost = 3'd0;
-  logic [5:0]           run_limit = 6'd6;
+  logic [6:0]           run_limit = 7'd6;
   logic [4:0]           coarse = 5'd2;
   logic [8:0]           start_fine = 9'd256;
-  logic [7:0]           kp = 8'd178;
-  logic [7:0]           ki = 8'd89;
+  logic [7:0]           kp = RESET_KP;
+  logic [7:0]           ki = RESET_KI;
   logic                 hop_up = 1'b0;
   logic                 hop_down = 1'b0;
   logic [8:0]           hop_size = 9'd240;
   logic [WORD_BITS-1:0] word;
   logic [8:0]           fine_integer;
-  logic [7:0]           run_length;
+  logic [RUN_BITS-1:0]  run_length;
 
   suitra_loop_filter dut (.*);
 
@@ -105,11 +105,13 @@ module boxcar_load;
   // K_I boost
   // ----------------------------------------------------------------------
 
-  // In the tracking gear a run of bb high steps the integrator by K_I until
-  // it reaches four times the in-lock limit, and by K_I x 2^boost from
-  // there. K_P stays the same throughout, and the reversal loads nothing.
+  // In the tracking gear a run of bb high steps the code by K_I until it
+  // reaches twice the in-lock limit, and by K_I x 2^boost from there. The
+  // integrator itself steps by K_I throughout, K_P stays the same, and the
+  // reversal drops the raised part.
   task automatic boost_run(input integer run_cycles, input integer boost_shift);
     logic signed [39:0] integral_before;
+    logic signed [39:0] ramp_before;
     logic signed [39:0] kp_term;
     logic signed [39:0] expected;
     integer             boosted_steps;
@@ -132,26 +134,30 @@ module boxcar_load;
     for (int i = 1; i <= run_cycles; i++) begin
       @(posedge clk) bb = 1'b1;
       integral_before = dut.integral;
+      ramp_before     = dut.integral + dut.boost_sum;
       #1;
-      if ((40'(dut.integral_next) - 40'(dut.total)) != kp_term && dut.total != 0)
+      if ((40'(dut.integral_next) + 40'(dut.boost_next) - 40'(dut.total)) != kp_term
+          && dut.total != 0)
         fail($sformatf("run of %0d, cycle %0d: K_P term changed", run_cycles, i));
       @(negedge clk) #1;
-      if (integral_before - dut.integral == ki_step(boost_shift))
+      if (integral_before - dut.integral != ki_step(0))
+        fail($sformatf("run of %0d, cycle %0d: integrator step is not K_I", run_cycles, i));
+      if (ramp_before - (dut.integral + dut.boost_sum) == ki_step(boost_shift))
         boosted_steps++;
-      else if (integral_before - dut.integral == ki_step(0))
+      else if (ramp_before - (dut.integral + dut.boost_sum) == ki_step(0))
         plain_steps++;
     end
 
     @(posedge clk) bb = 1'b0;
     expected = dut.integral + ki_step(0);
     @(negedge clk) #1;
-    if (boosted_steps != run_cycles - 4 * run_limit + 1 || plain_steps != 4 * run_limit - 1)
+    if (boosted_steps != run_cycles - 2 * run_limit + 1 || plain_steps != 2 * run_limit - 1)
       fail($sformatf("run of %0d: %0d boosted and %0d plain steps, expected %0d and %0d",
-                     run_cycles, boosted_steps, plain_steps, run_cycles - 4 * run_limit + 1,
-                     4 * run_limit - 1));
-    if (dut.integral != expected)
-      fail($sformatf("run of %0d: integral %0d after the reversal, expected %0d", run_cycles,
-                     dut.integral, expected));
+                     run_cycles, boosted_steps, plain_steps, run_cycles - 2 * run_limit + 1,
+                     2 * run_limit - 1));
+    if (dut.integral != expected || dut.boost_sum != 0)
+      fail($sformatf("run of %0d: integral %0d and ramp %0d after the reversal, expected %0d and 0",
+                     run_cycles, dut.integral, dut.boost_sum, expected));
   endtask
 
   // A run of 16, which the earlier gain shift acted on, now changes nothing
@@ -161,7 +167,7 @@ module boxcar_load;
 
     gear        = 3'd0;
     boost       = 3'd4;
-    run_limit   = 6'd24;
+    run_limit   = 7'd24;
     plain_steps = 0;
     @(posedge clk) bb = 1'b0;
     @(negedge clk) #1;
@@ -192,11 +198,11 @@ module boxcar_load;
 
     boost_run(40, 4);
     boost_run(24, 2);
-    run_limit = 6'd10;
+    run_limit = 7'd10;
     boost_run(60, 6);
     no_shift();
     if (failures == 0)
-      $display("PASS boxcar_load: a run beyond four times the in-lock limit boosts K_I alone, a run of 16 in lock changes no gain");
+      $display("PASS boxcar_load: a run beyond twice the in-lock limit boosts K_I alone and the reversal drops the boost, a run of 16 in lock changes no gain");
     $finish;
   end
 

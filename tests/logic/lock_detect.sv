@@ -13,8 +13,8 @@ module lock_detect;
   logic        clear = 1'b0;
   logic        enable = 1'b0;
   logic [4:0]  n = 5'd16;
-  logic [5:0]  run_limit = 6'd24;
-  logic [7:0]  run_length = 8'd3;
+  logic [6:0]          run_limit = 7'd48;
+  logic [RUN_BITS-1:0] run_length = RUN_BITS'(3);
   logic [15:0] tap8_count = 16'd0;
   logic        lock;
   logic        loss;
@@ -53,12 +53,23 @@ module lock_detect;
   task automatic window(input integer error, input logic long_run);
     wait (dut.cycles == 8'd100);
     pending    = error;
-    run_length = long_run ? 8'(run_limit) + 8'd1 : 8'(run_limit);
+    run_length = long_run ? RUN_BITS'(run_limit) + 1'b1 : RUN_BITS'(run_limit);
     @(posedge clk) #2;
-    run_length = 8'd3;
+    run_length = RUN_BITS'(3);
     wait (dut.cycles == 8'd255);
     repeat (2) @(posedge clk);
     #2;
+  endtask
+
+  // One run that grows from the given cycle of a window to a length,
+  // counting on every cycle as the filter's counter does
+  task automatic long_run(input integer start, input integer length);
+    wait (dut.cycles == 8'(start));
+    for (int i = 1; i <= length; i++) begin
+      run_length = RUN_BITS'(i);
+      @(posedge clk) #2;
+    end
+    run_length = RUN_BITS'(3);
   endtask
 
   task automatic expect_state(input string step, input logic lock_expected,
@@ -96,25 +107,38 @@ module lock_detect;
     window(0, 1'b0);
     expect_state("relock", 1'b1, 1);
 
+    // One run across a window boundary counts once, a run that fills the
+    // counter drops lock
+    window(0, 1'b0);
+    long_run(150, 400);
+    window(0, 1'b0);
+    expect_state("one run of 400 across two windows", 1'b1, 1);
+    long_run(10, 2 ** RUN_BITS - 1);
+    @(posedge clk) #2;
+    expect_state("run filling the counter", 1'b0, 2);
+    window(0, 1'b0);
+    window(0, 1'b0);
+    expect_state("relock after the stuck run", 1'b1, 2);
+
     // A count off by three drops lock at once
     window(3, 1'b0);
-    expect_state("count off by 3", 1'b0, 2);
+    expect_state("count off by 3", 1'b0, 3);
     window(0, 1'b0);
     window(-3, 1'b0);
-    expect_state("count off by -3", 1'b0, 3);
+    expect_state("count off by -3", 1'b0, 4);
 
     // Disabled, lock is held and no window runs; clear drops it
     window(0, 1'b0);
     #1 enable = 1'b0;
     stopped = 1'b1;
     repeat (600) @(posedge clk);
-    expect_state("masked", 1'b1, 3);
+    expect_state("masked", 1'b1, 4);
     #1 clear = 1'b1;
     @(posedge clk) #1 clear = 1'b0;
-    expect_state("cleared", 1'b0, 3);
+    expect_state("cleared", 1'b0, 4);
 
     if (failures == 0)
-      $display("PASS lock_detect: lock within one count and no long run, loss on three counts or long runs in consecutive windows, held while masked");
+      $display("PASS lock_detect: lock within one count and no long run, loss on three counts, new long runs in consecutive windows or a run filling the counter, one run across two windows kept, held while masked");
     $finish;
   end
 

@@ -21,7 +21,6 @@ TEST_CASE(dsm_mean_over_long_run)
     start.n          = 16;
     start.search     = false;
     start.auto_trim  = false;
-    start.run_limit  = 63;
     session.start(start);
 
     Loop& loop = session.loop;
