@@ -5,18 +5,22 @@
 .subckt ring vdd vss vctl rsel1 rsel0 osc
 
 * ------------------------------------------------------------------------
-* Control transconductor and starve bias
+* Starve bias
 * ------------------------------------------------------------------------
-* vctl sets a current through rhigh, and the PMOS diode turns it into vgp
-* referenced to vdd, so a supply step leaves V_SG of the starve devices
-* unchanged. vgn copies the same current down to vss.
-xgm    vgp  vctl sgm  vss sg13_lv_nmos w=8u l=0.5u ng=2
-xrdeg  sgm  vss  vss rhigh w=1u l=2u
-xdiop  vgp  vgp  vdd  vdd sg13_lv_pmos w=4u l=0.26u ng=4
-xcgp   vdd  vgp  cap_cmim w=11.5u l=11.5u
-xrepp  vgn  vgp  vdd  vdd sg13_lv_pmos w=4u l=0.26u ng=4
-xrepn  vgn  vgn  vss  vss sg13_lv_nmos w=2u l=0.26u ng=2
-xcgn   vgn  vss  cap_cmim w=8.2u l=8.2u
+* vctl sets a current in xgm, and the diode at vdd turns it into vgp, so
+* V_SG of the starve devices does not move with the supply. xrcomp feeds
+* the degeneration a current that rises with vdd, so the starve current
+* falls slightly with the supply and offsets the inverters' own pushing.
+xgm    vgp  vctl sgm  vss sg13_lv_nmos w=8u l=0.5u ng=2   $ degenerated, gain set mostly by xrdeg
+xrdeg  sgm  vss  vss  rhigh w=1u l=2u                     $ 2.7 kohm
+xrcomp vdd  sgm  vss  rhigh w=1u l=20u                    $ 27 kohm, ratio sets the offset
+xdiop  vgp  vgp  vdd  vdd sg13_lv_pmos w=2u l=0.26u ng=2  $ half a unit, room for 1 GHz at slow
+xcgp   vdd  vgp  cap_cmim w=8u l=8u                       $ 96 fF, settles within ns
+
+* NMOS side, a copy of the same current
+xrepp  vgn  vgp  vdd  vdd sg13_lv_pmos w=2u l=0.26u ng=2
+xrepn  vgn  vgn  vss  vss sg13_lv_nmos w=1u l=0.26u
+xcgn   vgn  vss  cap_cmim w=5.8u l=5.8u                   $ 50 fF
 
 * ------------------------------------------------------------------------
 * Range select
@@ -29,17 +33,17 @@ xseln0 rsel0b rsel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 * ------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------
-* inverter at twice minimum length for flicker, about 0.3 mW at 800 MHz
+* inverter at twice minimum length for flicker
 xinvp1  n1 n3 pv1 vdd sg13_lv_pmos w=8u   l=0.26u ng=4
 xinvn1  n1 n3 nv1 vss sg13_lv_nmos w=4u   l=0.26u ng=2
-* The keepers hold the loop gain above one where vgp turns the starve
-* devices nearly off. At half this width the ring settled to its midpoint
-* near vgp = 0.75 V and osc stopped.
+* The keepers hold the loop gain above one where vctl turns the starve
+* devices nearly off, and they alone run the ring at vctl = 0. At half
+* this width the first cut settled to its midpoint and osc stopped.
 xkeep1  n1 n3 vdd vdd sg13_lv_pmos w=0.8u l=0.5u
 xkeen1  n1 n3 vss vss sg13_lv_nmos w=0.4u l=0.5u
 
 * Starve unit of 4/2 um. The 1.2 units always on plus 0.5 and 1.0 on the
-* select bits step the bands by about 1.2 in frequency at equal vgp.
+* select bits step the bands by about 1.2 in frequency at equal vctl.
 * starve base, 1.2 units
 xstp1   pv1 vgp vdd vdd sg13_lv_pmos w=4.8u l=0.26u ng=4
 xstn1   nv1 vgn vss vss sg13_lv_nmos w=2.4u l=0.26u ng=2
