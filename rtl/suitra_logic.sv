@@ -187,20 +187,21 @@ module suitra_logic
   // Sequencer
   // ----------------------------------------------------------------------
 
-  logic [8:0] start_fine;
+  logic [8:0]          start_fine;
+  logic [15:0]         tap8_count;
   logic [RUN_BITS-1:0] run_length;
-  logic       hop_up;
-  logic       hop_down;
-  logic       filter_run;
-  logic [2:0] filter_gear;
-  logic       filter_average;
-  logic       filter_window;
-  logic       filter_load;
-  logic       freeze;
-  logic       fine_load;
-  logic       lock_clear;
-  logic       lock_enable;
-  logic       noise_done;
+  logic                hop_up;
+  logic                hop_down;
+  logic                filter_run;
+  logic [2:0]          filter_gear;
+  logic                filter_average;
+  logic                filter_window;
+  logic                filter_load;
+  logic                freeze;
+  logic                fine_load;
+  logic                lock_clear;
+  logic                lock_enable;
+  logic                noise_done;
 
   suitra_sequencer #(
     .START_COARSE      (START_COARSE),
@@ -236,7 +237,9 @@ module suitra_logic
     .power_wait      (power_wait),
     .first_gear      (first_gear),
     .gear_length     (gear_length),
+    .n               (n),
     .bb_sample       (bb_fall),
+    .tap8_count      (tap8_count),
     .run_length      (run_length),
     .run_limit       (run_limit),
     .fine_integer    (fine_integer),
@@ -316,8 +319,6 @@ module suitra_logic
   // ----------------------------------------------------------------------
   // Lock, monitor and N_CNT
   // ----------------------------------------------------------------------
-
-  logic [15:0] tap8_count;
 
   suitra_tap8_count tap8_counter (
     .tap8_clk   (tap8_clk),

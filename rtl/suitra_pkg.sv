@@ -34,8 +34,8 @@ package suitra_pkg;
   localparam logic [7:0] RESET_KP          = 8'd208;  // 0.070 LSB at coarse 2
   localparam logic [7:0] RESET_KI          = 8'd104;  // K_P / 128
   localparam logic [3:0] RESET_GEAR_LENGTH = 4'd1;    // 16 cycles a gear
-  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd5;    // K_P x32 and K_I x128
-  localparam logic [3:0] RESET_SETTLE      = 4'd12;
+  localparam logic [2:0] RESET_FIRST_GEAR  = 3'd7;    // K_P x128 and K_I x1024
+  localparam logic [3:0] RESET_SETTLE      = 4'd8;     // 160 ns, 3 FLL lags at slow
   localparam logic [7:0] RESET_POWER_WAIT  = 8'd150;  // 3 us for bias and FLL
   localparam logic [8:0] RESET_HOP         = 9'd240;  // C_u / c_f by design
   localparam logic [4:0] RESET_COARSE      = 5'd16;
@@ -54,10 +54,10 @@ package suitra_pkg;
   localparam int HOP_COUNT_LONG   = 32;
   localparam int HOP_LONG_BITS    = 2;
   localparam int HOP_WINDOW_BITS  = 7;     // hop sizes of nominal -64 to +63
-  localparam int TRIM_GEAR        = 4;
+  localparam int TRIM_GEAR        = 5;
   localparam int TRIM_FREEZE      = 12;    // FLL settling after a trim change
-  localparam int TRIM_RESTART     = 1;     // counter restarted at a trim change
-  localparam int GEAR_REVERSALS   = 4;     // bb reversals a gear needs to end
+  localparam int TRIM_RESTART     = 0;     // counter runs through a trim change
+  localparam int GEAR_REVERSALS   = 3;     // bb reversals a gear needs to end
   localparam int NCNT_CYCLES      = 512;
   localparam int LOCK_CYCLES      = 256;
   localparam int MONITOR_CYCLES   = 2048;

@@ -45,7 +45,9 @@ module suitra_sequencer
   input  logic [3:0] gear_length,
 
   // Loop
+  input  logic [4:0] n,
   input  logic       bb_sample,
+  input  logic [15:0] tap8_count,
   input  logic [RUN_BITS-1:0] run_length,
   input  logic [6:0] run_limit,
   input  logic [8:0] fine_integer,
@@ -107,8 +109,22 @@ module suitra_sequencer
   // Decisions
   // ----------------------------------------------------------------------
 
-  // bb high after a count means the DCO is slow, so the bit under test
-  // adds too much capacitance and is cleared.
+  // A slow DCO keeps the bit under test out. The tap8 count over the
+  // window decides where it differs from 32 N by a count or more, and bb
+  // decides only inside that count. The detector's ref flag stays up while
+  // the counter is held, so after a restart a DCO that is slightly fast
+  // can be compared with the ref edge before its own and read slow for
+  // the whole window.
+  logic [15:0] window_start;
+  logic [15:0] window_count;
+  logic [15:0] window_expected;
+  logic        slow;
+
+  assign window_count    = tap8_count - window_start;
+  assign window_expected = (16'(measure_cycles) * 16'(n)) >> 3;
+  assign slow            = (window_count < window_expected)
+                        || (window_count == window_expected && bb_sample);
+
   logic [8:0] bit_mask;
   logic [8:0] bit_below;
   logic [4:0] coarse_kept;
@@ -124,9 +140,9 @@ module suitra_sequencer
 
   assign bit_mask    = 9'd1 << bit_index;
   assign bit_below   = bit_mask >> 1;
-  assign coarse_kept = bb_sample ? coarse & ~bit_mask[4:0] : coarse;
-  assign fine_kept   = bb_sample ? start_fine & ~bit_mask : start_fine;
-  assign offset_kept = bb_sample ? hop_offset & ~bit_mask : hop_offset;
+  assign coarse_kept = slow ? coarse & ~bit_mask[4:0] : coarse;
+  assign fine_kept   = slow ? start_fine & ~bit_mask : start_fine;
+  assign offset_kept = slow ? hop_offset & ~bit_mask : hop_offset;
   assign meets       = polarity ? noise_count <= nref : noise_count >= nref;
 
   // Adjacent band of the hop search and its window
@@ -238,6 +254,7 @@ module suitra_sequencer
       saved_coarse <= 5'd0;
       saved_fine   <= 9'd0;
       fine_load    <= 1'b0;
+      window_start <= 16'd0;
     end else if (!enable || hold || restart_request || state == SEQ_OFF || state == SEQ_HOLD) begin
       // Off, held or starting again: codes from the registers
       state        <= (!enable) ? SEQ_OFF : hold ? SEQ_HOLD : SEQ_POWER;
@@ -322,15 +339,16 @@ module suitra_sequencer
             end
           end
 
-          // Steps 2 and 3: successive approximation, each decision from bb
-          // after a settle with the counter held and a count
+          // Steps 2 and 3: successive approximation, each decision from the
+          // tap8 count and bb after a settle with the counter held
           SEQ_COARSE, SEQ_FINE, SEQ_HOP: begin
             step_count <= step_count + 10'd1;
             if (settling) begin
               if (step_count == 10'(settle_cycles - 4'd1)) begin
-                settling   <= 1'b0;
-                restart    <= 1'b0;
-                step_count <= 10'd0;
+                settling     <= 1'b0;
+                restart      <= 1'b0;
+                step_count   <= 10'd0;
+                window_start <= tap8_count;
               end
             end else if (step_count == 10'(measure_cycles - 8'd1)) begin
               settling   <= 1'b1;
@@ -436,8 +454,9 @@ module suitra_sequencer
           end
 
           // Step 6: a trim change freezes the codes while the FLL settles,
-          // by default with the counter held so that the phase starts again
-          // from the restart offset, then re-acquires. The second change
+          // then re-acquires from TRIM_GEAR. The counter keeps running by
+          // default, because a restart costs a phase offset of up to two
+          // output periods and a stale detector flag. The second change
           // goes to a setting that the first count has already chosen, so
           // clk_out is enabled once it has re-acquired and its N_CNT is
           // counted in SEQ_READY.

@@ -28,7 +28,7 @@ module trim_freeze;
   // ----------------------------------------------------------------------
 
   // From each trim change until the freeze ends, the core's codes must not
-  // move and the counter must be held. Once lock is declared it must hold
+  // move, and the counter keeps running unless TRIM_RESTART holds it. Once lock is declared it must hold
   // to the end, and N_CNT must count only in the tracking gear.
   logic [3:0]  trim_last;
   logic [13:0] frozen_code;
@@ -47,8 +47,8 @@ module trim_freeze;
   always @(trim) begin
     if (rst_n && trim !== trim_last && dut.state == SEQ_TRIM) begin
       trim_changes = trim_changes + 1;
-      if (!restart)
-        fail("trim changed with the counter running");
+      if (restart !== (TRIM_RESTART != 0))
+        fail($sformatf("trim changed with restart at %b", restart));
       #0.1;
       freezing    = 1'b1;
       frozen_code = {coarse, fine};
