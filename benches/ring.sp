@@ -47,9 +47,10 @@ save osc i(vring)
 * ------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------
-* Every run keeps 100 time steps a period of its expected frequency, and a
-* grid point is accepted at 80 or more. At 100 the frequency, pushing and
-* gain at 800 and 400 MHz match a run at 400 steps a period to 0.05%.
+* Every run takes 100 time steps a period of its expected frequency. At
+* 100 steps the frequency at 800 and 400 MHz reads 0.034% below a run at
+* 400 steps a period, and pushing and gain agree within 0.2%. The error
+* grows as the square of the step, so no run is accepted below 90 steps.
 let half      = vsupply/2
 let spanlow   = 0.15
 let spanhigh  = vsupply - 0.15
@@ -79,6 +80,7 @@ let selop[1]  = 0
 let fa      = 0
 let fb      = 0
 let npts    = 0
+let simtime = 0
 let flow    = 1e6
 let fhigh   = 0
 let failed  = 0
@@ -179,6 +181,7 @@ while job < 30
       let tlen = tsettle + 9*plong
       let tstep = pest/steps
       tran $&tstep $&tlen 0 $&tstep
+      let simtime = simtime + tlen
       let fb = 0
       let fa = 0
       let pone = -1
@@ -201,7 +204,7 @@ while job < 30
       let npts = length(time)
       destroy all
 
-      * A run counts once its two windows agree and it ran at 80 or more
+      * A run counts once its two windows agree and it ran at 90 or more
       * steps a period. Otherwise it reruns at the step its last window
       * asks for, with three times the settling time if the windows
       * differed, three runs at most.
@@ -209,7 +212,7 @@ while job < 30
         let perstep = 1/(fb*tstep)
         let drift = abs(fa - fb)/fb
         echo try $&tries points $&npts steps a period $&perstep drift $&drift
-        if drift < gridtol & perstep > 0.8*steps
+        if drift < gridtol & perstep > 0.9*steps
           let fpt = fb
           break
         end
@@ -318,6 +321,7 @@ while op < 2
     let iavg = 0
     let tstep = per/steps
     tran $&tstep $&t4 0 $&tstep
+    let simtime = simtime + t4
 
     let rb = 1 + m
     let re = 1 + 2*m
@@ -385,6 +389,8 @@ if failed > 0
 end
 echo f_low_mhz = $&flow
 echo f_high_mhz = $&fhigh
+let simns = simtime*1e9
+echo simulated $&simns ns in all runs
 let fzero = frail[0]
 let ftop = frail[1]
 echo f_vctl0_mhz = $&fzero
