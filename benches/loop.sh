@@ -2,17 +2,19 @@
 # ------------------------------------------------------------------------
 # loop.sh  Closed loop on transistors, settling run and model
 # ------------------------------------------------------------------------
-# A settled run of the whole transistor loop does not fit in 30 CPU-minutes
-# a corner, so the specification's two runs serve, after a preset run.
-# Each figure names its run:
-#   preset_*     transistor DCO alone at the preset code, dsm low and high
-#   settle_*     settling run: behavioural oscillator and dividers fitted to
-#                the preset run, behavioural detector, the real logic
-#   transistor_* the whole transistor analog top with the logic, started in
-#                lock and in the tracking gear, for a phase step
-#   model_*      the C++ model with the corner's parameters, same step
-# The first argument is the corner's model parameter file. Without it the
-# preset starts from the model's design values and no model run is made.
+# A settled run of the whole transistor loop costs over 30 CPU-minutes a
+# corner, so the specification's two runs serve, after a preset run. Each
+# figure names its run:
+#   preset_*      transistor DCO alone at the preset code, dsm low and high
+#   settle_*      settling run: behavioural oscillator and dividers fitted to
+#                 the preset run, behavioural detector, the real logic
+#   lock_cycles   settling run
+#   transistor_*  whole transistor analog top with the logic, started in
+#                 lock and in the tracking gear, for a phase step
+#   power_mw      transistor run, analog top alone
+#   model_*       C++ model with the corner's parameters, same phase step
+# The argument is the corner's model parameter file. Without it the preset
+# starts from the model's design values and the model is not run.
 set -eu
 
 root=$(pwd)
@@ -176,10 +178,7 @@ while :; do
         printf 'vdsm dsms 0 pwl(0 0 %sn 0 %sn %s)\nrdsm dsms dsm 1k\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
         printf 'xdco'; for port in $dco_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' dco'
         cat <<EOF
-* The operating point does not start the bias, so the reservoirs and the
-* mirror start at their design values of V_R and the mirror voltage.
 .ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
-.ic v(xdco.err_n)=0.72
 
 * next stages
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -192,9 +191,10 @@ xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .control
 set num_threads=1
 option method=trap
-* A 2 ns power-up stands in for the operating point, which the ring
-* does not have.
-optran 1 1 1 10p 2n 0
+* The operating point of the whole DCO does not converge, so the run starts
+* from the .ic values alone, and a 1 Gohm shunt on every node lets that
+* initial solution converge with the dividers' dynamic nodes.
+option rshunt=1e9
 tran 5n ${window_end}n 0 20p
 set wr_singlescale
 set wr_vecnames
@@ -226,9 +226,9 @@ EOF
         > preset_halves.figures || fail "no tap8 frequency in the preset run's half windows"
     drift=$(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_1 =/ {b = $3} /^freq_mhz_3 =/ {c = $3} /^freq_mhz_4 =/ {d = $3}
         END { da = 1e6 * (a / b - 1); dc = 1e6 * (c / d - 1)
-              if (da < 0) da = -da; if (dc < 0) dc = -dc; printf "%.1f", da > dc ? da : dc }' preset_halves.figures)
+              if (da < 0) da = -da; if (dc < 0) dc = -dc; printf "%.1f", (da > dc) ? da : dc }' preset_halves.figures)
     echo "preset_drift_ppm = $drift" >&2
-    awk -v d="$drift" -v limit="$drift_ppm" 'BEGIN { exit !(d < limit) }' \
+    awk -v d="$drift" -v limit="$drift_ppm" 'BEGIN { exit !(d != "" && d + 0 < limit) }' \
         || fail "the DCO has not settled in the preset run's windows ($drift ppm between halves)"
     awk -v a="$period_low" -v b="$period_high" 'BEGIN { exit !(b > a) }' \
         || fail "the dsm bit does not slow the DCO ($period_low ps low, $period_high ps high)"
@@ -604,12 +604,19 @@ fi
 # ------------------------------------------------------------------------
 # Model on the same phase step
 # ------------------------------------------------------------------------
-if [ -n "$params" ] && [ -x "$model" ] && "$model" step --help > /dev/null 2>&1; then
-    "$model" step --params "$params" --n "$n" --coarse "$coarse" --fine "$fine" \
-        --fraction "$fraction" --lead_ps "$step_ps" --cycles "$cycles" --csv model_phase.csv \
-        > model.log 2>&1 || fail "model step run failed (see model.log)"
+# The model locks from a cold start and then moves its reference edges, so
+# a reference P ps early matches the transistor run's lead of P ps. Both
+# runs are noiseless. The comparison is the rms difference of the phase
+# error over the first cycles after the step, in percent of the transistor
+# run's first phase error.
+if [ -n "$params" ]; then
+    [ -x "$model" ] || fail "$model is not built (run make all)"
+    "$model" step --params "$params" --n "$n" --step-ps "-$step_ps" --noiseless \
+        > model_step.txt 2> model.log || fail "model step run failed (see model.log)"
+    { echo "cycle,phase_error_ps"
+      awk '!/^#/ && NF == 2 && $1 >= 0 { print $1 "," $2 }' model_step.txt; } > model_phase.csv
     "$meas" compare --model model_phase.csv --transistor transistor_phase.csv --cycles "$cycles" \
         || fail "model comparison failed"
 else
-    echo "loop: no model step run, so model_error_pct is not measured" >&2
+    echo "loop: no parameter file, so the model is not run and model_error_pct is not measured" >&2
 fi
