@@ -29,13 +29,15 @@ done
 # ------------------------------------------------------------------------
 first_ns=300                      # .ic state to the first settled window
 segment_ns=200                    # one code step, settling and window
+supply_ns=400                     # supply step, settling and window
 control_guess=0.57                # vctl at the start, near its 800 MHz value
 units=2                           # trim 0011
 output_hz=800e6
 
-# The FLL rings for about 200 ns after a code step and the DCO costs about
-# 35 CPU-minutes a simulated microsecond, so one fine and one coarse bit
-# are run and the others are scaled from them by their cell counts.
+# The FLL rings at about 10 MHz for 200 ns after a code step, and longer
+# after a supply step, and the DCO costs about 38 CPU-minutes a simulated
+# microsecond. So one fine and one coarse bit are run and the others are
+# scaled from them by their cell counts.
 bits=fine8,coarse0
 kicks=30                          # charge kicks through one ring cycle
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
@@ -104,12 +106,12 @@ step() {
 deck predict
 spice predict
 step plan plan --predict predict.log --vdd "$vdd" --schedule schedule.txt --sources codes.inc \
-    --first-ns "$first_ns" --segment-ns "$segment_ns" --bits "$bits"
+    --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns "$supply_ns" --bits "$bits"
 
 deck dco_steps STOP="$(value dco_stop_s plan.figures)" CONTROL_GUESS="$control_guess"
 spice dco_steps
-step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd"
-control=$(value dco_base_control_v dco.figures)
+step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)'
+control=$(value dco_control_800mhz_v dco.figures)
 
 # ------------------------------------------------------------------------
 # Ring: pushing, impulse sensitivity and device noise

@@ -139,7 +139,7 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
             last = toggled;
         }
     }
-    add("supply", last, options.segment_s, vdd_v * (1.0 + options.supply_step));
+    add("supply", last, options.supply_s, vdd_v * (1.0 + options.supply_step));
     return schedule;
 }
 
@@ -231,30 +231,31 @@ void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v)
 StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
                       double period_before_s, double period_after_s)
 {
-    // Pair periods cancel the fb load on every second tap8 period.
+    // Single tap8 periods are used, because the FLL can cross most of a
+    // step within two of them; the fb load on every second period is small
+    // against a code step. Only the rise up to its first pass of 95% is
+    // fitted, since the FLL can overshoot and ring after it.
     const std::vector<double> after = edges_between(edges, step_s, end_s);
     const double span = period_after_s - period_before_s;
     if (std::fabs(span) <= 0.0)
         throw Error("code step with no period change");
 
-    // Only the rise up to its first pass of 90% is fitted; the FLL can
-    // overshoot and ring after it.
     std::vector<double> mid, level, width;
-    double peak = 0.0;
+    double peak  = 0.0;
     bool   risen = false;
-    for (std::size_t k = 0; k + 2 < after.size(); ++k) {
-        const double pair = 0.5 * (after[k + 2] - after[k]);
-        const double y    = (pair - period_before_s) / span;
-        peak = std::max(peak, y);
-        risen = risen || y >= 0.9;
-        if (!risen && y > 0.1) {
-            mid.push_back(0.5 * (after[k] + after[k + 2]));
+    for (std::size_t k = 0; k + 1 < after.size(); ++k) {
+        const double period = after[k + 1] - after[k];
+        const double y      = (period - period_before_s) / span;
+        peak  = std::max(peak, y);
+        risen = risen || y >= 0.95;
+        if (!risen && y > 0.05) {
+            mid.push_back(0.5 * (after[k] + after[k + 1]));
             level.push_back(std::log(1.0 - y));
-            width.push_back(after[k + 2] - after[k]);
+            width.push_back(period);
         }
     }
-    if (mid.size() < 3)
-        throw Error("fewer than three pair periods inside 10% to 90% of the code step");
+    if (mid.size() < 2)
+        throw Error("fewer than two tap8 periods inside 5% to 95% of the code step");
 
     // slope of log(1 - y) against time
     const double n = static_cast<double>(mid.size());
@@ -273,7 +274,7 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
     StepResponse response;
     response.lag_s = -sxx / sxy;
 
-    // A pair period averages the exponential over its width w, which scales
+    // A period averages the exponential over its width w, which scales
     // it by (2 tau / w) sinh(w / 2 tau). The start time is solved with that.
     double start = 0.0;
     for (std::size_t k = 0; k < mid.size(); ++k) {
@@ -291,7 +292,8 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
 // ------------------------------------------------------------------------
 
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
-               const std::string& control_column, double threshold_v, const SettleRule& rule)
+               const std::string& control_column, double threshold_v, const SettleRule& rule,
+               double target_hz)
 {
     const std::vector<double> edges = rising_edges(table.time, table.column(tap_column), threshold_v);
     const std::vector<double>& control = table.column(control_column);
@@ -300,15 +302,24 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     if (rule.window_cycles < 4 || rule.window_cycles % 2 != 0)
         throw Error("the settling window must be an even count of at least four tap8 periods");
 
+    // The base has no step of its own: it is held to the tolerance of the
+    // step that follows it, since every weight is taken against it.
     DcoFit result{};
     double previous_period = 0.0;
+    std::vector<double> periods;
     for (const Segment& s : schedule.segments) {
-        SegmentResult r;
-        r.label = s.label;
-        std::vector<double> inside = edges_between(edges, s.start_s, s.end_s);
+        const std::vector<double> inside = edges_between(edges, s.start_s, s.end_s);
         if (inside.size() < rule.window_cycles + 1)
             throw Error("segment " + s.label + ": the oscillator gives fewer than " +
                         std::to_string(rule.window_cycles) + " tap8 periods");
+        periods.push_back((inside.back() - inside[inside.size() - 1 - rule.window_cycles]) /
+                          static_cast<double>(rule.window_cycles * divide_tap));
+    }
+    for (std::size_t k = 0; k < schedule.segments.size(); ++k) {
+        const Segment& s = schedule.segments[k];
+        SegmentResult r;
+        r.label = s.label;
+        const std::vector<double> inside = edges_between(edges, s.start_s, s.end_s);
         const std::size_t last = inside.size() - 1;
         const double      from = inside[last - rule.window_cycles];
         r.period_s = (inside[last] - from) / static_cast<double>(rule.window_cycles * divide_tap);
@@ -317,7 +328,9 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         r.drift_s   = std::fabs(pair_last - pair_prev) / (2.0 * divide_tap);
         r.control_v = mean_between(table.time, control, from, inside[last]);
 
-        const double step = previous_period > 0.0 ? std::fabs(r.period_s - previous_period) : 0.0;
+        double step = previous_period > 0.0 ? std::fabs(r.period_s - previous_period) : 0.0;
+        if (k == 0 && periods.size() > 1)
+            step = std::fabs(periods[1] - periods[0]);
         r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor_s);
         if (!r.settled)
             throw Error("segment " + s.label + " did not settle: drift " +
@@ -345,6 +358,37 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     const SegmentResult* base = find("base");
     const Code base_code      = schedule.segments.front().code;
     result.base_control_v     = base->control_v;
+
+    // supply residue with codes frozen, in fractional frequency per volt
+    const Segment& supply_segment = segment_of("supply");
+    const SegmentResult* supply   = find("supply");
+    const SegmentResult* before   = &result.segments[result.segments.size() - 2];
+    const Segment& before_segment = schedule.segments[schedule.segments.size() - 2];
+    const double dv = supply_segment.vdd_v - before_segment.vdd_v;
+    if (dv == 0.0)
+        throw Error("the supply segment has no supply step");
+    result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
+    result.bits_run      = schedule.segments.size() > 2;
+
+    // control against frequency over the segments at the nominal supply,
+    // a least-squares line taken to the target
+    double n = 0, mf = 0, mc = 0;
+    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+        mf += 1.0 / result.segments[k].period_s;
+        mc += result.segments[k].control_v;
+        n += 1;
+    }
+    mf /= n;
+    mc /= n;
+    double sfc = 0, sff = 0;
+    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+        const double df = 1.0 / result.segments[k].period_s - mf;
+        sfc += df * (result.segments[k].control_v - mc);
+        sff += df * df;
+    }
+    result.target_control_v = sff > 0 ? mc + sfc / sff * (target_hz - mf) : mc;
+    if (!result.bits_run)
+        return result;
 
     // bit weights, each against the base
     auto weight = [&](const std::string& label, bool& measured) {
@@ -389,19 +433,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         if (base_code.coarse >> bit & 1)
             result.period_base_s -= result.coarse_bit_s[bit];
 
-    // supply residue with codes frozen, in fractional frequency per volt
-    const Segment& supply_segment = segment_of("supply");
-    const SegmentResult* supply   = find("supply");
-    const SegmentResult* before   = &result.segments[result.segments.size() - 2];
-    const Segment& before_segment = schedule.segments[schedule.segments.size() - 2];
-    const double dv = supply_segment.vdd_v - before_segment.vdd_v;
-    if (dv == 0.0)
-        throw Error("the supply segment has no supply step");
-    result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
-
     // step response of the first code step after the base
-    if (schedule.segments.size() < 3)
-        throw Error("no code step to fit the FLL response to");
     const Segment& first_step = schedule.segments[1];
     result.step_label         = first_step.label;
     result.step = fit_step(edges, first_step.start_s, first_step.end_s,

@@ -58,6 +58,7 @@ int rsel_for(double frequency_hz);
 struct PlanOptions {
     double first_s     = 150e-9;   // from the initial state to the first window
     double segment_s   = 80e-9;
+    double supply_s    = 80e-9;
     double supply_step = 0.05;     // fraction of vdd in the last segment
     double target_hz   = 800e6;
     double low_hz      = 400e6;
@@ -111,12 +112,16 @@ struct DcoFit {
     std::string                step_label;
     double                     residue_per_v;
     double                     base_control_v;
+    bool                       bits_run;       // false: base and supply only
+    double                     target_control_v;   // control at the target, from the code segments
 };
 
 // Output period = tap8 period / 8. A segment that does not settle, a
-// stopped oscillator or a control at a rail throws.
+// stopped oscillator or a control at a rail throws. A schedule of base and
+// supply alone gives the residue only.
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
-               const std::string& control_column, double threshold_v, const SettleRule& rule);
+               const std::string& control_column, double threshold_v, const SettleRule& rule,
+               double target_hz = 800e6);
 
 // First-order response with dead time fitted to pair periods after a step
 StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,

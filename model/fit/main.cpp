@@ -25,7 +25,7 @@ namespace {
 const char* usage =
     "usage: suitra_fit COMMAND [--option value]...\n"
     "  plan      --predict LOG --vdd V --schedule FILE --sources FILE\n"
-    "            [--first-ns N --segment-ns N --bits LABEL,...]\n"
+    "            [--first-ns N --segment-ns N --supply-ns N --bits LABEL,...]\n"
     "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL --tolerance F]\n"
     "  pushing   --wave FILE --osc SIGNAL --vdd V --windows END:STEP,... [--cycles N]\n"
     "  kick-plan --frequency F --count N --charge C\n"
@@ -121,6 +121,7 @@ int plan(const Arguments& a)
     PlanOptions options;
     options.first_s   = a.number("first-ns", options.first_s * 1e9) * 1e-9;
     options.segment_s = a.number("segment-ns", options.segment_s * 1e9) * 1e-9;
+    options.supply_s  = a.number("supply-ns", options.supply_s * 1e9) * 1e-9;
     options.bits      = split(a.text("bits", ""), ',');
     const double vdd  = a.number("vdd");
 
@@ -147,6 +148,12 @@ int dco(const Arguments& a)
         std::cout << "# segment " << std::left << std::setw(8) << s.label << " period "
                   << std::setprecision(8) << s.period_s << " s, drift " << s.drift_s
                   << " s, control " << s.control_v << " V\n";
+    print("fll_residue_per_v", result.residue_per_v);
+    print("dco_base_period_s", result.segments.front().period_s);
+    print("dco_base_control_v", result.base_control_v);
+    print("dco_control_800mhz_v", result.target_control_v);
+    if (!result.bits_run)
+        return 0;
     print("period_base_s", result.period_base_s);
     for (int bit = 0; bit < 5; ++bit) {
         print("period_coarse_bit" + std::to_string(bit) + "_s", result.coarse_bit_s[bit]);
@@ -165,9 +172,6 @@ int dco(const Arguments& a)
     print("fll_lag_s", result.step.lag_s);
     print("fll_delay_s", result.step.delay_s);
     print("fll_overshoot", result.step.overshoot);
-    print("fll_residue_per_v", result.residue_per_v);
-    print("dco_base_period_s", result.segments.front().period_s);
-    print("dco_base_control_v", result.base_control_v);
     return 0;
 }
 
