@@ -84,7 +84,6 @@ let simtime = 0
 let flow    = 1e6
 let fhigh   = 0
 let failed  = 0
-let pprev   = 1/150e6
 
 * ------------------------------------------------------------------------
 * Power-up runs
@@ -236,7 +235,6 @@ while job < 30
       let ix = job - 2
       let fgrid[ix] = fpt/1e6
       if fpt > 0
-        let pprev = 1/fpt
         if fpt/1e6 < flow
           let flow = fpt/1e6
         end
