@@ -367,11 +367,14 @@ setplot const
 let f_res = 8/(r_unit*c_res*c_scale)
 
 * ------------------------------------------------------------------------
-* Codes from the FLL's law, f = f_res + 8/(R_u*C_sub)
+* Codes
 * ------------------------------------------------------------------------
+* Codes are chosen from f = 8/(R_u*C_sub). The first transistor run at the
+* typical corner read 736.8 MHz at coarse 2, fine 216, which is 0.5% above
+* that and 10% below the law with the reservoir term f_res.
 * top is 16 LSB above the 830 MHz code in the band holding 800 MHz, and
 * on is 32 LSB below top
-let c_830 = 8/(r_unit*c_scale*(830e6 - f_res))
+let c_830 = 8/(r_unit*c_scale*830e6)
 let c_top = floor((c_830 - c_fix - 16*c_fine)/c_unit)
 if c_top < 0
   let c_top = 0
@@ -385,7 +388,7 @@ if f_top > 479
 end
 
 * low is the 385 MHz code, as high in fine as its band allows
-let c_385 = 8/(r_unit*c_scale*(385e6 - f_res))
+let c_385 = 8/(r_unit*c_scale*385e6)
 let c_low = ceil((c_385 - c_fix - 511*c_fine)/c_unit)
 if c_low > 31
   let c_low = 31
@@ -418,7 +421,7 @@ let code_n = vector(n_seg)
 let code_r = vector(n_seg)
 let s = 0
 while s < n_seg
-  let f_pred = f_res + 8/(r_unit*c_scale*(c_fix + code_c[s]*c_unit + code_f[s]*c_fine))
+  let f_pred = 8/(r_unit*c_scale*(c_fix + code_c[s]*c_unit + code_f[s]*c_fine))
   let nn = floor(f_pred/50e6 + 0.5)
   if nn < 8
     let nn = 8
