@@ -341,10 +341,17 @@ module suitra_logic
     .loss       (loss)
   );
 
+  // The override enables clk_out through the searches too, when the
+  // output is off frequency by design. The monitor runs only with the
+  // sequencer ready or the codes held, so a start-up never sets mon_fail.
+  logic monitor_run;
+
+  assign monitor_run = monitor_enable && out_en && (state == SEQ_READY || state == SEQ_HOLD);
+
   suitra_monitor monitor (
     .clk           (ref_clk),
     .rst_n         (ref_rst_n),
-    .enable        (monitor_enable && out_en),
+    .enable        (monitor_run),
     .n             (n),
     .tap8_count    (tap8_count),
     .monitor_count (monitor_count),
