@@ -55,7 +55,7 @@ package suitra_pkg;
   localparam int HOP_LONG_BITS    = 2;
   localparam int HOP_WINDOW_BITS  = 7;     // hop sizes of nominal -64 to +63
   localparam int TRIM_GEAR        = 5;
-  localparam int TRIM_FREEZE      = 12;    // FLL settling after a trim change
+  localparam int TRIM_FREEZE      = 8;     // FLL settling after a trim change
   localparam int TRIM_RESTART     = 0;     // counter runs through a trim change
   localparam int GEAR_REVERSALS   = 3;     // bb reversals a gear needs to end
   localparam int NCNT_CYCLES      = 512;
