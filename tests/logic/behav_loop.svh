@@ -29,6 +29,11 @@ module behav_loop #(
   real    drift = 1.0;
   real    trim_error [4] = '{0.0, 0.0, 0.0, 0.0};
   integer flip_permille [4] = '{0, 0, 0, 0};
+
+  // With stale_flag set the detector keeps a ref edge seen during restart,
+  // as the bbpfd does, so the first fb edge after a restart is compared
+  // with it
+  logic   stale_flag = 1'b0;
   integer seed = 11;
 
   real    period_ps;
@@ -72,7 +77,8 @@ module behav_loop #(
         tap8_clk = ~tap8_clk;
       if (restart === 1'b1) begin
         divide_count = 0;
-        pfd_state    = 0;
+        if (!stale_flag)
+          pfd_state = 0;
       end else begin
         divide_count = divide_count + 1;
         if (divide_count >= n) begin
@@ -100,6 +106,8 @@ module behav_loop #(
       if (flip_permille[units(trim) == 0 ? 0 : units(trim) - 1] > 0
           && $unsigned($random(seed)) % 1000 < flip_permille[units(trim) == 0 ? 0 : units(trim) - 1])
         bb = ~bb;
+    end else if (stale_flag) begin
+      pfd_state = (pfd_state < 0) ? 0 : 1;
     end
   end
 

@@ -43,7 +43,7 @@ module search_steps;
 
   // Ideal codes for the target period at the behavioural hop
   task automatic run_case(input integer divide, input real hop, input real drift,
-                          input integer seed);
+                          input integer seed, input logic stale = 1'b0);
     real    target_c;
     integer ideal_coarse;
     real    ideal_fine;
@@ -54,6 +54,7 @@ module search_steps;
     loop.hop   = hop;
     loop.seed  = seed;
     loop.drift = drift;
+    loop.stale_flag = stale;
     target_c   = 20000.0 / divide / loop.PS_PER_C / drift;
     ideal_coarse = (target_c - loop.C_FIX - SEARCH_FINE) / hop < 0.0 ? 0
                  : $rtoi((target_c - loop.C_FIX - SEARCH_FINE) / hop);
@@ -88,6 +89,11 @@ module search_steps;
       if (dut.sequencer.band_coarse != ideal_coarse && dut.sequencer.band_coarse != ideal_coarse + 1
           && dut.sequencer.band_coarse != ideal_coarse - 1)
         fail($sformatf("N = %0d: band %0d, ideal %0d", divide, dut.sequencer.band_coarse, ideal_coarse));
+      // With the stale flag bb can read slow for a DCO fast by up to one
+      // tap8 count over the 32-cycle window, and the count decides beyond
+      if (stale && (fine_error > 3.0 || fine_error < -8.0 * target_c / (32.0 * divide) - 3.0))
+        fail($sformatf("N = %0d with the stale flag: fine %0d, ideal %0.1f", divide,
+                       dut.sequencer.band_fine, ideal_fine));
       if (total_us > 60.0)
         fail($sformatf("N = %0d: clk_out enabled at %0.2f us, over 60 us", divide, total_us));
       if (total_us > worst_us)
@@ -113,8 +119,12 @@ module search_steps;
     if (dut.sequencer.band_coarse != 5'd0 || dut.hop_size != 9'd240)
       fail($sformatf("slow corner: band %0d and hop %0d, expected 0 and the preset 240",
                      dut.sequencer.band_coarse, dut.hop_size));
+    // Detector flag kept through every restart
+    run_case(16, 240.0, 1.0, 6, 1'b1);
+    run_case(8, 240.0, 1.0, 7, 1'b1);
+
     if (failures == 0)
-      $display("PASS search_steps: five start-ups with two trim steps, one from coarse 0, clk_out at %0.2f us at most",
+      $display("PASS search_steps: seven start-ups with two trim steps, one from coarse 0 and two with the detector's stale ref flag, clk_out at %0.2f us at most",
                worst_us);
     $finish;
   end
