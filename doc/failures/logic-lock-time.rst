@@ -43,6 +43,9 @@ The attempts below were run in the model on the design parameter files with the 
    * - gears stepped down by two (rejected)
      - 57.7 us, fast N = 8
      - 6 seeds
+   * - coarse counts of 16 cycles instead of 32 (rejected, because a stale-flag misread can then reach 6% against band steps of 4% at the top codes)
+     - 52.5 us, slow N = 8, mean 48.9 us
+     - 8 seeds, 72 starts
    * - acquisition started C_sub / (32 N) codes slower for the one-sided search bias (rejected)
      - 57.1 us, typical N = 16, mean 50.8 against 50.9 us
      - 8 seeds, 72 starts
