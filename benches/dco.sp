@@ -417,8 +417,8 @@ let code_c[s_low]  = c_low
 let code_f[s_low]  = f_low
 
 * N and rsel from the predicted frequency, as the loop sets them
-let code_n = vector(n_seg)
-let code_r = vector(n_seg)
+let code_n = vector(n_seg)*0
+let code_r = vector(n_seg)*0
 let s = 0
 while s < n_seg
   let f_pred = 8/(r_unit*c_scale*(c_fix + code_c[s]*c_unit + code_f[s]*c_fine))
@@ -470,12 +470,12 @@ rusage totaltime
 * A window is good when its 16 periods end inside the segment, its two
 * halves agree within 1e-4 (a sixth of an LSB at 800 MHz) and vctl keeps
 * 50 mV from either rail, since a railed FLL leaves a steady free ring.
-let f_win = vector(n_seg)
-let v_win = vector(n_seg)
-let vr_win = vector(n_seg)
-let vs_win = vector(n_seg)
-let drift = vector(n_seg)
-let good = vector(n_seg)
+let f_win = vector(n_seg)*0
+let v_win = vector(n_seg)*0
+let vr_win = vector(n_seg)*0
+let vs_win = vector(n_seg)*0
+let drift = vector(n_seg)*0
+let good = vector(n_seg)*0
 let s = 0
 while s < n_seg
   let t_stop = t_end[s]
