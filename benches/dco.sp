@@ -639,24 +639,44 @@ end
 * ------------------------------------------------------------------------
 * Weights, superposition and bands
 * ------------------------------------------------------------------------
-* In x = 1/(f - f_res) each bit adds its own weight. The fine weight comes
-* from on and top, the mean coarse weight from low, and the carries and
-* mid check the sum.
+* In x = 1/(f - f_r) each bit adds its own weight. f_r stands for the
+* reservoir term 8/(R_u*C_S) of the FLL's law, and it is fitted so that
+* top, c128 and c256 lie on one line, because the first transistor run sat
+* 10% from the law with the design value. The fine weight then comes from
+* that line, the mean coarse weight from low, and on, c127, c255 and mid
+* check the sum.
 let superposition_error = 100
 let overlap_min = -100
 let f_high_mhz = 0
 let f_low_mhz = 1e5
+let f_r = 0
 let weights_ok = good[s_on] & good[s_top] & good[s_c127] & good[s_c128]
 let weights_ok = weights_ok & good[s_c255] & good[s_c256] & good[s_mid] & good[s_low]
 if weights_ok
-  let x_win = 1/(f_win - f_res)
-  let w_fine = (x_win[s_on] - x_win[s_top])/32
+  let f_a = -0.5*f_win[s_c256]
+  let f_b = 0.9*f_win[s_c256]
+  let n = 0
+  while n < 40
+    let f_r = (f_a + f_b)/2
+    let x_win = 1/(f_win - f_r)
+    let bend = (x_win[s_c128] - x_win[s_top])/(128 - f_top) - (x_win[s_c256] - x_win[s_c128])/128
+    let x_win = 1/(f_win - f_a)
+    let bend_a = (x_win[s_c128] - x_win[s_top])/(128 - f_top) - (x_win[s_c256] - x_win[s_c128])/128
+    if bend*bend_a > 0
+      let f_a = f_r
+    else
+      let f_b = f_r
+    end
+    let n = n + 1
+  end
+  let x_win = 1/(f_win - f_r)
+  let w_fine = (x_win[s_c256] - x_win[s_top])/(256 - f_top)
   let x_band = x_win[s_top] - f_top*w_fine
   let w_coarse = (x_win[s_low] - f_low*w_fine - x_band)/(c_low - c_top)
   let superposition_error = 0
-  foreach k 2 3 4 5 8
+  foreach k 0 2 4 8
     let x_pred = x_band + (code_c[$k] - c_top)*w_coarse + code_f[$k]*w_fine
-    let error = 100*abs((f_res + 1/x_pred)/f_win[$k] - 1)
+    let error = 100*abs((f_r + 1/x_pred)/f_win[$k] - 1)
     if error > superposition_error
       let superposition_error = error
     end
@@ -717,6 +737,8 @@ echo "carry_127_lsb = $&carry_127_lsb"
 echo "carry_255_lsb = $&carry_255_lsb"
 echo "supply_shift_pct = $&supply_shift"
 echo "fll_residue_ppm_per_pct = $&residue_ppm"
+let f_r_mhz = f_r/1e6
+echo "reservoir_term_mhz = $&f_r_mhz"
 echo "superposition_error_pct = $&superposition_error"
 echo "overlap_min_pct = $&overlap_min"
 echo "f_high_mhz = $&f_high_mhz"
