@@ -96,7 +96,10 @@ dco_ports=$(ports_of dco "$root/spice/dco.sp")
 top_ports=$(ports_of suitra_analog "$root/spice/suitra_analog.sp")
 [ -n "$dco_ports" ] && [ -n "$top_ports" ] || fail "no dco or suitra_analog subcircuit"
 control=$(echo "$dco_ports" | tail -n 1)
-case $control in vctl|vgp) ;; *) fail "last dco port is $control, expected the ring control" ;; esac
+top_control=$(echo "$top_ports" | tail -n 1)
+for name in $control $top_control; do
+    case $name in vctl|vgp) ;; *) fail "last port $name of dco or suitra_analog is not the ring control" ;; esac
+done
 
 # Fixed lines of a DCO deck, 30 ps edges through 1 kohm
 level() { calc "$((($2 >> $1) & 1)) * $vdd"; }
@@ -501,11 +504,12 @@ echo "settle_cpu_s = $(cpu_between settle_start settle_end)"
 # ------------------------------------------------------------------------
 # Transistor loop started in lock
 # ------------------------------------------------------------------------
-# Restart falls near 40 ns on the fast reference, and the step's first
-# comparison comes about 42 ns later.
+# Restart falls near 40 ns on the fast reference. The first fb edge after
+# it came near 125 ns at the typical corner, so the step's first comparison
+# falls near 145 ns.
 cpu_mark transistor_start
 record_ns=30
-stop_ns=$((130 + 20 * cycles))
+stop_ns=$((190 + 20 * cycles))
 {
     cat <<EOF
 * Suitra closed loop on transistors
@@ -558,7 +562,7 @@ option method=trap
 tran 20p ${stop_ns}n ${record_ns}n 20p uic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v($control)
+wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v($top_control)
 .endc
 .end
 EOF
