@@ -7,6 +7,11 @@ swcap_core testbench
 
 .param tap=100e6 c4=0 c3=0 c2=0 c1=1 c0=0 f8=1
 
+* The operating point with the supplies up falls back to ngspice's
+* transient operating point, because gmin and source stepping both fail
+* on the floating s and r nodes of the two idle units. Nothing in the
+* figures depends on it, since they are read after 400 ns of clocking.
+
 * ------------------------------------------------------------------------
 * Supply, bias and its loads
 * ------------------------------------------------------------------------
