@@ -3,9 +3,9 @@ Suitra model bench: DCO bit weights, FLL step response and supply residue
 * dco_steps.sp  DCO code steps at m = 2 and N = 16
 * ------------------------------------------------------------------------
 * The run starts from the state that the dco bench reaches from its supply
-* ramp at every corner: V_R up, the enabled reservoirs at V_R and the
-* mirror balanced. An .ic of that state stands in for the 3 us start, and
-* the first segment is long enough for vctl to settle from its guess.
+* ramp at every corner: V_R up at 0.40 V and the enabled reservoirs at V_R.
+* An .ic of that state stands in for the 3 us start, and the first segment
+* is long enough for vctl to settle from its guess.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/dco.sp
@@ -26,9 +26,7 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
 + lo lo hi hi hi lo lo lo lo lo osc fb tap8 vctl dco
 
-.param vs0=0.4 ven0=0.72
-.ic v(vctl)=@CONTROL_GUESS@ v(xdco.xcore.xu0.s)={vs0} v(xdco.xcore.xu1.s)={vs0}
-.ic v(xdco.err_n)={ven0}
+.ic v(vctl)=@CONTROL_GUESS@ v(xdco.xcore.xu0.s)=0.40 v(xdco.xcore.xu1.s)=0.40
 
 * next stages: output buffer, detector and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -38,27 +36,18 @@ xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-.save v(tap8) v(vctl) v(xdco.vr) v(xdco.err_p)
+.save v(tap8) v(vctl) v(xdco.vr)
 
 .control
 set num_threads=1
 option method=trap
 
-* A 1 Gohm shunt on every node lets the operating point converge with the
-* dividers' dynamic nodes. The ring has no stable operating point, so a
-* 2 ns power-up stands in for the one that gives V_R and the mirror voltage.
+* A 1 Gohm shunt on every node lets the initial solution converge with the
+* dividers' dynamic nodes. A separate operating point of the whole DCO
+* took over 10 CPU-minutes and failed, so the transient starts from the
+* .ic values alone.
 option rshunt=1e9
-optran 1 1 1 10p 2n 0
-op
-let v_r = v(xdco.vr)
-let v_errp = v(xdco.err_p)
-echo "v_r = $&v_r"
-alterparam vs0 = $&v_r
-alterparam ven0 = $&v_errp
-reset
-
 tran 20p @STOP@ 0 20p
-rusage totaltime
 set wr_singlescale
 set wr_vecnames
 wrdata dco.txt v(tap8) v(vctl)
