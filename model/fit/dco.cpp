@@ -284,6 +284,8 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
     }
     response.delay_s   = start - step_s;
     response.overshoot = peak - 1.0;
+    if (response.delay_s < 0.0)
+        throw Error("code step response is not a first-order lag: the fit needs a negative dead time");
     return response;
 }
 
