@@ -434,6 +434,11 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     for (int bit = 0; bit < 5; ++bit)
         if (base_code.coarse >> bit & 1)
             result.period_base_s -= result.coarse_bit_s[bit];
+    for (int bit = 0; bit < 9; ++bit)
+        if (base_code.fine >> bit & 1)
+            result.period_base_s -= result.fine_bit_s[bit];
+    if (base_code.dsm)
+        result.period_base_s -= result.dsm_s;
 
     // step response of the first code step after the base
     const Segment& first_step = schedule.segments[1];

@@ -98,8 +98,9 @@ TEST_CASE(bit_weights_from_settled_segments)
     CHECK_NEAR(result.coarse_bit_s[0], 0.19 * ns, 0.1 * ps);
     CHECK_NEAR(result.coarse_bit_s[4], 16 * 0.19 * ns, 1 * ps);
 
-    // base coarse 2 holds bit 1, which the base period takes off
-    CHECK_NEAR(result.period_base_s, 1.25 * ns - 2 * 0.19 * ns, 0.2 * ps);
+    // the base (coarse 2, fine 255) holds coarse bit 1 and fine bits 0 to 7,
+    // which the base period takes off
+    CHECK_NEAR(result.period_base_s, 1.25 * ns - 2 * 0.19 * ns - 255 * 0.2 * ns / 256, 0.3 * ps);
     CHECK_NEAR(result.residue_per_v, 0.004, 2e-4);
     CHECK_NEAR(result.step.lag_s, 20 * ns, 1 * ns);
     CHECK_NEAR(result.step.delay_s, 3 * ns, 1.5 * ns);
