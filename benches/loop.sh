@@ -246,7 +246,9 @@ EOF
     attempt=$((attempt + 1))
 done
 
-# Node voltages of the DCO at the end of the run, for the transistor loop
+# Node voltages of the DCO at the end of the run, for the transistor loop.
+# The DCO's ports are nodes of the top level, so the control and the clock
+# lines are carried over by name, the control under the analog top's port.
 awk '
     /^No. Variables:/ { count = $3 }
     /^Variables:/     { reading = "names"; next }
@@ -257,7 +259,11 @@ awk '
         for (k = 0; k < count; k++)
             if (kind[k] == "voltage" && name[k] ~ /^v\(xdco\./ && name[k] !~ /#/)
                 printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
-    }' preset_state.raw > preset_state.ic
+            else if (name[k] == "v(" control ")")
+                printf ".ic v(%s)=%s\n", top_control, value[k]
+            else if (name[k] == "v(osc)" || name[k] == "v(fb)" || name[k] == "v(tap8)")
+                printf ".ic %s=%s\n", name[k], value[k]
+    }' control="$control" top_control="$top_control" preset_state.raw > preset_state.ic
 [ "$(wc -l < preset_state.ic)" -gt 50 ] || fail "no DCO state at the end of the preset run"
 cpu_mark preset_end
 
