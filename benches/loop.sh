@@ -58,7 +58,8 @@ cycles=${LOOP_CYCLES:-12}         # transistor cycles after the phase step
 settle_lag_ps=300                 # phase error of the settling run
 band_ps=20                        # lock band about the mean phase
 
-run_limit=$(awk '/RESET_RUN_LIMIT/ { sub(/.*6.d/, ""); print $1 + 0; exit }' "$root/rtl/suitra_pkg.sv")
+# The register field counts the in-lock run limit in pairs of cycles
+run_limit=$(awk '/RESET_RUN_LIMIT/ { sub(/.*6.d/, ""); print 2 * ($1 + 0); exit }' "$root/rtl/suitra_pkg.sv")
 [ -n "$run_limit" ] && [ "$run_limit" -gt 0 ] || fail "no in-lock run limit in rtl/suitra_pkg.sv"
 
 cd "$run"
