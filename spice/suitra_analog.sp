@@ -7,12 +7,12 @@
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
 + trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart
-+ bb tap8 fb osc clk_out vgp
++ bb tap8 fb osc clk_out vctl
 
 * oscillator, dividers and frequency-locked loop
 xdco vdd vss en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
-+ trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart osc fb tap8 vgp dco
++ trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 restart osc fb tap8 vctl dco
 
 * detector and output
 xpfd    vdd vss ref fb bb            bbpfd
