@@ -5,7 +5,7 @@
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(ROOT)/build
 
-.PHONY: all test check signoff pending lock-tt
+.PHONY: all test check signoff pending sweep
 all:
 
 -include $(wildcard $(ROOT)/mk/*.mk)
@@ -25,5 +25,14 @@ signoff: all
 
 check: test pending signoff
 
-lock-tt: all
-	cd $(ROOT) && signoff sim signoff/suitra.toml loop --corner tt
+# ------------------------------------------------------------------------
+# Transistor benches outside continuous integration
+# ------------------------------------------------------------------------
+
+# One bench at one corner, without mismatch samples unless SAMPLES is set
+BENCH   ?= dco
+CORNER  ?= tt
+SAMPLES ?= 0
+
+sweep: all
+	cd $(ROOT) && signoff sim sweeps/transistor.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)

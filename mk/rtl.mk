@@ -1,15 +1,14 @@
 # ------------------------------------------------------------------------
-# rtl.mk  Loop logic build, Icarus tests and behavioural loop
+# rtl.mk  Loop logic build, Icarus tests and reset test
 # ------------------------------------------------------------------------
 
 RTL_SOURCES := $(addprefix $(ROOT)/,$(shell cat $(ROOT)/rtl/files.f))
 RTL_BUILD   := $(BUILD)/rtl
 LOGIC_TESTS := $(sort $(wildcard $(ROOT)/tests/logic/*.sv))
 LOGIC_BUILD := $(BUILD)/tests/logic
-LOOP_BUILD  := $(BUILD)/loop_behav
 IVERILOG    := iverilog -g2012
 
-.PHONY: rtl test-logic logic-reset logic-lint loop-behav
+.PHONY: rtl test-logic logic-reset logic-lint
 
 RESET_IMAGE := $(LOGIC_BUILD)/reset_known.vvp
 
@@ -67,13 +66,3 @@ logic-reset: $(RESET_IMAGE)
 
 logic-lint:
 	verilator --lint-only -Wall --top-module suitra_logic $(RTL_SOURCES)
-
-# ------------------------------------------------------------------------
-# Behavioural closed loop
-# ------------------------------------------------------------------------
-
-loop-behav: rtl
-	@mkdir -p $(LOOP_BUILD)
-	@cp $(RTL_BUILD)/suitra_cosim.vvp $(LOOP_BUILD)/
-	@cd $(LOOP_BUILD) && { ngspice -b $(ROOT)/benches/loop_behav.sp > loop_behav.log 2>&1; \
-	    status=$$?; grep -E '^([a-z_0-9]+ = |error)' loop_behav.log; exit $$status; }

@@ -12,40 +12,47 @@ loop logic is SystemVerilog clocked by the reference.
            ▲ fb                                                                 │
  osc ─► div2 ─► counter ÷N ─► fb (retimed on osc)                               ▼
   ▲          └─► ÷4 ─ tap8 ─► sc_phase ─φ1,φ2─► swcap_core (4 trim units: R_u, C_SW, C_S)
- ring ◄─ vgp ◄─ fll_amp (integrator) ◄──────── error current ◄──────────────────┘
+ ring ◄─ vctl ◄─ fll_amp (integrator) ◄─────── error current ◄──────────────────┘
   └─► outbuf ─► clk_out (100 fF)          bias: beta multiplier, V_R, amplifier bias
 ```
 
 ## Results
 
-This is the first closed loop: every block is a first cut, simulated as a schematic
-(nothing is drawn yet), and the loop is closed at the typical corner. The table gives
-the main figures at the typical corner; the datasheet (doc/datasheet.rst, section 5)
-gives every figure with its corners and runs. Every transient is noiseless, so no
-figure here is random jitter.
+Every block is redesigned from the first closed loop for supply pushing, start-up,
+trim-normalised FLL gain and mismatch, and the logic now calibrates the loop from
+power-on: band search, hop learning, acquisition, lock detection, noise trim, band
+hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
+block bench meets its rows at the typical, slow and fast corners. The transistor DCO
+costs about 37 CPU-minutes a simulated microsecond, so the benches that simulate it
+(dco, fll_step, model, loop) run outside continuous integration as `make sweep`, and no
+run of them has finished yet. Every row that they hold stands in `signoff/pending`.
+
+The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
+with its corner and run.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| reference cycles held in lock at the end of the settling run | 750 | at least 20 | loop bench, settling run on the behavioural oscillator and dividers fitted to the transistor DCO (model) |
-| cycles with the right count and correction sign, whole transistor loop | 12 | at least 10 | loop bench, transistor run (schematic) |
-| supply power of the transistor loop near 800 MHz | 1.83 mW | at most 22 mW | loop bench, transistor run (schematic) |
-| band coverage of the transistor DCO | 327.8 to 889.7 MHz | 400 to 800 MHz | dco bench (schematic) |
-| least band overlap | 62.9% | at least 10% | dco bench (schematic) |
-| fine step against its design value | 12.9% | at most 20% | dco bench (schematic) |
+| ring supply pushing at 800 MHz, worst corner | 0.63% per 1% | at most 1% per 1% | ring bench, slow corner (schematic) |
+| bias start from enable, worst corner | 30 ns | at most 1000 ns | bias bench, fast corner (schematic) |
+| cold start to clk_out, worst of N and corners | 53.4 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
+| jitter-transfer bandwidth over N and corners | 0.89 to 1.22 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
+| integrated jitter at 800 MHz, typical corner | 6.7 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
+| failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
+| unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
-The loop and dco figures come from `signoff run signoff/suitra.toml` as continuous
-integration runs it. The slow corner does not work yet, the supply-step bench, the
-loop model, the sequencer, the self-test, the layout and the logic flow are not built,
-and every such item stands in `signoff/pending` with its reason.
+The model figures come from parameter files of design values, because the model
+bench's fit from the transistors does not complete yet (the FLL's step response has a
+second, slow time constant). They are not sign-off figures.
 
 ## Use
 
-Two commands cover normal use, both from the repository's root:
+The commands below run from the repository's root.
 
 | Command | What it does |
 |---|---|
-| `make lock-tt` | builds the logic and measurements, then runs the closed transistor loop at the typical corner and prints its figures |
-| `make check` | runs the C++ measurement tests, the logic tests, prints the open items, then runs the whole sign-off |
+| `make all` | builds the logic images, the loop model with the Verilated logic, the fit tool and the measurements |
+| `make check` | runs the C++, model and logic tests, prints the open items, then runs the whole sign-off |
+| `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_step, model or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
 
 `make check` is the test command that continuous integration runs (`.ci/run`).
 
@@ -58,17 +65,20 @@ The project needs the tools below on the PATH and the IHP SG13G2 PDK under
 |---|---|
 | `signoff` | the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | transistor benches, with d_cosim for the logic |
-| Icarus Verilog 13 | logic tests and the co-simulated logic |
-| g++ and make | the C++ waveform measurements |
+| Icarus Verilog 13 | logic tests, the reset test and the co-simulated logic |
+| Verilator 5 | the loop model around the logic |
+| g++ and make | the loop model, the fit tool and the C++ waveform measurements |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the assembly levels `dco` and `suitra_analog` |
-| `benches/` | ngspice testbenches, the loop command bench and the co-simulation wrapper |
+| `benches/` | ngspice testbenches, the command benches (logic, model, loop) and the co-simulation wrapper |
 | `rtl/` | synthesisable SystemVerilog of the loop logic |
 | `meas/` | C++ waveform measurements used by the benches |
-| `tests/` | C++ and logic tests, with the inputs they read in `tests/cases/` |
+| `model/` | event-driven C++ loop model around the Verilated logic, and the fit tool in `model/fit/` |
+| `tests/` | measurement, fit, model and logic tests, with the inputs they read in `tests/cases/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the open items |
+| `sweeps/` | configuration of the transistor benches run outside continuous integration |
 | `doc/` | datasheet, design review table and design failure notes |
