@@ -27,17 +27,20 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - Ring 1% fast drove the integrator output up, which on vgn sped the ring further
        and held the FLL at a rail
      - serious
-     - The integrator drives vgp, which slows the ring as it rises, and vgn follows by a
-       replica in the ring. The FLL starts from a preset control voltage.
-     - dco bench, figure ``dco.fll_sign`` (a one-code step that adds capacitance must
-       lower the frequency and raise vgp)
+     - The integrator drives the control that slows the ring. Since the ring's
+       control became vctl, which speeds it as it rises, a bank that draws too much
+       charge pulls vctl down.
+     - dco bench row ``dco_fll_sign``, which runs outside the sign-off (right sign in
+       a development run at the typical corner)
    * - 2
      - Detector gain taken as 0.40/sigma instead of sqrt(2/pi)/sigma gave 6.4 dB of
        peaking at 3.9 MHz
      - serious
      - K_P*beta*T_ref = 0.8 ps, K_I = K_P/128, latency at most 3 cycles, FLL crossover at
        least 3 MHz, final gains set by the model
-     - not yet covered: the loop model that sets and checks the gains is not built
+     - gains set in the loop model (K_P 208, K_I 104), bandwidth 0.89 to 1.22 MHz and
+       peaking at most 0.90 dB on the design parameter files; the fitted model bench
+       runs outside the sign-off
    * - 3
      - Codes latched from ref into tap8 without synchronisation, so a 255 to 256 carry
        could be half captured for one tap period (2 ns of phase)
@@ -51,32 +54,33 @@ marked "not yet covered" and stands in the sign-off's pending list.
        400 MHz was lost at the fast corner and a trim step moved 1.5%
      - serious
      - C_S inside each trim unit, bank sized with k at both ends
-     - swcap_core bench (k at two codes), dco bench (frequency against code)
+     - swcap_core bench (k at two codes); the dco bench (frequency against code) runs
+       outside the sign-off
    * - 5
      - Reservoir pole and tap8 hold left the FLL without phase margin at the fast corner,
        N = 8, m = 1
      - serious
      - Reservoir pole 5x above the crossover, alpha scaled as 1/m, crossover 3 to 10 MHz
        with 45 degrees at every corner
-     - partly: FLL settling after a one-code step measured at the typical corner by the
-       dco bench (figure ``dco.settle_ns``); margin at the slow and fast corners not yet
-       covered
+     - partly: the ``fll_step`` bench (overshoot at m = 1 to 4, fast corner) runs
+       outside the sign-off and no run of it has finished
    * - 6
      - Coarse search at mid fine could not reach 700 to 800 MHz at the slow corner and
        raised cal_fail on a good part
      - serious
      - Fine search in an end band, cal_fail only when it also ends at an end code
-     - not yet covered: the band search is not built
+     - logic tests ``search_steps`` and ``cal_fail``, logic bench case
+       ``calibration_fails``
    * - 7
      - Noise trim changed m inside a locked loop and lost lock
      - serious
      - Each trim change freezes the codes, masks loss of lock and re-acquires
-     - not yet covered: the noise trim is not built
+     - logic test ``trim_freeze``, logic bench case ``trim_change_in_lock``
    * - 8
      - Lock test by runs of bb almost never passed and dropped lock falsely
      - serious
-     - Lock from integrator movement (see also case 1 of the second review)
-     - not yet covered: lock detection is not built
+     - Lock from integrator movement, since replaced by the rule of case R2.1
+     - logic test ``lock_detect``
    * - 9
      - Odd N alternated fb between div2's two edges and cut the detector gain to 0.135
      - serious
@@ -86,26 +90,29 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - Temperature drift after lock drove fine to its end and forced a re-search
      - serious
      - Band hops in tracking with a learnt hop size, clk_out held low during a search
-     - not yet covered: tracking band hops are not built
+     - logic test ``band_hop``, logic bench case ``band_hop_in_lock``; the case
+       ``temperature_ramp_cf_low`` fails and stands in the pending list
    * - 11
      - CPU time of the sign-off runs (DCO sweep 5 to 10 CPU-hours a corner)
      - serious
      - Speed measured on the first DCO and loop, bit weights with a superposition check,
        two-run substitute where a settled run exceeds 30 minutes
-     - CPU time measured on the transistor DCO (about 16 CPU-minutes a simulated
-       microsecond) and on the whole transistor loop (stopped unfinished after 54
-       CPU-minutes, short of 1.47 us), so the loop bench uses the specification's two runs
-       (datasheet, section 6)
+     - CPU time measured on the present transistor DCO (about 37 CPU-minutes a
+       simulated microsecond), so the dco, fll_step, model and loop benches run
+       outside the sign-off and their rows stand in the pending list (datasheet,
+       section 7)
    * - 12
      - Monitor latency at N = 8 reached 2146 cycles
      - moderate
      - Threshold 0.30%, worst detection 1840 cycles
-     - not yet covered: the monitor is not built
+     - logic test ``monitor_windows`` (a 1% error flagged within 1609 cycles), model
+       figures ``monitor_missed`` and ``monitor_false_flags``
    * - 13
      - Search decisions biased by the counter restart with K = 4
      - moderate
      - K = 32
-     - not yet covered: the band search is not built
+     - logic test ``search_steps``; a 16-cycle count was tried and rejected (failure
+       note on the cold start time)
    * - 14
      - Headroom of the R0 branch and mirror at 1.14 V on the slow corner
      - to check
@@ -116,8 +123,7 @@ marked "not yet covered" and stands in the sign-off's pending list.
 ===========================
 
 A second reading of the plan and the specification found the cases below. Every case
-held for the plan as written. Where the part is not built yet, its rule is written into
-the part's description in the datasheet and the case stands in the pending list.
+held for the plan as written. A case not yet covered stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -136,41 +142,186 @@ the part's description in the datasheet and the case stands in the pending list.
      - Lock from a matching tap8 count and bounded bb runs, with run limits taken from
        the modelled distribution in lock; the lock-time row checks the model's true
        frequency and phase
-     - not yet covered: lock detection is not built
+     - logic test ``lock_detect``, logic bench case ``lock_test_2pct``
    * - R2.2
      - The coarse search can leave 220 fine LSB, which acquisition at K_I*64 closes only
        in about 7,300 cycles
      - serious
      - Fine search after every coarse search, longer counts for the last bits,
        acquisition gains and times set from the remaining error, 60 us budget recomputed
-     - not yet covered: the band search is not built
+     - logic test ``search_steps``, logic bench cold starts at N = 8, 12 and 16
    * - R2.3
      - A 1% supply step needs about 3,200 cycles of integrator slew, so the locked loop
        slips cycles
      - serious
      - Raise both gains when bb runs one way longer than lock explains; test a supply
        step and a band hop with the loop closed
-     - partly: the filter returns to the first gear's gains while bb runs one way
-       (CTRL[11]) and loads the integrator at the reversal (logic test
-       ``boxcar_load``); no committed run steps the supply or hops a band with the
-       loop closed
+     - logic bench cases ``supply_step_in_lock`` and ``band_hop_in_lock``; the raised
+       gains became a K_I-only boost (finding 27)
    * - R2.4
      - With c_f 10% low the hop is 267 LSB, wider than the 128 to 384 window, so the loop
        hops between two bands
      - serious
      - Hop window 64 to 448 with hysteresis; a slow temperature ramp in the logic bench
        with c_f at its limit
-     - not yet covered: tracking band hops are not built
+     - logic bench case ``temperature_ramp_cf_low``, which fails and stands in the
+       pending list
    * - R2.5
      - A near miss in the coarse search at mid fine puts the target outside the fine
        range (fine code 583)
      - serious
      - Coarse search at fine code 128; the near-miss case in the logic bench
-     - not yet covered: the band search is not built
+     - logic bench case ``coarse_near_miss``
    * - R2.6
      - Over the whole trim, jitter moves only from 9.5 to 8.3 ps, about 5 counts of N_CNT
        against a scatter of 7
      - serious
      - Widen the R0 range or cut ring noise, lengthen the count, and choose N_REF targets
        that no single trim setting meets
-     - not yet covered: the jitter estimate and the noise trim are not built
+     - not yet covered: the noise trim is built, but its N_CNT span is not checked in
+       a fitted jitter run
+
+3 Review of the first closed loop
+=================================
+
+The first closed loop was read against the plan: its netlists, benches, logic and
+sign-off figures, with short ring runs at the slow corner and a small model of the
+tracking loop. The plan was updated for each finding below. The last column names the
+test or run that now covers the fix, or says that it is not yet covered, in which case
+the item stands in the sign-off's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A ground-referenced vgp on PMOS starve devices pushed 2.8 to 6.7% per 1% of
+       supply at fixed control, so 10 mV at 25 MHz gave about 0.5 ns peak-to-peak
+     - serious
+     - Starving control referenced to the rail that it starves, open-loop pushing at
+       most 1% per 1% at every corner
+     - ring bench, rows ``ring_pushing_800`` and ``ring_pushing_400`` at every corner
+       (worst 0.63% per 1%, slow corner)
+   * - 16
+     - With a fixed 1:1 mirror the FLL crossover grew with the trim (4.5 MHz at m = 2,
+       about 16 MHz at m = 4), and the DCO bench ran rsel 0 where N = 16 uses rsel 3
+     - serious
+     - Mirror copy or integrating capacitor sliced per trim unit, rsel taken from N in
+       the DCO bench, a small-step transient at each m at the fast corner
+     - partly: fll_amp integrates on one slice per enabled unit; the ``fll_step`` bench
+       (overshoot at m = 1 to 4, fast corner, rsel 3) runs outside the sign-off and no
+       run of it has finished
+   * - 17
+     - The slow corner did not start: the operating point failed, a 2 ns ramp stood in,
+       two idle 30 pF reservoirs held V_R down and fll_amp railed
+     - serious
+     - Stronger bias start-up, idle reservoirs held from their own unit, amplifier
+       enabled on bias good, power-on bench with no .ic at every corner
+     - partly: bias bench, rows ``bias_start`` and ``bias_vr_at_ok`` at every corner;
+       the dco bench's power-on row ``dco_start`` runs outside the sign-off (0.91 us
+       in a development run at the typical corner)
+   * - 18
+     - The DCO bench measured a one-LSB step 60 ns after it, against a settling time of
+       69 ns (typical) and over 136 ns (fast), and two mismatch samples read the wrong
+       sign
+     - serious
+     - Settle pass first, each code held five times the settling time, 16 or more tap8
+       periods a window, LSB weight from a step of 16 LSB, a failed figure when
+       unsettled
+     - not yet covered: the dco bench's row ``dco_settle`` runs outside the sign-off, and
+       its development run at the typical corner held each code only 1.4 times the
+       settling time
+   * - 19
+     - One cap_cmim line with m = 256 shares one mismatch draw, so a third of the
+       samples were non-monotonic at the 255 to 256 carry, and no carry was measured
+     - serious
+     - Each fine bit of more than 16 cells built from instances of at most 16 cells,
+       the 127/128 and 255/256 carries measured in every sample
+     - partly: the fine bits are built of 16-cell instances; the carry rows
+       ``dco_carries`` run outside the sign-off and have no finished run
+   * - 20
+     - A gain shift on bb runs of 16 tripped in lock once noise was present and started
+       a 36 to 43 ps rms limit cycle
+     - serious
+     - No gain shift in tracking, raised gains only in acquisition and after a declared
+       loss of lock, model runs with noise
+     - logic test ``boxcar_load`` (a run of 16 changes no gain), noise in every model
+       run, logic bench cases ``supply_step_in_lock`` and ``trim_change_in_lock``
+   * - 21
+     - The behavioural deck took fb's crossing at the next time point, so 16.5 ps rms
+       was reported over a true 1.9 ps
+     - serious
+     - Crossings interpolated at the threshold, mean and spread reported apart, rms
+       over the tracking gear only
+     - measurement tests in tests/meas (a crossing between two time points, mean and
+       spread apart), used by the loop bench
+   * - 22
+     - The lock count allowed 300 ppm of drift and compared signals drawn from one phase
+     - serious
+     - A locked cycle is in tracking, within 20 ps of the mean phase, under 10 ppm from
+       the phase slope over 64 cycles, with bb runs within the in-lock limit
+     - partly: the rule is built and tested in tests/meas (``test_lock``); the loop
+       bench that applies it runs outside the sign-off and its run stopped at the
+       preset check
+   * - 23
+     - The transistor run started 0.9% off and drifted 200 ps a cycle, yet read 12 of 12
+     - serious
+     - Preset measured on transistors at the preset code, start inside the lock window
+       in the tracking gear, codes recorded, only cycles whose code moves against bb
+       counted
+     - partly: the loop bench starts from a preset measured on transistors, in the
+       tracking gear, and records the codes; it runs outside the sign-off, and its one
+       transistor run started from a wrong control voltage (mended, not run again)
+   * - 24
+     - bb taken on the rising edge after its falling-edge sample, the FIFO and the FLL
+       lag made 4 to 5.5 cycles of latency at N = 16, and the latency test left out
+       the FLL
+     - serious
+     - bb taken on the falling reference edge, latency test over the whole path with
+       the FLL, gains set in the model from the measured latency
+     - logic test ``latency`` (1.0 to 1.5 cycles at N = 16) and logic bench case
+       cases ``latency_tt_n16`` and ``latency_slow_n8`` with the FLL (2.65 and 4.50
+       cycles, design parameter files)
+   * - 25
+     - The FLL crossover spread 4.4:1 from slow to fast with a PTAT V_R
+     - serious
+     - V_R's temperature rise cancelled, K_vco/f bounded on the ring bench, fast-corner
+       crossover at or below 5 MHz, gains set in the model for every corner
+     - partly: bias row ``bias_vr_drift``, ring rows ``ring_gain_800`` and
+       ``ring_gain_400`` at every corner, gains set in the model on the design
+       parameter files; the fast-corner crossover row of ``fll_step`` runs outside the
+       sign-off
+   * - 26
+     - The proportional term alone toggles about 40 ppm, so a 10 ppm rule over ten
+       cycles fails a locked loop
+     - serious
+     - 10 ppm over 64 cycles, K_P*beta plus the DSM's term over a shorter run
+     - measurement tests in tests/meas (``test_lock``: 10 ppm over 64 cycles, 60 ppm
+       over a shorter record)
+   * - 27
+     - With no gain shift in tracking, a 1% supply step left 200 to 620 ps and bb ran
+       one way for hundreds of cycles, so loss of lock was declared
+     - serious
+     - K_I alone boosted on runs far beyond the in-lock limit, FLL residue at most
+       40 ppm per 1% of supply
+     - partly: logic bench case ``supply_step_in_lock`` passes in the model; the dco
+       bench's residue row ``dco_fll_residue`` runs outside the sign-off
+   * - 28
+     - With c_f 20% low a first hop of 240 LSB left 60 LSB, a 3% step on an enabled
+       clock
+     - serious
+     - Hop size learnt in the fine search before clk_out is enabled
+     - logic test ``band_hop`` (a 300 LSB hop learnt from a preset of 240) and logic
+       bench case ``band_hop_in_lock``
+   * - 29
+     - The trim ends differed by 5 counts of N_CNT against a scatter of 7, and longer
+       counts needed 90 us
+     - serious
+     - 512 cycles a count inside a 56 us budget, unit current set for a 3 ps jitter span
+     - partly: logic test ``search_steps`` and the model's lock time against the budget
+       table; the unit current is not yet set for a 3 ps jitter span
