@@ -10,6 +10,7 @@ FIT_LIB  := $(addprefix $(FIT_OBJ)/,table.o edges.o dco.o ring.o detector.o fll.
 FIT_MAIN := $(FIT_OBJ)/main.o
 FIT_TEST := $(patsubst $(ROOT)/tests/fit/%.cpp,$(FIT_OBJ)/tests/%.o,\
                 $(wildcard $(ROOT)/tests/fit/*.cpp))
+FIT_TEST += $(FIT_OBJ)/tests/common/harness.o
 
 FIT_CASES   := $(ROOT)/tests/cases/fit
 FIT_SCRATCH := $(BUILD)/fit_tests
@@ -42,4 +43,8 @@ $(FIT_OBJ)/tests/%.o: $(ROOT)/tests/fit/%.cpp
 	@mkdir -p $(dir $@)
 	$(FIT_CXX) $(FIT_CXXFLAGS) -I$(ROOT)/model/fit -c -o $@ $<
 
--include $(wildcard $(FIT_OBJ)/*.d $(FIT_OBJ)/tests/*.d)
+$(FIT_OBJ)/tests/common/%.o: $(ROOT)/tests/common/%.cpp
+	@mkdir -p $(dir $@)
+	$(FIT_CXX) $(FIT_CXXFLAGS) -c -o $@ $<
+
+-include $(wildcard $(FIT_OBJ)/*.d $(FIT_OBJ)/tests/*.d $(FIT_OBJ)/tests/common/*.d)

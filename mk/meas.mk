@@ -10,6 +10,7 @@ MEAS_LIB  := $(addprefix $(MEAS_OBJ)/,waveform.o measure.o lock.o cli.o)
 MEAS_MAIN := $(MEAS_OBJ)/main.o
 MEAS_TEST := $(patsubst $(ROOT)/tests/meas/%.cpp,$(MEAS_OBJ)/tests/%.o,\
                  $(wildcard $(ROOT)/tests/meas/*.cpp))
+MEAS_TEST += $(MEAS_OBJ)/tests/common/harness.o
 
 # The tests read their hand-written inputs from tests/cases/meas and write
 # generated ones to a scratch folder in build.
@@ -44,4 +45,8 @@ $(MEAS_OBJ)/tests/%.o: $(ROOT)/tests/meas/%.cpp
 	@mkdir -p $(dir $@)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(ROOT)/meas -c -o $@ $<
 
--include $(wildcard $(MEAS_OBJ)/*.d $(MEAS_OBJ)/tests/*.d)
+$(MEAS_OBJ)/tests/common/%.o: $(ROOT)/tests/common/%.cpp
+	@mkdir -p $(dir $@)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -c -o $@ $<
+
+-include $(wildcard $(MEAS_OBJ)/*.d $(MEAS_OBJ)/tests/*.d $(MEAS_OBJ)/tests/common/*.d)

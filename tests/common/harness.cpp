@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// harness.cpp  Test runner of the measurement tests
+// harness.cpp  Test runner of the C++ tests
 // ------------------------------------------------------------------------
 
 #include "harness.h"
@@ -61,7 +61,7 @@ const std::string& scratch_folder()
 int main(int argc, char** argv)
 {
     if (argc != 3) {
-        std::cerr << "usage: meas_tests CASE_FOLDER SCRATCH_FOLDER\n";
+        std::cerr << "usage: " << argv[0] << " CASE_FOLDER SCRATCH_FOLDER\n";
         return 2;
     }
     harness::case_folder_path    = argv[1];
