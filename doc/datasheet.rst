@@ -837,8 +837,10 @@ free-running ÷4 (schematic, circuits of the FLL's first repaired version).
 
 The FLL settles with a tail of 125 to 170 ns, against the plan's lag of 20 to 53 ns,
 so the bench's holds of 400 ns are 1.4 settling times where five are needed, and a
-valid run of its schedule would last about 15 us. The DCO also runs about 10% below
-the law 8/(R0·C_SW) + 8/(R0·C_S) at that code.
+valid run of its schedule would last about 15 us. The tail is the FLL's own dominant
+pole with a crossover near 1.9 MHz, because the ring's K_vco/f inside the DCO is about
+1.8 per volt against the ring bench's 3.3 (failure note on the FLL's slow settling).
+The DCO also runs about 10% below the law 8/(R0·C_SW) + 8/(R0·C_S) at that code.
 
 The model bench measured, at the typical corner by hand (schematic), a period of
 1393.0 ps at coarse 2 and fine 255, fine bit 8 at 249.6 ps and coarse bit 0 at
