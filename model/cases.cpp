@@ -85,6 +85,18 @@ bool reach_lock(Session& session, const StartOptions& start, Outcome& outcome,
     return true;
 }
 
+// Shifts the base period so N times the reference falls exactly on the
+// given fine code of the preset band, at two trim units
+DcoCode place_target(Params& params, int n, int fine)
+{
+    DcoCode code = preset_code(params, n, 0b0011);
+    Random unused(0);
+    Dco dco(params, unused, false);
+    double target = 1.0 / (params.ref_hz * n);
+    params.period_base_s += target - dco.settled_period_s(DcoCode{code.coarse, fine, 0, 0b0011});
+    return code;
+}
+
 bool loss_flagged(Session& session)
 {
     return session.status() & reg::status_loss;
@@ -124,11 +136,7 @@ Outcome coarse_near_miss(Params params, std::uint64_t seed)
 {
     Outcome outcome;
     const int n = 16;
-    DcoCode code = preset_code(params, n, 0b0011);
-    Random unused(0);
-    Dco dco(params, unused, false);
-    double target = 1.0 / (params.ref_hz * n);
-    params.period_base_s += target - dco.settled_period_s(DcoCode{code.coarse, 128, 0, 0b0011});
+    DcoCode code = place_target(params, n, 128);
 
     Session session(params, seed);
     int searched_fine = -1;
@@ -191,11 +199,7 @@ Outcome band_hop(Params params, std::uint64_t seed)
 {
     Outcome outcome;
     const int n = 16;
-    DcoCode code = preset_code(params, n, 0b0011);
-    Random unused(0);
-    Dco dco(params, unused, false);
-    double target = 1.0 / (params.ref_hz * n);
-    params.period_base_s += target - dco.settled_period_s(DcoCode{code.coarse, 60, 0, 0b0011});
+    DcoCode code = place_target(params, n, 60);
 
     Session session(params, seed);
     StartOptions start = preset_start(n);
@@ -231,11 +235,8 @@ Outcome temperature_ramp(Params params, std::uint64_t seed)
     for (double& weight : params.period_fine_bit_s)
         weight *= 0.8;
     params.period_dsm_s *= 0.8;
-    DcoCode code = preset_code(params, n, 0b0011);
-    Random unused(0);
-    Dco dco(params, unused, false);
+    place_target(params, n, 90);
     double period = 1.0 / (params.ref_hz * n);
-    params.period_base_s += period - dco.settled_period_s(DcoCode{code.coarse, 90, 0, 0b0011});
 
     Session session(params, seed);
     if (!reach_lock(session, base_start(n), outcome))
