@@ -129,38 +129,47 @@ void Dco::finish_start()
     lag_s_    = params_.fll_lag_s;
 }
 
+// The proportional path takes its share of the step at once
+void Dco::move_target(double target_hz)
+{
+    if (running_)
+        fll_now_hz_ += params_.fll_jump * (target_hz - target_hz_);
+    target_hz_ = target_hz;
+}
+
 void Dco::apply_code(const DcoCode& code)
 {
     if (frozen_ && target_hz_ > 0.0)
         return;
-    code_      = code;
-    target_hz_ = 1.0 / (settled_period_s(code) * period_scale_);
-    units_     = __builtin_popcount(code.trim & 0xf);
+    code_  = code;
+    units_ = __builtin_popcount(code.trim & 0xf);
+    move_target(1.0 / (settled_period_s(code) * period_scale_));
 }
 
 void Dco::set_period_scale(double scale)
 {
     period_scale_ = scale;
     if (target_hz_ > 0.0)
-        target_hz_ = 1.0 / (settled_period_s(code_) * period_scale_);
+        move_target(1.0 / (settled_period_s(code_) * period_scale_));
 }
 
-// Settled-path frequency, first order towards the target
+// Settled-path frequency, first order towards the target after the jump
 double Dco::fll_hz(double elapsed_s) const
 {
     return target_hz_ + (fll_now_hz_ - target_hz_) * std::exp(-elapsed_s / lag_s_);
 }
 
-// Pushing goes straight through above the FLL bandwidth and leaves the
-// residue inside it
+// Pushing is corrected through the FLL's closed loop, down to the residue
+// inside its bandwidth
 double Dco::supply_fraction(double time_s) const
 {
     if (!supply_.active())
         return 0.0;
     double v = supply_.deviation_v(time_s);
     double x = supply_.lagged_v(time_s, params_.fll_lag_s);
+    double corrected = params_.fll_jump * v + (1.0 - params_.fll_jump) * x;
     return params_.pushing_open_per_v * v
-         - (params_.pushing_open_per_v - params_.fll_residue_per_v) * x;
+         - (params_.pushing_open_per_v - params_.fll_residue_per_v) * corrected;
 }
 
 double Dco::frequency_hz() const
@@ -227,8 +236,8 @@ double Dco::time_of_phase(double phase_cycles) const
     return time_ + elapsed;
 }
 
-// Draws the noise held over the cycle that starts now. Ring noise is
-// high-passed by the FLL, and the FLL's own noise low-passed.
+// Draws the noise held over the cycle that starts now. Ring noise goes
+// through 1 - T(s) of the FLL, and the FLL's own noise through T(s).
 void Dco::next_cycle()
 {
     if (!noise_ || !running_) {
@@ -249,7 +258,8 @@ void Dco::next_cycle()
     double fll = std::sqrt(fll_density / (2.0 * period)) * random_.gaussian();
     fll_lowpass_ += alpha * (fll - fll_lowpass_);
 
-    noise_fraction_ = (ring - ring_lowpass_) + fll_lowpass_;
+    double jump = params_.fll_jump;
+    noise_fraction_ = (1.0 - jump) * (ring - ring_lowpass_) + jump * fll + (1.0 - jump) * fll_lowpass_;
 }
 
 }  // namespace model

@@ -49,6 +49,11 @@ private:
     double ripple_hz_          = 0.0;
 };
 
+// The FLL is an integrator with a proportional path, so after a code step
+// from f0 to f1 at t = 0 the settled frequency is
+//   f(t) = f1 + (f0 - f1) (1 - fll_jump) exp(-t / fll_lag_s)
+// and steps superpose. The same closed loop T(s) = J + (1 - J) / (1 + s tau)
+// carries the FLL's own noise, and 1 - T(s) the ring's noise and pushing.
 class Dco {
 public:
     Dco(const Params& params, Random& random, bool noise);
@@ -82,6 +87,7 @@ public:
     bool frozen() const { return frozen_; }
 
 private:
+    void   move_target(double target_hz);
     double fll_hz(double elapsed_s) const;
     double supply_fraction(double time_s) const;
     double phase_gain(double elapsed_s) const;

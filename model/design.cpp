@@ -26,18 +26,34 @@ const double reservoir_c         = 30e-12;
 // The typical corner's 800 MHz code, coarse 2 with a fine part of 247.4
 const double operating_c = fixed_c + 2 * coarse_unit_c + 247.4 * fine_unit_c;
 
+// FLL step of the DCO's development run at the typical corner, read with
+// the power-on recovery's baseline extrapolated
+const double typical_fll_jump  = 0.28;
+const double typical_fll_lag_s = 127e-9;
+const double typical_v_r       = 0.400;
+
 struct Corner {
     const char* name;
     double      vdd_v;
     double      rc_scale;
-    double      fll_lag_s;
+    double      r_unit_scale;   // R_u against typical
+    double      v_r;            // V
+    double      c_int_scale;    // cap_cmim, wcs at slow and bcs at fast
 };
 
 const Corner corners[] = {
-    {"tt",   1.20, 1.000, 35e-9},
-    {"slow", 1.14, 1.600, 53e-9},
-    {"fast", 1.26, 0.536, 20e-9},
+    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00},
+    {"slow", 1.14, 1.600, 1.45, 0.442, 1.10},
+    {"fast", 1.26, 0.536, 0.58, 0.419, 0.90},
 };
+
+// The lag scales inversely with the FLL crossover I_unit (K_vco/f) / (2 pi C_int),
+// with I_unit = V_R / R_u and K_vco/f held at the typical corner's value
+double fll_lag_s(const Corner& corner)
+{
+    double crossover = corner.v_r / typical_v_r / (corner.r_unit_scale * corner.c_int_scale);
+    return typical_fll_lag_s / crossover;
+}
 
 void line(std::string& text, const char* format, ...) __attribute__((format(printf, 2, 3)));
 
@@ -76,10 +92,19 @@ std::string design_params(const std::string& corner_name)
     line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
     line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
     line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (section 6),", k, corner->rc_scale);
-    line(text, "# the FLL lag of section 4.1 and the FLL noise formula of section 5. The ring's");
-    line(text, "# period jitter and flicker corner and the reference jitter are assumed values,");
-    line(text, "# and the detector's resolution is the bbpfd bench's 1 ps, until the model");
-    line(text, "# bench fits them.");
+    line(text, "# and the FLL noise formula of section 5. The ring's period jitter and flicker");
+    line(text, "# corner and the reference jitter are assumed values, and the detector's");
+    line(text, "# resolution is the bbpfd bench's 1 ps, until the model bench fits them.");
+    line(text, "#");
+    line(text, "# The FLL step shape is a design estimate, not a fit. At the typical corner the");
+    line(text, "# jump of %.2f and lag of %.0f ns are read from the DCO's development step run", typical_fll_jump, typical_fll_lag_s * 1e9);
+    line(text, "# (32 LSB fine step, m = 2) with its baseline extrapolated. The slow and fast");
+    line(text, "# lags are the typical lag scaled by the FLL crossover I_unit (K_vco/f) / (2 pi");
+    line(text, "# C_int), I_unit = V_R / R_u, with R_u x1.45 (slow) and x0.58 (fast), V_R 0.442");
+    line(text, "# and 0.419 V against 0.400 V, and C_int +10%% (wcs) and -10%% (bcs). K_vco/f is");
+    line(text, "# assumed at the typical corner's in-loop value at every corner, and the jump is");
+    line(text, "# assumed at its typical value. This corner: R_u x%.2f, V_R %.3f V, C_int x%.2f.",
+         corner->r_unit_scale, corner->v_r, corner->c_int_scale);
     line(text, "%s", "");
     line(text, "corner = %s", corner->name);
     line(text, "vdd_v  = %.2f", corner->vdd_v);
@@ -99,7 +124,8 @@ std::string design_params(const std::string& corner_name)
 
     // 1%/% open loop, 40 ppm per 1% of supply settled
     line(text, "# FLL");
-    line(text, "fll_lag_s             = %.3g", corner->fll_lag_s);
+    line(text, "fll_jump              = %.2f", typical_fll_jump);
+    line(text, "fll_lag_s             = %.3g", fll_lag_s(*corner));
     line(text, "fll_delay_s           = 5e-9");
     line(text, "fll_start_s           = 3e-6");
     line(text, "pushing_open_per_v    = %.4g", 0.01 / (0.01 * corner->vdd_v));

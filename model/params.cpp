@@ -38,6 +38,7 @@ std::vector<Field> numeric_fields(Params& p)
         {"ref_hz",                      &p.ref_hz,                      true},
         {"period_base_s",               &p.period_base_s,               true},
         {"period_dsm_s",                &p.period_dsm_s,                true},
+        {"fll_jump",                    &p.fll_jump,                    false},
         {"fll_lag_s",                   &p.fll_lag_s,                   true},
         {"fll_delay_s",                 &p.fll_delay_s,                 false},
         {"fll_start_s",                 &p.fll_start_s,                 true},
@@ -124,6 +125,8 @@ Params parse_params(const std::string& text, const std::string& source)
     if (p.ring_period_jitter_s < 0 || p.bbpfd_sigma_s < 0 || p.ref_jitter_s < 0
         || p.ring_flicker_corner_hz < 0)
         throw ParamError(source + ": a noise field is negative");
+    if (p.fll_jump < 0.0 || p.fll_jump > 1.0)
+        throw ParamError(source + ": field fll_jump is not between 0 and 1");
     return p;
 }
 

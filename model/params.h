@@ -27,7 +27,9 @@ struct Params {
     double period_dsm_s;
     double trim_ratio_s_per_s[4];       // index m - 1
 
-    // FLL
+    // FLL: after the dead time a code step moves the frequency by
+    // fll_jump of the step at once, and the rest with time constant fll_lag_s
+    double fll_jump;
     double fll_lag_s;
     double fll_delay_s;
     double fll_start_s;

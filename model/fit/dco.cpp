@@ -228,64 +228,129 @@ void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v)
 // Step response
 // ------------------------------------------------------------------------
 
-StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
-                      double period_before_s, double period_after_s)
+namespace {
+
+constexpr int step_grid   = 48;   // points a side of the first search
+constexpr int step_rounds = 10;   // refinements around the best point
+constexpr int step_fine   = 9;
+
+// Mean frequency over one tap8 period, as a share of the step
+struct StepSample {
+    double from_s;
+    double to_s;
+    double share;
+};
+
+struct StepTrial {
+    double start_s;
+    double lag_s;
+    double jump;
+    double misfit;    // sum of squares
+};
+
+// The window mean of 1 - (1 - J) exp(-(t - start) / lag) after start is
+// fixed + J * per_jump, so the best jump for a start and lag is a linear fit
+StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double lag_s,
+                   std::vector<double>* errors = nullptr)
 {
-    // Single tap8 periods are used, because the FLL can cross most of a
-    // step within two of them; the fb load on every second period is small
-    // against a code step. Only the rise up to its first pass of 95% is
-    // fitted, since the FLL can overshoot and ring after it.
-    const std::vector<double> after = edges_between(edges, step_s, end_s);
-    const double span = period_after_s - period_before_s;
-    if (std::fabs(span) <= 0.0)
-        throw Error("code step with no period change");
-
-    std::vector<double> mid, level, width;
-    double peak  = 0.0;
-    bool   risen = false;
-    for (std::size_t k = 0; k + 1 < after.size(); ++k) {
-        const double period = after[k + 1] - after[k];
-        const double y      = (period - period_before_s) / span;
-        peak  = std::max(peak, y);
-        risen = risen || y >= 0.95;
-        if (!risen && y > 0.05) {
-            mid.push_back(0.5 * (after[k] + after[k + 1]));
-            level.push_back(std::log(1.0 - y));
-            width.push_back(period);
+    std::vector<double> fixed(samples.size()), per_jump(samples.size());
+    double sqq = 0.0, sqy = 0.0;
+    for (std::size_t k = 0; k < samples.size(); ++k) {
+        const StepSample& s = samples[k];
+        const double width  = s.to_s - s.from_s;
+        const double from   = std::max(s.from_s, start_s);
+        if (s.to_s > start_s) {
+            const double decay = lag_s * (std::exp(-(from - start_s) / lag_s) -
+                                          std::exp(-(s.to_s - start_s) / lag_s));
+            fixed[k]    = (s.to_s - from - decay) / width;
+            per_jump[k] = decay / width;
         }
+        sqq += per_jump[k] * per_jump[k];
+        sqy += per_jump[k] * (s.share - fixed[k]);
     }
-    if (mid.size() < 2)
-        throw Error("fewer than two tap8 periods inside 5% to 95% of the code step");
+    StepTrial trial{start_s, lag_s, sqq > 0.0 ? std::clamp(sqy / sqq, 0.0, 1.0) : 0.0, 0.0};
+    for (std::size_t k = 0; k < samples.size(); ++k) {
+        const double error = samples[k].share - fixed[k] - trial.jump * per_jump[k];
+        trial.misfit += error * error;
+        if (errors)
+            errors->push_back(error);
+    }
+    return trial;
+}
 
-    // slope of log(1 - y) against time
-    const double n = static_cast<double>(mid.size());
-    double mean_t = 0.0, mean_u = 0.0;
-    for (std::size_t k = 0; k < mid.size(); ++k) {
-        mean_t += mid[k] / n;
-        mean_u += level[k] / n;
+}  // namespace
+
+StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
+                      double period_before_s, double period_after_s, double residual_bound)
+{
+    // Each tap8 period gives the mean frequency over it exactly, so the
+    // model's response is averaged over the same windows. The first window
+    // holds the step.
+    const double step_hz = 1.0 / period_after_s - 1.0 / period_before_s;
+    if (!(std::fabs(step_hz) > 0.0))
+        throw Error("code step with no period change");
+    std::vector<double> after = edges_between(edges, step_s, end_s);
+    const auto before = std::upper_bound(edges.begin(), edges.end(), step_s);
+    if (before != edges.begin())
+        after.insert(after.begin(), *(before - 1));
+
+    std::vector<StepSample> samples;
+    double peak = 0.0;
+    for (std::size_t k = 0; k + 1 < after.size(); ++k) {
+        const double frequency = 1.0 / (after[k + 1] - after[k]);
+        const double share     = (frequency - 1.0 / period_before_s) / step_hz;
+        samples.push_back({after[k], after[k + 1], share});
+        peak = std::max(peak, share);
     }
-    double sxy = 0.0, sxx = 0.0;
-    for (std::size_t k = 0; k < mid.size(); ++k) {
-        sxy += (mid[k] - mean_t) * (level[k] - mean_u);
-        sxx += (mid[k] - mean_t) * (mid[k] - mean_t);
+    if (samples.size() < 6)
+        throw Error("fewer than six tap8 periods after the code step");
+
+    // Dead time over the first half of the record and lag from a tenth of
+    // a tap8 period to ten records on a grid, then finer grids around the
+    // best point, each spanning two steps of the last either side
+    const double record   = end_s - step_s;
+    const double shortest = std::log(0.1 * period_after_s);
+    double delay_low = 0.0, delay_high = 0.5 * record;
+    double lag_low = shortest, lag_high = std::log(10.0 * record);
+    StepTrial best{0.0, 0.0, 0.0, 1e300};
+    int points = step_grid;
+    for (int round = 0; round <= step_rounds; ++round) {
+        for (int i = 0; i < points; ++i)
+            for (int j = 0; j < points; ++j) {
+                const double delay = delay_low + (delay_high - delay_low) * i / (points - 1);
+                const double lag   = std::exp(lag_low + (lag_high - lag_low) * j / (points - 1));
+                const StepTrial trial = try_step(samples, step_s + delay, lag);
+                if (trial.misfit < best.misfit)
+                    best = trial;
+            }
+        const double delay_span = 2.0 * (delay_high - delay_low) / (points - 1);
+        const double lag_span   = 2.0 * (lag_high - lag_low) / (points - 1);
+        const double delay      = best.start_s - step_s;
+        delay_low  = std::max(0.0, delay - delay_span);
+        delay_high = std::min(record, delay + delay_span);
+        lag_low    = std::max(shortest, std::log(best.lag_s) - lag_span);
+        lag_high   = std::log(best.lag_s) + lag_span;
+        points     = step_fine;
     }
-    if (sxx <= 0.0 || sxy >= 0.0)
-        throw Error("code step response does not decay");
+
+    std::vector<double> errors;
+    try_step(samples, best.start_s, best.lag_s, &errors);
     StepResponse response;
-    response.lag_s = -sxx / sxy;
-
-    // A period averages the exponential over its width w, which scales
-    // it by (2 tau / w) sinh(w / 2 tau). The start time is solved with that.
-    double start = 0.0;
-    for (std::size_t k = 0; k < mid.size(); ++k) {
-        const double x     = width[k] / (2.0 * response.lag_s);
-        const double scale = std::log(std::sinh(x) / x);
-        start += (mid[k] + response.lag_s * (level[k] - scale)) / n;
-    }
-    response.delay_s   = start - step_s;
+    response.delay_s   = best.start_s - step_s;
+    response.jump      = best.jump;
+    response.lag_s     = best.lag_s;
+    response.residual  = std::sqrt(best.misfit / samples.size());
+    response.worst     = 0.0;
+    for (double error : errors)
+        response.worst = std::max(response.worst, std::fabs(error));
     response.overshoot = peak - 1.0;
-    if (response.delay_s < 0.0)
-        throw Error("code step response is not a first-order lag: the fit needs a negative dead time");
+    if (response.worst > residual_bound) {
+        std::ostringstream text;
+        text << "poor step fit: the jump of " << response.jump << " and lag of " << response.lag_s * 1e9
+             << " ns miss a tap8 sample by " << response.worst << " of the step (rms "
+             << response.residual << "), bound " << residual_bound;
+        throw PoorStepFit(text.str());
+    }
     return response;
 }
 

@@ -93,10 +93,26 @@ struct SegmentResult {
     bool        settled;
 };
 
+// After the dead time the FLL takes `jump` of a code step at once and the
+// rest as an exponential of time constant lag_s, in frequency
 struct StepResponse {
-    double lag_s;
     double delay_s;
+    double jump;
+    double lag_s;
+    double residual;      // rms misfit of the tap8 samples, as a fraction of the step
+    double worst;         // largest misfit of one sample, as a fraction of the step
     double overshoot;     // peak beyond the settled step, as a fraction of it
+};
+
+// A step whose fitted shape misses any tap8 sample by more than this share
+// of the step is not taken. It equals the drift that the settling rule
+// accepts at a segment's end, so a larger misfit is a shape the model does
+// not have (a second time constant or ringing).
+constexpr double step_residual_bound = 0.03;
+
+class PoorStepFit : public Error {
+public:
+    using Error::Error;
 };
 
 struct DcoFit {
@@ -123,8 +139,11 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
                const std::string& control_column, double threshold_v, const SettleRule& rule,
                double target_hz = 800e6);
 
-// First-order response with dead time fitted to pair periods after a step
+// Dead time, jump and lag fitted to the mean frequency of every tap8 period
+// from the one that holds the step to end_s. Periods are tap8 periods. A
+// sample missed by more than residual_bound throws PoorStepFit.
 StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
-                      double period_before_s, double period_after_s);
+                      double period_before_s, double period_after_s,
+                      double residual_bound = step_residual_bound);
 
 }  // namespace fit

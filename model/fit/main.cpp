@@ -169,9 +169,14 @@ int dco(const Arguments& a)
     if (!result.dsm_measured)
         std::cout << "# dsm bit taken as one fine cell, fine bit 0\n";
     std::cout << "# FLL step response fitted on the step into segment " << result.step_label << "\n";
-    print("fll_lag_s", result.step.lag_s);
     print("fll_delay_s", result.step.delay_s);
+    print("fll_jump", result.step.jump);
+    print("fll_lag_s", result.step.lag_s);
     print("fll_overshoot", result.step.overshoot);
+    print("fll_step_residual", result.step.residual);
+    print("fll_step_worst", result.step.worst);
+    std::cout << "# step misfit as a fraction of the step, rms and worst tap8 period, bound "
+              << step_residual_bound << " on the worst\n";
     return 0;
 }
 

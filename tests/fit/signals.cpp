@@ -7,6 +7,7 @@
 #include "edges.h"
 
 #include <cmath>
+#include <random>
 
 namespace signals {
 
@@ -25,6 +26,15 @@ std::vector<double> edges_of(const std::function<double(double)>& period, double
         phase += gained;
     }
     return edges;
+}
+
+// Box-Muller on mt19937_64, whose sequence the standard fixes
+void jitter(std::vector<double>& edges, double sigma, unsigned long long seed)
+{
+    std::mt19937_64 random(seed);
+    auto uniform = [&] { return ((random() >> 11) + 0.5) * 0x1.0p-53; };
+    for (double& edge : edges)
+        edge += sigma * std::sqrt(-2.0 * std::log(uniform())) * std::cos(2.0 * M_PI * uniform());
 }
 
 fit::Table clock_table(const std::vector<double>& rising, double ramp, double step, double to,

@@ -19,6 +19,9 @@ constexpr double vdd = 1.2;
 std::vector<double> edges_of(const std::function<double(double)>& period, double from, double to,
                              double step);
 
+// Moves every edge by white Gaussian noise of rms sigma, from a fixed seed
+void jitter(std::vector<double>& edges, double sigma, unsigned long long seed);
+
 // A 0 to vdd clock with linear edges of `ramp` centred on each rising edge
 // and half way to the next, sampled every `step` from 0 to `to`
 fit::Table clock_table(const std::vector<double>& rising, double ramp, double step, double to,

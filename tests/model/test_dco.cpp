@@ -23,7 +23,7 @@ void settle(Dco& dco, const DcoCode& code, const Params& p)
     dco.enable();
     dco.advance_to(p.fll_start_s);
     dco.finish_start();
-    dco.advance_to(p.fll_start_s + 2e-6);
+    dco.advance_to(p.fll_start_s + 40 * p.fll_lag_s);
 }
 
 }  // namespace
@@ -52,6 +52,7 @@ TEST_CASE(dco_noiseless_phase_after_known_time)
 TEST_CASE(dco_fll_step_follows_exponential)
 {
     Params p = design();
+    p.fll_jump = 0.0;
     Random random(1);
     Dco dco(p, random, false);
     DcoCode before{2, 200, 0, 3};
@@ -79,6 +80,45 @@ TEST_CASE(dco_fll_step_follows_exponential)
     CHECK(f_after < f_before);
 }
 
+// Jump of 0.28 and lag of 127 ns, typed here rather than read, against
+// f(t) = f1 + (f0 - f1) (1 - J) exp(-t / tau) and its integral
+TEST_CASE(dco_fll_step_with_jump)
+{
+    Params p = design();
+    p.fll_jump  = 0.28;
+    p.fll_lag_s = 127e-9;
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode before{2, 247, 0, 3};
+    DcoCode after{2, 279, 0, 3};
+    settle(dco, before, p);
+
+    double f_before = 1.0 / dco.settled_period_s(before);
+    double f_after  = 1.0 / dco.settled_period_s(after);
+    double start    = dco.time_s();
+    double phase    = dco.phase_cycles();
+    dco.apply_code(after);
+    CHECK_NEAR((dco.frequency_hz() - f_before) / (f_after - f_before), 0.28, 1e-9);
+
+    const double times[]  = {1e-12, 20e-9, 127e-9, 400e-9};
+    const double shares[] = {0.2800, 0.3849, 0.7351, 0.9691};
+    for (int i = 0; i < 4; i++) {
+        dco.advance_to(start + times[i]);
+        double expected = f_after + (f_before - f_after) * 0.72 * std::exp(-times[i] / 127e-9);
+        CHECK_NEAR(dco.frequency_hz() / expected, 1.0, 1e-12);
+        CHECK_NEAR((dco.frequency_hz() - f_before) / (f_after - f_before), shares[i], 1e-4);
+    }
+    double t = 400e-9;
+    double cycles = f_after * t + (f_before - f_after) * 0.72 * 127e-9 * (1.0 - std::exp(-t / 127e-9));
+    CHECK_NEAR(dco.phase_cycles() - phase, cycles, 1e-7);
+
+    // A second step before the first has settled adds its own jump
+    DcoCode back = before;
+    double f_now = dco.frequency_hz();
+    dco.apply_code(back);
+    CHECK_NEAR(dco.frequency_hz() - f_now, 0.28 * (f_before - f_after), 1e-3);
+}
+
 TEST_CASE(dco_supply_pushing_open_then_residue)
 {
     Params p = design();
@@ -91,8 +131,10 @@ TEST_CASE(dco_supply_pushing_open_then_residue)
     double start = dco.time_s();
     dco.supply().add_step(start, 0.012);
 
+    // The proportional path takes its share of the pushing at once
     dco.advance_to(start + 1e-12);
-    CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, p.pushing_open_per_v * 0.012, 1e-6);
+    double open = p.pushing_open_per_v - (p.pushing_open_per_v - p.fll_residue_per_v) * p.fll_jump;
+    CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, open * 0.012, 1e-6);
     dco.advance_to(start + 40 * p.fll_lag_s);
     CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, p.fll_residue_per_v * 0.012, 1e-9);
 }
@@ -119,6 +161,7 @@ TEST_CASE(dco_ring_period_jitter)
     p.ring_flicker_corner_hz      = 0.0;
     p.fll_phase_noise_dbc_hz_1mhz = -300.0;
     p.fll_lag_s                   = 1e-3;
+    p.fll_jump                    = 0.0;
     Random random(3);
     Dco dco(p, random, true);
     DcoCode code{2, 247, 0, 3};
