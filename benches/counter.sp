@@ -1,6 +1,6 @@
-counter testbench: division ratio, fb skew and tap8 duty at 880 MHz
+counter testbench: division ratio and fb skew at 880 MHz
 * ------------------------------------------------------------------------
-* counter.sp  Division ratio, fb skew and tap8 duty
+* counter.sp  Division ratio and fb skew
 * ------------------------------------------------------------------------
 
 .param nn        = 16
@@ -49,17 +49,19 @@ xrp2 restart rs_n   vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xrn2 restart rs_n   0   0   sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------
-* Counter, loaded by the bbpfd and sc_phase inputs
+* Counter, loaded by the bbpfd input
 * ------------------------------------------------------------------------
 
-xdut vdd 0 osc div2 div2b n4 n3 n2 n1 n0 restart fb tap8 counter
+xdut vdd 0 osc div2 div2b n4 n3 n2 n1 n0 restart fb counter
 
 xwfb   fb   0 cparasitic c=5f                          $ wire estimate
 xfbp   fb_l fb   vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xfbn   fb_l fb   0   0   sg13_lv_nmos w=0.15u l=0.13u
-xwtap  tap8 0 cparasitic c=5f                          $ wire estimate
-xtapp  tap_l tap8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xtapn  tap_l tap8 0   0   sg13_lv_nmos w=0.15u l=0.13u
+
+* tapdiv clock-buffer input, beside the counter on div2
+xwtap  div2  0 cparasitic c=2f                         $ wire estimate
+xtapp  tap_c div2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xtapn  tap_c div2 0   0   sg13_lv_nmos w=0.5u l=0.13u
 
 * ------------------------------------------------------------------------
 * Runs at N = 8, 15 and 16
@@ -74,7 +76,6 @@ let period       = 1 / 880e6
 let periods_min  = 8
 let count_errors = 0
 let fb_skew_ps   = 0
-let tap8_duty_error_pct = 0
 let rises = vector(16)
 let tstop = 0
 let tmax  = 0
@@ -134,31 +135,10 @@ foreach ratio 8 15 16
     let fb_skew_ps = (fb_count gt 1) ? (longest - shortest) * 1e12 : 1000
     echo "fb delay from osc: $&shortest to $&longest s"
   end
-
-  * tap8 duty over the last eight tap8 periods
-  let tap_hi = v(tap8) gt half
-  let tap_up = ((tap_hi[1,n-1] - tap_hi[0,n-2]) gt 0.5) and after
-  let tap_count = floor(mean(tap_up) * length(tap_up) + 0.5)
-  let worst = (tap_count lt 9) ? 100 : 0
-  let k = (tap_count lt 9) ? tap_count : tap_count - 8
-  while k lt tap_count
-    meas tran t_up   when v(tap8)=$&half rise=$&k from=5.23e-9 > /dev/null
-    meas tran t_down when v(tap8)=$&half fall=1 from=$&t_up > /dev/null
-    let edge = k + 1
-    meas tran t_next when v(tap8)=$&half rise=$&edge from=5.23e-9 > /dev/null
-    let duty_error = abs((t_down - t_up) / (t_next - t_up) - 0.5) * 100
-    * a tap8 period other than eight osc periods is a fault as well
-    let duty_error = (abs((t_next - t_up) / period - 8) gt 0.25) ? 100 : duty_error
-    let worst = (duty_error gt worst) ? duty_error : worst
-    let k = k + 1
-  end
-  let tap8_duty_error_pct = (worst gt tap8_duty_error_pct) ? worst : tap8_duty_error_pct
-  echo "N $ratio: tap8 rises $&tap_count, worst duty error $&worst %"
 end
 
 print count_errors
 print fb_skew_ps
-print tap8_duty_error_pct
 .endc
 
 .end

@@ -11,18 +11,18 @@ dco testbench: power-on, FLL sign, fine step, carries, bands and supply step in 
 * driving them does, so the codes stay frozen through the supply step.
 * ------------------------------------------------------------ stimulus begin
 * written by benches/dco_schedule.sh from its table
-.param cc_on=0 ff_on=0 nn_on=16 rs_on=3
-.param cc_top=0 ff_top=0 nn_top=16 rs_top=3
-.param cc_c127=0 ff_c127=0 nn_c127=16 rs_c127=3
-.param cc_c128=0 ff_c128=0 nn_c128=16 rs_c128=3
-.param cc_c255=0 ff_c255=0 nn_c255=16 rs_c255=3
-.param cc_c256=0 ff_c256=0 nn_c256=16 rs_c256=3
-.param cc_up=0 ff_up=0 nn_up=16 rs_up=3
-.param cc_down=0 ff_down=0 nn_down=16 rs_down=3
-.param cc_mid=0 ff_mid=0 nn_mid=16 rs_mid=3
-.param cc_low=0 ff_low=0 nn_low=16 rs_low=3
+.param cc_on=0 ff_on=0 rs_on=3
+.param cc_top=0 ff_top=0 rs_top=3
+.param cc_c127=0 ff_c127=0 rs_c127=3
+.param cc_c128=0 ff_c128=0 rs_c128=3
+.param cc_c255=0 ff_c255=0 rs_c255=3
+.param cc_c256=0 ff_c256=0 rs_c256=3
+.param cc_up=0 ff_up=0 rs_up=3
+.param cc_down=0 ff_down=0 rs_down=3
+.param cc_mid=0 ff_mid=0 rs_mid=3
+.param cc_low=0 ff_low=0 rs_low=3
 
-* supply, enable and restart
+* supply and enable
 vdd vdd 0 pwl(0 0 50n {vdd}
 + 3300000p {vdd*1.00} 3305000p {vdd*1.05}
 + 3700000p {vdd*1.05} 3705000p {vdd*0.95}
@@ -32,10 +32,8 @@ ven ens 0 pwl(0 0 60000p 0 60030p {vdd}
 + 3700000p {vdd*1.05} 3705000p {vdd*0.95}
 + 4100000p {vdd*0.95} 4105000p {vdd*1.00})
 ren ens en 1k
-vrst rsts 0 pwl(0 0 50000p {vdd} 100000p {vdd} 100030p 0)
-rrst rsts restart 1k
 
-* range select and divider ratio
+* range select
 vr1 r1s 0 pwl(0 0 50n {vdd*(floor(rs_on/2)-2*floor(rs_on/4))}
 + 1300000p {vdd*1.00*(floor(rs_on/2)-2*floor(rs_on/4))} 1300030p {vdd*1.00*(floor(rs_top/2)-2*floor(rs_top/4))}
 + 1700000p {vdd*1.00*(floor(rs_top/2)-2*floor(rs_top/4))} 1700030p {vdd*1.00*(floor(rs_c127/2)-2*floor(rs_c127/4))}
@@ -58,61 +56,6 @@ vr0 r0s 0 pwl(0 0 50n {vdd*(floor(rs_on/1)-2*floor(rs_on/2))}
 + 4100000p {vdd*0.95*(floor(rs_down/1)-2*floor(rs_down/2))} 4105000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))}
 + 4650000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))} 4650030p {vdd*1.00*(floor(rs_low/1)-2*floor(rs_low/2))})
 rr0 r0s rsel0 1k
-vn4 n4s 0 pwl(0 0 50n {vdd*(floor(nn_on/16)-2*floor(nn_on/32))}
-+ 1300000p {vdd*1.00*(floor(nn_on/16)-2*floor(nn_on/32))} 1300030p {vdd*1.00*(floor(nn_top/16)-2*floor(nn_top/32))}
-+ 1700000p {vdd*1.00*(floor(nn_top/16)-2*floor(nn_top/32))} 1700030p {vdd*1.00*(floor(nn_c127/16)-2*floor(nn_c127/32))}
-+ 2100000p {vdd*1.00*(floor(nn_c127/16)-2*floor(nn_c127/32))} 2100030p {vdd*1.00*(floor(nn_c128/16)-2*floor(nn_c128/32))}
-+ 2500000p {vdd*1.00*(floor(nn_c128/16)-2*floor(nn_c128/32))} 2500030p {vdd*1.00*(floor(nn_c255/16)-2*floor(nn_c255/32))}
-+ 2900000p {vdd*1.00*(floor(nn_c255/16)-2*floor(nn_c255/32))} 2900030p {vdd*1.00*(floor(nn_c256/16)-2*floor(nn_c256/32))}
-+ 3300000p {vdd*1.00*(floor(nn_c256/16)-2*floor(nn_c256/32))} 3305000p {vdd*1.05*(floor(nn_up/16)-2*floor(nn_up/32))}
-+ 3700000p {vdd*1.05*(floor(nn_up/16)-2*floor(nn_up/32))} 3705000p {vdd*0.95*(floor(nn_down/16)-2*floor(nn_down/32))}
-+ 4100000p {vdd*0.95*(floor(nn_down/16)-2*floor(nn_down/32))} 4105000p {vdd*1.00*(floor(nn_mid/16)-2*floor(nn_mid/32))}
-+ 4650000p {vdd*1.00*(floor(nn_mid/16)-2*floor(nn_mid/32))} 4650030p {vdd*1.00*(floor(nn_low/16)-2*floor(nn_low/32))})
-rn4 n4s n4 1k
-vn3 n3s 0 pwl(0 0 50n {vdd*(floor(nn_on/8)-2*floor(nn_on/16))}
-+ 1300000p {vdd*1.00*(floor(nn_on/8)-2*floor(nn_on/16))} 1300030p {vdd*1.00*(floor(nn_top/8)-2*floor(nn_top/16))}
-+ 1700000p {vdd*1.00*(floor(nn_top/8)-2*floor(nn_top/16))} 1700030p {vdd*1.00*(floor(nn_c127/8)-2*floor(nn_c127/16))}
-+ 2100000p {vdd*1.00*(floor(nn_c127/8)-2*floor(nn_c127/16))} 2100030p {vdd*1.00*(floor(nn_c128/8)-2*floor(nn_c128/16))}
-+ 2500000p {vdd*1.00*(floor(nn_c128/8)-2*floor(nn_c128/16))} 2500030p {vdd*1.00*(floor(nn_c255/8)-2*floor(nn_c255/16))}
-+ 2900000p {vdd*1.00*(floor(nn_c255/8)-2*floor(nn_c255/16))} 2900030p {vdd*1.00*(floor(nn_c256/8)-2*floor(nn_c256/16))}
-+ 3300000p {vdd*1.00*(floor(nn_c256/8)-2*floor(nn_c256/16))} 3305000p {vdd*1.05*(floor(nn_up/8)-2*floor(nn_up/16))}
-+ 3700000p {vdd*1.05*(floor(nn_up/8)-2*floor(nn_up/16))} 3705000p {vdd*0.95*(floor(nn_down/8)-2*floor(nn_down/16))}
-+ 4100000p {vdd*0.95*(floor(nn_down/8)-2*floor(nn_down/16))} 4105000p {vdd*1.00*(floor(nn_mid/8)-2*floor(nn_mid/16))}
-+ 4650000p {vdd*1.00*(floor(nn_mid/8)-2*floor(nn_mid/16))} 4650030p {vdd*1.00*(floor(nn_low/8)-2*floor(nn_low/16))})
-rn3 n3s n3 1k
-vn2 n2s 0 pwl(0 0 50n {vdd*(floor(nn_on/4)-2*floor(nn_on/8))}
-+ 1300000p {vdd*1.00*(floor(nn_on/4)-2*floor(nn_on/8))} 1300030p {vdd*1.00*(floor(nn_top/4)-2*floor(nn_top/8))}
-+ 1700000p {vdd*1.00*(floor(nn_top/4)-2*floor(nn_top/8))} 1700030p {vdd*1.00*(floor(nn_c127/4)-2*floor(nn_c127/8))}
-+ 2100000p {vdd*1.00*(floor(nn_c127/4)-2*floor(nn_c127/8))} 2100030p {vdd*1.00*(floor(nn_c128/4)-2*floor(nn_c128/8))}
-+ 2500000p {vdd*1.00*(floor(nn_c128/4)-2*floor(nn_c128/8))} 2500030p {vdd*1.00*(floor(nn_c255/4)-2*floor(nn_c255/8))}
-+ 2900000p {vdd*1.00*(floor(nn_c255/4)-2*floor(nn_c255/8))} 2900030p {vdd*1.00*(floor(nn_c256/4)-2*floor(nn_c256/8))}
-+ 3300000p {vdd*1.00*(floor(nn_c256/4)-2*floor(nn_c256/8))} 3305000p {vdd*1.05*(floor(nn_up/4)-2*floor(nn_up/8))}
-+ 3700000p {vdd*1.05*(floor(nn_up/4)-2*floor(nn_up/8))} 3705000p {vdd*0.95*(floor(nn_down/4)-2*floor(nn_down/8))}
-+ 4100000p {vdd*0.95*(floor(nn_down/4)-2*floor(nn_down/8))} 4105000p {vdd*1.00*(floor(nn_mid/4)-2*floor(nn_mid/8))}
-+ 4650000p {vdd*1.00*(floor(nn_mid/4)-2*floor(nn_mid/8))} 4650030p {vdd*1.00*(floor(nn_low/4)-2*floor(nn_low/8))})
-rn2 n2s n2 1k
-vn1 n1s 0 pwl(0 0 50n {vdd*(floor(nn_on/2)-2*floor(nn_on/4))}
-+ 1300000p {vdd*1.00*(floor(nn_on/2)-2*floor(nn_on/4))} 1300030p {vdd*1.00*(floor(nn_top/2)-2*floor(nn_top/4))}
-+ 1700000p {vdd*1.00*(floor(nn_top/2)-2*floor(nn_top/4))} 1700030p {vdd*1.00*(floor(nn_c127/2)-2*floor(nn_c127/4))}
-+ 2100000p {vdd*1.00*(floor(nn_c127/2)-2*floor(nn_c127/4))} 2100030p {vdd*1.00*(floor(nn_c128/2)-2*floor(nn_c128/4))}
-+ 2500000p {vdd*1.00*(floor(nn_c128/2)-2*floor(nn_c128/4))} 2500030p {vdd*1.00*(floor(nn_c255/2)-2*floor(nn_c255/4))}
-+ 2900000p {vdd*1.00*(floor(nn_c255/2)-2*floor(nn_c255/4))} 2900030p {vdd*1.00*(floor(nn_c256/2)-2*floor(nn_c256/4))}
-+ 3300000p {vdd*1.00*(floor(nn_c256/2)-2*floor(nn_c256/4))} 3305000p {vdd*1.05*(floor(nn_up/2)-2*floor(nn_up/4))}
-+ 3700000p {vdd*1.05*(floor(nn_up/2)-2*floor(nn_up/4))} 3705000p {vdd*0.95*(floor(nn_down/2)-2*floor(nn_down/4))}
-+ 4100000p {vdd*0.95*(floor(nn_down/2)-2*floor(nn_down/4))} 4105000p {vdd*1.00*(floor(nn_mid/2)-2*floor(nn_mid/4))}
-+ 4650000p {vdd*1.00*(floor(nn_mid/2)-2*floor(nn_mid/4))} 4650030p {vdd*1.00*(floor(nn_low/2)-2*floor(nn_low/4))})
-rn1 n1s n1 1k
-vn0 n0s 0 pwl(0 0 50n {vdd*(floor(nn_on/1)-2*floor(nn_on/2))}
-+ 1300000p {vdd*1.00*(floor(nn_on/1)-2*floor(nn_on/2))} 1300030p {vdd*1.00*(floor(nn_top/1)-2*floor(nn_top/2))}
-+ 1700000p {vdd*1.00*(floor(nn_top/1)-2*floor(nn_top/2))} 1700030p {vdd*1.00*(floor(nn_c127/1)-2*floor(nn_c127/2))}
-+ 2100000p {vdd*1.00*(floor(nn_c127/1)-2*floor(nn_c127/2))} 2100030p {vdd*1.00*(floor(nn_c128/1)-2*floor(nn_c128/2))}
-+ 2500000p {vdd*1.00*(floor(nn_c128/1)-2*floor(nn_c128/2))} 2500030p {vdd*1.00*(floor(nn_c255/1)-2*floor(nn_c255/2))}
-+ 2900000p {vdd*1.00*(floor(nn_c255/1)-2*floor(nn_c255/2))} 2900030p {vdd*1.00*(floor(nn_c256/1)-2*floor(nn_c256/2))}
-+ 3300000p {vdd*1.00*(floor(nn_c256/1)-2*floor(nn_c256/2))} 3305000p {vdd*1.05*(floor(nn_up/1)-2*floor(nn_up/2))}
-+ 3700000p {vdd*1.05*(floor(nn_up/1)-2*floor(nn_up/2))} 3705000p {vdd*0.95*(floor(nn_down/1)-2*floor(nn_down/2))}
-+ 4100000p {vdd*0.95*(floor(nn_down/1)-2*floor(nn_down/2))} 4105000p {vdd*1.00*(floor(nn_mid/1)-2*floor(nn_mid/2))}
-+ 4650000p {vdd*1.00*(floor(nn_mid/1)-2*floor(nn_mid/2))} 4650030p {vdd*1.00*(floor(nn_low/1)-2*floor(nn_low/2))})
-rn0 n0s n0 1k
 
 * coarse and fine codes
 vk4 k4s 0 pwl(0 0 50n {vdd*(floor(cc_on/16)-2*floor(cc_on/32))}
@@ -277,15 +220,21 @@ rj0 j0s fine0 1k
 rlo lo 0 1k
 xdco vdd 0 en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
-+ lo lo vdd vdd n4 n3 n2 n1 n0 restart osc fb tap8 vctl dco
++ lo lo vdd vdd osc div2 div2b tap8 vctl dco
 
-* next stages: output buffer, detector and logic inputs
-xlop osc_b osc  vdd vdd sg13_lv_pmos w=2u   l=0.13u
-xlon osc_b osc  0   0   sg13_lv_nmos w=1u   l=0.13u
-xlfp fb_b  fb   vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xlfn fb_b  fb   0   0   sg13_lv_nmos w=0.5u l=0.13u
-xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xltn tap_b tap8 0   0   sg13_lv_nmos w=0.5u l=0.13u
+* next stages: output buffer, counter and logic inputs
+xlop osc_b osc   vdd vdd sg13_lv_pmos w=2u   l=0.13u
+xlon osc_b osc   0   0   sg13_lv_nmos w=1u   l=0.13u
+xlrp osc_r osc   vdd vdd sg13_lv_pmos w=2u   l=0.13u   $ counter's fb retime clock
+xlrn osc_r osc   0   0   sg13_lv_nmos w=3u   l=0.13u
+xlap div2_b div2  vdd vdd sg13_lv_pmos w=1u   l=0.13u   $ counter's clock buffers
+xlan div2_b div2  0   0   sg13_lv_nmos w=0.5u l=0.13u
+xlbp div2bb div2b vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xlbn div2bb div2b 0   0   sg13_lv_nmos w=0.5u l=0.13u
+xltp tap_b tap8  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xltn tap_b tap8  0   0   sg13_lv_nmos w=0.5u l=0.13u
+xlwa div2  0 cparasitic c=3f                        $ wire to the counter
+xlwb div2b 0 cparasitic c=3f
 
 * corner scale: a unit resistor at V_R and a coarse unit capacitor
 vrt rt 0 dc 0.4 ac 0
@@ -449,8 +398,6 @@ foreach name $segments
   alterparam cc_$name = $&x
   let x = code_f[s]
   alterparam ff_$name = $&x
-  let x = code_n[s]
-  alterparam nn_$name = $&x
   let x = code_r[s]
   alterparam rs_$name = $&x
   let s = s + 1

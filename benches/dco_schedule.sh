@@ -25,9 +25,8 @@ low     600  380  1.00
 
 ramp=50     # supply ramp, ns
 en_at=60    # enable, ns
-rst_at=100  # counter restart released, ns
 
-awk -v table="$table" -v ramp=$ramp -v en_at=$en_at -v rst_at=$rst_at '
+awk -v table="$table" -v ramp=$ramp -v en_at=$en_at '
 function bit(p, s, b) {
     return sprintf("(floor(%s_%s/%d)-2*floor(%s_%s/%d))", p, s, 2^b, p, s, 2^(b+1))
 }
@@ -58,18 +57,15 @@ function level(head,    line, s) {
 function stimulus(    s, b) {
     print "* written by benches/dco_schedule.sh from its table"
     for (s = 1; s <= n; s++)
-        printf(".param cc_%s=0 ff_%s=0 nn_%s=16 rs_%s=3\n", seg[s], seg[s], seg[s], seg[s])
+        printf(".param cc_%s=0 ff_%s=0 rs_%s=3\n", seg[s], seg[s], seg[s])
     print ""
-    print "* supply, enable and restart"
+    print "* supply and enable"
     level(sprintf("vdd vdd 0 pwl(0 0 %dn {vdd}", ramp))
     level(sprintf("ven ens 0 pwl(0 0 %dp 0 %dp {vdd}", en_at*1000, en_at*1000 + 30))
     print "ren ens en 1k"
-    printf("vrst rsts 0 pwl(0 0 %dp {vdd} %dp {vdd} %dp 0)\n", ramp*1000, rst_at*1000, rst_at*1000 + 30)
-    print "rrst rsts restart 1k"
     print ""
-    print "* range select and divider ratio"
+    print "* range select"
     for (b = 1; b >= 0; b--) code("r" b, "rsel" b, "rs", b)
-    for (b = 4; b >= 0; b--) code("n" b, "n" b, "nn", b)
     print ""
     print "* coarse and fine codes"
     for (b = 4; b >= 0; b--) code("k" b, "coarse" b, "cc", b)

@@ -20,7 +20,7 @@ xdn2  osc   osc_n 0   0   sg13_lv_nmos w=2.0u l=0.13u
 xwosc osc   0     cparasitic c=5f                      $ wire estimate
 
 * ------------------------------------------------------------------------
-* Divider, loaded by the counter
+* Divider, loaded by the counter and tapdiv
 * ------------------------------------------------------------------------
 
 xdut vdd 0 osc q qb div2
@@ -36,7 +36,9 @@ rn1  n1 0  10k
 rn0  n0 0  10k
 rrs  restart 0 10k
 
-xload vdd 0 osc q qb n4 n3 n2 n1 n0 restart fb tap8 counter
+xload vdd 0 osc q qb n4 n3 n2 n1 n0 restart fb counter
+xwqt  q   0 cparasitic c=2f                            $ wire estimate
+xtap  vdd 0 q tap8 tapdiv
 
 * bbpfd and sc_phase inputs
 xwfb   fb   0 cparasitic c=5f                          $ wire estimate

@@ -66,19 +66,25 @@ rt2 t2s trim2 1k
 rt3 t3s trim3 1k
 
 * ------------------------------------------------------------------------
-* DCO, rsel 3, N = 16, dsm low
+* DCO, rsel 3, dsm low
 * ------------------------------------------------------------------------
 xdco vdd 0 en hi hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
-+ trim3 trim2 trim1 hi hi lo lo lo lo restart osc fb tap8 vctl dco
++ trim3 trim2 trim1 hi osc div2 div2b tap8 vctl dco
 
-* next stages: output buffer, detector and logic inputs
+* next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
-xlfp fb_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlrp osc_r osc vdd vdd sg13_lv_pmos w=2u l=0.13u   $ counter's fb retime clock
+xlrn osc_r osc 0 0 sg13_lv_nmos w=3u l=0.13u
+xlap div2_b div2 vdd vdd sg13_lv_pmos w=1u l=0.13u   $ counter's clock buffers
+xlan div2_b div2 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlbp div2bb div2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlbn div2bb div2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlwa div2 0 cparasitic c=3f   $ wire to the counter
+xlwb div2b 0 cparasitic c=3f
 
 * corner scale: a unit resistor at V_R and a coarse unit capacitor
 vrt rt 0 dc 0.4 ac 1

@@ -176,21 +176,25 @@ while :; do
         bit=4; while [ $bit -ge 0 ]; do fixed_line coarse$bit "$(level $bit "$coarse")"; bit=$((bit - 1)); done
         bit=8; while [ $bit -ge 0 ]; do fixed_line fine$bit "$(level $bit "$fine")"; bit=$((bit - 1)); done
         bit=3; while [ $bit -ge 0 ]; do fixed_line trim$bit "$(level $bit "$trim")"; bit=$((bit - 1)); done
-        bit=4; while [ $bit -ge 0 ]; do fixed_line n$bit "$(level $bit "$n")"; bit=$((bit - 1)); done
         bit=1; while [ $bit -ge 0 ]; do fixed_line rsel$bit "$(level $bit "$rsel")"; bit=$((bit - 1)); done
-        fixed_line restart 0
         printf 'vdsm dsms 0 pwl(0 0 %sn 0 %sn %s)\nrdsm dsms dsm 1k\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
         printf 'xdco'; for port in $dco_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' dco'
         cat <<EOF
 .ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
 
-* next stages
+* next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
+xlrp osc_r osc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlrn osc_r osc 0 0 sg13_lv_nmos w=3u l=0.13u
+xlap div2_b div2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlan div2_b div2 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlbp div2bb div2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlbn div2bb div2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xltp tap_b tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xltn tap_b tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlfp fb_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlfn fb_b fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlwa div2 0 cparasitic c=3f
+xlwb div2b 0 cparasitic c=3f
 
 .control
 set num_threads=1
@@ -249,7 +253,9 @@ done
 
 # Node voltages of the DCO at the end of the run, for the transistor loop.
 # The DCO's ports are nodes of the top level, so the control and the clock
-# lines are carried over by name, the control under the analog top's port.
+# lines are carried over by name, the control under the analog top's port
+# and div2 under its net inside the top. The counter has no state here and
+# is loaded by restart, which the logic holds high from its reset.
 awk '
     /^No. Variables:/ { count = $3 }
     /^Variables:/     { reading = "names"; next }
@@ -262,8 +268,10 @@ awk '
                 printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
             else if (name[k] == "v(" control ")")
                 printf ".ic v(%s)=%s\n", top_control, value[k]
-            else if (name[k] == "v(osc)" || name[k] == "v(fb)" || name[k] == "v(tap8)")
+            else if (name[k] == "v(osc)" || name[k] == "v(tap8)")
                 printf ".ic %s=%s\n", name[k], value[k]
+            else if (name[k] == "v(div2)" || name[k] == "v(div2b)")
+                printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
     }' control="$control" top_control="$top_control" preset_state.raw > preset_state.ic
 [ "$(wc -l < preset_state.ic)" -gt 50 ] || fail "no DCO state at the end of the preset run"
 cpu_mark preset_end

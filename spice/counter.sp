@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* counter.sp  Programmable feedback divider and tap8 divider
+* counter.sp  Programmable feedback divider
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------
@@ -127,7 +127,7 @@ xo  s  q   vdd vss counter_inv wn=0.6u wp=1.2u
 * Counter
 * ------------------------------------------------------------------------
 
-.subckt counter vdd vss osc div2 div2b n4 n3 n2 n1 n0 restart fb tap8
+.subckt counter vdd vss osc div2 div2b n4 n3 n2 n1 n0 restart fb
 
 * clock buffers, equal loads on div2 and div2b
 xca1 div2  ca1 vdd vss counter_inv wn=0.5u wp=1.0u
@@ -190,12 +190,5 @@ xpre2 pren pre vdd vss counter_inv
 
 * fb retimed on osc, output sized for the bbpfd input and wire
 xrt pre osc fb vdd vss counter_tspc
-
-* tap8, free-running Johnson pair, output sized for sc_phase and wire
-xj1n j1 j1n vdd vss counter_inv
-xj0  j1n ca j0 vdd vss counter_dff
-xj1  j0  ca j1 vdd vss counter_dff
-xt1  j1 tap8n vdd vss counter_inv
-xt2  tap8n tap8 vdd vss counter_inv wn=0.6u wp=1.2u
 
 .ends counter
