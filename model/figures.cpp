@@ -71,7 +71,8 @@ void report_failure(int& failures, const char* figure, const std::string& why)
 StartOptions preset_start(int n, const FigureOptions& options)
 {
     StartOptions start;
-    start.first_gear = options.first_gear;
+    start.first_gear  = options.first_gear;
+    start.gear_length = options.gear_length;
     start.n         = n;
     start.kp        = options.kp;
     start.ki        = options.ki;
@@ -153,7 +154,8 @@ int lock_time(const Params& params, const FigureOptions& options)
         start.kp         = options.kp;
         start.ki         = options.ki;
         start.run_limit  = options.run_limit;
-        start.first_gear = options.first_gear;
+        start.first_gear  = options.first_gear;
+        start.gear_length = options.gear_length;
 
         Session session(params, options.seed + n);
         ColdStart run = cold_start(session, start);
@@ -640,8 +642,9 @@ int print_figures(const Params& params, const FigureOptions& options)
     std::printf("seed = %llu\n", static_cast<unsigned long long>(options.seed));
     auto field = [](int value) { return value < 0 ? std::string("reset") : std::to_string(value); };
     std::printf("# register settings before enable: K_P %s, K_I %s, first gear %s, "
-                "in-lock run limit %s\n", field(options.kp).c_str(), field(options.ki).c_str(),
-                field(options.first_gear).c_str(), field(options.run_limit).c_str());
+                "gear length %s, in-lock run limit %s\n", field(options.kp).c_str(),
+                field(options.ki).c_str(), field(options.first_gear).c_str(),
+                field(options.gear_length).c_str(), field(options.run_limit).c_str());
     std::fflush(stdout);
 
     int failures = 0;

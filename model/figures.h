@@ -23,7 +23,8 @@ struct FigureOptions {
     int kp         = model_kp;
     int ki         = model_ki;
     int run_limit  = -1;
-    int first_gear = -1;
+    int first_gear  = -1;
+    int gear_length = -1;
 };
 
 // Prints "name = value" for every figure whose runs succeeded. Returns

@@ -22,7 +22,8 @@ namespace {
 int usage()
 {
     std::fprintf(stderr,
-                 "usage: suitra_model figures --params FILE [--seed N]\n"
+                 "usage: suitra_model figures --params FILE [--seed N] [--kp K --ki K] [--first-gear G]\n"
+                 "                        [--gear-length L] [--core]\n"
                  "       suitra_model cases --cases FOLDER [--seed N] [--only NAME]\n"
                  "       suitra_model gains|runs --params FILE [--seed N]\n"
                  "       suitra_model step --params FILE [--n N] [--step-ps P] [--seed N] [--noiseless]\n"
@@ -88,15 +89,16 @@ int main(int argc, char** argv)
     // Options
     std::string params_path, folder, only, corner;
     unsigned long seed = 1;
-    int n = 16, first_gear = -1;
+    int n = 16, first_gear = -1, gear_length = -1, kp = model_kp, ki = model_ki;
     double limit_us = 100.0, step_ps = 200.0;
-    bool noise = true, clear = false, preset = false;
+    bool noise = true, clear = false, preset = false, core = false;
     std::vector<std::pair<int, int>> writes;
     for (size_t i = 1; i < args.size(); i++) {
         const std::string& option = args[i];
         if (option == "--noiseless") { noise = false; continue; }
         if (option == "--clear-detector") { clear = true; continue; }
         if (option == "--preset") { preset = true; continue; }
+        if (option == "--core") { core = true; continue; }
         if (i + 1 >= args.size())
             return usage();
         const std::string& value = args[++i];
@@ -107,6 +109,9 @@ int main(int argc, char** argv)
         else if (option == "--seed") seed = std::stoul(value);
         else if (option == "--n") n = std::stoi(value);
         else if (option == "--first-gear") first_gear = std::stoi(value);
+        else if (option == "--gear-length") gear_length = std::stoi(value);
+        else if (option == "--kp") kp = std::stoi(value);
+        else if (option == "--ki") ki = std::stoi(value);
         else if (option == "--us") limit_us = std::stod(value);
         else if (option == "--step-ps") step_ps = std::stod(value);
         else if (option == "--write") {
@@ -137,7 +142,12 @@ int main(int argc, char** argv)
         Params params = load_params(params_path);
         if (command == "figures") {
             FigureOptions options;
-            options.seed = seed;
+            options.seed        = seed;
+            options.kp          = kp;
+            options.ki          = ki;
+            options.first_gear  = first_gear;
+            options.gear_length = gear_length;
+            options.stretch     = !core;
             return print_figures(params, options) == 0 ? 0 : 1;
         }
         if (command == "step")

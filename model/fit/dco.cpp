@@ -245,16 +245,19 @@ struct StepTrial {
     double start_s;
     double lag_s;
     double jump;
+    double settled;   // settled step against the segment's last window
     double misfit;    // sum of squares
 };
 
-// The window mean of 1 - (1 - J) exp(-(t - start) / lag) after start is
-// fixed + J * per_jump, so the best jump for a start and lag is a linear fit
+// The window mean of A (1 - (1 - J) exp(-(t - start) / lag)) after start
+// is A fixed + A J per_jump, so for a start and lag the settled step A and
+// the jump J come from a linear fit. A jump outside 0 to 1 is clamped and A
+// fitted alone.
 StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double lag_s,
                    std::vector<double>* errors = nullptr)
 {
     std::vector<double> fixed(samples.size()), per_jump(samples.size());
-    double sqq = 0.0, sqy = 0.0;
+    double spp = 0.0, spq = 0.0, sqq = 0.0, spy = 0.0, sqy = 0.0;
     for (std::size_t k = 0; k < samples.size(); ++k) {
         const StepSample& s = samples[k];
         const double width  = s.to_s - s.from_s;
@@ -265,12 +268,27 @@ StepTrial try_step(const std::vector<StepSample>& samples, double start_s, doubl
             fixed[k]    = (s.to_s - from - decay) / width;
             per_jump[k] = decay / width;
         }
+        spp += fixed[k] * fixed[k];
+        spq += fixed[k] * per_jump[k];
         sqq += per_jump[k] * per_jump[k];
-        sqy += per_jump[k] * (s.share - fixed[k]);
+        spy += fixed[k] * s.share;
+        sqy += per_jump[k] * s.share;
     }
-    StepTrial trial{start_s, lag_s, sqq > 0.0 ? std::clamp(sqy / sqq, 0.0, 1.0) : 0.0, 0.0};
+
+    StepTrial trial{start_s, lag_s, 0.0, 0.0, 0.0};
+    const double determinant = spp * sqq - spq * spq;
+    if (determinant > 1e-12 * spp * sqq) {
+        const double settled = (sqq * spy - spq * sqy) / determinant;
+        const double jumped  = (spp * sqy - spq * spy) / determinant;
+        trial.jump = settled > 0.0 ? jumped / settled : 0.0;
+    }
+    trial.jump = std::clamp(trial.jump, 0.0, 1.0);
+    const double sxx = spp + 2.0 * trial.jump * spq + trial.jump * trial.jump * sqq;
+    trial.settled    = sxx > 0.0 ? (spy + trial.jump * sqy) / sxx : 0.0;
+
     for (std::size_t k = 0; k < samples.size(); ++k) {
-        const double error = samples[k].share - fixed[k] - trial.jump * per_jump[k];
+        const double error =
+            samples[k].share - trial.settled * (fixed[k] + trial.jump * per_jump[k]);
         trial.misfit += error * error;
         if (errors)
             errors->push_back(error);
@@ -312,7 +330,7 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
     const double shortest = std::log(0.1 * period_after_s);
     double delay_low = 0.0, delay_high = 0.5 * record;
     double lag_low = shortest, lag_high = std::log(10.0 * record);
-    StepTrial best{0.0, 0.0, 0.0, 1e300};
+    StepTrial best{0.0, 0.0, 0.0, 0.0, 1e300};
     int points = step_grid;
     for (int round = 0; round <= step_rounds; ++round) {
         for (int i = 0; i < points; ++i)
@@ -339,6 +357,7 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
     response.delay_s   = best.start_s - step_s;
     response.jump      = best.jump;
     response.lag_s     = best.lag_s;
+    response.settled   = best.settled;
     response.residual  = std::sqrt(best.misfit / samples.size());
     response.worst     = 0.0;
     for (double error : errors)

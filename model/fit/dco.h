@@ -99,6 +99,7 @@ struct StepResponse {
     double delay_s;
     double jump;
     double lag_s;
+    double settled;       // settled step against the step to the segment's last window
     double residual;      // rms misfit of the tap8 samples, as a fraction of the step
     double worst;         // largest misfit of one sample, as a fraction of the step
     double overshoot;     // peak beyond the settled step, as a fraction of it
@@ -139,9 +140,10 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
                const std::string& control_column, double threshold_v, const SettleRule& rule,
                double target_hz = 800e6);
 
-// Dead time, jump and lag fitted to the mean frequency of every tap8 period
-// from the one that holds the step to end_s. Periods are tap8 periods. A
-// sample missed by more than residual_bound throws PoorStepFit.
+// Dead time, jump, lag and settled step fitted to the mean frequency of
+// every tap8 period from the one that holds the step to end_s. Periods are
+// tap8 periods. A sample missed by more than residual_bound throws
+// PoorStepFit.
 StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
                       double period_before_s, double period_after_s,
                       double residual_bound = step_residual_bound);

@@ -108,6 +108,30 @@ TEST_CASE(jump_and_lag_recovered_through_noise)
     CHECK(noisy.residual < 0.01 && noisy.worst < fit::step_residual_bound);
 }
 
+// A segment that ends 300 ns after the step, 2.4 lags, stops about 8% of the
+// step short of the settled value. The fit takes its own settled level, so
+// the lag and jump stay unbiased and the shortfall is given.
+TEST_CASE(short_segment_gives_its_settled_level)
+{
+    const double lag = 127 * ns, delay = 6 * ns, jump = 0.28, step = 100 * ns, end = 400 * ns;
+    const double before = 10 * ns, after = 10.205 * ns;
+    auto share = [=](double t) {
+        const double since = t - step - delay;
+        return since > 0 ? 1 - (1 - jump) * std::exp(-since / lag) : 0.0;
+    };
+    auto period = [=](double t) { return 1 / (1 / before + (1 / after - 1 / before) * share(t)); };
+    const std::vector<double> edges = signals::edges_of(period, 0, end, 1 * ps);
+    const double window = fit::period_before(edges, end, 4);
+
+    const fit::StepResponse response = fit::fit_step(edges, step, end, before, window);
+    const double expected = (1 / after - 1 / before) / (1 / window - 1 / before);
+    CHECK_NEAR(expected, 1.0 / share(end - 20 * ns), 0.01);
+    CHECK_NEAR(response.settled, expected, 0.002);
+    CHECK_NEAR(response.lag_s, lag, 0.01 * lag);
+    CHECK_NEAR(response.jump, jump, 0.005);
+    CHECK_NEAR(response.delay_s, delay, 0.2 * ns);
+}
+
 // Half the step with a 30 ns lag and half with 400 ns: the best jump and
 // lag miss the early samples by about 12% of the step
 TEST_CASE(two_lag_step_is_a_poor_fit)

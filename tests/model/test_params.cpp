@@ -5,6 +5,9 @@
 #include "harness.h"
 #include "params.h"
 
+#include <fstream>
+#include <sstream>
+
 using namespace model;
 
 namespace {
@@ -68,4 +71,24 @@ TEST_CASE(params_garbled_lines_refused)
     CHECK(contains(message("corner tt\n"), "no '='"));
     CHECK(contains(message("corner = tt\ncorner = slow\n"), "given twice"));
     CHECK(contains(message("corner = typical\n"), "field corner"));
+}
+
+TEST_CASE(params_jump_outside_unit_range_refused)
+{
+    std::ifstream file(harness::case_folder() + "/design_tt.params");
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string good = text.str();
+    size_t at = good.find("fll_jump");
+    CHECK(at != std::string::npos);
+    std::string bad = good.substr(0, at) + "fll_jump = 1.2\n" + good.substr(good.find('\n', at) + 1);
+
+    CHECK_NEAR(parse_params(good, "good").fll_jump, 0.28, 0.0);
+    std::string message;
+    try {
+        parse_params(bad, "bad");
+    } catch (const ParamError& error) {
+        message = error.what();
+    }
+    CHECK(contains(message, "fll_jump"));
 }
