@@ -60,8 +60,8 @@ xfbn   fb_l fb   0   0   sg13_lv_nmos w=0.15u l=0.13u
 
 * tapdiv clock-buffer input, beside the counter on div2
 xwtap  div2  0 cparasitic c=2f                         $ wire estimate
-xtapp  tap_c div2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xtapn  tap_c div2 0   0   sg13_lv_nmos w=0.5u l=0.13u
+xtapp  tap_c div2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xtapn  tap_c div2 0   0   sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------
 * Runs at N = 8, 15 and 16

@@ -49,11 +49,11 @@ xwphi2 phi2 0 cparasitic c=50f
 set num_threads=1
 option method=trap
 
-* The first 12 tap8 periods are left for settling, and the next eight are
-* measured.
+* The first eight tap8 periods are left for settling, and the next eight
+* are measured, with two more in hand.
 let period = 1 / 880e6
-let t_skip = 96 * period
-let tstop  = 20 * 8 * period + 2 * period
+let t_skip = 8 * 8 * period
+let tstop  = 18 * 8 * period + 2 * period
 let tmax   = period / 50
 tran $&tmax $&tstop 0 $&tmax
 

@@ -42,8 +42,11 @@ xs7 k4 q  vss vss sg13_lv_nmos w=0.15u l=0.13u
 .subckt tapdiv vdd vss div2 tap8
 
 * clock buffer
-xc1 div2 c1 vdd vss tapdiv_inv wn=0.5u wp=1.0u
-xc2 c1   c  vdd vss tapdiv_inv wn=1.0u wp=2.0u
+* The buffer drives two flip-flops only. A minimum first stage into a wide
+* second one keeps tap8 at the delay from osc that it had on the counter's
+* more heavily loaded clock.
+xc1 div2 c1 vdd vss tapdiv_inv
+xc2 c1   c  vdd vss tapdiv_inv wn=1.2u wp=2.4u
 
 * Johnson pair, every state on the one cycle, so no reset
 xj1n j1 j1n vdd vss tapdiv_inv
