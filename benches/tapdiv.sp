@@ -9,7 +9,9 @@ tapdiv testbench: tap8 duty cycle at 880 MHz
 * Supply, oscillator and div2
 * ------------------------------------------------------------------------
 
-vdd  vdd 0 {vdd}
+* The supply ramps from 0 V, as the operating point with sc_phase on a
+* full supply does not converge at the slow corner.
+vdd  vdd 0 pwl(0 0 10n {vdd})
 
 * 40 ps edges, buffered by an inverter pair as the ring output would be
 vsrc  src   0   pulse(0 {vdd} 0 40p 40p {0.5/fosc - 40p} {1/fosc})
@@ -58,7 +60,8 @@ let tmax   = period / 50
 tran $&tmax $&tstop 0 $&tmax
 
 let n     = length(time)
-let rail  = mean(v(vdd))
+let supply = v(vdd)
+let rail  = supply[n-1]
 let half  = rail / 2
 let tnext = time[1,n-1]
 let after = tnext gt t_skip
