@@ -9,8 +9,8 @@ tapdiv testbench: tap8 duty cycle at 880 MHz
 * Supply, oscillator and div2
 * ------------------------------------------------------------------------
 
-* The supply ramps from 0 V, as the operating point with sc_phase on a
-* full supply does not converge at the slow corner.
+* The supply ramps from 0 V, because the operating point on a full supply
+* does not converge at the slow corner.
 vdd  vdd 0 pwl(0 0 10n {vdd})
 
 * 40 ps edges, buffered by an inverter pair as the ring output would be
