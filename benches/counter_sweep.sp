@@ -52,17 +52,14 @@ xrp2 restart rs_n   vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xrn2 restart rs_n   0   0   sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------
-* Counter, loaded by the bbpfd and sc_phase inputs
+* Counter, loaded by the bbpfd input
 * ------------------------------------------------------------------------
 
-xdut vdd_cnt 0 osc div2 div2b n4 n3 n2 n1 n0 restart fb tap8 counter
+xdut vdd_cnt 0 osc div2 div2b n4 n3 n2 n1 n0 restart fb counter
 
 xwfb   fb   0 cparasitic c=5f                          $ wire estimate
 xfbp   fb_l fb   vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xfbn   fb_l fb   0   0   sg13_lv_nmos w=0.15u l=0.13u
-xwtap  tap8 0 cparasitic c=5f                          $ wire estimate
-xtapp  tap_l tap8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xtapn  tap_l tap8 0   0   sg13_lv_nmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------------
 * Runs
