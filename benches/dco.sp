@@ -409,7 +409,15 @@ reset
 * ------------------------------------------------------------------------
 let t_stop = t_end[n_seg - 1]
 tran 20p $&t_stop
-rusage totaltime
+
+* CPU seconds, in no row
+* rusage gives wall-clock analysis time on this build, so the user and
+* system ticks (100 a second) of ngspice, the parent of this shell, are read
+* from /proc. ngspice expands $ and drops quotes and braces on a shell line,
+* so the awk programs use neither $ nor quoted strings, and run under noglob.
+set noglob
+shell awk "BEGIN { getline line; split(line, field); print field[4] }" /proc/self/stat | xargs -I P awk "BEGIN { getline line; split(line, field); print field[4] }" /proc/P/stat | xargs -I P awk -v name=cpu_s -v format=%c "BEGIN { getline line; split(line, field); print name, sprintf(format, 61), (field[14] + field[15])/100 }" /proc/P/stat
+unset noglob
 
 * ------------------------------------------------------------------------
 * Windows of 16 tap8 periods
