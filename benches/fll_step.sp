@@ -1,4 +1,4 @@
-fll_step testbench: FLL step response at each trim from power-on, rsel 3, N = 16
+fll_step testbench: FLL step response at each trim from power-on, rsel 3
 * ------------------------------------------------------------------------
 * fll_step.sp  FLL small-step response at m = 1 to 4
 * ------------------------------------------------------------------------
@@ -12,17 +12,15 @@ fll_step testbench: FLL step response at each trim from power-on, rsel 3, N = 16
 * Power-on at m = 1 from a 0.2 us supply ramp, then a trim change every
 * 0.6 us. Each trim settles for 0.35 us before fine4 toggles (16 LSB,
 * about 1%), and the response is read for the 0.25 us after it.
-.param tramp=0.2u trest=0.25u
+.param tramp=0.2u
 .param tm2=1.85u tm3=2.45u tm4=3.05u tend=3.65u
 .param ts1=1.6u ts2=2.2u ts3=2.8u ts4=3.4u
 
 * ------------------------------------------------------------------------
-* Supply, enable, restart
+* Supply and enable
 * ------------------------------------------------------------------------
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ren vdd en 1k
-vrst rsts 0 pwl(0 0 {tramp} {vdd} {trest} {vdd} {trest+30p} 0)
-rrst rsts restart 1k
 rhi vdd hi 1k
 rlo lo 0 1k
 
@@ -101,8 +99,8 @@ option method=trap
 * ------------------------------------------------------------------------
 * Code for 780 MHz from the corner's own R and C
 * ------------------------------------------------------------------------
-* The restart and supply sources read 0 V at t = 0, so this operating
-* point is the unpowered chip and converges at once.
+* The supply source reads 0 V at t = 0, so this operating point is the
+* unpowered chip and converges at once.
 op
 let r_unit = -0.4/i(vrt)
 set r_unit_s = "$&r_unit"

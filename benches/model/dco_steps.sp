@@ -1,6 +1,6 @@
 Suitra model bench: DCO bit weights, FLL step response and supply residue
 * ------------------------------------------------------------------------
-* dco_steps.sp  DCO code steps at m = 2 and N = 16
+* dco_steps.sp  DCO code steps at m = 2
 * ------------------------------------------------------------------------
 * The run starts from the state that the dco bench reaches from its supply
 * ramp at every corner: V_R up at 0.40 V and the enabled reservoirs at V_R.
