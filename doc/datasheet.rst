@@ -595,7 +595,9 @@ jitter.
 
 Each block bench holds its own rows at every corner. The table gives the figures of
 the block benches at the three corners, from the sign-off run of commit 53e7cc4 on a
-clean clone (schematic).
+clean clone (schematic). The free-running ÷4 has since moved out of the counter into
+its own block, tapdiv, so the counter and tapdiv rows come from ``signoff sim`` runs
+of their benches at the three corners on the circuits of commit 1d8a975 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -698,13 +700,13 @@ clean clone (schematic).
      - 0
    * - counter fb skew at N = 15 (ps)
      - 1.00
-     - 0.71
+     - 0.82
      - 0.63
      - at most 3
-   * - counter tap8 duty error (%)
-     - 0.20
-     - 0.33
-     - 0.09
+   * - tapdiv tap8 duty error (%)
+     - 0.23
+     - 0.40
+     - 0.16
      - at most 5
    * - bbpfd resolution (ps)
      - 1
@@ -794,23 +796,23 @@ notes.
 -------------------------------------------
 
 The dco, fll_step, model and loop benches simulate the whole transistor DCO, which
-costs about 37 CPU-minutes a simulated microsecond (section 7). They are run one bench
+costs about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench
 and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``. No run of them
 has finished at any corner, so every row that they hold stands in the pending list.
 The figures below come from development runs at the typical corner, named as such.
 
 The dco bench runs one transient for each corner and mismatch sample. The supply ramps
-from 0 V in 50 ns, en rises at 60 ns, the counter's restart is released at 100 ns, and
-no node is preset. The codes are chosen from a kit rhigh and cap_cmim at the corner,
-and rsel and N follow the predicted frequency as the loop sets them. The schedule,
-written into the deck by ``benches/dco_schedule.sh``, holds the 800 MHz band's code,
-a step of 32 LSB, the fine carries 127 to 128 and 255 to 256, a supply step of +5% and
--5%, a middle band and the 385 MHz band. A window holds 16 whole tap8 periods with
-edges interpolated at half the supply, and counts only when its two halves agree
-within 1e-4 and vctl stays 50 mV from both rails. A figure that reads a void window
-prints a failing value. The table gives its development runs at the typical corner,
-in a copy of the DCO whose ÷N counter was replaced by its input stage and the
-free-running ÷4 (schematic, circuits of the FLL's first repaired version).
+from 0 V in 50 ns, en rises at 60 ns, and no node is preset. The codes are chosen from
+a kit rhigh and cap_cmim at the corner, and rsel follows the predicted frequency as
+the loop sets it. The schedule, written into the deck by ``benches/dco_schedule.sh``,
+holds the 800 MHz band's code, a step of 32 LSB, the fine carries 127 to 128 and 255
+to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band. A window
+holds 16 whole tap8 periods with edges interpolated at half the supply, and counts
+only when its two halves agree within 1e-4 and vctl stays 50 mV from both rails. A
+figure that reads a void window prints a failing value. The table gives its
+development runs at the typical corner, in a copy of the DCO whose ÷N counter was
+replaced by its input stage and the free-running ÷4 (schematic, circuits of the FLL's
+first repaired version).
 
 .. list-table::
    :header-rows: 1
@@ -886,14 +888,18 @@ with its FLL open.
      - 1958
      - 100%
 
-The present DCO costs about 2250 CPU-s a simulated us (37 CPU-minutes), and 1322 with
-the ÷N counter replaced by its input stage and the free-running ÷4. The fine switches
-split into 16-cell instances are 104 of its 813 transistors. Options were compared in
-closed loop over 0.3 us from a settled state. Against a reference with reltol 1e-5
-and a 5 ps step (726.78 MHz), reltol 1e-4 reads 0.22% low and the default 0.34% low,
-reltol 2e-3 matches the default within 5 ppm at the same cost, and a 100 ps step reads
-2.1% low. No setting that saves time holds 0.05%, so the benches keep the default and
-their absolute frequencies carry about 0.3% of numerical error.
+The present DCO contains bias, ring, div2, tapdiv, sc_phase, swcap_core and fll_amp,
+478 transistors in all, of which 120 are the fine switches split into instances of at
+most 16 cells. One deck measured the dividers' share. It powers the DCO up from a
+50 ns supply ramp at tt and runs 0.4 us at coarse 2, fine 216, trim 0011 and rsel 3.
+The DCO of commit 3bf3332, with the ÷N counter inside, cost 1854 CPU-s a simulated us
+in that run, and the present DCO with tapdiv costs 1059 (about 18 CPU-minutes), 43%
+less. Options were compared in closed loop over 0.3 us from a settled state. Against a
+reference with reltol 1e-5 and a 5 ps step (726.78 MHz), reltol 1e-4 reads 0.22% low
+and the default 0.34% low, reltol 2e-3 matches the default within 5 ppm at the same
+cost, and a 100 ps step reads 2.1% low. No setting that saves time holds 0.05%, so the
+benches keep the default and their absolute frequencies carry about 0.3% of numerical
+error.
 
 The table gives the cost of each bench.
 
@@ -907,28 +913,31 @@ The table gives the cost of each bench.
    * - block benches and logic bench
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
-   * - dco (5.65 us)
-     - about 210 min
+   * - dco (5.25 us)
+     - about 93 min
      - outside (eight runs)
-   * - fll_step (over 3.65 us)
-     - over 106 min, unfinished
-     - outside
-   * - model (DCO steps 1.1 us, ring kicks, detector, noise)
-     - about 45 min
+   * - fll_step (3.65 us)
+     - about 64 min
+     - outside (fast corner)
+   * - model (DCO steps 1.3 us, ring kicks, detector, noise)
+     - about 28 min
      - outside (three corners)
-   * - loop (model's runs, preset 0.48 us, transistor 0.43 us)
-     - about 90 min
+   * - loop (model's runs, up to two presets of 0.48 us, transistor 0.43 us)
+     - about 60 min
      - outside (three corners)
    * - loop model
      - 1.5 ms a simulated us
      - within the logic bench
 
 The block benches' CPU times were read from the process table while the sign-off ran.
-The DCO, model and loop benches would take about 2300 CPU-minutes in all, against about
-200 for the whole sign-off. Moving the free-running ÷4 out of the counter would let the
-DCO benches simulate the dividers to tap8 alone and save about 41%. Short runs from
-states reached at power-on, and an FLL that settles within the plan's lag, are the
-remaining levers.
+The transistor benches' times are estimated from the 1059 CPU-s a simulated us. The
+loop bench's whole transistor top is taken at no less than the 1854 of the DCO with
+the counter inside, and the model bench's ring, noise and detector runs at the
+5 CPU-minutes that an earlier typical-corner model run recorded. The dco bench prints
+its own CPU seconds (cpu_s), which no row reads. The dco, fll_step, model and loop
+benches would take about 1100 CPU-minutes in all, against about 200 for the whole
+sign-off. Two levers remain. An FLL that settles within the plan's lag would let every
+code hold shrink, and shorter schedules would cut the simulated time of each run.
 
 8 Open items
 ============

@@ -11,7 +11,7 @@ loop logic is SystemVerilog clocked by the reference.
  ref ──► bbpfd ──bb──► logic (ref) ──FIFO──► logic (tap8): codes, DSM ─────────┐
            ▲ fb                                                                 │
  osc ─► div2 ─► counter ÷N ─► fb (retimed on osc)                               ▼
-  ▲          └─► ÷4 ─ tap8 ─► sc_phase ─φ1,φ2─► swcap_core (4 trim units: R_u, C_SW, C_S)
+  ▲          └─► tapdiv ─ tap8 ─► sc_phase ─φ1,φ2─► swcap_core (4 trim units: R_u, C_SW, C_S)
  ring ◄─ vctl ◄─ fll_amp (integrator) ◄─────── error current ◄──────────────────┘
   └─► outbuf ─► clk_out (100 fF)          bias: beta multiplier, V_R, amplifier bias
 ```
@@ -23,9 +23,10 @@ trim-normalised FLL gain and mismatch, and the logic now calibrates the loop fro
 power-on: band search, hop learning, acquisition, lock detection, noise trim, band
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
 block bench meets its rows at the typical, slow and fast corners. The transistor DCO
-costs about 37 CPU-minutes a simulated microsecond, so the benches that simulate it
-(dco, fll_step, model, loop) run outside continuous integration as `make sweep`, and no
-run of them has finished yet. Every row that they hold stands in `signoff/pending`.
+costs about 18 CPU-minutes a simulated microsecond at the typical corner, so the
+benches that simulate it (dco, fll_step, model, loop) run outside continuous
+integration as `make sweep`, and no run of them has finished yet. Every row that they
+hold stands in `signoff/pending`.
 
 The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
 with its corner and run.
