@@ -182,7 +182,7 @@ int dco(const Arguments& a)
     print("fll_step_settled", result.step.settled);
     if (std::fabs(result.step.settled - 1.0) > step_residual_bound)
         std::cout << "# the segment ends " << 100.0 * std::fabs(result.step.settled - 1.0)
-                  << "% of the step short of its fitted settled value, from which the weights are taken\n";
+                  << "% of the step short of its fitted settled value, and so do the bit weights\n";
     print("fll_step_residual", result.step.residual);
     print("fll_step_worst", result.step.worst);
     std::cout << "# step misfit as a fraction of the step, rms and worst tap8 period, bound "
