@@ -5,8 +5,6 @@ The model took the DCO's settled-frequency response to a code step as a first-or
 
 The parameter file now carries fll_jump. After the dead time the model moves the frequency by fll_jump of the step at once and lets the rest decay with fll_lag_s, in closed form between events, and superposes steps. The same closed loop, J + (1 - J)/(1 + s·tau), now carries the FLL's own noise, and its complement carries the ring's noise and the supply pushing. The fit takes the dead time, jump, lag and settled step from the mean frequency of every tap8 period from the one that holds the step to the end of the segment. The settled step is fitted because a 200 ns segment ends about 18% of the step short of it at the typical corner, which would shorten the lag. The fit refuses the step (PoorStepFit) when the fitted shape misses any tap8 period by more than 3% of the step, the drift that the settling rule accepts at a segment's end. A step with two time constants or ringing misses its early periods by 8 to 16% and is refused, and a jump that rises through an 8 ns pole is taken with a worst misfit of 2.4%.
 
-The bit weights and the supply residue were taken from each segment's last window, which a 127 ns lag leaves several percent of the step short. The fit now extrapolates every code segment's settled level with the fitted step shape, and fits the supply step as the model takes it, a residue and an in-loop pushing pulled in through the same closed loop. A code segment after the first is held to the drift rule against the largest step whose tail it carries, and the supply segment's drift must match its fitted response. The first code step is still held to the rule against its own step, which at the typical corner needs segments of at least about 210 ns and at the slow corner about 290 ns.
-
 On the DCO's development step run the fit gives a dead time of 16 to 17 ns, a jump of 0.26 to 0.30 and a lag of 110 to 118 ns, and refuses it with worst misfits of 4.3 to 6.9%, because the base of that run was still falling.
 
 The design parameter files now hold the measured typical shape and lags scaled from the loop gain's corner spread, 183 ns at the slow corner and 63 ns at the fast corner (design estimates). With the longer lag and the present gains (K_P 208, K_I 104) the jitter transfer stays within 0.76 to 1.33 MHz with at most 1.5 dB of peaking over three seeds. The latency cases measure 4.75 reference cycles at N = 16 on the typical corner and 5.25 at N = 8 on the slow corner, against 3 and 5, and no loop gain shortens that, because the lag is the FLL's. The cold start at the slow corner and N = 8 takes 60.1 us against 60 us (seed 1).
