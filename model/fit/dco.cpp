@@ -407,8 +407,7 @@ double decay_mean(double lag_s, double start_s, double from_s, double to_s)
 // is fitted as the model takes it, residue R and in-loop pushing P with
 //   df/f/dv = R + (P - R) (1 - J) exp(-(t - t_supply) / tau)
 // over its tap8 periods, after the code tails are taken off.
-void settle_segments(const Schedule& schedule, const std::vector<double>& edges, const SettleRule& rule,
-                     DcoFit& result)
+void settle_segments(const Schedule& schedule, const std::vector<double>& edges, DcoFit& result)
 {
     const StepResponse& shape = result.step;
     const std::size_t supply  = schedule.segments.size() - 1;
@@ -429,20 +428,14 @@ void settle_segments(const Schedule& schedule, const std::vector<double>& edges,
     const double   dv        = step.vdd_v - schedule.segments[supply - 1].vdd_v;
     const double   reference = level[supply - 1];
     const std::vector<double> inside = edges_between(edges, step.start_s, step.end_s);
-    auto codes_hz = [&](double from, double to) {
-        double codes = reference;
-        for (std::size_t j = 1; j < supply; ++j)
-            codes += rise[j] * (step_mean(shape, schedule.segments[j].start_s, from, to) - 1.0);
-        return codes;
-    };
-    auto decaying = [&](double from, double to) {
-        return (1.0 - shape.jump) * decay_mean(shape.lag_s, step.start_s, from, to);
-    };
     double saa = 0.0, sab = 0.0, sbb = 0.0, say = 0.0, sby = 0.0;
     for (std::size_t k = 1; k + 1 < inside.size(); ++k) {
         const double from = inside[k], to = inside[k + 1];
-        const double y = (divide_tap / (to - from) - codes_hz(from, to)) / reference / dv;
-        const double b = decaying(from, to);
+        double codes = reference;
+        for (std::size_t j = 1; j < supply; ++j)
+            codes += rise[j] * (step_mean(shape, schedule.segments[j].start_s, from, to) - 1.0);
+        const double y = (divide_tap / (to - from) - codes) / reference / dv;
+        const double b = (1.0 - shape.jump) * decay_mean(shape.lag_s, step.start_s, from, to);
         const double a = 1.0 - b;
         saa += a * a;
         sab += a * b;
@@ -457,24 +450,6 @@ void settle_segments(const Schedule& schedule, const std::vector<double>& edges,
     result.pushing_per_v = (saa * sby - sab * say) / determinant;
     result.segments[supply].settled_period_s =
         1.0 / (reference * (1.0 + result.residue_per_v * dv));
-
-    // The drift left at the end must be the fitted response's own
-    auto pair_s = [&](double from, double to) {
-        const double b = decaying(from, to);
-        const double fraction = dv * (result.residue_per_v * (1.0 - b) + result.pushing_per_v * b);
-        return 2.0 * divide_tap / (codes_hz(from, to) * (1.0 + fraction));
-    };
-    const std::size_t last = inside.size() - 1;
-    const double predicted = (pair_s(inside[last - 2], inside[last]) - pair_s(inside[last - 4], inside[last - 2])) /
-                             (2.0 * divide_tap);
-    SegmentResult& r  = result.segments[supply];
-    const double miss = std::fabs(r.drift_signed_s - predicted);
-    const double own  = std::fabs(r.settled_period_s - result.segments[supply - 1].settled_period_s);
-    r.settled = miss <= std::max(rule.tolerance * own, rule.floor_s);
-    if (!r.settled)
-        throw Error("segment " + r.label + " did not settle as fitted: drift " +
-                    std::to_string(r.drift_signed_s * 1e12) + " ps a period against " +
-                    std::to_string(predicted * 1e12) + " ps");
 }
 
 }  // namespace
@@ -491,14 +466,8 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         throw Error("the settling window must be an even count of at least four tap8 periods");
 
     // The base has no step of its own: it is held to the tolerance of the
-    // step that follows it, since every weight is taken against it. A later
-    // code segment still carries the tails of the steps before it, which the
-    // step shape extrapolates, so it is held to the largest of them. The
-    // supply segment is checked against its fitted response further down.
+    // step that follows it, since every weight is taken against it.
     DcoFit result{};
-    const std::size_t supply_index = schedule.segments.size() - 1;
-    const bool        shape_fitted = schedule.segments.size() > 2;
-    double            largest_step = 0.0;
     double previous_period = 0.0;
     std::vector<double> periods;
     for (const Segment& s : schedule.segments) {
@@ -528,14 +497,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         double step = previous_period > 0.0 ? std::fabs(r.period_s - previous_period) : 0.0;
         if (k == 0 && periods.size() > 1)
             step = std::fabs(periods[1] - periods[0]);
-        if (k > 0 && k < supply_index)
-            largest_step = std::max(largest_step, step);
-        if (k > 1 && k < supply_index)
-            step = largest_step;
-        r.drift_signed_s = (pair_last - pair_prev) / (2.0 * divide_tap);
         r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor_s);
-        if (shape_fitted && k == supply_index)
-            r.settled = true;
         if (!r.settled)
             throw Error("segment " + s.label + " did not settle: drift " +
                         std::to_string(r.drift_s * 1e12) + " ps a period");
@@ -601,7 +563,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     result.step = fit_step(edges, first_step.start_s, first_step.end_s,
                            divide_tap * result.segments[0].period_s,
                            divide_tap * result.segments[1].period_s);
-    settle_segments(schedule, edges, rule, result);
+    settle_segments(schedule, edges, result);
 
     // bit weights, each against the base
     auto weight = [&](const std::string& label, bool& measured) {

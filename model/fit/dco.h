@@ -92,7 +92,6 @@ struct SegmentResult {
     double      window_from_s;
     double      window_to_s;
     double      drift_s;      // last pair of tap8 periods against the pair before, per output period
-    double      drift_signed_s;
     double      control_v;    // mean control voltage over the window
     bool        settled;
 };
