@@ -377,83 +377,6 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
 // Segments
 // ------------------------------------------------------------------------
 
-namespace {
-
-// Window mean of the unit code step response of `shape` to a step at step_s
-double step_mean(const StepResponse& shape, double step_s, double from_s, double to_s)
-{
-    const double start = step_s + shape.delay_s;
-    if (to_s <= start)
-        return 0.0;
-    const double from  = std::max(from_s, start);
-    const double decay = shape.lag_s * (std::exp(-(from - start) / shape.lag_s) -
-                                        std::exp(-(to_s - start) / shape.lag_s));
-    return ((to_s - from) - (1.0 - shape.jump) * decay) / (to_s - from_s);
-}
-
-// Window mean of exp(-(t - start) / lag) after start
-double decay_mean(double lag_s, double start_s, double from_s, double to_s)
-{
-    if (to_s <= start_s)
-        return 0.0;
-    const double from = std::max(from_s, start_s);
-    return lag_s * (std::exp(-(from - start_s) / lag_s) - std::exp(-(to_s - start_s) / lag_s)) /
-           (to_s - from_s);
-}
-
-// Every code segment's window still holds the tails of the steps before
-// it. With the fitted step shape a window is the sum of the steps taken so
-// far, so the settled levels follow one segment at a time. The supply step
-// is fitted as the model takes it, residue R and in-loop pushing P with
-//   df/f/dv = R + (P - R) (1 - J) exp(-(t - t_supply) / tau)
-// over its tap8 periods, after the code tails are taken off.
-void settle_segments(const Schedule& schedule, const std::vector<double>& edges, DcoFit& result)
-{
-    const StepResponse& shape = result.step;
-    const std::size_t supply  = schedule.segments.size() - 1;
-    std::vector<double> level(supply), rise(supply, 0.0);
-    level[0] = 1.0 / result.segments[0].period_s;
-    for (std::size_t k = 1; k < supply; ++k) {
-        SegmentResult& r = result.segments[k];
-        double window = level[0];
-        for (std::size_t j = 1; j < k; ++j)
-            window += rise[j] * step_mean(shape, schedule.segments[j].start_s, r.window_from_s, r.window_to_s);
-        const double own = step_mean(shape, schedule.segments[k].start_s, r.window_from_s, r.window_to_s);
-        rise[k]  = (1.0 / r.period_s - window) / own;
-        level[k] = level[k - 1] + rise[k];
-        r.settled_period_s = 1.0 / level[k];
-    }
-
-    const Segment& step      = schedule.segments[supply];
-    const double   dv        = step.vdd_v - schedule.segments[supply - 1].vdd_v;
-    const double   reference = level[supply - 1];
-    const std::vector<double> inside = edges_between(edges, step.start_s, step.end_s);
-    double saa = 0.0, sab = 0.0, sbb = 0.0, say = 0.0, sby = 0.0;
-    for (std::size_t k = 1; k + 1 < inside.size(); ++k) {
-        const double from = inside[k], to = inside[k + 1];
-        double codes = reference;
-        for (std::size_t j = 1; j < supply; ++j)
-            codes += rise[j] * (step_mean(shape, schedule.segments[j].start_s, from, to) - 1.0);
-        const double y = (divide_tap / (to - from) - codes) / reference / dv;
-        const double b = (1.0 - shape.jump) * decay_mean(shape.lag_s, step.start_s, from, to);
-        const double a = 1.0 - b;
-        saa += a * a;
-        sab += a * b;
-        sbb += b * b;
-        say += a * y;
-        sby += b * y;
-    }
-    const double determinant = saa * sbb - sab * sab;
-    if (!(determinant > 0.0))
-        throw Error("the supply segment has too few tap8 periods to fit");
-    result.residue_per_v = (sbb * say - sab * sby) / determinant;
-    result.pushing_per_v = (saa * sby - sab * say) / determinant;
-    result.segments[supply].settled_period_s =
-        1.0 / (reference * (1.0 + result.residue_per_v * dv));
-}
-
-}  // namespace
-
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
                const std::string& control_column, double threshold_v, const SettleRule& rule,
                double target_hz)
@@ -486,9 +409,6 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         const std::size_t last = inside.size() - 1;
         const double      from = inside[last - rule.window_cycles];
         r.period_s = (inside[last] - from) / static_cast<double>(rule.window_cycles * divide_tap);
-        r.settled_period_s = r.period_s;
-        r.window_from_s    = from;
-        r.window_to_s      = inside[last];
         const double pair_last = inside[last] - inside[last - 2];
         const double pair_prev = inside[last - 2] - inside[last - 4];
         r.drift_s   = std::fabs(pair_last - pair_prev) / (2.0 * divide_tap);
@@ -534,7 +454,6 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     if (dv == 0.0)
         throw Error("the supply segment has no supply step");
     result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
-    result.window_residue_per_v = result.residue_per_v;
     result.bits_run      = schedule.segments.size() > 2;
 
     // control against frequency over the segments at the nominal supply,
@@ -557,14 +476,6 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     if (!result.bits_run)
         return result;
 
-    // step response of the first code step after the base
-    const Segment& first_step = schedule.segments[1];
-    result.step_label         = first_step.label;
-    result.step = fit_step(edges, first_step.start_s, first_step.end_s,
-                           divide_tap * result.segments[0].period_s,
-                           divide_tap * result.segments[1].period_s);
-    settle_segments(schedule, edges, result);
-
     // bit weights, each against the base
     auto weight = [&](const std::string& label, bool& measured) {
         const SegmentResult* r = find(label);
@@ -574,7 +485,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         const Code& code = segment_of(label).code;
         const bool added = code.coarse > base_code.coarse || code.fine > base_code.fine ||
                            code.dsm > base_code.dsm;
-        return (added ? 1.0 : -1.0) * (r->settled_period_s - base->period_s);
+        return (added ? 1.0 : -1.0) * (r->period_s - base->period_s);
     };
     for (int bit = 0; bit < 9; ++bit)
         result.fine_bit_s[bit] = weight(bit_label("fine", bit), result.fine_measured[bit]);
@@ -612,6 +523,13 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
             result.period_base_s -= result.fine_bit_s[bit];
     if (base_code.dsm)
         result.period_base_s -= result.dsm_s;
+
+    // step response of the first code step after the base
+    const Segment& first_step = schedule.segments[1];
+    result.step_label         = first_step.label;
+    result.step = fit_step(edges, first_step.start_s, first_step.end_s,
+                           divide_tap * result.segments[0].period_s,
+                           divide_tap * result.segments[1].period_s);
     return result;
 }
 

@@ -87,10 +87,7 @@ struct SettleRule {
 
 struct SegmentResult {
     std::string label;
-    double      period_s;     // output period over the settling window, s
-    double      settled_period_s;   // extrapolated with the fitted step shape
-    double      window_from_s;
-    double      window_to_s;
+    double      period_s;     // output period, s
     double      drift_s;      // last pair of tap8 periods against the pair before, per output period
     double      control_v;    // mean control voltage over the window
     bool        settled;
@@ -131,8 +128,6 @@ struct DcoFit {
     StepResponse               step;
     std::string                step_label;
     double                     residue_per_v;
-    double                     window_residue_per_v;   // from the two windows alone
-    double                     pushing_per_v;          // in-loop pushing of the supply fit
     double                     base_control_v;
     bool                       bits_run;       // false: base and supply only
     double                     target_control_v;   // control at the target, from the code segments
@@ -140,9 +135,7 @@ struct DcoFit {
 
 // Output period = tap8 period / 8. A segment that does not settle, a
 // stopped oscillator or a control at a rail throws. A schedule of base and
-// supply alone gives the residue from its two windows only. Otherwise the
-// step shape is fitted on the first code step, and the bit weights and the
-// residue are taken from the levels that it extrapolates.
+// supply alone gives the residue only.
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
                const std::string& control_column, double threshold_v, const SettleRule& rule,
                double target_hz = 800e6);

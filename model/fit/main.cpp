@@ -146,15 +146,9 @@ int dco(const Arguments& a)
 
     for (const SegmentResult& s : result.segments)
         std::cout << "# segment " << std::left << std::setw(8) << s.label << " period "
-                  << std::setprecision(8) << s.period_s << " s, settled " << s.settled_period_s
-                  << " s, drift " << s.drift_s << " s, control " << s.control_v << " V\n";
+                  << std::setprecision(8) << s.period_s << " s, drift " << s.drift_s
+                  << " s, control " << s.control_v << " V\n";
     print("fll_residue_per_v", result.residue_per_v);
-    if (result.bits_run) {
-        std::cout << "# residue and in-loop pushing fitted over the supply segment with the step shape; "
-                     "the two windows alone give "
-                  << result.window_residue_per_v << " per volt\n";
-        print("dco_pushing_in_loop_per_v", result.pushing_per_v);
-    }
     print("dco_base_period_s", result.segments.front().period_s);
     print("dco_base_control_v", result.base_control_v);
     print("dco_control_800mhz_v", result.target_control_v);

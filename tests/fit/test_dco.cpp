@@ -196,49 +196,6 @@ TEST_CASE(bit_weights_from_settled_segments)
     CHECK_NEAR(result.step.delay_s, 3 * ns, 1.5 * ns);
 }
 
-// Steps with a jump of 0.28 and a lag of 127 ns, 300 ns apart, so each
-// window ends about 8% of its step short, and a supply step that the FLL
-// pulls from 0.1 per volt of pushing to a residue of 0.004 per volt. The
-// extrapolated levels give the weights and residue of the settled DCO.
-TEST_CASE(bit_weights_from_short_segments)
-{
-    const double lag = 127 * ns, jump = 0.28, delay = 6 * ns, open = 0.1, residue = 0.004;
-    const double level[3] = {1.25 * ns, 1.45 * ns, 1.35 * ns};
-    fit::Schedule schedule;
-    schedule.frequency_low_hz  = 400e6;
-    schedule.frequency_high_hz = 900e6;
-    schedule.segments = {
-        {"base", 0, 300 * ns, {2, 255, 0}, 3, 1.2},
-        {"fine8", 300 * ns, 600 * ns, {2, 511, 0}, 3, 1.2},
-        {"coarse0", 600 * ns, 900 * ns, {3, 255, 0}, 3, 1.2},
-        {"supply", 900 * ns, 1700 * ns, {3, 255, 0}, 3, 1.26},
-    };
-    auto period = [=](double t) {
-        double frequency = 1 / (8 * level[0]);
-        for (int k = 1; k < 3; ++k) {
-            const double since = t - 300 * ns * k - delay;
-            if (since > 0)
-                frequency += (1 / (8 * level[k]) - 1 / (8 * level[k - 1])) *
-                             (1 - (1 - jump) * std::exp(-since / lag));
-        }
-        if (t > 900 * ns)
-            frequency *= 1 + 0.06 * (residue + (open - residue) * (1 - jump) * std::exp(-(t - 900 * ns) / lag));
-        return 1 / frequency;
-    };
-    const std::vector<double> edges = signals::edges_of(period, 0, 1700 * ns, 1 * ps);
-    fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, 1700 * ns, "v(tap8)");
-    signals::add_column(table, "v(vctl)", [](double) { return 0.6; });
-
-    const fit::DcoFit result = fit::fit_dco(schedule, table, "v(tap8)", "v(vctl)", 0.6, fit::SettleRule{});
-    CHECK(result.segments[1].period_s < 1.44 * ns);
-    CHECK_NEAR(result.fine_bit_s[8], 0.2 * ns, 0.002 * ns);
-    CHECK_NEAR(result.coarse_bit_s[0], 0.1 * ns, 0.001 * ns);
-    CHECK_NEAR(result.step.lag_s, lag, 0.01 * lag);
-    CHECK_NEAR(result.step.jump, jump, 0.005);
-    CHECK_NEAR(result.residue_per_v, residue, 0.02 * residue);
-    CHECK_NEAR(result.pushing_per_v, open, 0.02 * open);
-}
-
 TEST_CASE(unsettled_segment_fails)
 {
     CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 900 * ns, 0.6), "v(tap8)",
