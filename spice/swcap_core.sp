@@ -32,13 +32,24 @@ xinven vdd vss en enb swcap_inv
 * regulators, matched pair
 * M1 feeds the mirror diode and M2 the copy, so a bank that draws too much
 * charge lifts err_n and the integrator pulls vctl down.
-xm2 err_n vg r vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
-xm1 err_p vg s vss sg13_lv_nmos w=200u l=0.5u ng=20
+xm2 err_n gr r vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
+xm1 err_p gr s vss sg13_lv_nmos w=200u l=0.5u ng=20
+
+* regulator gates, off in an idle unit
+* An idle M1 on vg would go on charging its reservoir in weak inversion for
+* microseconds, a current that the mirror reads as bank charge, and it
+* drifted the settled frequency by up to 3% a us at the fast corner.
+xgrn vg  en  gr  vss sg13_lv_nmos w=2u l=0.13u
+xgrp vg  enb gr  vdd sg13_lv_pmos w=4u l=0.13u
+xgro gr  enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* reservoir keeper, idle units only
+* It holds an idle reservoir near V_R from vdd, so enabling the unit draws
+* little charge through M1.
+xkp  vk  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkn  vk  vg  s   vss sg13_lv_nmos w=2u l=0.5u            $ 1/100 of M1
 
 * R_u, opened at its ground end in an idle unit
-* An idle unit keeps its gates on vg. With R_u open and the bank idle, M1
-* and M2 carry only leakage and hold s and r near V_R from the unit
-* itself, so the bias never charges an idle reservoir.
 xru  r  rb vss rhigh w=2u l=4.4u                      $ R_u 3.2 kohm
 xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm, inside R_u's corner spread
 
