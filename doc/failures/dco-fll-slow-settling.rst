@@ -8,3 +8,5 @@ No parasitic pole sets the tail. It is the FLL's own dominant closed-loop pole, 
 Part of the measured shape was an artefact. The step was applied while the power-on recovery was still falling by about 0.5% per 100 ns, and the step's baseline was taken over that moving window. With the baseline extrapolated, the step is a 28% jump and a 127 ns exponential. A late drift of about 1% of the step sets the 1% point, and its source is not yet found.
 
 The plan is not consistent here. The ring bench gives K_vco/f of 3.29 per volt at 800 MHz, while the ring inside the DCO gives about 1.8, for a reason not yet found. A lag of 20 to 53 ns over the corners implies about 8 MHz of crossover at the fast corner, while the plan caps it at 5 MHz. A C_int of 17 pF a slice would give about 100 ns at the typical corner and about 5 MHz at the fast corner (estimates). A lag near 40 ns with that cap needs the spread of R_u and C_int taken out of the loop gain, for example an integrator whose gain is a capacitor ratio. This is not mended yet. The step must be measured again from a settled baseline, the loop's K_vco/f measured at every corner, and the loop gains set in the model for the lag that the FLL reaches.
+
+Most of the tail was not the FLL's own pole. Idle trim units went on charging their reservoirs in weak inversion through M1, and the mirror read that decaying current as bank charge (see the note on idle units drifting the settled frequency). With idle units' regulators turned off, a 16 LSB step in development decks of the DCO without its ÷N counter settles to a tenth in 55 ns and to a hundredth in 98 ns at the fast corner, with 2% overshoot. At the typical corner about three quarters of the step arrives within 40 ns and the rest follows with about 100 ns, the integrator's own time constant. The in-loop K_vco/f read from the settled control voltages is about 3.6 per volt at the typical corner, as on the ring bench, so the 1.8 per volt above came from the drift.
