@@ -59,7 +59,14 @@ xmokr okk  en  vdd vdd sg13_lv_pmos w=0.5u  l=0.13u
 
 xmrs  okrs pb  vdd  vdd sg13_lv_pmos w=2u   l=1u
 xmrp  okr  okk okrs vdd sg13_lv_pmos w=1u   l=0.13u
-xmrn  okr  okk vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xmrn  okr  okk okrl vss sg13_lv_nmos w=0.5u l=0.13u
+xmrl  okrl okb vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ok latched until en falls
+* Once the FLL runs, its start-up transient kicks V_R by up to 20% at the
+* slow corner, and okk would reset ok and stop fll_amp at every start.
+xmrk  okr  okb vdd  vdd sg13_lv_pmos w=0.3u l=0.13u
+xmrc  okr  enb vss  vss sg13_lv_nmos w=0.5u l=0.13u
 xcr   okr  vss cap_cmim w=18u l=18u                        $ 0.49 pF
 
 xmob1 okb  okr vdd vdd sg13_lv_pmos w=1u   l=0.13u
