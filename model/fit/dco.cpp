@@ -409,15 +409,18 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         const std::size_t last = inside.size() - 1;
         const double      from = inside[last - rule.window_cycles];
         r.period_s = (inside[last] - from) / static_cast<double>(rule.window_cycles * divide_tap);
-        const double pair_last = inside[last] - inside[last - 2];
-        const double pair_prev = inside[last - 2] - inside[last - 4];
-        r.drift_s   = std::fabs(pair_last - pair_prev) / (2.0 * divide_tap);
+        // The two halves of the window are compared, because one tap8 period
+        // carries about 0.1 ps of numerical noise an output period.
+        const std::size_t half = rule.window_cycles / 2;
+        const double half_last = inside[last] - inside[last - half];
+        const double half_prev = inside[last - half] - inside[last - 2 * half];
+        r.drift_s   = std::fabs(half_last - half_prev) / static_cast<double>(half * divide_tap);
         r.control_v = mean_between(table.time, control, from, inside[last]);
 
         double step = previous_period > 0.0 ? std::fabs(r.period_s - previous_period) : 0.0;
         if (k == 0 && periods.size() > 1)
             step = std::fabs(periods[1] - periods[0]);
-        r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor_s);
+        r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor * r.period_s);
         if (!r.settled)
             throw Error("segment " + s.label + " did not settle: drift " +
                         std::to_string(r.drift_s * 1e12) + " ps a period");

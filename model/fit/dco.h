@@ -80,9 +80,9 @@ Schedule read_schedule(const std::string& path);
 void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v);
 
 struct SettleRule {
-    std::size_t window_cycles = 4;      // tap8 periods averaged at a segment's end
+    std::size_t window_cycles = 16;     // tap8 periods averaged at a segment's end
     double      tolerance     = 0.03;   // drift allowed, as a fraction of the step
-    double      floor_s       = 0.02e-12;
+    double      floor         = 1e-4;   // drift always allowed, as a fraction of the period
 };
 
 struct SegmentResult {

@@ -24,9 +24,9 @@ fit::Schedule four_segments()
     schedule.frequency_high_hz = 900e6;
     schedule.segments = {
         {"base", 0, 300 * ns, {2, 255, 0}, 3, 1.2},
-        {"fine8", 300 * ns, 500 * ns, {2, 511, 0}, 3, 1.2},
-        {"coarse0", 500 * ns, 700 * ns, {3, 255, 0}, 3, 1.2},
-        {"supply", 700 * ns, 900 * ns, {3, 255, 0}, 3, 1.26},
+        {"fine8", 300 * ns, 700 * ns, {2, 511, 0}, 3, 1.2},
+        {"coarse0", 700 * ns, 1100 * ns, {3, 255, 0}, 3, 1.2},
+        {"supply", 1100 * ns, 1700 * ns, {3, 255, 0}, 3, 1.26},
     };
     return schedule;
 }
@@ -39,7 +39,7 @@ const double settled[4] = {1.25 * ns, 1.45 * ns, 1.44 * ns, 1.44 * ns * (1 - 0.0
 // start, each delayed by `delay`
 double tap_period(double t, double lag, double delay)
 {
-    const double starts[4] = {0, 300 * ns, 500 * ns, 700 * ns};
+    const double starts[4] = {0, 300 * ns, 700 * ns, 1100 * ns};
     double frequency = 1 / (8 * settled[0]);
     for (int k = 1; k < 4; ++k) {
         const double since = t - starts[k] - delay;
@@ -53,7 +53,7 @@ fit::Table dco_table(double lag, double delay, double stop_s, double control)
 {
     const std::vector<double> edges =
         signals::edges_of([=](double t) { return tap_period(t, lag, delay); }, 0, stop_s, 1 * ps);
-    fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, 900 * ns, "v(tap8)");
+    fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, stop_s, "v(tap8)");
     signals::add_column(table, "v(vctl)", [=](double) { return control; });
     return table;
 }
@@ -179,7 +179,7 @@ TEST_CASE(step_without_change_fails)
 
 TEST_CASE(bit_weights_from_settled_segments)
 {
-    const fit::DcoFit result = fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 900 * ns, 0.6),
+    const fit::DcoFit result = fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 1700 * ns, 0.6),
                                             "v(tap8)", "v(vctl)", 0.6, fit::SettleRule{});
     CHECK(result.fine_measured[8] && !result.fine_measured[0]);
     CHECK_NEAR(result.fine_bit_s[8], 0.2 * ns, 0.1 * ps);
@@ -198,7 +198,7 @@ TEST_CASE(bit_weights_from_settled_segments)
 
 TEST_CASE(unsettled_segment_fails)
 {
-    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 900 * ns, 0.6), "v(tap8)",
+    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 1700 * ns, 0.6), "v(tap8)",
                               "v(vctl)", 0.6, fit::SettleRule{}));
 }
 
@@ -210,7 +210,7 @@ TEST_CASE(stopped_oscillator_fails)
 
 TEST_CASE(control_at_a_rail_fails)
 {
-    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 900 * ns, 0.01), "v(tap8)",
+    CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 1700 * ns, 0.01), "v(tap8)",
                               "v(vctl)", 0.6, fit::SettleRule{}));
 }
 
@@ -253,7 +253,7 @@ TEST_CASE(sources_step_each_line_at_its_segment)
     std::ostringstream out;
     fit::write_sources(out, four_segments(), 1.2);
     const std::string text = out.str();
-    CHECK(text.find("vfine8s fine8s 0 pwl(0 0 3e-07 0 3.0003e-07 1.2 5e-07 1.2 5.0003e-07 0)") !=
+    CHECK(text.find("vfine8s fine8s 0 pwl(0 0 3e-07 0 3.0003e-07 1.2 7e-07 1.2 7.0003e-07 0)") !=
           std::string::npos);
-    CHECK(text.find("vdd vdd 0 pwl(0 1.2 7e-07 1.2 7.0003e-07 1.26)") != std::string::npos);
+    CHECK(text.find("vdd vdd 0 pwl(0 1.2 1.1e-06 1.2 1.10003e-06 1.26)") != std::string::npos);
 }
