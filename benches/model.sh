@@ -27,7 +27,7 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-first_ns=300                      # .ic state to the first settled window
+first_ns=450                      # .ic state to the first settled window
 segment_ns=400                    # one code step, settling and window
 supply_ns=600                     # supply step, settling and window
 control_guess=0.52                # vctl at the start, near its 800 MHz value
