@@ -23,6 +23,24 @@ const double start_lags = 7.0;
 const double flicker_lowest_hz  = 1e3;
 const double flicker_highest_hz = 200e6;
 
+// exp(-t / lag), and its integral lag (1 - exp(-t / lag)) from 0 to t,
+// where a lag of 0 has already decayed
+double decay(double elapsed_s, double lag_s)
+{
+    return lag_s > 0.0 ? std::exp(-elapsed_s / lag_s) : 0.0;
+}
+
+double decay_integral(double elapsed_s, double lag_s)
+{
+    return lag_s > 0.0 ? lag_s * (1.0 - std::exp(-elapsed_s / lag_s)) : 0.0;
+}
+
+// Share of a white sample that a first-order lag takes in one period
+double lowpass_share(double period_s, double lag_s)
+{
+    return lag_s > 0.0 ? 1.0 - std::exp(-period_s / lag_s) : 1.0;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------
@@ -54,6 +72,8 @@ double Supply::deviation_v(double time_s) const
 
 double Supply::lagged_v(double time_s, double lag_s) const
 {
+    if (lag_s <= 0.0)
+        return deviation_v(time_s);
     double x = 0.0;
 
     // Steps
@@ -116,10 +136,11 @@ void Dco::enable()
 {
     if (target_hz_ <= 0.0)
         throw std::runtime_error("DCO enabled before any code was applied");
-    running_    = true;
-    starting_   = true;
-    fll_now_hz_ = 0.5 * target_hz_;
-    lag_s_      = params_.fll_start_s / start_lags;
+    running_  = true;
+    starting_ = true;
+    fast_hz_  = 0.0;
+    slow_hz_  = -0.5 * target_hz_;
+    lag_s_    = params_.fll_start_s / start_lags;
     next_cycle();
 }
 
@@ -129,11 +150,17 @@ void Dco::finish_start()
     lag_s_    = params_.fll_lag_s;
 }
 
-// The proportional path takes its share of the step at once
+// The distance from the new target starts as the old distance less the
+// step, split between the fast and slow parts. With no fast lag the jump is
+// taken at once.
 void Dco::move_target(double target_hz)
 {
-    if (running_)
-        fll_now_hz_ += params_.fll_jump * (target_hz - target_hz_);
+    if (running_) {
+        double step = target_hz - target_hz_;
+        if (params_.fll_fast_lag_s > 0.0)
+            fast_hz_ -= params_.fll_jump * step;
+        slow_hz_ -= (1.0 - params_.fll_jump) * step;
+    }
     target_hz_ = target_hz;
 }
 
@@ -153,10 +180,18 @@ void Dco::set_period_scale(double scale)
         move_target(1.0 / (settled_period_s(code_) * period_scale_));
 }
 
-// Settled-path frequency, first order towards the target after the jump
+// Settled-path frequency and its cycles, f1 + fast exp(-t / tau_fast) +
+// slow exp(-t / tau)
 double Dco::fll_hz(double elapsed_s) const
 {
-    return target_hz_ + (fll_now_hz_ - target_hz_) * std::exp(-elapsed_s / lag_s_);
+    return target_hz_ + fast_hz_ * decay(elapsed_s, params_.fll_fast_lag_s)
+         + slow_hz_ * decay(elapsed_s, lag_s_);
+}
+
+double Dco::fll_cycles(double elapsed_s) const
+{
+    return target_hz_ * elapsed_s + fast_hz_ * decay_integral(elapsed_s, params_.fll_fast_lag_s)
+         + slow_hz_ * decay_integral(elapsed_s, lag_s_);
 }
 
 // Pushing is corrected through the FLL's closed loop, down to the residue
@@ -165,9 +200,10 @@ double Dco::supply_fraction(double time_s) const
 {
     if (!supply_.active())
         return 0.0;
-    double v = supply_.deviation_v(time_s);
-    double x = supply_.lagged_v(time_s, params_.fll_lag_s);
-    double corrected = params_.fll_jump * v + (1.0 - params_.fll_jump) * x;
+    double v    = supply_.deviation_v(time_s);
+    double fast = supply_.lagged_v(time_s, params_.fll_fast_lag_s);
+    double slow = supply_.lagged_v(time_s, params_.fll_lag_s);
+    double corrected = params_.fll_jump * fast + (1.0 - params_.fll_jump) * slow;
     return params_.pushing_open_per_v * v
          - (params_.pushing_open_per_v - params_.fll_residue_per_v) * corrected;
 }
@@ -176,15 +212,13 @@ double Dco::frequency_hz() const
 {
     if (!running_)
         return 0.0;
-    return fll_now_hz_ * (1.0 + noise_fraction_ + offset_ + supply_fraction(time_));
+    return fll_frequency_hz() * (1.0 + noise_fraction_ + offset_ + supply_fraction(time_));
 }
 
 // Cycles gained over elapsed_s from now
 double Dco::phase_gain(double elapsed_s) const
 {
-    double settled = target_hz_ * elapsed_s
-                   + (fll_now_hz_ - target_hz_) * lag_s_ * (1.0 - std::exp(-elapsed_s / lag_s_));
-    double gain = (1.0 + noise_fraction_ + offset_) * settled;
+    double gain = (1.0 + noise_fraction_ + offset_) * fll_cycles(elapsed_s);
 
     // Supply term by three-point Gauss-Legendre, exact enough over one cycle
     if (supply_.active()) {
@@ -206,8 +240,9 @@ void Dco::advance_to(double time_s)
     if (elapsed < 0.0)
         throw std::runtime_error("DCO advanced backwards in time");
     if (running_) {
-        phase_      += phase_gain(elapsed);
-        fll_now_hz_  = fll_hz(elapsed);
+        phase_   += phase_gain(elapsed);
+        fast_hz_ *= decay(elapsed, params_.fll_fast_lag_s);
+        slow_hz_ *= decay(elapsed, lag_s_);
     }
     time_ = time_s;
 }
@@ -244,22 +279,27 @@ void Dco::next_cycle()
         noise_fraction_ = 0.0;
         return;
     }
-    double period = 1.0 / fll_now_hz_;
-    double alpha  = 1.0 - std::exp(-period / params_.fll_lag_s);
+    double period = 1.0 / fll_frequency_hz();
+    double fast   = lowpass_share(period, params_.fll_fast_lag_s);
+    double slow   = lowpass_share(period, params_.fll_lag_s);
 
     double ring = std::sqrt(ring_white_density_ / (2.0 * period)) * random_.gaussian();
     if (flicker_)
         ring += flicker_->next(period, random_);
-    ring_lowpass_ += alpha * (ring - ring_lowpass_);
+    ring_fast_lowpass_ += fast * (ring - ring_fast_lowpass_);
+    ring_lowpass_      += slow * (ring - ring_lowpass_);
 
     // The FLL's noise falls as 1/m with the unit current I_IN = V_R m / R_u
     // (the architecture, section 5)
     double fll_density = fll_white_density_ * 2.0 / units_;
     double fll = std::sqrt(fll_density / (2.0 * period)) * random_.gaussian();
-    fll_lowpass_ += alpha * (fll - fll_lowpass_);
+    fll_fast_lowpass_ += fast * (fll - fll_fast_lowpass_);
+    fll_lowpass_      += slow * (fll - fll_lowpass_);
 
     double jump = params_.fll_jump;
-    noise_fraction_ = (1.0 - jump) * (ring - ring_lowpass_) + jump * fll + (1.0 - jump) * fll_lowpass_;
+    double ring_passed = jump * (ring - ring_fast_lowpass_) + (1.0 - jump) * (ring - ring_lowpass_);
+    double fll_passed  = jump * fll_fast_lowpass_ + (1.0 - jump) * fll_lowpass_;
+    noise_fraction_ = ring_passed + fll_passed;
 }
 
 }  // namespace model

@@ -35,7 +35,8 @@ public:
 
     double deviation_v(double time_s) const;
 
-    // The deviation through a first-order lag, started from zero
+    // The deviation through a first-order lag, started from zero; a lag of
+    // 0 passes it unchanged
     double lagged_v(double time_s, double lag_s) const;
 
 private:
@@ -51,8 +52,10 @@ private:
 
 // The FLL is an integrator with a proportional path, so after a code step
 // from f0 to f1 at t = 0 the settled frequency is
-//   f(t) = f1 + (f0 - f1) (1 - fll_jump) exp(-t / fll_lag_s)
-// and steps superpose. The same closed loop T(s) = J + (1 - J) / (1 + s tau)
+//   f(t) = f1 + (f0 - f1) (J exp(-t / tau_fast) + (1 - J) exp(-t / tau))
+// with J = fll_jump, tau_fast = fll_fast_lag_s (0: at once) and tau =
+// fll_lag_s, and steps superpose. The same closed loop
+//   T(s) = J / (1 + s tau_fast) + (1 - J) / (1 + s tau)
 // carries the FLL's own noise, and 1 - T(s) the ring's noise and pushing.
 class Dco {
 public:
@@ -75,7 +78,7 @@ public:
     double time_s() const { return time_; }
     double frequency_hz() const;
     double settled_frequency_hz() const { return target_hz_; }
-    double fll_frequency_hz() const { return fll_now_hz_; }
+    double fll_frequency_hz() const { return target_hz_ + fast_hz_ + slow_hz_; }
 
     // Every period scaled, as temperature moves R0 (rhigh -2300 ppm/K)
     void set_period_scale(double scale);
@@ -89,6 +92,7 @@ public:
 private:
     void   move_target(double target_hz);
     double fll_hz(double elapsed_s) const;
+    double fll_cycles(double elapsed_s) const;
     double supply_fraction(double time_s) const;
     double phase_gain(double elapsed_s) const;
 
@@ -103,15 +107,19 @@ private:
     double time_     = 0.0;
     double phase_    = 0.0;
 
-    // FLL state: frequency through the lag, and the code's settled target
-    double fll_now_hz_ = 0.0;
-    double target_hz_  = 0.0;
-    double lag_s_      = 0.0;
+    // FLL state: the code's settled target and the two decaying parts of
+    // the frequency's distance from it
+    double target_hz_ = 0.0;
+    double fast_hz_   = 0.0;
+    double slow_hz_   = 0.0;
+    double lag_s_     = 0.0;
 
     // Noise held over the current cycle
     double noise_fraction_ = 0.0;
-    double ring_lowpass_   = 0.0;
-    double fll_lowpass_    = 0.0;
+    double ring_fast_lowpass_ = 0.0;
+    double ring_lowpass_      = 0.0;
+    double fll_fast_lowpass_  = 0.0;
+    double fll_lowpass_       = 0.0;
     double ring_white_density_ = 0.0;
     double fll_white_density_  = 0.0;
     std::unique_ptr<FlickerSource> flicker_;

@@ -60,6 +60,7 @@ std::vector<Field> numeric_fields(Params& p)
     for (int m = 1; m <= 4; m++)
         fields.push_back({"trim_ratio_m" + std::to_string(m) + "_s_per_s",
                           &p.trim_ratio_s_per_s[m - 1], true});
+    fields.push_back({"fll_fast_lag_s", &p.fll_fast_lag_s, false});
     return fields;
 }
 
@@ -127,6 +128,8 @@ Params parse_params(const std::string& text, const std::string& source)
         throw ParamError(source + ": a noise field is negative");
     if (p.fll_jump < 0.0 || p.fll_jump > 1.0)
         throw ParamError(source + ": field fll_jump is not between 0 and 1");
+    if (p.fll_fast_lag_s < 0.0 || p.fll_fast_lag_s >= p.fll_lag_s)
+        throw ParamError(source + ": field fll_fast_lag_s is not from 0 to below fll_lag_s");
     return p;
 }
 

@@ -27,9 +27,11 @@ struct Params {
     double period_dsm_s;
     double trim_ratio_s_per_s[4];       // index m - 1
 
-    // FLL: after the dead time a code step moves the frequency by
-    // fll_jump of the step at once, and the rest with time constant fll_lag_s
+    // FLL: after the dead time a code step moves the frequency by fll_jump
+    // of the step with time constant fll_fast_lag_s (0: at once), and the
+    // rest with time constant fll_lag_s
     double fll_jump;
+    double fll_fast_lag_s;
     double fll_lag_s;
     double fll_delay_s;
     double fll_start_s;

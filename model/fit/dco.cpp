@@ -230,9 +230,10 @@ void write_sources(std::ostream& out, const Schedule& schedule, double vdd_v)
 
 namespace {
 
-constexpr int step_grid   = 48;   // points a side of the first search
-constexpr int step_rounds = 10;   // refinements around the best point
-constexpr int step_fine   = 9;
+constexpr int step_grid      = 48;   // points a side of the first search
+constexpr int step_grid_fast = 24;   // the same with a fast lag, three sides
+constexpr int step_rounds    = 10;   // refinements around the best point
+constexpr int step_fine      = 9;
 
 // Mean frequency over one tap8 period, as a share of the step
 struct StepSample {
@@ -243,30 +244,40 @@ struct StepSample {
 
 struct StepTrial {
     double start_s;
+    double fast_lag_s;   // 0: the jump arrives at once
     double lag_s;
     double jump;
-    double settled;   // settled step against the segment's last window
-    double misfit;    // sum of squares
+    double settled;      // settled step against the segment's last window
+    double misfit;       // sum of squares
 };
 
-// The window mean of A (1 - (1 - J) exp(-(t - start) / lag)) after start
-// is A fixed + A J per_jump, so for a start and lag the settled step A and
-// the jump J come from a linear fit. A jump outside 0 to 1 is clamped and A
-// fitted alone.
-StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double lag_s,
-                   std::vector<double>* errors = nullptr)
+// Mean of exp(-(t - start) / lag) over from to to, both after start
+double mean_decay(double from_s, double to_s, double start_s, double lag_s)
+{
+    if (lag_s <= 0.0)
+        return 0.0;
+    return lag_s * (std::exp(-(from_s - start_s) / lag_s) - std::exp(-(to_s - start_s) / lag_s)) /
+           (to_s - from_s);
+}
+
+// The window mean of A (1 - J exp(-(t - start) / fast) - (1 - J) exp(-(t -
+// start) / lag)) after start is A fixed + A J per_jump, so for a start and
+// both lags the settled step A and the jump J come from a linear fit. A
+// jump outside 0 to 1 is clamped and A fitted alone.
+StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double fast_lag_s,
+                   double lag_s, std::vector<double>* errors = nullptr)
 {
     std::vector<double> fixed(samples.size()), per_jump(samples.size());
     double spp = 0.0, spq = 0.0, sqq = 0.0, spy = 0.0, sqy = 0.0;
     for (std::size_t k = 0; k < samples.size(); ++k) {
         const StepSample& s = samples[k];
-        const double width  = s.to_s - s.from_s;
         const double from   = std::max(s.from_s, start_s);
         if (s.to_s > start_s) {
-            const double decay = lag_s * (std::exp(-(from - start_s) / lag_s) -
-                                          std::exp(-(s.to_s - start_s) / lag_s));
-            fixed[k]    = (s.to_s - from - decay) / width;
-            per_jump[k] = decay / width;
+            const double after = (s.to_s - from) / (s.to_s - s.from_s);
+            const double slow  = after * mean_decay(from, s.to_s, start_s, lag_s);
+            const double fast  = after * mean_decay(from, s.to_s, start_s, fast_lag_s);
+            fixed[k]    = after - slow;
+            per_jump[k] = slow - fast;
         }
         spp += fixed[k] * fixed[k];
         spq += fixed[k] * per_jump[k];
@@ -275,7 +286,7 @@ StepTrial try_step(const std::vector<StepSample>& samples, double start_s, doubl
         sqy += per_jump[k] * s.share;
     }
 
-    StepTrial trial{start_s, lag_s, 0.0, 0.0, 0.0};
+    StepTrial trial{start_s, fast_lag_s, lag_s, 0.0, 0.0, 0.0};
     const double determinant = spp * sqq - spq * spq;
     if (determinant > 1e-12 * spp * sqq) {
         const double settled = (sqq * spy - spq * sqy) / determinant;
@@ -294,6 +305,55 @@ StepTrial try_step(const std::vector<StepSample>& samples, double start_s, doubl
             errors->push_back(error);
     }
     return trial;
+}
+
+// Log-spaced range of one time constant
+struct LagRange {
+    double low;
+    double high;
+
+    double at(int i, int points) const { return std::exp(low + (high - low) * i / (points - 1)); }
+};
+
+// Dead time up to delay_high_s and each lag on a log grid, then finer grids
+// around the best point, each spanning two steps of the last either side.
+// With `fast` false the jump arrives at once.
+StepTrial search_step(const std::vector<StepSample>& samples, double step_s, double record_s,
+                      double shortest_s, double delay_high_s, bool fast)
+{
+    double delay_low = 0.0, delay_high = delay_high_s;
+    LagRange lag{std::log(shortest_s), std::log(10.0 * record_s)};
+    LagRange fast_lag{std::log(shortest_s), std::log(record_s)};
+    StepTrial best{0.0, 0.0, 0.0, 0.0, 0.0, 1e300};
+    int points = fast ? step_grid_fast : step_grid;
+    for (int round = 0; round <= step_rounds; ++round) {
+        const int fast_points = fast ? points : 1;
+        for (int i = 0; i < points; ++i)
+            for (int j = 0; j < points; ++j)
+                for (int k = 0; k < fast_points; ++k) {
+                    const double delay = delay_low + (delay_high - delay_low) * i / (points - 1);
+                    const double slow  = lag.at(j, points);
+                    const double quick = fast ? fast_lag.at(k, points) : 0.0;
+                    if (quick >= slow)
+                        continue;
+                    const StepTrial trial = try_step(samples, step_s + delay, quick, slow);
+                    if (trial.misfit < best.misfit)
+                        best = trial;
+                }
+        const double delay_span = 2.0 * (delay_high - delay_low) / (points - 1);
+        const double lag_span   = 2.0 * (lag.high - lag.low) / (points - 1);
+        const double fast_span  = 2.0 * (fast_lag.high - fast_lag.low) / (points - 1);
+        const double delay      = best.start_s - step_s;
+        delay_low  = std::max(0.0, delay - delay_span);
+        delay_high = std::min(record_s, delay + delay_span);
+        lag        = {std::max(std::log(shortest_s), std::log(best.lag_s) - lag_span),
+                      std::log(best.lag_s) + lag_span};
+        if (fast)
+            fast_lag = {std::max(std::log(shortest_s), std::log(best.fast_lag_s) - fast_span),
+                        std::log(best.fast_lag_s) + fast_span};
+        points = step_fine;
+    }
+    return best;
 }
 
 }  // namespace
@@ -323,51 +383,37 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
     if (samples.size() < 6)
         throw Error("fewer than six tap8 periods after the code step");
 
-    // Dead time over the first half of the record and lag from a tenth of
-    // a tap8 period to ten records on a grid, then finer grids around the
-    // best point, each spanning two steps of the last either side
+    // Lags from a tenth of a tap8 period, and the dead time first over half
+    // the record with the jump at once. A fast lag takes time that such a
+    // fit gives the dead time, so with a fast lag the dead time is searched
+    // only up to that fit's and one tap8 period more. The closer fit is taken.
     const double record   = end_s - step_s;
-    const double shortest = std::log(0.1 * period_after_s);
-    double delay_low = 0.0, delay_high = 0.5 * record;
-    double lag_low = shortest, lag_high = std::log(10.0 * record);
-    StepTrial best{0.0, 0.0, 0.0, 0.0, 1e300};
-    int points = step_grid;
-    for (int round = 0; round <= step_rounds; ++round) {
-        for (int i = 0; i < points; ++i)
-            for (int j = 0; j < points; ++j) {
-                const double delay = delay_low + (delay_high - delay_low) * i / (points - 1);
-                const double lag   = std::exp(lag_low + (lag_high - lag_low) * j / (points - 1));
-                const StepTrial trial = try_step(samples, step_s + delay, lag);
-                if (trial.misfit < best.misfit)
-                    best = trial;
-            }
-        const double delay_span = 2.0 * (delay_high - delay_low) / (points - 1);
-        const double lag_span   = 2.0 * (lag_high - lag_low) / (points - 1);
-        const double delay      = best.start_s - step_s;
-        delay_low  = std::max(0.0, delay - delay_span);
-        delay_high = std::min(record, delay + delay_span);
-        lag_low    = std::max(shortest, std::log(best.lag_s) - lag_span);
-        lag_high   = std::log(best.lag_s) + lag_span;
-        points     = step_fine;
-    }
+    const double shortest = 0.1 * period_after_s;
+    StepTrial best = search_step(samples, step_s, record, shortest, 0.5 * record, false);
+    const double delay_high = best.start_s - step_s + period_after_s;
+    const StepTrial fast = search_step(samples, step_s, record, shortest, delay_high, true);
+    if (fast.misfit < best.misfit)
+        best = fast;
 
     std::vector<double> errors;
-    try_step(samples, best.start_s, best.lag_s, &errors);
+    try_step(samples, best.start_s, best.fast_lag_s, best.lag_s, &errors);
     StepResponse response;
-    response.delay_s   = best.start_s - step_s;
-    response.jump      = best.jump;
-    response.lag_s     = best.lag_s;
-    response.settled   = best.settled;
-    response.residual  = std::sqrt(best.misfit / samples.size());
-    response.worst     = 0.0;
+    response.delay_s    = best.start_s - step_s;
+    response.jump       = best.jump;
+    response.fast_lag_s = best.fast_lag_s;
+    response.lag_s      = best.lag_s;
+    response.settled    = best.settled;
+    response.residual   = std::sqrt(best.misfit / samples.size());
+    response.worst      = 0.0;
     for (double error : errors)
         response.worst = std::max(response.worst, std::fabs(error));
-    response.overshoot = peak - 1.0;
+    response.overshoot  = peak - 1.0;
     if (response.worst > residual_bound) {
         std::ostringstream text;
-        text << "poor step fit: the jump of " << response.jump << " and lag of " << response.lag_s * 1e9
-             << " ns miss a tap8 sample by " << response.worst << " of the step (rms "
-             << response.residual << "), bound " << residual_bound;
+        text << "poor step fit: the jump of " << response.jump << " with fast lag of "
+             << response.fast_lag_s * 1e9 << " ns and lag of " << response.lag_s * 1e9
+             << " ns miss a tap8 sample by " << response.worst << " of the step (rms " << response.residual
+             << "), bound " << residual_bound;
         throw PoorStepFit(text.str());
     }
     return response;

@@ -93,11 +93,13 @@ struct SegmentResult {
     bool        settled;
 };
 
-// After the dead time the FLL takes `jump` of a code step at once and the
-// rest as an exponential of time constant lag_s, in frequency
+// After the dead time the FLL takes `jump` of a code step as an exponential
+// of time constant fast_lag_s (0: at once) and the rest as one of lag_s,
+// in frequency
 struct StepResponse {
     double delay_s;
     double jump;
+    double fast_lag_s;
     double lag_s;
     double settled;       // settled step against the step to the segment's last window
     double residual;      // rms misfit of the tap8 samples, as a fraction of the step
@@ -108,7 +110,7 @@ struct StepResponse {
 // A step whose fitted shape misses any tap8 sample by more than this share
 // of the step is not taken. It equals the drift that the settling rule
 // accepts at a segment's end, so a larger misfit is a shape the model does
-// not have (a second time constant or ringing).
+// not have (a third time constant or ringing).
 constexpr double step_residual_bound = 0.03;
 
 class PoorStepFit : public Error {
@@ -140,7 +142,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
                const std::string& control_column, double threshold_v, const SettleRule& rule,
                double target_hz = 800e6);
 
-// Dead time, jump, lag and settled step fitted to the mean frequency of
+// Dead time, jump, fast lag, lag and settled step fitted to the mean frequency of
 // every tap8 period from the one that holds the step to end_s. Periods are
 // tap8 periods. A sample missed by more than residual_bound throws
 // PoorStepFit.

@@ -171,6 +171,7 @@ int dco(const Arguments& a)
     std::cout << "# FLL step response fitted on the step into segment " << result.step_label << "\n";
     print("fll_delay_s", result.step.delay_s);
     print("fll_jump", result.step.jump);
+    print("fll_fast_lag_s", result.step.fast_lag_s);
     print("fll_lag_s", result.step.lag_s);
     print("fll_overshoot", result.step.overshoot);
     print("fll_step_settled", result.step.settled);

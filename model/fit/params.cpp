@@ -20,7 +20,7 @@ const std::vector<std::string>& parameter_fields()
         f.push_back("period_dsm_s");
         for (int m = 1; m <= 4; ++m)
             f.push_back("trim_ratio_m" + std::to_string(m) + "_s_per_s");
-        for (const char* name : {"fll_jump", "fll_lag_s", "fll_delay_s", "fll_start_s", "pushing_open_per_v",
+        for (const char* name : {"fll_jump", "fll_fast_lag_s", "fll_lag_s", "fll_delay_s", "fll_start_s", "pushing_open_per_v",
                                  "fll_residue_per_v", "ring_period_jitter_s", "ring_flicker_corner_hz",
                                  "fll_phase_noise_dbc_hz_1mhz", "bbpfd_offset_s", "bbpfd_sigma_s",
                                  "ref_jitter_s"})

@@ -132,15 +132,46 @@ TEST_CASE(short_segment_gives_its_settled_level)
     CHECK_NEAR(response.delay_s, delay, 0.2 * ns);
 }
 
-// Half the step with a 30 ns lag and half with 400 ns: the best jump and
-// lag miss the early samples by about 12% of the step
-TEST_CASE(two_lag_step_is_a_poor_fit)
+// Jump of 0.75 with a fast lag of 15 ns and the rest with 90 ns after 6 ns
+// of dead time, on a step of 205 ps in a 10 ns tap8 period, clean and with
+// every edge moved by 1 ps rms of noise from a fixed seed
+TEST_CASE(two_lag_step_recovered_through_noise)
+{
+    const double delay = 6 * ns, jump = 0.75, fast = 15 * ns, lag = 90 * ns, step = 100 * ns;
+    const double before = 10 * ns, after = 10.205 * ns;
+    auto period = [=](double t) {
+        const double since = t - step - delay;
+        const double share =
+            since > 0 ? 1 - jump * std::exp(-since / fast) - (1 - jump) * std::exp(-since / lag) : 0.0;
+        return 1 / (1 / before + (1 / after - 1 / before) * share);
+    };
+    std::vector<double> edges = signals::edges_of(period, 0, 700 * ns, 1 * ps);
+
+    const fit::StepResponse clean = fit::fit_step(edges, step, 700 * ns, before, after);
+    CHECK_NEAR(clean.delay_s, delay, 0.2 * ns);
+    CHECK_NEAR(clean.jump, jump, 0.005);
+    CHECK_NEAR(clean.fast_lag_s, fast, 0.3 * ns);
+    CHECK_NEAR(clean.lag_s, lag, 1 * ns);
+    CHECK(clean.residual < 1e-3);
+
+    signals::jitter(edges, 1 * ps, 7);
+    const fit::StepResponse noisy = fit::fit_step(edges, step, 700 * ns, before, after);
+    CHECK_NEAR(noisy.delay_s, delay, 2 * ns);
+    CHECK_NEAR(noisy.jump, jump, 0.03);
+    CHECK_NEAR(noisy.fast_lag_s, fast, 3 * ns);
+    CHECK_NEAR(noisy.lag_s, lag, 0.1 * lag);
+    CHECK(noisy.residual < 0.01 && noisy.worst < fit::step_residual_bound);
+}
+
+// A step that overshoots by 30% and creeps back with 200 ns would need a
+// jump beyond 1, so it is refused
+TEST_CASE(overshoot_with_slow_return_is_a_poor_fit)
 {
     const double step = 100 * ns, before = 10 * ns, after = 10.205 * ns;
     auto period = [=](double t) {
         const double since = t - step;
         const double share =
-            since > 0 ? 1 - 0.5 * std::exp(-since / (30 * ns)) - 0.5 * std::exp(-since / (400 * ns)) : 0.0;
+            since > 0 ? 1 - 1.3 * std::exp(-since / (10 * ns)) + 0.3 * std::exp(-since / (200 * ns)) : 0.0;
         return 1 / (1 / before + (1 / after - 1 / before) * share);
     };
     const std::vector<double> edges = signals::edges_of(period, 0, 700 * ns, 1 * ps);

@@ -119,6 +119,51 @@ TEST_CASE(dco_fll_step_with_jump)
     CHECK_NEAR(dco.frequency_hz() - f_now, 0.28 * (f_before - f_after), 1e-3);
 }
 
+// Jump of 0.75 with a fast lag of 15 ns and the rest with 90 ns, typed
+// here, against f(t) = f1 + (f0 - f1) (J exp(-t / tau_fast) + (1 - J)
+// exp(-t / tau)) and its integral
+TEST_CASE(dco_fll_step_with_two_lags)
+{
+    Params p = design();
+    p.fll_jump       = 0.75;
+    p.fll_fast_lag_s = 15e-9;
+    p.fll_lag_s      = 90e-9;
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode before{2, 247, 0, 3};
+    DcoCode after{2, 279, 0, 3};
+    settle(dco, before, p);
+
+    double f_before = 1.0 / dco.settled_period_s(before);
+    double f_after  = 1.0 / dco.settled_period_s(after);
+    double start    = dco.time_s();
+    double phase    = dco.phase_cycles();
+    dco.apply_code(after);
+    CHECK_NEAR(dco.frequency_hz() / f_before, 1.0, 1e-12);
+
+    auto remaining = [](double t) { return 0.75 * std::exp(-t / 15e-9) + 0.25 * std::exp(-t / 90e-9); };
+    const double times[]  = {1e-12, 15e-9, 90e-9, 300e-9};
+    const double shares[] = {0.0001, 0.5125, 0.9062, 0.9911};
+    for (int i = 0; i < 4; i++) {
+        dco.advance_to(start + times[i]);
+        double expected = f_after + (f_before - f_after) * remaining(times[i]);
+        CHECK_NEAR(dco.frequency_hz() / expected, 1.0, 1e-12);
+        CHECK_NEAR((dco.frequency_hz() - f_before) / (f_after - f_before), shares[i], 1e-4);
+    }
+    double t = 300e-9;
+    double cycles = f_after * t + (f_before - f_after)
+                  * (0.75 * 15e-9 * (1.0 - std::exp(-t / 15e-9)) + 0.25 * 90e-9 * (1.0 - std::exp(-t / 90e-9)));
+    CHECK_NEAR(dco.phase_cycles() - phase, cycles, 1e-7);
+
+    // A second step 10 ns later superposes on the first
+    dco.apply_code(before);
+    double second = dco.time_s();
+    dco.advance_to(second + 10e-9);
+    double expected = f_before + (f_after - f_before) * remaining(10e-9)
+                    + (f_before - f_after) * remaining(second + 10e-9 - start);
+    CHECK_NEAR(dco.frequency_hz() / expected, 1.0, 1e-12);
+}
+
 TEST_CASE(dco_supply_pushing_open_then_residue)
 {
     Params p = design();
@@ -137,6 +182,31 @@ TEST_CASE(dco_supply_pushing_open_then_residue)
     CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, open * 0.012, 1e-6);
     dco.advance_to(start + 40 * p.fll_lag_s);
     CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, p.fll_residue_per_v * 0.012, 1e-9);
+}
+
+// With a fast lag the pushing is corrected through both lags,
+// P v - (P - R) v (J (1 - exp(-t / tau_fast)) + (1 - J) (1 - exp(-t / tau)))
+TEST_CASE(dco_supply_pushing_through_two_lags)
+{
+    Params p = design();
+    p.fll_jump       = 0.75;
+    p.fll_fast_lag_s = 15e-9;
+    p.fll_lag_s      = 90e-9;
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode code{2, 247, 0, 3};
+    settle(dco, code, p);
+
+    double f0    = dco.frequency_hz();
+    double start = dco.time_s();
+    dco.supply().add_step(start, 0.012);
+    double corrected_share = p.pushing_open_per_v - p.fll_residue_per_v;
+    for (double t : {1e-12, 15e-9, 90e-9, 900e-9}) {
+        dco.advance_to(start + t);
+        double corrected = 0.75 * (1.0 - std::exp(-t / 15e-9)) + 0.25 * (1.0 - std::exp(-t / 90e-9));
+        double expected  = (p.pushing_open_per_v - corrected_share * corrected) * 0.012;
+        CHECK_NEAR(dco.frequency_hz() / f0 - 1.0, expected, 1e-9);
+    }
 }
 
 TEST_CASE(dco_trim_ratio_scales_period)
