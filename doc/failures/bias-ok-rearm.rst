@@ -8,3 +8,5 @@ The cause is that okk was read at every moment, not only at start-up. At the slo
 ok is now latched. A series NMOS on okb opens the reset path of the ramp capacitor once ok is high, a small PMOS on okb holds the capacitor at vdd, and an NMOS on the inverted enable empties it when en falls. The bias-good rows are unchanged in meaning, because ok still rises only after V_R is within 90% of its value.
 
 The start at the slow corner stays late. V_R is within 5% at about 300 ns, and the ramp of about 1 uA into 0.49 pF then takes 250 ns, so ok rises near 520 ns, and fll_amp, whose output stage carries about 20 times its bias current, slews vctl from 0 to 0.6 V in a further 300 ns.
+
+With ok latched, the same deck at the slow corner starts once, at about 640 ns, and its frequency averaged over 50 ns stays within 1% of 770 MHz from 950 ns to the code step at 1.2 us. The frequency of single tap8 periods still swings by about 6% either side at 1.1 us, falling to about 1.2% at 1.4 us. That slowly damped swing is not mended here.
