@@ -125,7 +125,7 @@ std::string design_params(const std::string& corner_name)
     // 1%/% open loop, 40 ppm per 1% of supply settled
     line(text, "# FLL");
     line(text, "fll_jump              = %.2f", typical_fll_jump);
-    line(text, "# The jump is taken at once: no fit of the fast lag has passed yet.");
+    line(text, "# The jump is taken at once until a fit of its fast lag passes.");
     line(text, "fll_fast_lag_s        = 0");
     line(text, "fll_lag_s             = %.3g", fll_lag_s(*corner));
     line(text, "fll_delay_s           = 5e-9");

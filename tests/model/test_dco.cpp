@@ -85,8 +85,9 @@ TEST_CASE(dco_fll_step_follows_exponential)
 TEST_CASE(dco_fll_step_with_jump)
 {
     Params p = design();
-    p.fll_jump  = 0.28;
-    p.fll_lag_s = 127e-9;
+    p.fll_jump       = 0.28;
+    p.fll_fast_lag_s = 0.0;
+    p.fll_lag_s      = 127e-9;
     Random random(1);
     Dco dco(p, random, false);
     DcoCode before{2, 247, 0, 3};
@@ -167,6 +168,7 @@ TEST_CASE(dco_fll_step_with_two_lags)
 TEST_CASE(dco_supply_pushing_open_then_residue)
 {
     Params p = design();
+    p.fll_fast_lag_s = 0.0;
     Random random(1);
     Dco dco(p, random, false);
     DcoCode code{2, 247, 0, 3};
