@@ -26,10 +26,12 @@ const double reservoir_c         = 30e-12;
 // The typical corner's 800 MHz code, coarse 2 with a fine part of 247.4
 const double operating_c = fixed_c + 2 * coarse_unit_c + 247.4 * fine_unit_c;
 
-// FLL step of the DCO's development run at the typical corner, read with
-// the power-on recovery's baseline extrapolated
-const double typical_fll_jump  = 0.28;
-const double typical_fll_lag_s = 127e-9;
+// FLL step of the model bench's typical-corner sweep run, best values of a
+// fit that its 3% bound refused because of a 50 ns swing after the jump
+const double typical_fll_jump       = 0.80;
+const double typical_fll_fast_lag_s = 5e-9;
+const double typical_fll_lag_s      = 95e-9;
+const double typical_fll_delay_s    = 12e-9;
 const double typical_v_r       = 0.400;
 
 struct Corner {
@@ -97,13 +99,17 @@ std::string design_params(const std::string& corner_name)
     line(text, "# resolution is the bbpfd bench's 1 ps, until the model bench fits them.");
     line(text, "#");
     line(text, "# The FLL step shape is a design estimate, not a fit. At the typical corner the");
-    line(text, "# jump of %.2f and lag of %.0f ns are read from the DCO's development step run", typical_fll_jump, typical_fll_lag_s * 1e9);
-    line(text, "# (32 LSB fine step, m = 2) with its baseline extrapolated. The slow and fast");
-    line(text, "# lags are the typical lag scaled by the FLL crossover I_unit (K_vco/f) / (2 pi");
-    line(text, "# C_int), I_unit = V_R / R_u, with R_u x1.45 (slow) and x0.58 (fast), V_R 0.442");
-    line(text, "# and 0.419 V against 0.400 V, and C_int +10%% (wcs) and -10%% (bcs). K_vco/f is");
-    line(text, "# assumed at the typical corner's in-loop value at every corner, and the jump is");
-    line(text, "# assumed at its typical value. This corner: R_u x%.2f, V_R %.3f V, C_int x%.2f.",
+    line(text, "# jump of %.2f with a fast lag of %.0f ns, the lag of %.0f ns and the delay of %.0f ns",
+         typical_fll_jump, typical_fll_fast_lag_s * 1e9, typical_fll_lag_s * 1e9, typical_fll_delay_s * 1e9);
+    line(text, "# are the best values of the fit of the model bench's typical-corner sweep run");
+    line(text, "# (fine bit 8 step, m = 2). The fit refused them, because the step overshoots");
+    line(text, "# to 0.92 and dips to 0.83 within 50 ns, a swing that this shape leaves out.");
+    line(text, "# The slow and fast lags are the typical lag scaled by the FLL crossover");
+    line(text, "# I_unit (K_vco/f) / (2 pi C_int), I_unit = V_R / R_u, with R_u x1.45 (slow)");
+    line(text, "# and x0.58 (fast), V_R 0.442 and 0.419 V against 0.400 V, and C_int +10%% (wcs)");
+    line(text, "# and -10%% (bcs). K_vco/f is assumed at the typical corner's in-loop value at");
+    line(text, "# every corner, and the jump at its typical value.");
+    line(text, "# This corner: R_u x%.2f, V_R %.3f V, C_int x%.2f.",
          corner->r_unit_scale, corner->v_r, corner->c_int_scale);
     line(text, "%s", "");
     line(text, "corner = %s", corner->name);
@@ -125,10 +131,9 @@ std::string design_params(const std::string& corner_name)
     // 1%/% open loop, 40 ppm per 1% of supply settled
     line(text, "# FLL");
     line(text, "fll_jump              = %.2f", typical_fll_jump);
-    line(text, "# The jump is taken at once until a fit of its fast lag passes.");
-    line(text, "fll_fast_lag_s        = 0");
+    line(text, "fll_fast_lag_s        = %.3g", typical_fll_fast_lag_s);
     line(text, "fll_lag_s             = %.3g", fll_lag_s(*corner));
-    line(text, "fll_delay_s           = 5e-9");
+    line(text, "fll_delay_s           = %.3g", typical_fll_delay_s);
     line(text, "fll_start_s           = 3e-6");
     line(text, "pushing_open_per_v    = %.4g", 0.01 / (0.01 * corner->vdd_v));
     line(text, "fll_residue_per_v     = %.4g", 40e-6 / (0.01 * corner->vdd_v));

@@ -83,7 +83,7 @@ TEST_CASE(params_jump_outside_unit_range_refused)
     CHECK(at != std::string::npos);
     std::string bad = good.substr(0, at) + "fll_jump = 1.2\n" + good.substr(good.find('\n', at) + 1);
 
-    CHECK_NEAR(parse_params(good, "good").fll_jump, 0.28, 0.0);
+    CHECK_NEAR(parse_params(good, "good").fll_jump, 0.80, 0.0);
     std::string message;
     try {
         parse_params(bad, "bad");
