@@ -247,12 +247,17 @@ M1 feeds the mirror's diode (err_p) and M2 its copy (err_n), so a bank that draw
 much charge lifts err_n and fll_amp pulls vctl down, which slows the ring. fll_amp is a
 two-stage Miller amplifier that integrates on one 20 pF slice per enabled unit, so the
 FLL's loop gain does not grow with the trim (finding 16). It holds vctl at vss until en
-and ok are both high. An idle unit opens R_u at its ground end and switches its mirror
-slice off at the gates, so its reservoir is held near V_R by its own M1 and the bias
-carries no reservoir (finding 17).
+and ok are both high, and ok stays latched until en falls. An idle unit opens R_u at
+its ground end, switches its mirror slice off at the gates and pulls its regulator
+gates to ground, and a keeper of 1/100 of M1, fed from vdd, holds its reservoir near
+V_R, so the bias carries no reservoir (finding 17). An idle M1 left on vg charged its
+reservoir in weak inversion from err_p and drifted the settled frequency by up to 3% a
+microsecond (failure note on idle units). A 1.25 pF capacitor on each unit's regulator
+gate node keeps the bank's pulses from ringing the bias through vg at the slow corner
+(failure note on the FLL's ring through vg).
 
 The table gives the block benches' figures from the sign-off run (schematic, section
-6.1).
+6.1), with the swcap_core margin from ``signoff sim`` on the present core.
 
 .. list-table::
    :header-rows: 1
@@ -264,9 +269,9 @@ The table gives the block benches' figures from the sign-off run (schematic, sec
      - fast
      - Row
    * - swcap_core least saturation margin at m = 2 (mV)
-     - 150
-     - 33
-     - 152
+     - 45.0
+     - -55.2
+     - 146.6
      - at least 25
    * - fll_amp open-loop gain at the mirror voltage (dB)
      - 51.2
@@ -284,7 +289,7 @@ The table gives the block benches' figures from the sign-off run (schematic, sec
      - 64
      - at least 45
 
-The idle reservoirs sit 150 to 380 mV above V_R, and enabling a unit kicks vctl by up
+The idle reservoirs sit 25 to 195 mV above V_R, and enabling a unit kicks vctl by up
 to about 75 mV, which the FLL recovers after every trim change. The four integrator
 slices bring the MIM total to about 260 pF, above the 200 pF of the area budget. The
 swcap_core bench's operating point still converges only through ngspice's transient
@@ -297,7 +302,8 @@ fallback, and the bench says so.
 down-counter on div2 loaded with N/2. For odd N it alternates N/2 and N/2 + 1 div2
 periods, and both halves reach one TSPC flip-flop on osc, so every fb edge is launched
 by an osc edge through one path (design review, finding 9). fb is high for two osc
-periods. tap8 is a free-running divide-by-four of div2. fb rises on the Nth osc edge
+periods. tap8 comes from ``tapdiv``, a free-running divide-by-four of div2 with its own clock
+buffer. fb rises on the Nth osc edge
 after the div2 edge that samples restart low.
 
 3.5 Detector
@@ -423,7 +429,7 @@ the dsm bit, and one register drives coarse, fine, dsm and trim, all on the fall
 tap8 edge, which starts phi2 in the core. The latency from the bb sample to the code at
 the core is 1.0 to 1.5 reference cycles at N = 16 and 1.5 to 2.5 at N = 8 (logic test
 ``latency``). With the FLL's lag of the design parameter files the whole path takes
-2.62 cycles at the typical corner and N = 16, and 4.40 at the slow corner and N = 8
+2.12 cycles at the typical corner and N = 16, and 2.62 at the slow corner and N = 8
 (logic bench cases ``latency_tt_n16`` and ``latency_slow_n8``).
 
 4.5 Self-test
@@ -496,7 +502,8 @@ tap8 edges, each at a time in seconds. Between events the oscillator's phase adv
 by its frequency integrated over the interval, and an edge time is solved from the
 phase. One class stands for each block. The DCO turns the codes into a period by the
 measured bit weights and the trim ratios, and follows a code change through the FLL's
-dead time and first-order lag. Supply steps reach the frequency through the ring's
+dead time, a share J that arrives with a fast lag and the rest with the integrator's
+lag. Supply steps reach the frequency through the ring's
 open-loop pushing, high-passed by the FLL, and through the FLL's settled residue. The
 dividers carry the restart and the odd-N retiming, and the detector has an offset and
 a metastable width inside which bb is random. Every run has noise from seeded sources
@@ -509,12 +516,14 @@ The model bench (``benches/model.sh``) is meant to write that file from transist
 runs at the corner, through the fit tool ``suitra_fit`` (section 6.3). Until that fit
 completes, the committed files ``tests/cases/model/design_*.params`` hold the
 architecture's design values scaled to each corner's R0·C, written by
-``suitra_model design``. Their FLL lag of 35 ns is the plan's, while the transistor DCO
-settles with a tail of 125 to 170 ns, so every model figure in this datasheet is a
-design-value figure and not a sign-off figure.
+``suitra_model design``. Their FLL step (J = 0.80 with a fast lag of 5 ns, a lag of
+95 ns and 12 ns of dead time at the typical corner) is the best fit of the model
+bench's typical-corner sweep run, which the fit refused by its own 3% bound because the
+step overshoots and dips within 50 ns. Every model figure in this datasheet is
+therefore a design-value figure and not a sign-off figure.
 
 The model runs a simulated microsecond in about 1.5 ms of CPU, about 25,000 times
-faster than the transistor DCO. Its own tests (``make test-model``, 19 cases) compare it
+faster than the transistor DCO. Its own tests (``make test-model``, 23 cases) compare it
 with known answers: a first-order loop's step, the delta-sigma modulator's mean over
 200 us, the ISF of a cosine, the phase of a noiseless oscillator after 1 us, and a
 missing and a garbled parameter file, which must be refused.
@@ -535,24 +544,24 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - fast
      - Limit
    * - lock time, worst of N (us)
-     - 53.10
      - 53.42
+     - 49.58
      - 50.22
      - at most 60
    * - jitter-transfer bandwidth over N (MHz)
-     - 0.92 to 1.04
-     - 0.89 to 1.17
-     - 1.11 to 1.22
+     - 1.02 to 1.10
+     - 0.93 to 1.20
+     - 1.24 to 1.26
      - 0.5 to 3
    * - jitter-transfer peaking (dB)
-     - 0.76
-     - 0.90
-     - 0.64
+     - 0.87
+     - 0.81
+     - 0.72
      - at most 2
    * - integrated jitter at 800 MHz (ps, estimate)
-     - 6.73
-     - 7.25
-     - 6.21
+     - 6.24
+     - 5.98
+     - 6.04
      - at most 15, typical corner
    * - monitor: outputs more than 1% off not flagged (of 48)
      - 0
@@ -565,18 +574,17 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - 0
      - 0
    * - noise trim: jitter against target, worst of three N_REF (%)
-     - 20.0
-     - 15.8
-     - 19.7
+     - 23.3
+     - 23.7
+     - 21.8
      - at most 20 (stretch)
    * - supply ripple: added peak-to-peak jitter (ps)
-     - 751
-     - 1193
-     - 394
+     - 508
+     - 677
+     - 232
      - at most 40 (stretch)
 
-Over 72 cold starts (eight seeds, three corners, three values of N) the worst was
-54.4 us and the mean 50.7 us. The supply-ripple figure is far from its stretch row:
+The supply-ripple figure is far from its stretch row:
 above the FLL bandwidth the ring's pushing goes straight into phase, and below it the
 FLL's high-passed pushing exceeds what K_I can slew. The pushing of the design files
 (1% per 1%) is the plan's, above the 0.11 to 0.63% per 1% that the new ring measures.
@@ -744,8 +752,10 @@ Both are made by ``doc/plots/make_plots.sh``.
 
 The logic bench (``benches/logic.sh``) runs the reset test in Icarus, which finds no
 output unknown after reset, and closes the logic's loops around the loop model on the
-committed design parameter files, with noise (seed 1). The table gives its cases from
-the sign-off run of section 6.1.
+committed design parameter files, with noise (seed 1). Their typical FLL step is the
+best fit of the model bench's typical-corner sweep run (section 6.3), scaled to the
+other corners. The table gives its cases from ``sh benches/logic.sh`` on the present
+commit, which the sign-off runs unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -756,8 +766,8 @@ the sign-off run of section 6.1.
      - Outcome
    * - cold start, N = 8, 12, 16 at tt, slow and fast
      - pass
-     - locked with clk_out enabled in 48.9 to 53.4 us, the worst at the slow corner
-       and N = 8
+     - locked with clk_out enabled in 47.3 to 53.4 us, the worst at the typical
+       corner and N = 8
    * - coarse_near_miss
      - pass
      - a boundary at coarse 2, fine 128 leaves the search at fine 127, and the loop
@@ -773,8 +783,8 @@ the sign-off run of section 6.1.
      - coarse 2 to 1, no slip and no loss of lock
    * - temperature_ramp_cf_low
      - fail
-     - one band change in 17 ms with c_f 20% low, no slip, but loss of lock declared
-       33 us after the hop
+     - one band change in 17 ms with c_f 20% low, but one slip and loss of lock
+       declared 21 us after the hop
    * - calibration_fails
      - pass
      - cal_fail at 14.5 us, clk_out never enabled
@@ -784,7 +794,7 @@ the sign-off run of section 6.1.
        ready
    * - latency_tt_n16, latency_slow_n8
      - pass
-     - bb sample to 63% of the frequency step in 2.62 and 4.40 reference cycles,
+     - bb sample to 63% of the frequency step in 2.12 and 2.62 reference cycles,
        against 3 and 5
 
 After the hop of the temperature ramp the frequency is about one code off. Plain K_I
@@ -797,66 +807,103 @@ notes.
 
 The dco, fll_step, model and loop benches simulate the whole transistor DCO, which
 costs about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench
-and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``. No run of them
-has finished at any corner, so every row that they hold stands in the pending list.
-The figures below come from development runs at the typical corner, named as such.
+and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
+stand in the pending list. The figures below come from sweep runs of 2026-12-20 on the
+circuits of commit c59a7ac (schematic). Those circuits have the idle-unit fix but not
+the bias good latch nor the regulator gate capacitors, which came later and act only
+at the slow corner's start. No slow-corner dco run and no mismatch sample has been
+run, and the loop bench was not run on these circuits.
 
 The dco bench runs one transient for each corner and mismatch sample. The supply ramps
 from 0 V in 50 ns, en rises at 60 ns, and no node is preset. The codes are chosen from
 a kit rhigh and cap_cmim at the corner, and rsel follows the predicted frequency as
 the loop sets it. The schedule, written into the deck by ``benches/dco_schedule.sh``,
 holds the 800 MHz band's code, a step of 32 LSB, the fine carries 127 to 128 and 255
-to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band. A window
-holds 16 whole tap8 periods with edges interpolated at half the supply, and counts
-only when its two halves agree within 1e-4 and vctl stays 50 mV from both rails. A
-figure that reads a void window prints a failing value. The table gives its
-development runs at the typical corner, in a copy of the DCO whose ÷N counter was
-replaced by its input stage and the free-running ÷4 (schematic, circuits of the FLL's
-first repaired version).
+to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band, each code
+for 600 ns or more. A window holds 16 whole tap8 periods with edges interpolated at
+half the supply, and counts only when its two halves agree within 1e-4 and vctl stays
+50 mV from both rails. A figure that reads a void window prints a failing value. One
+run cost 7078 CPU-s at tt and 7034 at fast.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 18 18 18
 
-   * - Figure at tt
-     - Value
-     - Run
+   * - Figure (dco bench, sweep run)
+     - tt
+     - fast
+     - Row
    * - start from the supply ramp (us)
-     - 0.91
-     - development run d2
-   * - V_R after power-on (V)
-     - 0.400
-     - development run d4
-   * - frequency at coarse 2, fine 216, 80 and 48 (MHz)
-     - 736.8, 825.0, 840.9
-     - development runs d2, d4
+     - 0.80
+     - 0.41
+     - at most 3
    * - FLL sign on a 32 LSB step down
-     - right (vctl 0.5824 to 0.5934 V)
-     - development run d4
-   * - settled to 10% and 1% of that step (ns)
-     - 279, 622
-     - development run d4
+     - right
+     - right
+     - right
+   * - settled to a tenth of that step (ns)
+     - 145
+     - 76
+     -
+   * - shortest hold over settling
+     - 4.15
+     - 7.86
+     - at least 5
+   * - fine step error against its design value (%)
+     - 11.5
+     - 26.1
+     - at most 20
+   * - carries 127/128 and 255/256 (LSB)
+     - 1.01, 0.85
+     - 0.68, 0.84
+     - both the right way
+   * - settled shift after a +5% and -5% supply step (%)
+     - no figure
+     - 0.30
+     - at most 0.5
+   * - FLL residue (ppm per 1% of supply)
+     - no figure
+     - 605
+     - at most 40
+   * - highest settled window, 800 MHz band (MHz)
+     - 842.2
+     - 837.7
+     - at least 800
+   * - lowest settled window, 385 MHz code (MHz)
+     - 387.5
+     - 402.0
+     - at most 400
+   * - least band overlap (%)
+     - no figure
+     - 69.1
+     - at least 10
+   * - superposition error of the weights (%)
+     - no figure
+     - 5.3
+     - at most 1
 
-The FLL settles with a tail of 125 to 170 ns, against the plan's lag of 20 to 53 ns,
-so the bench's holds of 400 ns are 1.4 settling times where five are needed, and a
-valid run of its schedule would last about 15 us. The tail is the FLL's own dominant
-pole with a crossover near 1.9 MHz, because the ring's K_vco/f inside the DCO is about
-1.8 per volt against the ring bench's 3.3 (failure note on the FLL's slow settling).
-The DCO also runs about 10% below the law 8/(R0·C_SW) + 8/(R0·C_S) at that code.
+At the typical corner the windows after the -5% supply step and in the middle band
+drifted by 3.1e-4 and 1.8e-4 between their halves, so the supply, overlap and
+superposition figures are void there. The +5% step alone moved the frequency by
+-0.17% (35 ppm per 1%). At the fast corner the FLL held the supply step to 0.30%, but
+its residue is fifteen times the row: a higher supply lowers the settled frequency,
+as the charge injection of the bank's switches would (architecture, hazards). The
+fast corner's lowest window sits 2 MHz above 400 MHz because the code chosen from the
+law lands above its target there, and its weights do not add up within 1%.
 
-The model bench measured, at the typical corner by hand (schematic), a period of
-1393.0 ps at coarse 2 and fine 255, fine bit 8 at 249.6 ps and coarse bit 0 at
-238.5 ps, an open-loop pushing of 0.114 per volt, a ring period jitter of 0.51 ps and
-a flicker corner of 113 kHz (estimates from 29 charge kicks and ``.noise`` at 24 bias
-points), and FLL noise of -85.7 dBc/Hz at 1 MHz from ``.noise`` of the error current.
-The expression of the first reference paper ("A 2.5ps 0.8-to-3.2GHz Bang-Bang
-PFD-Based ADPLL with Noise Self-Adjustment", section on the frequency-locked loop)
-gives -103.6 dBc/Hz, and the 18 dB excess comes from the mirror PMOS and the bias. Its
-FLL step fit was refused, because the response is a fast jump and a slow tail that a
-first-order lag with dead time does not fit. The loop bench's typical-corner preset run
-drifted 521 ppm between half windows and stopped at its 60 ppm check. Its transistor
-run started with the ring's control near 0 V, a fault of the bench that is mended and
-not run again.
+The fll_step bench at the fast corner overshot by 1.9, 1.3, 18.0 and 35.9% at m = 1
+to 4 and did not settle at m = 4, so it printed no figure for its rows (failure note
+on the fast path's margin).
+
+The model bench's DCO steps ran at tt, fast and slow (1786, 1760 and 1620 CPU-s). At
+the slow corner its first segment had not settled (65 ps a period between the halves
+of its window, with the vg capacitor of a development version), and at tt and fast
+the fit refused the step: at tt the step reaches 0.92, dips to
+0.83 within 50 ns and then creeps to 1.0 with the integrator's lag of about 95 ns, and
+at fast a 256 LSB step overshoots by 20% and rings with a period of about 45 ns. A
+jump with a fast and a slow lag leaves that swing out, and the fit's 3% bound refuses
+it, so no model figure comes from a fit yet. The best values at tt (J = 0.80, fast lag
+5 ns, lag 95 ns, dead time 12 ns) are carried into the design parameter files.
 
 7 Simulation cost
 =================
@@ -930,14 +977,23 @@ The table gives the cost of each bench.
      - within the logic bench
 
 The block benches' CPU times were read from the process table while the sign-off ran.
-The transistor benches' times are estimated from the 1059 CPU-s a simulated us. The
-loop bench's whole transistor top is taken at no less than the 1854 of the DCO with
-the counter inside, and the model bench's ring, noise and detector runs at the
-5 CPU-minutes that an earlier typical-corner model run recorded. The dco bench prints
-its own CPU seconds (cpu_s), which no row reads. The dco, fll_step, model and loop
-benches would take about 1100 CPU-minutes in all, against about 200 for the whole
-sign-off. Two levers remain. An FLL that settles within the plan's lag would let every
-code hold shrink, and shorter schedules would cut the simulated time of each run.
+The transistor benches' times are estimated from the 1059 CPU-s a simulated us, and
+the sweep runs of section 6.3 confirm them: the model bench's DCO steps took 1786 and
+1760 CPU-s for 1.85 us at tt and fast. The dco bench prints its own CPU seconds
+(cpu_s), which no row reads.
+
+The dco, fll_step, model and loop benches cannot fit the sign-off's budget of about
+200 CPU-minutes. Every one of the DCO's 500 or so transistors is evaluated at every
+one of about 50,000 time points a simulated microsecond, so the DCO costs at least
+about 1000 CPU-s a simulated us however it is driven, and the dco bench alone needs
+eight runs (three corners and five samples) of about 7 us each, about 1000
+CPU-minutes. Three attempts to cut the cost are recorded. ngspice's options were
+compared against a reference run and none that saves time holds 0.05%. The ÷N
+counter was moved out of the DCO into the analog top, which saved 43%. The idle-unit
+drift was mended, which shortened the FLL's settling, so the dco bench's schedule fell
+from the 15 us that a valid run would have needed to 6.95 us. The benches therefore
+stay outside the sign-off, and their rows stand in the pending list with the best
+figures of their sweep runs.
 
 8 Open items
 ============
@@ -947,11 +1003,20 @@ built yet, stands in the sign-off's pending list (``signoff/pending``), which
 continuous integration prints on every run. The list gives each reason. The main
 items are these:
 
-- No run of the dco, fll_step, model or loop bench has finished, so the range,
-  overlap, fine step, supply step, lock, transistor-cycle, model-agreement, power and
-  model rows are open at every corner.
-- The FLL settles with a 125 to 170 ns tail, which sets the DCO benches' length, and
-  the model's DCO needs that second time constant before the model bench can fit it.
+- The dco, fll_step, model and loop benches cost far more than the sign-off's budget,
+  so they run as sweeps, and the range, overlap, fine step, supply step, lock,
+  transistor-cycle, model-agreement, power and model rows are open. The dco bench has
+  run at tt and fast only, with the fine step over its row at fast, the FLL's supply
+  residue fifteen times its row at fast and two unsettled windows at tt. No mismatch
+  sample and no slow-corner dco run exist, and the loop bench has not run on the
+  present circuits.
+- The FLL's fast path has too little damping. Its step overshoots and dips within
+  50 ns at tt, overshoots by 18 and 36% at m = 3 and 4 on the fast corner, and crosses
+  over above the plan's 5 MHz there. The model's fit refuses that step, so no model
+  row comes from a fit.
+- The swcap_core bench's least saturation margin at the slow corner is -55 mV against
+  25 mV. It fell from 42 mV when capacitors on the regulator gates were added to stop
+  the FLL's ring at the slow corner, which the loop needs more.
 - The logic bench's temperature ramp with c_f 20% low loses lock after its band hop.
 - The layout of the core, the logic's flow, the planted faults and the crossings are
   not built.

@@ -213,18 +213,20 @@ the item stands in the sign-off's pending list.
      - serious
      - Mirror copy or integrating capacitor sliced per trim unit, rsel taken from N in
        the DCO bench, a small-step transient at each m at the fast corner
-     - partly: fll_amp integrates on one slice per enabled unit; the ``fll_step`` bench
-       (overshoot at m = 1 to 4, fast corner, rsel 3) runs outside the sign-off and no
-       run of it has finished
+     - not yet met: fll_amp integrates on one slice per enabled unit, but the
+       ``fll_step`` bench's sweep run at the fast corner overshot 1.9, 1.3, 18.0 and
+       35.9% at m = 1 to 4 (failure note on the fast path's margin); it runs outside
+       the sign-off
    * - 17
      - The slow corner did not start: the operating point failed, a 2 ns ramp stood in,
        two idle 30 pF reservoirs held V_R down and fll_amp railed
      - serious
      - Stronger bias start-up, idle reservoirs held from their own unit, amplifier
        enabled on bias good, power-on bench with no .ic at every corner
-     - partly: bias bench, rows ``bias_start`` and ``bias_vr_at_ok`` at every corner;
-       the dco bench's power-on row ``dco_start`` runs outside the sign-off (0.91 us
-       in a development run at the typical corner)
+     - partly: bias bench, rows ``bias_start`` and ``bias_vr_at_ok`` at every corner,
+       with bias good latched until en falls; idle units' regulators off and their
+       reservoirs held from vdd; regulator gates decoupled for the slow corner (failure notes); the
+       dco bench's power-on row ``dco_start`` runs outside the sign-off
    * - 18
      - The DCO bench measured a one-LSB step 60 ns after it, against a settling time of
        69 ns (typical) and over 136 ns (fast), and two mismatch samples read the wrong
@@ -233,9 +235,9 @@ the item stands in the sign-off's pending list.
      - Settle pass first, each code held five times the settling time, 16 or more tap8
        periods a window, LSB weight from a step of 16 LSB, a failed figure when
        unsettled
-     - not yet covered: the dco bench's row ``dco_settle`` runs outside the sign-off, and
-       its development run at the typical corner held each code only 1.4 times the
-       settling time
+     - partly: the dco bench holds each code 600 ns against a settling to a tenth of
+       about 105 ns at the typical corner; its row ``dco_settle`` runs outside the
+       sign-off
    * - 19
      - One cap_cmim line with m = 256 shares one mismatch draw, so a third of the
        samples were non-monotonic at the 255 to 256 carry, and no carry was measured
@@ -285,7 +287,7 @@ the item stands in the sign-off's pending list.
      - bb taken on the falling reference edge, latency test over the whole path with
        the FLL, gains set in the model from the measured latency
      - logic test ``latency`` (1.0 to 1.5 cycles at N = 16) and logic bench case
-       cases ``latency_tt_n16`` and ``latency_slow_n8`` with the FLL (2.62 and 4.40
+       cases ``latency_tt_n16`` and ``latency_slow_n8`` with the FLL (2.12 and 2.62
        cycles, design parameter files)
    * - 25
      - The FLL crossover spread 4.4:1 from slow to fast with a PTAT V_R
@@ -294,8 +296,9 @@ the item stands in the sign-off's pending list.
        crossover at or below 5 MHz, gains set in the model for every corner
      - partly: bias row ``bias_vr_drift``, ring rows ``ring_gain_800`` and
        ``ring_gain_400`` at every corner, gains set in the model on the design
-       parameter files; the fast-corner crossover row of ``fll_step`` runs outside the
-       sign-off
+       parameter files; not met at the fast corner, where the ``fll_step`` bench's sweep
+       run read 12 to 33 MHz at m = 1 to 4 (0.35 over the rise time), over the 5 MHz
+       cap
    * - 26
      - The proportional term alone toggles about 40 ppm, so a 10 ppm rule over ten
        cycles fails a locked loop

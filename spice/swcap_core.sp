@@ -43,6 +43,11 @@ xgrn vg  en  gr  vss sg13_lv_nmos w=2u l=0.13u
 xgrp vg  enb gr  vdd sg13_lv_pmos w=4u l=0.13u
 xgro gr  enb vss vss sg13_lv_nmos w=1u l=0.13u
 
+* The bank's charge pulses reach the regulator gates through their gate
+* capacitance, and without this capacitor they rang the bias through vg for
+* microseconds at the slow corner.
+xcgr gr  vss cap_cmim w=29u l=29u                       $ 1.25 pF
+
 * reservoir keeper, idle units only
 * It holds an idle reservoir near V_R from vdd, so enabling the unit draws
 * little charge through M1.

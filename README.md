@@ -22,11 +22,12 @@ Every block is redesigned from the first closed loop for supply pushing, start-u
 trim-normalised FLL gain and mismatch, and the logic now calibrates the loop from
 power-on: band search, hop learning, acquisition, lock detection, noise trim, band
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
-block bench meets its rows at the typical, slow and fast corners. The transistor DCO
-costs about 18 CPU-minutes a simulated microsecond at the typical corner, so the
-benches that simulate it (dco, fll_step, model, loop) run outside continuous
-integration as `make sweep`, and no run of them has finished yet. Every row that they
-hold stands in `signoff/pending`.
+block bench meets its rows at the typical, slow and fast corners except the
+swcap_core saturation margin at the slow corner. The transistor DCO costs about 18
+CPU-minutes a simulated microsecond at the typical corner, so the benches that
+simulate it (dco, fll_step, model, loop) run outside continuous integration as
+`make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
+they hold stands in `signoff/pending`.
 
 The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
 with its corner and run.
@@ -35,15 +36,19 @@ with its corner and run.
 |---|---|---|---|
 | ring supply pushing at 800 MHz, worst corner | 0.63% per 1% | at most 1% per 1% | ring bench, slow corner (schematic) |
 | bias start from enable, worst corner | 30 ns | at most 1000 ns | bias bench, fast corner (schematic) |
+| DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic) |
+| highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic) |
+| fine step error | 11.5% (tt), 26.1% (fast) | at most 20% | dco bench sweep run (schematic) |
+| settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic) |
 | cold start to clk_out, worst of N and corners | 53.4 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
-| jitter-transfer bandwidth over N and corners | 0.89 to 1.22 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
-| integrated jitter at 800 MHz, typical corner | 6.7 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
+| jitter-transfer bandwidth over N and corners | 0.93 to 1.26 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
+| integrated jitter at 800 MHz, typical corner | 6.2 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
 | failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
 The model figures come from parameter files of design values, because the model
-bench's fit from the transistors does not complete yet (the FLL's step response has a
-second, slow time constant). They are not sign-off figures.
+bench's fit refuses the transistor DCO's step (it overshoots and dips within 50 ns
+after its jump). They are not sign-off figures.
 
 ## Use
 
