@@ -606,6 +606,8 @@ the block benches at the three corners, from the sign-off run of commit 53e7cc4 
 clean clone (schematic). The free-running ÷4 has since moved out of the counter into
 its own block, tapdiv, so the counter and tapdiv rows come from ``signoff sim`` runs
 of their benches at the three corners on the circuits of commit 1d8a975 (schematic).
+The swcap_core row comes from ``signoff sim`` of its bench on the core of commit
+93158a6, whose regulator gate capacitors cost the slow corner's margin (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -687,9 +689,9 @@ of their benches at the three corners on the circuits of commit 1d8a975 (schemat
      - 63.7
      - at least 45
    * - swcap_core least saturation margin (mV)
-     - 149.9
-     - 33.0
-     - 151.6
+     - 45.0
+     - -55.2
+     - 146.6
      - at least 25
    * - sc_phase least gap (ps)
      - 303.6
