@@ -454,12 +454,12 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         const std::vector<double> inside = edges_between(edges, s.start_s, s.end_s);
         const std::size_t last = inside.size() - 1;
         const double      from = inside[last - rule.window_cycles];
-        r.period_s = (inside[last] - from) / static_cast<double>(rule.window_cycles * divide_tap);
+        r.period_s = periods[k];
         // The two halves of the window are compared, because one tap8 period
         // carries about 0.1 ps of numerical noise an output period.
         const std::size_t half = rule.window_cycles / 2;
         const double half_last = inside[last] - inside[last - half];
-        const double half_prev = inside[last - half] - inside[last - 2 * half];
+        const double half_prev = inside[last - half] - from;
         r.drift_s   = std::fabs(half_last - half_prev) / static_cast<double>(half * divide_tap);
         r.control_v = mean_between(table.time, control, from, inside[last]);
 

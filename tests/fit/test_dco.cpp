@@ -58,6 +58,23 @@ fit::Table dco_table(double lag, double delay, double stop_s, double control)
     return table;
 }
 
+// Share of a code step reached at t: after the dead time a share `jump`
+// arrives with the fast lag (at once for 0) and the rest with `lag`
+double step_share(double t, double step, double delay, double jump, double fast, double lag)
+{
+    const double since = t - step - delay;
+    if (since <= 0)
+        return 0.0;
+    const double quick = fast > 0 ? std::exp(-since / fast) : 0.0;
+    return 1 - jump * quick - (1 - jump) * std::exp(-since / lag);
+}
+
+// Output period at that share of a step from `before` to `after`
+double step_period(double share, double before, double after)
+{
+    return 1 / (1 / before + (1 / after - 1 / before) * share);
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------
@@ -68,9 +85,7 @@ TEST_CASE(first_order_step_gives_its_lag_and_delay)
 {
     const double lag = 30 * ns, delay = 5 * ns, step = 100 * ns;
     auto period = [=](double t) {
-        const double since = t - step - delay;
-        const double share = since > 0 ? 1 - std::exp(-since / lag) : 0.0;
-        return 1 / (1 / (10 * ns) + (1 / (11 * ns) - 1 / (10 * ns)) * share);
+        return step_period(step_share(t, step, delay, 0, 0, lag), 10 * ns, 11 * ns);
     };
     const std::vector<double> edges = signals::edges_of(period, 0, 400 * ns, 1 * ps);
     const fit::StepResponse response = fit::fit_step(edges, step, 400 * ns, 10 * ns, 11 * ns);
@@ -88,9 +103,7 @@ TEST_CASE(jump_and_lag_recovered_through_noise)
     const double lag = 127 * ns, delay = 6 * ns, jump = 0.28, step = 100 * ns;
     const double before = 10 * ns, after = 10.205 * ns;
     auto period = [=](double t) {
-        const double since = t - step - delay;
-        const double share = since > 0 ? 1 - (1 - jump) * std::exp(-since / lag) : 0.0;
-        return 1 / (1 / before + (1 / after - 1 / before) * share);
+        return step_period(step_share(t, step, delay, jump, 0, lag), before, after);
     };
     std::vector<double> edges = signals::edges_of(period, 0, 700 * ns, 1 * ps);
 
@@ -115,11 +128,8 @@ TEST_CASE(short_segment_gives_its_settled_level)
 {
     const double lag = 127 * ns, delay = 6 * ns, jump = 0.28, step = 100 * ns, end = 400 * ns;
     const double before = 10 * ns, after = 10.205 * ns;
-    auto share = [=](double t) {
-        const double since = t - step - delay;
-        return since > 0 ? 1 - (1 - jump) * std::exp(-since / lag) : 0.0;
-    };
-    auto period = [=](double t) { return 1 / (1 / before + (1 / after - 1 / before) * share(t)); };
+    auto share  = [=](double t) { return step_share(t, step, delay, jump, 0, lag); };
+    auto period = [=](double t) { return step_period(share(t), before, after); };
     const std::vector<double> edges = signals::edges_of(period, 0, end, 1 * ps);
     const double window = fit::period_before(edges, end, 4);
 
@@ -140,10 +150,7 @@ TEST_CASE(two_lag_step_recovered_through_noise)
     const double delay = 6 * ns, jump = 0.75, fast = 15 * ns, lag = 90 * ns, step = 100 * ns;
     const double before = 10 * ns, after = 10.205 * ns;
     auto period = [=](double t) {
-        const double since = t - step - delay;
-        const double share =
-            since > 0 ? 1 - jump * std::exp(-since / fast) - (1 - jump) * std::exp(-since / lag) : 0.0;
-        return 1 / (1 / before + (1 / after - 1 / before) * share);
+        return step_period(step_share(t, step, delay, jump, fast, lag), before, after);
     };
     std::vector<double> edges = signals::edges_of(period, 0, 700 * ns, 1 * ps);
 
