@@ -8,3 +8,5 @@ The parameter file now carries fll_jump. After the dead time the model moves the
 On the DCO's development step run the fit gives a dead time of 16 to 17 ns, a jump of 0.26 to 0.30 and a lag of 110 to 118 ns, and refuses it with worst misfits of 4.3 to 6.9%, because the base of that run was still falling.
 
 The design parameter files now hold the measured typical shape and lags scaled from the loop gain's corner spread, 183 ns at the slow corner and 63 ns at the fast corner (design estimates). With the longer lag and the present gains (K_P 208, K_I 104) the jitter transfer stays within 0.76 to 1.33 MHz with at most 1.5 dB of peaking over three seeds. The latency cases measure 4.75 reference cycles at N = 16 on the typical corner and 5.25 at N = 8 on the slow corner, against 3 and 5, and no loop gain shortens that, because the lag is the FLL's. The cold start at the slow corner and N = 8 takes 60.1 us against 60 us (seed 1).
+
+Once the idle-unit drift was mended, the step turned out faster and of another shape (failure note on idle units). The model now carries fll_fast_lag_s, with the share J arriving through a fast lag and the rest through fll_lag_s, and the fit searches both. The model bench's sweep runs are still refused by the 3% bound: at the typical corner the step reaches 0.92 of its size, dips to 0.83 within 50 ns and then follows a lag of about 95 ns (worst miss 7.4%), and at the fast corner it overshoots by 20% and rings. That swing comes from the FLL's fast path (failure note on fll_amp's margin), not from the model, so it is not fitted away. The design parameter files now take the typical corner's best values (J 0.80, fast lag 5 ns, lag 95 ns, dead time 12 ns), and with them the latency cases measure 2.12 and 2.62 reference cycles and every cold start locks within 53.4 us.
