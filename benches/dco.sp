@@ -238,7 +238,7 @@ xlwb div2b 0 cparasitic c=3f
 
 * corner scale: a unit resistor at V_R and a coarse unit capacitor
 vrt rt 0 dc 0.4 ac 0
-xrt rt 0 0 rhigh w=2u l=4.4u
+xrt rt 0 0 rppd w=2u l=24.45u
 vct ct 0 dc 0 ac 1
 xct ct 0 cap_cmim w=19.9u l=19.9u
 

@@ -145,7 +145,7 @@ step noise noise --isf isf.txt --bias bias.txt --period "$(value ring_period_s i
 deck fll_noise
 spice fll_noise
 step fll fll --figures predict.log,fll_noise.log --units "$units" --output-hz "$output_hz" \
-    --temp "$temp"
+    --temp "$temp" --mirror-ratio 0.75
 
 # ------------------------------------------------------------------------
 # Detector

@@ -45,8 +45,8 @@ struct Corner {
 
 const Corner corners[] = {
     {"tt",   1.20, 1.000, 1.00, 0.400, 1.00},
-    {"slow", 1.14, 1.600, 1.45, 0.442, 1.10},
-    {"fast", 1.26, 0.536, 0.58, 0.419, 0.90},
+    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10},
+    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90},
 };
 
 // The lag scales inversely with the FLL crossover I_unit (K_vco/f) / (2 pi C_int),
@@ -93,7 +93,8 @@ std::string design_params(const std::string& corner_name)
     line(text, "# Written by suitra_model design --corner %s (model/design.cpp). These are", corner->name);
     line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
     line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
-    line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (section 6),", k, corner->rc_scale);
+    line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (the kit's", k, corner->rc_scale);
+    line(text, "# rppd unit resistor and cap_cmim at this corner),");
     line(text, "# and the FLL noise formula of section 5. The ring's period jitter and flicker");
     line(text, "# corner and the reference jitter are assumed values, and the detector's");
     line(text, "# resolution is the bbpfd bench's 1 ps, until the model bench fits them.");
@@ -104,9 +105,11 @@ std::string design_params(const std::string& corner_name)
     line(text, "# are the best values of the fit of the model bench's typical-corner sweep run");
     line(text, "# (fine bit 8 step, m = 2). The fit refused them, because the step overshoots");
     line(text, "# to 0.92 and dips to 0.83 within 50 ns, a swing that this shape leaves out.");
+    line(text, "# That run predates the 3/4 mirror, the p+ poly R_u and the class-AB");
+    line(text, "# integrator output, which change the step's shape.");
     line(text, "# The slow and fast lags are the typical lag scaled by the FLL crossover");
-    line(text, "# I_unit (K_vco/f) / (2 pi C_int), I_unit = V_R / R_u, with R_u x1.45 (slow)");
-    line(text, "# and x0.58 (fast), V_R 0.442 and 0.419 V against 0.400 V, and C_int +10%% (wcs)");
+    line(text, "# I_unit (K_vco/f) / (2 pi C_int), I_unit = V_R / R_u, with R_u x%.3f (slow)", corners[1].r_unit_scale);
+    line(text, "# and x%.3f (fast), V_R 0.442 and 0.419 V against 0.400 V, and C_int +10%% (wcs)", corners[2].r_unit_scale);
     line(text, "# and -10%% (bcs). K_vco/f is assumed at the typical corner's in-loop value at");
     line(text, "# every corner, and the jump at its typical value.");
     line(text, "# This corner: R_u x%.2f, V_R %.3f V, C_int x%.2f.",
@@ -139,9 +142,10 @@ std::string design_params(const std::string& corner_name)
     line(text, "fll_residue_per_v     = %.4g", 40e-6 / (0.01 * corner->vdd_v));
     line(text, "%s", "");
 
-    // FLL term L = f^2 (4kT gamma + 4kT) / (I_IN V_R df^2) at m = 2, 27 C
+    // FLL term L = f^2 (4kT gamma + 4kT) / (I_IN V_R df^2) at m = 2, 27 C, with
+    // I_IN the R_u branch's 3/4 of the units' 250 uA
     double kt    = 1.380649e-23 * 300.15;
-    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (250e-6 * 0.40 * 1e12);
+    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (0.75 * 250e-6 * 0.40 * 1e12);
     line(text, "# Noise");
     line(text, "ring_period_jitter_s        = 0.5e-12");
     line(text, "ring_flicker_corner_hz      = 1e6");

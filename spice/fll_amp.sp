@@ -31,7 +31,15 @@ xm4  o1 d1 vdd vdd sg13_lv_pmos w=8u l=0.5u
 * It must stay stable with the whole integrating capacitor as its load,
 * which is what it sees before the FLL closes.
 xm5  out o1 vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 200 uA at the density of xm3
-xm6  out ib vss vss sg13_lv_nmos w=80u l=1u ng=8
+xm6  out g6 vss vss sg13_lv_nmos w=80u l=1u ng=8
+
+* class-AB drive of the sink
+* The mirror returns the bank's charge in pulses of about twice the mean
+* current, and the output must pass them to the integrating slices. With a
+* fixed 200 uA sink it slewed at m = 3 and 4, so o1 now also drives xm6
+* through xcab, and xrab restores its quiescent bias from ib.
+xcab o1  g6 cap_cmim w=36.5u l=36.5u                  $ 2.0 pF, three times xm6's gate
+xrab ib  g6 vss rhigh w=0.5u l=35u                    $ 100 kohm, 0.5 us restore
 
 * Miller compensation with nulling resistor
 xrz  o1 cz vss rhigh w=1u l=0.5u                      $ above 1/gm of xm5, zero in the left half

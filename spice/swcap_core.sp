@@ -29,11 +29,14 @@ xmnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 xinven vdd vss en enb swcap_inv
 
-* regulators, matched pair
+* regulators, matched in density
 * M1 feeds the mirror diode and M2 the copy, so a bank that draws too much
-* charge lifts err_n and the integrator pulls vctl down.
-xm2 err_n gr r vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
-xm1 err_p gr s vss sg13_lv_nmos w=200u l=0.5u ng=20
+* charge lifts err_n and the integrator pulls vctl down. M2, R_u's
+* conductance and the copy are three quarters of M1, R0 and the diode, which
+* takes the FLL's crossover at the fast corner below 5 MHz and leaves the
+* law f = 8/(R0 C) as it was.
+xm2 err_n gr r vss sg13_lv_nmos w=150u l=0.5u ng=15
+xm1 err_p gr s vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
 
 * regulator gates, off in an idle unit
 * An idle M1 on vg would go on charging its reservoir in weak inversion for
@@ -55,8 +58,8 @@ xkp  vk  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkn  vk  vg  s   vss sg13_lv_nmos w=2u l=0.5u            $ 1/100 of M1
 
 * R_u, opened at its ground end in an idle unit
-xru  r  rb vss rhigh w=2u l=4.4u                      $ R_u 3.2 kohm
-xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm, inside R_u's corner spread
+xru  r  rb vss rppd w=2u l=32.75u                     $ R_u 4.27 kohm = R0/0.75, p+ poly for its small spread
+xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm
 
 * reservoir C_S
 xcs s vss cap_cmim w=100u l=100u m=2                  $ 30 pF
@@ -67,8 +70,8 @@ xcs s vss cap_cmim w=100u l=100u m=2                  $ 30 pF
 xgn  err_p en  gu  vss sg13_lv_nmos w=1u l=0.13u
 xgp  err_p enb gu  vdd sg13_lv_pmos w=1u l=0.13u
 xgof gu    en  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpd err_p gu vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   $ diode, low V_SG for headroom at 1.14 V
-xmpo err_n gu vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   $ copy
+xmpd err_p gu vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20   $ diode, low V_SG for headroom at 1.14 V
+xmpo err_n gu vdd vdd sg13_lv_pmos w=150u l=0.5u ng=15   $ copy, 3/4
 
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand

@@ -2,7 +2,7 @@ Suitra model bench: current noise of the FLL reference branches
 * ------------------------------------------------------------------------
 * fll_noise.sp  Noise of R0, the regulators and the mirror at m = 2
 * ------------------------------------------------------------------------
-* The switches are open, and a kit rhigh of R_u on each enabled reservoir
+* The switches are open, and a kit resistor of R_u on each enabled reservoir
 * stands in for its switched bank at lock, so M1 and the mirror carry their
 * operating current. err_n is held at the diode voltage, where fll_amp
 * holds it, and the noise current into that source is read at 1 MHz.
@@ -19,8 +19,8 @@ xwok ok 0 cparasitic c=5f
 
 xcore vdd 0 vg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 vdd vdd err_p err_n swcap_core
-xbank0 xcore.xu0.s 0 0 rhigh w=2u l=4.4u
-xbank1 xcore.xu1.s 0 0 rhigh w=2u l=4.4u
+xbank0 xcore.xu0.s 0 0 rppd w=2u l=24.45u
+xbank1 xcore.xu1.s 0 0 rppd w=2u l=24.45u
 
 vhold err_n 0 dc 0.7 ac 1
 hsense isense 0 vhold 1

@@ -5,7 +5,7 @@ Suitra model bench: corner scale of the unit resistor and coarse capacitor
 .include @HEADER@
 
 vrt rt 0 dc 0.4 ac 1
-xrt rt 0 0 rhigh w=2u l=4.4u
+xrt rt 0 0 rppd w=2u l=24.45u
 vct ct 0 dc 0 ac 1
 xct ct 0 cap_cmim w=19.9u l=19.9u
 

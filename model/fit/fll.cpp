@@ -10,20 +10,22 @@
 
 namespace fit {
 
-FllNoise fll_noise(double v_r, double unit_resistor_ohm, int units, double output_hz,
+FllNoise fll_noise(double v_r, double unit_resistor_ohm, double mirror_ratio, int units, double output_hz,
                    double offset_hz, double temperature_c, double gamma,
                    double current_density_a2_per_hz)
 {
     constexpr double boltzmann = 1.380649e-23;
     if (v_r <= 0.0 || unit_resistor_ohm <= 0.0 || units < 1 || units > 4)
         throw Error("FLL noise needs V_R, R_u and m = 1 to 4");
+    if (mirror_ratio <= 0.0 || mirror_ratio > 1.0)
+        throw Error("FLL noise needs a mirror ratio above 0 and at most 1");
     if (current_density_a2_per_hz <= 0.0)
         throw Error("no current noise of the FLL reference");
 
     const double kt    = boltzmann * (temperature_c + 273.15);
     const double alpha = 1.0 / units;
     const double r0    = unit_resistor_ohm / units;
-    const double i_in  = v_r / r0;
+    const double i_in  = mirror_ratio * v_r / r0;
     const double scale = alpha * alpha * output_hz * output_hz / (offset_hz * offset_hz);
 
     FllNoise noise;

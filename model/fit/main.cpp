@@ -33,7 +33,7 @@ const char* usage =
     "            --nodes SIGNAL,... --points N --from S --bias FILE --isf FILE\n"
     "  noise-plan --bias FILE --sources NAME,... --output SIGNAL --input SOURCE\n"
     "  noise     --isf FILE --bias FILE --period S --stages N --white-hz F --spectra PREFIX\n"
-    "  fll       --figures FILE,... --units M --output-hz F --temp C [--gamma G]\n"
+    "  fll       --figures FILE,... --units M --output-hz F --temp C --mirror-ratio A [--gamma G]\n"
     "  detector-plan --vdd V --sources FILE --cycles FILE\n"
     "  detector  --wave FILE --bb SIGNAL --cycles FILE --vdd V\n"
     "  params    --corner NAME --vdd V FIGURES...\n";
@@ -345,7 +345,7 @@ int fll(const Arguments& a)
         for (const auto& entry : read_figures(path))
             f[entry.first] = entry.second;
     const FllNoise result =
-        fll_noise(figure(f, "v_r", source), figure(f, "r_unit", source),
+        fll_noise(figure(f, "v_r", source), figure(f, "r_unit", source), a.number("mirror-ratio"),
                   static_cast<int>(a.number("units")), a.number("output-hz"), 1e6, a.number("temp"),
                   a.number("gamma", 2.0 / 3.0), figure(f, "i_noise_density", source));
     print("fll_input_current_a", result.input_current_a);
