@@ -24,193 +24,193 @@ dco testbench: power-on, FLL sign, fine step, carries, bands and supply step in 
 
 * supply and enable
 vdd vdd 0 pwl(0 0 50n {vdd}
-+ 4300000p {vdd*1.00} 4305000p {vdd*1.05}
-+ 4900000p {vdd*1.05} 4905000p {vdd*0.95}
-+ 5500000p {vdd*0.95} 5505000p {vdd*1.00})
++ 5800000p {vdd*1.00} 5805000p {vdd*1.05}
++ 6700000p {vdd*1.05} 6705000p {vdd*0.95}
++ 7600000p {vdd*0.95} 7605000p {vdd*1.00})
 ven ens 0 pwl(0 0 60000p 0 60030p {vdd}
-+ 4300000p {vdd*1.00} 4305000p {vdd*1.05}
-+ 4900000p {vdd*1.05} 4905000p {vdd*0.95}
-+ 5500000p {vdd*0.95} 5505000p {vdd*1.00})
++ 5800000p {vdd*1.00} 5805000p {vdd*1.05}
++ 6700000p {vdd*1.05} 6705000p {vdd*0.95}
++ 7600000p {vdd*0.95} 7605000p {vdd*1.00})
 ren ens en 1k
 
 * range select
 vr1 r1s 0 pwl(0 0 50n {vdd*(floor(rs_on/2)-2*floor(rs_on/4))}
 + 1300000p {vdd*1.00*(floor(rs_on/2)-2*floor(rs_on/4))} 1300030p {vdd*1.00*(floor(rs_top/2)-2*floor(rs_top/4))}
-+ 1900000p {vdd*1.00*(floor(rs_top/2)-2*floor(rs_top/4))} 1900030p {vdd*1.00*(floor(rs_c127/2)-2*floor(rs_c127/4))}
-+ 2500000p {vdd*1.00*(floor(rs_c127/2)-2*floor(rs_c127/4))} 2500030p {vdd*1.00*(floor(rs_c128/2)-2*floor(rs_c128/4))}
-+ 3100000p {vdd*1.00*(floor(rs_c128/2)-2*floor(rs_c128/4))} 3100030p {vdd*1.00*(floor(rs_c255/2)-2*floor(rs_c255/4))}
-+ 3700000p {vdd*1.00*(floor(rs_c255/2)-2*floor(rs_c255/4))} 3700030p {vdd*1.00*(floor(rs_c256/2)-2*floor(rs_c256/4))}
-+ 4300000p {vdd*1.00*(floor(rs_c256/2)-2*floor(rs_c256/4))} 4305000p {vdd*1.05*(floor(rs_up/2)-2*floor(rs_up/4))}
-+ 4900000p {vdd*1.05*(floor(rs_up/2)-2*floor(rs_up/4))} 4905000p {vdd*0.95*(floor(rs_down/2)-2*floor(rs_down/4))}
-+ 5500000p {vdd*0.95*(floor(rs_down/2)-2*floor(rs_down/4))} 5505000p {vdd*1.00*(floor(rs_mid/2)-2*floor(rs_mid/4))}
-+ 6200000p {vdd*1.00*(floor(rs_mid/2)-2*floor(rs_mid/4))} 6200030p {vdd*1.00*(floor(rs_low/2)-2*floor(rs_low/4))})
++ 2200000p {vdd*1.00*(floor(rs_top/2)-2*floor(rs_top/4))} 2200030p {vdd*1.00*(floor(rs_c127/2)-2*floor(rs_c127/4))}
++ 3100000p {vdd*1.00*(floor(rs_c127/2)-2*floor(rs_c127/4))} 3100030p {vdd*1.00*(floor(rs_c128/2)-2*floor(rs_c128/4))}
++ 4000000p {vdd*1.00*(floor(rs_c128/2)-2*floor(rs_c128/4))} 4000030p {vdd*1.00*(floor(rs_c255/2)-2*floor(rs_c255/4))}
++ 4900000p {vdd*1.00*(floor(rs_c255/2)-2*floor(rs_c255/4))} 4900030p {vdd*1.00*(floor(rs_c256/2)-2*floor(rs_c256/4))}
++ 5800000p {vdd*1.00*(floor(rs_c256/2)-2*floor(rs_c256/4))} 5805000p {vdd*1.05*(floor(rs_up/2)-2*floor(rs_up/4))}
++ 6700000p {vdd*1.05*(floor(rs_up/2)-2*floor(rs_up/4))} 6705000p {vdd*0.95*(floor(rs_down/2)-2*floor(rs_down/4))}
++ 7600000p {vdd*0.95*(floor(rs_down/2)-2*floor(rs_down/4))} 7605000p {vdd*1.00*(floor(rs_mid/2)-2*floor(rs_mid/4))}
++ 8600000p {vdd*1.00*(floor(rs_mid/2)-2*floor(rs_mid/4))} 8600030p {vdd*1.00*(floor(rs_low/2)-2*floor(rs_low/4))})
 rr1 r1s rsel1 1k
 vr0 r0s 0 pwl(0 0 50n {vdd*(floor(rs_on/1)-2*floor(rs_on/2))}
 + 1300000p {vdd*1.00*(floor(rs_on/1)-2*floor(rs_on/2))} 1300030p {vdd*1.00*(floor(rs_top/1)-2*floor(rs_top/2))}
-+ 1900000p {vdd*1.00*(floor(rs_top/1)-2*floor(rs_top/2))} 1900030p {vdd*1.00*(floor(rs_c127/1)-2*floor(rs_c127/2))}
-+ 2500000p {vdd*1.00*(floor(rs_c127/1)-2*floor(rs_c127/2))} 2500030p {vdd*1.00*(floor(rs_c128/1)-2*floor(rs_c128/2))}
-+ 3100000p {vdd*1.00*(floor(rs_c128/1)-2*floor(rs_c128/2))} 3100030p {vdd*1.00*(floor(rs_c255/1)-2*floor(rs_c255/2))}
-+ 3700000p {vdd*1.00*(floor(rs_c255/1)-2*floor(rs_c255/2))} 3700030p {vdd*1.00*(floor(rs_c256/1)-2*floor(rs_c256/2))}
-+ 4300000p {vdd*1.00*(floor(rs_c256/1)-2*floor(rs_c256/2))} 4305000p {vdd*1.05*(floor(rs_up/1)-2*floor(rs_up/2))}
-+ 4900000p {vdd*1.05*(floor(rs_up/1)-2*floor(rs_up/2))} 4905000p {vdd*0.95*(floor(rs_down/1)-2*floor(rs_down/2))}
-+ 5500000p {vdd*0.95*(floor(rs_down/1)-2*floor(rs_down/2))} 5505000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))}
-+ 6200000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))} 6200030p {vdd*1.00*(floor(rs_low/1)-2*floor(rs_low/2))})
++ 2200000p {vdd*1.00*(floor(rs_top/1)-2*floor(rs_top/2))} 2200030p {vdd*1.00*(floor(rs_c127/1)-2*floor(rs_c127/2))}
++ 3100000p {vdd*1.00*(floor(rs_c127/1)-2*floor(rs_c127/2))} 3100030p {vdd*1.00*(floor(rs_c128/1)-2*floor(rs_c128/2))}
++ 4000000p {vdd*1.00*(floor(rs_c128/1)-2*floor(rs_c128/2))} 4000030p {vdd*1.00*(floor(rs_c255/1)-2*floor(rs_c255/2))}
++ 4900000p {vdd*1.00*(floor(rs_c255/1)-2*floor(rs_c255/2))} 4900030p {vdd*1.00*(floor(rs_c256/1)-2*floor(rs_c256/2))}
++ 5800000p {vdd*1.00*(floor(rs_c256/1)-2*floor(rs_c256/2))} 5805000p {vdd*1.05*(floor(rs_up/1)-2*floor(rs_up/2))}
++ 6700000p {vdd*1.05*(floor(rs_up/1)-2*floor(rs_up/2))} 6705000p {vdd*0.95*(floor(rs_down/1)-2*floor(rs_down/2))}
++ 7600000p {vdd*0.95*(floor(rs_down/1)-2*floor(rs_down/2))} 7605000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))}
++ 8600000p {vdd*1.00*(floor(rs_mid/1)-2*floor(rs_mid/2))} 8600030p {vdd*1.00*(floor(rs_low/1)-2*floor(rs_low/2))})
 rr0 r0s rsel0 1k
 
 * coarse and fine codes
 vk4 k4s 0 pwl(0 0 50n {vdd*(floor(cc_on/16)-2*floor(cc_on/32))}
 + 1300000p {vdd*1.00*(floor(cc_on/16)-2*floor(cc_on/32))} 1300030p {vdd*1.00*(floor(cc_top/16)-2*floor(cc_top/32))}
-+ 1900000p {vdd*1.00*(floor(cc_top/16)-2*floor(cc_top/32))} 1900030p {vdd*1.00*(floor(cc_c127/16)-2*floor(cc_c127/32))}
-+ 2500000p {vdd*1.00*(floor(cc_c127/16)-2*floor(cc_c127/32))} 2500030p {vdd*1.00*(floor(cc_c128/16)-2*floor(cc_c128/32))}
-+ 3100000p {vdd*1.00*(floor(cc_c128/16)-2*floor(cc_c128/32))} 3100030p {vdd*1.00*(floor(cc_c255/16)-2*floor(cc_c255/32))}
-+ 3700000p {vdd*1.00*(floor(cc_c255/16)-2*floor(cc_c255/32))} 3700030p {vdd*1.00*(floor(cc_c256/16)-2*floor(cc_c256/32))}
-+ 4300000p {vdd*1.00*(floor(cc_c256/16)-2*floor(cc_c256/32))} 4305000p {vdd*1.05*(floor(cc_up/16)-2*floor(cc_up/32))}
-+ 4900000p {vdd*1.05*(floor(cc_up/16)-2*floor(cc_up/32))} 4905000p {vdd*0.95*(floor(cc_down/16)-2*floor(cc_down/32))}
-+ 5500000p {vdd*0.95*(floor(cc_down/16)-2*floor(cc_down/32))} 5505000p {vdd*1.00*(floor(cc_mid/16)-2*floor(cc_mid/32))}
-+ 6200000p {vdd*1.00*(floor(cc_mid/16)-2*floor(cc_mid/32))} 6200030p {vdd*1.00*(floor(cc_low/16)-2*floor(cc_low/32))})
++ 2200000p {vdd*1.00*(floor(cc_top/16)-2*floor(cc_top/32))} 2200030p {vdd*1.00*(floor(cc_c127/16)-2*floor(cc_c127/32))}
++ 3100000p {vdd*1.00*(floor(cc_c127/16)-2*floor(cc_c127/32))} 3100030p {vdd*1.00*(floor(cc_c128/16)-2*floor(cc_c128/32))}
++ 4000000p {vdd*1.00*(floor(cc_c128/16)-2*floor(cc_c128/32))} 4000030p {vdd*1.00*(floor(cc_c255/16)-2*floor(cc_c255/32))}
++ 4900000p {vdd*1.00*(floor(cc_c255/16)-2*floor(cc_c255/32))} 4900030p {vdd*1.00*(floor(cc_c256/16)-2*floor(cc_c256/32))}
++ 5800000p {vdd*1.00*(floor(cc_c256/16)-2*floor(cc_c256/32))} 5805000p {vdd*1.05*(floor(cc_up/16)-2*floor(cc_up/32))}
++ 6700000p {vdd*1.05*(floor(cc_up/16)-2*floor(cc_up/32))} 6705000p {vdd*0.95*(floor(cc_down/16)-2*floor(cc_down/32))}
++ 7600000p {vdd*0.95*(floor(cc_down/16)-2*floor(cc_down/32))} 7605000p {vdd*1.00*(floor(cc_mid/16)-2*floor(cc_mid/32))}
++ 8600000p {vdd*1.00*(floor(cc_mid/16)-2*floor(cc_mid/32))} 8600030p {vdd*1.00*(floor(cc_low/16)-2*floor(cc_low/32))})
 rk4 k4s coarse4 1k
 vk3 k3s 0 pwl(0 0 50n {vdd*(floor(cc_on/8)-2*floor(cc_on/16))}
 + 1300000p {vdd*1.00*(floor(cc_on/8)-2*floor(cc_on/16))} 1300030p {vdd*1.00*(floor(cc_top/8)-2*floor(cc_top/16))}
-+ 1900000p {vdd*1.00*(floor(cc_top/8)-2*floor(cc_top/16))} 1900030p {vdd*1.00*(floor(cc_c127/8)-2*floor(cc_c127/16))}
-+ 2500000p {vdd*1.00*(floor(cc_c127/8)-2*floor(cc_c127/16))} 2500030p {vdd*1.00*(floor(cc_c128/8)-2*floor(cc_c128/16))}
-+ 3100000p {vdd*1.00*(floor(cc_c128/8)-2*floor(cc_c128/16))} 3100030p {vdd*1.00*(floor(cc_c255/8)-2*floor(cc_c255/16))}
-+ 3700000p {vdd*1.00*(floor(cc_c255/8)-2*floor(cc_c255/16))} 3700030p {vdd*1.00*(floor(cc_c256/8)-2*floor(cc_c256/16))}
-+ 4300000p {vdd*1.00*(floor(cc_c256/8)-2*floor(cc_c256/16))} 4305000p {vdd*1.05*(floor(cc_up/8)-2*floor(cc_up/16))}
-+ 4900000p {vdd*1.05*(floor(cc_up/8)-2*floor(cc_up/16))} 4905000p {vdd*0.95*(floor(cc_down/8)-2*floor(cc_down/16))}
-+ 5500000p {vdd*0.95*(floor(cc_down/8)-2*floor(cc_down/16))} 5505000p {vdd*1.00*(floor(cc_mid/8)-2*floor(cc_mid/16))}
-+ 6200000p {vdd*1.00*(floor(cc_mid/8)-2*floor(cc_mid/16))} 6200030p {vdd*1.00*(floor(cc_low/8)-2*floor(cc_low/16))})
++ 2200000p {vdd*1.00*(floor(cc_top/8)-2*floor(cc_top/16))} 2200030p {vdd*1.00*(floor(cc_c127/8)-2*floor(cc_c127/16))}
++ 3100000p {vdd*1.00*(floor(cc_c127/8)-2*floor(cc_c127/16))} 3100030p {vdd*1.00*(floor(cc_c128/8)-2*floor(cc_c128/16))}
++ 4000000p {vdd*1.00*(floor(cc_c128/8)-2*floor(cc_c128/16))} 4000030p {vdd*1.00*(floor(cc_c255/8)-2*floor(cc_c255/16))}
++ 4900000p {vdd*1.00*(floor(cc_c255/8)-2*floor(cc_c255/16))} 4900030p {vdd*1.00*(floor(cc_c256/8)-2*floor(cc_c256/16))}
++ 5800000p {vdd*1.00*(floor(cc_c256/8)-2*floor(cc_c256/16))} 5805000p {vdd*1.05*(floor(cc_up/8)-2*floor(cc_up/16))}
++ 6700000p {vdd*1.05*(floor(cc_up/8)-2*floor(cc_up/16))} 6705000p {vdd*0.95*(floor(cc_down/8)-2*floor(cc_down/16))}
++ 7600000p {vdd*0.95*(floor(cc_down/8)-2*floor(cc_down/16))} 7605000p {vdd*1.00*(floor(cc_mid/8)-2*floor(cc_mid/16))}
++ 8600000p {vdd*1.00*(floor(cc_mid/8)-2*floor(cc_mid/16))} 8600030p {vdd*1.00*(floor(cc_low/8)-2*floor(cc_low/16))})
 rk3 k3s coarse3 1k
 vk2 k2s 0 pwl(0 0 50n {vdd*(floor(cc_on/4)-2*floor(cc_on/8))}
 + 1300000p {vdd*1.00*(floor(cc_on/4)-2*floor(cc_on/8))} 1300030p {vdd*1.00*(floor(cc_top/4)-2*floor(cc_top/8))}
-+ 1900000p {vdd*1.00*(floor(cc_top/4)-2*floor(cc_top/8))} 1900030p {vdd*1.00*(floor(cc_c127/4)-2*floor(cc_c127/8))}
-+ 2500000p {vdd*1.00*(floor(cc_c127/4)-2*floor(cc_c127/8))} 2500030p {vdd*1.00*(floor(cc_c128/4)-2*floor(cc_c128/8))}
-+ 3100000p {vdd*1.00*(floor(cc_c128/4)-2*floor(cc_c128/8))} 3100030p {vdd*1.00*(floor(cc_c255/4)-2*floor(cc_c255/8))}
-+ 3700000p {vdd*1.00*(floor(cc_c255/4)-2*floor(cc_c255/8))} 3700030p {vdd*1.00*(floor(cc_c256/4)-2*floor(cc_c256/8))}
-+ 4300000p {vdd*1.00*(floor(cc_c256/4)-2*floor(cc_c256/8))} 4305000p {vdd*1.05*(floor(cc_up/4)-2*floor(cc_up/8))}
-+ 4900000p {vdd*1.05*(floor(cc_up/4)-2*floor(cc_up/8))} 4905000p {vdd*0.95*(floor(cc_down/4)-2*floor(cc_down/8))}
-+ 5500000p {vdd*0.95*(floor(cc_down/4)-2*floor(cc_down/8))} 5505000p {vdd*1.00*(floor(cc_mid/4)-2*floor(cc_mid/8))}
-+ 6200000p {vdd*1.00*(floor(cc_mid/4)-2*floor(cc_mid/8))} 6200030p {vdd*1.00*(floor(cc_low/4)-2*floor(cc_low/8))})
++ 2200000p {vdd*1.00*(floor(cc_top/4)-2*floor(cc_top/8))} 2200030p {vdd*1.00*(floor(cc_c127/4)-2*floor(cc_c127/8))}
++ 3100000p {vdd*1.00*(floor(cc_c127/4)-2*floor(cc_c127/8))} 3100030p {vdd*1.00*(floor(cc_c128/4)-2*floor(cc_c128/8))}
++ 4000000p {vdd*1.00*(floor(cc_c128/4)-2*floor(cc_c128/8))} 4000030p {vdd*1.00*(floor(cc_c255/4)-2*floor(cc_c255/8))}
++ 4900000p {vdd*1.00*(floor(cc_c255/4)-2*floor(cc_c255/8))} 4900030p {vdd*1.00*(floor(cc_c256/4)-2*floor(cc_c256/8))}
++ 5800000p {vdd*1.00*(floor(cc_c256/4)-2*floor(cc_c256/8))} 5805000p {vdd*1.05*(floor(cc_up/4)-2*floor(cc_up/8))}
++ 6700000p {vdd*1.05*(floor(cc_up/4)-2*floor(cc_up/8))} 6705000p {vdd*0.95*(floor(cc_down/4)-2*floor(cc_down/8))}
++ 7600000p {vdd*0.95*(floor(cc_down/4)-2*floor(cc_down/8))} 7605000p {vdd*1.00*(floor(cc_mid/4)-2*floor(cc_mid/8))}
++ 8600000p {vdd*1.00*(floor(cc_mid/4)-2*floor(cc_mid/8))} 8600030p {vdd*1.00*(floor(cc_low/4)-2*floor(cc_low/8))})
 rk2 k2s coarse2 1k
 vk1 k1s 0 pwl(0 0 50n {vdd*(floor(cc_on/2)-2*floor(cc_on/4))}
 + 1300000p {vdd*1.00*(floor(cc_on/2)-2*floor(cc_on/4))} 1300030p {vdd*1.00*(floor(cc_top/2)-2*floor(cc_top/4))}
-+ 1900000p {vdd*1.00*(floor(cc_top/2)-2*floor(cc_top/4))} 1900030p {vdd*1.00*(floor(cc_c127/2)-2*floor(cc_c127/4))}
-+ 2500000p {vdd*1.00*(floor(cc_c127/2)-2*floor(cc_c127/4))} 2500030p {vdd*1.00*(floor(cc_c128/2)-2*floor(cc_c128/4))}
-+ 3100000p {vdd*1.00*(floor(cc_c128/2)-2*floor(cc_c128/4))} 3100030p {vdd*1.00*(floor(cc_c255/2)-2*floor(cc_c255/4))}
-+ 3700000p {vdd*1.00*(floor(cc_c255/2)-2*floor(cc_c255/4))} 3700030p {vdd*1.00*(floor(cc_c256/2)-2*floor(cc_c256/4))}
-+ 4300000p {vdd*1.00*(floor(cc_c256/2)-2*floor(cc_c256/4))} 4305000p {vdd*1.05*(floor(cc_up/2)-2*floor(cc_up/4))}
-+ 4900000p {vdd*1.05*(floor(cc_up/2)-2*floor(cc_up/4))} 4905000p {vdd*0.95*(floor(cc_down/2)-2*floor(cc_down/4))}
-+ 5500000p {vdd*0.95*(floor(cc_down/2)-2*floor(cc_down/4))} 5505000p {vdd*1.00*(floor(cc_mid/2)-2*floor(cc_mid/4))}
-+ 6200000p {vdd*1.00*(floor(cc_mid/2)-2*floor(cc_mid/4))} 6200030p {vdd*1.00*(floor(cc_low/2)-2*floor(cc_low/4))})
++ 2200000p {vdd*1.00*(floor(cc_top/2)-2*floor(cc_top/4))} 2200030p {vdd*1.00*(floor(cc_c127/2)-2*floor(cc_c127/4))}
++ 3100000p {vdd*1.00*(floor(cc_c127/2)-2*floor(cc_c127/4))} 3100030p {vdd*1.00*(floor(cc_c128/2)-2*floor(cc_c128/4))}
++ 4000000p {vdd*1.00*(floor(cc_c128/2)-2*floor(cc_c128/4))} 4000030p {vdd*1.00*(floor(cc_c255/2)-2*floor(cc_c255/4))}
++ 4900000p {vdd*1.00*(floor(cc_c255/2)-2*floor(cc_c255/4))} 4900030p {vdd*1.00*(floor(cc_c256/2)-2*floor(cc_c256/4))}
++ 5800000p {vdd*1.00*(floor(cc_c256/2)-2*floor(cc_c256/4))} 5805000p {vdd*1.05*(floor(cc_up/2)-2*floor(cc_up/4))}
++ 6700000p {vdd*1.05*(floor(cc_up/2)-2*floor(cc_up/4))} 6705000p {vdd*0.95*(floor(cc_down/2)-2*floor(cc_down/4))}
++ 7600000p {vdd*0.95*(floor(cc_down/2)-2*floor(cc_down/4))} 7605000p {vdd*1.00*(floor(cc_mid/2)-2*floor(cc_mid/4))}
++ 8600000p {vdd*1.00*(floor(cc_mid/2)-2*floor(cc_mid/4))} 8600030p {vdd*1.00*(floor(cc_low/2)-2*floor(cc_low/4))})
 rk1 k1s coarse1 1k
 vk0 k0s 0 pwl(0 0 50n {vdd*(floor(cc_on/1)-2*floor(cc_on/2))}
 + 1300000p {vdd*1.00*(floor(cc_on/1)-2*floor(cc_on/2))} 1300030p {vdd*1.00*(floor(cc_top/1)-2*floor(cc_top/2))}
-+ 1900000p {vdd*1.00*(floor(cc_top/1)-2*floor(cc_top/2))} 1900030p {vdd*1.00*(floor(cc_c127/1)-2*floor(cc_c127/2))}
-+ 2500000p {vdd*1.00*(floor(cc_c127/1)-2*floor(cc_c127/2))} 2500030p {vdd*1.00*(floor(cc_c128/1)-2*floor(cc_c128/2))}
-+ 3100000p {vdd*1.00*(floor(cc_c128/1)-2*floor(cc_c128/2))} 3100030p {vdd*1.00*(floor(cc_c255/1)-2*floor(cc_c255/2))}
-+ 3700000p {vdd*1.00*(floor(cc_c255/1)-2*floor(cc_c255/2))} 3700030p {vdd*1.00*(floor(cc_c256/1)-2*floor(cc_c256/2))}
-+ 4300000p {vdd*1.00*(floor(cc_c256/1)-2*floor(cc_c256/2))} 4305000p {vdd*1.05*(floor(cc_up/1)-2*floor(cc_up/2))}
-+ 4900000p {vdd*1.05*(floor(cc_up/1)-2*floor(cc_up/2))} 4905000p {vdd*0.95*(floor(cc_down/1)-2*floor(cc_down/2))}
-+ 5500000p {vdd*0.95*(floor(cc_down/1)-2*floor(cc_down/2))} 5505000p {vdd*1.00*(floor(cc_mid/1)-2*floor(cc_mid/2))}
-+ 6200000p {vdd*1.00*(floor(cc_mid/1)-2*floor(cc_mid/2))} 6200030p {vdd*1.00*(floor(cc_low/1)-2*floor(cc_low/2))})
++ 2200000p {vdd*1.00*(floor(cc_top/1)-2*floor(cc_top/2))} 2200030p {vdd*1.00*(floor(cc_c127/1)-2*floor(cc_c127/2))}
++ 3100000p {vdd*1.00*(floor(cc_c127/1)-2*floor(cc_c127/2))} 3100030p {vdd*1.00*(floor(cc_c128/1)-2*floor(cc_c128/2))}
++ 4000000p {vdd*1.00*(floor(cc_c128/1)-2*floor(cc_c128/2))} 4000030p {vdd*1.00*(floor(cc_c255/1)-2*floor(cc_c255/2))}
++ 4900000p {vdd*1.00*(floor(cc_c255/1)-2*floor(cc_c255/2))} 4900030p {vdd*1.00*(floor(cc_c256/1)-2*floor(cc_c256/2))}
++ 5800000p {vdd*1.00*(floor(cc_c256/1)-2*floor(cc_c256/2))} 5805000p {vdd*1.05*(floor(cc_up/1)-2*floor(cc_up/2))}
++ 6700000p {vdd*1.05*(floor(cc_up/1)-2*floor(cc_up/2))} 6705000p {vdd*0.95*(floor(cc_down/1)-2*floor(cc_down/2))}
++ 7600000p {vdd*0.95*(floor(cc_down/1)-2*floor(cc_down/2))} 7605000p {vdd*1.00*(floor(cc_mid/1)-2*floor(cc_mid/2))}
++ 8600000p {vdd*1.00*(floor(cc_mid/1)-2*floor(cc_mid/2))} 8600030p {vdd*1.00*(floor(cc_low/1)-2*floor(cc_low/2))})
 rk0 k0s coarse0 1k
 vj8 j8s 0 pwl(0 0 50n {vdd*(floor(ff_on/256)-2*floor(ff_on/512))}
 + 1300000p {vdd*1.00*(floor(ff_on/256)-2*floor(ff_on/512))} 1300030p {vdd*1.00*(floor(ff_top/256)-2*floor(ff_top/512))}
-+ 1900000p {vdd*1.00*(floor(ff_top/256)-2*floor(ff_top/512))} 1900030p {vdd*1.00*(floor(ff_c127/256)-2*floor(ff_c127/512))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/256)-2*floor(ff_c127/512))} 2500030p {vdd*1.00*(floor(ff_c128/256)-2*floor(ff_c128/512))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/256)-2*floor(ff_c128/512))} 3100030p {vdd*1.00*(floor(ff_c255/256)-2*floor(ff_c255/512))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/256)-2*floor(ff_c255/512))} 3700030p {vdd*1.00*(floor(ff_c256/256)-2*floor(ff_c256/512))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/256)-2*floor(ff_c256/512))} 4305000p {vdd*1.05*(floor(ff_up/256)-2*floor(ff_up/512))}
-+ 4900000p {vdd*1.05*(floor(ff_up/256)-2*floor(ff_up/512))} 4905000p {vdd*0.95*(floor(ff_down/256)-2*floor(ff_down/512))}
-+ 5500000p {vdd*0.95*(floor(ff_down/256)-2*floor(ff_down/512))} 5505000p {vdd*1.00*(floor(ff_mid/256)-2*floor(ff_mid/512))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/256)-2*floor(ff_mid/512))} 6200030p {vdd*1.00*(floor(ff_low/256)-2*floor(ff_low/512))})
++ 2200000p {vdd*1.00*(floor(ff_top/256)-2*floor(ff_top/512))} 2200030p {vdd*1.00*(floor(ff_c127/256)-2*floor(ff_c127/512))}
++ 3100000p {vdd*1.00*(floor(ff_c127/256)-2*floor(ff_c127/512))} 3100030p {vdd*1.00*(floor(ff_c128/256)-2*floor(ff_c128/512))}
++ 4000000p {vdd*1.00*(floor(ff_c128/256)-2*floor(ff_c128/512))} 4000030p {vdd*1.00*(floor(ff_c255/256)-2*floor(ff_c255/512))}
++ 4900000p {vdd*1.00*(floor(ff_c255/256)-2*floor(ff_c255/512))} 4900030p {vdd*1.00*(floor(ff_c256/256)-2*floor(ff_c256/512))}
++ 5800000p {vdd*1.00*(floor(ff_c256/256)-2*floor(ff_c256/512))} 5805000p {vdd*1.05*(floor(ff_up/256)-2*floor(ff_up/512))}
++ 6700000p {vdd*1.05*(floor(ff_up/256)-2*floor(ff_up/512))} 6705000p {vdd*0.95*(floor(ff_down/256)-2*floor(ff_down/512))}
++ 7600000p {vdd*0.95*(floor(ff_down/256)-2*floor(ff_down/512))} 7605000p {vdd*1.00*(floor(ff_mid/256)-2*floor(ff_mid/512))}
++ 8600000p {vdd*1.00*(floor(ff_mid/256)-2*floor(ff_mid/512))} 8600030p {vdd*1.00*(floor(ff_low/256)-2*floor(ff_low/512))})
 rj8 j8s fine8 1k
 vj7 j7s 0 pwl(0 0 50n {vdd*(floor(ff_on/128)-2*floor(ff_on/256))}
 + 1300000p {vdd*1.00*(floor(ff_on/128)-2*floor(ff_on/256))} 1300030p {vdd*1.00*(floor(ff_top/128)-2*floor(ff_top/256))}
-+ 1900000p {vdd*1.00*(floor(ff_top/128)-2*floor(ff_top/256))} 1900030p {vdd*1.00*(floor(ff_c127/128)-2*floor(ff_c127/256))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/128)-2*floor(ff_c127/256))} 2500030p {vdd*1.00*(floor(ff_c128/128)-2*floor(ff_c128/256))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/128)-2*floor(ff_c128/256))} 3100030p {vdd*1.00*(floor(ff_c255/128)-2*floor(ff_c255/256))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/128)-2*floor(ff_c255/256))} 3700030p {vdd*1.00*(floor(ff_c256/128)-2*floor(ff_c256/256))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/128)-2*floor(ff_c256/256))} 4305000p {vdd*1.05*(floor(ff_up/128)-2*floor(ff_up/256))}
-+ 4900000p {vdd*1.05*(floor(ff_up/128)-2*floor(ff_up/256))} 4905000p {vdd*0.95*(floor(ff_down/128)-2*floor(ff_down/256))}
-+ 5500000p {vdd*0.95*(floor(ff_down/128)-2*floor(ff_down/256))} 5505000p {vdd*1.00*(floor(ff_mid/128)-2*floor(ff_mid/256))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/128)-2*floor(ff_mid/256))} 6200030p {vdd*1.00*(floor(ff_low/128)-2*floor(ff_low/256))})
++ 2200000p {vdd*1.00*(floor(ff_top/128)-2*floor(ff_top/256))} 2200030p {vdd*1.00*(floor(ff_c127/128)-2*floor(ff_c127/256))}
++ 3100000p {vdd*1.00*(floor(ff_c127/128)-2*floor(ff_c127/256))} 3100030p {vdd*1.00*(floor(ff_c128/128)-2*floor(ff_c128/256))}
++ 4000000p {vdd*1.00*(floor(ff_c128/128)-2*floor(ff_c128/256))} 4000030p {vdd*1.00*(floor(ff_c255/128)-2*floor(ff_c255/256))}
++ 4900000p {vdd*1.00*(floor(ff_c255/128)-2*floor(ff_c255/256))} 4900030p {vdd*1.00*(floor(ff_c256/128)-2*floor(ff_c256/256))}
++ 5800000p {vdd*1.00*(floor(ff_c256/128)-2*floor(ff_c256/256))} 5805000p {vdd*1.05*(floor(ff_up/128)-2*floor(ff_up/256))}
++ 6700000p {vdd*1.05*(floor(ff_up/128)-2*floor(ff_up/256))} 6705000p {vdd*0.95*(floor(ff_down/128)-2*floor(ff_down/256))}
++ 7600000p {vdd*0.95*(floor(ff_down/128)-2*floor(ff_down/256))} 7605000p {vdd*1.00*(floor(ff_mid/128)-2*floor(ff_mid/256))}
++ 8600000p {vdd*1.00*(floor(ff_mid/128)-2*floor(ff_mid/256))} 8600030p {vdd*1.00*(floor(ff_low/128)-2*floor(ff_low/256))})
 rj7 j7s fine7 1k
 vj6 j6s 0 pwl(0 0 50n {vdd*(floor(ff_on/64)-2*floor(ff_on/128))}
 + 1300000p {vdd*1.00*(floor(ff_on/64)-2*floor(ff_on/128))} 1300030p {vdd*1.00*(floor(ff_top/64)-2*floor(ff_top/128))}
-+ 1900000p {vdd*1.00*(floor(ff_top/64)-2*floor(ff_top/128))} 1900030p {vdd*1.00*(floor(ff_c127/64)-2*floor(ff_c127/128))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/64)-2*floor(ff_c127/128))} 2500030p {vdd*1.00*(floor(ff_c128/64)-2*floor(ff_c128/128))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/64)-2*floor(ff_c128/128))} 3100030p {vdd*1.00*(floor(ff_c255/64)-2*floor(ff_c255/128))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/64)-2*floor(ff_c255/128))} 3700030p {vdd*1.00*(floor(ff_c256/64)-2*floor(ff_c256/128))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/64)-2*floor(ff_c256/128))} 4305000p {vdd*1.05*(floor(ff_up/64)-2*floor(ff_up/128))}
-+ 4900000p {vdd*1.05*(floor(ff_up/64)-2*floor(ff_up/128))} 4905000p {vdd*0.95*(floor(ff_down/64)-2*floor(ff_down/128))}
-+ 5500000p {vdd*0.95*(floor(ff_down/64)-2*floor(ff_down/128))} 5505000p {vdd*1.00*(floor(ff_mid/64)-2*floor(ff_mid/128))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/64)-2*floor(ff_mid/128))} 6200030p {vdd*1.00*(floor(ff_low/64)-2*floor(ff_low/128))})
++ 2200000p {vdd*1.00*(floor(ff_top/64)-2*floor(ff_top/128))} 2200030p {vdd*1.00*(floor(ff_c127/64)-2*floor(ff_c127/128))}
++ 3100000p {vdd*1.00*(floor(ff_c127/64)-2*floor(ff_c127/128))} 3100030p {vdd*1.00*(floor(ff_c128/64)-2*floor(ff_c128/128))}
++ 4000000p {vdd*1.00*(floor(ff_c128/64)-2*floor(ff_c128/128))} 4000030p {vdd*1.00*(floor(ff_c255/64)-2*floor(ff_c255/128))}
++ 4900000p {vdd*1.00*(floor(ff_c255/64)-2*floor(ff_c255/128))} 4900030p {vdd*1.00*(floor(ff_c256/64)-2*floor(ff_c256/128))}
++ 5800000p {vdd*1.00*(floor(ff_c256/64)-2*floor(ff_c256/128))} 5805000p {vdd*1.05*(floor(ff_up/64)-2*floor(ff_up/128))}
++ 6700000p {vdd*1.05*(floor(ff_up/64)-2*floor(ff_up/128))} 6705000p {vdd*0.95*(floor(ff_down/64)-2*floor(ff_down/128))}
++ 7600000p {vdd*0.95*(floor(ff_down/64)-2*floor(ff_down/128))} 7605000p {vdd*1.00*(floor(ff_mid/64)-2*floor(ff_mid/128))}
++ 8600000p {vdd*1.00*(floor(ff_mid/64)-2*floor(ff_mid/128))} 8600030p {vdd*1.00*(floor(ff_low/64)-2*floor(ff_low/128))})
 rj6 j6s fine6 1k
 vj5 j5s 0 pwl(0 0 50n {vdd*(floor(ff_on/32)-2*floor(ff_on/64))}
 + 1300000p {vdd*1.00*(floor(ff_on/32)-2*floor(ff_on/64))} 1300030p {vdd*1.00*(floor(ff_top/32)-2*floor(ff_top/64))}
-+ 1900000p {vdd*1.00*(floor(ff_top/32)-2*floor(ff_top/64))} 1900030p {vdd*1.00*(floor(ff_c127/32)-2*floor(ff_c127/64))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/32)-2*floor(ff_c127/64))} 2500030p {vdd*1.00*(floor(ff_c128/32)-2*floor(ff_c128/64))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/32)-2*floor(ff_c128/64))} 3100030p {vdd*1.00*(floor(ff_c255/32)-2*floor(ff_c255/64))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/32)-2*floor(ff_c255/64))} 3700030p {vdd*1.00*(floor(ff_c256/32)-2*floor(ff_c256/64))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/32)-2*floor(ff_c256/64))} 4305000p {vdd*1.05*(floor(ff_up/32)-2*floor(ff_up/64))}
-+ 4900000p {vdd*1.05*(floor(ff_up/32)-2*floor(ff_up/64))} 4905000p {vdd*0.95*(floor(ff_down/32)-2*floor(ff_down/64))}
-+ 5500000p {vdd*0.95*(floor(ff_down/32)-2*floor(ff_down/64))} 5505000p {vdd*1.00*(floor(ff_mid/32)-2*floor(ff_mid/64))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/32)-2*floor(ff_mid/64))} 6200030p {vdd*1.00*(floor(ff_low/32)-2*floor(ff_low/64))})
++ 2200000p {vdd*1.00*(floor(ff_top/32)-2*floor(ff_top/64))} 2200030p {vdd*1.00*(floor(ff_c127/32)-2*floor(ff_c127/64))}
++ 3100000p {vdd*1.00*(floor(ff_c127/32)-2*floor(ff_c127/64))} 3100030p {vdd*1.00*(floor(ff_c128/32)-2*floor(ff_c128/64))}
++ 4000000p {vdd*1.00*(floor(ff_c128/32)-2*floor(ff_c128/64))} 4000030p {vdd*1.00*(floor(ff_c255/32)-2*floor(ff_c255/64))}
++ 4900000p {vdd*1.00*(floor(ff_c255/32)-2*floor(ff_c255/64))} 4900030p {vdd*1.00*(floor(ff_c256/32)-2*floor(ff_c256/64))}
++ 5800000p {vdd*1.00*(floor(ff_c256/32)-2*floor(ff_c256/64))} 5805000p {vdd*1.05*(floor(ff_up/32)-2*floor(ff_up/64))}
++ 6700000p {vdd*1.05*(floor(ff_up/32)-2*floor(ff_up/64))} 6705000p {vdd*0.95*(floor(ff_down/32)-2*floor(ff_down/64))}
++ 7600000p {vdd*0.95*(floor(ff_down/32)-2*floor(ff_down/64))} 7605000p {vdd*1.00*(floor(ff_mid/32)-2*floor(ff_mid/64))}
++ 8600000p {vdd*1.00*(floor(ff_mid/32)-2*floor(ff_mid/64))} 8600030p {vdd*1.00*(floor(ff_low/32)-2*floor(ff_low/64))})
 rj5 j5s fine5 1k
 vj4 j4s 0 pwl(0 0 50n {vdd*(floor(ff_on/16)-2*floor(ff_on/32))}
 + 1300000p {vdd*1.00*(floor(ff_on/16)-2*floor(ff_on/32))} 1300030p {vdd*1.00*(floor(ff_top/16)-2*floor(ff_top/32))}
-+ 1900000p {vdd*1.00*(floor(ff_top/16)-2*floor(ff_top/32))} 1900030p {vdd*1.00*(floor(ff_c127/16)-2*floor(ff_c127/32))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/16)-2*floor(ff_c127/32))} 2500030p {vdd*1.00*(floor(ff_c128/16)-2*floor(ff_c128/32))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/16)-2*floor(ff_c128/32))} 3100030p {vdd*1.00*(floor(ff_c255/16)-2*floor(ff_c255/32))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/16)-2*floor(ff_c255/32))} 3700030p {vdd*1.00*(floor(ff_c256/16)-2*floor(ff_c256/32))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/16)-2*floor(ff_c256/32))} 4305000p {vdd*1.05*(floor(ff_up/16)-2*floor(ff_up/32))}
-+ 4900000p {vdd*1.05*(floor(ff_up/16)-2*floor(ff_up/32))} 4905000p {vdd*0.95*(floor(ff_down/16)-2*floor(ff_down/32))}
-+ 5500000p {vdd*0.95*(floor(ff_down/16)-2*floor(ff_down/32))} 5505000p {vdd*1.00*(floor(ff_mid/16)-2*floor(ff_mid/32))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/16)-2*floor(ff_mid/32))} 6200030p {vdd*1.00*(floor(ff_low/16)-2*floor(ff_low/32))})
++ 2200000p {vdd*1.00*(floor(ff_top/16)-2*floor(ff_top/32))} 2200030p {vdd*1.00*(floor(ff_c127/16)-2*floor(ff_c127/32))}
++ 3100000p {vdd*1.00*(floor(ff_c127/16)-2*floor(ff_c127/32))} 3100030p {vdd*1.00*(floor(ff_c128/16)-2*floor(ff_c128/32))}
++ 4000000p {vdd*1.00*(floor(ff_c128/16)-2*floor(ff_c128/32))} 4000030p {vdd*1.00*(floor(ff_c255/16)-2*floor(ff_c255/32))}
++ 4900000p {vdd*1.00*(floor(ff_c255/16)-2*floor(ff_c255/32))} 4900030p {vdd*1.00*(floor(ff_c256/16)-2*floor(ff_c256/32))}
++ 5800000p {vdd*1.00*(floor(ff_c256/16)-2*floor(ff_c256/32))} 5805000p {vdd*1.05*(floor(ff_up/16)-2*floor(ff_up/32))}
++ 6700000p {vdd*1.05*(floor(ff_up/16)-2*floor(ff_up/32))} 6705000p {vdd*0.95*(floor(ff_down/16)-2*floor(ff_down/32))}
++ 7600000p {vdd*0.95*(floor(ff_down/16)-2*floor(ff_down/32))} 7605000p {vdd*1.00*(floor(ff_mid/16)-2*floor(ff_mid/32))}
++ 8600000p {vdd*1.00*(floor(ff_mid/16)-2*floor(ff_mid/32))} 8600030p {vdd*1.00*(floor(ff_low/16)-2*floor(ff_low/32))})
 rj4 j4s fine4 1k
 vj3 j3s 0 pwl(0 0 50n {vdd*(floor(ff_on/8)-2*floor(ff_on/16))}
 + 1300000p {vdd*1.00*(floor(ff_on/8)-2*floor(ff_on/16))} 1300030p {vdd*1.00*(floor(ff_top/8)-2*floor(ff_top/16))}
-+ 1900000p {vdd*1.00*(floor(ff_top/8)-2*floor(ff_top/16))} 1900030p {vdd*1.00*(floor(ff_c127/8)-2*floor(ff_c127/16))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/8)-2*floor(ff_c127/16))} 2500030p {vdd*1.00*(floor(ff_c128/8)-2*floor(ff_c128/16))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/8)-2*floor(ff_c128/16))} 3100030p {vdd*1.00*(floor(ff_c255/8)-2*floor(ff_c255/16))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/8)-2*floor(ff_c255/16))} 3700030p {vdd*1.00*(floor(ff_c256/8)-2*floor(ff_c256/16))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/8)-2*floor(ff_c256/16))} 4305000p {vdd*1.05*(floor(ff_up/8)-2*floor(ff_up/16))}
-+ 4900000p {vdd*1.05*(floor(ff_up/8)-2*floor(ff_up/16))} 4905000p {vdd*0.95*(floor(ff_down/8)-2*floor(ff_down/16))}
-+ 5500000p {vdd*0.95*(floor(ff_down/8)-2*floor(ff_down/16))} 5505000p {vdd*1.00*(floor(ff_mid/8)-2*floor(ff_mid/16))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/8)-2*floor(ff_mid/16))} 6200030p {vdd*1.00*(floor(ff_low/8)-2*floor(ff_low/16))})
++ 2200000p {vdd*1.00*(floor(ff_top/8)-2*floor(ff_top/16))} 2200030p {vdd*1.00*(floor(ff_c127/8)-2*floor(ff_c127/16))}
++ 3100000p {vdd*1.00*(floor(ff_c127/8)-2*floor(ff_c127/16))} 3100030p {vdd*1.00*(floor(ff_c128/8)-2*floor(ff_c128/16))}
++ 4000000p {vdd*1.00*(floor(ff_c128/8)-2*floor(ff_c128/16))} 4000030p {vdd*1.00*(floor(ff_c255/8)-2*floor(ff_c255/16))}
++ 4900000p {vdd*1.00*(floor(ff_c255/8)-2*floor(ff_c255/16))} 4900030p {vdd*1.00*(floor(ff_c256/8)-2*floor(ff_c256/16))}
++ 5800000p {vdd*1.00*(floor(ff_c256/8)-2*floor(ff_c256/16))} 5805000p {vdd*1.05*(floor(ff_up/8)-2*floor(ff_up/16))}
++ 6700000p {vdd*1.05*(floor(ff_up/8)-2*floor(ff_up/16))} 6705000p {vdd*0.95*(floor(ff_down/8)-2*floor(ff_down/16))}
++ 7600000p {vdd*0.95*(floor(ff_down/8)-2*floor(ff_down/16))} 7605000p {vdd*1.00*(floor(ff_mid/8)-2*floor(ff_mid/16))}
++ 8600000p {vdd*1.00*(floor(ff_mid/8)-2*floor(ff_mid/16))} 8600030p {vdd*1.00*(floor(ff_low/8)-2*floor(ff_low/16))})
 rj3 j3s fine3 1k
 vj2 j2s 0 pwl(0 0 50n {vdd*(floor(ff_on/4)-2*floor(ff_on/8))}
 + 1300000p {vdd*1.00*(floor(ff_on/4)-2*floor(ff_on/8))} 1300030p {vdd*1.00*(floor(ff_top/4)-2*floor(ff_top/8))}
-+ 1900000p {vdd*1.00*(floor(ff_top/4)-2*floor(ff_top/8))} 1900030p {vdd*1.00*(floor(ff_c127/4)-2*floor(ff_c127/8))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/4)-2*floor(ff_c127/8))} 2500030p {vdd*1.00*(floor(ff_c128/4)-2*floor(ff_c128/8))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/4)-2*floor(ff_c128/8))} 3100030p {vdd*1.00*(floor(ff_c255/4)-2*floor(ff_c255/8))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/4)-2*floor(ff_c255/8))} 3700030p {vdd*1.00*(floor(ff_c256/4)-2*floor(ff_c256/8))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/4)-2*floor(ff_c256/8))} 4305000p {vdd*1.05*(floor(ff_up/4)-2*floor(ff_up/8))}
-+ 4900000p {vdd*1.05*(floor(ff_up/4)-2*floor(ff_up/8))} 4905000p {vdd*0.95*(floor(ff_down/4)-2*floor(ff_down/8))}
-+ 5500000p {vdd*0.95*(floor(ff_down/4)-2*floor(ff_down/8))} 5505000p {vdd*1.00*(floor(ff_mid/4)-2*floor(ff_mid/8))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/4)-2*floor(ff_mid/8))} 6200030p {vdd*1.00*(floor(ff_low/4)-2*floor(ff_low/8))})
++ 2200000p {vdd*1.00*(floor(ff_top/4)-2*floor(ff_top/8))} 2200030p {vdd*1.00*(floor(ff_c127/4)-2*floor(ff_c127/8))}
++ 3100000p {vdd*1.00*(floor(ff_c127/4)-2*floor(ff_c127/8))} 3100030p {vdd*1.00*(floor(ff_c128/4)-2*floor(ff_c128/8))}
++ 4000000p {vdd*1.00*(floor(ff_c128/4)-2*floor(ff_c128/8))} 4000030p {vdd*1.00*(floor(ff_c255/4)-2*floor(ff_c255/8))}
++ 4900000p {vdd*1.00*(floor(ff_c255/4)-2*floor(ff_c255/8))} 4900030p {vdd*1.00*(floor(ff_c256/4)-2*floor(ff_c256/8))}
++ 5800000p {vdd*1.00*(floor(ff_c256/4)-2*floor(ff_c256/8))} 5805000p {vdd*1.05*(floor(ff_up/4)-2*floor(ff_up/8))}
++ 6700000p {vdd*1.05*(floor(ff_up/4)-2*floor(ff_up/8))} 6705000p {vdd*0.95*(floor(ff_down/4)-2*floor(ff_down/8))}
++ 7600000p {vdd*0.95*(floor(ff_down/4)-2*floor(ff_down/8))} 7605000p {vdd*1.00*(floor(ff_mid/4)-2*floor(ff_mid/8))}
++ 8600000p {vdd*1.00*(floor(ff_mid/4)-2*floor(ff_mid/8))} 8600030p {vdd*1.00*(floor(ff_low/4)-2*floor(ff_low/8))})
 rj2 j2s fine2 1k
 vj1 j1s 0 pwl(0 0 50n {vdd*(floor(ff_on/2)-2*floor(ff_on/4))}
 + 1300000p {vdd*1.00*(floor(ff_on/2)-2*floor(ff_on/4))} 1300030p {vdd*1.00*(floor(ff_top/2)-2*floor(ff_top/4))}
-+ 1900000p {vdd*1.00*(floor(ff_top/2)-2*floor(ff_top/4))} 1900030p {vdd*1.00*(floor(ff_c127/2)-2*floor(ff_c127/4))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/2)-2*floor(ff_c127/4))} 2500030p {vdd*1.00*(floor(ff_c128/2)-2*floor(ff_c128/4))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/2)-2*floor(ff_c128/4))} 3100030p {vdd*1.00*(floor(ff_c255/2)-2*floor(ff_c255/4))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/2)-2*floor(ff_c255/4))} 3700030p {vdd*1.00*(floor(ff_c256/2)-2*floor(ff_c256/4))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/2)-2*floor(ff_c256/4))} 4305000p {vdd*1.05*(floor(ff_up/2)-2*floor(ff_up/4))}
-+ 4900000p {vdd*1.05*(floor(ff_up/2)-2*floor(ff_up/4))} 4905000p {vdd*0.95*(floor(ff_down/2)-2*floor(ff_down/4))}
-+ 5500000p {vdd*0.95*(floor(ff_down/2)-2*floor(ff_down/4))} 5505000p {vdd*1.00*(floor(ff_mid/2)-2*floor(ff_mid/4))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/2)-2*floor(ff_mid/4))} 6200030p {vdd*1.00*(floor(ff_low/2)-2*floor(ff_low/4))})
++ 2200000p {vdd*1.00*(floor(ff_top/2)-2*floor(ff_top/4))} 2200030p {vdd*1.00*(floor(ff_c127/2)-2*floor(ff_c127/4))}
++ 3100000p {vdd*1.00*(floor(ff_c127/2)-2*floor(ff_c127/4))} 3100030p {vdd*1.00*(floor(ff_c128/2)-2*floor(ff_c128/4))}
++ 4000000p {vdd*1.00*(floor(ff_c128/2)-2*floor(ff_c128/4))} 4000030p {vdd*1.00*(floor(ff_c255/2)-2*floor(ff_c255/4))}
++ 4900000p {vdd*1.00*(floor(ff_c255/2)-2*floor(ff_c255/4))} 4900030p {vdd*1.00*(floor(ff_c256/2)-2*floor(ff_c256/4))}
++ 5800000p {vdd*1.00*(floor(ff_c256/2)-2*floor(ff_c256/4))} 5805000p {vdd*1.05*(floor(ff_up/2)-2*floor(ff_up/4))}
++ 6700000p {vdd*1.05*(floor(ff_up/2)-2*floor(ff_up/4))} 6705000p {vdd*0.95*(floor(ff_down/2)-2*floor(ff_down/4))}
++ 7600000p {vdd*0.95*(floor(ff_down/2)-2*floor(ff_down/4))} 7605000p {vdd*1.00*(floor(ff_mid/2)-2*floor(ff_mid/4))}
++ 8600000p {vdd*1.00*(floor(ff_mid/2)-2*floor(ff_mid/4))} 8600030p {vdd*1.00*(floor(ff_low/2)-2*floor(ff_low/4))})
 rj1 j1s fine1 1k
 vj0 j0s 0 pwl(0 0 50n {vdd*(floor(ff_on/1)-2*floor(ff_on/2))}
 + 1300000p {vdd*1.00*(floor(ff_on/1)-2*floor(ff_on/2))} 1300030p {vdd*1.00*(floor(ff_top/1)-2*floor(ff_top/2))}
-+ 1900000p {vdd*1.00*(floor(ff_top/1)-2*floor(ff_top/2))} 1900030p {vdd*1.00*(floor(ff_c127/1)-2*floor(ff_c127/2))}
-+ 2500000p {vdd*1.00*(floor(ff_c127/1)-2*floor(ff_c127/2))} 2500030p {vdd*1.00*(floor(ff_c128/1)-2*floor(ff_c128/2))}
-+ 3100000p {vdd*1.00*(floor(ff_c128/1)-2*floor(ff_c128/2))} 3100030p {vdd*1.00*(floor(ff_c255/1)-2*floor(ff_c255/2))}
-+ 3700000p {vdd*1.00*(floor(ff_c255/1)-2*floor(ff_c255/2))} 3700030p {vdd*1.00*(floor(ff_c256/1)-2*floor(ff_c256/2))}
-+ 4300000p {vdd*1.00*(floor(ff_c256/1)-2*floor(ff_c256/2))} 4305000p {vdd*1.05*(floor(ff_up/1)-2*floor(ff_up/2))}
-+ 4900000p {vdd*1.05*(floor(ff_up/1)-2*floor(ff_up/2))} 4905000p {vdd*0.95*(floor(ff_down/1)-2*floor(ff_down/2))}
-+ 5500000p {vdd*0.95*(floor(ff_down/1)-2*floor(ff_down/2))} 5505000p {vdd*1.00*(floor(ff_mid/1)-2*floor(ff_mid/2))}
-+ 6200000p {vdd*1.00*(floor(ff_mid/1)-2*floor(ff_mid/2))} 6200030p {vdd*1.00*(floor(ff_low/1)-2*floor(ff_low/2))})
++ 2200000p {vdd*1.00*(floor(ff_top/1)-2*floor(ff_top/2))} 2200030p {vdd*1.00*(floor(ff_c127/1)-2*floor(ff_c127/2))}
++ 3100000p {vdd*1.00*(floor(ff_c127/1)-2*floor(ff_c127/2))} 3100030p {vdd*1.00*(floor(ff_c128/1)-2*floor(ff_c128/2))}
++ 4000000p {vdd*1.00*(floor(ff_c128/1)-2*floor(ff_c128/2))} 4000030p {vdd*1.00*(floor(ff_c255/1)-2*floor(ff_c255/2))}
++ 4900000p {vdd*1.00*(floor(ff_c255/1)-2*floor(ff_c255/2))} 4900030p {vdd*1.00*(floor(ff_c256/1)-2*floor(ff_c256/2))}
++ 5800000p {vdd*1.00*(floor(ff_c256/1)-2*floor(ff_c256/2))} 5805000p {vdd*1.05*(floor(ff_up/1)-2*floor(ff_up/2))}
++ 6700000p {vdd*1.05*(floor(ff_up/1)-2*floor(ff_up/2))} 6705000p {vdd*0.95*(floor(ff_down/1)-2*floor(ff_down/2))}
++ 7600000p {vdd*0.95*(floor(ff_down/1)-2*floor(ff_down/2))} 7605000p {vdd*1.00*(floor(ff_mid/1)-2*floor(ff_mid/2))}
++ 8600000p {vdd*1.00*(floor(ff_mid/1)-2*floor(ff_mid/2))} 8600030p {vdd*1.00*(floor(ff_low/1)-2*floor(ff_low/2))})
 rj0 j0s fine0 1k
 * ------------------------------------------------------------ stimulus end
 
@@ -263,23 +263,23 @@ let t_end = vector(n_seg)
 let t_win = vector(n_seg)
 let t_end[0] = 1300e-9
 let t_win[0] = 200e-9
-let t_end[1] = 1900e-9
+let t_end[1] = 2200e-9
 let t_win[1] = 200e-9
-let t_end[2] = 2500e-9
+let t_end[2] = 3100e-9
 let t_win[2] = 200e-9
-let t_end[3] = 3100e-9
+let t_end[3] = 4000e-9
 let t_win[3] = 200e-9
-let t_end[4] = 3700e-9
+let t_end[4] = 4900e-9
 let t_win[4] = 200e-9
-let t_end[5] = 4300e-9
+let t_end[5] = 5800e-9
 let t_win[5] = 200e-9
-let t_end[6] = 4900e-9
+let t_end[6] = 6700e-9
 let t_win[6] = 200e-9
-let t_end[7] = 5500e-9
+let t_end[7] = 7600e-9
 let t_win[7] = 200e-9
-let t_end[8] = 6200e-9
+let t_end[8] = 8600e-9
 let t_win[8] = 340e-9
-let t_end[9] = 6950e-9
+let t_end[9] = 9650e-9
 let t_win[9] = 380e-9
 set segments = ( on top c127 c128 c255 c256 up down mid low )
 * ------------------------------------------------------------ schedule end

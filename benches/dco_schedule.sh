@@ -10,19 +10,20 @@ deck=${1:-benches/dco.sp}
 # The bench reads the segments in this order. A window is the stretch
 # before the segment's end in which 16 whole tap8 periods are taken, so it
 # must hold 16 periods at the segment's lowest frequency on any corner.
-# A code step settles to a tenth in about 105 ns at the typical corner, so
-# holds of 600 ns leave the settle row some margin there.
+# With the 3/4 mirror a code step is estimated to settle to a tenth in
+# about 170 ns at the typical corner, so holds of 900 ns meet the settle row
+# there with little margin, and the slow corner needs longer ones.
 table='
 on     1300  200  1.00
-top     600  200  1.00
-c127    600  200  1.00
-c128    600  200  1.00
-c255    600  200  1.00
-c256    600  200  1.00
-up      600  200  1.05
-down    600  200  0.95
-mid     700  340  1.00
-low     750  380  1.00
+top     900  200  1.00
+c127    900  200  1.00
+c128    900  200  1.00
+c255    900  200  1.00
+c256    900  200  1.00
+up      900  200  1.05
+down    900  200  0.95
+mid    1000  340  1.00
+low    1050  380  1.00
 '
 
 ramp=50     # supply ramp, ns

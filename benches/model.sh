@@ -27,17 +27,17 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-first_ns=450                      # .ic state to the first settled window
-segment_ns=400                    # one code step, settling and window
-supply_ns=600                     # supply step, settling and window
+first_ns=900                      # .ic state to the first settled window
+segment_ns=800                    # one code step, settling and window
+supply_ns=900                     # supply step, settling and window
 control_guess=0.52                # vctl at the start, near its 800 MHz value
 units=2                           # trim 0011
 output_hz=800e6
 
-# A code step settles to a hundredth in about 250 ns at the typical corner,
-# and the DCO costs about 18 CPU-minutes a simulated microsecond. So one
-# fine and one coarse bit are run and the others are scaled from them by
-# their cell counts.
+# A code step is estimated to settle to a hundredth in about 400 ns at the
+# typical corner, and the DCO costs about 18 CPU-minutes a simulated
+# microsecond. So one fine and one coarse bit are run and the others are
+# scaled from them by their cell counts.
 bits=fine8,coarse0
 kicks=30                          # charge kicks through one ring cycle
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
