@@ -20,8 +20,8 @@ at 8/(R0·C_SW) + 8/(R0·C_S), and the loop's frequency step is a capacitor rati
 The logic is SystemVerilog. From enable it searches the band and the fine code,
 learns the hop between bands, acquires, tests lock, sets the noise trim and enables the
 output, and in lock it tracks temperature with band hops and checks its own frequency.
-The analog blocks are hand-written SPICE on sg13_lv transistors with rhigh and cap_cmim
-passives. An event-driven C++ model of the loop runs around the Verilated logic.
+The analog blocks are hand-written SPICE on sg13_lv transistors with rhigh, rppd and
+cap_cmim passives. An event-driven C++ model of the loop runs around the Verilated logic.
 
 In this release every block meets its own rows at the typical, slow and fast corners,
 and the logic calibrates the loop in the model within the specification's 60 us. The
@@ -103,7 +103,7 @@ A beta multiplier with both NMOS in weak inversion gives about 10 uA at 27 C, an
 start-up pulls the PMOS gate down only while the loop is off. V_R is the V_GS of an NMOS
 at a current density where V_GS is nearly flat in temperature, scaled by 1.38 with two
 rhigh, so the unit current V_R/R_u follows R alone and the FLL's crossover spreads less
-over corners (design review, finding 25). A diode at the regulators' current density
+over corners (design review, finding 25). R_u itself is p+ poly (section 3.3). A diode at the regulators' current density
 gives their gate voltage vg. The output ok rises once a copy of the V_R current shows
 V_R near its value, after a ramp of about 60 ns, and enables fll_amp together with en.
 
@@ -235,9 +235,13 @@ leaves little room for an extracted ring that runs at 0.8 of its schematic.
 3.3 Switched-capacitor FLL
 --------------------------
 
-Each of the four trim units holds R_u = 3.2 kohm, a matched pair of regulators (M2 on
-R_u, M1 on the reservoir node S), its own 30 pF reservoir, its own bank and its own
-slice of the PMOS mirror. The bank is C_fix of 1.67 pF with the bus parasitics, five
+Each of the four trim units holds a pair of regulators matched in current density (M2
+on R_u, M1 on the reservoir node S), its own 30 pF reservoir, its own bank and its own
+slice of the PMOS mirror. M2, the mirror copy and R_u's conductance are 3/4 of M1, the
+diode and R0 = 3.2 kohm, so the law f = 8/(R0·C) is kept while the integrated error
+current, and with it the FLL's crossover, is 3/4 of the unit current. R_u (4.27 kohm)
+is p+ poly (rppd), whose value spreads from 0.90 to 1.07 of typical over the corners,
+where rhigh spreads from 0.60 to 1.45. The bank is C_fix of 1.67 pF with the bus parasitics, five
 coarse bits of 0.60 pF and nine fine bits plus the dsm bit of 2.5 fF. Fine bits of more
 than 16 cells are built of separate instances of 16 cells, so a mismatch run draws
 each group on its own (design review, finding 19). Code switches are static, and one
@@ -246,7 +250,10 @@ pair of bus switches charges the enabled bank from S in phi1 and empties it in p
 M1 feeds the mirror's diode (err_p) and M2 its copy (err_n), so a bank that draws too
 much charge lifts err_n and fll_amp pulls vctl down, which slows the ring. fll_amp is a
 two-stage Miller amplifier that integrates on one 20 pF slice per enabled unit, so the
-FLL's loop gain does not grow with the trim (finding 16). It holds vctl at vss until en
+FLL's loop gain does not grow with the trim (finding 16). Its sink is driven class AB
+from the first stage through 2 pF, because the mirror returns the bank's charge in
+pulses of about twice the mean current, and a fixed 200 uA sink slewed on them at
+m = 3 and 4 (failure note on fll_amp's margin). It holds vctl at vss until en
 and ok are both high, and ok stays latched until en falls. An idle unit opens R_u at
 its ground end, switches its mirror slice off at the gates and pulls its regulator
 gates to ground, and a keeper of 1/100 of M1, fed from vdd, holds its reservoir near
@@ -818,11 +825,11 @@ run, and the loop bench was not run on these circuits.
 
 The dco bench runs one transient for each corner and mismatch sample. The supply ramps
 from 0 V in 50 ns, en rises at 60 ns, and no node is preset. The codes are chosen from
-a kit rhigh and cap_cmim at the corner, and rsel follows the predicted frequency as
+a kit rppd resistor and cap_cmim at the corner, and rsel follows the predicted frequency as
 the loop sets it. The schedule, written into the deck by ``benches/dco_schedule.sh``,
 holds the 800 MHz band's code, a step of 32 LSB, the fine carries 127 to 128 and 255
 to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band, each code
-for 600 ns or more. A window holds 16 whole tap8 periods with edges interpolated at
+for 900 ns or more. A window holds 16 whole tap8 periods with edges interpolated at
 half the supply, and counts only when its two halves agree within 1e-4 and vctl stays
 50 mV from both rails. A figure that reads a void window prints a failing value. One
 run cost 7078 CPU-s at tt and 7034 at fast.

@@ -73,6 +73,11 @@ xgof gu    en  vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd err_p gu vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20   $ diode, low V_SG for headroom at 1.14 V
 xmpo err_n gu vdd vdd sg13_lv_pmos w=150u l=0.5u ng=15   $ copy, 3/4
 
+* The bank's charge pulses swung err_p by up to 290 mV at the slow corner,
+* which took M1 and M2 out of saturation at its foot, so each unit holds
+* err_p up with its own capacitor.
+xcm  vdd err_p cap_cmim w=51.6u l=51.6u                 $ 4 pF
+
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand
 xp1ip p1u p1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
