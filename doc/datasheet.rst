@@ -261,10 +261,13 @@ V_R, so the bias carries no reservoir (finding 17). An idle M1 left on vg charge
 reservoir in weak inversion from err_p and drifted the settled frequency by up to 3% a
 microsecond (failure note on idle units). A 1.25 pF capacitor on each unit's regulator
 gate node keeps the bank's pulses from ringing the bias through vg at the slow corner
-(failure note on the FLL's ring through vg).
+(failure note on the FLL's ring through vg). A 4 pF capacitor from err_p to vdd in each
+unit holds the mirror's diode node through the bank's pulses, which otherwise took the
+regulators out of saturation at the slow corner (failure note on the slow corner's
+headroom).
 
-The table gives the block benches' figures from the sign-off run (schematic, section
-6.1), with the swcap_core margin from ``signoff sim`` on the present core.
+The table gives the block benches' figures from ``signoff sim`` on the present core and
+amplifier (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -276,9 +279,9 @@ The table gives the block benches' figures from the sign-off run (schematic, sec
      - fast
      - Row
    * - swcap_core least saturation margin at m = 2 (mV)
-     - 45.0
-     - -55.2
-     - 146.6
+     - 209.7
+     - 82.3
+     - 126.4
      - at least 25
    * - fll_amp open-loop gain at the mirror voltage (dB)
      - 51.2
@@ -286,19 +289,20 @@ The table gives the block benches' figures from the sign-off run (schematic, sec
      - 45.8
      - at least 40
    * - fll_amp unity-gain frequency, 80 pF load (MHz)
-     - 10.0
-     - 10.7
-     - 13.8
+     - 11.9
+     - 11.6
+     - 15.9
      - at least 8
    * - fll_amp phase margin, 80 pF load (deg)
-     - 75
-     - 93
-     - 64
+     - 82
+     - 96
+     - 70
      - at least 45
 
 The idle reservoirs sit 25 to 195 mV above V_R, and enabling a unit kicks vctl by up
 to about 75 mV, which the FLL recovers after every trim change. The four integrator
-slices bring the MIM total to about 260 pF, above the 200 pF of the area budget. The
+slices and the four 4 pF capacitors on err_p bring the MIM total to about 276 pF, above
+the 200 pF of the area budget. The
 swcap_core bench's operating point still converges only through ngspice's transient
 fallback, and the bench says so.
 
