@@ -10,4 +10,4 @@ Two causes were found in development runs that are not project benches. The firs
 
 The mend has three parts. fll_amp's sink xm6 is now driven from o1 through 2 pF as well as from its bias, a class-AB output whose quiescent current is unchanged. R_u is p+ poly (rppd), whose value spreads from 0.90 to 1.07 of typical over the corners, and M2, R_u's conductance and the mirror copy are 3/4 of M1, R0 and the diode, so the law f = 8/(R0·C) holds while the integrated error is 3/4 of the unit current. The diode is twice as wide as before, which lowers its V_SG for the regulators' headroom at the slow corner.
 
-In the AC analysis the crossover is now 3.8 to 3.9 MHz at the fast corner with 83 to 86 degrees of margin counting 5 ns of tap8 hold, and 2.4 to 2.5 MHz at the typical corner, at m = 1 and 4. In the behavioural transient of rppd and the class-AB output (before the 3/4 copy) the fast corner's step at m = 4 rose monotonically with no overshoot and the ripple on vctl fell from 114 to 63 mV peak-to-peak. The fll_step bench on the mended circuits gives the rows' figures (datasheet, section 6).
+In the AC analysis of the mended core, with its 4 pF on err_p (failure note on the slow corner's headroom), the crossover is 3.8 to 3.9 MHz at the fast corner with 76 to 80 degrees of margin counting 5 ns of tap8 hold, and 2.5 MHz at the typical corner with about 90 degrees, at m = 1 and 4. The slow corner's operating point did not converge in that analysis. In the behavioural transient of rppd and the class-AB output (before the 3/4 copy) the fast corner's step at m = 4 rose monotonically with no overshoot and the ripple on vctl fell from 114 to 63 mV peak-to-peak. The fll_step bench on the mended circuits gives the rows' figures (datasheet, section 6).
