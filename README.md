@@ -22,8 +22,7 @@ Every block is redesigned from the first closed loop for supply pushing, start-u
 trim-normalised FLL gain and mismatch, and the logic now calibrates the loop from
 power-on: band search, hop learning, acquisition, lock detection, noise trim, band
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
-block bench meets its rows at the typical, slow and fast corners except the
-swcap_core saturation margin at the slow corner. The transistor DCO costs about 18
+block bench meets its rows at the typical, slow and fast corners. The transistor DCO costs about 18
 CPU-minutes a simulated microsecond at the typical corner, so the benches that
 simulate it (dco, fll_step, model, loop) run outside continuous integration as
 `make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
@@ -43,7 +42,7 @@ with its corner and run.
 | cold start to clk_out, worst of N and corners | 53.4 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 0.93 to 1.26 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 6.2 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
-| failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
+| failed cases of the logic bench | 2 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
 The model figures come from parameter files of design values, because the model
