@@ -10,10 +10,13 @@ fll_step testbench: FLL step response at each trim from power-on, rsel 3
 * Schedule
 * ------------------------------------------------------------------------
 * Power-on at m = 1 from a 0.2 us supply ramp, then a trim change every
-* 0.6 us. Each trim settles for 0.35 us before fine4 toggles (16 LSB,
-* about 1%), and the response is read for the 0.25 us after it.
+* 0.6 us. Each trim settles for 0.3 us before fine4 toggles (16 LSB,
+* about 1%), and the response is read for the 0.25 us after it. The read
+* must end before the next trim change, whose kick would void it, so the
+* trim changes 0.3 us after each step and the run ends 0.35 us after the
+* last.
 .param tramp=0.2u
-.param tm2=1.85u tm3=2.45u tm4=3.05u tend=3.65u
+.param tm2=1.9u tm3=2.5u tm4=3.1u tend=3.75u
 .param ts1=1.6u ts2=2.2u ts3=2.8u ts4=3.4u
 
 * ------------------------------------------------------------------------
@@ -155,7 +158,7 @@ reset
 * ------------------------------------------------------------------------
 * Power-on and the four steps
 * ------------------------------------------------------------------------
-tran 20p 3.65u
+tran 20p 3.75u
 
 let v_half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_ok when v(xdco.ok)=v_half rise=1
@@ -187,6 +190,13 @@ while m <= 4
     let k = k + 1
   end
   let freq = 8/(edges[1,n_edges-1] - edges[0,n_edges-2])
+
+  * the read must end before the next trim change
+  if m < 4
+    if edges[n_edges-1] > t_step + 0.3e-6
+      let failed = 1
+    end
+  end
   let times = (edges[1,n_edges-1] + edges[0,n_edges-2])/2
 
   * before the step, and settled after it
