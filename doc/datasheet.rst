@@ -821,11 +821,13 @@ notes.
 The dco, fll_step, model and loop benches simulate the whole transistor DCO, which
 costs about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench
 and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
-stand in the pending list. The figures below come from sweep runs of 2026-12-20 on the
-circuits of commit c59a7ac (schematic). Those circuits have the idle-unit fix but not
-the bias good latch nor the regulator gate capacitors, which came later and act only
-at the slow corner's start. No slow-corner dco run and no mismatch sample has been
-run, and the loop bench was not run on these circuits.
+stand in the pending list. The dco bench's figures below come from sweep runs of
+2026-12-20 on the circuits of commit c59a7ac (schematic), with holds of 600 ns. Those
+circuits predate the FLL's mend (the 3/4 mirror, the p+ poly R_u, the class-AB
+integrator output and the capacitors on err_p), the bias good latch and the regulator
+gate capacitors. The dco bench has not been run on the present circuits, because one
+run of its 9.65 us schedule takes about 170 CPU-minutes, and no slow-corner dco run
+and no mismatch sample has been run.
 
 The dco bench runs one transient for each corner and mismatch sample. The supply ramps
 from 0 V in 50 ns, en rises at 60 ns, and no node is preset. The codes are chosen from
@@ -836,7 +838,7 @@ to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band, each c
 for 900 ns or more. A window holds 16 whole tap8 periods with edges interpolated at
 half the supply, and counts only when its two halves agree within 1e-4 and vctl stays
 50 mV from both rails. A figure that reads a void window prints a failing value. One
-run cost 7078 CPU-s at tt and 7034 at fast.
+run of the 6.95 us schedule of those runs cost 7078 CPU-s at tt and 7034 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -904,9 +906,14 @@ as the charge injection of the bank's switches would (architecture, hazards). Th
 fast corner's lowest window sits 2 MHz above 400 MHz because the code chosen from the
 law lands above its target there, and its weights do not add up within 1%.
 
-The fll_step bench at the fast corner overshot by 1.9, 1.3, 18.0 and 35.9% at m = 1
-to 4 and did not settle at m = 4, so it printed no figure for its rows (failure note
-on the fast path's margin).
+The fll_step bench at the fast corner, on the circuits of commit c59a7ac, overshot by
+1.9, 1.3, 18.0 and 35.9% at m = 1 to 4 and did not settle at m = 4, so it printed no
+figure for its rows (failure note on the fast path's margin). On the mended FLL
+(commit c2eb934) its first run read overshoots of 1.4 and 2.0% and 10 to 90% rise
+times of 60.6 and 67.5 ns at m = 1 and 2, which is 5.8 and 5.2 MHz read as 0.35 over
+the rise time, and then voided itself at m = 3 and 4, because its reads ran into the
+next trim change (failure note on the fll_step window). The mended bench has not yet
+completed a run.
 
 The model bench's DCO steps ran at tt, fast and slow (1786, 1760 and 1620 CPU-s). At
 the slow corner its first segment had not settled (65 ps a period between the halves
