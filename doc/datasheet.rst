@@ -925,6 +925,19 @@ jump with a fast and a slow lag leaves that swing out, and the fit's 3% bound re
 it, so no model figure comes from a fit yet. The best values at tt (J = 0.80, fast lag
 5 ns, lag 95 ns, dead time 12 ns) are carried into the design parameter files.
 
+On the mended FLL the model bench ran with segments of 800 ns (3.4 us of DCO steps,
+3829 CPU-s at fast and 3863 at slow). At the fast corner the fit accepted the step:
+a jump of 0.80 through a fast lag of 9.5 ns, the rest through a lag of 48 ns, a dead
+time of 10 ns and a worst misfit of 3.0% of the step, inside its 3% bound by 0.004%.
+The model then ran on the fitted parameter file, but the loop did not stay within the
+20 ps lock window after clk_out was enabled (rms 16 to 86 ps over the runs), so it
+printed no lock time, jitter transfer or jitter, and only the monitor's 0 misses of
+48. The fit's FLL noise is -87.1 dBc/Hz at 1 MHz at m = 2, 15.8 dB above the paper's
+expression for R0 and M2 (-102.9 dBc/Hz), because the .noise current at err_n
+(3.5e-22 A^2/Hz) also carries the channel noise of M1 and the mirror in weak
+inversion. At the slow corner the coarse step's segment had not settled (27.8 ps a
+period between the halves of its window), so the fit stopped there.
+
 7 Simulation cost
 =================
 
