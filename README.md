@@ -35,19 +35,21 @@ with its corner and run.
 |---|---|---|---|
 | ring supply pushing at 800 MHz, worst corner | 0.63% per 1% | at most 1% per 1% | ring bench, slow corner (schematic) |
 | bias start from enable, worst corner | 30 ns | at most 1000 ns | bias bench, fast corner (schematic) |
-| DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic) |
-| highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic) |
-| fine step error | 11.5% (tt), 26.1% (fast) | at most 20% | dco bench sweep run (schematic) |
-| settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic) |
-| cold start to clk_out, worst of N and corners | 53.4 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
-| jitter-transfer bandwidth over N and corners | 0.93 to 1.26 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
-| integrated jitter at 800 MHz, typical corner | 6.2 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
+| DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic, circuits of c59a7ac) |
+| highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic, circuits of c59a7ac) |
+| fine step error | 11.5% (tt), 26.1% (fast) | at most 20% | dco bench sweep run (schematic, circuits of c59a7ac) |
+| settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic, circuits of c59a7ac) |
+| cold start to clk_out, worst of N and corners | 53.1 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
+| jitter-transfer bandwidth over N and corners | 0.80 to 1.16 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
+| integrated jitter at 800 MHz, typical corner | 7.6 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
 | failed cases of the logic bench | 2 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
-The model figures come from parameter files of design values, because the model
-bench's fit refuses the transistor DCO's step (it overshoots and dips within 50 ns
-after its jump). They are not sign-off figures.
+The DCO figures come from circuits that predate the FLL's mend (datasheet, section
+6.3). The model figures come from parameter files of design values. On the mended FLL
+the model bench's fit accepts the fast corner's step, but the FLL noise that it
+measures is 15.8 dB above the design value, and with it the loop model does not stay
+in its lock window. They are not sign-off figures.
 
 ## Use
 
