@@ -440,7 +440,7 @@ the dsm bit, and one register drives coarse, fine, dsm and trim, all on the fall
 tap8 edge, which starts phi2 in the core. The latency from the bb sample to the code at
 the core is 1.0 to 1.5 reference cycles at N = 16 and 1.5 to 2.5 at N = 8 (logic test
 ``latency``). With the FLL's lag of the design parameter files the whole path takes
-2.12 cycles at the typical corner and N = 16, and 2.62 at the slow corner and N = 8
+2.08 cycles at the typical corner and N = 16, and 2.38 at the slow corner and N = 8
 (logic bench cases ``latency_tt_n16`` and ``latency_slow_n8``).
 
 4.5 Self-test
@@ -539,8 +539,8 @@ with known answers: a first-order loop's step, the delta-sigma modulator's mean 
 200 us, the ISF of a cosine, the phase of a noiseless oscillator after 1 us, and a
 missing and a garbled parameter file, which must be refused.
 
-The table gives the model's figures on the design parameter files (``suitra_model
-figures``, seed 1). Lock time is the worst cold start of N = 8, 12 and 16 from enable
+The table gives the model's figures on the design parameter files of the present
+commit (``suitra_model figures``, seed 1). Lock time is the worst cold start of N = 8, 12 and 16 from enable
 to clk_out, including the band search and the noise trim. The jitter is an estimate
 from the ISF and the device noise of the parameter file, integrated from 10 kHz to
 25 MHz at 800 MHz.
@@ -555,24 +555,24 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - fast
      - Limit
    * - lock time, worst of N (us)
-     - 53.42
-     - 49.58
-     - 50.22
+     - 53.10
+     - 50.54
+     - 50.54
      - at most 60
    * - jitter-transfer bandwidth over N (MHz)
-     - 1.02 to 1.10
-     - 0.93 to 1.20
-     - 1.24 to 1.26
+     - 0.87 to 1.01
+     - 0.82 to 0.98
+     - 0.80 to 1.16
      - 0.5 to 3
    * - jitter-transfer peaking (dB)
-     - 0.87
-     - 0.81
-     - 0.72
+     - 1.02
+     - 0.93
+     - 0.91
      - at most 2
    * - integrated jitter at 800 MHz (ps, estimate)
-     - 6.24
-     - 5.98
-     - 6.04
+     - 7.64
+     - 7.80
+     - 7.91
      - at most 15, typical corner
    * - monitor: outputs more than 1% off not flagged (of 48)
      - 0
@@ -585,14 +585,14 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - 0
      - 0
    * - noise trim: jitter against target, worst of three N_REF (%)
-     - 23.3
-     - 23.7
-     - 21.8
+     - 24.8
+     - 44.5
+     - 26.8
      - at most 20 (stretch)
    * - supply ripple: added peak-to-peak jitter (ps)
-     - 508
-     - 677
-     - 232
+     - 510
+     - 543
+     - 376
      - at most 40 (stretch)
 
 The supply-ripple figure is far from its stretch row:
@@ -779,7 +779,7 @@ commit, which the sign-off runs unchanged.
      - Outcome
    * - cold start, N = 8, 12, 16 at tt, slow and fast
      - pass
-     - locked with clk_out enabled in 47.3 to 53.4 us, the worst at the typical
+     - locked with clk_out enabled in 47.3 to 53.1 us, the worst at the typical
        corner and N = 8
    * - coarse_near_miss
      - pass
@@ -802,18 +802,21 @@ commit, which the sign-off runs unchanged.
      - pass
      - cal_fail at 14.5 us, clk_out never enabled
    * - trim_change_in_lock
-     - pass
-     - the trim ends at four units with no loss of lock and clk_out enabled only when
-       ready
+     - fail
+     - the phase after clk_out enable wanders 36.2 ps rms, outside the 20 ps lock
+       window, at the bench's seed 1 (seeds 2 to 6 pass)
    * - latency_tt_n16, latency_slow_n8
      - pass
-     - bb sample to 63% of the frequency step in 2.12 and 2.62 reference cycles,
+     - bb sample to 63% of the frequency step in 2.08 and 2.38 reference cycles,
        against 3 and 5
 
 After the hop of the temperature ramp the frequency is about one code off. Plain K_I
 needs about 40 us to pull it in, and bb runs of 400 to 500 cycles repeat until loss of
 lock is declared. Three mends in the logic failed and are recorded in the failure
-notes.
+notes. The trim-change case failed once the design parameter files took the 3/4
+mirror's FLL noise, 1.2 dB above the files before it (-96.3 against -97.5 dBc/Hz at
+1 MHz), and it passed at seed 1 with the earlier value (``suitra_model cases --only
+trim_change``). It is not mended.
 
 6.3 Transistor benches outside the sign-off
 -------------------------------------------

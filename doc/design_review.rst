@@ -290,7 +290,7 @@ the item stands in the sign-off's pending list.
      - bb taken on the falling reference edge, latency test over the whole path with
        the FLL, gains set in the model from the measured latency
      - logic test ``latency`` (1.0 to 1.5 cycles at N = 16) and logic bench case
-       cases ``latency_tt_n16`` and ``latency_slow_n8`` with the FLL (2.12 and 2.62
+       cases ``latency_tt_n16`` and ``latency_slow_n8`` with the FLL (2.08 and 2.38
        cycles, design parameter files)
    * - 25
      - The FLL crossover spread 4.4:1 from slow to fast with a PTAT V_R
