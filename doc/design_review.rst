@@ -75,7 +75,10 @@ marked "not yet covered" and stands in the sign-off's pending list.
      - Noise trim changed m inside a locked loop and lost lock
      - serious
      - Each trim change freezes the codes, masks loss of lock and re-acquires
-     - logic test ``trim_freeze``, logic bench case ``trim_change_in_lock``
+     - logic test ``trim_freeze``; logic bench case ``trim_change_in_lock``, which
+       fails at seed 1 with the 3/4 mirror's FLL noise in the design parameter files
+       (the phase wanders 36.2 ps rms before the trim change, outside the 20 ps lock
+       window) and is pending
    * - 8
      - Lock test by runs of bb almost never passed and dropped lock falsely
      - serious
