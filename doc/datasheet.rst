@@ -929,7 +929,11 @@ it, so no model figure comes from a fit yet. The best values at tt (J = 0.80, fa
 5 ns, lag 95 ns, dead time 12 ns) are carried into the design parameter files.
 
 On the mended FLL the model bench ran with segments of 800 ns (3.4 us of DCO steps,
-3829 CPU-s at fast and 3863 at slow). At the fast corner the fit accepted the step:
+5123 CPU-s at tt, 3829 at fast and 3863 at slow). At the typical corner the fit
+refused the step by a little: its best shape, a jump of 0.57 through a fast lag of
+6.0 ns and the rest through a lag of 65 ns, missed one tap8 period by 3.45% of the
+step against the 3% bound (rms 0.75%). The loop bench's run at tt stopped at the same
+fit. At the fast corner the fit accepted the step:
 a jump of 0.80 through a fast lag of 9.5 ns, the rest through a lag of 48 ns, a dead
 time of 10 ns and a worst misfit of 3.0% of the step, inside its 3% bound by 0.004%.
 The model then ran on the fitted parameter file, but the loop did not stay within the
