@@ -1000,14 +1000,14 @@ The table gives the cost of each bench.
    * - block benches and logic bench
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
-   * - dco (5.25 us)
-     - about 93 min
+   * - dco (9.65 us)
+     - about 170 min
      - outside (eight runs)
-   * - fll_step (3.65 us)
-     - about 64 min
+   * - fll_step (3.75 us)
+     - about 80 min
      - outside (fast corner)
-   * - model (DCO steps 1.3 us, ring kicks, detector, noise)
-     - about 28 min
+   * - model (DCO steps 3.4 us, ring kicks, detector, noise)
+     - 65 to 90 min
      - outside (three corners)
    * - loop (model's runs, up to two presets of 0.48 us, transistor 0.43 us)
      - about 60 min
@@ -1018,15 +1018,16 @@ The table gives the cost of each bench.
 
 The block benches' CPU times were read from the process table while the sign-off ran.
 The transistor benches' times are estimated from the 1059 CPU-s a simulated us, and
-the sweep runs of section 6.3 confirm them: the model bench's DCO steps took 1786 and
-1760 CPU-s for 1.85 us at tt and fast. The dco bench prints its own CPU seconds
+the sweep runs of section 6.3 on the mended FLL run somewhat slower: the model bench's
+3.4 us of DCO steps took 5123, 3863 and 3829 CPU-s at tt, slow and fast, and the
+fll_step bench's 3.65 us about 78 CPU-minutes at fast. The dco bench prints its own CPU seconds
 (cpu_s), which no row reads.
 
 The dco, fll_step, model and loop benches cannot fit the sign-off's budget of about
 200 CPU-minutes. Every one of the DCO's 500 or so transistors is evaluated at every
 one of about 50,000 time points a simulated microsecond, so the DCO costs at least
 about 1000 CPU-s a simulated us however it is driven, and the dco bench alone needs
-eight runs (three corners and five samples) of about 7 us each, about 1000
+eight runs (three corners and five samples) of about 9.65 us each, about 1400
 CPU-minutes. Three attempts to cut the cost are recorded. ngspice's options were
 compared against a reference run and none that saves time holds 0.05%. The ÷N
 counter was moved out of the DCO into the analog top, which saved 43%. The idle-unit
