@@ -915,8 +915,12 @@ figure for its rows (failure note on the fast path's margin). On the mended FLL
 (commit c2eb934) its first run read overshoots of 1.4 and 2.0% and 10 to 90% rise
 times of 60.6 and 67.5 ns at m = 1 and 2, which is 5.8 and 5.2 MHz read as 0.35 over
 the rise time, and then voided itself at m = 3 and 4, because its reads ran into the
-next trim change (failure note on the fll_step window). The mended bench has not yet
-completed a run.
+next trim change (failure note on the fll_step window). The mended bench's run read
+overshoots of 1.4, 2.0, 1.4 and 2.5% and rise times of 60.6, 66.7, 71.3 and 68.1 ns
+at m = 1 to 4, which is 5.8, 5.2, 4.9 and 5.1 MHz as 0.35 over the rise time, against
+the 5 MHz row at m = 4. It voided itself all the same, because the trim change from
+m = 1 to 2 had not settled in the window before the m = 2 step (a spread of 0.40 of
+the step), so it printed no figure for its rows.
 
 The model bench's DCO steps ran at tt, fast and slow (1786, 1760 and 1620 CPU-s). At
 the slow corner its first segment had not settled (65 ps a period between the halves

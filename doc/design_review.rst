@@ -220,9 +220,9 @@ the item stands in the sign-off's pending list.
        ``fll_step`` bench's sweep run at the fast corner overshot 1.9, 1.3, 18.0 and
        35.9% at m = 1 to 4 because the integrator's output slewed on the mirror's
        pulses. With a class-AB output, a 3/4 mirror and p+ poly R_u (failure note on
-       the fast path's margin) its next run read 1.4 and 2.0% at m = 1 and 2 and then
-       voided its m = 3 and 4 reads on a bench fault, since mended (failure note on
-       the fll_step window); it runs outside the sign-off
+       the fast path's margin) the mended bench read 1.4, 2.0, 1.4 and 2.5% at m = 1
+       to 4 but voided its run, because the m = 2 trim change had not settled before
+       its step (failure note on the fll_step window); it runs outside the sign-off
    * - 17
      - The slow corner did not start: the operating point failed, a 2 ns ramp stood in,
        two idle 30 pF reservoirs held V_R down and fll_amp railed
@@ -305,8 +305,8 @@ the item stands in the sign-off's pending list.
        parameter files. R_u is now p+ poly, which spreads 0.90 to 1.07 over the
        corners where rhigh spread 0.60 to 1.45, and the integrated error is 3/4 of
        the unit current. Not yet met at the fast corner: the ``fll_step`` bench read
-       5.8 and 5.2 MHz at m = 1 and 2 (0.35 over the rise time) on the mended FLL,
-       over the 5 MHz cap, and m = 4, which the row reads, has not completed a run
+       5.8, 5.2, 4.9 and 5.1 MHz at m = 1 to 4 (0.35 over the rise time) on the mended
+       FLL, over the 5 MHz cap at m = 4, in a run that voided itself
    * - 26
      - The proportional term alone toggles about 40 ppm, so a 10 ppm rule over ten
        cycles fails a locked loop
