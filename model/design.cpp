@@ -22,6 +22,7 @@ const double fixed_c             = 1.67e-12;
 const double coarse_unit_c       = 0.60e-12;
 const double fine_unit_c         = 2.5e-15;
 const double reservoir_c         = 30e-12;
+const double mirror_ratio        = 0.75;   // M2, R_u's conductance and the copy against M1, R0 and the diode
 
 // The typical corner's 800 MHz code, coarse 2 with a fine part of 247.4
 const double operating_c = fixed_c + 2 * coarse_unit_c + 247.4 * fine_unit_c;
@@ -145,7 +146,7 @@ std::string design_params(const std::string& corner_name)
     // FLL term L = f^2 (4kT gamma + 4kT) / (I_IN V_R df^2) at m = 2, 27 C, with
     // I_IN the R_u branch's 3/4 of the units' 250 uA
     double kt    = 1.380649e-23 * 300.15;
-    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (0.75 * 250e-6 * 0.40 * 1e12);
+    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (mirror_ratio * 250e-6 * 0.40 * 1e12);
     line(text, "# Noise");
     line(text, "ring_period_jitter_s        = 0.5e-12");
     line(text, "ring_flicker_corner_hz      = 1e6");
