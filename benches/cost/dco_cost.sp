@@ -46,6 +46,6 @@ tran 20p 0.4u 0 20p
 meas tran f_tap8_cycles trig v(tap8) val=0.6 rise=2 targ v(tap8) val=0.6 rise=12
 let f_tap8_mhz = 10/f_tap8_cycles*1e-6
 echo "f_tap8_mhz = $&f_tap8_mhz"
-shell awk "BEGIN { getline line; split(line, field); print field[4] }" /proc/self/stat | xargs -I P awk "BEGIN { getline line; split(line, field); print field[4] }" /proc/P/stat | xargs -I P awk -v format=%c "BEGIN { getline line; split(line, field); print \"cpu_s\", sprintf(format, 61), (field[14] + field[15])/100; print \"cpu_s_per_us\", sprintf(format, 61), (field[14] + field[15])/100/0.4 }" /proc/P/stat
+shell sh $ROOT/benches/cost/cpu_seconds.sh cpu_s_per_us 0.4
 .endc
 .end
