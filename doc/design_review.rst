@@ -336,3 +336,106 @@ the item stands in the sign-off's pending list.
      - 512 cycles a count inside a 56 us budget, unit current set for a 3 ps jitter span
      - partly: logic test ``search_steps`` and the model's lock time against the budget
        table; the unit current is not yet set for a 3 ps jitter span
+
+4 Review of the calibration and corner work
+===========================================
+
+The landed design was read again after the calibration logic, the loop model and the
+first corner runs, with a clean clone's sign-off and a set of DCO runs from power-on
+with a 5% supply step at each corner. The plan was updated for each finding below.
+Where the last column says "not yet covered", the rows stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The dco, fll_step, model and loop benches ran outside the sign-off, so no
+       transistor loop, DCO or model row was judged, and lock_tt, transistor_cycles_tt
+       and power stood in the pending list
+     - serious
+     - Every binding row in the sign-off at every corner and sample it names, within
+       75 minutes on 8 cores and 60 CPU-minutes a run
+     - not yet covered: the core bench now runs in the sign-off at every corner and
+       sample; the dco, fll_step, model and loop benches are still make targets
+   * - 31
+     - The transistor DCO cost about 1060 CPU-s a simulated us, so a dco run took
+       about 170 CPU-minutes
+     - serious
+     - Segments from presets, power-on once a corner, fine switches one instance a
+       bit with their capacitors in groups of 16, step at a fiftieth of the period
+     - @COST@
+   * - 32
+     - The FLL term read -87.1 dBc/Hz at 1 MHz at the fast corner, about 14 ps of
+       integrated jitter, and the loop model left its lock window
+     - serious
+     - The core designed to a noise figure from .noise at the settled bias point
+     - @NOISE@
+   * - 33
+     - Range, fine step and supply residue were learnt only from DCO runs of hours
+     - serious
+     - Core bench with a clock source on tap8 and the zero of the averaged error
+       current
+     - core bench (``signoff/blocks/core.toml``) at tt, slow, fast and five mismatch
+       samples in the sign-off
+   * - 34
+     - V_R moved 0.17% per 1% of supply at the fast corner, and the frequency followed
+       about 0.3 of it, 500 to 600 ppm per 1%
+     - serious
+     - V_R's supply sensitivity and the uncancelled share as design targets, the
+       residue bounded at 40 ppm per 1%
+     - @RESIDUE@
+   * - 35
+     - The loop bench stopped at the model's refused fit before its transistor run
+     - serious
+     - The loop bench measures its own presets, gain and lag, and the fit bound
+       gates the model's rows only
+     - not yet covered (loop bench)
+   * - 36
+     - The proportional step of 0.8 ps was below the DCO's random walk of 3.5 ps a
+       reference cycle, and the gain register's kp field cannot double
+     - serious
+     - Gain field widened, K_P set per corner from its measured noise
+     - not yet covered (logic and model bench)
+   * - 37
+     - The weak-inversion mirror explained only about 60% of the measured noise, so
+       no listed means reached the first noise figure
+     - serious
+     - Noise split by device at fast and slow before a means is chosen
+     - @SPLIT@
+   * - 38
+     - A dco run with ten preset segments still cost 89 to 107 CPU-minutes
+     - serious
+     - Fine step and carries read on the core bench, samples without power-on, each
+       bench planned as segments times settling
+     - partly: the locked fine-step rows read ``core.fine_step_error_pct`` and the
+       carries are core bench rows; the dco bench from presets is not yet built
+   * - 39
+     - A reset between segments that redrew mismatch would give a carry of the wrong
+       sign in half the samples
+     - serious
+     - The bench reads one drawn device in two segments of a sample
+     - not yet covered (dco bench from presets); the core bench runs a sample in one
+       transient, so no reset falls between its codes
+   * - 40
+     - Segments of 250 ns did not settle at the slow corner
+     - serious
+     - Segments of about 3.4 measured time constants plus four tap8 periods
+     - not yet covered for the dco bench; the core bench holds its reads about three
+       times longer at the slow corner and checks every window's halves
+   * - 41
+     - At -95 dBc/Hz the trim ends differ by only 23 to 30 counts of N_CNT
+     - moderate
+     - Noise figure -92 dBc/Hz at tt, with the figures at m = 1 and 4 printed
+     - @TRIM@
+   * - 42
+     - The slow corner's DCO moved 0.67% for a +5% supply step
+     - serious
+     - Residue row on the core bench at every corner, the dco bench's step inside
+       1.14 to 1.26 V
+     - @SLOW@
