@@ -4,6 +4,7 @@
 
 #include "cli.h"
 
+#include "core.h"
 #include "lock.h"
 #include "measure.h"
 #include "waveform.h"
@@ -17,6 +18,7 @@
 #include <map>
 #include <ostream>
 #include <set>
+#include <sstream>
 #include <utility>
 
 namespace meas {
@@ -92,6 +94,44 @@ power FILE --current NAME --vdd V --from S --to S
 
 freqs FILE SIGNAL --threshold V --windows T0,T1,...
     freq_mhz_K                 mean frequency between TK and TK+1
+
+core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
+          --code-ns T --rate-ns T --supply-ns T --schedule OUT --sources OUT
+          [--spread X]
+    core_stop_s                end of the core bench's transient
+    code_800_coarse, code_800_fine, code_400_coarse, code_400_fine
+
+    Codes come from the law 8/(R_u C_sub) + 8/(R_u C_S) at the corner's R_u and
+    C scale. Each point (a code at a supply) is read at two tap8 rates,
+    expected (1 -/+ X), X being 0.02 by default, each held for its settling
+    time plus four whole periods. OUT of --sources holds PWL sources of the
+    supply (vdd), the clock (vclk at clks) and the code bits (vk4..vk0 at
+    k4s..k0s, vj8..vj0 at j8s..j0s), every level following the supply.
+
+core FILE --schedule S --vdd V --r-unit OHM --c-scale S --replica L:R,L:R
+    f_800_mhz, f_400_mhz       settled frequencies of the law's codes
+    beta, beta_design          fine step from 800 -/+ 16 LSB and its design
+    fine_step_error_pct        |beta/beta_design - 1|
+    carry_127_lsb              (f127/f128 - 1)/beta, likewise carry_255_lsb
+    supply_residue_ppm_per_pct worst settled shift per 1% of supply
+    settle_drift_max           worst window-half difference, fraction of f
+    bank_length_uK_um          rppd length of unit K's bank resistor
+
+    FILE holds v(tap8), i(vmeas) (current into err_n) and, for units 0 and
+    1, @n.xdut.xuK.xm1.nsg13_lv_nmos[ids] and v(xdut.xuK.s). A window is the
+    last four falling-edge periods of a segment. A point's frequency is 8
+    times the rate where its error current crosses zero, interpolated
+    between its two windows, which must lie on either side and fall with
+    the rate. Halves that differ by more than 2e-5 of f fail the run. The
+    bank resistor is V_S/I_M1 at the zero, and its length comes from two
+    rppd replicas (length in um, resistance in ohm); units 2 and 3 take the
+    mean of units 0 and 1.
+
+core-noise LOG --output-hz F [--offset-hz F]
+    fll_noise_mM_dbc_hz        FLL term for each m in LOG
+
+    LOG holds i_noise_density_mM (A^2/Hz at the offset) and i_compared_mM
+    (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)).
 
 Errors go to stderr with exit status 2, and no figure is printed after one.
 )";
@@ -382,6 +422,234 @@ Figures freqs_command(const Arguments& arguments)
     return figures;
 }
 
+// ------------------------------------------------------------------------
+// Core bench
+// ------------------------------------------------------------------------
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        const std::size_t comma = text.find(',', start);
+        const std::string item = text.substr(start, comma - start);
+        if (!item.empty())
+            items.push_back(item);
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return items;
+}
+
+CornerScale corner_scale(const Arguments& arguments)
+{
+    CornerScale scale;
+    scale.r_unit  = arguments.number("r-unit");
+    scale.c_scale = arguments.number("c-scale");
+    if (!(scale.r_unit > 0) || !(scale.c_scale > 0))
+        throw Error("--r-unit and --c-scale must be positive");
+    return scale;
+}
+
+Figures core_plan_command(const Arguments& arguments)
+{
+    PlanRule rule;
+    rule.spread   = arguments.number("spread", rule.spread);
+    rule.first_s  = arguments.number("first-ns") * 1e-9;
+    rule.code_s   = arguments.number("code-ns") * 1e-9;
+    rule.rate_s   = arguments.number("rate-ns") * 1e-9;
+    rule.supply_s = arguments.number("supply-ns") * 1e-9;
+    const double vdd = arguments.number("vdd");
+    if (!(vdd > 0))
+        throw Error("--vdd must be positive");
+
+    const Plan plan = core_plan(corner_scale(arguments), split_list(arguments.text("steps")), rule);
+    write_schedule(arguments.text("schedule"), plan);
+    std::ofstream sources(arguments.text("sources"));
+    sources << pwl_sources(plan, vdd);
+    sources.close();
+    if (!sources)
+        throw Error(arguments.text("sources") + ": write failed");
+
+    const Point& top = plan.points.front();
+    const Point& low = plan.points.back();
+    return {
+        {"core_stop_s",     decimal(plan.stop_s)},
+        {"code_800_coarse", whole(static_cast<std::size_t>(top.code.coarse))},
+        {"code_800_fine",   whole(static_cast<std::size_t>(top.code.fine))},
+        {"code_400_coarse", whole(static_cast<std::size_t>(low.code.coarse))},
+        {"code_400_fine",   whole(static_cast<std::size_t>(low.code.fine))},
+    };
+}
+
+// Rppd length for a resistance, from two replicas of one width
+double replica_length(const std::string& text, double ohm)
+{
+    const std::vector<std::string> items = split_list(text);
+    if (items.size() != 2)
+        throw Error("--replica needs two LENGTH:OHM pairs");
+    double length[2];
+    double resistance[2];
+    for (std::size_t k = 0; k < 2; ++k) {
+        const std::size_t colon = items[k].find(':');
+        if (colon == std::string::npos)
+            throw Error("--replica: '" + items[k] + "' is not LENGTH:OHM");
+        length[k]     = parse_number(items[k].substr(0, colon), "--replica length");
+        resistance[k] = parse_number(items[k].substr(colon + 1), "--replica resistance");
+    }
+    const double per_um = (resistance[1] - resistance[0]) / (length[1] - length[0]);
+    if (!(per_um > 0))
+        throw Error("--replica: resistance must grow with length");
+    const double result = length[0] + (ohm - resistance[0]) / per_um;
+    if (!(result > 1.0))
+        throw Error("bank resistor of " + decimal(ohm) + " ohm is shorter than 1 um");
+    return result;
+}
+
+Figures core_command(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional(0);
+    const Plan plan = read_schedule(arguments.text("schedule"));
+    const CornerScale scale = corner_scale(arguments);
+    const double vdd = arguments.number("vdd");
+    const BankDesign bank;
+
+    CoreSignals signals;
+    signals.tap8  = "v(tap8)";
+    signals.error = "i(vmeas)";
+    for (int unit = 0; unit < 2; ++unit) {
+        signals.m1.push_back("@n.xdut.xu" + std::to_string(unit) + ".xm1.nsg13_lv_nmos[ids]");
+        signals.reservoir.push_back("v(xdut.xu" + std::to_string(unit) + ".s)");
+    }
+    std::vector<std::string> names = {signals.tap8, signals.error};
+    names.insert(names.end(), signals.m1.begin(), signals.m1.end());
+    names.insert(names.end(), signals.reservoir.begin(), signals.reservoir.end());
+    const Waveform wave = read_wrdata(path, names);
+
+    // The current into err_n falls as the bank draws more at a higher rate.
+    std::map<std::string, Settled> settled;
+    double drift = 0;
+    for (std::size_t p = 0; p < plan.points.size(); ++p) {
+        const Point& point = plan.points[p];
+        const double threshold = 0.5 * vdd * point.supply;
+        try {
+            const Window first  = read_window(wave, signals, plan.segments[2 * p], threshold, plan.window);
+            const Window second = read_window(wave, signals, plan.segments[2 * p + 1], threshold, plan.window);
+            settled[point.name] = settle_point(first, second, -1);
+        } catch (const Error& error) {
+            throw Error("point " + point.name + ": " + error.what());
+        }
+        drift = std::max(drift, settled[point.name].drift);
+    }
+    auto frequency = [&](const std::string& name) {
+        const auto found = settled.find(name);
+        if (found == settled.end())
+            throw Error("the schedule has no point " + name);
+        return found->second.hz;
+    };
+
+    // Fine step and carries
+    const Point& top = plan.points.front();
+    if (top.name != "800")
+        throw Error("the schedule must begin with the 800 MHz code");
+    const double f_minus = frequency("minus16");
+    const double f_plus  = frequency("plus16");
+    const double centre  = 0.5 * (f_minus + f_plus);
+    const double beta    = (f_minus - f_plus) / (32.0 * centre);
+    const double design  = fine_step_design(centre, top.code, scale, bank);
+    if (!(beta > 0))
+        throw Error("16 more fine LSB did not lower the settled frequency");
+    const double carry_127 = (frequency("fine127") / frequency("fine128") - 1.0) / beta;
+    const double carry_255 = (frequency("fine255") / frequency("fine256") - 1.0) / beta;
+
+    // Supply steps against the 800 MHz code at the corner's supply
+    double residue = -1;
+    Figures steps;
+    for (const Point& point : plan.points) {
+        if (point.supply == 1.0)
+            continue;
+        const double per_pct = std::fabs(frequency(point.name) / frequency("800") - 1.0) * 1e6
+                               / (100.0 * std::fabs(point.supply - 1.0));
+        steps.emplace_back(point.name + "_ppm_per_pct", decimal(per_pct));
+        residue = std::max(residue, per_pct);
+    }
+    if (residue < 0)
+        throw Error("the schedule has no supply step");
+
+    // Bank resistors for the noise run
+    const Settled& bias = settled["800"];
+    std::vector<double> lengths;
+    for (std::size_t k = 0; k < bias.m1_a.size(); ++k) {
+        if (!(bias.m1_a[k] > 0 && bias.reservoir_v[k] > 0))
+            throw Error("unit " + whole(k) + " has no M1 current or reservoir voltage");
+        lengths.push_back(replica_length(arguments.text("replica"), bias.reservoir_v[k] / bias.m1_a[k]));
+    }
+    const double mean_length = 0.5 * (lengths[0] + lengths[1]);
+
+    Figures figures = {
+        {"f_800_mhz",           decimal(frequency("800") * 1e-6)},
+        {"f_400_mhz",           decimal(frequency("400") * 1e-6)},
+        {"f_minus16_mhz",       decimal(f_minus * 1e-6)},
+        {"f_plus16_mhz",        decimal(f_plus * 1e-6)},
+        {"beta",                decimal(beta)},
+        {"beta_design",         decimal(design)},
+        {"fine_step_error_pct", decimal(100.0 * std::fabs(beta / design - 1.0))},
+        {"carry_127_lsb",       decimal(carry_127)},
+        {"carry_255_lsb",       decimal(carry_255)},
+    };
+    figures.insert(figures.end(), steps.begin(), steps.end());
+    figures.emplace_back("supply_residue_ppm_per_pct", decimal(residue));
+    figures.emplace_back("settle_drift_max", decimal(drift));
+    figures.emplace_back("m1_u0_ua", decimal(bias.m1_a[0] * 1e6));
+    figures.emplace_back("reservoir_u0_v", decimal(bias.reservoir_v[0]));
+    figures.emplace_back("bank_length_u0_um", decimal(lengths[0]));
+    figures.emplace_back("bank_length_u1_um", decimal(lengths[1]));
+    figures.emplace_back("bank_length_u2_um", decimal(mean_length));
+    figures.emplace_back("bank_length_u3_um", decimal(mean_length));
+    return figures;
+}
+
+Figures core_noise_command(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional(0);
+    const double output = arguments.number("output-hz");
+    const double offset = arguments.number("offset-hz", 1e6);
+    if (!(output > 0) || !(offset > 0))
+        throw Error("--output-hz and --offset-hz must be positive");
+
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+    std::map<std::string, double> values;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        std::string name;
+        std::string equals;
+        std::string text;
+        if (fields >> name >> equals >> text && equals == "=")
+            values[name] = parse_number(text, path + ": " + name);
+    }
+
+    Figures figures;
+    for (const int m : {1, 2, 4}) {
+        const std::string suffix = "_m" + std::to_string(m);
+        const auto density = values.find("i_noise_density" + suffix);
+        const auto current = values.find("i_compared" + suffix);
+        if (density == values.end() || current == values.end())
+            throw Error(path + ": no noise density or compared current at m = " + std::to_string(m));
+        if (!(density->second > 0) || !(current->second > 0))
+            throw Error(path + ": noise density and compared current must be positive at m = "
+                        + std::to_string(m));
+        const double carrier = output * output / (offset * offset);
+        const double dbc = 10.0 * std::log10(0.5 * carrier * density->second
+                                             / (current->second * current->second));
+        figures.emplace_back("fll_noise" + suffix + "_dbc_hz", decimal(dbc));
+    }
+    return figures;
+}
+
 struct Command {
     const char*           name;
     std::size_t           positionals;
@@ -399,6 +667,11 @@ const std::vector<Command> commands = {
     {"compare", 0, {"model", "transistor", "cycles"}, compare_command},
     {"power",   1, {"current", "vdd", "from", "to"}, power_command},
     {"freqs",   2, {"threshold", "windows"}, freqs_command},
+    {"core-plan", 0, {"r-unit", "c-scale", "vdd", "steps", "first-ns", "code-ns", "rate-ns", "supply-ns",
+                      "schedule", "sources", "spread"},
+                 core_plan_command},
+    {"core",    1, {"schedule", "vdd", "r-unit", "c-scale", "replica"}, core_command},
+    {"core-noise", 1, {"output-hz", "offset-hz"}, core_noise_command},
 };
 
 bool asks_for_help(const std::vector<std::string>& args)

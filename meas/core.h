@@ -1,0 +1,142 @@
+// ------------------------------------------------------------------------
+// core.h  Settled frequencies of the switched-capacitor core
+// ------------------------------------------------------------------------
+
+#pragma once
+
+#include "waveform.h"
+
+#include <string>
+#include <vector>
+
+namespace meas {
+
+// ------------------------------------------------------------------------
+// Design law
+// ------------------------------------------------------------------------
+
+struct BankDesign {
+    double c_fix  = 1.67e-12;
+    double c_unit = 0.60e-12;
+    double c_fine = 2.5e-15;
+    double c_res  = 30e-12;
+};
+
+// Kit replicas at the corner
+struct CornerScale {
+    double r_unit  = 0;  // R_u, ohm
+    double c_scale = 0;  // cap_cmim over its design value
+};
+
+struct Code {
+    int coarse = 0;
+    int fine   = 0;
+};
+
+double sub_bank(const Code& code, const BankDesign& bank);
+
+// f = 8/(R_u C_sub) + 8/(R_u C_S) with the corner's own R_u and C
+double law_hz(const Code& code, const CornerScale& scale, const BankDesign& bank);
+
+// Nearest code for f in the band that leaves at least 100 fine LSB below it
+Code code_for(double hz, const CornerScale& scale, const BankDesign& bank);
+
+// beta = (c_f/C_sub)(1 - 8/(f R0 C_S)) at the code in use
+double fine_step_design(double hz, const Code& code, const CornerScale& scale, const BankDesign& bank);
+
+// ------------------------------------------------------------------------
+// Zero of the error current
+// ------------------------------------------------------------------------
+
+struct RatePoint {
+    double rate_hz;    // tap8
+    double current_a;  // error current averaged over whole periods
+};
+
+// Linear interpolation between two rates on either side of the zero. The
+// current must rise with the rate (slope_sign = +1) or fall (-1).
+double zero_rate(const RatePoint& first, const RatePoint& second, int slope_sign);
+
+// ------------------------------------------------------------------------
+// Schedule
+// ------------------------------------------------------------------------
+
+// One code at one supply, read at two tap8 rates
+struct Point {
+    std::string name;
+    Code        code;
+    double      supply      = 1;  // relative to the corner's
+    double      expected_hz = 0;  // output frequency, 8 tap8 periods
+};
+
+struct Segment {
+    std::size_t point   = 0;
+    double      tap_hz  = 0;
+    int         periods = 0;
+    double      start_s = 0;  // falling clock edge
+    double      end_s   = 0;
+};
+
+struct PlanRule {
+    double spread        = 0.02;  // rates at expected (1 -/+ spread)
+    double clock_start_s = 60e-9;
+    double first_s       = 0;     // power-on to the first window
+    double code_s        = 0;     // settling after a code change
+    double rate_s        = 0;     // settling after a rate change alone
+    double supply_s      = 0;     // settling after a supply step
+    int    window        = 4;     // whole tap8 periods
+};
+
+struct Plan {
+    std::vector<Point>   points;
+    std::vector<Segment> segments;
+    int                  window = 4;
+    double               stop_s = 0;
+};
+
+// steps holds "up" and "down" in the order of the supply segments.
+Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, const PlanRule& rule,
+               const BankDesign& bank = BankDesign());
+
+void write_schedule(const std::string& path, const Plan& plan);
+Plan read_schedule(const std::string& path);
+
+// PWL sources of the supply, the clock and the code bits
+std::string pwl_sources(const Plan& plan, double vdd);
+
+// ------------------------------------------------------------------------
+// Measurement
+// ------------------------------------------------------------------------
+
+struct CoreSignals {
+    std::string              tap8;
+    std::string              error;     // current into err_n
+    std::vector<std::string> m1;        // M1 drain current of each enabled unit
+    std::vector<std::string> reservoir; // S of the same units
+};
+
+struct Window {
+    double rate_hz   = 0;
+    double current_a = 0;
+    double drift_a   = 0;  // second half minus first
+    std::vector<double> m1_a;
+    std::vector<double> reservoir_v;
+};
+
+struct Settled {
+    double              hz    = 0;  // output, 8 tap8 periods
+    double              drift = 0;  // worst window drift as a fraction of f
+    std::vector<double> m1_a;
+    std::vector<double> reservoir_v;
+};
+
+// Limit on the drift between window halves, as a fraction of f
+constexpr double settle_limit = 2e-5;
+
+Window read_window(const Waveform& wave, const CoreSignals& signals, const Segment& segment,
+                   double threshold, int periods);
+
+// Throws when the two rates do not hold the zero or a window drifts.
+Settled settle_point(const Window& first, const Window& second, int slope_sign);
+
+}  // namespace meas
