@@ -101,10 +101,12 @@ core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
     core_stop_s                end of the core bench's transient
     code_800_coarse, code_800_fine, code_400_coarse, code_400_fine
 
-    Codes come from the law 8/(R_u C_sub) + 8/(R_u C_S) at the corner's R_u and
+    Codes come from the law 8/(R_u C_sub) at the corner's R_u and
     C scale. Each point (a code at a supply) is read at two tap8 rates,
-    expected (1 -/+ X), X being 0.02 by default, each held for its settling
-    time plus four whole periods. OUT of --sources holds PWL sources of the
+    expected (1 -/+ X), X being 0.03 by default, each held for its settling
+    time plus four whole periods. Codes on one side of their zero follow
+    each other and take --code-ns; a change of side takes --rate-ns (1.5
+    times that for a rate change over 10%), a supply step --supply-ns. OUT of --sources holds PWL sources of the
     supply (vdd), the clock (vclk at clks) and the code bits (vk4..vk0 at
     k4s..k0s, vj8..vj0 at j8s..j0s), every level following the supply.
 
@@ -473,7 +475,8 @@ Figures core_plan_command(const Arguments& arguments)
         throw Error(arguments.text("sources") + ": write failed");
 
     const Point& top = plan.points.front();
-    const Point& low = plan.points.back();
+    const Point& low = *std::find_if(plan.points.begin(), plan.points.end(),
+                                     [](const Point& point) { return point.name == "400"; });
     return {
         {"core_stop_s",     decimal(plan.stop_s)},
         {"code_800_coarse", whole(static_cast<std::size_t>(top.code.coarse))},
@@ -534,8 +537,9 @@ Figures core_command(const Arguments& arguments)
         const Point& point = plan.points[p];
         const double threshold = 0.5 * vdd * point.supply;
         try {
-            const Window first  = read_window(wave, signals, plan.segments[2 * p], threshold, plan.window);
-            const Window second = read_window(wave, signals, plan.segments[2 * p + 1], threshold, plan.window);
+            const std::vector<std::size_t> pair = segments_of(plan, p);
+            const Window first  = read_window(wave, signals, plan.segments.at(pair.at(0)), threshold, plan.window);
+            const Window second = read_window(wave, signals, plan.segments.at(pair.at(1)), threshold, plan.window);
             settled[point.name] = settle_point(first, second, -1);
         } catch (const Error& error) {
             throw Error("point " + point.name + ": " + error.what());

@@ -19,6 +19,11 @@ namespace {
 constexpr double edge_s        = 30e-12;
 constexpr double supply_ramp_s = 50e-9;
 constexpr double supply_step_s = 5e-9;
+
+// Codes and supply steps are launched 150 ps after the falling clock edge,
+// as the code register does, so they stay out of the window that ends on
+// that edge of tap8.
+constexpr double launch_s = 150e-12;
 constexpr int    fine_floor    = 100;
 
 std::string number(double value)
@@ -46,19 +51,15 @@ double sub_bank(const Code& code, const BankDesign& bank)
 
 double law_hz(const Code& code, const CornerScale& scale, const BankDesign& bank)
 {
-    const double c = scale.c_scale;
-    return 8.0 / (scale.r_unit * c * sub_bank(code, bank)) + 8.0 / (scale.r_unit * c * bank.c_res);
+    return 8.0 / (scale.r_unit * scale.c_scale * sub_bank(code, bank));
 }
 
 Code code_for(double hz, const CornerScale& scale, const BankDesign& bank)
 {
-    if (!(scale.r_unit > 0) || !(scale.c_scale > 0))
+    if (!(scale.r_unit > 0) || !(scale.c_scale > 0) || !(hz > 0))
         throw Error("corner scale needs a positive R_u and C scale");
-    const double reservoir_hz = 8.0 / (scale.r_unit * scale.c_scale * bank.c_res);
-    if (!(hz > reservoir_hz))
-        throw Error("no code reaches " + number(hz) + " Hz");
 
-    const double c_sub = 8.0 / (scale.r_unit * scale.c_scale * (hz - reservoir_hz));
+    const double c_sub = 8.0 / (scale.r_unit * scale.c_scale * hz);
     Code code;
     code.coarse = static_cast<int>(std::floor((c_sub - bank.c_fix - fine_floor * bank.c_fine) / bank.c_unit));
     code.coarse = std::clamp(code.coarse, 0, 31);
@@ -128,10 +129,12 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
         point.supply      = supply;
         point.expected_hz = law_hz(code, scale, bank);
         plan.points.push_back(point);
+        return plan.points.size() - 1;
     };
-    add("800", top, 1.0);
-    add("minus16", Code{top.coarse, top.fine - 16}, 1.0);
-    add("plus16", Code{top.coarse, top.fine + 16}, 1.0);
+    std::vector<std::size_t> family;
+    family.push_back(add("800", top, 1.0));
+    family.push_back(add("minus16", Code{top.coarse, top.fine - 16}, 1.0));
+    family.push_back(add("plus16", Code{top.coarse, top.fine + 16}, 1.0));
 
     // carry pairs, the nearer pair and the nearer code first
     int pairs[2][2] = {{127, 128}, {255, 256}};
@@ -141,52 +144,77 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
         if (std::abs(top.fine - pair[1]) < std::abs(top.fine - pair[0]))
             std::swap(pair[0], pair[1]);
         for (const int fine : pair)
-            add("fine" + std::to_string(fine), Code{top.coarse, fine}, 1.0);
+            family.push_back(add("fine" + std::to_string(fine), Code{top.coarse, fine}, 1.0));
     }
+    const std::size_t bottom = add("400", low, 1.0);
+    std::vector<std::size_t> supplies;
     for (const std::string& step : steps) {
         if (step == "up")
-            add("supply_up", top, 1.05);
+            supplies.push_back(add("supply_up", top, 1.05));
         else if (step == "down")
-            add("supply_down", top, 0.95);
+            supplies.push_back(add("supply_down", top, 0.95));
         else
             throw Error("supply step '" + step + "' is neither up nor down");
     }
-    add("400", low, 1.0);
 
-    // Segments, the nearer rate of each pair first
-    double t = rule.clock_start_s;
-    double rate_before = 0;
-    for (std::size_t p = 0; p < plan.points.size(); ++p) {
-        const Point& point = plan.points[p];
-        const double centre = point.expected_hz / 8.0;
-        double rates[2] = {centre * (1.0 - rule.spread), centre * (1.0 + rule.spread)};
-        if (p > 0 && std::fabs(rates[1] - rate_before) < std::fabs(rates[0] - rate_before))
-            std::swap(rates[0], rates[1]);
-
-        for (int k = 0; k < 2; ++k) {
-            double settle = rule.rate_s;
-            if (k == 0) {
-                settle = rule.code_s;
-                if (p == 0)
-                    settle = rule.first_s;
-                else if (point.supply != plan.points[p - 1].supply)
-                    settle = rule.supply_s;
-                else if (std::fabs(rates[0] / rate_before - 1.0) > 0.1)
-                    settle = rule.code_s * 1.5;
-            }
-            Segment segment;
-            segment.point   = p;
-            segment.tap_hz  = rates[k];
-            segment.periods = static_cast<int>(std::ceil(settle * rates[k])) + rule.window;
-            segment.start_s = t;
-            segment.end_s   = t + segment.periods / rates[k];
-            plan.segments.push_back(segment);
-            t = segment.end_s;
-            rate_before = rates[k];
-        }
+    // Order of reads
+    // Codes of one side follow each other at the same offset from their
+    // own zero, so the mean current and the reservoir hardly move and a
+    // code change settles in a few periods. Side changes, the 400 MHz code
+    // and supply steps settle in full.
+    std::vector<std::pair<std::size_t, int>> order;
+    for (const std::size_t p : family)
+        order.emplace_back(p, 1);
+    order.emplace_back(bottom, 1);
+    order.emplace_back(bottom, -1);
+    for (auto p = family.rbegin(); p != family.rend(); ++p)
+        order.emplace_back(*p, -1);
+    int side = -1;
+    for (const std::size_t p : supplies) {
+        order.emplace_back(p, side);
+        order.emplace_back(p, -side);
+        side = -side;
     }
-    plan.stop_s = t + 0.25 / rate_before;
+
+    double t = rule.clock_start_s;
+    const Segment* before = nullptr;
+    for (const auto& [p, sign] : order) {
+        const Point& point = plan.points[p];
+        const double rate = point.expected_hz / 8.0 * (1.0 + sign * rule.spread);
+        double settle = rule.first_s;
+        if (before != nullptr) {
+            const Point& last = plan.points[before->point];
+            const bool same_side = (rate > point.expected_hz / 8.0) == (before->tap_hz > last.expected_hz / 8.0);
+            if (point.supply != last.supply)
+                settle = rule.supply_s;
+            else if (std::fabs(rate / before->tap_hz - 1.0) > 0.1)
+                settle = 1.5 * rule.rate_s;
+            else if (!same_side)
+                settle = rule.rate_s;
+            else
+                settle = rule.code_s;
+        }
+        Segment segment;
+        segment.point   = p;
+        segment.tap_hz  = rate;
+        segment.periods = static_cast<int>(std::ceil(settle * rate)) + rule.window;
+        segment.start_s = t;
+        segment.end_s   = t + segment.periods / rate;
+        plan.segments.push_back(segment);
+        before = &plan.segments.back();
+        t = segment.end_s;
+    }
+    plan.stop_s = t + 0.25 / plan.segments.back().tap_hz;
     return plan;
+}
+
+std::vector<std::size_t> segments_of(const Plan& plan, std::size_t point)
+{
+    std::vector<std::size_t> found;
+    for (std::size_t k = 0; k < plan.segments.size(); ++k)
+        if (plan.segments[k].point == point)
+            found.push_back(k);
+    return found;
 }
 
 void write_schedule(const std::string& path, const Plan& plan)
@@ -249,11 +277,14 @@ Plan read_schedule(const std::string& path)
         if (!ok || (fields >> rest))
             throw Error(where + "garbled line '" + line + "'");
     }
-    if (plan.window < 2 || plan.points.empty() || plan.segments.size() != 2 * plan.points.size())
+    if (plan.window < 2 || plan.points.empty())
         throw Error(path + ": incomplete schedule");
-    for (std::size_t k = 0; k < plan.segments.size(); ++k)
-        if (plan.segments[k].point != k / 2)
-            throw Error(path + ": each point needs its two segments in order");
+    for (std::size_t p = 0; p < plan.points.size(); ++p)
+        if (segments_of(plan, p).size() != 2)
+            throw Error(path + ": point " + plan.points[p].name + " needs exactly two segments");
+    for (std::size_t k = 1; k < plan.segments.size(); ++k)
+        if (plan.segments[k].start_s < plan.segments[k - 1].end_s)
+            throw Error(path + ": segments overlap");
     return plan;
 }
 
@@ -319,7 +350,7 @@ std::string pwl_sources(const Plan& plan, double vdd)
         const Point& point = plan.points[segment.point];
         const double level = vdd * point.supply;
         const bool first = supply_before == 0;
-        const double at = first ? 0.0 : segment.start_s;
+        const double at = first ? 0.0 : segment.start_s + launch_s;
         const double ramp = first ? supply_ramp_s : (level != supply_before ? supply_step_s : edge_s);
 
         supply.move(at, level, ramp);

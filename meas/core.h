@@ -35,7 +35,9 @@ struct Code {
 
 double sub_bank(const Code& code, const BankDesign& bank);
 
-// f = 8/(R_u C_sub) + 8/(R_u C_S) with the corner's own R_u and C
+// f = 8/(R_u C_sub) with the corner's own R_u and C. The transistor core
+// settles within about 2% of it and 11% under the law with the reservoir
+// term 8/(R_u C_S), so the codes are chosen from this expression.
 double law_hz(const Code& code, const CornerScale& scale, const BankDesign& bank);
 
 // Nearest code for f in the band that leaves at least 100 fine LSB below it
@@ -78,11 +80,11 @@ struct Segment {
 };
 
 struct PlanRule {
-    double spread        = 0.02;  // rates at expected (1 -/+ spread)
+    double spread        = 0.03;  // rates at expected (1 -/+ spread)
     double clock_start_s = 60e-9;
     double first_s       = 0;     // power-on to the first window
-    double code_s        = 0;     // settling after a code change
-    double rate_s        = 0;     // settling after a rate change alone
+    double code_s        = 0;     // settling after a code change on one side
+    double rate_s        = 0;     // settling after a change of side
     double supply_s      = 0;     // settling after a supply step
     int    window        = 4;     // whole tap8 periods
 };
@@ -97,6 +99,9 @@ struct Plan {
 // steps holds "up" and "down" in the order of the supply segments.
 Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, const PlanRule& rule,
                const BankDesign& bank = BankDesign());
+
+// Indices of a point's segments, in time order
+std::vector<std::size_t> segments_of(const Plan& plan, std::size_t point);
 
 void write_schedule(const std::string& path, const Plan& plan);
 Plan read_schedule(const std::string& path);

@@ -202,8 +202,10 @@ TEST_CASE(law_codes_land_on_their_targets)
     CHECK(meas::sub_bank(slow, bank) < meas::sub_bank(top, bank) / 1.5);
     CHECK_NEAR(meas::law_hz(slow, meas::CornerScale{3200.0 * 1.6, 1.0}, bank), 800e6, 0.001 * 800e6);
 
-    // beta at 800 MHz typical is about 6.4e-4.
-    CHECK_NEAR(meas::fine_step_design(800e6, top, scale, bank), 6.4e-4, 0.3e-4);
+    // beta = (c_f/C_sub)(1 - 8/(f R0 C_S)), about 7.2e-4 at 3.125 pF
+    const double beta = 2.5e-15 / meas::sub_bank(top, bank) * (1.0 - 8.0 / (800e6 * 3200.0 * 30e-12));
+    CHECK_NEAR(meas::fine_step_design(800e6, top, scale, bank), beta, 1e-9);
+    CHECK_NEAR(beta, 7.2e-4, 0.1e-4);
 }
 
 TEST_CASE(schedule_round_trip)
@@ -216,7 +218,8 @@ TEST_CASE(schedule_round_trip)
     const meas::Plan plan = meas::core_plan(meas::CornerScale{3200.0, 1.0}, {"up", "down"}, rule);
     CHECK(plan.points.size() == 10);
     CHECK(plan.points.front().name == "800");
-    CHECK(plan.points.back().name == "400");
+    CHECK(plan.points[7].name == "400");
+    CHECK(plan.segments.size() == 20);
 
     const std::string path = signals::scratch("core_schedule.txt");
     meas::write_schedule(path, plan);

@@ -1,0 +1,118 @@
+#!/bin/sh
+# ------------------------------------------------------------------------
+# core.sh  Core bench: settled frequencies, fine step and FLL noise
+# ------------------------------------------------------------------------
+set -eu
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+meas=$root/build/bin/suitra_meas
+
+fail() { echo "core: $*" >&2; exit 1; }
+[ -x "$meas" ] || fail "$meas is not built (run make all)"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -r "$file" ] || fail "cannot read $file"
+done
+
+# ------------------------------------------------------------------------
+# Run lengths
+# ------------------------------------------------------------------------
+step=100p
+first_ns=600                      # power-on to the first window
+code_ns=40                        # settling after a code change
+rate_ns=150                       # settling after a rate change alone
+supply_ns=200                     # settling after a supply step
+
+# The supply steps stay inside 1.14 to 1.26 V.
+case $corner in
+    tt)   steps=up,down ;;
+    slow) steps=up ;;
+    fast) steps=down ;;
+    *)    fail "no supply step is defined for corner $corner" ;;
+esac
+
+cd "$run"
+
+# ------------------------------------------------------------------------
+# Kit set-up and helpers
+# ------------------------------------------------------------------------
+{
+    echo "set num_threads=1"
+    echo "setcs sourcepath = ( \$sourcepath '$root' )"
+    for osdi in psp103 psp103_nqs r3_cmc mosvar; do
+        echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi'"
+    done
+} > .spiceinit
+
+# Figure NAME from a file of "name = value" lines
+value() {
+    found=$(awk -v name="$1" '$1 == name && $2 == "=" {found = $3} END {print found}' "$2")
+    [ -n "$found" ] || fail "no $1 in $2"
+    echo "$found"
+}
+
+# Deck NAME from its template, with @KEY@ replaced for every KEY=VALUE.
+# KEY=<FILE puts the lines of FILE in place of a line holding @KEY@ alone.
+deck() {
+    name=$1
+    shift
+    set -- "HEADER=$SIGNOFF_HEADER" "NETLIST=$SIGNOFF_NETLIST" "$@"
+    script=""
+    for pair in "$@"; do
+        key=${pair%%=*} text=${pair#*=}
+        case $text in
+            "<"*) script="$script -e /^@$key@\$/r${text#<} -e /^@$key@\$/d" ;;
+            *)    script="$script -e s#@$key@#$text#g" ;;
+        esac
+    done
+    # shellcheck disable=SC2086
+    sed $script "$root/benches/core/$name.sp" > "$name.sp"
+    ! grep -q '@[A-Z_0-9]*@' "$name.sp" || fail "$name.sp keeps a placeholder"
+}
+
+# Run NAME.sp alone and record its CPU seconds
+spice() {
+    /usr/bin/time -f '%U %S' -o "$1.cpu" ngspice -b "$1.sp" > "$1.log" 2>&1 ||
+        fail "$1 run failed (see $1.log)"
+    ! grep -q '^Error' "$1.log" || fail "$1 run reports an error (see $1.log)"
+    awk -v name="cpu_s_$1" 'END {print name, "=", $1 + $2}' "$1.cpu" >> cpu.figures
+}
+
+: > cpu.figures
+
+# ------------------------------------------------------------------------
+# Corner scale and schedule
+# ------------------------------------------------------------------------
+deck replica
+spice replica
+r_unit=$(value r_unit replica.log)
+c_scale=$(value c_scale replica.log)
+r_half=$(value r_half replica.log)
+
+"$meas" core-plan --r-unit "$r_unit" --c-scale "$c_scale" --vdd "$vdd" --steps "$steps" \
+    --first-ns "$first_ns" --code-ns "$code_ns" --rate-ns "$rate_ns" --supply-ns "$supply_ns" \
+    --schedule schedule.txt --sources sources.inc > plan.figures || fail "no schedule"
+
+# ------------------------------------------------------------------------
+# Transient and settled figures
+# ------------------------------------------------------------------------
+stop=$(value core_stop_s plan.figures)
+deck transient SOURCES="<sources.inc" STEP="$step" STOP="$stop"
+spice transient
+"$meas" core wave.txt --schedule schedule.txt --vdd "$vdd" --r-unit "$r_unit" --c-scale "$c_scale" \
+    --replica "24.45:$r_unit,12.225:$r_half" > core.figures || fail "the core did not settle (see above)"
+
+# ------------------------------------------------------------------------
+# FLL noise at the settled bias point
+# ------------------------------------------------------------------------
+bank0=$(value bank_length_u0_um core.figures)
+bank1=$(value bank_length_u1_um core.figures)
+bank2=$(value bank_length_u2_um core.figures)
+bank3=$(value bank_length_u3_um core.figures)
+deck noise BANK0="$bank0" BANK1="$bank1" BANK2="$bank2" BANK3="$bank3"
+spice noise
+"$meas" core-noise noise.log --output-hz 800e6 > noise.figures || fail "no noise figure"
+
+cat plan.figures core.figures noise.figures cpu.figures
