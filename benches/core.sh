@@ -19,11 +19,16 @@ done
 # ------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------
-step=100p
-first_ns=600                      # power-on to the first window
-code_ns=40                        # settling after a code change
-rate_ns=150                       # settling after a rate change alone
-supply_ns=200                     # settling after a supply step
+# Settling times in ns were measured on this bench's windows: power-on,
+# a code change on one side of its zero, a change of side, a supply step.
+# The core rings at about 9 MHz at the slow corner, so its reads are held
+# about three times longer. CORE_STEP sets another maximum step, for the
+# reference run that checks this one.
+step=${CORE_STEP:-100p}
+case $corner in
+    slow) first_ns=850 code_ns=230 rate_ns=320 supply_ns=420 ;;
+    *)    first_ns=500 code_ns=80  rate_ns=140 supply_ns=200 ;;
+esac
 
 # The supply steps stay inside 1.14 to 1.26 V.
 case $corner in

@@ -124,7 +124,8 @@ core FILE --schedule S --vdd V --r-unit OHM --c-scale S --replica L:R,L:R
     last four falling-edge periods of a segment. A point's frequency is 8
     times the rate where its error current crosses zero, interpolated
     between its two windows, which must lie on either side and fall with
-    the rate. Halves that differ by more than 2e-5 of f fail the run. The
+    the rate. Halves that differ by more than 2e-5 of f (the 800 MHz code
+    and its supply steps) or 6e-5 (the other codes) fail the run. The
     bank resistor is V_S/I_M1 at the zero, and its length comes from two
     rppd replicas (length in um, resistance in ohm); units 2 and 3 take the
     mean of units 0 and 1.
@@ -540,7 +541,7 @@ Figures core_command(const Arguments& arguments)
             const std::vector<std::size_t> pair = segments_of(plan, p);
             const Window first  = read_window(wave, signals, plan.segments.at(pair.at(0)), threshold, plan.window);
             const Window second = read_window(wave, signals, plan.segments.at(pair.at(1)), threshold, plan.window);
-            settled[point.name] = settle_point(first, second, -1);
+            settled[point.name] = settle_point(first, second, -1, settle_limit(point.name));
         } catch (const Error& error) {
             throw Error("point " + point.name + ": " + error.what());
         }

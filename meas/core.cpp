@@ -193,6 +193,8 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
                 settle = rule.rate_s;
             else
                 settle = rule.code_s;
+            if (point.name == "800")
+                settle = std::max(settle, rule.rate_s);
         }
         Segment segment;
         segment.point   = p;
@@ -441,7 +443,14 @@ Window read_window(const Waveform& wave, const CoreSignals& signals, const Segme
     return window;
 }
 
-Settled settle_point(const Window& first, const Window& second, int slope_sign)
+double settle_limit(const std::string& point)
+{
+    if (point == "800" || point.compare(0, 7, "supply_") == 0)
+        return 2e-5;
+    return 6e-5;
+}
+
+Settled settle_point(const Window& first, const Window& second, int slope_sign, double limit)
 {
     const double zero = zero_rate({first.rate_hz, first.current_a}, {second.rate_hz, second.current_a}, slope_sign);
     const double slope = (second.current_a - first.current_a) / (second.rate_hz - first.rate_hz);
@@ -452,9 +461,9 @@ Settled settle_point(const Window& first, const Window& second, int slope_sign)
         const double drift = std::fabs(window->drift_a / slope) / zero;
         settled.drift = std::max(settled.drift, drift);
     }
-    if (!(settled.drift <= settle_limit))
+    if (!(settled.drift <= limit))
         throw Error("window halves differ by " + number(settled.drift) + " of the frequency, over the "
-                    + number(settle_limit) + " allowed");
+                    + number(limit) + " allowed");
 
     for (std::size_t k = 0; k < first.m1_a.size() && k < second.m1_a.size(); ++k)
         settled.m1_a.push_back(interpolate_at(zero, first.rate_hz, first.m1_a[k], second.rate_hz, second.m1_a[k]));

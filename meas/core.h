@@ -135,13 +135,16 @@ struct Settled {
     std::vector<double> reservoir_v;
 };
 
-// Limit on the drift between window halves, as a fraction of f
-constexpr double settle_limit = 2e-5;
+// Limit on the difference between window halves, as a fraction of f.
+// The supply residue's points (the 800 MHz code and its supply steps) take
+// a tenth of the residue row over a 5% step, 2e-5. The others take a tenth
+// of one fine LSB, the carry rows' margin, 6e-5.
+double settle_limit(const std::string& point);
 
 Window read_window(const Waveform& wave, const CoreSignals& signals, const Segment& segment,
                    double threshold, int periods);
 
 // Throws when the two rates do not hold the zero or a window drifts.
-Settled settle_point(const Window& first, const Window& second, int slope_sign);
+Settled settle_point(const Window& first, const Window& second, int slope_sign, double limit);
 
 }  // namespace meas

@@ -163,15 +163,18 @@ TEST_CASE(window_averages_whole_periods)
 
 TEST_CASE(settled_point_from_two_windows)
 {
-    const meas::Settled settled = meas::settle_point(window_at(102 * mhz), window_at(98 * mhz), -1);
+    const meas::Settled settled = meas::settle_point(window_at(102 * mhz), window_at(98 * mhz), -1, 2e-5);
     CHECK_NEAR(settled.hz, 8 * zero_hz, 1e-6 * 8 * zero_hz);
     CHECK(settled.drift < 1e-6);
 }
 
 TEST_CASE(drifting_window_fails_the_point)
 {
-    // 0.1 uA across the record is about 1e-4 of f between the halves.
-    CHECK_THROWS_AS(meas::settle_point(window_at(98 * mhz, 0.1e-6 * 3), window_at(102 * mhz), -1), meas::Error);
+    // 0.3 uA across the record is about 1.7e-4 of f between the halves.
+    CHECK_THROWS_AS(meas::settle_point(window_at(98 * mhz, 0.3e-6), window_at(102 * mhz), -1, 6e-5), meas::Error);
+    CHECK_NEAR(meas::settle_point(window_at(98 * mhz, 0.3e-6), window_at(102 * mhz), -1, 3e-4).drift, 1.7e-4,
+               0.2e-4);
+    CHECK(meas::settle_limit("supply_up") < meas::settle_limit("fine127"));
 }
 
 TEST_CASE(window_needs_its_edges)
