@@ -32,9 +32,9 @@ xinven vdd vss en enb swcap_inv
 * regulators, matched in density
 * M1 feeds the mirror diode and M2 the copy, so a bank that draws too much
 * charge lifts err_n and the integrator pulls vctl down. M2, R_u's
-* conductance and the copy are three quarters of M1, R0 and the diode, which
-* takes the FLL's crossover at the fast corner below 5 MHz and leaves the
-* law f = 8/(R0 C) as it was.
+* conductance, C_R and the copy are three quarters of M1, R0, C_S and the
+* diode, which takes the FLL's crossover at the fast corner below 5 MHz and
+* leaves the law f = 8/(R0 C) as it was.
 xm2 err_n gr r vss sg13_lv_nmos w=150u l=0.5u ng=15
 xm1 err_p gr s vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
 
@@ -61,22 +61,45 @@ xkn  vk  vg  s   vss sg13_lv_nmos w=2u l=0.5u            $ 1/100 of M1
 xru  r  rb vss rppd w=2u l=32.75u                     $ R_u 4.27 kohm = R0/0.75, p+ poly for its small spread
 xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm
 
+* R_u's own reservoir
+* Noise on vg moves V_R and V_S together, but only S has a capacitor, so at
+* 1 MHz M1 passed a share that M2 did not, about a third of the FLL noise.
+* C_R gives r nearly the time constant of s, and the two branches cancel.
+xcr  r  vss cap_cmim w=115.5u l=115.5u                $ C_R 20 pF, 0.67 C_S
+
 * reservoir C_S
 xcs s vss cap_cmim w=100u l=100u m=2                  $ 30 pF
 
 * mirror slice, switched with the unit
 * The gates are switched, never the drains, so no switch carries the
-* mirror current. An idle slice has its gate at vdd.
-xgn  err_p en  gu  vss sg13_lv_nmos w=1u l=0.13u
-xgp  err_p enb gu  vdd sg13_lv_pmos w=1u l=0.13u
-xgof gu    en  vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpd err_p gu vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20   $ diode, low V_SG for headroom at 1.14 V
-xmpo err_n gu vdd vdd sg13_lv_pmos w=150u l=0.5u ng=15   $ copy, 3/4
+* mirror current. An idle slice has its gate at vdd. The switches are wide
+* for the large mirror gates: with 1 um switches the gate node lagged at
+* 1 MHz, and the switches and the bias added 29% to the slow corner's noise.
+xgn  err_p en  gu  vss sg13_lv_nmos w=8u  l=0.13u
+xgp  err_p enb gu  vdd sg13_lv_pmos w=16u l=0.13u
+xgof gu  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* Each device sits in its own well tied to its source, so the 0.1 V of
+* degeneration costs no body effect in the headroom at 1.14 V. Fingers are
+* 5 um wide, because 30 um fingers raised V_SG by 60 mV at the slow corner.
+xmpd err_p gu sd sd sg13_lv_pmos w=1200u l=1u ng=240   $ diode, long for flicker at 1 MHz
+xmpo err_n gu so so sg13_lv_pmos w=900u  l=1u ng=180   $ copy, 3/4
+
+* source degeneration, 267 ohm segments
+* The diode has three and the copy four, so the 3/4 ratio is kept by the
+* segment count at every corner.
+xsd1 vdd sd1 vss rppd w=4u l=3.3u
+xsd2 sd1 sd2 vss rppd w=4u l=3.3u
+xsd3 sd2 sd  vss rppd w=4u l=3.3u                    $ 87 mV at 125 uA
+xso1 vdd so1 vss rppd w=4u l=3.3u
+xso2 so1 so2 vss rppd w=4u l=3.3u
+xso3 so2 so3 vss rppd w=4u l=3.3u
+xso4 so3 so  vss rppd w=4u l=3.3u
 
 * The bank's charge pulses swung err_p by up to 290 mV at the slow corner,
 * which took M1 and M2 out of saturation at its foot, so each unit holds
 * err_p up with its own capacitor.
-xcm  vdd err_p cap_cmim w=51.6u l=51.6u                 $ 4 pF
+xcm  vdd err_p cap_cmim w=73u l=73u                    $ 8 pF
 
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand
