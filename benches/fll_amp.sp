@@ -17,9 +17,12 @@ xbias vdd 0 en vr ib_amp ib_ring vg ok bias
 xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
 xlvg  vr vg vr 0 sg13_lv_nmos w=1600u l=0.5u ng=160   $ regulator gates of swcap_core
 
-* mirror diode of swcap_core at two units, 250 uA
+* mirror diode of swcap_core at two units, 250 uA, with its degeneration
 imir cm 0 250u
-xmir cm cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 m=2
+xmir cm cm sm sm sg13_lv_pmos w=1200u l=1u ng=240 m=2
+xrm1 vdd rm1 0 rppd w=8u l=3.3u
+xrm2 rm1 rm2 0 rppd w=8u l=3.3u
+xrm3 rm2 sm  0 rppd w=8u l=3.3u
 
 * ------------------------------------------------------------------------
 * Amplifier, loaded by the ring

@@ -4,7 +4,6 @@
 
 #include "design.h"
 
-#include <cmath>
 #include <cstdarg>
 #include <cstdio>
 #include <stdexcept>
@@ -22,7 +21,6 @@ const double fixed_c             = 1.67e-12;
 const double coarse_unit_c       = 0.60e-12;
 const double fine_unit_c         = 2.5e-15;
 const double reservoir_c         = 30e-12;
-const double mirror_ratio        = 0.75;   // M2, R_u's conductance and the copy against M1, R0 and the diode
 
 // The typical corner's 800 MHz code, coarse 2 with a fine part of 247.4
 const double operating_c = fixed_c + 2 * coarse_unit_c + 247.4 * fine_unit_c;
@@ -42,12 +40,16 @@ struct Corner {
     double      r_unit_scale;   // R_u against typical
     double      v_r;            // V
     double      c_int_scale;    // cap_cmim, wcs at slow and bcs at fast
+    double      fll_noise_dbc;  // dBc/Hz at 1 MHz, 800 MHz and m = 2
 };
 
+// FLL noise from the swcap_noise bench on the degenerated core: .noise of the
+// current into err_n with each bank replaced by R0, read with the compared
+// current 3/4 V_R m / R0
 const Corner corners[] = {
-    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00},
-    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10},
-    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90},
+    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00, -92.4},
+    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10, -92.8},
+    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90, -93.1},
 };
 
 // The lag scales inversely with the FLL crossover I_unit (K_vco/f) / (2 pi C_int),
@@ -95,10 +97,11 @@ std::string design_params(const std::string& corner_name)
     line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
     line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
     line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (the kit's", k, corner->rc_scale);
-    line(text, "# rppd unit resistor and cap_cmim at this corner),");
-    line(text, "# and the FLL noise formula of section 5. The ring's period jitter and flicker");
-    line(text, "# corner and the reference jitter are assumed values, and the detector's");
-    line(text, "# resolution is the bbpfd bench's 1 ps, until the model bench fits them.");
+    line(text, "# rppd unit resistor and cap_cmim at this corner), and the FLL noise that");
+    line(text, "# .noise gives on the degenerated core at this corner (m = 2). The ring's");
+    line(text, "# period jitter and flicker corner and the reference jitter are assumed");
+    line(text, "# values, and the detector's resolution is the bbpfd bench's 1 ps, until");
+    line(text, "# the model bench fits them.");
     line(text, "#");
     line(text, "# The FLL step shape is a design estimate, not a fit. At the typical corner the");
     line(text, "# jump of %.2f with a fast lag of %.0f ns, the lag of %.0f ns and the delay of %.0f ns",
@@ -143,14 +146,10 @@ std::string design_params(const std::string& corner_name)
     line(text, "fll_residue_per_v     = %.4g", 40e-6 / (0.01 * corner->vdd_v));
     line(text, "%s", "");
 
-    // FLL term L = f^2 (4kT gamma + 4kT) / (I_IN V_R df^2) at m = 2, 27 C, with
-    // I_IN the R_u branch's 3/4 of the units' 250 uA
-    double kt    = 1.380649e-23 * 300.15;
-    double level = 800e6 * 800e6 * (4 * kt * 2.0 / 3.0 + 4 * kt) / (mirror_ratio * 250e-6 * 0.40 * 1e12);
     line(text, "# Noise");
     line(text, "ring_period_jitter_s        = 0.5e-12");
     line(text, "ring_flicker_corner_hz      = 1e6");
-    line(text, "fll_phase_noise_dbc_hz_1mhz = %.1f", 10.0 * std::log10(level));
+    line(text, "fll_phase_noise_dbc_hz_1mhz = %.1f", corner->fll_noise_dbc);
     line(text, "%s", "");
 
     line(text, "# Detector and reference");
