@@ -32,9 +32,9 @@ xinven vdd vss en enb swcap_inv
 * regulators, matched in density
 * M1 feeds the mirror diode and M2 the copy, so a bank that draws too much
 * charge lifts err_n and the integrator pulls vctl down. M2, R_u's
-* conductance, C_R and the copy are three quarters of M1, R0, C_S and the
-* diode, which takes the FLL's crossover at the fast corner below 5 MHz and
-* leaves the law f = 8/(R0 C) as it was.
+* conductance and the copy are three quarters of M1, R0 and the diode, which
+* takes the FLL's crossover at the fast corner below 5 MHz and leaves the
+* law f = 8/(R0 C) as it was.
 xm2 err_n gr r vss sg13_lv_nmos w=150u l=0.5u ng=15
 xm1 err_p gr s vss sg13_lv_nmos w=200u l=0.5u ng=20    $ weak inversion, gm for the s pole
 
@@ -65,6 +65,7 @@ xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm
 * Noise on vg moves V_R and V_S together, but only S has a capacitor, so at
 * 1 MHz M1 passed a share that M2 did not, about a third of the FLL noise.
 * C_R gives r nearly the time constant of s, and the two branches cancel.
+* Exact cancellation takes 0.75 C_S, which the area does not leave.
 xcr  r  vss cap_cmim w=115.5u l=115.5u                $ C_R 20 pF, 0.67 C_S
 
 * reservoir C_S
