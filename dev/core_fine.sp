@@ -9,9 +9,9 @@ core fine-step development deck: settled frequency of three fine codes at m = 2
 * tap8 rates in Hz, codes in LSB
 .param tap=100e6 coarse=2 fine=256 span=16
 .param f_one=101e6 f_two=99e6
-.param n_on=40 n_seg=24 td=1n
+.param n_on=40 n_seg=24 n_win=8 td=20n
 .csparam f_one={f_one} f_two={f_two} coarse={coarse} fine={fine} span={span}
-.csparam n_on={n_on} n_seg={n_seg} td={td} vdd={vdd}
+.csparam n_on={n_on} n_seg={n_seg} n_win={n_win} td={td} vdd={vdd}
 
 * segment code switch times, each on a falling tap8 edge
 .param t_1={td + (n_on + 0.5)/tap + 30p}
@@ -21,8 +21,10 @@ core fine-step development deck: settled frequency of three fine codes at m = 2
 * ------------------------------------------------------------------------
 * Supply, bias and its loads
 * ------------------------------------------------------------------------
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* The supply ramps from 0 V, so the operating point is the unpowered chip
+* and converges at every corner.
+vdd vdd 0 pwl(0 0 {td/2} {vdd})
+ven en 0 pwl(0 0 {td/2} {vdd})
 xbias vdd 0 en vr ib_amp ib_ring vg ok bias
 xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u                $ fll_amp enable gate
 xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u              $ fll_amp input mirror
@@ -47,42 +49,42 @@ xwp2 phi2 0 cparasitic c=20f
 * ------------------------------------------------------------------------
 * Codes, trim 0011, dsm low
 * ------------------------------------------------------------------------
-vk4 k4 0 {vdd*(floor(coarse/16) - 2*floor(coarse/32))}
-vk3 k3 0 {vdd*(floor(coarse/8) - 2*floor(coarse/16))}
-vk2 k2 0 {vdd*(floor(coarse/4) - 2*floor(coarse/8))}
-vk1 k1 0 {vdd*(floor(coarse/2) - 2*floor(coarse/4))}
-vk0 k0 0 {vdd*(coarse - 2*floor(coarse/2))}
+vk4 k4 0 pwl(0 0 {td/2} {vdd*(floor(coarse/16) - 2*floor(coarse/32))})
+vk3 k3 0 pwl(0 0 {td/2} {vdd*(floor(coarse/8) - 2*floor(coarse/16))})
+vk2 k2 0 pwl(0 0 {td/2} {vdd*(floor(coarse/4) - 2*floor(coarse/8))})
+vk1 k1 0 pwl(0 0 {td/2} {vdd*(floor(coarse/2) - 2*floor(coarse/4))})
+vk0 k0 0 pwl(0 0 {td/2} {vdd*(coarse - 2*floor(coarse/2))})
 rk4 k4 coarse4 1k
 rk3 k3 coarse3 1k
 rk2 k2 coarse2 1k
 rk1 k1 coarse1 1k
 rk0 k0 coarse0 1k
 
-vj8 j8 0 pwl(0 {vdd*(floor(c_0/256) - 2*floor(c_0/512))} {t_1} {vdd*(floor(c_0/256) - 2*floor(c_0/512))}
+vj8 j8 0 pwl(0 0 {td/2} {vdd*(floor(c_0/256) - 2*floor(c_0/512))} {t_1} {vdd*(floor(c_0/256) - 2*floor(c_0/512))}
 + {t_1 + 30p} {vdd*(floor(c_1/256) - 2*floor(c_1/512))} {t_2} {vdd*(floor(c_1/256) - 2*floor(c_1/512))}
 + {t_2 + 30p} {vdd*(floor(c_2/256) - 2*floor(c_2/512))})
-vj7 j7 0 pwl(0 {vdd*(floor(c_0/128) - 2*floor(c_0/256))} {t_1} {vdd*(floor(c_0/128) - 2*floor(c_0/256))}
+vj7 j7 0 pwl(0 0 {td/2} {vdd*(floor(c_0/128) - 2*floor(c_0/256))} {t_1} {vdd*(floor(c_0/128) - 2*floor(c_0/256))}
 + {t_1 + 30p} {vdd*(floor(c_1/128) - 2*floor(c_1/256))} {t_2} {vdd*(floor(c_1/128) - 2*floor(c_1/256))}
 + {t_2 + 30p} {vdd*(floor(c_2/128) - 2*floor(c_2/256))})
-vj6 j6 0 pwl(0 {vdd*(floor(c_0/64) - 2*floor(c_0/128))} {t_1} {vdd*(floor(c_0/64) - 2*floor(c_0/128))}
+vj6 j6 0 pwl(0 0 {td/2} {vdd*(floor(c_0/64) - 2*floor(c_0/128))} {t_1} {vdd*(floor(c_0/64) - 2*floor(c_0/128))}
 + {t_1 + 30p} {vdd*(floor(c_1/64) - 2*floor(c_1/128))} {t_2} {vdd*(floor(c_1/64) - 2*floor(c_1/128))}
 + {t_2 + 30p} {vdd*(floor(c_2/64) - 2*floor(c_2/128))})
-vj5 j5 0 pwl(0 {vdd*(floor(c_0/32) - 2*floor(c_0/64))} {t_1} {vdd*(floor(c_0/32) - 2*floor(c_0/64))}
+vj5 j5 0 pwl(0 0 {td/2} {vdd*(floor(c_0/32) - 2*floor(c_0/64))} {t_1} {vdd*(floor(c_0/32) - 2*floor(c_0/64))}
 + {t_1 + 30p} {vdd*(floor(c_1/32) - 2*floor(c_1/64))} {t_2} {vdd*(floor(c_1/32) - 2*floor(c_1/64))}
 + {t_2 + 30p} {vdd*(floor(c_2/32) - 2*floor(c_2/64))})
-vj4 j4 0 pwl(0 {vdd*(floor(c_0/16) - 2*floor(c_0/32))} {t_1} {vdd*(floor(c_0/16) - 2*floor(c_0/32))}
+vj4 j4 0 pwl(0 0 {td/2} {vdd*(floor(c_0/16) - 2*floor(c_0/32))} {t_1} {vdd*(floor(c_0/16) - 2*floor(c_0/32))}
 + {t_1 + 30p} {vdd*(floor(c_1/16) - 2*floor(c_1/32))} {t_2} {vdd*(floor(c_1/16) - 2*floor(c_1/32))}
 + {t_2 + 30p} {vdd*(floor(c_2/16) - 2*floor(c_2/32))})
-vj3 j3 0 pwl(0 {vdd*(floor(c_0/8) - 2*floor(c_0/16))} {t_1} {vdd*(floor(c_0/8) - 2*floor(c_0/16))}
+vj3 j3 0 pwl(0 0 {td/2} {vdd*(floor(c_0/8) - 2*floor(c_0/16))} {t_1} {vdd*(floor(c_0/8) - 2*floor(c_0/16))}
 + {t_1 + 30p} {vdd*(floor(c_1/8) - 2*floor(c_1/16))} {t_2} {vdd*(floor(c_1/8) - 2*floor(c_1/16))}
 + {t_2 + 30p} {vdd*(floor(c_2/8) - 2*floor(c_2/16))})
-vj2 j2 0 pwl(0 {vdd*(floor(c_0/4) - 2*floor(c_0/8))} {t_1} {vdd*(floor(c_0/4) - 2*floor(c_0/8))}
+vj2 j2 0 pwl(0 0 {td/2} {vdd*(floor(c_0/4) - 2*floor(c_0/8))} {t_1} {vdd*(floor(c_0/4) - 2*floor(c_0/8))}
 + {t_1 + 30p} {vdd*(floor(c_1/4) - 2*floor(c_1/8))} {t_2} {vdd*(floor(c_1/4) - 2*floor(c_1/8))}
 + {t_2 + 30p} {vdd*(floor(c_2/4) - 2*floor(c_2/8))})
-vj1 j1 0 pwl(0 {vdd*(floor(c_0/2) - 2*floor(c_0/4))} {t_1} {vdd*(floor(c_0/2) - 2*floor(c_0/4))}
+vj1 j1 0 pwl(0 0 {td/2} {vdd*(floor(c_0/2) - 2*floor(c_0/4))} {t_1} {vdd*(floor(c_0/2) - 2*floor(c_0/4))}
 + {t_1 + 30p} {vdd*(floor(c_1/2) - 2*floor(c_1/4))} {t_2} {vdd*(floor(c_1/2) - 2*floor(c_1/4))}
 + {t_2 + 30p} {vdd*(floor(c_2/2) - 2*floor(c_2/4))})
-vj0 j0 0 pwl(0 {vdd*(c_0 - 2*floor(c_0/2))} {t_1} {vdd*(c_0 - 2*floor(c_0/2))}
+vj0 j0 0 pwl(0 0 {td/2} {vdd*(c_0 - 2*floor(c_0/2))} {t_1} {vdd*(c_0 - 2*floor(c_0/2))}
 + {t_1 + 30p} {vdd*(c_1 - 2*floor(c_1/2))} {t_2} {vdd*(c_1 - 2*floor(c_1/2))}
 + {t_2 + 30p} {vdd*(c_2 - 2*floor(c_2/2))})
 rj8 j8 fine8 1k
@@ -95,7 +97,7 @@ rj2 j2 fine2 1k
 rj1 j1 fine1 1k
 rj0 j0 fine0 1k
 
-vhi hi 0 {vdd}
+vhi hi 0 pwl(0 0 {td/2} {vdd})
 rlo lo 0 1k
 rt1 hi trim1 1k
 rt0 hi trim0 1k
@@ -142,7 +144,6 @@ setplot const
 * ------------------------------------------------------------------------
 * Two tap8 rates, three codes each
 * ------------------------------------------------------------------------
-let n_win = 8
 let rate = vector(2)
 let rate[0] = f_one
 let rate[1] = f_two
@@ -173,9 +174,11 @@ while r < 2
     let e0 = 0
     let e4 = 0
     let e8 = 0
+    let n_half = n_win/2 + 1
+    let n_end = n_win + 1
     meas tran e0 when v(tap8)=$&mid rise=1 td=$&t_from
-    meas tran e4 when v(tap8)=$&mid rise=5 td=$&t_from
-    meas tran e8 when v(tap8)=$&mid rise=9 td=$&t_from
+    meas tran e4 when v(tap8)=$&mid rise=$&n_half td=$&t_from
+    meas tran e8 when v(tap8)=$&mid rise=$&n_end td=$&t_from
     if e0 > 0
       if e8 < t_cut
         meas tran ia avg i(vmeas) from=$&e0 to=$&e4
@@ -230,6 +233,21 @@ while r < 2
 end
 
 * ------------------------------------------------------------------------
+* Settle check
+* ------------------------------------------------------------------------
+* A window counts when its halves agree within 0.5% of the error current
+* that the 2 span LSB step moves, which is 0.5% of the step itself.
+let s = 0
+while s < 6
+  let r = floor(s/3)
+  let i_step = abs(i_err[3*r + 2] - i_err[3*r + 1])
+  if abs(drift[s]) > 0.005*i_step
+    let good[s] = 0
+  end
+  let s = s + 1
+end
+
+* ------------------------------------------------------------------------
 * Settled frequencies and fine step
 * ------------------------------------------------------------------------
 * Each code's zero of the error current lies on the line through its two
@@ -245,10 +263,15 @@ end
 let f_centre = (f_settle[1] + f_settle[2])/2
 let beta = (f_settle[2] - f_settle[1])/(2*span*f_centre)
 
-* bench design value at the centre code, nominal parts
+* design values at the centre code, nominal parts
+* beta_design is the dco bench's expression with the reservoir factor, and
+* beta_ratio is the capacitor ratio alone.
 let c_sub = 1.67e-12 + coarse*0.6e-12 + fine*2.5e-15
-let beta_design = (2.5e-15/c_sub)*(1 - 8/(f_centre*r_unit*30e-12*c_scale))
+let reservoir_factor = 1 - 8/(f_centre*r_unit*30e-12*c_scale)
+let beta_ratio = 2.5e-15/c_sub
+let beta_design = beta_ratio*reservoir_factor
 let step_error = 100*(beta/beta_design - 1)
+let ratio_error = 100*(beta/beta_ratio - 1)
 
 * charge drawn by one unit at the first rate
 let c_eff = vector(3)
@@ -297,6 +320,13 @@ echo "f_centre_mhz = $&fc_mhz"
 echo "beta = $&beta"
 echo "beta_design = $&beta_design"
 echo "fine_step_error_pct = $&step_error"
+echo "reservoir_factor = $&reservoir_factor"
+echo "beta_ratio = $&beta_ratio"
+echo "ratio_error_pct = $&ratio_error"
 echo "cf_eff_ff = $&cf_ff"
+let law_error = 100*(f_settle[0]*r0_eff[0]*c_eff[0]/8 - 1)
+echo "law_error_pct = $&law_error"
+let share_error = 100*((cf_eff/c_eff[0])/(2.5e-15/c_sub) - 1)
+echo "share_error_pct = $&share_error"
 .endc
 .end

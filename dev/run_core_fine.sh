@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------
 # run_core_fine.sh  Runs the core fine-step deck at one corner
 # ------------------------------------------------------------------------
-# usage: dev/run_core_fine.sh CORNER TAG COARSE FINE F_ONE F_TWO
-# F_ONE and F_TWO are tap8 rates in Hz. The run folder is build/dev/TAG.
+# usage: dev/run_core_fine.sh CORNER TAG COARSE FINE F_ONE F_TWO [N_ON N_SEG N_WIN]
+# F_ONE and F_TWO are tap8 rates in Hz, and the lengths are in tap8
+# periods. The run folder is build/dev/TAG.
 set -eu
 
 corner=$1
@@ -12,6 +13,9 @@ coarse=$3
 fine=$4
 f_one=$5
 f_two=$6
+n_on=${7:-40}
+n_seg=${8:-24}
+n_win=${9:-8}
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
@@ -60,7 +64,8 @@ EOF
     echo ".param vdd=$vdd"
     tail -n +2 "$root/dev/core_fine.sp" |
         sed -e "s/^\.param tap=.*/.param tap=$f_one coarse=$coarse fine=$fine span=16/" \
-            -e "s/^\.param f_one=.*/.param f_one=$f_one f_two=$f_two/"
+            -e "s/^\.param f_one=.*/.param f_one=$f_one f_two=$f_two/" \
+            -e "s/^\.param n_on=.*/.param n_on=$n_on n_seg=$n_seg n_win=$n_win td=20n/"
 } > "$run/run.sp"
 
 # ------------------------------------------------------------------------
