@@ -273,6 +273,13 @@ let beta_design = beta_ratio*reservoir_factor
 let step_error = 100*(beta/beta_design - 1)
 let ratio_error = 100*(beta/beta_ratio - 1)
 
+* An unsettled window voids both errors.
+let all_good = good[0]*good[1]*good[2]*good[3]*good[4]*good[5]
+if all_good = 0
+  let step_error = 1000
+  let ratio_error = 1000
+end
+
 * charge drawn by one unit at the first rate
 let c_eff = vector(3)
 let k_eff = vector(3)
@@ -289,7 +296,6 @@ let cf_eff = (c_eff[1] - c_eff[2])/(2*span)
 * ------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------
-let all_good = good[0]*good[1]*good[2]*good[3]*good[4]*good[5]
 echo "windows_good = $&all_good"
 let s = 0
 while s < 6
