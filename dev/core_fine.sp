@@ -273,9 +273,11 @@ let beta_design = beta_ratio*reservoir_factor
 let step_error = 100*(beta/beta_design - 1)
 let ratio_error = 100*(beta/beta_ratio - 1)
 
-* An unsettled window voids both errors.
-let all_good = good[0]*good[1]*good[2]*good[3]*good[4]*good[5]
-if all_good = 0
+* An unsettled window of the +span or -span code voids both errors, and
+* one of the centre code voids the law.
+let step_good = good[1]*good[2]*good[4]*good[5]
+let centre_good = good[0]*good[3]
+if step_good = 0
   let step_error = 1000
   let ratio_error = 1000
 end
@@ -296,7 +298,8 @@ let cf_eff = (c_eff[1] - c_eff[2])/(2*span)
 * ------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------
-echo "windows_good = $&all_good"
+echo "step_windows_good = $&step_good"
+echo "centre_windows_good = $&centre_good"
 let s = 0
 while s < 6
   let ie = i_err[s]*1e6
@@ -331,8 +334,12 @@ echo "beta_ratio = $&beta_ratio"
 echo "ratio_error_pct = $&ratio_error"
 echo "cf_eff_ff = $&cf_ff"
 let law_error = 100*(f_settle[0]*r0_eff[0]*c_eff[0]/8 - 1)
-echo "law_error_pct = $&law_error"
 let share_error = 100*((cf_eff/c_eff[0])/(2.5e-15/c_sub) - 1)
+if centre_good = 0
+  let law_error = 1000
+  let share_error = 1000
+end
+echo "law_error_pct = $&law_error"
 echo "share_error_pct = $&share_error"
 .endc
 .end
