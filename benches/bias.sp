@@ -102,35 +102,53 @@ echo "ib_amp_ua = $&i_amp_ua"
 echo "power_uw = $&power_uw"
 
 * ------------------------------------------------------------------------
-* Supply sensitivity of V_R
+* Supply sensitivity of V_R and vg
 * ------------------------------------------------------------------------
-* Relative change of V_R against the relative change of the supply over
-* 0.95 to 1.05 of the corner supply, en held high. Each operating point
-* opens its own plot, so values are carried in shell variables.
+* Relative change of V_R and vg against the relative change of the supply
+* over 0.95 to 1.05 of the corner supply, en held high. Each operating
+* point opens its own plot, so values are carried in shell variables.
 let v_hi_supply = 1.05*v_supply
 let v_lo_supply = 0.95*v_supply
 set supply_mid = "$&v_supply"
 set supply_hi = "$&v_hi_supply"
 set supply_lo = "$&v_lo_supply"
+set vr_settled = "$&v_r_end"
 alter @ven[pwl] = [ 0 $supply_mid 1 $supply_mid ]
 alter @vdd[pwl] = [ 0 $supply_mid 1 $supply_mid ]
 op
 let v_op = v(vr)
+let g_op = v(vg)
 set vr_mid = "$&v_op"
+set vg_mid = "$&g_op"
 alter @vdd[pwl] = [ 0 $supply_hi 1 $supply_hi ]
 alter @ven[pwl] = [ 0 $supply_hi 1 $supply_hi ]
 op
 let v_op = v(vr)
+let g_op = v(vg)
 set vr_hi = "$&v_op"
+set vg_hi = "$&g_op"
 alter @vdd[pwl] = [ 0 $supply_lo 1 $supply_lo ]
 alter @ven[pwl] = [ 0 $supply_lo 1 $supply_lo ]
 op
 let v_op = v(vr)
+let g_op = v(vg)
 set vr_lo = "$&v_op"
-let vr_supply_ratio = (($vr_hi - $vr_lo)/$vr_mid)/0.1
-echo "vr_supply_ratio = $&vr_supply_ratio"
+set vg_lo = "$&g_op"
 
-* ------------------------------------------------------------------------
+* The operating points must land on the state that the transient reached,
+* not on the multiplier's zero-current state.
+let op_error = abs($vr_mid - $vr_settled)/$vr_settled
+if op_error > 0.005
+  echo "error: V_R at the operating point is $vr_mid against $vr_settled settled"
+  quit 1
+end
+
+* magnitudes, so a falling V_R cannot pass a lone maximum
+let vr_supply_ratio = abs(($vr_hi - $vr_lo)/$vr_mid)/0.1
+let vg_supply_ratio = abs(($vg_hi - $vg_lo)/$vg_mid)/0.1
+echo "vr_supply_ratio = $&vr_supply_ratio"
+echo "vg_supply_ratio = $&vg_supply_ratio"
+
 * V_R over temperature at this process and supply
 * ------------------------------------------------------------------------
 alter @vdd[pwl] = [ 0 $supply_mid 1 $supply_mid ]
