@@ -100,15 +100,20 @@ blocks and add estimated wire loads with the kit's ``cparasitic``.
 --------
 
 A beta multiplier with both NMOS in weak inversion gives about 10 uA at 27 C, and its
-start-up pulls the PMOS gate down only while the loop is off. V_R is the V_GS of an NMOS
-at a current density where V_GS is nearly flat in temperature, scaled by 1.38 with two
-rhigh, so the unit current V_R/R_u follows R alone and the FLL's crossover spreads less
-over corners (design review, finding 25). R_u itself is p+ poly (section 3.3). A diode at the regulators' current density
-gives their gate voltage vg. The output ok rises once a copy of the V_R current shows
-V_R near its value, after a ramp of about 60 ns, and enables fll_amp together with en.
+start-up pulls the PMOS gates down only while the loop is off. Every device of the
+multiplier and of its outputs is cascoded, with the cascode gates an I·R drop from the
+mirror gates, so no drain that sets a current follows the supply. The NMOS cascode of
+the R_s branch takes that branch's whole supply swing and is regulated by a one-device
+amplifier, because an sg13_lv_nmos cascode in weak inversion gains only about 40. V_R
+is the V_GS of an NMOS at a current density where V_GS is nearly flat in temperature,
+scaled by 1.38 with two rhigh, so the unit current V_R/R_u follows R alone and the
+FLL's crossover spreads less over corners (design review, finding 25). R_u itself is
+p+ poly (section 3.3). A diode at the regulators' current density gives their gate
+voltage vg. The output ok rises once a copy of the V_R current shows V_R near its
+value, after a ramp of about 60 ns, and enables fll_amp together with en.
 
-The table gives the bias bench's figures from the sign-off run (schematic, section
-6.1), and the bias power from the same bench run by ``signoff sim``.
+The table gives the bias bench's figures from ``signoff sim`` on the cascoded bias
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -120,39 +125,46 @@ The table gives the bias bench's figures from the sign-off run (schematic, secti
      - fast
      - Row
    * - V_R (V)
-     - 0.400
-     - 0.442
-     - 0.419
+     - 0.392
+     - 0.444
+     - 0.395
      - 0.30 to 0.60
    * - V_R drift from -40 to 125 C (%)
-     - 3.5
-     - 3.7
-     - 9.4
+     - 3.4
+     - 6.4
+     - 7.1
      - at most 12
    * - start from en (ns)
-     - 20
-     - 22
-     - 30
+     - 39
+     - 46
+     - 134
      - at most 1000
    * - ok after V_R within 5% (ns)
-     - 108
-     - 242
-     - 47
+     - 123
+     - 232
+     - 11
      - at least 0
    * - V_R change per 1% of supply (% per %)
-     - 0.117
-     - 0.096
-     - 0.174
-     - at most 0.25
+     - 0.0018
+     - 0.0022
+     - 0.0048
+     - at most 0.006
+   * - vg change per 1% of supply (% per %)
+     - 0.0016
+     - 0.0018
+     - 0.0045
+     - at most 0.006
    * - power (uW)
-     - 111
+     - 108
      - 55
-     - 299
+     - 273
      -
 
-The first cut's V_R ran from 0.36 to 0.52 V over temperature. During a supply ramp at
-the fast corner ok rises with V_R at 75% of its value, because the multiplier itself is
-starved then. The start from en is what the rows hold.
+Before the cascodes V_R moved 0.117, 0.096 and 0.174% per 1% of supply (failure note
+on V_R's supply sensitivity). The first cut's V_R ran from 0.36 to 0.52 V over
+temperature. During a supply ramp ok can rise before V_R is within 5% of its value,
+because the multiplier itself is starved then. The start from en is what the rows
+hold.
 
 3.2 Ring
 --------
@@ -267,7 +279,8 @@ regulators out of saturation at the slow corner (failure note on the slow corner
 headroom).
 
 The table gives the block benches' figures from ``signoff sim`` on the present core and
-amplifier (schematic).
+amplifier (schematic). The fll_amp rows were run on the cascoded bias, whose ib_amp is
+about 10% lower than before, and the swcap_core row was not rerun on it.
 
 .. list-table::
    :header-rows: 1
@@ -284,19 +297,19 @@ amplifier (schematic).
      - 126.4
      - at least 25
    * - fll_amp open-loop gain at the mirror voltage (dB)
-     - 51.2
+     - 51.4
      - 54.6
-     - 45.8
+     - 46.7
      - at least 40
    * - fll_amp unity-gain frequency, 80 pF load (MHz)
-     - 11.9
-     - 11.6
-     - 15.9
+     - 10.9
+     - 11.5
+     - 14.6
      - at least 8
    * - fll_amp phase margin, 80 pF load (deg)
-     - 82
+     - 81
      - 96
-     - 70
+     - 68
      - at least 45
 
 The idle reservoirs sit 25 to 195 mV above V_R, and enabling a unit kicks vctl by up
@@ -618,7 +631,8 @@ clean clone (schematic). The free-running ÷4 has since moved out of the counter
 its own block, tapdiv, so the counter and tapdiv rows come from ``signoff sim`` runs
 of their benches at the three corners on the circuits of commit 1d8a975 (schematic).
 The swcap_core row comes from ``signoff sim`` of its bench on the core of commit
-93158a6, whose regulator gate capacitors cost the slow corner's margin (section 8).
+93158a6, whose regulator gate capacitors cost the slow corner's margin (section 8). The bias rows come from
+``signoff sim`` of its bench on the cascoded bias (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -660,29 +674,34 @@ The swcap_core row comes from ``signoff sim`` of its bench on the core of commit
      - 4.16
      - at most 4.5
    * - V_R (V)
-     - 0.400
-     - 0.442
-     - 0.419
+     - 0.392
+     - 0.444
+     - 0.395
      - 0.30 to 0.60
    * - bias start from en (ns)
-     - 20.3
-     - 22.1
-     - 30.3
+     - 39.1
+     - 45.6
+     - 133.7
      - at most 1000
    * - V_R drift over temperature (%)
-     - 3.46
-     - 3.74
-     - 9.40
+     - 3.41
+     - 6.41
+     - 7.12
      - at most 12
    * - V_R change per 1% of supply (% per %)
-     - 0.117
-     - 0.096
-     - 0.174
-     - at most 0.25
+     - 0.0018
+     - 0.0022
+     - 0.0048
+     - at most 0.006
+   * - vg change per 1% of supply (% per %)
+     - 0.0016
+     - 0.0018
+     - 0.0045
+     - at most 0.006
    * - V_R at ok (%)
+     - 100.2
      - 100.0
-     - 100.0
-     - 99.9
+     - 96.6
      - at least 90
    * - fll_amp open-loop gain (dB)
      - 51.2
