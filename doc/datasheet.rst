@@ -1081,6 +1081,10 @@ items are these:
 - The swcap_core bench's least saturation margin at the slow corner is -55 mV against
   25 mV. It fell from 42 mV when capacitors on the regulator gates were added to stop
   the FLL's ring at the slow corner, which the loop needs more.
+- The core's own supply residue is -101 to -414 ppm per 1% of supply over the corners
+  on a development deck, against the supply row's 40. At tt most of it comes from the
+  charge that the emptying switch leaves on the bus as it turns off (failure note on
+  the core's supply residue), and its mend is not applied yet.
 - The logic bench's temperature ramp with c_f 20% low loses lock after its band hop.
 - The layout of the core, the logic's flow, the planted faults and the crossings are
   not built.

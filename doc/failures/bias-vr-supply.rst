@@ -1,7 +1,7 @@
 bias: V_R follows the supply
 ============================
 
-The bias bench read V_R's change as 0.117, 0.096 and 0.174% per 1% of supply at the typical, slow and fast corners, and vg's as 0.101, 0.080 and 0.163% per 1%. The FLL's settled frequency follows part of that change, so the bias alone used up the supply residue that the core is allowed.
+The bias bench read V_R's change as 0.117, 0.096 and 0.174% per 1% of supply at the typical, slow and fast corners, and vg's as 0.101, 0.080 and 0.163% per 1%. The FLL's settled frequency follows part of that change, -19, +93 and -49 ppm per 1% of supply at the three corners on a development deck of the core (failure note on the core's supply residue), as much as the whole supply row allows.
 
 Operating points at the corner supply and 1% above it showed the cause. The beta multiplier's current rose 0.38 to 0.45% per 1%, because the drain of xmp1 sits at xmn1's V_GS and the drain of xmn2 sits one V_SG below vdd, so both drains moved one for one with the supply. The output mirror xmpg, with its drain at vg, added its own channel-length modulation, and the current in xmvr rose 0.44 to 0.77% per 1%. V_R is a V_GS multiplier, so it moves by 0.2 (typical) to 0.4 (fast) of the relative change of that current. The start-up device's leak (75 nA at the fast corner, rising 0.9% per 1%) was a small share.
 

@@ -34,7 +34,8 @@ with its corner and run.
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | ring supply pushing at 800 MHz, worst corner | 0.63% per 1% | at most 1% per 1% | ring bench, slow corner (schematic) |
-| bias start from enable, worst corner | 30 ns | at most 1000 ns | bias bench, fast corner (schematic) |
+| bias start from enable, worst corner | 134 ns | at most 1000 ns | bias bench, fast corner (schematic) |
+| V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
 | DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic, circuits of c59a7ac) |
 | highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic, circuits of c59a7ac) |
 | fine step error | 11.5% (tt), 26.1% (fast) | at most 20% | dco bench sweep run (schematic, circuits of c59a7ac) |
