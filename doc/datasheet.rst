@@ -280,7 +280,8 @@ headroom).
 
 The table gives the block benches' figures from ``signoff sim`` on the present core and
 amplifier (schematic). The fll_amp rows were run on the cascoded bias, whose ib_amp is
-about 10% lower than before, and the swcap_core row was not rerun on it.
+about 10% lower than before. The swcap_core row was rerun on it at the slow corner
+only, where it reads 78.7 mV.
 
 .. list-table::
    :header-rows: 1
