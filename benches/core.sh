@@ -22,12 +22,13 @@ done
 # Settling times in ns were measured on this bench's windows: power-on,
 # a code change on one side of its zero, a change of side, a supply step.
 # The core rings at about 9 MHz at the slow corner, so its reads are held
-# about three times longer. CORE_STEP sets another maximum step, for the
-# reference run that checks this one.
-step=${CORE_STEP:-100p}
+# about three times longer. A run with a 100 ps step moved the supply
+# residue by up to 75 ppm per 1% against a 20 ps reference, so the bench
+# keeps 20 ps. CORE_STEP sets another step for such comparisons.
+step=${CORE_STEP:-20p}
 case $corner in
-    slow) first_ns=850 code_ns=230 rate_ns=320 supply_ns=420 ;;
-    *)    first_ns=500 code_ns=80  rate_ns=140 supply_ns=200 ;;
+    slow) first_ns=850 code_ns=320 rate_ns=320 supply_ns=420 ;;
+    *)    first_ns=500 code_ns=80  rate_ns=140 supply_ns=300 ;;
 esac
 
 # The supply steps stay inside 1.14 to 1.26 V.
