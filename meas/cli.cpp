@@ -112,8 +112,10 @@ core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
 
 core FILE --schedule S --vdd V --r-unit OHM --c-scale S --replica L:R,L:R
     f_800_mhz, f_400_mhz       settled frequencies of the law's codes
-    beta, beta_design          fine step from 800 -/+ 16 LSB and its design
+    beta, beta_design          fine step from 800 -/+ 16 LSB and c_f/C_sub
     fine_step_error_pct        |beta/beta_design - 1|
+    beta_plan                  c_f/C_sub times the reservoir factor
+    fine_step_error_plan_pct   |beta/beta_plan - 1|
     carry_127_lsb              (f127/f128 - 1)/beta, likewise carry_255_lsb
     supply_residue_ppm_per_pct worst settled shift per 1% of supply
     settle_drift_max           worst window-half difference, fraction of f
@@ -562,7 +564,8 @@ Figures core_command(const Arguments& arguments)
     const double f_plus  = frequency("plus16");
     const double centre  = 0.5 * (f_minus + f_plus);
     const double beta    = (f_minus - f_plus) / (32.0 * centre);
-    const double design  = fine_step_design(centre, top.code, scale, bank);
+    const double design  = fine_step_design(top.code, bank);
+    const double plan_beta = fine_step_plan(centre, top.code, scale, bank);
     if (!(beta > 0))
         throw Error("16 more fine LSB did not lower the settled frequency");
     const double carry_127 = (frequency("fine127") / frequency("fine128") - 1.0) / beta;
@@ -600,6 +603,8 @@ Figures core_command(const Arguments& arguments)
         {"beta",                decimal(beta)},
         {"beta_design",         decimal(design)},
         {"fine_step_error_pct", decimal(100.0 * std::fabs(beta / design - 1.0))},
+        {"beta_plan",           decimal(plan_beta)},
+        {"fine_step_error_plan_pct", decimal(100.0 * std::fabs(beta / plan_beta - 1.0))},
         {"carry_127_lsb",       decimal(carry_127)},
         {"carry_255_lsb",       decimal(carry_255)},
     };

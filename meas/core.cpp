@@ -69,7 +69,12 @@ Code code_for(double hz, const CornerScale& scale, const BankDesign& bank)
     return code;
 }
 
-double fine_step_design(double hz, const Code& code, const CornerScale& scale, const BankDesign& bank)
+double fine_step_design(const Code& code, const BankDesign& bank)
+{
+    return bank.c_fine / sub_bank(code, bank);
+}
+
+double fine_step_plan(double hz, const Code& code, const CornerScale& scale, const BankDesign& bank)
 {
     const double c = scale.c_scale;
     return (bank.c_fine / sub_bank(code, bank)) * (1.0 - 8.0 / (hz * scale.r_unit * c * bank.c_res));

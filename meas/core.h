@@ -43,8 +43,12 @@ double law_hz(const Code& code, const CornerScale& scale, const BankDesign& bank
 // Nearest code for f in the band that leaves at least 100 fine LSB below it
 Code code_for(double hz, const CornerScale& scale, const BankDesign& bank);
 
-// beta = (c_f/C_sub)(1 - 8/(f R0 C_S)) at the code in use
-double fine_step_design(double hz, const Code& code, const CornerScale& scale, const BankDesign& bank);
+// beta = c_f/C_sub at the code in use, the core's own law
+double fine_step_design(const Code& code, const BankDesign& bank);
+
+// beta = (c_f/C_sub)(1 - 8/(f R0 C_S)), the plan's expression with its
+// reservoir factor, which the core does not follow
+double fine_step_plan(double hz, const Code& code, const CornerScale& scale, const BankDesign& bank);
 
 // ------------------------------------------------------------------------
 // Zero of the error current

@@ -205,10 +205,15 @@ TEST_CASE(law_codes_land_on_their_targets)
     CHECK(meas::sub_bank(slow, bank) < meas::sub_bank(top, bank) / 1.5);
     CHECK_NEAR(meas::law_hz(slow, meas::CornerScale{3200.0 * 1.6, 1.0}, bank), 800e6, 0.001 * 800e6);
 
-    // beta = (c_f/C_sub)(1 - 8/(f R0 C_S)), about 7.2e-4 at 3.125 pF
+    // The plan's beta = (c_f/C_sub)(1 - 8/(f R0 C_S)), about 7.2e-4 at 3.125 pF
     const double beta = 2.5e-15 / meas::sub_bank(top, bank) * (1.0 - 8.0 / (800e6 * 3200.0 * 30e-12));
-    CHECK_NEAR(meas::fine_step_design(800e6, top, scale, bank), beta, 1e-9);
+    CHECK_NEAR(meas::fine_step_plan(800e6, top, scale, bank), beta, 1e-9);
     CHECK_NEAR(beta, 7.2e-4, 0.1e-4);
+
+    // The core's beta = c_f/C_sub: coarse 2, fine 100 is 1/(668 + 480 + 100)
+    const meas::Code known{2, 100};
+    CHECK_NEAR(meas::fine_step_design(known, bank), 1.0 / 1248.0, 1e-9);
+    CHECK(meas::fine_step_design(known, bank) > meas::fine_step_plan(800e6, known, scale, bank));
 }
 
 TEST_CASE(schedule_round_trip)
