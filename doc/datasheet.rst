@@ -949,6 +949,264 @@ expression for R0 and M2 (-102.9 dBc/Hz), because the .noise current at err_n
 inversion. At the slow corner the coarse step's segment had not settled (27.8 ps a
 period between the halves of its window), so the fit stopped there.
 
+6.4 Core bench
+--------------
+
+The core bench (``benches/core.sh``, bench ``core``) measures the switched-capacitor
+core without the ring. A PWL clock source drives tap8 through 200 ohm and two kit
+inverters into sc_phase, which clocks swcap_core at trim 0011, and bias feeds both.
+err_n is held at err_p's voltage by a measuring source, as fll_amp holds it. A code's
+settled frequency is eight times the tap8 rate at which the error current, averaged
+over whole tap8 periods, crosses zero, interpolated between two rates 3% either side
+of the rate that the code is expected to settle at. The codes come from
+f = 8/(R_u C_sub) at the corner's own R_u and cap_cmim scale, read from kit replicas,
+because the transistor core settles within about 1.4% of that expression and about
+11% under the law with the reservoir term (failure note on the dco bench's code
+prediction).
+
+One transient runs from a 50 ns supply ramp with no preset. The clock's rate and
+the codes change segment by segment, and codes and supply steps are launched 150 ps
+after the falling clock edge that starts phi2, the codes through 1 kohm with 30 ps
+edges. Every segment ends in
+a window of four whole tap8 periods between falling edges interpolated at half the
+supply. The two halves of each window must agree within 2e-5 of the frequency for
+the 800 MHz code and its supply steps (a tenth of the residue row over a 5% step) and
+within 6e-5 for the other codes (a tenth of one fine LSB, the carry rows' margin), or
+the run fails and prints no figure. Codes on one side of their zero follow each other,
+so a code change moves the mean current and the reservoir far less than a change of
+rate. The table gives the present read times and the settling to 2e-5 measured on the
+bench's own windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settling before a window (ns)
+     - tt, fast
+     - slow
+     - Measured at tt (slow)
+   * - power-on
+     - 500
+     - 850
+     - 400 (600)
+   * - code change on one side
+     - 80
+     - 320
+     - 50 to 90 (220 to 240)
+   * - change of side (1.5 times for the 400 MHz code)
+     - 140
+     - 320
+     - 90 to 120 (230 to 310)
+   * - supply step
+     - 300
+     - 420
+     - 120 to 210 (210 to 420)
+
+The FLL figure takes the settled 800 MHz code's M1 current and reservoir voltage,
+interpolated at the zero, as a bank resistance V_S/I_M1 for each enabled unit. A kit
+rppd of that resistance, whose length comes from two replicas of different length at
+the corner, replaces each bank in a ``.noise`` run with the phase clocks low and err_n
+held at err_p's operating point. The figure is S_i/I^2 of the current into err_n at
+1 MHz, with I the compared current (M2's), converted as the model bench's fit does,
+L = 10 log10(f^2 S_i/(2 I^2 offset^2)). The runs at m = 1 and 4 reuse the bank
+resistance of the m = 2 transient, since each unit draws the same current at a given
+code.
+
+The table gives the bench's figures from ``signoff sim`` of commit c85f086
+(schematic) at each corner, run with a 100 ps maximum step and the read times of
+that commit (200 ns after a supply step at tt and fast, 230 ns after a code change at
+slow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (core bench)
+     - tt
+     - slow
+     - fast
+     - Row
+   * - code of the 800 MHz band (coarse, fine)
+     - 2, 110
+     - 1, 143
+     - 3, 133
+     -
+   * - settled frequency of the 800 MHz code (MHz)
+     - 797.27
+     - void
+     - void
+     - 760 to 840
+   * - settled frequency of the 400 MHz code (MHz)
+     - 396.33
+     - void
+     - void
+     - 380 to 420
+   * - fine step against its design value (%)
+     - 13.2
+     - void
+     - void
+     - at most 20
+   * - fine step beta and its design value
+     - 8.05e-4, 7.11e-4
+     - void
+     - void
+     -
+   * - carry 127 to 128 (LSB)
+     - 0.97
+     - void
+     - void
+     - 0 to 2
+   * - carry 255 to 256 (LSB)
+     - 0.84
+     - void
+     - void
+     - 0 to 2
+   * - supply residue, +5% and -5% (ppm per 1%)
+     - 225, 554
+     - void
+     - void
+     - at most 40
+   * - FLL term at 1 MHz, m = 1, 2 and 4 (dBc/Hz)
+     - -83.4, -85.5, -87.1
+     - void
+     - void
+     - at most -92 at m = 2, tt
+   * - CPU s (transient, .noise)
+     - 629, 100
+     - 1566, none
+     - 662, none
+     -
+
+At the slow and fast corners the run failed its settle check, so it printed no
+figure. At the slow corner the first code after power-on had not settled after
+230 ns, and at the fast corner the window of fine 128 on the low-rate side moved by
+2.3e-4 of the frequency between its halves without decaying (failure note on the core
+bench's settling). The residue misses its row by more than ten times at tt (failure
+note on the core's supply residue), and the FLL term misses the noise figure by
+6.5 dB (failure note on the FLL's noise).
+
+The table gives the mismatch samples at tt with the same step and read times. They
+were run through ``benches/core.sh`` outside ``signoff sim``, each with the header
+that signoff wrote for its first sample (the kit's mismatch sections) and
+``.option seed`` set to the sample's number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure (core bench, tt)
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+     - Row
+   * - settled frequency of the 800 MHz code (MHz)
+     - 798.11
+     - 803.12
+     - 795.64
+     - void
+     - 802.53
+     - 760 to 840 (corners)
+   * - fine step against its design value (%)
+     - 11.6
+     - 13.5
+     - 12.9
+     - void
+     - 13.1
+     - at most 20
+   * - carry 127 to 128 (LSB)
+     - 0.73
+     - 0.66
+     - 0.48
+     - void
+     - 1.48
+     - 0 to 2
+   * - carry 255 to 256 (LSB)
+     - 0.40
+     - 0.76
+     - 0.82
+     - void
+     - 1.29
+     - 0 to 2
+   * - supply residue (ppm per 1%)
+     - 534
+     - 554
+     - 537
+     - void
+     - 557
+     - at most 40
+   * - FLL term at 1 MHz, m = 2 (dBc/Hz)
+     - -85.4
+     - -85.3
+     - -85.5
+     - void
+     - -85.4
+     - tt row only
+   * - CPU s of transient
+     - 762
+     - 681
+     - 613
+     - void
+     - 642
+     -
+
+A reference run at tt with a 20 ps step, a fifth of the runs' step, did not pass its
+own settle check: the window after the +5% supply step had halves 5.3e-5 of the
+frequency apart against 2e-5. Its other windows settled, and the same zero-crossing
+rule applied to its waveform outside the bench gives the comparison below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure at tt
+     - 100 ps
+     - 20 ps
+     - Difference
+     - Tenth of the row's margin
+   * - settled frequency of the 800 MHz code (MHz)
+     - 797.275
+     - 797.394
+     - 0.119
+     - 3.7
+   * - settled frequency of the 400 MHz code (MHz)
+     - 396.328
+     - 396.366
+     - 0.038
+     - 1.6
+   * - fine step against its design value (%)
+     - 13.17
+     - 13.19
+     - 0.02
+     - 0.68
+   * - carry 127 to 128 (LSB)
+     - 0.974
+     - 0.979
+     - 0.005
+     - 0.097
+   * - carry 255 to 256 (LSB)
+     - 0.841
+     - 0.844
+     - 0.004
+     - 0.084
+   * - supply residue, +5% (ppm per 1%)
+     - 225
+     - 300
+     - 75
+     - 4 (a tenth of the row)
+   * - supply residue, -5% (ppm per 1%)
+     - 554
+     - 519
+     - 35
+     - 4 (a tenth of the row)
+
+The settled frequencies read 100 to 150 ppm higher at 20 ps, which cancels in the
+fine step and the carries but not in the supply residue, whose two readings sit in
+different supply states. The 100 ps step therefore fails the comparison on the
+residue, and the bench keeps a 20 ps step, with the supply steps' reads lengthened to
+300 ns at tt and fast. No run of that configuration has completed yet.
+
 7 Simulation cost
 =================
 
@@ -1004,6 +1262,9 @@ The table gives the cost of each bench.
    * - block benches and logic bench
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
+   * - core (3.8 us at tt, 7.2 us at slow, 3.4 us at fast)
+     - 12 min at tt and 26 min at slow with a 100 ps step, 27 min at tt with 20 ps
+     - in the sign-off, eight runs
    * - dco (9.65 us)
      - about 170 min
      - outside (eight runs)
@@ -1026,6 +1287,15 @@ the sweep runs of section 6.3 on the mended FLL run somewhat slower: the model b
 3.4 us of DCO steps took 5123, 3863 and 3829 CPU-s at tt, slow and fast, and the
 fll_step bench's 3.65 us about 78 CPU-minutes at fast. The dco bench prints its own CPU seconds
 (cpu_s), which no row reads.
+
+The architecture budgets the core bench at 5 CPU-minutes a run (section 5). With a
+100 ps step its run cost 729 CPU-s at tt (629 of transient and 100 of ``.noise``),
+662 CPU-s of transient at fast and 1566 at slow, and the mismatch samples 690 to 770.
+The 20 ps step that the step comparison requires cost 1633 CPU-s of transient at tt,
+so a slow-corner run at 20 ps will take about an hour. The reads cannot be shortened
+without failing their settle checks, since each code is read at two rates and a read
+waits 80 to 420 ns, and one transient from power-on spends 0.5 to 0.85 us before its
+first window.
 
 The dco, fll_step, model and loop benches cannot fit the sign-off's budget of about
 200 CPU-minutes. Every one of the DCO's 500 or so transistors is evaluated at every
@@ -1062,6 +1332,10 @@ items are these:
 - The swcap_core bench's least saturation margin at the slow corner is -55 mV against
   25 mV. It fell from 42 mV when capacitors on the regulator gates were added to stop
   the FLL's ring at the slow corner, which the loop needs more.
+- The core bench's supply residue is 554 ppm per 1% of supply at tt against 40, its
+  FLL term is -85.5 dBc/Hz against -92, and its slow and fast runs failed their settle
+  checks, so no figure comes from those corners yet. The bench costs several times its
+  budget of 5 CPU-minutes a run.
 - The logic bench's temperature ramp with c_f 20% low loses lock after its band hop.
 - The layout of the core, the logic's flow, the planted faults and the crossings are
   not built.

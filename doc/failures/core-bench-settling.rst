@@ -5,4 +5,4 @@ The core bench reads each code at two tap8 rates, and every read waits for the e
 
 The slow corner's first run with these read times (commit c85f086, 7.2 us, 1566 CPU-s) failed its settle check at 16 LSB below the 800 MHz code, the first code after power-on: 230 ns after the change the current still swung by 14 nA, and the window's halves differed by 8.8e-5 of the frequency against 6e-5. The code change after power-on disturbed the current by 2.5 uA, ten times the disturbance of the later code changes, because the power-on segment ends with the bias still settling. Every other window of that run settled. The slow corner's code changes now wait 320 ns, which has not been run yet.
 
-At the fast corner (commit c85f086, 100 ps step) the window of fine 128 on the low-rate side failed its settle check: its halves differed by 2.3e-4 of the frequency against 6e-5. The error current had settled within 6 nA four periods after the code change and then moved by about 30 nA either way with a period of about six tap8 periods, without decaying, while every other window of the run settled within 3e-6. The same window drifted by 1.7e-4 in an earlier run with shorter reads, so it is repeatable. Its cause is not found, and no fast-corner figure comes from that run. A run with a shorter time step would show whether it is numerical.
+At the fast corner (commit c85f086, 100 ps step) the window of fine 128 on the low-rate side failed its settle check: its halves differed by 2.3e-4 of the frequency against 6e-5. The error current had settled within 6 nA four periods after the code change and then moved by about 30 nA either way with a period of about six tap8 periods, without decaying, while every other window of the run settled within 3e-6. The same window drifted by 1.7e-4 in an earlier run with shorter reads, so it is repeatable. Mismatch sample 4 at tt failed the same way after its +5% supply step: the current settled within 30 nA about 120 ns after the step and then moved by up to 40 nA either way without decaying, so its window's halves differed by 3.1e-4 against 2e-5. The 20 ps reference run at tt failed at the same window with halves 5.3e-5 apart. The cause is not found, and no figure comes from those runs.
