@@ -1088,7 +1088,9 @@ note on the core's supply residue), and the FLL term misses the noise figure by
 The table gives the mismatch samples at tt with the same step and read times. They
 were run through ``benches/core.sh`` outside ``signoff sim``, each with the header
 that signoff wrote for its first sample (the kit's mismatch sections) and
-``.option seed`` set to the sample's number.
+``.option seed`` set to the sample's number. Sample 4 failed its settle check after the
++5% supply step (failure note on the core bench's settling), so it printed no figure.
+Every figure of the other four samples meets its row but the supply residue.
 
 .. list-table::
    :header-rows: 1
