@@ -1153,6 +1153,44 @@ Every figure of the other four samples meets its row but the supply residue.
      - 642
      -
 
+Merging each fine bit's switches into one instance, with the capacitors kept in
+instances of 16 cells, was compared on the mismatch samples. So that every other
+device draws the same mismatch, the comparison netlist keeps the split switches'
+instance count: the first instance of each bit carries all of its cells and the
+others sit with every terminal on vss. Sample 1 (100 ps step, same read times) gave
+the figures below, while the 400 MHz code and the supply residue moved by 0.003% and
+0.1%, which shows that the other draws matched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, sample 1
+     - split switches
+     - merged switches
+     - Difference
+     - Tenth of the row's margin
+   * - fine step against its design value (%)
+     - 11.55
+     - 11.85
+     - 0.30
+     - 0.84
+   * - carry 127 to 128 (LSB)
+     - 0.732
+     - 0.817
+     - 0.085
+     - 0.073
+   * - carry 255 to 256 (LSB)
+     - 0.398
+     - 0.580
+     - 0.182
+     - 0.040
+
+Both carries moved by more than a tenth of their margin, so the switches' mismatch
+does reach the settled frequency, most likely through each switch's plate-side
+junction and overlap, which count as part of its cell. The switches therefore stay in
+instances of at most 16 cells.
+
 A reference run at tt with a 20 ps step, a fifth of the runs' step, did not pass its
 own settle check: the window after the +5% supply step had halves 5.3e-5 of the
 frequency apart against 2e-5. Its other windows settled, and the same zero-crossing
