@@ -1,6 +1,8 @@
 swcap_core: the settled frequency falls as the supply rises
 ============================================================
 
+The core bench's first run at the typical corner (100 ps step, commit c85f086, on the bias and comparison before their cascodes and degeneration) read the 800 MHz code (coarse 2, fine 110, trim 0011) at 797.27 MHz, 796.38 MHz after a +5% supply step (225 ppm per 1%) and 799.48 MHz after a -5% step (554 ppm per 1%). Both windows had settled. The frequency falls as the supply rises, with the codes fixed and err_n held at err_p, so the shift comes from the core and its bias, not from fll_amp or the ring. A 20 ps reference run later showed that the 100 ps step moves this figure by up to 75 ppm per 1%, so the core bench now runs at 20 ps.
+
 A development deck outside the project measured the core's supply residue. It holds bias, sc_phase and swcap_core at trim 0011, drives tap8 at 100 MHz from a pulse source through 200 ohm and two inverters sized like tapdiv's output, and holds err_n at err_p through a measuring source, as the swcap_core bench does. The codes land near 800 MHz at each corner (coarse 2 fine 116 at tt, coarse 1 fine 148 at slow, coarse 3 fine 140 at fast). The error current is averaged over blocks of four tap8 periods once settled, before and after a 5% supply step, and a second run at 101 MHz gives its slope, which converts it into a shift of the settled frequency. With the bias on a separate quiet supply, the same step measures the core's own share.
 
 The table gives the residue on the cascoded bias, in ppm of the settled frequency per 1% of supply.
