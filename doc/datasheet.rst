@@ -1390,8 +1390,40 @@ without failing their settle checks, since each code is read at two rates and a 
 waits 80 to 420 ns, and one transient from power-on spends 0.5 to 0.85 us before its
 first window.
 
-The dco, fll_step, model and loop benches cannot fit the sign-off's budget of about
-200 CPU-minutes. Every one of the DCO's 500 or so transistors is evaluated at every
+The DCO's cost is tracked with one deck, ``benches/cost/dco_cost.sp`` (``signoff sim
+sweeps/cost.toml dco_cost --corner tt``). It starts the DCO at coarse 2, fine 216,
+trim 0011 and rsel 3 from a preset of vctl at 0.55 V and the enabled reservoirs at
+0.40 V, runs 0.4 us with a 20 ps step and prints the ngspice process's CPU seconds a
+simulated microsecond. The table gives its runs. Both ran while seven other
+single-threaded simulations shared the machine's eight cores, which slows each of them
+against a quiet machine, and the tap8 rate over the first ten periods differed between
+them, so the two figures are not a clean comparison of the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - DCO (cost deck, tt, schematic)
+     - Commit
+     - CPU s a simulated us
+     - tap8 over periods 2 to 12 (MHz)
+   * - before the quiet core and the cascoded bias
+     - b975009
+     - 1322.5
+     - 76.4
+   * - with the cascoded bias and the degenerated comparison
+     - ff2d494
+     - 1381.2
+     - 158.2
+
+The planned cut, merging each fine bit's switches into one instance (about 100
+transistors of the DCO's 478), was not made, because in a mismatch sample of the core
+bench it moved both carries by more than a tenth of their margins (section 6.4).
+The DCO's cost therefore stands at about 1300 to 1400 CPU-s a simulated us, against
+the aim of 850.
+
+The dco, fll_step, model and loop benches do not fit the sign-off's budget of 60
+CPU-minutes a run (architecture, section 5). Every one of the DCO's 500 or so transistors is evaluated at every
 one of about 50,000 time points a simulated microsecond, so the DCO costs at least
 about 1000 CPU-s a simulated us however it is driven, and the dco bench alone needs
 eight runs (three corners and five samples) of about 9.65 us each, about 1400
