@@ -369,13 +369,18 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - serious
      - Segments from presets, power-on once a corner, fine switches one instance a
        bit with their capacitors in groups of 16, step at a fiftieth of the period
-     - @COST@
+     - partly: the cost deck ``dco_cost`` (sweeps) times the DCO before and after each
+       change; the fine-switch merge was refused by the core bench's mismatch
+       comparison (carries moved beyond a tenth of their margins), and the dco bench
+       from presets is not yet built
    * - 32
      - The FLL term read -87.1 dBc/Hz at 1 MHz at the fast corner, about 14 ps of
        integrated jitter, and the loop model left its lock window
      - serious
      - The core designed to a noise figure from .noise at the settled bias point
-     - @NOISE@
+     - core bench row ``core_fll_noise`` at tt, with m = 1, 2 and 4 printed at every
+       corner; the comparison is degenerated and R_u has its own reservoir (failure
+       note on the FLL's noise)
    * - 33
      - Range, fine step and supply residue were learnt only from DCO runs of hours
      - serious
@@ -389,7 +394,9 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - serious
      - V_R's supply sensitivity and the uncancelled share as design targets, the
        residue bounded at 40 ppm per 1%
-     - @RESIDUE@
+     - bias rows ``bias_vr_supply`` and ``bias_vg_supply`` (V_R and vg now move under
+       0.006% per 1%) and core bench row ``core_supply_residue``, which the core's own
+       charge injection still misses (failure note on the core's supply residue)
    * - 35
      - The loop bench stopped at the model's refused fit before its transistor run
      - serious
@@ -407,7 +414,8 @@ Where the last column says "not yet covered", the rows stand in the pending list
        no listed means reached the first noise figure
      - serious
      - Noise split by device at fast and slow before a means is chosen
-     - @SPLIT@
+     - failure note on the FLL's noise: the split by device at fast and slow (mirror
+       about 67%, bias through vg 27 to 44%) and the mend chosen from it
    * - 38
      - A dco run with ten preset segments still cost 89 to 107 CPU-minutes
      - serious
@@ -432,10 +440,13 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - At -95 dBc/Hz the trim ends differ by only 23 to 30 counts of N_CNT
      - moderate
      - Noise figure -92 dBc/Hz at tt, with the figures at m = 1 and 4 printed
-     - @TRIM@
+     - core bench figures ``fll_noise_m1_dbc_hz`` and ``fll_noise_m4_dbc_hz`` at every
+       corner (about 6.5 to 7 dB apart on the noise deck's runs); the trim's N_CNT
+       span in a fitted jitter run is not yet checked
    * - 42
      - The slow corner's DCO moved 0.67% for a +5% supply step
      - serious
      - Residue row on the core bench at every corner, the dco bench's step inside
        1.14 to 1.26 V
-     - @SLOW@
+     - partly: core bench row ``core_supply_residue`` at the slow corner (up step); the
+       dco bench's step from presets is not yet built
