@@ -34,5 +34,5 @@ Further runs at tt stepped one part of the core's supply at a time, with the res
 
 The proposed mend is a dummy NMOS on the bus of each unit, with source and drain on the bus and its gate on p2b, the NAND output that rises as p2u falls, so that it takes back from the bus the charge that xempty leaves there. By the tt figure it is about 4/0.13 um, a quarter of xempty, and its width must be set on the core bench at all three corners, because the share of the channel charge that reaches the bus depends on the edge and the overdrive. It adds about 8 fF to C_fix. It is not applied, because swcap_core is being changed in another design step.
 
-The dummy was then tried on the quiet core (commit afc9880 of a development branch, not merged, width 4 um, its gate driven by an inverter from p2u so that its channel forms only after xempty has opened). Its core bench runs at tt and fast (20 ps step) voided on the bench's settle check like the runs without it (failure note on the core bench's settling), so no figure passed a row. Read from the same waveforms without the settle check, the residue was -231 ppm per 1% (+5%) and -393 (-5%) at tt and -431 (-5%) at fast, against -294, -458 and -309 without the dummy in the sign-off run of commit 8a0ea35 read the same way. The dummy took about 60 ppm per 1% off at tt and added about 120 at the fast corner, so it is not a mend and was not kept. Two attempts are now recorded on this row: the cascoded bias, which removed V_R's share, and this dummy.
+The dummy was then tried on the quiet core (a development copy of the core, width 4 um, its gate driven by an inverter from p2u so that its channel forms only after xempty has opened). Its core bench runs at tt and fast (20 ps step) voided on the bench's settle check like the runs without it (failure note on the core bench's settling), so no figure passed a row. Read from the same waveforms without the settle check, the residue was -231 ppm per 1% (+5%) and -393 (-5%) at tt and -431 (-5%) at fast, against -294, -458 and -309 without the dummy in the sign-off run of commit 8a0ea35 read the same way. The dummy took about 60 ppm per 1% off at tt and added about 120 at the fast corner, so it is not a mend and was not kept. Two attempts are now recorded on this row: the cascoded bias, which removed V_R's share, and this dummy.
 
