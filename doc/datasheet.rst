@@ -1065,6 +1065,61 @@ L = 10 log10(f^2 S_i/(2 I^2 offset^2)). The runs at m = 1 and 4 reuse the bank
 resistance of the m = 2 transient, since each unit draws the same current at a given
 code.
 
+On the present core (the degenerated comparison with C_R and the cascoded bias) the
+sign-off run of commit 8a0ea35 on a clean clone (20 ps step, schematic) printed no core
+figure. Every run that finished failed its settle check on the first read after a
+code change or after power-on: at tt on fine 128 (window halves 9.7e-5 of the
+frequency against 6e-5), in samples 1 to 5 on plus16 or fine 128 (9.2e-5 to 1.1e-4)
+and at the fast corner on the 800 MHz code (3.3e-4 against 2e-5). The quiet core's
+C_R slows the error current after a code change past the bench's read times (failure
+note on the core bench's settling), so every core row stands in the pending list. The
+table gives that run's waveforms read by the bench's rule without its settle check.
+These readings are not figures of the bench and pass no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Unsettled reading (sign-off run of 8a0ea35)
+     - tt
+     - fast
+     - Row
+   * - code of the 800 MHz band (coarse, fine)
+     - 2, 110
+     - 3, 133
+     -
+   * - 800 MHz code (MHz)
+     - 797.7
+     - 795.3
+     - 760 to 840
+   * - 400 MHz code (MHz)
+     - 395.8
+     - 394.7
+     - 380 to 420
+   * - fine step against c_f/C_sub (%)
+     - 1.1
+     - 4.9
+     - at most 20
+   * - carry 127 to 128, 255 to 256 (LSB)
+     - 1.10, 0.93
+     - 0.69, 0.70
+     - 0 to 2
+   * - supply residue, +5% and -5% (ppm per 1%)
+     - -294, -458
+     - -309 (-5%)
+     - at most 40
+   * - CPU s of the transient
+     - 2125
+     - 1802
+     -
+
+The fine step is read against c_f/C_sub at the code in use, because the core settles
+on 8/(R0 C_sub) and not on the law with the reservoir term (failure note on the fine
+step's design value). The bench also prints the error against the architecture's
+expression (c_f/C_sub)(1 - 8/(f R0 C_S)) under its own row of 20%.
+
+The tables below come from the core before the quiet core and the cascoded bias.
+
 The table gives the bench's figures from ``signoff sim`` of commit c85f086
 (schematic) at each corner, run with a 100 ps maximum step and the read times of
 that commit (200 ns after a supply step at tt and fast, 230 ns after a code change at
@@ -1443,29 +1498,24 @@ built yet, stands in the sign-off's pending list (``signoff/pending``), which
 continuous integration prints on every run. The list gives each reason. The main
 items are these:
 
-- The dco, fll_step, model and loop benches cost far more than the sign-off's budget,
-  so they run as sweeps, and the range, overlap, fine step, supply step, lock,
-  transistor-cycle, model-agreement, power and model rows are open. The dco bench has
-  run at tt and fast only, with the fine step over its row at fast, the FLL's supply
-  residue fifteen times its row at fast and two unsettled windows at tt. No mismatch
-  sample and no slow-corner dco run exist, and the loop bench has not run on the
-  present circuits.
-- The FLL's fast path has too little damping. Its step overshoots and dips within
-  50 ns at tt, overshoots by 18 and 36% at m = 3 and 4 on the fast corner, and crosses
-  over above the plan's 5 MHz there. The model's fit refuses that step, so no model
-  row comes from a fit.
-- The swcap_core bench's least saturation margin at the slow corner is -55 mV against
-  25 mV. It fell from 42 mV when capacitors on the regulator gates were added to stop
-  the FLL's ring at the slow corner, which the loop needs more.
-- The core's own supply residue is -101 to -414 ppm per 1% of supply over the corners
-  on a development deck, against the supply row's 40. At tt most of it comes from the
-  charge that the emptying switch leaves on the bus as it turns off (failure note on
-  the core's supply residue), and its mend is not applied yet.
-- The core bench's supply residue is 554 ppm per 1% of supply at tt against 40, its
-  FLL term is -85.5 dBc/Hz against -92, and its slow and fast runs failed their settle
-  checks, so no figure comes from those corners yet. The bench costs several times its
-  budget of 5 CPU-minutes a run.
-- The logic bench's temperature ramp with c_f 20% low loses lock after its band hop.
+- The dco, fll_step, model and loop benches cost more than the sign-off's 60
+  CPU-minutes a run, so they run as sweeps, and the range, overlap, supply step, lock,
+  transistor-cycle, model-agreement, power and model rows are open. None has run on
+  the present core and bias.
+- The core bench runs in the sign-off at every corner and sample, but on the present
+  core it voids on its settle check, because the quiet core's C_R slows the error
+  current after a code change past its read times. Its rows, with the locked fine-step
+  rows, stand in the pending list with unsettled readings. A run costs about 36
+  CPU-minutes at tt with the 20 ps step, against the architecture's 5.
+- The core's own supply residue is about -300 to -460 ppm per 1% of supply against
+  the row's 40 (unsettled readings of the sign-off run). At tt most of it is the
+  charge that the emptying switch leaves on the bus. Two attempts are recorded: the
+  cascoded bias and a charge-injection dummy (failure note on the core's supply
+  residue).
+- The DCO's cost is about 1300 to 1400 CPU-s a simulated us against the aim of 850,
+  because the fine-switch merge moved the carries in a mismatch sample.
+- Three logic bench cases fail on the design parameter files that carry the quiet
+  core's noise, because the proportional step must rise with it (design review,
+  finding 36).
 - The layout of the core, the logic's flow, the planted faults and the crossings are
   not built.
-
