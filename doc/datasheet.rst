@@ -311,10 +311,8 @@ split by device and the first core's figures are in the failure note on the FLL'
      - -96.2
      - -96.3
 
-The table gives the block benches' figures from ``signoff sim`` on the present core and
-amplifier (schematic). The fll_amp rows were run on the cascoded bias, whose ib_amp is
-about 10% lower than before. The swcap_core row was rerun on it at the slow corner
-only, where it reads 78.7 mV.
+The table gives the block benches' figures on the present core, amplifier and
+cascoded bias, from the sign-off run of commit 8a0ea35 on a clean clone (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -326,24 +324,24 @@ only, where it reads 78.7 mV.
      - fast
      - Row
    * - swcap_core least saturation margin at m = 2 (mV)
-     - 196.8
-     - 42.0
-     - 90.1
+     - 211.7
+     - 37.9
+     - 87.9
      - at least 25
    * - fll_amp open-loop gain at the mirror voltage (dB)
-     - 51.0
+     - 51.1
      - 54.6
-     - 57.2
+     - 42.5
      - at least 40
    * - fll_amp unity-gain frequency, 80 pF load (MHz)
-     - 11.9
-     - 11.6
-     - 14.1
+     - 11.0
+     - 11.5
+     - 13.5
      - at least 8
    * - fll_amp phase margin, 80 pF load (deg)
      - 81
      - 96
-     - 73
+     - 70
      - at least 45
 
 The idle reservoirs sit 25 to 195 mV above V_R, and enabling a unit kicks vctl by up

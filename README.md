@@ -22,7 +22,10 @@ Every block is redesigned from the first closed loop for supply pushing, start-u
 trim-normalised FLL gain and mismatch, and the logic now calibrates the loop from
 power-on: band search, hop learning, acquisition, lock detection, noise trim, band
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
-block bench meets its rows at the typical, slow and fast corners. The transistor DCO costs about 18
+block bench meets its rows at the typical, slow and fast corners. The core bench
+(sc_phase, swcap_core and bias with tap8 from a clock source) runs in the sign-off at
+every corner and mismatch sample, but on the present core its runs fail their settle
+check, so its rows stand in `signoff/pending`. The transistor DCO costs about 22
 CPU-minutes a simulated microsecond at the typical corner, so the benches that
 simulate it (dco, fll_step, model, loop) run outside continuous integration as
 `make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
@@ -38,12 +41,14 @@ with its corner and run.
 | V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
 | DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic, circuits of c59a7ac) |
 | highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic, circuits of c59a7ac) |
-| fine step error | 11.5% (tt), 26.1% (fast) | at most 20% | dco bench sweep run (schematic, circuits of c59a7ac) |
+| fine step error against c_f/C_sub | 0.6% (tt), 1.4% (slow), 2.5% (fast) | at most 20% | development deck dev/core_fine.sp on the core before the quiet comparison (schematic, commits bfead47 and c97a589); the core bench voids on the present core |
+| FLL term at 1 MHz, 800 MHz, m = 2 | -92.4 dBc/Hz (tt) | at most -92 dBc/Hz | noise deck benches/swcap_noise.sp (schematic, commit aa883ef); the core bench's own noise run has not run |
+| core supply residue | -294 and -458 ppm per 1% (tt, +5% and -5%) | at most 40 ppm per 1% | core bench waveforms of the sign-off run of 8a0ea35 read without the settle check (schematic), not a bench figure |
 | settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic, circuits of c59a7ac) |
 | cold start to clk_out, worst of N and corners | 53.1 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 0.80 to 1.16 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 7.6 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
-| failed cases of the logic bench | 2 of 18 | 0 | logic bench (model with the logic) |
+| failed cases of the logic bench | 3 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
 The DCO figures come from circuits that predate the FLL's mend (datasheet, section
