@@ -1408,8 +1408,8 @@ The table gives the cost of each bench.
    * - block benches and logic bench
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
-   * - core (3.8 us at tt, 7.2 us at slow, 3.4 us at fast)
-     - 12 min at tt and 26 min at slow with a 100 ps step, 27 min at tt with 20 ps
+   * - core (about 4 us at tt and fast, 7.5 us at slow, 20 ps step)
+     - 35 to 36 min at tt and in each sample, 30 min at fast, @SLOWCPU@ at slow (sign-off run of 8a0ea35, transient only, every run void)
      - in the sign-off, eight runs
    * - dco (9.65 us)
      - about 170 min
