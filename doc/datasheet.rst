@@ -1064,14 +1064,19 @@ resistance of the m = 2 transient, since each unit draws the same current at a g
 code.
 
 On the present core (the degenerated comparison with C_R and the cascoded bias) the
-sign-off run of commit 8a0ea35 on a clean clone (20 ps step, schematic) printed no core
-figure. Every run that finished failed its settle check on the first read after a
-code change or after power-on: at tt on fine 128 (window halves 9.7e-5 of the
+sign-off run of commit 8a0ea35 on a clean clone (20 ps step, schematic) printed core
+figures at the slow corner alone. Every other run failed its settle check on the first
+read after a code change or after power-on: at tt on fine 128 (window halves 9.7e-5 of the
 frequency against 6e-5), in samples 1 to 5 on plus16 or fine 128 (9.2e-5 to 1.1e-4)
-and at the fast corner on the 800 MHz code (3.3e-4 against 2e-5). The quiet core's
+and at the fast corner on the 800 MHz code (3.3e-4 against 2e-5). Only the slow
+corner's run, whose reads wait 320 ns, settled: 810.2 MHz for the 800 MHz code (coarse
+1, fine 143) and 401.6 MHz for the 400 MHz code, a fine step of 9.69e-4, 1.8% from
+c_f/C_sub and 11.5% from the plan's expression, carries of 1.00 and 0.85 LSB, and a
+supply residue of 1345 ppm per 1% for the +5% step. The quiet core's
 C_R slows the error current after a code change past the bench's read times (failure
 note on the core bench's settling), so every core row stands in the pending list. The
-table gives that run's waveforms read by the bench's rule without its settle check.
+table gives the tt and fast runs' waveforms read by the bench's rule without its settle
+check.
 These readings are not figures of the bench and pass no row.
 
 .. list-table::
@@ -1409,7 +1414,7 @@ The table gives the cost of each bench.
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
    * - core (about 4 us at tt and fast, 7.5 us at slow, 20 ps step)
-     - 35 to 36 min at tt and in each sample, 30 min at fast, @SLOWCPU@ at slow (sign-off run of 8a0ea35, transient only, every run void)
+     - 35 to 36 min at tt and in each sample, 30 min at fast, 75 min at slow (sign-off run of 8a0ea35, transient only; every run but the slow corner's void)
      - in the sign-off, eight runs
    * - dco (9.65 us)
      - about 170 min
