@@ -1072,7 +1072,9 @@ and at the fast corner on the 800 MHz code (3.3e-4 against 2e-5). Only the slow
 corner's run, whose reads wait 320 ns, settled: 810.2 MHz for the 800 MHz code (coarse
 1, fine 143) and 401.6 MHz for the 400 MHz code, a fine step of 9.69e-4, 1.8% from
 c_f/C_sub and 11.5% from the plan's expression, carries of 1.00 and 0.85 LSB, and a
-supply residue of 1345 ppm per 1% for the +5% step. The quiet core's
+supply residue of 1345 ppm per 1% for the +5% step. Its noise run read the FLL term
+at -89.1, -92.9 and -96.3 dBc/Hz at m = 1, 2 and 4, within 0.1 dB of the noise deck
+of section 3.3. The quiet core's
 C_R slows the error current after a code change past the bench's read times (failure
 note on the core bench's settling), so every core row stands in the pending list. The
 table gives the tt and fast runs' waveforms read by the bench's rule without its settle
