@@ -41,8 +41,8 @@ with its corner and run.
 | V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
 | DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic, circuits of c59a7ac) |
 | highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic, circuits of c59a7ac) |
-| fine step error against c_f/C_sub | 0.6% (tt), 1.4% (slow), 2.5% (fast) | at most 20% | development deck dev/core_fine.sp on the core before the quiet comparison (schematic, commits bfead47 and c97a589); the core bench voids on the present core |
-| FLL term at 1 MHz, 800 MHz, m = 2 | -92.4 dBc/Hz (tt) | at most -92 dBc/Hz | noise deck benches/swcap_noise.sp (schematic, commit aa883ef); the core bench's own noise run has not run |
+| fine step error against c_f/C_sub | 1.8% (slow) | at most 20% | core bench, sign-off run of 8a0ea35 (schematic); its tt and fast runs void on their settle check. On the core before the quiet comparison the development deck dev/core_fine.sp read 0.6%, 1.4% and 2.5% (tt, slow, fast) |
+| FLL term at 1 MHz, 800 MHz, m = 2 | -92.4 dBc/Hz (tt), -92.9 dBc/Hz (slow) | at most -92 dBc/Hz at tt | tt: noise deck benches/swcap_noise.sp (schematic, commit aa883ef); slow: core bench, sign-off run of 8a0ea35 (schematic) |
 | core supply residue | -294 and -458 ppm per 1% (tt, +5% and -5%) | at most 40 ppm per 1% | core bench waveforms of the sign-off run of 8a0ea35 read without the settle check (schematic), not a bench figure |
 | settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic, circuits of c59a7ac) |
 | cold start to clk_out, worst of N and corners | 53.1 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
