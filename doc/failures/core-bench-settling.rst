@@ -8,3 +8,5 @@ The slow corner's first run with these read times (commit c85f086, 7.2 us, 1566 
 At the fast corner (commit c85f086, 100 ps step) the window of fine 128 on the low-rate side failed its settle check: its halves differed by 2.3e-4 of the frequency against 6e-5. The error current had settled within 6 nA four periods after the code change and then moved by about 30 nA either way with a period of about six tap8 periods, without decaying, while every other window of the run settled within 3e-6. The same window drifted by 1.7e-4 in an earlier run with shorter reads, so it is repeatable. Mismatch sample 4 at tt failed the same way after its +5% supply step: the current settled within 30 nA about 120 ns after the step and then moved by up to 40 nA either way without decaying, so its window's halves differed by 3.1e-4 against 2e-5. The 20 ps reference run at tt failed at the same window with halves 5.3e-5 apart. The cause is not found, and no figure comes from those runs.
 
 On the quiet core the bench voids at every corner and sample that has finished. The sign-off run of commit 8a0ea35 (20 ps step, schematic) failed its settle check at tt on the low-rate read of fine 128 (halves 9.7e-5 of the frequency against 6e-5), in mismatch samples 1 to 5 on plus16 or fine 128 (9.2e-5 to 1.1e-4), and at the fast corner on the 800 MHz code's first read after power-on (3.3e-4 against 2e-5). In every case the failing window is the first read after a code change or after power-on, and the second read of the same code settled to a few 1e-5. The quiet core added a 20 pF capacitor C_R on R_u's node in each unit, which with R_u's 4.27 kohm is a time constant of about 85 ns in M2's branch, so the error current now settles for several hundred nanoseconds after a code moves the regulators' gate, where the bench's reads at tt and fast wait 80 ns. The read times must be measured again on the quiet core. A run at tt and fast with reads of 250 ns after a code change, 300 ns after a change of side and 400 ns after a supply step was started to measure them (section 6.4 of the datasheet gives its outcome where it finished).
+
+That run at the fast corner (3314 CPU-s of transient) failed again on the 800 MHz code's first read, now 700 ns after power-on, with halves 1.8e-4 of the frequency apart against 2e-5, half the 3.3e-4 of the sign-off run. The fast corner's power-on therefore needs more than 700 ns on the quiet core. The run at tt had not finished when this note was written.
