@@ -392,26 +392,12 @@ std::string pwl_sources(const Plan& plan, double vdd)
 
 namespace {
 
-// Mean by the trapezoid rule on the simulator's own points, cut at the ends
 double mean_between(const Trace& trace, double from, double to)
 {
     const std::vector<double>& t = trace.time;
-    const std::vector<double>& v = trace.value;
     if (t.empty() || from < t.front() || to > t.back() || !(from < to))
         throw Error("averaging window lies outside the record");
-
-    double area = 0.0;
-    for (std::size_t k = 1; k < t.size(); ++k) {
-        const double a = std::max(t[k - 1], from);
-        const double b = std::min(t[k], to);
-        if (b <= a)
-            continue;
-        const double span = t[k] - t[k - 1];
-        const double v_a = v[k - 1] + (v[k] - v[k - 1]) * (a - t[k - 1]) / span;
-        const double v_b = v[k - 1] + (v[k] - v[k - 1]) * (b - t[k - 1]) / span;
-        area += 0.5 * (v_a + v_b) * (b - a);
-    }
-    return area / (to - from);
+    return mean_over(trace, from, to);
 }
 
 double interpolate_at(double x, double x0, double y0, double x1, double y1)

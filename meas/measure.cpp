@@ -159,28 +159,34 @@ std::vector<Cycle> reference_cycles(const LockEdges& edges, const Trace& bb, dou
 // Power
 // ------------------------------------------------------------------------
 
-// Trapezoid rule on the simulator's own time grid, cut at the window ends
+double mean_over(const Trace& trace, double from, double to)
+{
+    const std::vector<double>& t = trace.time;
+    const std::vector<double>& v = trace.value;
+
+    double area = 0.0;
+    for (std::size_t k = 1; k < t.size(); ++k) {
+        const double a = std::max(t[k - 1], from);
+        const double b = std::min(t[k], to);
+        if (b <= a)
+            continue;
+        const double v_a = interpolate(t[k - 1], v[k - 1], t[k], v[k], a);
+        const double v_b = interpolate(t[k - 1], v[k - 1], t[k], v[k], b);
+        area += 0.5 * (v_a + v_b) * (b - a);
+    }
+    return area / (to - from);
+}
+
 double mean_power(const Trace& current, double vdd, double from, double to)
 {
     const std::vector<double>& t = current.time;
-    const std::vector<double>& i = current.value;
     if (!(from < to))
         throw Error("power window is empty (--from must be before --to)");
     if (t.empty() || from < t.front() || to > t.back())
         throw Error("power window " + seconds(from) + " to " + seconds(to)
                     + " lies outside the record");
 
-    double charge = 0.0;
-    for (std::size_t k = 1; k < t.size(); ++k) {
-        const double a = std::max(t[k - 1], from);
-        const double b = std::min(t[k], to);
-        if (b <= a)
-            continue;
-        const double i_a = interpolate(t[k - 1], i[k - 1], t[k], i[k], a);
-        const double i_b = interpolate(t[k - 1], i[k - 1], t[k], i[k], b);
-        charge += 0.5 * (i_a + i_b) * (b - a);
-    }
-    return -vdd * charge / (to - from);
+    return -vdd * mean_over(current, from, to);
 }
 
 }  // namespace meas

@@ -46,6 +46,10 @@ struct Cycle {
 
 std::vector<Cycle> reference_cycles(const LockEdges& edges, const Trace& bb, double threshold);
 
+// Mean by the trapezoid rule on the simulator's own points, cut at the
+// window ends; the window must lie inside the record
+double mean_over(const Trace& trace, double from, double to);
+
 // Power
 double mean_power(const Trace& current, double vdd, double from, double to);
 
