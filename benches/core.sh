@@ -21,14 +21,18 @@ done
 # ------------------------------------------------------------------------
 # Settling times in ns were measured on this bench's windows: power-on,
 # a code change on one side of its zero, a change of side, a supply step.
-# The core rings at about 9 MHz at the slow corner, so its reads are held
-# about three times longer. A run with a 100 ps step moved the supply
-# residue by up to 75 ppm per 1% against a 20 ps reference, so the bench
-# keeps 20 ps. CORE_STEP sets another step for such comparisons.
-step=${CORE_STEP:-20p}
+# The mirror's gate node settles with about 22 ns at tt, and a supply step
+# leaves a tail of about 40 ns. The slow corner rings at about 9 MHz.
+# ngspice limits its local error to reltol 1e-4 with at most 200 ps a step.
+# Against a 10 ps reference at tt this read the 800 MHz code within 5e-6
+# and the supply residue within 2 ppm per 1%, as a fixed 20 ps step did,
+# at about two thirds of its CPU time. A fixed 40 ps step moved the residue
+# by 31 ppm per 1%. CORE_STEP and CORE_RELTOL set others for comparisons.
+step=${CORE_STEP:-200p}
+reltol=${CORE_RELTOL:-1e-4}
 case $corner in
-    slow) first_ns=850 code_ns=320 rate_ns=320 supply_ns=420 ;;
-    *)    first_ns=500 code_ns=80  rate_ns=140 supply_ns=300 ;;
+    slow) first_ns=750 code_ns=200 rate_ns=260 supply_ns=420 ;;
+    *)    first_ns=650 code_ns=140 rate_ns=180 supply_ns=400 ;;
 esac
 
 # The supply steps stay inside 1.14 to 1.26 V.
@@ -105,7 +109,7 @@ r_half=$(value r_half replica.log)
 # Transient and settled figures
 # ------------------------------------------------------------------------
 stop=$(value core_stop_s plan.figures)
-deck transient SOURCES="<sources.inc" STEP="$step" STOP="$stop"
+deck transient SOURCES="<sources.inc" STEP="$step" RELTOL="$reltol" STOP="$stop"
 spice transient
 "$meas" core wave.txt --schedule schedule.txt --vdd "$vdd" --r-unit "$r_unit" --c-scale "$c_scale" \
     --replica "24.45:$r_unit,12.225:$r_half" > core.figures || fail "the core did not settle (see above)"

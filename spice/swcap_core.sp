@@ -57,6 +57,14 @@ xcgr gr  vss cap_cmim w=29u l=29u                       $ 1.25 pF
 xkp  vk  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkn  vk  vg  s   vss sg13_lv_nmos w=2u l=0.5u            $ 1/100 of M1
 
+* R_u's node keeper, idle units only
+* With R_u open, an idle M2 at zero V_GS leaked microamperes into err_n at
+* the fast corner while its floating C_R charged, which drifted the error
+* current for microseconds after power-on. Held near V_R, M2 sits at
+* -V_R and C_R is charged when the unit is enabled.
+xkrp vkr en  vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkrn vkr vg  r   vss sg13_lv_nmos w=1.5u l=0.5u          $ 1/100 of M2
+
 * R_u, opened at its ground end in an idle unit
 xru  r  rb vss rppd w=2u l=32.75u                     $ R_u 4.27 kohm = R0/0.75, p+ poly for its small spread
 xrsw rb en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 5 ohm
@@ -114,7 +122,7 @@ xp2in p2u p2b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * The bus carries every code switch, so its junctions belong to C_fix.
 xshare s   p1u bus vss sg13_lv_nmos w=24u l=0.13u ng=4   $ 30 ohm, 20 pF settles in phi1 at 400 MHz
 xempty bus p2u vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xcfix  bus vss cap_cmim w=31.6u l=31.6u                     $ C_fix 1.67 pF with bus parasitics
+xcfix  bus vss cap_cmim w=29.2u l=29.2u                     $ C_fix 1.67 pF with bus parasitics
 
 * ------------------------------------------------------------------------
 * Code-switched cells
@@ -123,17 +131,34 @@ xcfix  bus vss cap_cmim w=31.6u l=31.6u                     $ C_fix 1.67 pF with
 * charged from the bus in phi1 and emptied through the bus in phi2. The
 * plate-side junction and overlap of a cell count as part of its value.
 
-* coarse, binary of C_u = 0.60 pF (tau 0.4 ns a cell)
-xk4s bus c4 t4 vss sg13_lv_nmos w=2u l=0.13u m=16
-xk4c t4 vss cap_cmim w=19.9u l=19.9u m=16
-xk3s bus c3 t3 vss sg13_lv_nmos w=2u l=0.13u m=8
-xk3c t3 vss cap_cmim w=19.9u l=19.9u m=8
-xk2s bus c2 t2 vss sg13_lv_nmos w=2u l=0.13u m=4
-xk2c t2 vss cap_cmim w=19.9u l=19.9u m=4
-xk1s bus c1 t1 vss sg13_lv_nmos w=2u l=0.13u m=2
-xk1c t1 vss cap_cmim w=19.9u l=19.9u m=2
-xk0s bus c0 t0 vss sg13_lv_nmos w=2u l=0.13u
-xk0c t0 vss cap_cmim w=19.9u l=19.9u
+* coarse, binary of C_u = 0.60 pF
+* A coarse cell charges from S only while phi1 lasts, about 4.5 ns at 800 MHz.
+* With 2 um switches at the slow corner, whose overdrive at V_S is about
+* 0.15 V, a cell ended phi1 15 mV short of S, and that shortfall moved the
+* settled frequency by -1350 ppm per 1% of supply. At 8 um it moved -410.
+* Their bus junctions are part of C_fix. An off cell's plate is held at
+* ground, because at 125 C a floating plate charged through its off switch
+* for microseconds and drifted the settled frequency after every code change.
+xk4s bus c4 t4 vss sg13_lv_nmos w=8u l=0.13u m=16
+xk4c t4 vss cap_cmim w=19.8u l=19.8u m=16
+xk4i vdd vss c4 c4b swcap_inv
+xk4g t4 c4b vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
+xk3s bus c3 t3 vss sg13_lv_nmos w=8u l=0.13u m=8
+xk3c t3 vss cap_cmim w=19.8u l=19.8u m=8
+xk3i vdd vss c3 c3b swcap_inv
+xk3g t3 c3b vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
+xk2s bus c2 t2 vss sg13_lv_nmos w=8u l=0.13u m=4
+xk2c t2 vss cap_cmim w=19.8u l=19.8u m=4
+xk2i vdd vss c2 c2b swcap_inv
+xk2g t2 c2b vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
+xk1s bus c1 t1 vss sg13_lv_nmos w=8u l=0.13u m=2
+xk1c t1 vss cap_cmim w=19.8u l=19.8u m=2
+xk1i vdd vss c1 c1b swcap_inv
+xk1g t1 c1b vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
+xk0s bus c0 t0 vss sg13_lv_nmos w=8u l=0.13u
+xk0c t0 vss cap_cmim w=19.8u l=19.8u
+xk0i vdd vss c0 c0b swcap_inv
+xk0g t0 c0b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * fine and dsm, binary of c_f = 2.5 fF (least switch, least MIM)
 * Bits above 16 cells are built of separate 16-cell instances, so a

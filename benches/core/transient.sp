@@ -76,7 +76,7 @@ vmeas ehr err_n 0
 
 .control
 set num_threads=1
-option method=trap
+option method=trap reltol=@RELTOL@
 tran @STEP@ @STOP@
 set wr_singlescale
 set wr_vecnames
