@@ -25,7 +25,7 @@ xmnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
 * Trim unit
 * ------------------------------------------------------------------------
 .subckt swcap_unit vdd vss vg phi1 phi2 en err_p err_n
-+ c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 dsm
++ c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b f8 f7 f6 f5 f4 f3 f2 f1 f0 dsm
 
 xinven vdd vss en enb swcap_inv
 
@@ -141,23 +141,18 @@ xcfix  bus vss cap_cmim w=29.2u l=29.2u                     $ C_fix 1.67 pF with
 * for microseconds and drifted the settled frequency after every code change.
 xk4s bus c4 t4 vss sg13_lv_nmos w=8u l=0.13u m=16
 xk4c t4 vss cap_cmim w=19.8u l=19.8u m=16
-xk4i vdd vss c4 c4b swcap_inv
 xk4g t4 c4b vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
 xk3s bus c3 t3 vss sg13_lv_nmos w=8u l=0.13u m=8
 xk3c t3 vss cap_cmim w=19.8u l=19.8u m=8
-xk3i vdd vss c3 c3b swcap_inv
 xk3g t3 c3b vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
 xk2s bus c2 t2 vss sg13_lv_nmos w=8u l=0.13u m=4
 xk2c t2 vss cap_cmim w=19.8u l=19.8u m=4
-xk2i vdd vss c2 c2b swcap_inv
 xk2g t2 c2b vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
 xk1s bus c1 t1 vss sg13_lv_nmos w=8u l=0.13u m=2
 xk1c t1 vss cap_cmim w=19.8u l=19.8u m=2
-xk1i vdd vss c1 c1b swcap_inv
 xk1g t1 c1b vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
 xk0s bus c0 t0 vss sg13_lv_nmos w=8u l=0.13u
 xk0c t0 vss cap_cmim w=19.8u l=19.8u
-xk0i vdd vss c0 c0b swcap_inv
 xk0g t0 c0b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * fine and dsm, binary of c_f = 2.5 fF (least switch, least MIM)
@@ -238,19 +233,28 @@ xjdc   ud vss cap_cmim w=1.14u l=1.18u
 .ends swcap_unit
 
 * ------------------------------------------------------------------------
+* Inverted coarse code, shared by the units
+* ------------------------------------------------------------------------
+xci4 vdd vss coarse4 coarse4b swcap_inv
+xci3 vdd vss coarse3 coarse3b swcap_inv
+xci2 vdd vss coarse2 coarse2b swcap_inv
+xci1 vdd vss coarse1 coarse1b swcap_inv
+xci0 vdd vss coarse0 coarse0b swcap_inv
+
+* ------------------------------------------------------------------------
 * Four trim units
 * ------------------------------------------------------------------------
 xu0 vdd vss vg phi1 phi2 trim0 err_p err_n
-+ coarse4 coarse3 coarse2 coarse1 coarse0
++ coarse4 coarse3 coarse2 coarse1 coarse0 coarse4b coarse3b coarse2b coarse1b coarse0b
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
 xu1 vdd vss vg phi1 phi2 trim1 err_p err_n
-+ coarse4 coarse3 coarse2 coarse1 coarse0
++ coarse4 coarse3 coarse2 coarse1 coarse0 coarse4b coarse3b coarse2b coarse1b coarse0b
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
 xu2 vdd vss vg phi1 phi2 trim2 err_p err_n
-+ coarse4 coarse3 coarse2 coarse1 coarse0
++ coarse4 coarse3 coarse2 coarse1 coarse0 coarse4b coarse3b coarse2b coarse1b coarse0b
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
 xu3 vdd vss vg phi1 phi2 trim3 err_p err_n
-+ coarse4 coarse3 coarse2 coarse1 coarse0
++ coarse4 coarse3 coarse2 coarse1 coarse0 coarse4b coarse3b coarse2b coarse1b coarse0b
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm swcap_unit
 
 .ends swcap_core
