@@ -26,7 +26,7 @@ done
 # ngspice limits its local error to reltol 1e-4 with at most 200 ps a step.
 # Against a 10 ps reference at tt this read the 800 MHz code within 5e-6
 # and the supply residue within 2 ppm per 1%, as a fixed 20 ps step did,
-# at about two thirds of its CPU time. A fixed 40 ps step moved the residue
+# at about three quarters of its CPU time. A fixed 40 ps step moved the residue
 # by 31 ppm per 1%. CORE_STEP and CORE_RELTOL set others for comparisons.
 step=${CORE_STEP:-200p}
 reltol=${CORE_RELTOL:-1e-4}

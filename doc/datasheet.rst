@@ -258,6 +258,11 @@ coarse bits of 0.60 pF and nine fine bits plus the dsm bit of 2.5 fF. Fine bits 
 than 16 cells are built of separate instances of 16 cells, so a mismatch run draws
 each group on its own (design review, finding 19). Code switches are static, and one
 pair of bus switches charges the enabled bank from S in phi1 and empties it in phi2.
+The coarse switches are 8/0.13 um, because with 2 um a coarse cell ended phi1 at the
+slow corner 3.6% short of S, which moved the settled frequency by -1350 ppm per 1% of
+supply. An off coarse cell's plate is held at ground by a 0.5 um NMOS from the inverted
+code bit, since at 125 C a floating plate charged through its off switch for
+microseconds (failure note on the coarse cells' settling).
 
 M1 feeds the mirror's diode (err_p) and M2 its copy (err_n), so a bank that draws too
 much charge lifts err_n and fll_amp pulls vctl down, which slows the ring. fll_amp is a
@@ -271,7 +276,9 @@ its ground end, switches its mirror slice off at the gates and pulls its regulat
 gates to ground, and a keeper of 1/100 of M1, fed from vdd, holds its reservoir near
 V_R, so the bias carries no reservoir (finding 17). An idle M1 left on vg charged its
 reservoir in weak inversion from err_p and drifted the settled frequency by up to 3% a
-microsecond (failure note on idle units). A 1.25 pF capacitor on each unit's regulator
+microsecond (failure note on idle units). A second keeper of 1/100 of M2 holds an idle
+unit's R_u node near V_R, because an idle M2 on a floating C_R leaked microamperes into
+err_n at 125 C (failure note on the idle M2's leak). A 1.25 pF capacitor on each unit's regulator
 gate node keeps the bank's pulses from ringing the bias through vg at the slow corner
 (failure note on the FLL's ring through vg). An 8 pF capacitor from err_p to vdd in each
 unit holds the mirror's diode node through the bank's pulses, which otherwise took the
