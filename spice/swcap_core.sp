@@ -122,7 +122,7 @@ xp2in p2u p2b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * The bus carries every code switch, so its junctions belong to C_fix.
 xshare s   p1u bus vss sg13_lv_nmos w=24u l=0.13u ng=4   $ 30 ohm, 20 pF settles in phi1 at 400 MHz
 xempty bus p2u vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xcfix  bus vss cap_cmim w=29.2u l=29.2u                     $ C_fix 1.67 pF with bus parasitics
+xcfix  bus vss cap_cmim w=29.7u l=29.7u                     $ C_fix 1.67 pF with bus parasitics
 
 * ------------------------------------------------------------------------
 * Code-switched cells
@@ -136,23 +136,25 @@ xcfix  bus vss cap_cmim w=29.2u l=29.2u                     $ C_fix 1.67 pF with
 * With 2 um switches at the slow corner, whose overdrive at V_S is about
 * 0.15 V, a cell ended phi1 15 mV short of S, and that shortfall moved the
 * settled frequency by -1350 ppm per 1% of supply. At 8 um it moved -410.
-* Their bus junctions are part of C_fix. An off cell's plate is held at
+* Their bus junctions are part of C_fix, and each cell is drawn about 20 fF
+* small for its switch's channel and plate-side junction, as the 800 and 400
+* MHz codes read at the three corners. An off cell's plate is held at
 * ground, because at 125 C a floating plate charged through its off switch
 * for microseconds and drifted the settled frequency after every code change.
 xk4s bus c4 t4 vss sg13_lv_nmos w=8u l=0.13u m=16
-xk4c t4 vss cap_cmim w=19.8u l=19.8u m=16
+xk4c t4 vss cap_cmim w=19.45u l=19.45u m=16
 xk4g t4 c4b vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
 xk3s bus c3 t3 vss sg13_lv_nmos w=8u l=0.13u m=8
-xk3c t3 vss cap_cmim w=19.8u l=19.8u m=8
+xk3c t3 vss cap_cmim w=19.45u l=19.45u m=8
 xk3g t3 c3b vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
 xk2s bus c2 t2 vss sg13_lv_nmos w=8u l=0.13u m=4
-xk2c t2 vss cap_cmim w=19.8u l=19.8u m=4
+xk2c t2 vss cap_cmim w=19.45u l=19.45u m=4
 xk2g t2 c2b vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
 xk1s bus c1 t1 vss sg13_lv_nmos w=8u l=0.13u m=2
-xk1c t1 vss cap_cmim w=19.8u l=19.8u m=2
+xk1c t1 vss cap_cmim w=19.45u l=19.45u m=2
 xk1g t1 c1b vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
 xk0s bus c0 t0 vss sg13_lv_nmos w=8u l=0.13u
-xk0c t0 vss cap_cmim w=19.8u l=19.8u
+xk0c t0 vss cap_cmim w=19.45u l=19.45u
 xk0g t0 c0b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * fine and dsm, binary of c_f = 2.5 fF (least switch, least MIM)
