@@ -1032,8 +1032,9 @@ the 800 MHz code and its supply steps (a tenth of the residue row over a 5% step
 within 6e-5 for the other codes (a tenth of one fine LSB, the carry rows' margin), or
 the run fails and prints no figure. Codes on one side of their zero follow each other,
 so a code change moves the mean current and the reservoir far less than a change of
-rate. The table gives the present read times and the settling to 2e-5 measured on the
-bench's own windows.
+rate. The table gives the read times and the settling that a window needed to hold
+its halves to half their allowance, read from every point of the sign-off run of
+commit 8a0ea35 (failure note on the core bench's settling).
 
 .. list-table::
    :header-rows: 1
@@ -1042,23 +1043,23 @@ bench's own windows.
    * - Settling before a window (ns)
      - tt, fast
      - slow
-     - Measured at tt (slow)
+     - Needed at tt (slow)
    * - power-on
-     - 500
-     - 850
-     - 400 (600)
+     - 650
+     - 750
+     - 440 (570)
    * - code change on one side
-     - 80
-     - 320
-     - 50 to 90 (220 to 240)
-   * - change of side (1.5 times for the 400 MHz code)
      - 140
-     - 320
-     - 90 to 120 (230 to 310)
+     - 200
+     - 40 to 100, about 140 for a carry (60 to 170)
+   * - change of side (1.5 times for the 400 MHz code)
+     - 180
+     - 260
+     - 70 to 165 (60 to 210)
    * - supply step
-     - 300
+     - 400
      - 420
-     - 120 to 210 (210 to 420)
+     - 150 to 310 (175 to 330)
 
 The FLL figure takes the settled 800 MHz code's M1 current and reservoir voltage,
 interpolated at the zero, as a bank resistance V_S/I_M1 for each enabled unit. A kit
@@ -1311,61 +1312,50 @@ does reach the settled frequency, most likely through each switch's plate-side
 junction and overlap, which count as part of its cell. The switches therefore stay in
 instances of at most 16 cells.
 
-A reference run at tt with a 20 ps step, a fifth of the runs' step, did not pass its
-own settle check: the window after the +5% supply step had halves 5.3e-5 of the
-frequency apart against 2e-5. Its other windows settled, and the same zero-crossing
-rule applied to its waveform outside the bench gives the comparison below.
+The integration step was chosen on a development deck of the bench's transient that
+reads only the 800 MHz code at its two rates, before and after a +5% supply step, on
+the core of commit 8a0ea35. A fixed 10 ps step is the reference. The table gives its
+readings, which moved little between steps except for the fixed steps of 40 ps and
+more.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 46 18 18 18
 
-   * - Figure at tt
-     - 100 ps
-     - 20 ps
-     - Difference
-     - Tenth of the row's margin
-   * - settled frequency of the 800 MHz code (MHz)
-     - 797.275
-     - 797.394
-     - 0.119
-     - 3.7
-   * - settled frequency of the 400 MHz code (MHz)
-     - 396.328
-     - 396.366
-     - 0.038
-     - 1.6
-   * - fine step against its design value (%)
-     - 13.17
-     - 13.19
-     - 0.02
-     - 0.68
-   * - carry 127 to 128 (LSB)
-     - 0.974
-     - 0.979
-     - 0.005
-     - 0.097
-   * - carry 255 to 256 (LSB)
-     - 0.841
-     - 0.844
-     - 0.004
-     - 0.084
-   * - supply residue, +5% (ppm per 1%)
-     - 225
-     - 300
-     - 75
-     - 4 (a tenth of the row)
-   * - supply residue, -5% (ppm per 1%)
-     - 554
-     - 519
-     - 35
-     - 4 (a tenth of the row)
+   * - Integration (tt)
+     - 800 MHz code (MHz)
+     - residue, +5% (ppm per 1%)
+     - Difference in residue
+   * - fixed 10 ps (reference)
+     - 797.753
+     - -282.4
+     -
+   * - fixed 20 ps
+     - 797.790
+     - -283.5
+     - 1.1
+   * - fixed 40 ps
+     - 797.800
+     - -252.3
+     - 30.1
+   * - fixed 60 ps
+     - 797.716
+     - -224.7
+     - 57.7
+   * - reltol 1e-4, at most 100 ps
+     - 797.756
+     - -284.8
+     - 2.4
+   * - reltol 1e-4, at most 200 ps
+     - 797.756
+     - -283.9
+     - 1.5
 
-The settled frequencies read 100 to 150 ppm higher at 20 ps, which cancels in the
-fine step and the carries but not in the supply residue, whose two readings sit in
-different supply states. The 100 ps step therefore fails the comparison on the
-residue, and the bench keeps a 20 ps step, with the supply steps' reads lengthened to
-300 ns at tt and fast. No run of that configuration has completed yet.
+At the slow corner the same deck read 810.207 MHz and -1345.6 ppm per 1% with a fixed
+20 ps step and 810.219 MHz and -1349.0 with reltol 1e-4 and at most 100 ps. The bench
+runs with reltol 1e-4 and at most 200 ps. On the mended core the same deck at tt cost
+929 CPU-s with a fixed 20 ps step and 680 CPU-s with the bench's setting, both run at
+once on the same load.
 
 7 Simulation cost
 =================
@@ -1461,10 +1451,10 @@ The DCO's cost is tracked with one deck, ``benches/cost/dco_cost.sp`` (``signoff
 sweeps/cost.toml dco_cost --corner tt``). It starts the DCO at coarse 2, fine 216,
 trim 0011 and rsel 3 from a preset of vctl at 0.55 V and the enabled reservoirs at
 0.40 V, runs 0.4 us with a 20 ps step and prints the ngspice process's CPU seconds a
-simulated microsecond. The table gives its runs. Both ran while seven other
+simulated microsecond. The table gives its runs. Each ran while seven other
 single-threaded simulations shared the machine's eight cores, which slows each of them
 against a quiet machine, and the tap8 rate over the first ten periods differed between
-them, so the two figures are not a clean comparison of the circuits.
+the first two, so those two figures are not a clean comparison of the circuits.
 
 .. list-table::
    :header-rows: 1
@@ -1482,12 +1472,18 @@ them, so the two figures are not a clean comparison of the circuits.
      - ff2d494
      - 1381.2
      - 158.2
+   * - with 8 um coarse switches, grounded off cells and the idle R_u keeper
+     - 2f3d9fc
+     - 1441.5
+     - 158.1
 
 The planned cut, merging each fine bit's switches into one instance (about 100
 transistors of the DCO's 478), was not made, because in a mismatch sample of the core
 bench it moved both carries by more than a tenth of their margins (section 6.4).
-The DCO's cost therefore stands at about 1300 to 1400 CPU-s a simulated us, against
-the aim of 850.
+The grounded off cells, their shared inverters and the R_u keepers added 38
+transistors, about 8% of the DCO, and the last run read 4% above the one before it
+under the same kind of load. The DCO's cost therefore stands at about 1300 to 1450
+CPU-s a simulated us, against the aim of 850.
 
 The dco, fll_step, model and loop benches do not fit the sign-off's budget of 60
 CPU-minutes a run (architecture, section 5). Every one of the DCO's 500 or so transistors is evaluated at every
