@@ -16,6 +16,8 @@
 #include <sstream>
 
 using harness::contains;
+using harness::Result;
+using harness::run;
 using signals::case_file;
 using signals::scratch;
 
@@ -23,20 +25,6 @@ namespace {
 
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
-
-struct Result {
-    int         status;
-    std::string out;
-    std::string err;
-};
-
-Result run(const std::vector<std::string>& args)
-{
-    std::ostringstream out;
-    std::ostringstream err;
-    const int status = meas::run(args, out, err);
-    return Result{status, out.str(), err.str()};
-}
 
 // Every line of out must read "name = number".
 std::map<std::string, double> figures_of(const std::string& out)

@@ -12,6 +12,8 @@
 #include <sstream>
 
 using harness::contains;
+using harness::Result;
+using harness::run;
 using signals::Signal;
 
 namespace {
@@ -87,20 +89,6 @@ meas::Window window_at(double rate_hz, double drift_a = 0.0)
     names.error = "i(vmeas)";
     const meas::Segment segment = segment_at(rate_hz);
     return meas::read_window(segment_wave(segment, error_at(rate_hz), drift_a), names, segment, 0.6, 4);
-}
-
-struct Result {
-    int         status;
-    std::string out;
-    std::string err;
-};
-
-Result run(const std::vector<std::string>& args)
-{
-    std::ostringstream out;
-    std::ostringstream err;
-    const int status = meas::run(args, out, err);
-    return Result{status, out.str(), err.str()};
 }
 
 }  // namespace
