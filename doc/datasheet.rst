@@ -1071,72 +1071,10 @@ L = 10 log10(f^2 S_i/(2 I^2 offset^2)). The runs at m = 1 and 4 reuse the bank
 resistance of the m = 2 transient, since each unit draws the same current at a given
 code.
 
-On the present core (the degenerated comparison with C_R and the cascoded bias) the
-sign-off run of commit 8a0ea35 on a clean clone (20 ps step, schematic) printed core
-figures at the slow corner alone. Every other run failed its settle check on the first
-read after a code change or after power-on: at tt on fine 128 (window halves 9.7e-5 of the
-frequency against 6e-5), in samples 1 to 5 on plus16 or fine 128 (9.2e-5 to 1.1e-4)
-and at the fast corner on the 800 MHz code (3.3e-4 against 2e-5). Only the slow
-corner's run, whose reads wait 320 ns, settled: 810.2 MHz for the 800 MHz code (coarse
-1, fine 143) and 401.6 MHz for the 400 MHz code, a fine step of 9.69e-4, 1.8% from
-c_f/C_sub and 11.5% from the plan's expression, carries of 1.00 and 0.85 LSB, and a
-supply residue of 1345 ppm per 1% for the +5% step. Its noise run read the FLL term
-at -89.1, -92.9 and -96.3 dBc/Hz at m = 1, 2 and 4, within 0.1 dB of the noise deck
-of section 3.3. The quiet core's
-C_R slows the error current after a code change past the bench's read times (failure
-note on the core bench's settling), so every core row stands in the pending list. The
-table gives the tt and fast runs' waveforms read by the bench's rule without its settle
-check.
-These readings are not figures of the bench and pass no row.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - Unsettled reading (sign-off run of 8a0ea35)
-     - tt
-     - fast
-     - Row
-   * - code of the 800 MHz band (coarse, fine)
-     - 2, 110
-     - 3, 133
-     -
-   * - 800 MHz code (MHz)
-     - 797.7
-     - 795.3
-     - 760 to 840
-   * - 400 MHz code (MHz)
-     - 395.8
-     - 394.7
-     - 380 to 420
-   * - fine step against c_f/C_sub (%)
-     - 1.1
-     - 4.9
-     - at most 20
-   * - carry 127 to 128, 255 to 256 (LSB)
-     - 1.10, 0.93
-     - 0.69, 0.70
-     - 0 to 2
-   * - supply residue, +5% and -5% (ppm per 1%)
-     - -294, -458
-     - -309 (-5%)
-     - at most 40
-   * - CPU s of the transient
-     - 2125
-     - 1802
-     -
-
-The fine step is read against c_f/C_sub at the code in use, because the core settles
-on 8/(R0 C_sub) and not on the law with the reservoir term (failure note on the fine
-step's design value). The bench also prints the error against the architecture's
-expression (c_f/C_sub)(1 - 8/(f R0 C_S)) under its own row of 20%.
-
-The tables below come from the core before the quiet core and the cascoded bias.
-
-The table gives the bench's figures from ``signoff sim`` of commit c85f086
-(schematic) at each corner, run with a 100 ps maximum step and the read times of
-that commit (200 ns after a supply step at tt and fast, 230 ns after a code change at
-slow).
+The table gives the bench's figures on the present core (commit 6ee431a, ``signoff
+sim`` one corner at a time while eight runs shared the machine, schematic). Every
+window of every run settled. The bench prints the residue's magnitude, and at every
+corner the settled frequency falls as the supply rises.
 
 .. list-table::
    :header-rows: 1
@@ -1152,66 +1090,54 @@ slow).
      - 1, 143
      - 3, 133
      -
+   * - code of the 400 MHz band (coarse, fine)
+     - 7, 168
+     - 5, 234
+     - 9, 213
+     -
    * - settled frequency of the 800 MHz code (MHz)
-     - 797.27
-     - void
-     - void
+     - 801.56
+     - 811.87
+     - 788.03
      - 760 to 840
    * - settled frequency of the 400 MHz code (MHz)
-     - 396.33
-     - void
-     - void
+     - 400.42
+     - 405.26
+     - 395.45
      - 380 to 420
-   * - fine step against its design value (%)
-     - 13.2
-     - void
-     - void
+   * - fine step against c_f/C_sub (%)
+     - 1.70
+     - 0.37
+     - 2.84
      - at most 20
-   * - fine step beta and its design value
-     - 8.05e-4, 7.11e-4
-     - void
-     - void
-     -
-   * - carry 127 to 128 (LSB)
-     - 0.97
-     - void
-     - void
+   * - fine step against the plan's expression (%)
+     - 13.58
+     - 9.85
+     - 18.02
+     - at most 20
+   * - carry 127 to 128, 255 to 256 (LSB)
+     - 0.97, 0.84
+     - 1.01, 0.87
+     - 1.00, 0.72
      - 0 to 2
-   * - carry 255 to 256 (LSB)
-     - 0.84
-     - void
-     - void
-     - 0 to 2
-   * - supply residue, +5% and -5% (ppm per 1%)
-     - 225, 554
-     - void
-     - void
+   * - supply residue (ppm per 1%)
+     - 147 (+5%), 223 (-5%)
+     - 390 (+5%)
+     - 186 (-5%)
      - at most 40
    * - FLL term at 1 MHz, m = 1, 2 and 4 (dBc/Hz)
-     - -83.4, -85.5, -87.1
-     - void
-     - void
+     - -88.8, -92.2, -95.4
+     - -89.1, -92.9, -96.3
+     - -89.2, -92.6, -95.8
      - at most -92 at m = 2, tt
-   * - CPU s (transient, .noise)
-     - 629, 100
-     - 1566, none
-     - 662, none
+   * - CPU s of the transient
+     - 2235
+     - 2712
+     - 1934
      -
 
-At the slow and fast corners the run failed its settle check, so it printed no
-figure. At the slow corner the first code after power-on had not settled after
-230 ns, and at the fast corner the window of fine 128 on the low-rate side moved by
-2.3e-4 of the frequency between its halves without decaying (failure note on the core
-bench's settling). The residue misses its row by more than ten times at tt (failure
-note on the core's supply residue), and the FLL term misses the noise figure by
-6.5 dB (failure note on the FLL's noise).
-
-The table gives the mismatch samples at tt with the same step and read times. They
-were run through ``benches/core.sh`` outside ``signoff sim``, each with the header
-that signoff wrote for its first sample (the kit's mismatch sections) and
-``.option seed`` set to the sample's number. Sample 4 failed its settle check after the
-+5% supply step (failure note on the core bench's settling), so it printed no figure.
-Every figure of the other four samples meets its row but the supply residue.
+The table gives the five mismatch samples at tt from the same commit and the same
+kind of run.
 
 .. list-table::
    :header-rows: 1
@@ -1225,61 +1151,80 @@ Every figure of the other four samples meets its row but the supply residue.
      - sample 5
      - Row
    * - settled frequency of the 800 MHz code (MHz)
-     - 798.11
-     - 803.12
-     - 795.64
-     - void
-     - 802.53
-     - 760 to 840 (corners)
-   * - fine step against its design value (%)
-     - 11.6
-     - 13.5
-     - 12.9
-     - void
-     - 13.1
+     - 799.87
+     - 795.61
+     - 799.81
+     - 805.14
+     - 800.11
+     -
+   * - fine step against c_f/C_sub (%)
+     - 1.73
+     - 1.80
+     - 1.92
+     - 2.00
+     - 1.17
+     - at most 20
+   * - fine step against the plan's expression (%)
+     - 13.67
+     - 13.79
+     - 13.87
+     - 13.81
+     - 13.02
      - at most 20
    * - carry 127 to 128 (LSB)
-     - 0.73
-     - 0.66
-     - 0.48
-     - void
-     - 1.48
+     - 0.83
+     - 0.99
+     - 0.68
+     - 0.75
+     - 1.82
      - 0 to 2
    * - carry 255 to 256 (LSB)
-     - 0.40
-     - 0.76
-     - 0.82
-     - void
-     - 1.29
+     - 1.95
+     - 1.16
+     - 0.68
+     - 0.81
+     - 1.17
      - 0 to 2
-   * - supply residue (ppm per 1%)
-     - 534
-     - 554
-     - 537
-     - void
-     - 557
+   * - supply residue, +5% and -5% (ppm per 1%)
+     - 151, 233
+     - 145, 224
+     - 142, 218
+     - 144, 222
+     - 148, 233
      - at most 40
    * - FLL term at 1 MHz, m = 2 (dBc/Hz)
-     - -85.4
-     - -85.3
-     - -85.5
-     - void
-     - -85.4
-     - tt row only
-   * - CPU s of transient
-     - 762
-     - 681
-     - 613
-     - void
-     - 642
+     - -92.04
+     - -92.13
+     - -91.94
+     - -92.03
+     - -92.16
      -
+   * - CPU s of the transient
+     - 2257
+     - 2268
+     - 2218
+     - 2252
+     - 2240
+     -
+
+Every row of the bench but the supply residue is met at every corner and in every
+sample. Some margins are thin. The 255 to 256 carry of sample 1 is 0.05 LSB inside its
+bound, the fast corner's fine step is 2 points inside the plan's 20%, and the FLL term
+at tt is 0.19 dB inside the noise figure (sample 3 reads -91.94, which no row holds in
+the samples). The residue misses its row by four to ten times after three recorded
+attempts (failure note on the core's supply residue).
+
+The fine step is read against c_f/C_sub at the code in use, because the core settles
+on 8/(R0 C_sub) and not on the law with the reservoir term (failure note on the fine
+step's design value). The bench also prints the error against the architecture's
+expression (c_f/C_sub)(1 - 8/(f R0 C_S)) under its own row of 20%.
 
 Merging each fine bit's switches into one instance, with the capacitors kept in
 instances of 16 cells, was compared on the mismatch samples. So that every other
 device draws the same mismatch, the comparison netlist keeps the split switches'
 instance count: the first instance of each bit carries all of its cells and the
-others sit with every terminal on vss. Sample 1 (100 ps step, same read times) gave
-the figures below, while the 400 MHz code and the supply residue moved by 0.003% and
+others sit with every terminal on vss. Sample 1, on the core of commit c85f086 with
+a 100 ps step, gave the figures below, while the 400 MHz code and the supply residue moved by 0.003% and
 0.1%, which shows that the other draws matched.
 
 .. list-table::
@@ -1412,8 +1357,8 @@ The table gives the cost of each bench.
    * - block benches and logic bench
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
-   * - core (about 4 us at tt and fast, 7.5 us at slow, 20 ps step)
-     - 35 to 36 min at tt and in each sample, 30 min at fast, 75 min at slow (sign-off run of 8a0ea35, transient only; every run but the slow corner's void)
+   * - core (5.3 us at tt, 6.3 us at slow, 4.6 us at fast, reltol 1e-4 and at most 200 ps a step)
+     - 37 min at tt and in each sample, 45 min at slow, 32 min at fast (runs of 6ee431a, transient, eight runs sharing the machine)
      - in the sign-off, eight runs
    * - dco (9.65 us)
      - about 170 min
@@ -1438,14 +1383,14 @@ the sweep runs of section 6.3 on the mended FLL run somewhat slower: the model b
 fll_step bench's 3.65 us about 78 CPU-minutes at fast. The dco bench prints its own CPU seconds
 (cpu_s), which no row reads.
 
-The architecture budgets the core bench at 5 CPU-minutes a run (section 5). With a
-100 ps step its run cost 729 CPU-s at tt (629 of transient and 100 of ``.noise``),
-662 CPU-s of transient at fast and 1566 at slow, and the mismatch samples 690 to 770.
-The 20 ps step that the step comparison requires cost 1633 CPU-s of transient at tt,
-so a slow-corner run at 20 ps will take about an hour. The reads cannot be shortened
-without failing their settle checks, since each code is read at two rates and a read
-waits 80 to 420 ns, and one transient from power-on spends 0.5 to 0.85 us before its
-first window.
+The architecture budgets the core bench at 5 CPU-minutes a run (section 5). Its runs
+of commit 6ee431a cost 1934 to 2712 CPU-s of transient and about 20 of ``.noise``,
+about 300 CPU-minutes for the eight runs, against the 40 that the plan gives them. The
+slowest, at the slow corner, stays inside the 60 CPU-minutes a run. Each code is read
+at two rates, a read waits 140 to 420 ns, and one transient from power-on spends 0.65
+to 0.75 us before its first window. The core costs about 420 to 430 CPU-s a simulated
+microsecond with the bench's step setting, because its 394 transistors are evaluated
+at every time point like the DCO's.
 
 The DCO's cost is tracked with one deck, ``benches/cost/dco_cost.sp`` (``signoff sim
 sweeps/cost.toml dco_cost --corner tt``). It starts the DCO at coarse 2, fine 216,
@@ -1510,17 +1455,14 @@ items are these:
   CPU-minutes a run, so they run as sweeps, and the range, overlap, supply step, lock,
   transistor-cycle, model-agreement, power and model rows are open. None has run on
   the present core and bias.
-- The core bench runs in the sign-off at every corner and sample, but on the present
-  core it voids on its settle check, because the quiet core's C_R slows the error
-  current after a code change past its read times. Its rows, with the locked fine-step
-  rows, stand in the pending list with unsettled readings. A run costs about 36
-  CPU-minutes at tt with the 20 ps step, against the architecture's 5.
-- The core's own supply residue is about -300 to -460 ppm per 1% of supply against
-  the row's 40 (unsettled readings of the sign-off run). At tt most of it is the
-  charge that the emptying switch leaves on the bus. Two attempts are recorded: the
-  cascoded bias and a charge-injection dummy (failure note on the core's supply
-  residue).
-- The DCO's cost is about 1300 to 1400 CPU-s a simulated us against the aim of 850,
+- The core bench runs in the sign-off at every corner and sample and meets every row
+  but the supply residue. A run costs 32 to 45 CPU-minutes, about 300 for the eight
+  runs, against the architecture's 40.
+- The core's supply residue is 147 to 390 ppm per 1% of supply against the row's 40.
+  At tt most of it is the charge that the emptying switch leaves on the bus. Three
+  attempts are recorded: the cascoded bias, a charge-injection dummy and the wider
+  coarse switches (failure note on the core's supply residue).
+- The DCO's cost is about 1300 to 1450 CPU-s a simulated us against the aim of 850,
   because the fine-switch merge moved the carries in a mismatch sample.
 - Three logic bench cases fail on the design parameter files that carry the quiet
   core's noise, because the proportional step must rise with it (design review,
