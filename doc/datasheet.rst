@@ -318,6 +318,9 @@ split by device and the first core's figures are in the failure note on the FLL'
      - -96.2
      - -96.3
 
+The core bench's own ``.noise`` run, at its settled bias point on the present core,
+reads -92.2, -92.9 and -92.6 dBc/Hz at m = 2 at tt, slow and fast (section 6.4).
+
 The table gives the block benches' figures on the present core, amplifier and
 cascoded bias, from the sign-off run of commit 8a0ea35 on a clean clone (schematic).
 

@@ -24,10 +24,10 @@ power-on: band search, hop learning, acquisition, lock detection, noise trim, ba
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
 block bench meets its rows at the typical, slow and fast corners. The core bench
 (sc_phase, swcap_core and bias with tap8 from a clock source) runs in the sign-off at
-every corner and mismatch sample, but on the present core its runs fail their settle
-check, so its rows stand in `signoff/pending`. The transistor DCO costs about 22
-CPU-minutes a simulated microsecond at the typical corner, so the benches that
-simulate it (dco, fll_step, model, loop) run outside continuous integration as
+every corner and mismatch sample and meets every row but the supply residue, which
+stands in `signoff/pending` after three recorded attempts. The transistor DCO costs
+about 22 CPU-minutes a simulated microsecond at the typical corner, so the benches
+that simulate it (dco, fll_step, model, loop) run outside continuous integration as
 `make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
 they hold stands in `signoff/pending`.
 
@@ -41,9 +41,9 @@ with its corner and run.
 | V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
 | DCO start from the supply ramp | 0.80 us (tt), 0.41 us (fast) | at most 3 us | dco bench sweep run (schematic, circuits of c59a7ac) |
 | highest and lowest settled DCO windows | 842.2 and 387.5 MHz (tt), 837.7 and 402.0 MHz (fast) | 800 MHz and 400 MHz | dco bench sweep run (schematic, circuits of c59a7ac) |
-| fine step error against c_f/C_sub | 1.8% (slow) | at most 20% | core bench, sign-off run of 8a0ea35 (schematic); its tt and fast runs void on their settle check. On the core before the quiet comparison the development deck dev/core_fine.sp read 0.6%, 1.4% and 2.5% (tt, slow, fast) |
-| FLL term at 1 MHz, 800 MHz, m = 2 | -92.4 dBc/Hz (tt), -92.9 dBc/Hz (slow) | at most -92 dBc/Hz at tt | tt: noise deck benches/swcap_noise.sp (schematic, commit aa883ef); slow: core bench, sign-off run of 8a0ea35 (schematic) |
-| core supply residue | -294 and -458 ppm per 1% (tt, +5% and -5%) | at most 40 ppm per 1% | core bench waveforms of the sign-off run of 8a0ea35 read without the settle check (schematic), not a bench figure |
+| fine step error against c_f/C_sub | 1.70% (tt), 0.37% (slow), 2.84% (fast), 1.17 to 2.00% (tt samples) | at most 20% | core bench, runs of commit 6ee431a (schematic) |
+| FLL term at 1 MHz, 800 MHz, m = 2 | -92.2 dBc/Hz (tt), -92.9 (slow), -92.6 (fast) | at most -92 dBc/Hz at tt | core bench, runs of commit 6ee431a (schematic) |
+| core supply residue | 147 and 223 ppm per 1% (tt, +5% and -5%), 390 (slow, +5%), 186 (fast, -5%) | at most 40 ppm per 1% | core bench, runs of commit 6ee431a (schematic) |
 | settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic, circuits of c59a7ac) |
 | cold start to clk_out, worst of N and corners | 53.1 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 0.80 to 1.16 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
