@@ -395,8 +395,9 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - V_R's supply sensitivity and the uncancelled share as design targets, the
        residue bounded at 40 ppm per 1%
      - bias rows ``bias_vr_supply`` and ``bias_vg_supply`` (V_R and vg now move under
-       0.006% per 1%) and core bench row ``core_supply_residue``, which the core's own
-       charge injection still misses (failure note on the core's supply residue)
+       0.006% per 1%) and core bench row ``core_supply_residue``, which the core still
+       misses at 147 to 390 ppm per 1% after three attempts (failure note on the core's
+       supply residue)
    * - 35
      - The loop bench stopped at the model's refused fit before its transistor run
      - serious
@@ -434,8 +435,9 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - Segments of 250 ns did not settle at the slow corner
      - serious
      - Segments of about 3.4 measured time constants plus four tap8 periods
-     - not yet covered for the dco bench; the core bench holds its reads about three
-       times longer at the slow corner and checks every window's halves
+     - not yet covered for the dco bench; the core bench's reads are set from its own
+       windows at each corner and every window's halves are checked (failure note on
+       the core bench's settling)
    * - 41
      - At -95 dBc/Hz the trim ends differ by only 23 to 30 counts of N_CNT
      - moderate
@@ -448,5 +450,6 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - serious
      - Residue row on the core bench at every corner, the dco bench's step inside
        1.14 to 1.26 V
-     - partly: core bench row ``core_supply_residue`` at the slow corner (up step); the
-       dco bench's step from presets is not yet built
+     - partly: core bench row ``core_supply_residue`` at the slow corner (up step, 390
+       ppm per 1% on the core with wider coarse switches, which removed most of the
+       slow corner's share); the dco bench's step from presets is not yet built
