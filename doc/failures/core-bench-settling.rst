@@ -14,3 +14,5 @@ That run at the fast corner (3314 CPU-s of transient) failed again on the 800 MH
 The causes were then measured on the sign-off run's waveforms and on development decks. After a code change the error current decays with a time constant of about 22 ns at tt, which is the mirror's gate node: 8 pF on err_p and about 12 pF of gate in the 1200 um and 900 um devices, driven by the degenerated diode's 0.8 mS. A carry such as 127 to 128 switches eight fine bits at once and disturbs the current by about 0.8 uA in the first period, seven times a one-LSB change, so it needs about 140 ns to come within 1 nA. A supply step leaves a tail of about 40 ns after its first ring. The fast corner's power-on was not slow settling but two leaks that drifted for microseconds at 125 C: an idle M2 on its floating C_R (failure note on the idle M2's leak), and the plates of off coarse cells charging through their switches once these were widened (failure note on the coarse cells' settling). Both are mended in the core.
 
 The reads now wait 650 ns after power-on, 140 ns after a code change, 180 ns after a change of side and 400 ns after a supply step at tt and fast, and 750, 200, 260 and 420 ns at slow. These were chosen from the halves that a four-period window would have had at each point of the sign-off run of commit 8a0ea35, each held to half its allowance, and from the development decks on the mended core. The runs are 5.3, 4.6 and 6.3 us long at tt, fast and slow.
+
+With these reads and the mended core, every window of the runs of commit 6ee431a at tt, slow and fast and in the five mismatch samples at tt settled within its allowance (signoff sim, schematic).
