@@ -22,7 +22,7 @@ done
 # Settling times in ns were measured on this bench's windows: power-on,
 # a code change on one side of its zero, a change of side, a supply step.
 # The mirror's gate node settles with about 22 ns at tt, and a supply step
-# leaves a tail of about 40 ns. The slow corner rings at about 9 MHz.
+# leaves a tail of about 40 ns. The slow corner settles about 1.5 times slower.
 # ngspice limits its local error to reltol 1e-4 with at most 200 ps a step.
 # Against a 10 ps reference at tt this read the 800 MHz code within 5e-6
 # and the supply residue within 2 ppm per 1%, as a fixed 20 ps step did,
