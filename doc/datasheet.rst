@@ -322,7 +322,7 @@ The core bench's own ``.noise`` run, at its settled bias point on the present co
 reads -92.2, -92.9 and -92.6 dBc/Hz at m = 2 at tt, slow and fast (section 6.4).
 
 The table gives the block benches' figures on the present core, amplifier and
-cascoded bias, from the sign-off run of commit 8a0ea35 on a clean clone (schematic).
+cascoded bias, from the sign-off run of commit 034e248 on a clean clone (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +334,9 @@ cascoded bias, from the sign-off run of commit 8a0ea35 on a clean clone (schemat
      - fast
      - Row
    * - swcap_core least saturation margin at m = 2 (mV)
-     - 211.7
-     - 37.9
-     - 87.9
+     - 213.3
+     - 38.7
+     - 87.6
      - at least 25
    * - fll_amp open-loop gain at the mirror voltage (dB)
      - 51.1
@@ -354,10 +354,10 @@ cascoded bias, from the sign-off run of commit 8a0ea35 on a clean clone (schemat
      - 70
      - at least 45
 
-The idle reservoirs sit 25 to 195 mV above V_R, and enabling a unit kicks vctl by up
+The idle reservoirs sit 25 to 245 mV above V_R, and enabling a unit kicks vctl by up
 to about 75 mV, which the FLL recovers after every trim change. The four integrator
 slices, the four 8 pF capacitors on err_p and the four 20 pF reservoirs on R_u bring the
-MIM total to about 372 pF, above the 200 pF of the area budget. The
+MIM total to about 370 pF, above the 200 pF of the area budget. The
 swcap_core bench's operating point still converges only through ngspice's transient
 fallback, and the bench says so.
 
