@@ -1388,8 +1388,10 @@ fll_step bench's 3.65 us about 78 CPU-minutes at fast. The dco bench prints its 
 
 The architecture budgets the core bench at 5 CPU-minutes a run (section 5). Its runs
 of commit 6ee431a cost 1934 to 2712 CPU-s of transient and about 20 of ``.noise``,
-about 300 CPU-minutes for the eight runs, against the 40 that the plan gives them. The
-slowest, at the slow corner, stays inside the 60 CPU-minutes a run. Each code is read
+about 300 CPU-minutes for the eight runs, against the 40 that the plan gives them. In
+the sign-off run of commit 034e248 on a clean clone they took 1690 to 2592 CPU-s, and
+the whole spec check took 2885 s on eight cores. The slowest run, at the slow corner,
+stays inside the 60 CPU-minutes a run. Each code is read
 at two rates, a read waits 140 to 420 ns, and one transient from power-on spends 0.65
 to 0.75 us before its first window. The core costs about 420 to 430 CPU-s a simulated
 microsecond with the bench's step setting, because its 394 transistors are evaluated
