@@ -37,4 +37,4 @@ The proposed mend is a dummy NMOS on the bus of each unit, with source and drain
 The dummy was then tried on the quiet core (a development copy of the core, width 4 um, its gate driven by an inverter from p2u so that its channel forms only after xempty has opened). Its core bench runs at tt and fast (20 ps step) voided on the bench's settle check like the runs without it (failure note on the core bench's settling), so no figure passed a row. Read from the same waveforms without the settle check, the residue was -231 ppm per 1% (+5%) and -393 (-5%) at tt and -431 (-5%) at fast, against -294, -458 and -309 without the dummy in the sign-off run of commit 8a0ea35 read the same way. The dummy took about 60 ppm per 1% off at tt and added about 120 at the fast corner, so it is not a mend and was not kept. Two attempts are now recorded on this row: the cascoded bias, which removed V_R's share, and this dummy.
 
 
-The third attempt went after the slow corner, whose residue of -1345 ppm per 1% was the worst. Its cause was the coarse cells' unfinished charge at the end of phi1, not charge injection (failure note on the coarse cells' settling). With 8 um coarse switches, grounded off cells and the idle R_u keeper, a development deck of the 800 MHz code at two rates and two supplies (20 ps step, one unsettled-free window each) read -150 ppm per 1% at tt (+5%), -407 at slow (+5%, before the grounded cells) and -203 at fast (-5%, reltol 1e-4 with at most 200 ps a step). This is the best figure so far at every corner, and it is kept. The typical corner's remainder is about the charge that xempty leaves on the bus, which the first split measured at -109 ppm per 1%. The row is still missed by four to ten times after three recorded attempts, so it stays open with its best figures until the rest of the specification is built.
+The third attempt went after the slow corner, whose residue of -1345 ppm per 1% was the worst. Its cause was the coarse cells' unfinished charge at the end of phi1, not charge injection (failure note on the coarse cells' settling). With 8 um coarse switches, grounded off cells and the idle R_u keeper, a development deck of the 800 MHz code at two rates and two supplies (20 ps step, every window settled) read -150 ppm per 1% at tt (+5%), -407 at slow (+5%, before the grounded cells) and -203 at fast (-5%, reltol 1e-4 with at most 200 ps a step). This is the best figure so far at every corner, and it is kept. On the core bench, after the coarse cells were trimmed, it reads 147 (+5%) and 223 (-5%) ppm per 1% at tt, 390 at slow and 186 at fast, and 142 to 233 in the five mismatch samples (runs of commit 6ee431a, schematic). The typical corner's remainder is about the charge that xempty leaves on the bus, which the first split measured at -109 ppm per 1%. The row is still missed by four to ten times after three recorded attempts, so it stays open with its best figures until the rest of the specification is built.
