@@ -26,7 +26,7 @@ block bench meets its rows at the typical, slow and fast corners. The core bench
 (sc_phase, swcap_core and bias with tap8 from a clock source) runs in the sign-off at
 every corner and mismatch sample and meets every row but the supply residue, which
 stands in `signoff/pending` after three recorded attempts. The transistor DCO costs
-about 22 CPU-minutes a simulated microsecond at the typical corner, so the benches
+about 22 to 24 CPU-minutes a simulated microsecond at the typical corner, so the benches
 that simulate it (dco, fll_step, model, loop) run outside continuous integration as
 `make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
 they hold stands in `signoff/pending`.
