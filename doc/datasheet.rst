@@ -259,8 +259,9 @@ than 16 cells are built of separate instances of 16 cells, so a mismatch run dra
 each group on its own (design review, finding 19). Code switches are static, and one
 pair of bus switches charges the enabled bank from S in phi1 and empties it in phi2.
 The coarse switches are 8/0.13 um, because with 2 um a coarse cell ended phi1 at the
-slow corner 3.6% short of S, which moved the settled frequency by -1350 ppm per 1% of
-supply. An off coarse cell's plate is held at ground by a 0.5 um NMOS from the inverted
+slow corner 3.6% short of S (development deck, schematic), which moved the settled
+frequency by -1345 ppm per 1% of supply (core bench, sign-off run of commit 8a0ea35,
+schematic). An off coarse cell's plate is held at ground by a 0.5 um NMOS from the inverted
 code bit, since at 125 C a floating plate charged through its off switch for
 microseconds (failure note on the coarse cells' settling).
 
@@ -319,7 +320,8 @@ split by device and the first core's figures are in the failure note on the FLL'
      - -96.3
 
 The core bench's own ``.noise`` run, at its settled bias point on the present core,
-reads -92.2, -92.9 and -92.6 dBc/Hz at m = 2 at tt, slow and fast (section 6.4).
+reads -92.2, -92.9 and -92.6 dBc/Hz at m = 2 at tt, slow and fast (runs of commit
+6ee431a, schematic, section 6.4).
 
 The table gives the block benches' figures on the present core, amplifier and
 cascoded bias, from the sign-off run of commit 034e248 on a clean clone (schematic).
@@ -1262,7 +1264,7 @@ instances of at most 16 cells.
 
 The integration step was chosen on a development deck of the bench's transient that
 reads only the 800 MHz code at its two rates, before and after a +5% supply step, on
-the core of commit 8a0ea35. A fixed 10 ps step is the reference. The table gives its
+the core of commit 8a0ea35 (schematic). A fixed 10 ps step is the reference. The table gives its
 readings, which moved little between steps except for the fixed steps of 40 ps and
 more.
 
