@@ -43,13 +43,12 @@ struct Corner {
     double      fll_noise_dbc;  // dBc/Hz at 1 MHz, 800 MHz and m = 2
 };
 
-// FLL noise from the swcap_noise bench on the degenerated core: .noise of the
-// current into err_n with each bank replaced by R0, read with the compared
-// current 3/4 V_R m / R0
+// FLL noise at m = 2 from the core bench's own .noise run at its settled
+// bias point (commit 6ee431a, schematic)
 const Corner corners[] = {
-    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00, -92.4},
-    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10, -92.8},
-    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90, -93.1},
+    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00, -92.2},
+    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10, -92.9},
+    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90, -92.6},
 };
 
 // The lag scales inversely with the FLL crossover I_unit (K_vco/f) / (2 pi C_int),
@@ -97,8 +96,9 @@ std::string design_params(const std::string& corner_name)
     line(text, "# the architecture's design values, not a fit: R_u, C_fix, C_u, c_f and C_S");
     line(text, "# (sections 3.2, 3.3), the period R_u C_sub k / 8 linearised at the typical");
     line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (the kit's", k, corner->rc_scale);
-    line(text, "# rppd unit resistor and cap_cmim at this corner), and the FLL noise that");
-    line(text, "# .noise gives on the degenerated core at this corner (m = 2). The ring's");
+    line(text, "# rppd unit resistor and cap_cmim at this corner), and the FLL noise at m = 2");
+    line(text, "# that the core bench's .noise run gives at this corner (commit 6ee431a,");
+    line(text, "# schematic), set by hand in model/design.cpp. The ring's");
     line(text, "# period jitter and flicker corner and the reference jitter are assumed");
     line(text, "# values, and the detector's resolution is the bbpfd bench's 1 ps, until");
     line(text, "# the model bench fits them.");

@@ -13,8 +13,8 @@
 namespace model {
 
 // Loop gains chosen with the model for every corner (GAIN register fields)
-const int model_kp = 208;
-const int model_ki = 104;
+const int model_kp = 104;
+const int model_ki = 52;
 
 struct FigureOptions {
     std::uint64_t seed    = 1;

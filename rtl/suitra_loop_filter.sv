@@ -42,7 +42,11 @@ module suitra_loop_filter
 
   // C_sub(coarse) at mid fine in units of c_f is 680 + 240 coarse + 256, and
   // kp, ki are given per 1024 c_f, so K_P and K_I scale with C_sub and
-  // K_P beta is the same in every band.
+  // K_P beta is the same in every band. kp counts 2^-10 fine LSB and ki
+  // 2^-16, four times the first field's units, so that the tracking step
+  // can reach 4.9 times the first K_P for the DCO's measured random walk.
+  localparam int GAIN_SHIFT = 2;
+
   logic [13:0] csub;
   logic [21:0] kp_scaled;
   logic [21:0] ki_scaled;
@@ -89,7 +93,7 @@ module suitra_loop_filter
   // Gears
   // ----------------------------------------------------------------------
 
-  // kp_scaled is in units of 2^-22 LSB and ki_scaled of 2^-28 LSB. Gear g
+  // kp_scaled is in units of 2^-20 LSB and ki_scaled of 2^-26 LSB. Gear g
   // multiplies K_P by 2^g and K_I by 2^floor(1.5 g). K_I x 4^g let the
   // higher gears swing for hundreds of cycles at a latency of 3 to 5.
   logic signed [39:0] kp_step;
@@ -98,9 +102,10 @@ module suitra_loop_filter
   logic [3:0]         ki_shift;
 
   assign ki_shift   = {1'b0, gear} + {2'b00, gear[2:1]};
-  assign kp_step    = 40'(kp_scaled) <<< (6 + gear);
-  assign ki_step    = 40'(ki_scaled) <<< ki_shift;
-  assign boost_step = boosted ? (40'(ki_scaled) <<< boost) - 40'(ki_scaled) : 40'sd0;
+  assign kp_step    = 40'(kp_scaled) <<< (6 + GAIN_SHIFT + gear);
+  assign ki_step    = 40'(ki_scaled) <<< (GAIN_SHIFT + ki_shift);
+  assign boost_step = boosted ? (40'(ki_scaled) <<< (GAIN_SHIFT + boost)) - (40'(ki_scaled) <<< GAIN_SHIFT)
+                              : 40'sd0;
 
   // ----------------------------------------------------------------------
   // Integrator

@@ -45,8 +45,9 @@ module boxcar_load;
     $display("FAIL boxcar_load: %s", message);
   endtask
 
+  // ki counts 2^-16 fine LSB per 1024 c_f, four of the integrator's 2^-18
   function automatic logic signed [39:0] ki_step(input integer shift);
-    return 40'(ki * (936 + 240 * coarse)) <<< shift;
+    return 40'(ki * (936 + 240 * coarse)) <<< (2 + shift);
   endfunction
 
   // ----------------------------------------------------------------------
@@ -122,7 +123,7 @@ module boxcar_load;
     boost         = 3'(boost_shift);
     boosted_steps = 0;
     plain_steps   = 0;
-    kp_term       = 40'(kp * (936 + 240 * coarse)) <<< 6;
+    kp_term       = 40'(kp * (936 + 240 * coarse)) <<< 8;
 
     // Alternate first so the run starts clean
     for (int i = 0; i < 4; i++) begin

@@ -83,8 +83,8 @@ module gear_sequence;
     integer gear;
     integer counts [0:7];
 
-    kp_gain = real'(RESET_KP) / 4096.0 * (936.0 + 240.0 * 2) / 1024.0;
-    ki_gain = real'(RESET_KI) / 262144.0 * (936.0 + 240.0 * 2) / 1024.0;
+    kp_gain = real'(RESET_KP) / 1024.0 * (936.0 + 240.0 * 2) / 1024.0;
+    ki_gain = real'(RESET_KI) / 65536.0 * (936.0 + 240.0 * 2) / 1024.0;
     for (int g = 0; g <= 7; g++)
       counts[g] = 0;
 

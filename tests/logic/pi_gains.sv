@@ -28,7 +28,7 @@ module pi_gains;
 
   integer failures = 0;
 
-  // kp is 2^-12 fine LSB and ki 2^-18 fine LSB per 1024 c_f of C_sub at mid fine
+  // kp is 2^-10 fine LSB and ki 2^-16 fine LSB per 1024 c_f of C_sub at mid fine
   function automatic real gain_scale(input integer coarse_code);
     return (C_FIX + coarse_code * C_UNIT + 256 * C_FINE) / (1024.0 * C_FINE);
   endfunction
@@ -80,15 +80,15 @@ module pi_gains;
     integer start;
     integer track;
 
-    kp_gain = 178.0 / 4096.0 * gain_scale(coarse_code);
-    ki_gain = 89.0 / 262144.0 * gain_scale(coarse_code);
+    kp_gain = 89.0 / 1024.0 * gain_scale(coarse_code);
+    ki_gain = 45.0 / 65536.0 * gain_scale(coarse_code);
 
     // Presets under hold: gear 3 first, 32 cycles a gear, no search or trim
     bb = 1'b1;
     write_register(ADDR_CTRL, 16'h0120);
     write_register(ADDR_MONCNT, 16'd2);
     write_register(ADDR_NREF, {6'd24, 10'd0});
-    write_register(ADDR_GAIN, {8'd178, 8'd89});
+    write_register(ADDR_GAIN, {8'd89, 8'd45});
     write_register(ADDR_CODE, {4'd2, 3'd0, 4'b0011, 5'(coarse_code)});
     write_register(ADDR_FINE, {4'd2, 3'd3, 9'd256});
     write_register(ADDR_CTRL, 16'h0021);
@@ -152,8 +152,8 @@ module pi_gains;
     check_band(0, 2);
     check_band(1, 10);
 
-    // K_P near 0.06 LSB at the 800 MHz band, scaled by C_sub between bands
-    expect_near("K_P at coarse 2", kp_track[0], 0.060, 0.001);
+    // K_P near 0.12 LSB at the 800 MHz band, scaled by C_sub between bands
+    expect_near("K_P at coarse 2", kp_track[0], 0.120, 0.001);
     expect_near("K_I ratio between coarse 10 and 2", ki_track[1] / ki_track[0],
                 (C_FIX + 10 * C_UNIT + 256 * C_FINE) / (C_FIX + 2 * C_UNIT + 256 * C_FINE),
                 0.002);
