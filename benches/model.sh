@@ -27,18 +27,27 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-first_ns=900                      # .ic state to the first settled window
-segment_ns=800                    # one code step, settling and window
-supply_ns=900                     # supply step, settling and window
-control_guess=0.52                # vctl at the start, near its 800 MHz value
+# The DCO runs one fine bit 8 step from a preset, so its cost stays near
+# 0.5 us of the transistor DCO. The FLL settles a code step with a time
+# constant of about 80 ns at tt, 140 ns at slow and 50 ns at fast (supply
+# steps and earlier fits), and the step segment holds about 3.4 of them
+# and a window of four tap8 periods. The base segment takes the preset's
+# error out first, because the preset comes from the ring alone.
+case $corner in
+    slow) first_ns=180 segment_ns=420 ;;
+    fast) first_ns=140 segment_ns=240 ;;
+    *)    first_ns=160 segment_ns=320 ;;
+esac
+window=4                          # tap8 periods a settling window
 units=2                           # trim 0011
 output_hz=800e6
+bits=fine8
 
-# A code step is estimated to settle to a hundredth in about 400 ns at the
-# typical corner, and the DCO costs about 18 CPU-minutes a simulated
-# microsecond. So one fine and one coarse bit are run and the others are
-# scaled from them by their cell counts.
-bits=fine8,coarse0
+# Control ladder of the ring, 30 ns a level after 50 ns at the first
+ladder_from=0.30
+ladder_step=0.025
+ladder_levels=21
+
 kicks=30                          # charge kicks through one ring cycle
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
 
@@ -101,17 +110,65 @@ step() {
 : > cpu.figures
 
 # ------------------------------------------------------------------------
-# DCO code steps
+# FLL reference noise and V_R
 # ------------------------------------------------------------------------
 deck predict
 spice predict
-step plan plan --predict predict.log --vdd "$vdd" --schedule schedule.txt --sources codes.inc \
-    --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns "$supply_ns" --bits "$bits"
+deck fll_noise
+spice fll_noise
+step fll fll --figures predict.log,fll_noise.log --units "$units" --output-hz "$output_hz" \
+    --temp "$temp" --mirror-ratio 0.75
+v_r=$(value v_r fll_noise.log)
+[ -n "$v_r" ] || fail "fll_noise printed no v_r"
 
-deck dco_steps STOP="$(value dco_stop_s plan.figures)" CONTROL_GUESS="$control_guess"
+# ------------------------------------------------------------------------
+# DCO preset from the ring's control ladder
+# ------------------------------------------------------------------------
+step plan plan --predict predict.log --vdd "$vdd" --schedule schedule.txt --sources codes.inc \
+    --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns 0 --bits "$bits"
+rsel=$(value dco_base_rsel plan.figures)
+case $rsel in
+    0) rsel1=0 rsel0=0 ;;
+    1) rsel1=0 rsel0=$vdd ;;
+    2) rsel1=$vdd rsel0=0 ;;
+    3) rsel1=$vdd rsel0=$vdd ;;
+    *) fail "plan gave no rsel" ;;
+esac
+ladder=$(awk -v from="$ladder_from" -v step="$ladder_step" -v count="$ladder_levels" 'BEGIN {
+    pwl = sprintf("0 %.4f", from); levels = ""
+    for (i = 0; i < count; i++) {
+        volts = from + i * step; end = 50 + 30 * i
+        if (i > 0) pwl = pwl sprintf(" %dn %.4f %.1fn %.4f", end - 30, volts - step, end - 29.9, volts)
+        levels = levels sprintf("%s%de-9:%.4f", i ? "," : "", end, volts)
+    }
+    printf "%s;%s;%dn\n", pwl, levels, 50 + 30 * (count - 1)
+}')
+echo "vctl ctlset 0 pwl(${ladder%%;*})" > ladder.inc
+deck ring_sweep LADDER="<ladder.inc" RSEL1="$rsel1" RSEL0="$rsel0" STOP="${ladder##*;}"
+spice ring_sweep
+levels=${ladder#*;}
+levels=${levels%;*}
+step preset control --wave ring_sweep.txt --osc 'v(osc)' --vdd "$vdd" --levels "$levels" \
+    --target "$(value dco_base_hz plan.figures)"
+
+# ------------------------------------------------------------------------
+# DCO code step
+# ------------------------------------------------------------------------
+deck dco_steps STOP="$(value dco_stop_s plan.figures)" \
+    CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r"
 spice dco_steps
-step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)'
+step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)' \
+    --window "$window"
 control=$(value dco_control_800mhz_v dco.figures)
+
+# The FLL's settled supply residue is the core bench's row, so this bench
+# carries the architecture's bound of 40 ppm per 1% into the model (it
+# only moves the supply-ripple stretch figure) and says so in the file.
+residue=$(awk -v vdd="$vdd" 'BEGIN { printf "%.6g", 40e-6 / (0.01 * vdd) }')
+{
+    echo "# fll_residue_per_v is the architecture's bound, not measured here"
+    echo "fll_residue_per_v = $residue"
+} > residue.figures
 
 # ------------------------------------------------------------------------
 # Ring: pushing, impulse sensitivity and device noise
@@ -140,14 +197,6 @@ step noise noise --isf isf.txt --bias bias.txt --period "$(value ring_period_s i
     --stages 3 --white-hz 1e8 --spectra ./
 
 # ------------------------------------------------------------------------
-# FLL reference noise
-# ------------------------------------------------------------------------
-deck fll_noise
-spice fll_noise
-step fll fll --figures predict.log,fll_noise.log --units "$units" --output-hz "$output_hz" \
-    --temp "$temp" --mirror-ratio 0.75
-
-# ------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------
 step skews detector-plan --vdd "$vdd" --sources skew.inc --cycles cycles.txt
@@ -158,14 +207,28 @@ step detector detector --wave bbpfd_skew.txt --bb 'v(bb)' --cycles cycles.txt --
 # ------------------------------------------------------------------------
 # Parameter file and model
 # ------------------------------------------------------------------------
-"$fit" params --corner "$corner" --vdd "$vdd" dco.figures pushing.figures noise.figures \
-    fll.figures detector.figures > suitra_params.txt || fail "parameter file is incomplete"
+"$fit" params --corner "$corner" --vdd "$vdd" dco.figures residue.figures pushing.figures \
+    noise.figures fll.figures detector.figures > suitra_params.txt || fail "parameter file is incomplete"
 
-grep -hv '^#' cpu.figures dco.figures pushing.figures isf.figures noise.figures fll.figures \
-    detector.figures
-"$model" figures --params suitra_params.txt > model.figures 2> model.log ||
-    fail "model run failed (see model.log)"
-cat model.figures
+grep -hv '^#' cpu.figures preset.figures dco.figures pushing.figures isf.figures noise.figures \
+    fll.figures detector.figures
+
+# A step shape beyond the fit's bound leaves the model's rows failing, but
+# its parameter file still goes to the loop bench.
+if [ "$(value fll_step_refused dco.figures)" = 0 ]; then
+    "$model" figures --params suitra_params.txt > model.figures 2> model.log ||
+        fail "model run failed (see model.log)"
+    cat model.figures
+else
+    echo "# the DCO step fit was refused (fll_step_worst over its bound), so the model did not run"
+    echo "lock_time_us = 999"
+    echo "jtf_bw_mhz = 0"
+    echo "jtf_bw_mhz = 999"
+    echo "jtf_peaking_db = 99"
+    echo "jitter_ps = 999"
+    echo "monitor_missed = 999"
+    echo "monitor_false_flags = 999"
+fi
 
 if [ "$next" = loop ]; then
     cd "$root"

@@ -6,6 +6,7 @@
 
 #include "figures.h"
 #include "session.h"
+#include "tracking.h"
 
 #include <algorithm>
 #include <cmath>
@@ -39,18 +40,21 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
     return text;
 }
 
-StartOptions base_start(int n)
+// Tracking gains of the corner's own parameter file, as a register write
+// before enable would set them on that corner's chip. A case that moves
+// the DCO's parameters keeps its corner's gains.
+StartOptions base_start(const TrackingGains& gains, int n)
 {
     StartOptions start;
     start.n          = n;
-    start.kp         = model_kp;
-    start.ki         = model_ki;
+    start.kp         = gains.kp;
+    start.ki         = gains.ki;
     return start;
 }
 
-StartOptions preset_start(int n)
+StartOptions preset_start(const TrackingGains& gains, int n)
 {
-    StartOptions start = base_start(n);
+    StartOptions start = base_start(gains, n);
     start.search    = false;
     start.auto_trim = false;
     return start;
@@ -113,12 +117,12 @@ void clear_loss(Session& session)
 // Cases
 // ------------------------------------------------------------------------
 
-Outcome cold_start(const Params& params, int n, std::uint64_t seed)
+Outcome cold_start(const Params& params, const TrackingGains& gains, int n, std::uint64_t seed)
 {
     Outcome outcome;
     Session session(params, seed);
     StartResult result;
-    if (!reach_lock(session, base_start(n), outcome, &result))
+    if (!reach_lock(session, base_start(gains, n), outcome, &result))
         return outcome;
     double time = result.ready_s - result.enable_s;
     DcoCode code = session.loop.core_code();
@@ -132,7 +136,7 @@ Outcome cold_start(const Params& params, int n, std::uint64_t seed)
 
 // The target sits exactly at the frequency of the coarse code under test
 // with fine 128, so its decision is a coin toss
-Outcome coarse_near_miss(Params params, std::uint64_t seed)
+Outcome coarse_near_miss(Params params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     const int n = 16;
@@ -144,7 +148,7 @@ Outcome coarse_near_miss(Params params, std::uint64_t seed)
         if (searched_fine < 0 && session.step() == Step::acquire)
             searched_fine = session.loop.outputs().code.fine;
     };
-    if (!reach_lock(session, base_start(n), outcome))
+    if (!reach_lock(session, base_start(gains, n), outcome))
         return outcome;
     outcome.pass = searched_fine >= 20 && searched_fine <= 476;
     outcome.detail = format("boundary at coarse %.0f fine 128, search left fine %.0f, locked",
@@ -153,11 +157,11 @@ Outcome coarse_near_miss(Params params, std::uint64_t seed)
 }
 
 // Codes stuck 2% off: lock must never be declared nor clk_out enabled
-Outcome lock_test_error(const Params& params, std::uint64_t seed)
+Outcome lock_test_error(const Params& params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     Session session(params, seed);
-    session.start(preset_start(16));
+    session.start(preset_start(gains, 16));
     bool locked = false, enabled = false;
     session.loop.on_ref_rise = [&] {
         locked  = locked || session.loop.outputs().lock;
@@ -173,11 +177,11 @@ Outcome lock_test_error(const Params& params, std::uint64_t seed)
     return outcome;
 }
 
-Outcome supply_step(const Params& params, std::uint64_t seed)
+Outcome supply_step(const Params& params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     Session session(params, seed);
-    if (!reach_lock(session, preset_start(16), outcome))
+    if (!reach_lock(session, preset_start(gains, 16), outcome))
         return outcome;
     bool lost_before = loss_flagged(session);
     clear_loss(session);
@@ -195,14 +199,14 @@ Outcome supply_step(const Params& params, std::uint64_t seed)
 }
 
 // Preset at fine 60, below the hop window, so a hop follows lock
-Outcome band_hop(Params params, std::uint64_t seed)
+Outcome band_hop(Params params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     const int n = 16;
     DcoCode code = place_target(params, n, 60);
 
     Session session(params, seed);
-    StartOptions start = preset_start(n);
+    StartOptions start = preset_start(gains, n);
     start.preset_coarse = code.coarse;
     start.preset_fine   = 60;
     bool lost_early = false;
@@ -228,7 +232,7 @@ Outcome band_hop(Params params, std::uint64_t seed)
 // search lands near fine 90 or 390, and the temperature then moves fine
 // towards the nearer end of the hop window, at a fifth of the slew of
 // K_I, until it has passed that end by 20 LSB.
-Outcome temperature_ramp(Params params, std::uint64_t seed)
+Outcome temperature_ramp(Params params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     const int n = 16;
@@ -239,13 +243,13 @@ Outcome temperature_ramp(Params params, std::uint64_t seed)
     double period = 1.0 / (params.ref_hz * n);
 
     Session session(params, seed);
-    if (!reach_lock(session, base_start(n), outcome))
+    if (!reach_lock(session, base_start(gains, n), outcome))
         return outcome;
 
     Loop& loop = session.loop;
     DcoCode start_code = loop.core_code();
     double lsb        = params.period_fine_bit_s[0];
-    double slew       = model_ki * (936.0 + 240.0 * start_code.coarse) / (1 << 28) * params.ref_hz;
+    double slew       = gains.ki * (936.0 + 240.0 * start_code.coarse) / (1 << 26) * params.ref_hz;
     double rate       = slew / 5.0 * lsb / period;
     bool   down       = start_code.fine < 256;
     double distance   = down ? start_code.fine - 64 + 20 : 448 - start_code.fine + 20;
@@ -280,12 +284,12 @@ Outcome temperature_ramp(Params params, std::uint64_t seed)
 }
 
 // A DCO three times too slow cannot reach 800 MHz at any code
-Outcome calibration_fails(Params params, std::uint64_t seed)
+Outcome calibration_fails(Params params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     params.period_base_s *= 3.0;
     Session session(params, seed);
-    session.start(base_start(16));
+    session.start(base_start(gains, 16));
     bool enabled = false;
     session.loop.on_ref_rise = [&] { enabled = enabled || session.loop.outputs().out_en; };
     session.loop.run_until(90e-6, [&] { return session.loop.outputs().cal_fail; });
@@ -300,14 +304,14 @@ Outcome calibration_fails(Params params, std::uint64_t seed)
 
 // Trim units a few tenths of a percent apart, so every trim step moves
 // the frequency and the loop re-acquires
-Outcome trim_change(Params params, std::uint64_t seed)
+Outcome trim_change(Params params, const TrackingGains& gains, std::uint64_t seed)
 {
     Outcome outcome;
     params.trim_ratio_s_per_s[0] = 1.003;
     params.trim_ratio_s_per_s[2] = 0.9975;
     params.trim_ratio_s_per_s[3] = 1.002;
     Session session(params, seed);
-    StartOptions start = preset_start(16);
+    StartOptions start = preset_start(gains, 16);
     start.auto_trim = true;
     bool early = false;
     session.loop.on_ref_rise = [&] {
@@ -326,11 +330,11 @@ Outcome trim_change(Params params, std::uint64_t seed)
 // bb forced to alternate every 60 cycles with K_P at its largest and no
 // K_I. The settled-path frequency of the FLL, averaged over the flips,
 // gives the delay from the bb sample to 63% of the step.
-Outcome latency(const Params& params, int n, double limit_cycles, std::uint64_t seed)
+Outcome latency(const Params& params, const TrackingGains& gains, int n, double limit_cycles, std::uint64_t seed)
 {
     Outcome outcome;
     Session session(params, seed);
-    if (!reach_lock(session, preset_start(n), outcome))
+    if (!reach_lock(session, preset_start(gains, n), outcome))
         return outcome;
 
     Loop& loop = session.loop;
@@ -403,27 +407,34 @@ int run_cases(const std::string& folder, std::uint64_t seed, const std::string& 
     Params tt   = load_params(folder + "/design_tt.params");
     Params slow = load_params(folder + "/design_slow.params");
     Params fast = load_params(folder + "/design_fast.params");
-    std::printf("# logic cases, seed %llu, register settings before enable: K_P %d, K_I %d, "
-                "the rest at reset\n", static_cast<unsigned long long>(seed), model_kp, model_ki);
+    TrackingGains tt_gains   = tracking_gains(tt);
+    TrackingGains slow_gains = tracking_gains(slow);
+    TrackingGains fast_gains = tracking_gains(fast);
+    std::printf("# logic cases, seed %llu, register settings before enable: the tracking gains "
+                "of each corner's file, the rest at reset\n", static_cast<unsigned long long>(seed));
+    for (const auto& [params, gains] : {std::pair{&tt, &tt_gains}, {&slow, &slow_gains}, {&fast, &fast_gains}})
+        std::printf("# %s: K_P %d, K_I %d, K_P beta T_ref %.2f ps against a walk of %.2f ps\n",
+                    params->corner.c_str(), gains->kp, gains->ki, gains->step_s * 1e12,
+                    gains->walk_s * 1e12);
 
     struct Case {
         std::string             name;
         std::function<Outcome()> body;
     };
     std::vector<Case> cases;
-    for (const Params* params : {&tt, &slow, &fast})
+    for (const auto& [params, gains] : {std::pair{&tt, &tt_gains}, {&slow, &slow_gains}, {&fast, &fast_gains}})
         for (int n : {8, 12, 16})
             cases.push_back({"cold_start_" + params->corner + "_n" + std::to_string(n),
-                             [=] { return cold_start(*params, n, seed + n); }});
-    cases.push_back({"coarse_near_miss", [&] { return coarse_near_miss(tt, seed); }});
-    cases.push_back({"lock_test_2pct", [&] { return lock_test_error(tt, seed); }});
-    cases.push_back({"supply_step_in_lock", [&] { return supply_step(tt, seed); }});
-    cases.push_back({"band_hop_in_lock", [&] { return band_hop(tt, seed); }});
-    cases.push_back({"temperature_ramp_cf_low", [&] { return temperature_ramp(tt, seed); }});
-    cases.push_back({"calibration_fails", [&] { return calibration_fails(tt, seed); }});
-    cases.push_back({"trim_change_in_lock", [&] { return trim_change(tt, seed); }});
-    cases.push_back({"latency_tt_n16", [&] { return latency(tt, 16, 3.0, seed); }});
-    cases.push_back({"latency_slow_n8", [&] { return latency(slow, 8, 5.0, seed); }});
+                             [=] { return cold_start(*params, *gains, n, seed + n); }});
+    cases.push_back({"coarse_near_miss", [&] { return coarse_near_miss(tt, tt_gains, seed); }});
+    cases.push_back({"lock_test_2pct", [&] { return lock_test_error(tt, tt_gains, seed); }});
+    cases.push_back({"supply_step_in_lock", [&] { return supply_step(tt, tt_gains, seed); }});
+    cases.push_back({"band_hop_in_lock", [&] { return band_hop(tt, tt_gains, seed); }});
+    cases.push_back({"temperature_ramp_cf_low", [&] { return temperature_ramp(tt, tt_gains, seed); }});
+    cases.push_back({"calibration_fails", [&] { return calibration_fails(tt, tt_gains, seed); }});
+    cases.push_back({"trim_change_in_lock", [&] { return trim_change(tt, tt_gains, seed); }});
+    cases.push_back({"latency_tt_n16", [&] { return latency(tt, tt_gains, 16, 3.0, seed); }});
+    cases.push_back({"latency_slow_n8", [&] { return latency(slow, slow_gains, 8, 5.0, seed); }});
 
     int failures = 0;
     for (const Case& test : cases) {

@@ -12,16 +12,12 @@
 
 namespace model {
 
-// Loop gains chosen with the model for every corner (GAIN register fields)
-const int model_kp = 104;
-const int model_ki = 52;
-
 struct FigureOptions {
     std::uint64_t seed    = 1;
     bool          stretch = true;
     // Register settings written before enable, reset values where negative
-    int kp         = model_kp;
-    int ki         = model_ki;
+    int kp         = -1;
+    int ki         = -1;
     int run_limit  = -1;
     int first_gear  = -1;
     int gear_length = -1;

@@ -6,8 +6,10 @@
 
 #include "figures.h"
 #include "session.h"
+#include "tracking.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <vector>
 
@@ -19,7 +21,7 @@ const int    window_cycles = 256;
 const double record_s      = 2e-3;
 const int    widest_field  = 63;    // in-lock run limit field, units of 2 cycles
 const int    widest_run    = 2 * widest_field;
-const int    gain_grid[]   = {178, 208, 238};
+const double gain_grid[]   = {0.8, 1.0, 1.2};   // of the walk gain
 
 }  // namespace
 
@@ -104,8 +106,9 @@ int print_gain_search(const Params& params, std::uint64_t seed)
 {
     int failures = 0;
     std::printf("# jitter transfer against K_P, K_I = K_P / 128, corner %s\n", params.corner.c_str());
-    for (int kp : gain_grid) {
+    for (double share : gain_grid) {
         // K_I = K_P / 128, as ki counts 64 times finer than kp
+        int kp = static_cast<int>(std::lround(share * tracking_gains(params).kp));
         int ki = kp / 2;
         for (int n : {8, 16}) {
             FigureOptions options;

@@ -9,6 +9,7 @@
 #include "loop.h"
 #include "params.h"
 #include "session.h"
+#include "tracking.h"
 
 #include <cmath>
 #include <cstdio>
@@ -89,7 +90,7 @@ int main(int argc, char** argv)
     // Options
     std::string params_path, folder, only, corner;
     unsigned long seed = 1;
-    int n = 16, first_gear = -1, gear_length = -1, kp = model_kp, ki = model_ki;
+    int n = 16, first_gear = -1, gear_length = -1, kp = -1, ki = -1;
     double limit_us = 100.0, step_ps = 200.0;
     bool noise = true, clear = false, preset = false, core = false;
     std::vector<std::pair<int, int>> writes;
@@ -140,7 +141,17 @@ int main(int argc, char** argv)
         if (params_path.empty())
             return usage();
         Params params = load_params(params_path);
+        TrackingGains gains = tracking_gains(params);
+        if (kp < 0 || ki < 0) {
+            kp = gains.kp;
+            ki = gains.ki;
+        }
         if (command == "figures") {
+            std::printf("tracking_walk_ps = %.3f  # DCO walk over one reference period at N = 16, "
+                        "FLL noise through a pole at %.2f MHz\n", gains.walk_s * 1e12,
+                        fll_crossover_hz(params) / 1e6);
+            std::printf("tracking_kp = %d  # K_P beta T_ref %.3f ps at coarse %d, K_I %d\n", gains.kp,
+                        gains.step_s * 1e12, gains.coarse, gains.ki);
             FigureOptions options;
             options.seed        = seed;
             options.kp          = kp;
@@ -153,7 +164,7 @@ int main(int argc, char** argv)
         if (command == "step")
             return print_phase_step(params, n, step_ps * 1e-12, seed, noise);
         if (command == "runs")
-            return print_run_lengths(params, seed, model_kp, model_ki) == 0 ? 0 : 1;
+            return print_run_lengths(params, seed, kp, ki) == 0 ? 0 : 1;
         if (command == "gains")
             return print_gain_search(params, seed) == 0 ? 0 : 1;
         if (command == "run")

@@ -31,8 +31,8 @@ package suitra_pkg;
   localparam logic [2:0] RESET_BOOST       = 3'd4;    // K_I x16 on a run of 2 x run limit
   localparam logic [9:0] RESET_NREF        = 10'd320;
   localparam logic [5:0] RESET_RUN_LIMIT   = 6'd56;   // 112 cycles
-  localparam logic [7:0] RESET_KP          = 8'd104;  // 0.140 LSB at coarse 2
-  localparam logic [7:0] RESET_KI          = 8'd52;   // K_P / 128
+  localparam logic [7:0] RESET_KP          = 8'd131;  // 0.177 LSB at coarse 2, the typical walk
+  localparam logic [7:0] RESET_KI          = 8'd65;   // K_P / 128
   localparam logic [3:0] RESET_GEAR_LENGTH = 4'd1;    // 16 cycles a gear
   localparam logic [2:0] RESET_FIRST_GEAR  = 3'd7;    // K_P x128 and K_I x1024
   localparam logic [3:0] RESET_SETTLE      = 4'd8;     // 160 ns, 3 FLL lags at slow

@@ -2,10 +2,10 @@ Suitra model bench: DCO bit weights, FLL step response and supply residue
 * ------------------------------------------------------------------------
 * dco_steps.sp  DCO code steps at m = 2
 * ------------------------------------------------------------------------
-* The run starts from the state that the dco bench reaches from its supply
-* ramp at every corner: V_R up at 0.40 V and the enabled reservoirs at V_R.
-* An .ic of that state stands in for the 3 us start, and the first segment
-* is long enough for vctl to settle from its guess.
+* The run starts from a preset: vctl at the ring's control for the base
+* code's predicted frequency and the enabled reservoirs at V_R, which the
+* bias reaches from power-on at every corner (dco bench). The first segment
+* takes out the preset's error before the code step.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/dco.sp
@@ -26,7 +26,7 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
 + lo lo hi hi osc div2 div2b tap8 vctl dco
 
-.ic v(vctl)=@CONTROL_GUESS@ v(xdco.xcore.xu0.s)=0.40 v(xdco.xcore.xu1.s)=0.40
+.ic v(vctl)=@CONTROL_PRESET@ v(xdco.xcore.xu0.s)=@V_R@ v(xdco.xcore.xu1.s)=@V_R@
 
 * next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u

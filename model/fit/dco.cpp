@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
+#include <limits>
 #include <ostream>
 #include <sstream>
 
@@ -139,7 +140,8 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
             last = toggled;
         }
     }
-    add("supply", last, options.supply_s, vdd_v * (1.0 + options.supply_step));
+    if (options.supply_s > 0.0)
+        add("supply", last, options.supply_s, vdd_v * (1.0 + options.supply_step));
     return schedule;
 }
 
@@ -494,21 +496,27 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     const Code base_code      = schedule.segments.front().code;
     result.base_control_v     = base->control_v;
 
-    // supply residue with codes frozen, in fractional frequency per volt
-    const Segment& supply_segment = segment_of("supply");
-    const SegmentResult* supply   = find("supply");
-    const SegmentResult* before   = &result.segments[result.segments.size() - 2];
-    const Segment& before_segment = schedule.segments[schedule.segments.size() - 2];
-    const double dv = supply_segment.vdd_v - before_segment.vdd_v;
-    if (dv == 0.0)
-        throw Error("the supply segment has no supply step");
-    result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
-    result.bits_run      = schedule.segments.size() > 2;
+    // supply residue with codes frozen, in fractional frequency per volt,
+    // where the schedule ends on a supply step
+    const SegmentResult* supply = find("supply");
+    const std::size_t nominal   = result.segments.size() - (supply ? 1 : 0);
+    result.residue_measured     = supply != nullptr;
+    result.residue_per_v        = 0.0;
+    if (supply) {
+        const Segment& supply_segment = segment_of("supply");
+        const SegmentResult* before   = &result.segments[nominal - 1];
+        const Segment& before_segment = schedule.segments[nominal - 1];
+        const double dv = supply_segment.vdd_v - before_segment.vdd_v;
+        if (dv == 0.0)
+            throw Error("the supply segment has no supply step");
+        result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
+    }
+    result.bits_run = nominal > 1;
 
     // control against frequency over the segments at the nominal supply,
     // a least-squares line taken to the target
     double n = 0, mf = 0, mc = 0;
-    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+    for (std::size_t k = 0; k < nominal; ++k) {
         mf += 1.0 / result.segments[k].period_s;
         mc += result.segments[k].control_v;
         n += 1;
@@ -516,7 +524,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     mf /= n;
     mc /= n;
     double sfc = 0, sff = 0;
-    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+    for (std::size_t k = 0; k < nominal; ++k) {
         const double df = 1.0 / result.segments[k].period_s - mf;
         sfc += df * (result.segments[k].control_v - mc);
         sff += df * df;
@@ -578,7 +586,9 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     result.step_label         = first_step.label;
     result.step = fit_step(edges, first_step.start_s, first_step.end_s,
                            divide_tap * result.segments[0].period_s,
-                           divide_tap * result.segments[1].period_s);
+                           divide_tap * result.segments[1].period_s,
+                           std::numeric_limits<double>::infinity());
+    result.step_refused = result.step.worst > step_residual_bound;
     return result;
 }
 

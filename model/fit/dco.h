@@ -67,8 +67,8 @@ struct PlanOptions {
 };
 
 // Base code near the target, then one segment a bit with that bit toggled,
-// and a supply step with the last code frozen. A bit whose code leaves the
-// ring's range is not run.
+// and a supply step with the last code frozen where supply_s is above zero.
+// A bit whose code leaves the ring's range is not run.
 Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, double vdd_v,
                        const PlanOptions& options);
 
@@ -128,15 +128,19 @@ struct DcoFit {
     double                     dsm_s;
     bool                       dsm_measured;
     StepResponse               step;
+    bool                       step_refused;   // worst misfit beyond step_residual_bound
     std::string                step_label;
     double                     residue_per_v;
+    bool                       residue_measured;   // the schedule ends on a supply step
     double                     base_control_v;
     bool                       bits_run;       // false: base and supply only
     double                     target_control_v;   // control at the target, from the code segments
 };
 
 // Output period = tap8 period / 8. A segment that does not settle, a
-// stopped oscillator or a control at a rail throws. A schedule of base and
+// stopped oscillator or a control at a rail throws. A step shape beyond
+// step_residual_bound is returned with step_refused set, so that its best
+// values still reach the loop bench. A schedule of base and
 // supply alone gives the residue only.
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
                const std::string& control_column, double threshold_v, const SettleRule& rule,

@@ -17,6 +17,7 @@
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <utility>
 
 using namespace fit;
 
@@ -27,6 +28,8 @@ const char* usage =
     "  plan      --predict LOG --vdd V --schedule FILE --sources FILE\n"
     "            [--first-ns N --segment-ns N --supply-ns N --bits LABEL,...]\n"
     "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL --tolerance F]\n"
+    "            [--window N]\n"
+    "  control   --wave FILE --osc SIGNAL --vdd V --levels END:VOLTS,... --target HZ\n"
     "  pushing   --wave FILE --osc SIGNAL --vdd V --windows END:STEP,... [--cycles N]\n"
     "  kick-plan --frequency F --count N --charge C\n"
     "  isf       --wave FILE --osc SIGNAL --vdd V --first S --spacing S --count N --charge C\n"
@@ -130,6 +133,9 @@ int plan(const Arguments& a)
     write_schedule(table, schedule);
     std::ofstream sources = open_output(a.text("sources"));
     write_sources(sources, schedule, vdd);
+    const Segment& base = schedule.segments.front();
+    print("dco_base_hz", predicted_frequency_hz(CoreDesign{}, scale, base.code));
+    print("dco_base_rsel", base.rsel);
     print("dco_stop_s", schedule.segments.back().end_s);
     return 0;
 }
@@ -141,14 +147,16 @@ int dco(const Arguments& a)
     const std::string control = a.text("control", "v(vctl)");
     const Table table         = read_wrdata(a.text("wave"), {tap, control});
     SettleRule rule;
-    rule.tolerance = a.number("tolerance", rule.tolerance);
+    rule.tolerance     = a.number("tolerance", rule.tolerance);
+    rule.window_cycles = static_cast<std::size_t>(a.number("window", static_cast<double>(rule.window_cycles)));
     const DcoFit result = fit_dco(schedule, table, tap, control, 0.5 * a.number("vdd"), rule);
 
     for (const SegmentResult& s : result.segments)
         std::cout << "# segment " << std::left << std::setw(8) << s.label << " period "
                   << std::setprecision(8) << s.period_s << " s, drift " << s.drift_s
                   << " s, control " << s.control_v << " V\n";
-    print("fll_residue_per_v", result.residue_per_v);
+    if (result.residue_measured)
+        print("fll_residue_per_v", result.residue_per_v);
     print("dco_base_period_s", result.segments.front().period_s);
     print("dco_base_control_v", result.base_control_v);
     print("dco_control_800mhz_v", result.target_control_v);
@@ -182,6 +190,7 @@ int dco(const Arguments& a)
     print("fll_step_worst", result.step.worst);
     std::cout << "# step misfit as a fraction of the step, rms and worst tap8 period, bound "
               << step_residual_bound << " on the worst\n";
+    print("fll_step_refused", result.step_refused ? 1 : 0);
     return 0;
 }
 
@@ -205,6 +214,65 @@ int pushing(const Arguments& a)
     print("ring_frequency_hz", result.frequency_hz);
     print("pushing_open_per_v", result.per_v);
     return 0;
+}
+
+// Ring frequency at a ladder of control levels, each read over the whole
+// periods before its end, and the control that gives the target by
+// straight-line interpolation between the two levels around it. A level
+// that is too slow or has not settled in its time is left out, and the
+// two levels around the target must both be read.
+int control(const Arguments& a)
+{
+    constexpr std::size_t cycles    = 8;
+    constexpr double      tolerance = 5e-4;
+    const std::string osc = a.text("osc");
+    const Table table     = read_wrdata(a.text("wave"), {osc});
+    const std::vector<double> edges = rising_edges(table.time, table.column(osc), 0.5 * a.number("vdd"));
+    const double target = a.number("target");
+
+    std::vector<double> volts, frequencies;
+    double previous_end = 0.0;
+    for (const std::string& level : split(a.text("levels"), ',')) {
+        const std::vector<std::string> parts = split(level, ':');
+        if (parts.size() != 2)
+            throw Error("level is not END:VOLTS: '" + level + "'");
+        const double end_s = std::stod(parts[0]);
+        const double from  = std::exchange(previous_end, end_s);
+        const std::vector<double> inside = edges_between(edges, from, end_s);
+        if (inside.size() < 2 * cycles + 1) {
+            std::cout << "# control " << parts[1] << " V: fewer than " << 2 * cycles
+                      << " periods in its level, left out\n";
+            continue;
+        }
+        const double whole = period_before(edges, end_s, cycles);
+        const double late  = period_before(edges, end_s, cycles / 2);
+        const double early = 2.0 * whole - late;
+        if (std::fabs(late - early) > tolerance * whole) {
+            std::cout << "# control " << parts[1] << " V: not settled in its level, left out\n";
+            continue;
+        }
+        volts.push_back(std::stod(parts[1]));
+        frequencies.push_back(1.0 / whole);
+        std::cout << "# control " << parts[1] << " V: " << std::setprecision(6)
+                  << frequencies.back() * 1e-6 << " MHz\n";
+    }
+    if (volts.size() < 2)
+        throw Error("fewer than two control levels were read");
+    const double sense = (volts[1] - volts[0]) * (frequencies[1] - frequencies[0]);
+    for (std::size_t i = 1; i < volts.size(); ++i)
+        if ((volts[i] - volts[i - 1]) * (frequencies[i] - frequencies[i - 1]) * sense <= 0.0)
+            throw Error("ring frequency is not monotonic in the control");
+    for (std::size_t i = 1; i < volts.size(); ++i) {
+        const double low  = std::min(frequencies[i - 1], frequencies[i]);
+        const double high = std::max(frequencies[i - 1], frequencies[i]);
+        if (target < low || target > high)
+            continue;
+        const double share = (target - frequencies[i - 1]) / (frequencies[i] - frequencies[i - 1]);
+        print("control_preset_v", volts[i - 1] + share * (volts[i] - volts[i - 1]));
+        print("control_ladder_step_v", std::fabs(volts[i] - volts[i - 1]));
+        return 0;
+    }
+    throw Error("the target " + std::to_string(target * 1e-6) + " MHz lies outside the ladder");
 }
 
 // Kicks walk through the cycle in `count` steps, ten periods apart, after
@@ -442,6 +510,8 @@ int main(int argc, char** argv)
             return plan(arguments);
         if (command == "dco")
             return dco(arguments);
+        if (command == "control")
+            return control(arguments);
         if (command == "pushing")
             return pushing(arguments);
         if (command == "kick-plan")

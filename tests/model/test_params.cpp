@@ -36,7 +36,7 @@ TEST_CASE(params_design_file_reads)
     CHECK_NEAR(p.ref_hz, 50e6, 0.0);
     CHECK_NEAR(p.period_fine_bit_s[8], 2.05443e-10, 0.0);
     CHECK_NEAR(p.trim_ratio_s_per_s[3], 1.0, 0.0);
-    CHECK_NEAR(p.fll_phase_noise_dbc_hz_1mhz, -92.4, 0.0);
+    CHECK_NEAR(p.fll_phase_noise_dbc_hz_1mhz, -92.2, 0.0);
 }
 
 TEST_CASE(params_missing_file_refused)
