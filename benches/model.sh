@@ -31,22 +31,25 @@ done
 # 0.5 us of the transistor DCO. The FLL settles a code step with a time
 # constant of about 80 ns at tt, 140 ns at slow and 50 ns at fast (supply
 # steps and earlier fits), and the step segment holds about 3.4 of them
-# and a window of four tap8 periods. The base segment takes the preset's
-# error out first, because the preset comes from the ring alone.
+# and a window of four tap8 periods. From the preset the base settled to
+# 0.3% within 100 ns at tt, and creeps with the FLL's slow lag after that.
 case $corner in
-    slow) first_ns=180 segment_ns=420 ;;
-    fast) first_ns=140 segment_ns=240 ;;
-    *)    first_ns=160 segment_ns=320 ;;
+    slow) first_ns=240 segment_ns=380 ;;
+    fast) first_ns=160 segment_ns=260 ;;
+    *)    first_ns=200 segment_ns=300 ;;
 esac
 window=4                          # tap8 periods a settling window
+# The halves of a four-period window lie a quarter as far apart as those
+# of the sixteen-period rule, so the drift allowed is a quarter of its 3%.
+tolerance=0.0075
 units=2                           # trim 0011
 output_hz=800e6
 bits=fine8
 
 # Control ladder of the ring, 30 ns a level after 50 ns at the first
-ladder_from=0.30
-ladder_step=0.025
-ladder_levels=21
+ladder_from=0.40
+ladder_step=0.05
+ladder_levels=10
 
 kicks=30                          # charge kicks through one ring cycle
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
@@ -119,7 +122,8 @@ spice fll_noise
 step fll fll --figures predict.log,fll_noise.log --units "$units" --output-hz "$output_hz" \
     --temp "$temp" --mirror-ratio 0.75
 v_r=$(value v_r fll_noise.log)
-[ -n "$v_r" ] || fail "fll_noise printed no v_r"
+v_err=$(value v_err fll_noise.log)
+[ -n "$v_r" ] && [ -n "$v_err" ] || fail "fll_noise printed no operating point"
 
 # ------------------------------------------------------------------------
 # DCO preset from the ring's control ladder
@@ -155,10 +159,10 @@ step preset control --wave ring_sweep.txt --osc 'v(osc)' --vdd "$vdd" --levels "
 # DCO code step
 # ------------------------------------------------------------------------
 deck dco_steps STOP="$(value dco_stop_s plan.figures)" \
-    CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r"
+    CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err"
 spice dco_steps
 step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)' \
-    --window "$window"
+    --window "$window" --tolerance "$tolerance"
 control=$(value dco_control_800mhz_v dco.figures)
 
 # The FLL's settled supply residue is the core bench's row, so this bench

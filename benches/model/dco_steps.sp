@@ -3,9 +3,11 @@ Suitra model bench: DCO bit weights, FLL step response and supply residue
 * dco_steps.sp  DCO code steps at m = 2
 * ------------------------------------------------------------------------
 * The run starts from a preset: vctl at the ring's control for the base
-* code's predicted frequency and the enabled reservoirs at V_R, which the
-* bias reaches from power-on at every corner (dco bench). The first segment
-* takes out the preset's error before the code step.
+* code's predicted frequency, the enabled reservoirs at V_R and err_p and
+* err_n at the comparison's operating point, read from the fll_noise run's
+* operating point. The bias reaches that state from power-on at every
+* corner (dco bench). The first segment takes out the preset's error
+* before the code step.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/dco.sp
@@ -27,6 +29,7 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + lo lo hi hi osc div2 div2b tap8 vctl dco
 
 .ic v(vctl)=@CONTROL_PRESET@ v(xdco.xcore.xu0.s)=@V_R@ v(xdco.xcore.xu1.s)=@V_R@
++ v(xdco.err_p)=@V_ERR@ v(xdco.err_n)=@V_ERR@
 
 * next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u

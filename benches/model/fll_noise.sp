@@ -32,7 +32,9 @@ let v_errp = v(err_p)
 alter vhold dc = $&v_errp
 op
 let v_r = v(xcore.xu0.r)
+let v_err = v(err_p)
 echo "v_r = $&v_r"
+echo "v_err = $&v_err"
 noise v(isense) vhold dec 1 1e6 1e6
 let i_noise_density = onoise_spectrum*onoise_spectrum
 echo "i_noise_density = $&i_noise_density"

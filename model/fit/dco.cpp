@@ -61,13 +61,15 @@ void write_pwl(std::ostream& out, const std::string& name, const std::string& no
 // Prediction and schedule
 // ------------------------------------------------------------------------
 
+// The transistor core settles within about 1.4% of 8/(R_u C_sub) and about
+// 11% under the law with the reservoir term (failure note on the dco
+// bench's code prediction), so the reservoir term is left out.
 double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code)
 {
     const double c_sub = scale.capacitance_scale *
                          (design.fixed_f + code.coarse * design.coarse_unit_f +
                           (code.fine + code.dsm) * design.fine_unit_f);
-    const double c_s = scale.capacitance_scale * design.reservoir_f;
-    return 8.0 / scale.unit_resistor_ohm * (1.0 / c_sub + 1.0 / c_s);
+    return 8.0 / (scale.unit_resistor_ohm * c_sub);
 }
 
 int rsel_for(double frequency_hz)
@@ -103,10 +105,12 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
             }
         }
 
+    // rsel stays at the base's, as the logic sets it from N alone, so a
+    // step is the code's step only
     double time = 0.0;
+    const int rsel = rsel_for(predicted_frequency_hz(design, scale, base));
     auto add = [&](const std::string& label, const Code& code, double length, double vdd) {
-        const double f = predicted_frequency_hz(design, scale, code);
-        schedule.segments.push_back({label, time, time + length, code, rsel_for(f), vdd});
+        schedule.segments.push_back({label, time, time + length, code, rsel, vdd});
         time += length;
     };
     auto in_range = [&](const Code& code) {
@@ -553,9 +557,9 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     // A bit that was not run takes the weight of the nearest bit that was,
     // scaled by its count of unit cells: the banks are binary counts of one
     // coarse and one fine cell, and the dsm bit is one fine cell.
-    auto fill = [](double* weights, const bool* measured, int count, const char* bus) {
+    auto fill = [&](double* weights, const bool* measured, int count, const char* bus) {
         for (int bit = 0; bit < count; ++bit) {
-            if (measured[bit])
+            if (measured[bit] || (bus[0] == 'c' && result.coarse_from_design))
                 continue;
             int nearest = -1;
             for (int other = 0; other < count; ++other)
@@ -567,6 +571,17 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         }
     };
     fill(result.fine_bit_s, result.fine_measured, 9, "fine");
+
+    // With no coarse bit run, a coarse cell is C_u / c_f fine cells by design
+    result.coarse_from_design = true;
+    for (int bit = 0; bit < 5; ++bit)
+        result.coarse_from_design = result.coarse_from_design && !result.coarse_measured[bit];
+    if (result.coarse_from_design) {
+        const CoreDesign design;
+        for (int bit = 0; bit < 5; ++bit)
+            result.coarse_bit_s[bit] =
+                std::ldexp(result.fine_bit_s[0] * design.coarse_unit_f / design.fine_unit_f, bit);
+    }
     fill(result.coarse_bit_s, result.coarse_measured, 5, "coarse");
     if (!result.dsm_measured)
         result.dsm_s = result.fine_bit_s[0];

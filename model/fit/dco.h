@@ -49,7 +49,7 @@ struct Schedule {
     double               frequency_high_hz;
 };
 
-// Output frequency predicted at m = 2 from f = 8/(R_u C_sub k), k = C_S/(C_S + C_sub)
+// Output frequency predicted at m = 2 from f = 8/(R_u C_sub)
 double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code);
 
 // rsel as the logic sets it from N = f / 50 MHz
@@ -123,6 +123,7 @@ struct DcoFit {
     double                     period_base_s;
     double                     coarse_bit_s[5];
     bool                       coarse_measured[5];
+    bool                       coarse_from_design;   // no coarse bit run: C_u / c_f fine cells
     double                     fine_bit_s[9];
     bool                       fine_measured[9];
     double                     dsm_s;

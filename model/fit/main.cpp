@@ -165,7 +165,9 @@ int dco(const Arguments& a)
     print("period_base_s", result.period_base_s);
     for (int bit = 0; bit < 5; ++bit) {
         print("period_coarse_bit" + std::to_string(bit) + "_s", result.coarse_bit_s[bit]);
-        if (!result.coarse_measured[bit])
+        if (result.coarse_from_design)
+            std::cout << "# coarse bit " << bit << " is C_u / c_f = 240 fine cells (design ratio)\n";
+        else if (!result.coarse_measured[bit])
             std::cout << "# coarse bit " << bit << " scaled by its cell count from a measured bit\n";
     }
     for (int bit = 0; bit < 9; ++bit) {
@@ -216,9 +218,33 @@ int pushing(const Arguments& a)
     return 0;
 }
 
+// Control at the target frequency, through the levels i - 1 and i around
+// it and the nearer third level, as a parabola in frequency
+double control_for(const std::vector<double>& volts, const std::vector<double>& frequencies,
+                   std::size_t i, double target)
+{
+    std::size_t first = i - 1;
+    if (volts.size() > 2) {
+        const bool below = i < 2 || (i + 1 < volts.size() &&
+                                     std::fabs(target - frequencies[i + 1]) < std::fabs(target - frequencies[i - 2]));
+        first = below ? i - 1 : i - 2;
+        if (first + 2 >= volts.size())
+            first = volts.size() - 3;
+    }
+    const std::size_t count = volts.size() > 2 ? 3 : 2;
+    double control = 0.0;
+    for (std::size_t a = first; a < first + count; ++a) {
+        double weight = 1.0;
+        for (std::size_t b = first; b < first + count; ++b)
+            if (b != a)
+                weight *= (target - frequencies[b]) / (frequencies[a] - frequencies[b]);
+        control += weight * volts[a];
+    }
+    return control;
+}
+
 // Ring frequency at a ladder of control levels, each read over the whole
-// periods before its end, and the control that gives the target by
-// straight-line interpolation between the two levels around it. A level
+// periods before its end, and the control that gives the target. A level
 // that is too slow or has not settled in its time is left out, and the
 // two levels around the target must both be read.
 int control(const Arguments& a)
@@ -267,8 +293,7 @@ int control(const Arguments& a)
         const double high = std::max(frequencies[i - 1], frequencies[i]);
         if (target < low || target > high)
             continue;
-        const double share = (target - frequencies[i - 1]) / (frequencies[i] - frequencies[i - 1]);
-        print("control_preset_v", volts[i - 1] + share * (volts[i] - volts[i - 1]));
+        print("control_preset_v", control_for(volts, frequencies, i, target));
         print("control_ladder_step_v", std::fabs(volts[i] - volts[i - 1]));
         return 0;
     }

@@ -234,6 +234,45 @@ TEST_CASE(bit_weights_from_settled_segments)
     CHECK_NEAR(result.step.delay_s, 3 * ns, 1.5 * ns);
 }
 
+// Base and fine bit 8 alone: weights and step, no residue, and a four-period
+// window still refuses a segment that has not settled
+TEST_CASE(two_segments_without_supply)
+{
+    fit::Schedule schedule = four_segments();
+    schedule.segments.resize(2);
+    fit::SettleRule rule;
+    rule.window_cycles = 4;
+    rule.tolerance     = 0.0075;
+    const fit::DcoFit result =
+        fit::fit_dco(schedule, dco_table(20 * ns, 3 * ns, 700 * ns, 0.6), "v(tap8)", "v(vctl)", 0.6, rule);
+    CHECK(!result.residue_measured && result.bits_run && !result.step_refused);
+    CHECK_NEAR(result.fine_bit_s[8], 0.2 * ns, 0.1 * ps);
+    CHECK(result.coarse_from_design);
+    CHECK_NEAR(result.coarse_bit_s[1], 2 * 240 * 0.2 * ns / 256, 0.1 * ps);
+    CHECK_NEAR(result.step.lag_s, 20 * ns, 1 * ns);
+    CHECK_THROWS(fit::fit_dco(schedule, dco_table(200 * ns, 3 * ns, 700 * ns, 0.6), "v(tap8)", "v(vctl)",
+                              0.6, rule));
+}
+
+// A ringing step in the schedule is returned with its best values, refused
+TEST_CASE(ringing_step_in_schedule_is_refused)
+{
+    fit::Schedule schedule = four_segments();
+    schedule.segments.resize(2);
+    auto period = [](double t) {
+        const double since = t - 300 * ns;
+        const double share =
+            since > 0 ? 1 - std::exp(-since / (35 * ns)) * std::cos(2 * M_PI * 10e6 * since) : 0.0;
+        return 8 * step_period(share, settled[0], settled[1]);
+    };
+    const std::vector<double> edges = signals::edges_of(period, 0, 700 * ns, 1 * ps);
+    fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, 700 * ns, "v(tap8)");
+    signals::add_column(table, "v(vctl)", [](double) { return 0.6; });
+    const fit::DcoFit result = fit::fit_dco(schedule, table, "v(tap8)", "v(vctl)", 0.6, fit::SettleRule{});
+    CHECK(result.step_refused);
+    CHECK(result.step.worst > fit::step_residual_bound);
+}
+
 TEST_CASE(unsettled_segment_fails)
 {
     CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 1700 * ns, 0.6), "v(tap8)",
@@ -271,6 +310,26 @@ TEST_CASE(plan_keeps_the_toggled_bits_clear_in_the_base)
     CHECK(schedule.segments[2].code.coarse == (base.coarse | 1));
     CHECK(schedule.segments[3].label == "supply");
     CHECK_NEAR(schedule.segments[3].vdd_v, 1.26, 1e-12);
+}
+
+// 8/(3.2 kohm x 3.5 pF) at coarse 2 and fine 252
+TEST_CASE(prediction_leaves_the_reservoir_term_out)
+{
+    const double f = fit::predicted_frequency_hz(fit::CoreDesign{}, fit::CornerScale{3200, 1.0}, {2, 252, 0});
+    CHECK_NEAR(f, 8.0 / (3200 * (1.67e-12 + 1.2e-12 + 252 * 2.5e-15)), 1e3);
+    const double slow = fit::predicted_frequency_hz(fit::CoreDesign{}, fit::CornerScale{3200, 1.1}, {2, 252, 0});
+    CHECK_NEAR(f / slow, 1.1, 1e-9);
+}
+
+TEST_CASE(plan_without_supply_ends_on_the_last_bit)
+{
+    fit::PlanOptions options;
+    options.bits     = {"fine8"};
+    options.supply_s = 0.0;
+    const fit::Schedule schedule =
+        fit::plan_schedule(fit::CoreDesign{}, fit::CornerScale{3200, 1.0}, 1.2, options);
+    CHECK(schedule.segments.size() == 2);
+    CHECK(schedule.segments[1].label == "fine8");
 }
 
 TEST_CASE(schedule_survives_its_file)
