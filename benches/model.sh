@@ -27,8 +27,9 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-# The DCO runs one fine bit 8 step from a preset, so its cost stays near
-# 0.5 us of the transistor DCO. The FLL settles a code step with a time
+# The DCO runs one fine bit 7 step from a preset, so its cost stays near
+# 0.5 us of the transistor DCO. A bit 8 step (16% of the period) at the
+# slow corner left the band's rsel range and set the FLL ringing. The FLL settles a code step with a time
 # constant of about 80 ns at tt, 140 ns at slow and 50 ns at fast (supply
 # steps and earlier fits), and the step segment holds about 3.4 of them
 # and a window of four tap8 periods. From the preset the base settled to
@@ -44,14 +45,14 @@ window=4                          # tap8 periods a settling window
 tolerance=0.0075
 units=2                           # trim 0011
 output_hz=800e6
-bits=fine8
+bits=fine7
 
 # Control ladder of the ring, 30 ns a level after 50 ns at the first
 ladder_from=0.40
 ladder_step=0.05
-ladder_levels=10
+ladder_levels=9
 
-kicks=30                          # charge kicks through one ring cycle
+kicks=20                          # charge kicks through one ring cycle
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
 
 cd "$run"
@@ -224,7 +225,13 @@ if [ "$(value fll_step_refused dco.figures)" = 0 ]; then
         fail "model run failed (see model.log)"
     cat model.figures
 else
-    echo "# the DCO step fit was refused (fll_step_worst over its bound), so the model did not run"
+    # The model's figures on the refused fit are shown as comments only
+    echo "# the DCO step fit was refused (fll_step_worst over its bound), so every model row fails"
+    if "$model" figures --params suitra_params.txt > model.figures 2> model.log; then
+        sed -e 's/^/# on the refused fit: /' model.figures
+    else
+        echo "# the model did not run on the refused fit (see model.log)"
+    fi
     echo "lock_time_us = 999"
     echo "jtf_bw_mhz = 0"
     echo "jtf_bw_mhz = 999"
@@ -232,6 +239,8 @@ else
     echo "jitter_ps = 999"
     echo "monitor_missed = 999"
     echo "monitor_false_flags = 999"
+    echo "ripple_jitter_pp_ps = 999"
+    echo "trim_error_pct = 999"
 fi
 
 if [ "$next" = loop ]; then

@@ -463,15 +463,24 @@ integrator, with bb = +1 when the DCO is late. bb high lowers the fine code, bec
 less capacitance raises the frequency. The gains are scaled by C_sub of the coarse code
 (936 + 240·coarse in units of c_f), so K_P·beta is the same in every band. The output
 word is the preset fine code plus the integrator and the proportional term, with 16
-fraction bits, saturated to the fine range.
+fraction bits, saturated to the fine range. kp counts 2^-10 and ki 2^-16 fine LSB per
+1024 c_f of C_sub, so the 8-bit fields reach 4.9 times the first tracking K_P of
+0.070 LSB at coarse 2.
 
 Acquisition starts in a gear with K_P·2^g and K_I·2^floor(1.5g) and steps down one
 gear at a time to tracking (g = 0), loading the integrator with its mean over the last
 16 cycles of each gear. Tracking has no gain shift. A bb run longer than twice the
 in-lock limit boosts K_I alone, by 2^boost, and the boost ends when bb reverses, so a
 supply step's frequency residue is pulled in while K_P, and with it the limit cycle,
-stays unchanged. The gains were set in the loop model for at most 2 dB of peaking and
-a bandwidth in 0.5 to 3 MHz at every corner.
+stays unchanged.
+
+The tracking step K_P·beta·T_ref is set near the DCO's timing walk over one reference
+period, which the model computes from the corner's FLL noise through one pole at the
+FLL's crossover (0.35 over the 10 to 90% rise of its fitted step), and K_I = K_P/128.
+The ring's own period jitter is left out of that walk, because with it the step puts
+the jitter-transfer bandwidth over 3 MHz. On the design parameter files the walk is
+2.27, 2.04 and 2.39 ps at tt, slow and fast, and kp is 131, 120 and 142. The reset
+values are the typical corner's, and software writes GAIN with its corner's gains.
 
 4.3 Lock, band hops and failure
 -------------------------------
@@ -534,7 +543,8 @@ data. Reset values are given in parentheses.
      - [9:0] N_REF (320), [15:10] in-lock run limit in units of two cycles (56)
    * - 2
      - GAIN
-     - [15:8] K_P (208, 0.070 fine LSB at coarse 2), [7:0] K_I (104)
+     - [15:8] K_P in 2^-10 fine LSB per 1024 c_f (131, 0.177 fine LSB at coarse 2),
+       [7:0] K_I in 2^-16 fine LSB per 1024 c_f (65)
    * - 3
      - CODE
      - [4:0] coarse (16), [8:5] trim (0011), [10:9] rsel, [11] rsel override, written
@@ -580,27 +590,29 @@ seed.
 
 The parameters come from one text file a corner, with the unit of each field in its
 name. The model refuses a file with a missing or unparsed field and names the field.
-The model bench (``benches/model.sh``) is meant to write that file from transistor
-runs at the corner, through the fit tool ``suitra_fit`` (section 6.3). Until that fit
-completes, the committed files ``tests/cases/model/design_*.params`` hold the
-architecture's design values scaled to each corner's R0·C, written by
-``suitra_model design``. Their FLL step (J = 0.80 with a fast lag of 5 ns, a lag of
-95 ns and 12 ns of dead time at the typical corner) is the best fit of the model
-bench's typical-corner sweep run, which the fit refused by its own 3% bound because the
-step overshoots and dips within 50 ns. Every model figure in this datasheet is
-therefore a design-value figure and not a sign-off figure.
+The model bench (``benches/model.sh``, section 6.3) writes that file from transistor
+runs at the corner, through the fit tool ``suitra_fit``. The committed files
+``tests/cases/model/design_*.params``, written by ``suitra_model design``, hold the
+architecture's design values scaled to each corner's R0·C and the FLL noise of the core
+bench's ``.noise`` run at m = 2 (-92.2, -92.9 and -92.6 dBc/Hz at 1 MHz at tt, slow and
+fast, commit 6ee431a, schematic), set by hand in ``model/design.cpp``. Their FLL step
+(J = 0.80 with a fast lag of 5 ns, a lag of 95 ns and 12 ns of dead time at the
+typical corner) is the best fit of an earlier typical-corner run, which the fit refused
+by its own 3% bound. The logic bench runs on these files.
 
-The model runs a simulated microsecond in about 1.5 ms of CPU, about 25,000 times
-faster than the transistor DCO. Its own tests (``make test-model``, 23 cases) compare it
-with known answers: a first-order loop's step, the delta-sigma modulator's mean over
-200 us, the ISF of a cosine, the phase of a noiseless oscillator after 1 us, and a
-missing and a garbled parameter file, which must be refused.
+The model runs a simulated microsecond in about 1.5 ms of CPU. Its own tests
+(``make test-model``, 28 cases) compare it with known answers: a first-order loop's
+step, the delta-sigma modulator's mean over 200 us, the ISF of a cosine, the phase of a
+noiseless oscillator after 1 us, the timing walk of unfiltered white frequency noise,
+a one-lag FLL's crossover and one kp count's step, and a missing and a garbled
+parameter file, which must be refused.
 
-The table gives the model's figures on the design parameter files of the present
-commit (``suitra_model figures``, seed 1). Lock time is the worst cold start of N = 8, 12 and 16 from enable
-to clk_out, including the band search and the noise trim. The jitter is an estimate
-from the ISF and the device noise of the parameter file, integrated from 10 kHz to
-25 MHz at 800 MHz.
+The table gives the model's figures on the design parameter files with each corner's
+tracking gains (``suitra_model figures --params tests/cases/model/design_CORNER.params``,
+seed 1, commit fb8dc23). Lock time is the worst cold start of N = 8, 12 and 16 from
+enable to clk_out, including the band search and the noise trim. The jitter is an
+estimate from the ISF and the device noise of the parameter file, integrated from
+10 kHz to 25 MHz at 800 MHz. These are design-value figures, not sign-off figures.
 
 .. list-table::
    :header-rows: 1
@@ -611,25 +623,30 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - slow
      - fast
      - Limit
+   * - tracking kp, walk over one reference period (ps)
+     - 131, 2.27
+     - 120, 2.04
+     - 142, 2.40
+     -
    * - lock time, worst of N (us)
-     - 53.10
-     - 50.54
+     - 53.74
+     - 50.22
      - 50.54
      - at most 60
    * - jitter-transfer bandwidth over N (MHz)
-     - 0.87 to 1.01
-     - 0.82 to 0.98
-     - 0.80 to 1.16
+     - 2.11 to 2.31
+     - 1.92 to 2.52
+     - 2.65 to 2.90
      - 0.5 to 3
    * - jitter-transfer peaking (dB)
-     - 1.02
-     - 0.93
-     - 0.91
+     - 0.89
+     - 0.76
+     - 1.05
      - at most 2
    * - integrated jitter at 800 MHz (ps, estimate)
-     - 7.64
-     - 7.80
-     - 7.91
+     - 9.81
+     - 9.00
+     - 9.30
      - at most 15, typical corner
    * - monitor: outputs more than 1% off not flagged (of 48)
      - 0
@@ -642,20 +659,21 @@ from the ISF and the device noise of the parameter file, integrated from 10 kHz 
      - 0
      - 0
    * - noise trim: jitter against target, worst of three N_REF (%)
-     - 24.8
-     - 44.5
-     - 26.8
+     - 21.0
+     - 44.9
+     - 42.8
      - at most 20 (stretch)
    * - supply ripple: added peak-to-peak jitter (ps)
-     - 510
-     - 543
-     - 376
+     - 392
+     - 449
+     - 289
      - at most 40 (stretch)
 
-The supply-ripple figure is far from its stretch row:
-above the FLL bandwidth the ring's pushing goes straight into phase, and below it the
-FLL's high-passed pushing exceeds what K_I can slew. The pushing of the design files
-(1% per 1%) is the plan's, above the 0.11 to 0.63% per 1% that the new ring measures.
+The fast corner's widest bandwidth, 2.90 MHz, is within 0.1 MHz of the row, because
+its walk and with it kp is the largest. The supply-ripple figure is far from its
+stretch row: above the FLL bandwidth the ring's pushing goes straight into phase, and
+below it the FLL's high-passed pushing exceeds what K_I can slew. The pushing of the
+design files (1% per 1%) is the plan's.
 
 6 Results
 =========
@@ -828,10 +846,10 @@ Both are made by ``doc/plots/make_plots.sh``.
 
 The logic bench (``benches/logic.sh``) runs the reset test in Icarus, which finds no
 output unknown after reset, and closes the logic's loops around the loop model on the
-committed design parameter files, with noise (seed 1). Their typical FLL step is the
-best fit of the model bench's typical-corner sweep run (section 6.3), scaled to the
-other corners. The table gives its cases from ``suitra_model cases`` (the part of
-``benches/logic.sh`` after its reset test) on the present commit.
+committed design parameter files, with noise (seed 1). Each corner's cases write that
+corner's tracking gains before enable (kp 131, 120 and 142 at tt, slow and fast,
+section 4.2). The table gives its cases from the sign-off's logic bench
+(``signoff sim signoff/suitra.toml logic``) on commit fb8dc23.
 
 .. list-table::
    :header-rows: 1
@@ -842,7 +860,7 @@ other corners. The table gives its cases from ``suitra_model cases`` (the part o
      - Outcome
    * - cold start, N = 8, 12, 16 at tt, slow and fast
      - pass
-     - locked with clk_out enabled in 48.3 to 52.1 us, the worst at the typical
+     - locked with clk_out enabled in 48.3 to 53.7 us, the worst at the typical
        corner and N = 8
    * - coarse_near_miss
      - pass
@@ -852,15 +870,14 @@ other corners. The table gives its cases from ``suitra_model cases`` (the part o
      - pass
      - with the DCO 2% fast, neither lock nor clk_out over 80 us
    * - supply_step_in_lock
-     - fail
-     - a 1% supply step, no cycle slip and no loss of lock, but not locked at the
-       end
+     - pass
+     - a 1% supply step, no cycle slip, no loss of lock, locked 60 us after it
    * - band_hop_in_lock
-     - fail
-     - coarse 2 to 1, no slip, but loss of lock declared
+     - pass
+     - coarse 2 to 1, fine 299 after the hop, no slip and no loss of lock
    * - temperature_ramp_cf_low
      - fail
-     - not held in lock after clk_out enable (15.8 ps rms)
+     - one hop, no slip, but loss of lock declared 52 us after the hop
    * - calibration_fails
      - pass
      - cal_fail at 14.5 us, clk_out never enabled
@@ -869,17 +886,15 @@ other corners. The table gives its cases from ``suitra_model cases`` (the part o
      - trim done at m = 4 with no loss of lock
    * - latency_tt_n16, latency_slow_n8
      - pass
-     - bb sample to 63% of the frequency step in 2.08 and 2.38 reference cycles,
+     - bb sample to 63% of the frequency step in 1.83 and 2.38 reference cycles,
        against 3 and 5
 
-The design parameter files now carry the FLL noise that ``.noise`` gives on the
-degenerated core (-92.4, -92.8 and -93.1 dBc/Hz at 1 MHz at tt, slow and fast), 3.9 dB
-above the paper's expression that they carried before. With the present gains the
-supply-step and band-hop cases then lose lock, and the temperature ramp is not held
-after clk_out is enabled. The proportional step has to rise with this noise (design
-review, finding 36), and that is not yet done. Before, after the hop of the temperature
-ramp the frequency was about one code off, plain K_I needed about 40 us to pull it in,
-and three mends in the logic failed (failure notes).
+With the first tracking gains (kp 208 and ki 104 in the first units, 0.070 LSB) the
+supply-step and band-hop cases lost lock on these files, and the temperature ramp was
+not held after clk_out was enabled. The raised gains mend the first two. After the
+temperature ramp's hop the fine code is about 8 LSB short, the boosted K_I reaches it
+but drops back at each reversal, and lock is declared lost (failure note on the hop's
+boost). The case stays in the bench as a miss.
 
 6.3 Transistor benches outside the sign-off
 -------------------------------------------

@@ -27,6 +27,7 @@ int usage()
                  "                        [--gear-length L] [--core]\n"
                  "       suitra_model cases --cases FOLDER [--seed N] [--only NAME]\n"
                  "       suitra_model gains|runs --params FILE [--seed N]\n"
+                 "       suitra_model tracking --params FILE\n"
                  "       suitra_model step --params FILE [--n N] [--step-ps P] [--seed N] [--noiseless]\n"
                  "       suitra_model design --corner tt|slow|fast\n"
                  "       suitra_model run --params FILE [--seed N] [--n N] [--us T] [--noiseless]\n"
@@ -146,12 +147,15 @@ int main(int argc, char** argv)
             kp = gains.kp;
             ki = gains.ki;
         }
-        if (command == "figures") {
+        if (command == "tracking" || command == "figures") {
             std::printf("tracking_walk_ps = %.3f  # DCO walk over one reference period at N = 16, "
                         "FLL noise through a pole at %.2f MHz\n", gains.walk_s * 1e12,
                         fll_crossover_hz(params) / 1e6);
             std::printf("tracking_kp = %d  # K_P beta T_ref %.3f ps at coarse %d, K_I %d\n", gains.kp,
                         gains.step_s * 1e12, gains.coarse, gains.ki);
+            std::printf("tracking_ki = %d\n", gains.ki);
+            if (command == "tracking")
+                return 0;
             FigureOptions options;
             options.seed        = seed;
             options.kp          = kp;
