@@ -590,7 +590,7 @@ seed.
 
 The parameters come from one text file a corner, with the unit of each field in its
 name. The model refuses a file with a missing or unparsed field and names the field.
-The model bench (``benches/model.sh``, section 6.3) writes that file from transistor
+The model bench (``benches/model.sh``, section 6.5) writes that file from transistor
 runs at the corner, through the fit tool ``suitra_fit``. The committed files
 ``tests/cases/model/design_*.params``, written by ``suitra_model design``, hold the
 architecture's design values scaled to each corner's R0·C and the FLL noise of the core
@@ -899,10 +899,11 @@ boost). The case stays in the bench as a miss.
 6.3 Transistor benches outside the sign-off
 -------------------------------------------
 
-The dco, fll_step, model and loop benches simulate the whole transistor DCO, which
-costs about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench
-and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
-stand in the pending list. The dco bench's figures below come from sweep runs of
+The dco, fll_step and loop benches simulate the whole transistor DCO, which costs
+about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench and
+corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
+stand in the pending list. The model bench has moved into the sign-off (section 6.5),
+and its earlier sweep runs are described below. The dco bench's figures below come from sweep runs of
 2026-12-20 on the circuits of commit c59a7ac (schematic), with holds of 600 ns. Those
 circuits predate the FLL's mend (the 3/4 mirror, the p+ poly R_u, the class-AB
 integrator output and the capacitors on err_p), the bias good latch and the regulator

@@ -91,16 +91,35 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
     schedule.frequency_low_hz  = options.low_hz;
     schedule.frequency_high_hz = options.high_hz;
 
-    // Base: coarse bit 0 and fine bit 8 clear, nearest the target, so that
-    // either bit adds about a sixth of the period and stays in range.
+    // Base: every bit to be toggled clear, so each toggle adds capacitance,
+    // and fine before and after the toggle inside the hop window 64 to 448
+    // where the loop runs. Of the codes within 0.2% of the target the one
+    // whose step is centred nearest fine 256 is taken.
+    int coarse_mask = 0, fine_mask = 0;
+    for (const std::string& label : options.bits) {
+        if (label.rfind("fine", 0) == 0)
+            fine_mask |= 1 << std::stoi(label.substr(4));
+        else if (label.rfind("coarse", 0) == 0)
+            coarse_mask |= 1 << std::stoi(label.substr(6));
+    }
+    if (options.bits.empty()) {
+        coarse_mask = 1;
+        fine_mask   = 256;
+    }
     Code base;
     double best = 1e300;
-    for (int coarse = 0; coarse < 32; coarse += 2)
-        for (int fine = 0; fine < 256; ++fine) {
+    for (int coarse = 0; coarse < 32; ++coarse)
+        for (int fine = 0; fine < 512; ++fine) {
+            if ((coarse & coarse_mask) || (fine & fine_mask))
+                continue;
             const Code code{coarse, fine, 0};
             const double error = std::fabs(predicted_frequency_hz(design, scale, code) - options.target_hz);
-            if (error < best) {
-                best = error;
+            const int toggled  = fine | fine_mask;
+            const double score = (error > 0.002 * options.target_hz ? error : 0.0) +
+                                 (fine >= 64 && toggled <= 448 ? 0.0 : 1e9) +
+                                 std::abs(fine + toggled - 512);
+            if (score < best) {
+                best = score;
                 base = code;
             }
         }
