@@ -35,9 +35,9 @@ done
 # and a window of four tap8 periods. From the preset the base settled to
 # 0.3% within 100 ns at tt, and creeps with the FLL's slow lag after that.
 case $corner in
-    slow) first_ns=240 segment_ns=380 ;;
+    slow) first_ns=220 segment_ns=330 ;;
     fast) first_ns=160 segment_ns=260 ;;
-    *)    first_ns=200 segment_ns=300 ;;
+    *)    first_ns=230 segment_ns=280 ;;
 esac
 window=4                          # tap8 periods a settling window
 # The halves of a four-period window lie a quarter as far apart as those
@@ -163,7 +163,7 @@ deck dco_steps STOP="$(value dco_stop_s plan.figures)" \
     CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err"
 spice dco_steps
 step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)' \
-    --window "$window" --tolerance "$tolerance"
+    --window "$window" --tolerance "$tolerance" --unsettled refuse
 control=$(value dco_control_800mhz_v dco.figures)
 
 # The FLL's settled supply residue is the core bench's row, so this bench
@@ -218,15 +218,16 @@ step detector detector --wave bbpfd_skew.txt --bb 'v(bb)' --cycles cycles.txt --
 grep -hv '^#' cpu.figures preset.figures dco.figures pushing.figures isf.figures noise.figures \
     fll.figures detector.figures
 
-# A step shape beyond the fit's bound leaves the model's rows failing, but
-# its parameter file still goes to the loop bench.
+# A step shape beyond the fit's bound, or a segment that did not settle,
+# leaves the model's rows failing, but its parameter file still goes to the
+# loop bench.
 if [ "$(value fll_step_refused dco.figures)" = 0 ]; then
     "$model" figures --params suitra_params.txt > model.figures 2> model.log ||
         fail "model run failed (see model.log)"
     cat model.figures
 else
     # The model's figures on the refused fit are shown as comments only
-    echo "# the DCO step fit was refused (fll_step_worst over its bound), so every model row fails"
+    echo "# the DCO step fit was refused (a segment unsettled or fll_step_worst over its bound), so every model row fails"
     if "$model" figures --params suitra_params.txt > model.figures 2> model.log; then
         sed -e 's/^/# on the refused fit: /' model.figures
     else

@@ -492,9 +492,11 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         if (k == 0 && periods.size() > 1)
             step = std::fabs(periods[1] - periods[0]);
         r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor * r.period_s);
-        if (!r.settled)
+        if (!r.settled && !rule.keep_unsettled)
             throw Error("segment " + s.label + " did not settle: drift " +
                         std::to_string(r.drift_s * 1e12) + " ps a period");
+        if (!r.settled && result.unsettled.empty())
+            result.unsettled = s.label;
         if (r.control_v < rail_margin || r.control_v > s.vdd_v - rail_margin)
             throw Error("segment " + s.label + ": control at a rail (" +
                         std::to_string(r.control_v) + " V)");
@@ -622,7 +624,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
                            divide_tap * result.segments[0].period_s,
                            divide_tap * result.segments[1].period_s,
                            std::numeric_limits<double>::infinity());
-    result.step_refused = result.step.worst > step_residual_bound;
+    result.step_refused = result.step.worst > step_residual_bound || !result.unsettled.empty();
     return result;
 }
 

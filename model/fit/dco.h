@@ -83,6 +83,7 @@ struct SettleRule {
     std::size_t window_cycles = 16;     // tap8 periods averaged at a segment's end
     double      tolerance     = 0.03;   // drift allowed, as a fraction of the step
     double      floor         = 1e-4;   // drift always allowed, as a fraction of the period
+    bool        keep_unsettled = false; // an unsettled segment refuses the fit instead of throwing
 };
 
 struct SegmentResult {
@@ -129,7 +130,8 @@ struct DcoFit {
     double                     dsm_s;
     bool                       dsm_measured;
     StepResponse               step;
-    bool                       step_refused;   // worst misfit beyond step_residual_bound
+    bool                       step_refused;   // worst misfit beyond step_residual_bound, or unsettled
+    std::string                unsettled;      // first segment that did not settle, if kept
     std::string                step_label;
     double                     residue_per_v;
     bool                       residue_measured;   // the schedule ends on a supply step

@@ -28,7 +28,7 @@ const char* usage =
     "  plan      --predict LOG --vdd V --schedule FILE --sources FILE\n"
     "            [--first-ns N --segment-ns N --supply-ns N --bits LABEL,...]\n"
     "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL --tolerance F]\n"
-    "            [--window N]\n"
+    "            [--window N --unsettled fail|refuse]\n"
     "  control   --wave FILE --osc SIGNAL --vdd V --levels END:VOLTS,... --target HZ\n"
     "  pushing   --wave FILE --osc SIGNAL --vdd V --windows END:STEP,... [--cycles N]\n"
     "  kick-plan --frequency F --count N --charge C\n"
@@ -149,12 +149,15 @@ int dco(const Arguments& a)
     SettleRule rule;
     rule.tolerance     = a.number("tolerance", rule.tolerance);
     rule.window_cycles = static_cast<std::size_t>(a.number("window", static_cast<double>(rule.window_cycles)));
+    rule.keep_unsettled = a.text("unsettled", "fail") == "refuse";
     const DcoFit result = fit_dco(schedule, table, tap, control, 0.5 * a.number("vdd"), rule);
 
     for (const SegmentResult& s : result.segments)
         std::cout << "# segment " << std::left << std::setw(8) << s.label << " period "
                   << std::setprecision(8) << s.period_s << " s, drift " << s.drift_s
-                  << " s, control " << s.control_v << " V\n";
+                  << " s, control " << s.control_v << " V" << (s.settled ? "" : ", not settled") << "\n";
+    if (!result.unsettled.empty())
+        std::cout << "# segment " << result.unsettled << " did not settle, so the fit is refused\n";
     if (result.residue_measured)
         print("fll_residue_per_v", result.residue_per_v);
     print("dco_base_period_s", result.segments.front().period_s);

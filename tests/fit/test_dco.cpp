@@ -279,6 +279,20 @@ TEST_CASE(unsettled_segment_fails)
                               "v(vctl)", 0.6, fit::SettleRule{}));
 }
 
+// Kept, an unsettled segment refuses the fit and is named
+TEST_CASE(unsettled_segment_refuses_when_kept)
+{
+    fit::SettleRule rule;
+    rule.keep_unsettled = true;
+    const fit::DcoFit result = fit::fit_dco(four_segments(), dco_table(150 * ns, 3 * ns, 1700 * ns, 0.6),
+                                            "v(tap8)", "v(vctl)", 0.6, rule);
+    CHECK(result.step_refused);
+    CHECK(result.unsettled == "fine8");
+    const fit::DcoFit settled = fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 1700 * ns, 0.6),
+                                             "v(tap8)", "v(vctl)", 0.6, rule);
+    CHECK(!settled.step_refused && settled.unsettled.empty());
+}
+
 TEST_CASE(stopped_oscillator_fails)
 {
     CHECK_THROWS(fit::fit_dco(four_segments(), dco_table(20 * ns, 3 * ns, 420 * ns, 0.6), "v(tap8)",
