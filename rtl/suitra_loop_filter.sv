@@ -45,7 +45,7 @@ module suitra_loop_filter
   // K_P beta is the same in every band. kp counts 2^-10 fine LSB and ki
   // 2^-16, four times the first field's units, so that the tracking step
   // can reach 4.9 times the first K_P for the DCO's measured random walk.
-  localparam int GAIN_SHIFT = 2;
+  localparam logic [3:0] GAIN_SHIFT = 4'd2;
 
   logic [13:0] csub;
   logic [21:0] kp_scaled;
@@ -102,9 +102,10 @@ module suitra_loop_filter
   logic [3:0]         ki_shift;
 
   assign ki_shift   = {1'b0, gear} + {2'b00, gear[2:1]};
-  assign kp_step    = 40'(kp_scaled) <<< (6 + GAIN_SHIFT + gear);
+  assign kp_step    = 40'(kp_scaled) <<< (4'd6 + GAIN_SHIFT + {1'b0, gear});
   assign ki_step    = 40'(ki_scaled) <<< (GAIN_SHIFT + ki_shift);
-  assign boost_step = boosted ? (40'(ki_scaled) <<< (GAIN_SHIFT + boost)) - (40'(ki_scaled) <<< GAIN_SHIFT)
+  assign boost_step = boosted ? (40'(ki_scaled) <<< (GAIN_SHIFT + {1'b0, boost}))
+                                - (40'(ki_scaled) <<< GAIN_SHIFT)
                               : 40'sd0;
 
   // ----------------------------------------------------------------------
