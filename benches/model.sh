@@ -27,17 +27,19 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-# The DCO runs one fine bit 7 step from a preset, so its cost stays near
-# 0.5 us of the transistor DCO. A bit 8 step (16% of the period) at the
-# slow corner left the band's rsel range and set the FLL ringing. The FLL settles a code step with a time
-# constant of about 80 ns at tt, 140 ns at slow and 50 ns at fast (supply
-# steps and earlier fits), and the step segment holds about 3.4 of them
-# and a window of four tap8 periods. From the preset the base settled to
-# 0.3% within 100 ns at tt, and creeps with the FLL's slow lag after that.
+# The DCO runs one fine bit 7 step from a preset. A bit 8 step (16% of
+# the period) at the slow corner left the band's rsel range and set the FLL
+# ringing. The DCO cost 1240 to 1350 CPU-s a simulated us in these runs
+# with the machine shared, so the segments are cut to keep each corner
+# under 15 CPU-minutes with the other decks (about 300 CPU-s). That is
+# shorter than the FLL's slow part needs: the base creeps about 0.03% every
+# 10 ns after its first 100 ns at tt, so the fit is refused there (failure
+# note on the model bench's preset step).
+
 case $corner in
-    slow) first_ns=220 segment_ns=330 ;;
-    fast) first_ns=160 segment_ns=260 ;;
-    *)    first_ns=230 segment_ns=280 ;;
+    slow) first_ns=160 segment_ns=240 ;;
+    fast) first_ns=150 segment_ns=230 ;;
+    *)    first_ns=200 segment_ns=240 ;;
 esac
 window=4                          # tap8 periods a settling window
 # The halves of a four-period window lie a quarter as far apart as those
@@ -50,9 +52,9 @@ bits=fine7
 # Control ladder of the ring, 30 ns a level after 50 ns at the first
 ladder_from=0.40
 ladder_step=0.05
-ladder_levels=9
+ladder_levels=8
 
-kicks=20                          # charge kicks through one ring cycle
+kicks=22                          # charge kicks, at least 20 of them read
 kick_charge=0.5e-15               # about 1% of a ring node's swing charge
 
 cd "$run"

@@ -609,7 +609,7 @@ parameter file, which must be refused.
 
 The table gives the model's figures on the design parameter files with each corner's
 tracking gains (``suitra_model figures --params tests/cases/model/design_CORNER.params``,
-seed 1, commit fb8dc23). Lock time is the worst cold start of N = 8, 12 and 16 from
+seed 1, commit 02087fd). Lock time is the worst cold start of N = 8, 12 and 16 from
 enable to clk_out, including the band search and the noise trim. The jitter is an
 estimate from the ISF and the device noise of the parameter file, integrated from
 10 kHz to 25 MHz at 800 MHz. These are design-value figures, not sign-off figures.
@@ -849,7 +849,7 @@ output unknown after reset, and closes the logic's loops around the loop model o
 committed design parameter files, with noise (seed 1). Each corner's cases write that
 corner's tracking gains before enable (kp 131, 120 and 142 at tt, slow and fast,
 section 4.2). The table gives its cases from the sign-off's logic bench
-(``signoff sim signoff/suitra.toml logic``) on commit fb8dc23.
+(``signoff sim signoff/suitra.toml logic``) on commit 02087fd.
 
 .. list-table::
    :header-rows: 1
