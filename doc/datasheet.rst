@@ -609,7 +609,7 @@ parameter file, which must be refused.
 
 The table gives the model's figures on the design parameter files with each corner's
 tracking gains (``suitra_model figures --params tests/cases/model/design_CORNER.params``,
-seed 1, commit 02087fd). Lock time is the worst cold start of N = 8, 12 and 16 from
+seed 1, commit ab24063). Lock time is the worst cold start of N = 8, 12 and 16 from
 enable to clk_out, including the band search and the noise trim. The jitter is an
 estimate from the ISF and the device noise of the parameter file, integrated from
 10 kHz to 25 MHz at 800 MHz. These are design-value figures, not sign-off figures.
@@ -849,7 +849,7 @@ output unknown after reset, and closes the logic's loops around the loop model o
 committed design parameter files, with noise (seed 1). Each corner's cases write that
 corner's tracking gains before enable (kp 131, 120 and 142 at tt, slow and fast,
 section 4.2). The table gives its cases from the sign-off's logic bench
-(``signoff sim signoff/suitra.toml logic``) on commit 02087fd.
+(``signoff sim signoff/suitra.toml logic``) on commit ab24063.
 
 .. list-table::
    :header-rows: 1
@@ -1322,6 +1322,113 @@ At the slow corner the same deck read 810.207 MHz and -1345.6 ppm per 1% with a 
 runs with reltol 1e-4 and at most 200 ps. On the mended core the same deck at tt cost
 929 CPU-s with a fixed 20 ps step and 680 CPU-s with the bench's setting, both run at
 once on the same load.
+
+6.5 Model bench
+---------------
+
+The model bench (``benches/model.sh``, bench ``model`` in ``signoff/model.toml``) runs
+in the sign-off at tt, slow and fast. It measures the transistor blocks at the corner,
+writes the loop model's parameter file through ``suitra_fit`` and runs the model on it
+with the corner's tracking gains (section 4.2). Its decks are listed below in the order
+they run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - Measures
+   * - predict
+     - the kit's R_u and cap_cmim scale at the corner
+   * - fll_noise
+     - the FLL noise at m = 2 from ``.noise`` of the current into err_n, and V_R and
+       err_p at the operating point
+   * - ring_sweep
+     - the ring alone at eight control levels from 0.40 to 0.75 V, 30 ns each
+   * - dco_steps
+     - the transistor DCO from a preset: a base segment, then a fine bit 7 step
+   * - ring_push
+     - the ring's open-loop pushing over 1% supply steps
+   * - ring_isf
+     - 22 charge kicks of 0.5 fC on one ring node, walking through the cycle
+   * - ring_noise
+     - ``.noise`` of the ring's devices at 24 bias points of the cycle
+   * - bbpfd_skew
+     - the detector's offset and resolution over a skew sweep
+
+The base code is chosen from 8/(R_u C_sub), with fine bit 7 clear and the fine code
+inside 64 to 448 before and after the step, and rsel stays at the base's. vctl is
+preset at the ring's control for the base code's predicted frequency, interpolated
+through the three ladder levels nearest it, and the enabled reservoirs and err_p and
+err_n at V_R and err_p's operating point. Each segment ends in a window of four whole
+tap8 periods, whose halves must agree within 0.75% of the step (a quarter of the
+sixteen-period rule's 3%), and the step's shape must fit a jump with a fast and a slow
+lag within 3% of the step at every tap8 period. A segment that does not settle or a
+step beyond that bound refuses the fit. The model's rows then print failing values,
+the model's figures on the refused fit appear as comments only, and the parameter file
+is still written for the loop bench. The FLL's settled supply residue is the core
+bench's row, so the file carries the architecture's bound of 40 ppm per 1%, which only
+moves the supply-ripple figure.
+
+The table gives the runs of commit ab24063 (``signoff sim signoff/suitra.toml model
+--corner CORNER --samples 0 -j 1``, schematic). The CPU seconds are the ngspice
+processes' own, with the machine shared by other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench, schematic)
+     - tt
+     - slow
+     - fast
+   * - base code (coarse, fine), segments (ns)
+     - 2, 112; 200 and 240
+     - 1, 127; 160 and 240
+     - 3, 127; 150 and 230
+   * - settled period at the base, drift between window halves (ps)
+     - 1242.1, 1.77
+     - 1213.3, 4.88
+     - 1256.1, 0.56
+   * - fit
+     - refused, base not settled
+     - refused, base not settled
+     - refused, worst tap8 period 6.0% of the step
+   * - FLL noise at 1 MHz, m = 2 (dBc/Hz)
+     - -92.21
+     - -92.90
+     - -92.58
+   * - CPU s: DCO steps
+     - 496
+     - 458
+     - 444
+   * - CPU s: ring ladder, kicks, pushing and .noise
+     - 50, 109, 15, 1
+     - 48, 106, 15, 1
+     - 36, 111, 18, 1
+   * - CPU s: fll_noise, bbpfd_skew
+     - 6, 75
+     - 45, 80
+     - 5, 97
+   * - CPU s in all, with predict and the model
+     - 757
+     - 758
+     - 744
+
+At tt the preset started the DCO at 821 MHz, which swung to 870 MHz and back to within
+0.4% of its settled 805 MHz by 100 ns, and then crept by about 0.03% every 10 ns, so
+the base's window drifted 1.77 ps a period against the 0.98 ps that the step allows.
+The fine bit 7 step took about 85% within 70 ns and then crept on. At the slow corner
+the start swung from 815 to 871 MHz and the FLL was still ringing by 0.5% when the
+step came. A DCO run of 0.4 to 0.44 us is all that a corner's 15 CPU-minutes hold at
+the 1130 to 1150 CPU-s a simulated microsecond of these runs, and it is shorter than
+the FLL's slow part needs from this preset. At the fast corner both segments settled,
+but the step took about 94% within 70 ns, held for about 30 ns and took the last 6%
+over the next 130 ns, a shape that a jump with a fast and a slow lag misses by 6.0% of
+the step. No corner has a fitted parameter file yet (failure note on the model bench's
+preset step). On the fast corner's refused file the model would give a lock time of
+51.5 us, a bandwidth of 2.65 to 2.81 MHz, 1.35 dB of peaking, 10.3 ps of jitter
+(estimate), no missed monitor case and no false flag, shown as comments only.
 
 7 Simulation cost
 =================

@@ -14,4 +14,5 @@ A fine bit 7 step (commit 1f4b2b8) took about 85% within 80 ns and crept after t
 At the slow corner a fine bit 8 step from coarse 2, fine 0 left the band's rsel range and the FLL rang between 526 and 733 MHz for the rest of the run.
 
 The bench now takes a fine bit 7 step inside the hop window, and a segment that does not settle refuses the fit, so the model's rows print failing figures and the loop bench still gets the parameter file.
+In its runs of commit ab24063 the base did not settle at tt and slow (window drift 1.77 and 4.88 ps a period against about 0.98 ps), and at fast both segments settled but the step took 94% within 70 ns, held for about 30 ns and took the last 6% over 130 ns, which the fit's shape misses by 6.0% of the step.
 A settled step needs a longer run, or a preset of the FLL's slow state (err_p and its capacitors), which has not been found.
