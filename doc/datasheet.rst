@@ -1494,9 +1494,9 @@ The table gives the cost of each bench.
    * - fll_step (3.75 us)
      - about 80 min
      - outside (fast corner)
-   * - model (DCO steps 3.4 us, ring kicks, detector, noise)
-     - 65 to 90 min
-     - outside (three corners)
+   * - model (ring ladder 0.26 us, DCO step from a preset 0.38 to 0.44 us, 22 ring kicks, detector, noise)
+     - 744 to 758 CPU-s a corner (runs of ab24063)
+     - in the sign-off, three corners
    * - loop (model's runs, up to two presets of 0.48 us, transistor 0.43 us)
      - about 60 min
      - outside (three corners)

@@ -361,8 +361,9 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - serious
      - Every binding row in the sign-off at every corner and sample it names, within
        75 minutes on 8 cores and 60 CPU-minutes a run
-     - not yet covered: the core bench now runs in the sign-off at every corner and
-       sample; the dco, fll_step, model and loop benches are still make targets
+     - partly: the core bench runs in the sign-off at every corner and sample and the
+       model bench (``signoff/model.toml``) at every corner; the dco, fll_step and loop
+       benches are still make targets
    * - 31
      - The transistor DCO cost about 1060 CPU-s a simulated us, so a dco run took
        about 170 CPU-minutes
@@ -408,8 +409,14 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - The proportional step of 0.8 ps was below the DCO's random walk of 3.5 ps a
        reference cycle, and the gain register's kp field cannot double
      - serious
-     - Gain field widened, K_P set per corner from its measured noise
-     - not yet covered (logic and model bench)
+     - GAIN fields in four times their first units (kp in 2^-10 and ki in 2^-16 fine
+       LSB per 1024 c_f), K_P·β·T_ref set in the model to each corner's walk (the FLL
+       noise through a pole at its crossover), K_I = K_P/128
+     - Icarus tests pi_gains, gear_sequence and boxcar_load; logic bench cases
+       supply_step_in_lock and band_hop_in_lock pass, temperature_ramp_cf_low is a
+       listed miss; the model on the design parameter files meets every binding row,
+       and the model bench's fit is refused at every corner, so no fitted corner has
+       run
    * - 37
      - The weak-inversion mirror explained only about 60% of the measured noise, so
        no listed means reached the first noise figure

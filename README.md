@@ -25,11 +25,14 @@ hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic.
 block bench meets its rows at the typical, slow and fast corners. The core bench
 (sc_phase, swcap_core and bias with tap8 from a clock source) runs in the sign-off at
 every corner and mismatch sample and meets every row but the supply residue, which
-stands in `signoff/pending` after three recorded attempts. The transistor DCO costs
-about 22 to 24 CPU-minutes a simulated microsecond at the typical corner, so the benches
-that simulate it (dco, fll_step, model, loop) run outside continuous integration as
-`make sweep`. Their first sweep runs are recorded in the datasheet, and every row that
-they hold stands in `signoff/pending`.
+stands in `signoff/pending` after three recorded attempts. The model bench runs in the
+sign-off at every corner: it measures the ring, the FLL noise, the detector and a DCO
+step from a preset, and runs the loop model with each corner's tracking gains, but its
+fit of the DCO step is refused at every corner, so the model rows print failing
+figures and stand in `signoff/pending`. The transistor DCO costs about 19 to 24
+CPU-minutes a simulated microsecond, so the dco, fll_step and loop benches still run
+outside continuous integration as `make sweep`, and every row that they hold stands
+in `signoff/pending`.
 
 The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
 with its corner and run.
@@ -45,17 +48,17 @@ with its corner and run.
 | FLL term at 1 MHz, 800 MHz, m = 2 | -92.2 dBc/Hz (tt), -92.9 (slow), -92.6 (fast) | at most -92 dBc/Hz at tt | core bench, runs of commit 6ee431a (schematic) |
 | core supply residue | 147 and 223 ppm per 1% (tt, +5% and -5%), 390 (slow, +5%), 186 (fast, -5%) | at most 40 ppm per 1% | core bench, runs of commit 6ee431a (schematic) |
 | settled shift after a 5% supply step | 0.30% (fast), no figure at tt | at most 0.5% | dco bench sweep run (schematic, circuits of c59a7ac) |
-| cold start to clk_out, worst of N and corners | 53.1 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
-| jitter-transfer bandwidth over N and corners | 0.80 to 1.16 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
-| integrated jitter at 800 MHz, typical corner | 7.6 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
-| failed cases of the logic bench | 3 of 18 | 0 | logic bench (model with the logic) |
+| cold start to clk_out, worst of N and corners | 53.7 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
+| jitter-transfer bandwidth over N and corners | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
+| integrated jitter at 800 MHz, typical corner | 9.81 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
+| failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
 The DCO figures come from circuits that predate the FLL's mend (datasheet, section
-6.3). The model figures come from parameter files of design values. On the mended FLL
-the model bench's fit accepts the fast corner's step, but the FLL noise that it
-measures is 15.8 dB above the design value, and with it the loop model does not stay
-in its lock window. They are not sign-off figures.
+6.3). The model figures come from the design parameter files with each corner's
+tracking gains (commit ab24063, `suitra_model figures`, seed 1), because the model
+bench's fit is refused at every corner (datasheet, section 6.5). They are not sign-off
+figures.
 
 ## Use
 
@@ -65,7 +68,7 @@ The commands below run from the repository's root.
 |---|---|
 | `make all` | builds the logic images, the loop model with the Verilated logic, the fit tool and the measurements |
 | `make check` | runs the C++, model and logic tests, prints the open items, then runs the whole sign-off |
-| `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_step, model or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
+| `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_step or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
 
 `make check` is the test command that continuous integration runs (`.ci/run`).
 
