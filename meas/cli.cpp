@@ -5,6 +5,7 @@
 #include "cli.h"
 
 #include "core.h"
+#include "dco.h"
 #include "lock.h"
 #include "measure.h"
 #include "waveform.h"
@@ -94,6 +95,19 @@ power FILE --current NAME --vdd V --from S --to S
 
 freqs FILE SIGNAL --threshold V --windows T0,T1,...
     freq_mhz_K                 mean frequency between TK and TK+1
+
+dco FILE --window NAME:END:SUPPLY[,...] [--periods P] [--start NAME]
+    [--tolerance X]
+    f_NAME_mhz                 8 times the tap8 rate over the window
+    drift_NAME                 |first half's frequency / second half's - 1|
+    vctl_NAME_v                mean of v(vctl) over the window
+    start_us                   start, from the window named by --start
+
+    FILE holds v(tap8) and v(vctl). A window is the last P whole tap8
+    periods (4 by default, even) between rising edges before END (s), with
+    edges at half of SUPPLY (V). The start is the last rising edge of the
+    last pair of periods before that window off its frequency by more than
+    X (1e-3 by default), counted from time 0.
 
 core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
           --code-ns T --rate-ns T --supply-ns T --schedule OUT --sources OUT
@@ -428,6 +442,65 @@ Figures freqs_command(const Arguments& arguments)
 }
 
 // ------------------------------------------------------------------------
+// DCO bench
+// ------------------------------------------------------------------------
+
+std::vector<std::string> split_list(const std::string& text);
+
+std::vector<DcoWindow> parse_dco_windows(const std::string& text)
+{
+    std::vector<DcoWindow> windows;
+    for (const std::string& item : split_list(text)) {
+        const std::size_t first = item.find(':');
+        const std::size_t second = first == std::string::npos ? first : item.find(':', first + 1);
+        if (second == std::string::npos || first == 0)
+            throw Error("--window: '" + item + "' is not NAME:END:SUPPLY");
+        DcoWindow window;
+        window.name      = item.substr(0, first);
+        window.end_s     = parse_number(item.substr(first + 1, second - first - 1), "--window end");
+        window.threshold = 0.5 * parse_number(item.substr(second + 1), "--window supply");
+        if (!(window.end_s > 0) || !(window.threshold > 0))
+            throw Error("--window: '" + item + "' needs a positive end and supply");
+        for (const DcoWindow& other : windows)
+            if (other.name == window.name)
+                throw Error("--window: " + window.name + " is given twice");
+        windows.push_back(window);
+    }
+    if (windows.empty())
+        throw Error("--window names no window");
+    return windows;
+}
+
+Figures dco_command(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional(0);
+    const std::vector<DcoWindow> windows = parse_dco_windows(arguments.text("window"));
+    const int periods = whole_number("periods", arguments.number("periods", 4), 2);
+    const double tolerance = arguments.number("tolerance", 1e-3);
+
+    const Waveform wave = read_wrdata(path, {"v(tap8)", "v(vctl)"});
+    const Trace tap8 = wave.trace("v(tap8)");
+    const Trace vctl = wave.trace("v(vctl)");
+
+    Figures figures;
+    bool started = !arguments.has("start");
+    for (const DcoWindow& window : windows) {
+        const DcoReading reading = read_dco_window(tap8, vctl, window, periods);
+        figures.emplace_back("f_" + window.name + "_mhz", decimal(reading.hz * 1e-6));
+        figures.emplace_back("drift_" + window.name,      decimal(reading.drift));
+        figures.emplace_back("vctl_" + window.name + "_v", decimal(reading.vctl_v));
+        if (!started && window.name == arguments.text("start")) {
+            const double start = start_time(tap8, window.threshold, reading, tolerance);
+            figures.emplace_back("start_us", decimal(start * 1e6));
+            started = true;
+        }
+    }
+    if (!started)
+        throw Error("--start names no window");
+    return figures;
+}
+
+// ------------------------------------------------------------------------
 // Core bench
 // ------------------------------------------------------------------------
 
@@ -677,6 +750,7 @@ const std::vector<Command> commands = {
     {"compare", 0, {"model", "transistor", "cycles"}, compare_command},
     {"power",   1, {"current", "vdd", "from", "to"}, power_command},
     {"freqs",   2, {"threshold", "windows"}, freqs_command},
+    {"dco",     1, {"window", "periods", "start", "tolerance"}, dco_command},
     {"core-plan", 0, {"r-unit", "c-scale", "vdd", "steps", "first-ns", "code-ns", "rate-ns", "supply-ns",
                       "schedule", "sources", "spread"},
                  core_plan_command},

@@ -1,0 +1,59 @@
+Suitra dco bench: power-on from a supply ramp and a supply step
+* ------------------------------------------------------------------------
+* power_on.sp  DCO from power-on, then its supply step
+* ------------------------------------------------------------------------
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/dco.sp
+
+* ------------------------------------------------------------------------
+* Supply, enable and codes
+* ------------------------------------------------------------------------
+* The codes, rsel and en follow the supply, as the logic driving them does,
+* so they stay frozen through the supply step.
+@SOURCES@
+
+rlo lo 0 1k
+
+* ------------------------------------------------------------------------
+* DCO at m = 2 (trim 0011), dsm low
+* ------------------------------------------------------------------------
+xdco vdd 0 en rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
++ lo lo vdd vdd osc div2 div2b tap8 vctl dco
+
+* next stages: output buffer, counter and logic inputs
+xlop osc_b  osc   vdd vdd sg13_lv_pmos w=2u   l=0.13u
+xlon osc_b  osc   0   0   sg13_lv_nmos w=1u   l=0.13u
+xlrp osc_r  osc   vdd vdd sg13_lv_pmos w=2u   l=0.13u   $ counter's fb retime clock
+xlrn osc_r  osc   0   0   sg13_lv_nmos w=3u   l=0.13u
+xlap div2_b div2  vdd vdd sg13_lv_pmos w=1u   l=0.13u   $ counter's clock buffers
+xlan div2_b div2  0   0   sg13_lv_nmos w=0.5u l=0.13u
+xlbp div2bb div2b vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xlbn div2bb div2b 0   0   sg13_lv_nmos w=0.5u l=0.13u
+xltp tap_b  tap8  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xltn tap_b  tap8  0   0   sg13_lv_nmos w=0.5u l=0.13u
+xlwa div2  0 cparasitic c=3f                          $ wire to the counter
+xlwb div2b 0 cparasitic c=3f
+
+.save v(vdd) v(tap8) v(vctl) v(xdco.vr) v(xdco.err_p) v(xdco.err_n)
++ v(xdco.xcore.xu0.s) v(xdco.xcore.xu1.s) v(xdco.xamp.xslice0.ci) v(xdco.xamp.xslice1.ci)
+
+.control
+set num_threads=1
+option method=trap
+
+* A 1 Gohm shunt on every node gives the dividers' dynamic nodes a DC
+* path at the first time point, and leaks under 0.1% of their charge a
+* cycle.
+option rshunt=1e9
+
+tran @STEP@ @STOP@ 0 @STEP@
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(tap8) v(vctl) v(vdd) v(xdco.vr)
+wrdata state.txt v(vctl) v(xdco.err_p) v(xdco.err_n) v(xdco.xcore.xu0.s) v(xdco.xcore.xu1.s) v(xdco.xamp.xslice0.ci) v(xdco.xamp.xslice1.ci)
+.endc
+.end
