@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------
-# dco.sh  DCO bench: power-on, FLL sign, range top and supply step
+# dco.sh  DCO bench: power-on, supply step, range and band overlap
 # ------------------------------------------------------------------------
 set -eu
 
@@ -25,14 +25,18 @@ done
 # 140 ns at slow (architecture, section 5). A step's read waits about five
 # of those, which brings a kick of a few percent to a tenth of the window
 # limit between halves. The tt down step starts from +5%, twice as far.
-# DCO_SCALE stretches every read, for comparisons.
+# A band segment from a preset waits four time constants, and the first,
+# whose preset comes from the power-on's code, six. DCO_SCALE stretches
+# every read, for comparisons.
 scale=${DCO_SCALE:-1}
 case $corner in
-    tt)   on_ns=1300 steps="up:440 down:500" ;;
-    slow) on_ns=2000 steps="up:640" ;;
-    fast) on_ns=1300 steps="down:440" ;;
+    tt)   on_ns=1300 steps="up:440 down:500" tau_ns=80 ;;
+    slow) on_ns=2000 steps="up:640" tau_ns=140 ;;
+    fast) on_ns=1300 steps="down:440" tau_ns=80 ;;
     *)    fail "no supply step is defined for corner $corner" ;;
 esac
+first_tau=6
+next_tau=4
 periods=4       # whole tap8 periods in a window
 drift_max=1e-4  # window halves, a fiftieth of the supply row
 rail_v=0.05     # vctl this near a rail leaves a free-running ring
@@ -95,89 +99,361 @@ spice replica
 r_unit=$(value r_unit replica.log)
 c_scale=$(value c_scale replica.log)
 
-# The power-on code is the law's code for 830 MHz, because the law's 800 MHz
+# Codes come from the law f = 8/(R_u C_sub) at the corner's R_u and C. The
+# power-on code is the law's code for 830 MHz, because the law's 800 MHz
 # code settles 1.5% low on the fast corner's core (788 MHz), where it could
-# not show the top of the range.
-top_hz=830e6
-set -- $(awk -v r="$r_unit" -v s="$c_scale" -v f="$top_hz" 'BEGIN {
-    c_fix = 1.67e-12; c_unit = 0.6e-12; c_fine = 2.5e-15
-    c_sub = 8 / (r * s * f)
-    coarse = int((c_sub - c_fix - 100 * c_fine) / c_unit)
-    if (coarse < 0) coarse = 0
-    if (coarse > 31) coarse = 31
-    fine = int((c_sub - c_fix - coarse * c_unit) / c_fine + 0.5)
-    print coarse, fine }')
-coarse=$1 fine=$2
+# not show the top of the range. The lowest band is the first whose fine
+# end reaches the law's 385 MHz. Of the adjacent bands from the one holding
+# 800 MHz down to it, the two pairs with the least overlap by the law are
+# read on the DCO, each at the lower band's top and the upper band's bottom.
+# A segment's rsel follows N, as the loop sets it.
+awk -v r="$r_unit" -v s="$c_scale" -v tau="$tau_ns" -v first="$first_tau" -v next_tau="$next_tau" \
+    -v periods="$periods" -v scale="$scale" '
+    function law(c, f) { return 8 / (r * s * (c_fix + c * c_unit + f * c_fine)) }
+    function rsel(f,    n) {
+        n = int(f / 50e6 + 0.5)
+        if (n < 8) n = 8
+        if (n > 16) n = 16
+        return n >= 14 ? 3 : n >= 12 ? 2 : n >= 10 ? 1 : 0
+    }
+    function segment(name, c, f,    hz, hold) {
+        hz = law(c, f)
+        hold = ((count == 0 ? first : next_tau) * tau + 1.3 * 8 * periods / hz * 1e9) * scale
+        printf "%s %d %d %d %.6e %.1f %.1f\n", name, c, f, rsel(hz), hz, hold, int(1e12 / (50 * hz) * 10) / 10
+        count++
+    }
+    BEGIN {
+        c_fix = 1.67e-12; c_unit = 0.6e-12; c_fine = 2.5e-15
+        c_sub = 8 / (r * s * 830e6)
+        top = int((c_sub - c_fix - 100 * c_fine) / c_unit)
+        if (top < 0) top = 0
+        fine = int((c_sub - c_fix - top * c_unit) / c_fine + 0.5)
+        print "top", top, fine, 3, law(top, fine)
+        c_sub = 8 / (r * s * 800e6)
+        high = int((c_sub - c_fix - 100 * c_fine) / c_unit)
+        c_sub = 8 / (r * s * 385e6)
+        low = int((c_sub - c_fix - 511 * c_fine) / c_unit + 0.999999)
+        if (low > 31) low = 31
+        for (c = high; c < low; c++) {
+            narrow = law(c, 0) - law(c, 511)
+            if (law(c + 1, 0) - law(c + 1, 511) < narrow) narrow = law(c + 1, 0) - law(c + 1, 511)
+            overlap[c] = 100 * (law(c + 1, 0) - law(c, 511)) / narrow
+            printf "law_overlap %d %.3f\n", c, overlap[c]
+        }
+        least = -1; next_least = -1
+        for (c = high; c < low; c++)
+            if (least < 0 || overlap[c] < overlap[least]) least = c
+        for (c = high; c < low; c++)
+            if (c != least && (next_least < 0 || overlap[c] < overlap[next_least])) next_least = c
+        if (least < 0 || next_least < 0) { print "no two adjacent bands between 800 and 385 MHz" > "/dev/stderr"; exit 1 }
+        print "pairs", least, next_least
+        count = 0
+        segment("bottom", low, 511)
+        # upward in frequency from the bottom, so each preset lies near the last
+        lower = least > next_least ? least : next_least
+        upper = least > next_least ? next_least : least
+        segment("pair" (lower == least ? 1 : 2) "_low", lower, 511)
+        segment("pair" (lower == least ? 1 : 2) "_high", lower + 1, 0)
+        segment("pair" (upper == least ? 1 : 2) "_low", upper, 511)
+        segment("pair" (upper == least ? 1 : 2) "_high", upper + 1, 0)
+    }' > codes.txt || fail "no codes for the corner"
+set -- $(awk '$1 == "top" {print $2, $3, $5}' codes.txt)
+coarse=$1 fine=$2 top_hz=$3
 [ "$fine" -ge 16 ] && [ "$fine" -le 495 ] || fail "the 830 MHz code's fine $fine lies outside its band"
 rsel=3
+bands=$(awk 'NF == 7 {print $1}' codes.txt)
+[ -n "$bands" ] || fail "no band segment in codes.txt"
 
 # ------------------------------------------------------------------------
-# Schedule and sources
+# Ring reading
 # ------------------------------------------------------------------------
-# Maximum step, a fiftieth of the period
-step_ps=$(calc "1e12 / (50 * $top_hz)")
-step_ps=$(calc "int($step_ps * 10) / 10")
+# The ring with its dividers and loads, vctl from a source, gives the
+# frequency against vctl at each rsel in use. A segment's vctl preset comes
+# from it, corrected by the offset that the last DCO window showed.
+ring_levels="0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80"
+ring_rsels=$( (echo 3; awk 'NF == 7 {print $4}' codes.txt) | sort -u | tr '\n' ' ')
+ring_hold_ns=18
+ring_settle_ns=6
+ring_start_ns=30
+awk -v levels="$ring_levels" -v rsels="$ring_rsels" -v hold="$ring_hold_ns" -v start="$ring_start_ns" -v vdd="$vdd" '
+    BEGIN {
+        nl = split(levels, level, " "); nr = split(rsels, rs, " ")
+        t = start; vline = "vvctl vctl 0 pwl(0 " level[1]; r1 = "vr1 rsel1 0 pwl(0 " vdd * int(rs[1] / 2); r0 = "vr0 rsel0 0 pwl(0 " vdd * (rs[1] % 2)
+        for (j = 1; j <= nr; j++)
+            for (k = 1; k <= nl; k++) {
+                if (t > start) {
+                    vline = vline sprintf(" %.3fn %s %.3fn %s", t, previous, t + 0.03, level[k])
+                    r1 = r1 sprintf(" %.3fn %s %.3fn %s", t, pr1, t + 0.03, vdd * int(rs[j] / 2))
+                    r0 = r0 sprintf(" %.3fn %s %.3fn %s", t, pr0, t + 0.03, vdd * (rs[j] % 2))
+                }
+                previous = level[k]; pr1 = vdd * int(rs[j] / 2); pr0 = vdd * (rs[j] % 2)
+                t += hold
+            }
+        print vline ")" > "ring_sources.inc"
+        print r1 ")" > "ring_sources.inc"
+        print r0 ")" > "ring_sources.inc"
+        printf "%.3fe-9\n", t > "ring_stop.txt"
+    }'
+deck dco ring SOURCES="<ring_sources.inc" STEP="20p" STOP="$(cat ring_stop.txt)"
+spice ring
+# One reading a level, after the level has settled. A level where the ring
+# runs too slowly for the window is left out of the table.
+awk -v levels="$ring_levels" -v rsels="$ring_rsels" -v hold="$ring_hold_ns" -v settle="$ring_settle_ns" \
+    -v start="$ring_start_ns" 'BEGIN {
+    nl = split(levels, level, " "); nr = split(rsels, rs, " "); t = start
+    for (j = 1; j <= nr; j++)
+        for (k = 1; k <= nl; k++) {
+            printf "%s %s %.3fe-9 %.3fe-9\n", rs[j], level[k], t + settle, t + hold
+            t += hold
+        }
+}' > ring_windows.txt
+: > ring_table.txt
+while read -r ring_rsel level from to; do
+    if "$meas" period ring.txt 'v(osc)' --threshold "$(calc "$vdd / 2")" --from "$from" --to "$to" > ring_level.figures 2> /dev/null; then
+        echo "$ring_rsel $level $(value freq_mhz ring_level.figures)" >> ring_table.txt
+    fi
+done < ring_windows.txt
 
+# Each rsel needs three levels at least, and its frequency must rise with vctl.
+for ring_rsel in $ring_rsels; do
+    awk -v rs="$ring_rsel" '$1 == rs { n++; if (n > 1 && $3 <= last) bad = 1; last = $3 }
+        END { exit (n < 3 || bad) }' ring_table.txt ||
+        fail "the ring reading at rsel $ring_rsel is short or not monotonic (see ring_table.txt)"
+    awk -v rs="$ring_rsel" '$1 == rs { v = v " " $2; f = f " " $3 * 1e6 }
+        END { print "compose ring_v" rs " values" v; print "compose ring_f" rs " values" f }' ring_table.txt
+done > ring_table.inc
+
+# ------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------
+# Every code line follows the supply through a behavioural source, so the
+# segments change codes with alterparam. The supply ramps from 0 V for
+# power-on (sup0 = 0, en0 = 0) and starts at the full supply with en high
+# for a segment from a preset.
 on_end=$(calc "$on_ns * $scale * 1e-9")
 windows="on:$on_end:$vdd"
-supply_points="0 0 50n $vdd $on_end $vdd"
-level=1 at=$on_end
+supply_points="0 {sup0} 50n {vdd} $on_end {vdd}"
+step_params=""
+at=$on_end
+k=1
 for item in $steps; do
     name=${item%%:*} hold_ns=${item#*:}
     case $name in up) new=1.05 ;; down) new=0.95 ;; esac
     ramp_end=$(calc "$at + 5e-9")
     at=$(calc "$at + $hold_ns * $scale * 1e-9")
-    supply_points="$supply_points $ramp_end $(calc "$vdd * $new") $at $(calc "$vdd * $new")"
+    supply_points="$supply_points $ramp_end {vdd*k$k} $at {vdd*k$k}"
+    step_params="$step_params k$k=$new"
     windows="$windows,$name:$at:$(calc "$vdd * $new")"
-    level=$new
+    k=$((k + 1))
 done
 stop=$at
 
-# en follows the supply from 60 ns, and every code line follows the supply
-# or sits at ground.
+bit_params() {
+    awk -v c="$1" -v f="$2" -v r="$3" 'BEGIN {
+        for (b = 4; b >= 0; b--) printf " b_c%d=%d", b, int(c / 2^b) % 2
+        for (b = 8; b >= 0; b--) printf " b_f%d=%d", b, int(f / 2^b) % 2
+        for (b = 1; b >= 0; b--) printf " b_r%d=%d", b, int(r / 2^b) % 2
+    }'
+}
+
 {
+    echo ".param sup0=0 en0=0$step_params$(bit_params "$coarse" "$fine" "$rsel")"
     echo "vdd vdd 0 pwl($supply_points)"
-    echo "ven ens 0 pwl($(echo "$supply_points" | awk '{
-        printf "0 0 60n 0 60.03n %s", $4
-        for (k = 5; k <= NF; k += 2) printf " %s %s", $k, $(k + 1) }'))"
+    echo "venstep enstep 0 pwl(0 {en0} 60n {en0} 60.03n 1)"
+    echo "ben ens 0 v=v(vdd)*v(enstep)"
     echo "ren ens en 1k"
-    bit=1
-    for line in rsel1 rsel0; do
-        printf 'r%s %s %s 1k\n' "$line" "$(if [ $(((rsel >> bit) & 1)) -eq 1 ]; then echo vdd; else echo 0; fi)" "$line"
-        bit=$((bit - 1))
-    done
-    bit=4
-    while [ $bit -ge 0 ]; do
-        printf 'rcoarse%d %s coarse%d 1k\n' $bit "$(if [ $(((coarse >> bit) & 1)) -eq 1 ]; then echo vdd; else echo 0; fi)" $bit
-        bit=$((bit - 1))
-    done
-    bit=8
-    while [ $bit -ge 0 ]; do
-        printf 'rfine%d %s fine%d 1k\n' $bit "$(if [ $(((fine >> bit) & 1)) -eq 1 ]; then echo vdd; else echo 0; fi)" $bit
-        bit=$((bit - 1))
+    for line in r1:rsel1 r0:rsel0 c4:coarse4 c3:coarse3 c2:coarse2 c1:coarse1 c0:coarse0 \
+                f8:fine8 f7:fine7 f6:fine6 f5:fine5 f4:fine4 f3:fine3 f2:fine2 f1:fine1 f0:fine0; do
+        bit=${line%%:*} node=${line#*:}
+        echo "b$node ${node}s 0 v={b_$bit}*v(vdd)"
+        echo "r$node ${node}s $node 1k"
     done
 } > sources.inc
 
 # ------------------------------------------------------------------------
+# Control of the transient
+# ------------------------------------------------------------------------
+# Window means over the last four whole tap8 periods before T_END, kept for
+# the next segment's preset: S of both units, err_p, err_n, vctl and the
+# integrator slices' offsets from vctl.
+means() {
+    cat <<EOF
+let e_a = -1
+let e_b = -1
+let t_from = $1 - 5.5*8/$2
+meas tran e_a when v(tap8)=$(calc "$vdd / 2") rise=1 td=\$&t_from
+meas tran e_b when v(tap8)=$(calc "$vdd / 2") rise=5 td=\$&t_from
+let window_ok_now = 0
+set window_ok = "$&window_ok_now"
+if e_a > 0
+  if e_b > e_a
+    if e_b <= $1
+      let window_ok_now = 1
+      set window_ok = "$&window_ok_now"
+      meas tran m_s0 avg v(xdco.xcore.xu0.s) from=\$&e_a to=\$&e_b
+      meas tran m_s1 avg v(xdco.xcore.xu1.s) from=\$&e_a to=\$&e_b
+      meas tran m_errp avg v(xdco.err_p) from=\$&e_a to=\$&e_b
+      meas tran m_errn avg v(xdco.err_n) from=\$&e_a to=\$&e_b
+      meas tran m_vctl avg v(vctl) from=\$&e_a to=\$&e_b
+      meas tran m_ci0 avg v(xdco.xamp.xslice0.ci) from=\$&e_a to=\$&e_b
+      meas tran m_ci1 avg v(xdco.xamp.xslice1.ci) from=\$&e_a to=\$&e_b
+      let p_s0_now = m_s0
+      set p_s0 = "$&p_s0_now"
+      let p_s1_now = m_s1
+      set p_s1 = "$&p_s1_now"
+      let p_errp_now = m_errp
+      set p_errp = "$&p_errp_now"
+      let p_errn_now = m_errn
+      set p_errn = "$&p_errn_now"
+      let p_ci0_now = m_ci0 - m_vctl
+      set p_ci0 = "$&p_ci0_now"
+      let p_ci1_now = m_ci1 - m_vctl
+      set p_ci1 = "$&p_ci1_now"
+      let last_f_now = 32/(e_b - e_a)
+      set last_f = "$&last_f_now"
+      let last_vctl_now = m_vctl
+      set last_vctl = "$&last_vctl_now"
+    end
+  end
+end
+EOF
+}
+
+# vctl for frequency FP at rsel R from the ring table, by a quadratic
+# through the three nearest levels, into VP
+ring_vctl() {
+    cat <<EOF
+let rf = ring_f$2
+let rv = ring_v$2
+let n = length(rf)
+let k = 1
+while k < n - 2
+  if rf[k] >= $1
+    break
+  end
+  let k = k + 1
+end
+let f0 = rf[k - 1]
+let f1 = rf[k]
+let f2 = rf[k + 1]
+let $3 = rv[k - 1]*($1 - f1)*($1 - f2)/((f0 - f1)*(f0 - f2)) + rv[k]*($1 - f0)*($1 - f2)/((f1 - f0)*(f1 - f2)) + rv[k + 1]*($1 - f0)*($1 - f1)/((f2 - f0)*(f2 - f1))
+EOF
+}
+
+drawn='@n.xdco.xcore.xu0.xm1.nsg13_lv_nmos[l]'
+top_step=$(awk '$1 == "top" {print int(1e12 / (50 * $5) * 10) / 10}' codes.txt)
+
+# Values that outlive a plot are kept in variables, because a later
+# transient makes its own plot current.
+keep() {
+    echo "$1let $2_now = $3"
+    echo "$1set $2 = \"\$&$2_now\""
+}
+
+# After a window: the ratio of the measured frequency to the law's, and the
+# offset of the measured vctl from the ring reading's, for the next preset
+after_window() {
+    echo "if \$window_ok"
+    keep "  " law_ratio "\$last_f/$1"
+    ring_vctl "\$last_f" "$2" v_ring | sed 's/^/  /'
+    keep "  " v_offset "\$last_vctl - v_ring"
+    echo "end"
+}
+
+{
+    cat ring_table.inc
+
+    # Starting values, kept only when the power-on window is void, which
+    # voids every figure anyway
+    for pair in law_ratio=1 v_offset=0 p_s0=0.4 p_s1=0.4 p_errp=0.6 p_errn=0.6 p_ci0=0 p_ci1=0 \
+                last_f=$top_hz last_vctl=0.6; do
+        echo "set ${pair%%=*} = ${pair#*=}"
+    done
+    echo
+    echo "* power-on and supply step"
+    echo "tran ${top_step}p $stop 0 ${top_step}p"
+    echo "wrdata wave.txt v(tap8) v(vctl)"
+    keep "" drawn_first "$drawn"
+    means "$on_end" "$top_hz"
+    after_window "$top_hz" 3
+    echo "echo \"ring_offset_on_v = \$v_offset\" > offsets.txt"
+
+    while read -r name c f r hz length step; do
+        case $name in top|law_overlap|pairs) continue ;; esac
+        echo
+        echo "* $name: coarse $c, fine $f, rsel $r"
+        echo "let f_pred = $hz*\$law_ratio"
+        ring_vctl f_pred "$r" v_ring
+        echo "let v_pred = v_ring + \$v_offset"
+        echo "let v_ci0 = v_pred + \$p_ci0"
+        echo "let v_ci1 = v_pred + \$p_ci1"
+        echo "alterparam sup0=$vdd"
+        echo "alterparam en0=1"
+        k=1
+        for item in $steps; do echo "alterparam k$k=1"; k=$((k + 1)); done
+        for pair in $(bit_params "$c" "$f" "$r"); do echo "alterparam $pair"; done
+        echo "alterparam ic_vctl=\$&v_pred"
+        echo "alterparam ic_ci0=\$&v_ci0"
+        echo "alterparam ic_ci1=\$&v_ci1"
+        for node in s0 s1 errp errn; do echo "alterparam ic_$node=\$p_$node"; done
+        echo "reset"
+        echo "tran ${step}p $(calc "$length * 1e-9") 0 ${step}p"
+        echo "wrdata seg_$name.txt v(tap8) v(vctl)"
+        echo "echo \"preset_vctl_${name}_v = \$&v_pred\" >> offsets.txt"
+        means "$(calc "$length * 1e-9")" "$hz"
+        after_window "$hz" "$r"
+    done < codes.txt
+    echo
+    keep "" drawn_last "$drawn"
+    echo "echo \"drawn_first_l = \$drawn_first\" >> offsets.txt"
+    echo "echo \"drawn_last_l = \$drawn_last\" >> offsets.txt"
+} > control.inc
+
+# ------------------------------------------------------------------------
 # Transient and windows
 # ------------------------------------------------------------------------
-deck dco power_on SOURCES="<sources.inc" STEP="${step_ps}p" STOP="$stop"
-spice power_on
+deck dco transient SOURCES="<sources.inc" CONTROL="<control.inc"
+spice transient
 "$meas" dco wave.txt --window "$windows" --periods $periods --start on > windows.figures ||
     fail "no window in the power-on run (see above)"
+for name in $bands; do
+    length=$(awk -v name="$name" '$1 == name {print $6}' codes.txt)
+    if "$meas" dco "seg_$name.txt" --window "$name:$(calc "$length * 1e-9"):$vdd" --periods $periods \
+        >> windows.figures 2> "seg_$name.err"; then :; else
+        echo "dco: no window in segment $name: $(cat "seg_$name.err")" >&2
+    fi
+done
+
+# The drawn device must read the same in the first and the last segment,
+# or the sample's mismatch was drawn again.
+first_l=$(value drawn_first_l offsets.txt)
+last_l=$(value drawn_last_l offsets.txt)
+[ "$first_l" = "$last_l" ] || fail "M1 of unit 0 changed between segments ($first_l, $last_l m)"
 
 # ------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------
 # A window counts when its halves agree and vctl keeps off both rails. Each
 # figure reads only counted windows, and prints a failing value otherwise.
-awk -v vdd="$vdd" -v drift_max="$drift_max" -v rail="$rail_v" -v steps="$steps" '
-    $2 == "=" { value[$1] = $3 }
+# A band's width is the law's, scaled by the ratio that its own segment read.
+# The weights are fitted in x = 1/f, which the law makes linear in the
+# codes, on every band segment, and the superposition error is the worst
+# miss of that fit.
+cat windows.figures codes.txt | awk -v vdd="$vdd" -v drift_max="$drift_max" -v rail="$rail_v" \
+    -v steps="$steps" -v r="$r_unit" -v s="$c_scale" '
+    function law(c, f) { return 8 / (r * s * (c_fix + c * c_unit + f * c_fine)) }
     function good(name,    v) {
         v = value["vctl_" name "_v"]
         return ("f_" name "_mhz" in value) && value["drift_" name] <= drift_max && v > rail && v < vdd - rail
     }
+    function ratio(name) { return 1e6 * value["f_" name "_mhz"] / law(coarse[name], fine[name]) }
+    function width(name, c) { return ratio(name) * (law(c, 0) - law(c, 511)) }
+    $2 == "=" { value[$1] = $3; next }
+    NF == 7   { coarse[$1] = $2; fine[$1] = $3; band[++n_band] = $1 }
     END {
+        c_fix = 1.67e-12; c_unit = 0.6e-12; c_fine = 2.5e-15
+
+        # power-on and supply step
         n = split(steps, item, " ")
         drift = value["drift_on"]
         all = good("on")
@@ -195,15 +471,72 @@ awk -v vdd="$vdd" -v drift_max="$drift_max" -v rail="$rail_v" -v steps="$steps" 
             if (name == "up")   sign = sign && good(name) && value["vctl_up_v"] < value["vctl_on_v"]
             if (name == "down") sign = sign && good(name) && value["vctl_down_v"] > value["vctl_on_v"]
         }
+
+        # bands
+        bands_ok = 1
+        for (k = 1; k <= n_band; k++) {
+            name = band[k]
+            if (!good(name)) bands_ok = 0
+            if (value["drift_" name] > drift || !("drift_" name in value)) drift = ("drift_" name in value) ? value["drift_" name] : 1
+        }
+        overlap_min = -100
+        if (bands_ok) {
+            overlap_min = 1e9
+            for (p = 1; p <= 2; p++) {
+                low = "pair" p "_low"; high = "pair" p "_high"
+                narrow = width(low, coarse[low])
+                if (width(high, coarse[high]) < narrow) narrow = width(high, coarse[high])
+                overlap = 100 * (value["f_" high "_mhz"] - value["f_" low "_mhz"]) * 1e6 / narrow
+                printf "overlap_pair%d_pct = %.6g\n", p, overlap
+                if (overlap < overlap_min) overlap_min = overlap
+            }
+        }
+
+        # weights by least squares in x = 1/f on 1, coarse and fine
+        superposition = 100
+        if (bands_ok) {
+            for (i = 1; i <= 3; i++) { b[i] = 0; for (j = 1; j <= 3; j++) a[i, j] = 0 }
+            for (k = 1; k <= n_band; k++) {
+                name = band[k]
+                u[1] = 1; u[2] = coarse[name]; u[3] = fine[name]
+                x = 1 / value["f_" name "_mhz"]
+                for (i = 1; i <= 3; i++) { b[i] += u[i] * x; for (j = 1; j <= 3; j++) a[i, j] += u[i] * u[j] }
+            }
+            for (i = 1; i <= 3; i++)
+                for (j = i + 1; j <= 3; j++) {
+                    m = a[j, i] / a[i, i]
+                    for (q = i; q <= 3; q++) a[j, q] -= m * a[i, q]
+                    b[j] -= m * b[i]
+                }
+            for (i = 3; i >= 1; i--) {
+                w[i] = b[i]
+                for (q = i + 1; q <= 3; q++) w[i] -= a[i, q] * w[q]
+                w[i] /= a[i, i]
+            }
+            superposition = 0
+            for (k = 1; k <= n_band; k++) {
+                name = band[k]
+                e = 100 * (1 / (w[1] + w[2] * coarse[name] + w[3] * fine[name])) / value["f_" name "_mhz"] - 100
+                if (e < 0) e = -e
+                if (e > superposition) superposition = e
+            }
+        }
+
         printf "f_high_mhz = %s\n",       good("on") ? value["f_on_mhz"] : 0
         printf "start_us = %s\n",         good("on") ? value["start_us"] : 1000
         printf "fll_sign = %d\n",         sign ? 1 : 0
         printf "supply_shift_pct = %.6g\n", all ? 100 * shift : 100
-        printf "settle_drift_max = %.6g\n", all ? drift : 1
-    }' windows.figures > dco.figures
+        printf "f_low_mhz = %s\n",        bands_ok && overlap_min > 0 ? value["f_bottom_mhz"] : 1e5
+        printf "overlap_min_pct = %.6g\n", overlap_min
+        printf "superposition_error_pct = %.6g\n", superposition
+        printf "settle_drift_max = %.6g\n", all && bands_ok ? drift : 1
+    }' > dco.figures
 
-echo "code_top_coarse = $coarse"
-echo "code_top_fine = $fine"
-echo "step_ps = $step_ps"
+awk '$1 == "top" || NF == 7 { printf "code_%s_coarse = %d\ncode_%s_fine = %d\nrsel_%s = %d\n", $1, $2, $1, $3, $1, $4 }
+     $1 == "law_overlap" { printf "law_overlap_c%d_pct = %s\n", $2, $3 }' codes.txt
+echo "step_ps = $top_step"
 echo "stop_us = $(calc "$stop * 1e6")"
-cat windows.figures dco.figures cpu.figures
+# start_us is printed once, from dco.figures, which voids it with its window
+cat offsets.txt
+grep -v '^start_us ' windows.figures
+cat dco.figures cpu.figures

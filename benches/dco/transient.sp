@@ -1,6 +1,6 @@
-Suitra dco bench: power-on from a supply ramp and a supply step
+Suitra dco bench: power-on, supply step and band segments from presets
 * ------------------------------------------------------------------------
-* power_on.sp  DCO from power-on, then its supply step
+* transient.sp  DCO from power-on, then segments from presets
 * ------------------------------------------------------------------------
 .include @HEADER@
 .include @NETLIST@
@@ -10,10 +10,21 @@ Suitra dco bench: power-on from a supply ramp and a supply step
 * Supply, enable and codes
 * ------------------------------------------------------------------------
 * The codes, rsel and en follow the supply, as the logic driving them does,
-* so they stay frozen through the supply step.
+* so they stay frozen through the supply step. A segment from a preset
+* starts at the full supply with en high and no step.
 @SOURCES@
 
 rlo lo 0 1k
+
+* ------------------------------------------------------------------------
+* Preset
+* ------------------------------------------------------------------------
+* Every value is 0 V for power-on, where the supply starts at 0 V and the
+* operating point holds every node there anyway.
+.param ic_vctl=0 ic_ci0=0 ic_ci1=0 ic_s0=0 ic_s1=0 ic_errp=0 ic_errn=0
+.ic v(vctl)={ic_vctl} v(xdco.xamp.xslice0.ci)={ic_ci0} v(xdco.xamp.xslice1.ci)={ic_ci1}
++ v(xdco.xcore.xu0.s)={ic_s0} v(xdco.xcore.xu1.s)={ic_s1}
++ v(xdco.err_p)={ic_errp} v(xdco.err_n)={ic_errn}
 
 * ------------------------------------------------------------------------
 * DCO at m = 2 (trim 0011), dsm low
@@ -48,12 +59,10 @@ option method=trap
 * cycle.
 option rshunt=1e9
 
-tran @STEP@ @STOP@ 0 @STEP@
-
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(tap8) v(vctl) v(vdd) v(xdco.vr)
-wrdata state.txt v(vctl) v(xdco.err_p) v(xdco.err_n) v(xdco.xcore.xu0.s) v(xdco.xcore.xu1.s) v(xdco.xamp.xslice0.ci) v(xdco.xamp.xslice1.ci)
+
+@CONTROL@
 .endc
 .end
