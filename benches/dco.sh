@@ -20,19 +20,19 @@ done
 # ------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------
-# Power-on settled within 0.02% by 1.25 us at tt and by about 2 us at slow,
-# and a supply step settles with a time constant of about 80 ns at tt and
-# 140 ns at slow (architecture, section 5). A step's read waits about five
-# of those, which brings a kick of a few percent to a tenth of the window
-# limit between halves. The tt down step starts from +5%, twice as far.
-# A band segment from a preset waits four time constants, and the first,
-# whose preset comes from the power-on's code, six. DCO_SCALE stretches
-# every read, for comparisons.
+# Power-on settled within 0.02% by 1.25 us at tt and by about 2 us at slow
+# (architecture, section 5). In this bench's first runs a 5% supply step
+# kicked the frequency by 13% and then settled with a time constant of about
+# 70 ns at tt and 90 to 130 ns at slow, so a step's read waits about eight
+# of those, which brings the kick to 1e-4. The tt down step starts from +5%, twice as far. A band
+# segment from a preset waits four time constants, and the first, whose
+# preset comes from the power-on's code, six. DCO_SCALE stretches every
+# read, for comparisons.
 scale=${DCO_SCALE:-1}
 case $corner in
-    tt)   on_ns=1300 steps="up:440 down:500" tau_ns=80 ;;
-    slow) on_ns=2000 steps="up:640" tau_ns=140 ;;
-    fast) on_ns=1300 steps="down:440" tau_ns=80 ;;
+    tt)   on_ns=1300 steps="up:580 down:600" tau_ns=70 ;;
+    slow) on_ns=2000 steps="up:1000" tau_ns=120 ;;
+    fast) on_ns=1300 steps="down:580" tau_ns=70 ;;
     *)    fail "no supply step is defined for corner $corner" ;;
 esac
 first_tau=6
@@ -273,9 +273,14 @@ bit_params() {
 # ------------------------------------------------------------------------
 # Control of the transient
 # ------------------------------------------------------------------------
+# A preset holds err_n at err_p and the integrator slices at vctl, because
+# the whole DCO finds no operating point with the split and the offset that
+# a window reads. The integrator's charge is kept all the same: vctl and
+# the slices start above the ring reading's vctl by the split and the
+# offset, and fall by both as err_n leaves err_p.
 # Window means over the last four whole tap8 periods before T_END, kept for
-# the next segment's preset: S of both units, err_p, err_n, vctl and the
-# integrator slices' offsets from vctl.
+# the next segment's preset: S of both units, err_p, vctl, the integrator
+# slices' offset from vctl and the amplifier's input split err_p - err_n.
 means() {
     cat <<EOF
 let e_a = -1
@@ -303,12 +308,10 @@ if e_a > 0
       set p_s1 = "$&p_s1_now"
       let p_errp_now = m_errp
       set p_errp = "$&p_errp_now"
-      let p_errn_now = m_errn
-      set p_errn = "$&p_errn_now"
-      let p_ci0_now = m_ci0 - m_vctl
-      set p_ci0 = "$&p_ci0_now"
-      let p_ci1_now = m_ci1 - m_vctl
-      set p_ci1 = "$&p_ci1_now"
+      let p_ci_now = m_ci0 - m_vctl
+      set p_ci = "$&p_ci_now"
+      let p_split_now = m_errp - m_errn
+      set p_split = "$&p_split_now"
       let last_f_now = 32/(e_b - e_a)
       set last_f = "$&last_f_now"
       let last_vctl_now = m_vctl
@@ -365,7 +368,7 @@ after_window() {
 
     # Starting values, kept only when the power-on window is void, which
     # voids every figure anyway
-    for pair in law_ratio=1 v_offset=0 p_s0=0.4 p_s1=0.4 p_errp=0.6 p_errn=0.6 p_ci0=0 p_ci1=0 \
+    for pair in law_ratio=1 v_offset=0 p_s0=0.4 p_s1=0.4 p_errp=0.6 p_ci=0 p_split=0 \
                 last_f=$top_hz last_vctl=0.6; do
         echo "set ${pair%%=*} = ${pair#*=}"
     done
@@ -384,23 +387,23 @@ after_window() {
         echo "* $name: coarse $c, fine $f, rsel $r"
         echo "let f_pred = $hz*\$law_ratio"
         ring_vctl f_pred "$r" v_ring
-        echo "let v_pred = v_ring + \$v_offset"
-        echo "let v_ci0 = v_pred + \$p_ci0"
-        echo "let v_ci1 = v_pred + \$p_ci1"
+        keep "" v_pred "v_ring + \$v_offset"
+        keep "" v_start "v_pred_now + \$p_ci + \$p_split"
         echo "alterparam sup0=$vdd"
         echo "alterparam en0=1"
         k=1
         for item in $steps; do echo "alterparam k$k=1"; k=$((k + 1)); done
         for pair in $(bit_params "$c" "$f" "$r"); do echo "alterparam $pair"; done
-        echo "alterparam ic_vctl=\$&v_pred"
-        echo "alterparam ic_ci0=\$&v_ci0"
-        echo "alterparam ic_ci1=\$&v_ci1"
-        for node in s0 s1 errp errn; do echo "alterparam ic_$node=\$p_$node"; done
+        for node in vctl ci0 ci1; do echo "alterparam ic_$node=\$v_start"; done
+        for node in s0 s1 errp; do echo "alterparam ic_$node=\$p_$node"; done
+        echo "alterparam ic_errn=\$p_errp"
         echo "reset"
         echo "tran ${step}p $(calc "$length * 1e-9") 0 ${step}p"
         echo "wrdata seg_$name.txt v(tap8) v(vctl)"
-        echo "echo \"preset_vctl_${name}_v = \$&v_pred\" >> offsets.txt"
+        echo "echo \"preset_vctl_${name}_v = \$v_pred\" >> offsets.txt"
+        echo "echo \"preset_s0_${name}_v = \$p_s0\" >> offsets.txt"
         means "$(calc "$length * 1e-9")" "$hz"
+        echo "echo \"settled_s0_${name}_v = \$p_s0\" >> offsets.txt"
         after_window "$hz" "$r"
     done < codes.txt
     echo
@@ -522,14 +525,19 @@ cat windows.figures codes.txt | awk -v vdd="$vdd" -v drift_max="$drift_max" -v r
             }
         }
 
-        printf "f_high_mhz = %s\n",       good("on") ? value["f_on_mhz"] : 0
-        printf "start_us = %s\n",         good("on") ? value["start_us"] : 1000
-        printf "fll_sign = %d\n",         sign ? 1 : 0
-        printf "supply_shift_pct = %.6g\n", all ? 100 * shift : 100
-        printf "f_low_mhz = %s\n",        bands_ok && overlap_min > 0 ? value["f_bottom_mhz"] : 1e5
+        f_high = good("on") ? value["f_on_mhz"] : 0
+        start = good("on") ? value["start_us"] : 1000
+        supply = all ? 100 * shift : 100
+        f_low = (bands_ok && overlap_min > 0) ? value["f_bottom_mhz"] : 1e5
+        settle = (all && bands_ok) ? drift : 1
+        printf "f_high_mhz = %s\n", f_high
+        printf "start_us = %s\n", start
+        printf "fll_sign = %d\n", sign ? 1 : 0
+        printf "supply_shift_pct = %.6g\n", supply
+        printf "f_low_mhz = %s\n", f_low
         printf "overlap_min_pct = %.6g\n", overlap_min
         printf "superposition_error_pct = %.6g\n", superposition
-        printf "settle_drift_max = %.6g\n", all && bands_ok ? drift : 1
+        printf "settle_drift_max = %.6g\n", settle
     }' > dco.figures
 
 awk '$1 == "top" || NF == 7 { printf "code_%s_coarse = %d\ncode_%s_fine = %d\nrsel_%s = %d\n", $1, $2, $1, $3, $1, $4 }
