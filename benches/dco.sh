@@ -416,7 +416,15 @@ after_window() {
 # Transient and windows
 # ------------------------------------------------------------------------
 deck dco transient SOURCES="<sources.inc" CONTROL="<control.inc"
-spice transient
+
+# A band segment whose operating point fails leaves no waveform, and every
+# band figure then prints a failing value, so an error there does not void
+# the power-on's figures. The power-on's waveform must exist.
+/usr/bin/time -f '%U %S' -o transient.cpu ngspice -b transient.sp > transient.log 2>&1 ||
+    echo "dco: ngspice ended with an error status (see transient.log)" >&2
+awk 'END {print "cpu_s_transient", "=", $1 + $2}' transient.cpu >> cpu.figures
+[ -s wave.txt ] || fail "the power-on segment wrote no waveform (see transient.log)"
+errors=$(grep -c '^Error' transient.log || true)
 "$meas" dco wave.txt --window "$windows" --periods $periods --start on > windows.figures ||
     fail "no window in the power-on run (see above)"
 for name in $bands; do
@@ -549,4 +557,5 @@ echo "stop_us = $(calc "$stop * 1e6")"
 # start_us is printed once, from dco.figures, which voids it with its window
 cat offsets.txt
 grep -v '^start_us ' windows.figures
+echo "transient_errors = $errors"
 cat dco.figures cpu.figures

@@ -881,96 +881,189 @@ review, finding 36), and that is not yet done. Before, after the hop of the temp
 ramp the frequency was about one code off, plain K_I needed about 40 us to pull it in,
 and three mends in the logic failed (failure notes).
 
-6.3 Transistor benches outside the sign-off
--------------------------------------------
+6.3 DCO bench and transistor sweeps
+-----------------------------------
 
-The dco, fll_step, model and loop benches simulate the whole transistor DCO, which
-costs about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench
-and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
-stand in the pending list. The dco bench's figures below come from sweep runs of
-2026-12-20 on the circuits of commit c59a7ac (schematic), with holds of 600 ns. Those
-circuits predate the FLL's mend (the 3/4 mirror, the p+ poly R_u, the class-AB
-integrator output and the capacitors on err_p), the bias good latch and the regulator
-gate capacitors. The dco bench has not been run on the present circuits, because one
-run of its 9.65 us schedule takes about 170 CPU-minutes, and no slow-corner dco run
-and no mismatch sample has been run.
+The dco bench (``benches/dco.sh``, bench ``dco`` in ``signoff/dco.toml``) runs the
+transistor DCO (bias, ring, div2, tapdiv, sc_phase, swcap_core and fll_amp at m = 2,
+dsm low) in the sign-off, one run a corner. A run first reads the kit replicas of R_u
+and cap_cmim at the corner, as the core bench does, and then the ring with div2,
+tapdiv, sc_phase and the DCO's loads alone, with vctl from a source at 0.40 to 0.80 V
+in steps of 50 mV at each rsel in use. This gives the ring's frequency against vctl.
+One ngspice process then runs every segment of the DCO.
 
-The dco bench runs one transient for each corner and mismatch sample. The supply ramps
-from 0 V in 50 ns, en rises at 60 ns, and no node is preset. The codes are chosen from
-a kit rppd resistor and cap_cmim at the corner, and rsel follows the predicted frequency as
-the loop sets it. The schedule, written into the deck by ``benches/dco_schedule.sh``,
-holds the 800 MHz band's code, a step of 32 LSB, the fine carries 127 to 128 and 255
-to 256, a supply step of +5% and -5%, a middle band and the 385 MHz band, each code
-for 900 ns or more. A window holds 16 whole tap8 periods with edges interpolated at
-half the supply, and counts only when its two halves agree within 1e-4 and vctl stays
-50 mV from both rails. A figure that reads a void window prints a failing value. One
-run of the 6.95 us schedule of those runs cost 7078 CPU-s at tt and 7034 at fast.
+The first segment powers the DCO up from a 50 ns supply ramp, with en rising at 60 ns
+and no preset, at the law's code for 830 MHz and rsel 3. The law's 800 MHz code
+settles 1.5% low on the fast corner's core (788 MHz), where it could not show the top
+of the range. The supply then steps by 5% in the same transient with the codes frozen:
+up and then down at tt, up at slow and down at fast, so it stays within 1.14 to
+1.26 V. Five band segments follow, each from a preset set with ``alterparam`` and
+``reset``. They read the bottom of the lowest band (fine 511 of the first band whose
+end reaches the law's 385 MHz) and both edges of the two adjacent pairs of bands with
+the least overlap by the law, from the band holding 800 MHz down to the lowest. A
+preset holds the codes, rsel for the law's frequency as the loop sets it, vctl, the
+integrator slices, S of the enabled units, err_p and err_n. vctl comes from the ring
+reading at the frequency that the law and the last window's ratio to it predict,
+corrected by the offset between the last window's vctl and the ring reading there. S
+and err_p are the last window's means. The whole DCO finds no operating point with
+err_n and the slices at the values that a window reads, so err_n starts at err_p and
+the slices at vctl, both raised by the window's split and offset so that the
+integrator keeps its charge (failure note on the dco bench's preset).
+
+Every segment ends in a window of four whole tap8 periods between rising edges
+interpolated at half the supply (``suitra_meas dco``). A window counts when its halves
+agree within 1e-4 of the frequency and vctl stays 50 mV from both rails, and a figure
+that reads a void window prints a failing value. The maximum time step is a fiftieth
+of the period at the segment's law frequency. The bench reads the length of M1 in
+unit 0, a drawn device, after the first and the last segment and fails if it
+changed. The table gives the figures and how each is read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Read from
+   * - ``f_high_mhz``
+     - the power-on window at the 830 MHz code
+   * - ``start_us``
+     - the last rising edge of the last pair of tap8 periods before that window that
+       is off its frequency by more than 0.1%, from the start of the supply ramp
+   * - ``fll_sign``
+     - 1 when the power-on window and the windows after the steps count, since vctl
+       starts at ground, where the ring is slowest, and a wrong sign holds it at a
+       rail
+   * - ``supply_shift_pct``
+     - the largest settled shift after a step, against the power-on window
+   * - ``f_low_mhz``
+     - the bottom segment, when every band window counts and both overlaps are
+       positive
+   * - ``overlap_min_pct``
+     - the lower of the two pairs' overlaps, the upper band's bottom less the lower
+       band's top, over the narrower band's width by the law scaled by its segment's
+       ratio to the law
+   * - ``superposition_error_pct``
+     - the worst miss of one offset, coarse weight and fine weight, fitted in 1/f by
+       least squares on the five band segments
+   * - ``settle_drift_max``
+     - the worst window's halves
+
+The bench was planned as segments times each corner's settling, from the
+architecture's time constants (section 5) and the supply steps of its own first runs
+of commit c4512c7 (power-on and steps only, 2288 CPU-s for 2.24 us at tt and 2518 for
+2.64 us at slow, eight runs sharing the machine). In those runs a 5% step kicked the
+frequency by about 13% and settled with a time constant of about 70 ns at tt and 90
+to 130 ns at slow, so reads of 440 and 500 ns at tt and 640 ns at slow left windows
+whose halves differed by 2.9e-4 to 5.6e-4. The reads now wait about eight time
+constants after a step, six after the first band preset and four after the others.
+The table gives the plan in simulated microseconds of the DCO.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (dco bench, sweep run)
+   * - Segment (us)
      - tt
+     - slow
      - fast
-     - Row
-   * - start from the supply ramp (us)
-     - 0.80
-     - 0.41
-     - at most 3
-   * - FLL sign on a 32 LSB step down
-     - right
-     - right
-     - right
-   * - settled to a tenth of that step (ns)
-     - 145
-     - 76
-     -
-   * - shortest hold over settling
-     - 4.15
-     - 7.86
-     - at least 5
-   * - fine step error against its design value (%)
-     - 11.5
-     - 26.1
-     - at most 20
-   * - carries 127/128 and 255/256 (LSB)
-     - 1.01, 0.85
-     - 0.68, 0.84
-     - both the right way
-   * - settled shift after a +5% and -5% supply step (%)
-     - no figure
-     - 0.30
-     - at most 0.5
-   * - FLL residue (ppm per 1% of supply)
-     - no figure
-     - 605
-     - at most 40
-   * - highest settled window, 800 MHz band (MHz)
-     - 842.2
-     - 837.7
-     - at least 800
-   * - lowest settled window, 385 MHz code (MHz)
-     - 387.5
-     - 402.0
-     - at most 400
-   * - least band overlap (%)
-     - no figure
-     - 69.1
-     - at least 10
-   * - superposition error of the weights (%)
-     - no figure
-     - 5.3
-     - at most 1
+   * - power-on at the 830 MHz code
+     - 1.30
+     - 2.00
+     - 1.30
+   * - supply steps
+     - 0.58 (up), 0.60 (down)
+     - 1.00 (up)
+     - 0.58 (down)
+   * - bottom segment
+     - 0.53
+     - 0.84
+     - 0.53
+   * - four pair segments
+     - 1.47
+     - 2.29
+     - 1.51
+   * - DCO in all
+     - 4.48
+     - 6.13
+     - 3.92
 
-At the typical corner the windows after the -5% supply step and in the middle band
-drifted by 3.1e-4 and 1.8e-4 between their halves, so the supply, overlap and
-superposition figures are void there. The +5% step alone moved the frequency by
--0.17% (35 ppm per 1%). At the fast corner the FLL held the supply step to 0.30%, but
-its residue is fifteen times the row: a higher supply lowers the settled frequency,
-as the charge injection of the bank's switches would (architecture, hazards). The
-fast corner's lowest window sits 2 MHz above 400 MHz because the code chosen from the
-law lands above its target there, and its weights do not add up within 1%.
+At the 950 to 1020 CPU-s a simulated microsecond of the first runs, a run costs about
+70 CPU-minutes at tt, 95 at slow and 62 at fast, with about two more for the ring
+reading. Every run is over the 60 CPU-minutes a run that the sign-off allows
+(architecture, section 5). A run cannot be split into two bench entries while every
+locked row of the bench reads a figure of the bench ``dco``, so the split waits on
+the specification's owner.
+
+The bench ran once at each corner on commit 7b74c22 (``signoff sim signoff/suitra.toml
+dco --corner CORNER --samples 0``, schematic, three runs sharing the machine with other
+work). The table gives its windows, each with the difference between its halves. A
+window whose halves differ by more than 1e-4 is void and is marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Window (dco bench, runs of 7b74c22)
+     - tt
+     - slow
+     - fast
+   * - power-on at the 830 MHz code (MHz)
+     - 827.515 (2.0e-5)
+     - 842.686 (1.1e-4, void)
+     - 811.818 (7.1e-6)
+   * - start from the supply ramp (us)
+     - 1.157
+     - 1.846 (void window)
+     - 0.748
+   * - after the +5% step (MHz, shift)
+     - 826.898 (5.5e-5), -0.075%
+     - 840.641 (5.6e-6), -0.243%
+     -
+   * - after the -5% step (MHz, shift)
+     - 827.047 (1.5e-4, void), -0.057%
+     -
+     - 812.604 (6.5e-5), +0.097%
+   * - bottom of the lowest band (MHz)
+     - no operating point
+     - no operating point
+     - 359.213 (3.4e-5)
+   * - first pair, lower band's top (MHz)
+     - 422.244 (6.2e-5)
+     - no operating point
+     - 386.960 (8.8e-6)
+   * - first pair, upper band's bottom and the second pair
+     - no operating point, then 540.981 (3.0e-4, void)
+     - no operating point
+     - void, started at vctl 1.229 V
+   * - CPU s: ring reading, DCO transient
+     - 153, 3851
+     - 137, 3291
+     - 105, 3600
+
+The fast corner's run printed f_high_mhz = 811.818, supply_shift_pct = 0.097 and
+start_us = 0.748, which meet range_high, supply_step and dco_start, and failing values
+for the band rows, the FLL's sign (read then from vctl's direction after the step,
+which the down step moved 4 mV the other way) and the settle row. The typical and slow
+corners' runs stopped on the ngspice error of their failed band segment and printed no
+figure, which the present bench turns into failing band figures. Read by the present
+bench, the typical corner's run gives f_high_mhz = 827.515 and start_us = 1.157 but no
+supply shift, because the window after the down step, 600 ns after the step from +5%,
+had not settled, and the slow corner's run gives no figure that passes, because its
+power-on window at 2.0 us differs by 1.1e-4 between halves. A run cost about 62 CPU-
+minutes at fast (ring reading 105 CPU-s, transient 3600) and 67 at tt (153 and 3851),
+both over the run's budget of 60, and the slow corner's transient took 3291 CPU-s with
+its band segments stopped at their operating points, so a full slow run would cost
+about 95 CPU-minutes by the plan. The supply shifts read from these windows, -0.075%
+(tt, +5%), -0.243% (slow, +5%, against its void power-on window) and +0.097% (fast,
+-5%), are all inside the 0.5% row, including the slow corner, where the review's run
+read -0.67% on the circuits before the core's mend, but only the fast corner's comes
+from settled windows. The length of M1 in unit 0 read the same in the first and last
+segment of every run, which shows nothing at a corner, where no mismatch is drawn, and
+no mismatch sample has been run.
+
+The fll_step, model and loop benches simulate the whole transistor DCO too. They are
+run one bench and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``,
+and their rows stand in the pending list.
 
 The fll_step bench at the fast corner, on the circuits of commit c59a7ac, overshot by
 1.9, 1.3, 18.0 and 35.9% at m = 1 to 4 and did not settle at m = 4, so it printed no

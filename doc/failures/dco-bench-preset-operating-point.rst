@@ -5,3 +5,9 @@ The first band segments of the preset bench started the DCO with vctl, both inte
 With err_n 8 mV under err_p and the slices 15 mV above vctl, as a settled window reads them, the whole DCO found no operating point at the typical corner: gmin stepping, source stepping and the transient's own operating point all failed, and the next segment stopped at its first time point.
 A development deck of the same DCO and preset converged at once with err_n held at err_p and the slices at vctl.
 The bench now holds err_n at err_p and the slices and vctl together, and it raises that common start by the split and the offset that the window read, so the integrator keeps its charge and vctl falls to its preset as err_n leaves err_p.
+
+The corner runs of commit 7b74c22 (schematic) showed that this is not yet enough.
+At the fast corner the bottom segment and the lower band's top of the first pair started at their presets (vctl within 1.2 mV and 0.6 mV of where it settled) and settled to 3.4e-5 and 8.8e-6 between window halves, but for the upper band's bottom of that pair gmin stepping failed and ngspice fell back on source stepping and its transient operating point, and vctl started at 1.229 V instead of its preset of 0.427 V.
+That window had not settled at its end (halves 0.20 apart), and the next preset, taken from it, failed the same way.
+At the typical corner the bottom segment found no operating point at all and its transient stopped, and at the slow corner no band segment ran, as the slow corner's operating point already failed in the earlier bench (failure note on the DCO's operating point).
+The band figures of those runs are failing values. An operating point that holds its presets at every corner is not found yet, and the bench now reads a band segment that fails as a failing figure instead of voiding the run.
