@@ -1657,18 +1657,17 @@ transistors, about 8% of the DCO, and the last run read 4% above the one before 
 under the same kind of load. The DCO's cost therefore stands at about 1300 to 1450
 CPU-s a simulated us, against the aim of 850.
 
-The dco, fll_step, model and loop benches do not fit the sign-off's budget of 60
-CPU-minutes a run (architecture, section 5). Every one of the DCO's 500 or so transistors is evaluated at every
-one of about 50,000 time points a simulated microsecond, so the DCO costs at least
-about 1000 CPU-s a simulated us however it is driven, and the dco bench alone needs
-eight runs (three corners and five samples) of about 9.65 us each, about 1400
-CPU-minutes. Three attempts to cut the cost are recorded. ngspice's options were
-compared against a reference run and none that saves time holds 0.05%. The ÷N
-counter was moved out of the DCO into the analog top, which saved 43%. The idle-unit
-drift was mended, which shortened the FLL's settling, so the dco bench's schedule fell
-from the 15 us that a valid run would have needed to 6.95 us. The benches therefore
-stay outside the sign-off, and their rows stand in the pending list with the best
-figures of their sweep runs.
+The model bench fits the budget: its transistor runs (the ring's control ladder, one
+DCO step from a preset, kicks, noise and the detector) took 744 to 758 CPU-s a corner
+in the runs of commit ab24063, and it runs in the sign-off at every corner. The dco
+bench, rebuilt as one power-on and supply step followed by band segments from presets
+(section 6.3), still does not fit. Its plan is 4.5 us of the DCO at tt, 6.1 us at slow
+and 3.9 us at fast, and its runs of commit 7b74c22 cost 67 CPU-minutes at tt and 62 at
+fast, over the 60 a run. Its locked rows all read bench ``dco``, so the run cannot be
+split into two bench entries without leaving some of them unread. The fll_step and
+loop benches have not yet been planned into the budget. These three stay outside the
+sign-off, and their rows stand in the pending list with the best figures of their
+runs.
 
 8 Open items
 ============
@@ -1678,10 +1677,11 @@ built yet, stands in the sign-off's pending list (``signoff/pending``), which
 continuous integration prints on every run. The list gives each reason. The main
 items are these:
 
-- The dco, fll_step, model and loop benches cost more than the sign-off's 60
-  CPU-minutes a run, so they run as sweeps, and the range, overlap, supply step, lock,
-  transistor-cycle, model-agreement, power and model rows are open. None has run on
-  the present core and bias.
+- The dco, fll_step and loop benches cost more than the sign-off's 60 CPU-minutes a
+  run or do not yet settle, so they run as sweeps, and the range, overlap, supply step,
+  lock, transistor-cycle, model-agreement and power rows are open.
+- The model bench runs in the sign-off at every corner, but its fit of the DCO step
+  from a preset is refused at every corner, so the model rows are open.
 - The core bench runs in the sign-off at every corner and sample and meets every row
   but the supply residue. A run costs 32 to 45 CPU-minutes, about 300 for the eight
   runs, against the architecture's 40.
