@@ -372,8 +372,10 @@ Where the last column says "not yet covered", the rows stand in the pending list
        bit with their capacitors in groups of 16, step at a fiftieth of the period
      - partly: the cost deck ``dco_cost`` (sweeps) times the DCO before and after each
        change; the fine-switch merge was refused by the core bench's mismatch
-       comparison (carries moved beyond a tenth of their margins), and the dco bench
-       from presets is not yet built
+       comparison (carries moved beyond a tenth of their margins); the dco bench from
+       presets (``benches/dco.sh``, outside the sign-off) costs 62 to 67 CPU-minutes
+       at fast and tt in its runs of 7b74c22, and its band presets fail at their
+       operating point at tt and slow
    * - 32
      - The FLL term read -87.1 dBc/Hz at 1 MHz at the fast corner, about 14 ps of
        integrated jitter, and the loop model left its lock window
@@ -430,19 +432,24 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - Fine step and carries read on the core bench, samples without power-on, each
        bench planned as segments times settling
      - partly: the locked fine-step rows read ``core.fine_step_error_pct`` and the
-       carries are core bench rows; the dco bench from presets is not yet built
+       carries are core bench rows; the dco bench's runs are planned as segments
+       times settling (datasheet, section 6.3); its samples without power-on are not
+       yet built
    * - 39
      - A reset between segments that redrew mismatch would give a carry of the wrong
        sign in half the samples
      - serious
      - The bench reads one drawn device in two segments of a sample
-     - not yet covered (dco bench from presets); the core bench runs a sample in one
+     - not yet covered: the dco bench reads M1's length in its first and last segment,
+       but no mismatch sample of it has run; the core bench runs a sample in one
        transient, so no reset falls between its codes
    * - 40
      - Segments of 250 ns did not settle at the slow corner
      - serious
      - Segments of about 3.4 measured time constants plus four tap8 periods
-     - not yet covered for the dco bench; the core bench's reads are set from its own
+     - partly: the dco bench's reads are set from its own runs (about eight time
+       constants after a supply step), but its slow power-on and tt down step were
+       still unsettled; the core bench's reads are set from its own
        windows at each corner and every window's halves are checked (failure note on
        the core bench's settling)
    * - 41
@@ -459,4 +466,5 @@ Where the last column says "not yet covered", the rows stand in the pending list
        1.14 to 1.26 V
      - partly: core bench row ``core_supply_residue`` at the slow corner (up step, 390
        ppm per 1% on the core with wider coarse switches, which removed most of the
-       slow corner's share); the dco bench's step from presets is not yet built
+       slow corner's share); the dco bench's slow +5% step read -0.243% against an
+       unsettled power-on window (runs of 7b74c22, outside the sign-off)
