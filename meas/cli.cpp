@@ -95,6 +95,19 @@ power FILE --current NAME --vdd V --from S --to S
 freqs FILE SIGNAL --threshold V --windows T0,T1,...
     freq_mhz_K                 mean frequency between TK and TK+1
 
+steplag FILE SIGNAL --threshold V --low T0,T1 --launch S --high T2,T3
+    period_low_ps              settled period in the low window
+    period_high_ps             settled period in the high window
+    step_at_ns                 first falling edge after S, which launches
+                               the code
+    step_lag_ns                phase lost against an instant step at
+                               step_at, over the frequency step: the delay
+                               of a first-order response that loses the
+                               same phase
+
+    Falling edges are fitted by a line in each window, and every edge from
+    the low window to the high one must be in the record.
+
 core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
           --code-ns T --rate-ns T --supply-ns T --schedule OUT --sources OUT
           [--spread X]
@@ -427,6 +440,38 @@ Figures freqs_command(const Arguments& arguments)
     return figures;
 }
 
+std::pair<double, double> parse_window(const std::string& name, const std::string& text)
+{
+    const std::vector<double> times = parse_windows(text);
+    if (times.size() != 2)
+        throw Error("--" + name + " takes two times, from and to");
+    return {times[0], times[1]};
+}
+
+Figures steplag_command(const Arguments& arguments)
+{
+    const std::string& path   = arguments.positional(0);
+    const std::string& signal = arguments.positional(1);
+    const double threshold = arguments.number("threshold");
+    const double launch    = arguments.number("launch");
+    const auto low  = parse_window("low", arguments.text("low"));
+    const auto high = parse_window("high", arguments.text("high"));
+
+    const Waveform wave = read_wrdata(path, {signal});
+    const std::vector<double> edges = falling_edges(wave.trace(signal), threshold);
+    const auto launching = std::upper_bound(edges.begin(), edges.end(), launch);
+    if (launching == edges.end())
+        throw Error(signal + ": no falling edge after --launch");
+
+    const StepLag lag = step_lag(edges, low.first, low.second, *launching, high.first, high.second);
+    return {
+        {"period_low_ps",  decimal(lag.period_low * 1e12)},
+        {"period_high_ps", decimal(lag.period_high * 1e12)},
+        {"step_at_ns",     decimal(*launching * 1e9)},
+        {"step_lag_ns",    decimal(lag.lag * 1e9)},
+    };
+}
+
 // ------------------------------------------------------------------------
 // Core bench
 // ------------------------------------------------------------------------
@@ -677,6 +722,7 @@ const std::vector<Command> commands = {
     {"compare", 0, {"model", "transistor", "cycles"}, compare_command},
     {"power",   1, {"current", "vdd", "from", "to"}, power_command},
     {"freqs",   2, {"threshold", "windows"}, freqs_command},
+    {"steplag", 2, {"threshold", "low", "launch", "high"}, steplag_command},
     {"core-plan", 0, {"r-unit", "c-scale", "vdd", "steps", "first-ns", "code-ns", "rate-ns", "supply-ns",
                       "schedule", "sources", "spread"},
                  core_plan_command},

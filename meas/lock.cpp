@@ -326,4 +326,66 @@ double step_response_error(const std::vector<double>& model, const std::vector<d
     return 100 * std::sqrt(sum_square / static_cast<double>(cycles)) / std::fabs(transistor[0]);
 }
 
+// ------------------------------------------------------------------------
+// DCO step lag
+// ------------------------------------------------------------------------
+
+namespace {
+
+// t = offset + index * period over the edges inside [from, to]
+struct EdgeLine {
+    double offset;
+    double period;
+};
+
+EdgeLine fit_edges(const std::vector<double>& edges, double from, double to, const std::string& name)
+{
+    double count = 0, sum_k = 0, sum_t = 0;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (edges[k] >= from && edges[k] <= to) {
+            count += 1;
+            sum_k += static_cast<double>(k);
+            sum_t += edges[k];
+        }
+    if (count < 3)
+        throw Error("the " + name + " window holds " + std::to_string(static_cast<int>(count))
+                    + " edges, at least 3 are needed");
+
+    const double mean_k = sum_k / count;
+    const double mean_t = sum_t / count;
+    double skk = 0, skt = 0;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (edges[k] >= from && edges[k] <= to) {
+            const double dk = static_cast<double>(k) - mean_k;
+            skk += dk * dk;
+            skt += dk * (edges[k] - mean_t);
+        }
+    const double period = skt / skk;
+    return EdgeLine{mean_t - mean_k * period, period};
+}
+
+}  // namespace
+
+StepLag step_lag(const std::vector<double>& edges, double low_from, double low_to, double step,
+                 double high_from, double high_to)
+{
+    if (!(low_from < low_to && low_to <= step && step <= high_from && high_from < high_to))
+        throw Error("the step lag needs a low window, the step and a high window in that order");
+
+    const EdgeLine low  = fit_edges(edges, low_from, low_to, "low");
+    const EdgeLine high = fit_edges(edges, high_from, high_to, "high");
+    if (!(low.period > 0) || !(high.period > 0))
+        throw Error("the edges do not advance in time");
+
+    const double frequency_step = 1 / high.period - 1 / low.period;
+    if (std::fabs(frequency_step) * low.period < 1e-7)
+        throw Error("the periods before and after the step agree within 0.1 ppm, so there is no step");
+
+    // Phase in cycles at the step on the first line, and the second line's
+    // phase there less the instant step's
+    const double phase_at_step = (step - low.offset) / low.period;
+    const double phase_lost    = phase_at_step - (step - high.offset) / high.period;
+    return StepLag{low.period, high.period, phase_lost / frequency_step};
+}
+
 }  // namespace meas

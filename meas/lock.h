@@ -80,6 +80,24 @@ std::vector<Cycle> read_cycles(const std::string& path);
 // Phase errors (s) from the phase_error_ps column of a cycle table
 std::vector<double> read_phase_errors(const std::string& path);
 
+// ------------------------------------------------------------------------
+// DCO step lag
+// ------------------------------------------------------------------------
+
+struct StepLag {
+    double period_low;   // settled period before the step, s
+    double period_high;  // settled period after it, s
+    double lag;          // phase lost against an instant step, over the frequency step, s
+};
+
+// Edges of one clock through a code step acting at step. Each window's
+// edges are fitted by a line in their index, so the phase follows the first
+// line up to the step and the second one after the response settles. The
+// lag is the time by which the second line's phase trails an instant step,
+// which is the delay of a first-order response that loses the same phase.
+StepLag step_lag(const std::vector<double>& edges, double low_from, double low_to, double step,
+                 double high_from, double high_to);
+
 // rms difference of the two phase-error responses over their first cycles,
 // in percent of the transistor run's first phase error
 double step_response_error(const std::vector<double>& model, const std::vector<double>& transistor,

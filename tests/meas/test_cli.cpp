@@ -409,3 +409,62 @@ TEST_CASE(cli_power)
                       "--to", "200e-9"}),
                  "outside the record");
 }
+
+// ------------------------------------------------------------------------
+// steplag
+// ------------------------------------------------------------------------
+
+namespace {
+
+// 100 MHz clock whose period grows by 1% for good 20 ns after the first
+// falling edge past 300 ns, so the lag from that edge is 20 ns.
+std::string write_delayed_step(const std::string& name)
+{
+    std::vector<double> toggles;
+    const double launch = 305 * ns, acts = launch + 20 * ns;
+    double t = 0.5 * ns;
+    while (t < 900 * ns) {
+        const double period = t < acts ? 10 * ns : 10.1 * ns;
+        toggles.push_back(t);
+        toggles.push_back(t + period / 2);
+        t += period;
+    }
+    const std::string path = scratch(name);
+    signals::write_wrdata(path, {"v(tap8)"}, {signals::logic(toggles, 30 * ps, 900 * ns)});
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE(cli_steplag_from_the_launching_edge)
+{
+    const Result result = run({"steplag", write_delayed_step("delayed_step.txt"), "v(tap8)",
+                               "--threshold", "0.6", "--low", "200e-9,300e-9", "--launch", "301e-9",
+                               "--high", "600e-9,890e-9"});
+    CHECK(result.status == 0);
+    std::map<std::string, double> figures = figures_of(result.out);
+    CHECK(figures.size() == 4);
+    CHECK_NEAR(figures["step_at_ns"], 305.5, 1e-6);
+    CHECK_NEAR(figures["period_low_ps"], 10000, 1e-3);
+    CHECK_NEAR(figures["period_high_ps"], 10100, 1e-3);
+
+    // The period steps at the first toggle after 325 ns, a rising edge at 330.5 ns
+    CHECK_NEAR(figures["step_lag_ns"], 25, 1e-3);
+}
+
+TEST_CASE(cli_steplag_fails_without_its_inputs)
+{
+    const std::string path = write_delayed_step("delayed_step_bad.txt");
+    check_failed(run({"steplag", path, "v(osc)", "--threshold", "0.6", "--low", "200e-9,300e-9",
+                      "--launch", "301e-9", "--high", "600e-9,890e-9"}),
+                 "v(osc)");
+    check_failed(run({"steplag", path, "v(tap8)", "--threshold", "0.6", "--low", "200e-9",
+                      "--launch", "301e-9", "--high", "600e-9,890e-9"}),
+                 "at least two times");
+    check_failed(run({"steplag", path, "v(tap8)", "--threshold", "0.6", "--low", "200e-9,300e-9",
+                      "--launch", "950e-9", "--high", "600e-9,890e-9"}),
+                 "no falling edge after --launch");
+    check_failed(run({"steplag", case_file("garbled.txt"), "v(tap8)", "--threshold", "0.6",
+                      "--low", "200e-9,300e-9", "--launch", "301e-9", "--high", "600e-9,890e-9"}),
+                 "garbled.txt");
+}

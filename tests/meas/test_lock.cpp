@@ -354,3 +354,78 @@ TEST_CASE(step_response_error_needs_a_step_and_cycles)
     CHECK_THROWS(meas::step_response_error(step, step, 4));
     CHECK_THROWS(meas::step_response_error(step, step, 1));
 }
+
+// ------------------------------------------------------------------------
+// DCO step lag
+// ------------------------------------------------------------------------
+
+namespace {
+
+// Times at which a phase in cycles reaches each whole cycle, by bisection
+template <typename Phase>
+std::vector<double> whole_cycles(Phase phase, double stop)
+{
+    std::vector<double> edges;
+    double t = 0;
+    for (int k = 1;; ++k) {
+        double low = t, high = t;
+        while (phase(high) < k)
+            high += 1e-9;
+        if (high > stop)
+            return edges;
+        for (int i = 0; i < 80; ++i) {
+            const double middle = 0.5 * (low + high);
+            (phase(middle) < k ? low : high) = middle;
+        }
+        t = 0.5 * (low + high);
+        edges.push_back(t);
+    }
+}
+
+// 100 MHz that steps by a relative step at 300 ns through a first-order lag
+std::vector<double> lagged_edges(double relative_step, double lag, double dead_time)
+{
+    const double f0 = 100e6, df = f0 * relative_step, start = 300e-9 + dead_time;
+    return whole_cycles([=](double t) {
+        const double x = t - start;
+        if (x <= 0)
+            return f0 * t;
+        return f0 * t + df * (x - (lag > 0 ? lag * (1 - std::exp(-x / lag)) : 0));
+    }, 1100e-9);
+}
+
+meas::StepLag lag_of(const std::vector<double>& edges)
+{
+    return meas::step_lag(edges, 200e-9, 290e-9, 300e-9, 1000e-9, 1090e-9);
+}
+
+}  // namespace
+
+TEST_CASE(step_lag_of_a_first_order_response)
+{
+    // One fine LSB (640 ppm) slower, lag 40 ns
+    const meas::StepLag slower = lag_of(lagged_edges(-640e-6, 40e-9, 0));
+    CHECK_NEAR(slower.lag, 40e-9, 0.2e-9);
+    CHECK_NEAR(slower.period_low, 10e-9, 1e-15);
+    CHECK_NEAR(slower.period_high, 10e-9 / (1 - 640e-6), 1e-15);
+
+    // A faster step gives the same lag, not its negative
+    CHECK_NEAR(lag_of(lagged_edges(640e-6, 40e-9, 0)).lag, 40e-9, 0.2e-9);
+}
+
+TEST_CASE(step_lag_counts_dead_time_and_nothing_more)
+{
+    CHECK_NEAR(lag_of(lagged_edges(-640e-6, 0, 12e-9)).lag, 12e-9, 0.1e-9);
+    CHECK_NEAR(lag_of(lagged_edges(-640e-6, 30e-9, 12e-9)).lag, 42e-9, 0.2e-9);
+    CHECK_NEAR(lag_of(lagged_edges(-640e-6, 0, 0)).lag, 0.0, 0.05e-9);
+}
+
+TEST_CASE(step_lag_needs_a_step_and_full_windows)
+{
+    const std::vector<double> flat = lagged_edges(0, 0, 0);
+    CHECK_THROWS(lag_of(flat));
+    const std::vector<double> edges = lagged_edges(-640e-6, 40e-9, 0);
+    CHECK_THROWS(meas::step_lag(edges, 201e-9, 215e-9, 300e-9, 1000e-9, 1090e-9));
+    CHECK_THROWS(meas::step_lag(edges, 200e-9, 290e-9, 300e-9, 1001e-9, 1015e-9));
+    CHECK_THROWS(meas::step_lag(edges, 200e-9, 290e-9, 1050e-9, 1000e-9, 1090e-9));
+}
