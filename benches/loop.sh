@@ -5,9 +5,11 @@
 # A settled run of the whole transistor loop costs over 30 CPU-minutes a
 # corner, so the specification's two runs serve, after a preset run. Each
 # figure names its run:
-#   preset_*      transistor DCO alone at the preset code, dsm low and high
-#   settle_*      settling run: behavioural oscillator and dividers fitted to
-#                 the preset run, behavioural detector, the real logic
+#   preset_*      transistor DCO alone at the preset code, dsm low and high:
+#                 the two-code gain and the step lag
+#   settle_*      settling run: behavioural oscillator and dividers with the
+#                 preset run's period, gain and lag, behavioural detector,
+#                 the real logic
 #   lock_cycles   settling run
 #   transistor_*  whole transistor analog top with the logic, started in
 #                 lock and in the tracking gear, for a phase step
@@ -49,7 +51,7 @@ trim=3                            # two trim units, m = 2
 rsel=3                            # the logic's rsel for N = 16
 period_ps=1250                    # osc period at 800 MHz
 first_ns=300                      # preset run: start state to the first window
-hold_ns=60                        # preset run: dsm step to its window
+hold_ns=240                       # preset run: dsm step to its window, 7 step lags at tt
 window_ns=60                      # preset run: whole tap8 periods, three in each half
 attempts=2                        # preset runs before giving up
 drift_ppm=60                      # preset run: largest drift between half windows
@@ -131,10 +133,12 @@ preset_from_params() {
                 # greedy fine code from the top bit
                 fine = 0
                 for (k = 8; k >= 0; k--) if (fine_bit[k] <= remaining) { fine += 2 ^ k; remaining -= fine_bit[k] }
-                if (best < 0 || (fine - 256) ^ 2 < (best_fine - 256) ^ 2) { best = coarse; best_fine = fine }
+                if (best < 0 || (fine - 256) ^ 2 < (best_fine - 256) ^ 2) {
+                    best = coarse; best_fine = fine; best_period = target - remaining
+                }
             }
             if (best < 0) exit 1
-            printf "%d %d", best, best_fine
+            printf "%d %d %.6g", best, best_fine, best_period * 1e12
         }' "$1"
 }
 
@@ -146,8 +150,96 @@ if [ -z "$params" ]; then
         || fail "no design parameters for corner $SIGNOFF_CORNER"
 fi
 set -- $(preset_from_params "$start_params")
-[ $# -eq 2 ] || fail "no preset from the bit weights of $start_params"
-coarse=$1 fine=$2
+[ $# -eq 3 ] || fail "no preset from the bit weights of $start_params"
+coarse=$1 fine=$2 code_period_ps=$3
+
+# ------------------------------------------------------------------------
+# Ring alone: control for the preset code's frequency
+# ------------------------------------------------------------------------
+# The FLL pulls a wrong start control back with its slow lag, about 75 ns
+# at tt, so a start 5% off needs some 600 ns to settle in the preset run.
+# The ring alone at a few fixed controls costs far less, and the preset run
+# starts from the control that gives the code's frequency.
+cpu_mark ring_start
+ring_ports=$(ports_of ring "$root/spice/ring.sp")
+[ -n "$ring_ports" ] || fail "no ring subcircuit"
+ring_levels="0.30 0.38 0.46 0.54 0.62 0.70 0.78"
+ring_step_ns=30
+ring_settle_ns=15
+{
+    echo "* Suitra ring at fixed controls"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo "vdd vdd 0 pwl(0 0 2n $vdd)"
+    bit=1; while [ $bit -ge 0 ]; do fixed_line rsel$bit "$(level $bit "$rsel")"; bit=$((bit - 1)); done
+    printf 'vctl vctl 0 pwl('
+    at=0
+    for level_v in $ring_levels; do
+        printf ' %sn %s %sn %s' "$at" "$level_v" "$(calc "$at + $ring_step_ns - 0.1")" "$level_v"
+        at=$((at + ring_step_ns))
+    done
+    echo ')'
+    printf 'xring'; for port in $ring_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' ring'
+    cat <<EOF
+* the DCO's loads on osc
+xdiv2 vdd 0 osc div2 div2b div2
+xwosc osc 0 cparasitic c=8f
+xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlon osc_b osc 0 0 sg13_lv_nmos w=1u l=0.13u
+xlrp osc_r osc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlrn osc_r osc 0 0 sg13_lv_nmos w=3u l=0.13u
+
+.control
+set num_threads=1
+option method=trap
+tran 5n ${at}n 0 25p
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt v(osc)
+.endc
+.end
+EOF
+} > ring.sp
+ngspice -b ring.sp > ring.log 2>&1 || fail "ring run failed (see ring.log)"
+[ -s ring.txt ] || fail "ring run wrote no waveform"
+windows=""
+at=0
+for level_v in $ring_levels; do
+    windows="$windows${windows:+,}$(calc "($at + $ring_settle_ns) * 1e-9"),$(calc "($at + $ring_step_ns) * 1e-9")"
+    at=$((at + ring_step_ns))
+done
+"$meas" freqs ring.txt 'v(osc)' --threshold "$(calc "$vdd / 2")" --windows "$windows" > ring.figures \
+    || fail "no ring frequency at some control"
+
+# Control for the code's frequency, on the quadratic through the three
+# levels nearest it. Odd windows are the gaps between levels.
+control_start=$(awk -v levels="$ring_levels" -v target="$(calc "1e6 / $code_period_ps")" '
+    function quadratic(x, derivative) {
+        if (derivative)
+            return y0 * (2 * x - x1 - x2) / ((x0 - x1) * (x0 - x2)) + y1 * (2 * x - x0 - x2) / ((x1 - x0) * (x1 - x2)) \
+                 + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1))
+        return y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2)) + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2)) \
+             + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))
+    }
+    /^freq_mhz_/ { k = substr($1, 10) + 0; if (k % 2 == 0) f[k / 2 + 1] = $3 }
+    END {
+        count = split(levels, v, " ")
+        for (k = 1; k <= count; k++) if (!(k in f)) exit 1
+        best = -1
+        for (k = 2; k < count; k++)
+            if ((target - f[k - 1]) * (target - f[k + 1]) <= 0)
+                if (best < 0 || (target - f[k]) ^ 2 < (target - f[best]) ^ 2) best = k
+        if (best < 0) exit 1
+        x0 = v[best - 1]; x1 = v[best]; x2 = v[best + 1]
+        y0 = f[best - 1]; y1 = f[best]; y2 = f[best + 1]
+        x = x0 + (target - y0) * (x2 - x0) / (y2 - y0)
+        for (i = 0; i < 20; i++) x -= (quadratic(x, 0) - target) / quadratic(x, 1)
+        if (x < x0 || x > x2) exit 1
+        printf "%.4f", x
+    }' ring.figures) || fail "the ring does not reach $(calc "1e6 / $code_period_ps") MHz over its control levels"
+cpu_mark ring_end
+echo "ring_control_start_v = $control_start"
+echo "ring_cpu_s = $(cpu_between ring_start ring_end)"
 
 # ------------------------------------------------------------------------
 # Preset runs: DCO alone at the code, dsm low then high
@@ -158,7 +250,6 @@ coarse=$1 fine=$2
 # The run ends with the DCO's node voltages on a 5 ns grid, and the
 # transistor loop starts from the last of them.
 cpu_mark preset_start
-control_start=0.57
 attempt=1
 while :; do
     low_end=$((first_ns + window_ns))
@@ -177,10 +268,29 @@ while :; do
         bit=8; while [ $bit -ge 0 ]; do fixed_line fine$bit "$(level $bit "$fine")"; bit=$((bit - 1)); done
         bit=3; while [ $bit -ge 0 ]; do fixed_line trim$bit "$(level $bit "$trim")"; bit=$((bit - 1)); done
         bit=1; while [ $bit -ge 0 ]; do fixed_line rsel$bit "$(level $bit "$rsel")"; bit=$((bit - 1)); done
-        printf 'vdsm dsms 0 pwl(0 0 %sn 0 %sn %s)\nrdsm dsms dsm 1k\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
+        printf 'vdsm dsm_ask 0 pwl(0 0 %sn 0 %sn %s)\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
         printf 'xdco'; for port in $dco_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' dco'
         cat <<EOF
 .ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
+
+* The integrator's inputs start level, because at the operating point
+* err_n has no defined voltage and an unbalanced start rails the first
+* stage and swings the control by about 0.5 V.
+.ic v(xdco.err_p)=$(calc "$vdd - 0.45") v(xdco.err_n)=$(calc "$vdd - 0.45")
+
+* The dsm bit is launched on a falling tap8 edge, as the code register
+* launches it, so that no cell switches in the middle of its charge.
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+.model launch d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p
+.model tie_low d_pulldown
+ain [dsm_ask tap8] [d_dsm_ask d_tap8] to_digital
+ainv d_tap8 d_tap8_n tap8_invert
+.model tap8_invert d_inverter rise_delay=10p fall_delay=10p
+alaunch d_dsm_ask d_tap8_n d_zero d_zero d_dsm d_dsm_n launch
+azero d_zero tie_low
+aout [d_dsm] [dsms] to_analog
+rdsm dsms dsm 1k
 
 * next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -203,7 +313,7 @@ option method=trap
 * from the .ic values alone, and a 1 Gohm shunt on every node lets that
 * initial solution converge with the dividers' dynamic nodes.
 option rshunt=1e9
-tran 5n ${window_end}n 0 20p
+tran 5n ${window_end}n 0 25p
 set wr_singlescale
 set wr_vecnames
 wrdata preset.txt v(tap8) v($control) v(xdco.vr)
@@ -235,11 +345,19 @@ EOF
     drift=$(awk '/^freq_mhz_0 =/ {a = $3} /^freq_mhz_1 =/ {b = $3} /^freq_mhz_3 =/ {c = $3} /^freq_mhz_4 =/ {d = $3}
         END { da = 1e6 * (a / b - 1); dc = 1e6 * (c / d - 1)
               if (da < 0) da = -da; if (dc < 0) dc = -dc; printf "%.1f", (da > dc) ? da : dc }' preset_halves.figures)
-    echo "preset_drift_ppm = $drift" >&2
     awk -v d="$drift" -v limit="$drift_ppm" 'BEGIN { exit !(d != "" && d + 0 < limit) }' \
         || fail "the DCO has not settled in the preset run's windows ($drift ppm between halves)"
     awk -v a="$period_low" -v b="$period_high" 'BEGIN { exit !(b > a) }' \
         || fail "the dsm bit does not slow the DCO ($period_low ps low, $period_high ps high)"
+
+    # Step lag of the DCO from the edges either side of the dsm step
+    "$meas" steplag preset.txt 'v(tap8)' --threshold "$(calc "$vdd / 2")" \
+        --low "${first_ns}e-9,${low_end}e-9" --launch "${dsm_at}e-9" \
+        --high "${high_from}e-9,${window_end}e-9" > preset_lag.figures \
+        || fail "no step lag in the preset run"
+    step_lag_ns=$(awk '/^step_lag_ns =/ {print $3}' preset_lag.figures)
+    awk -v lag="$step_lag_ns" -v hold="$hold_ns" 'BEGIN { exit !(lag > 0 && 5 * lag < hold) }' \
+        || fail "step lag of $step_lag_ns ns is not within a fifth of the $hold_ns ns hold"
 
     fraction=$(calc "($period_ps - $period_low) / ($period_high - $period_low)")
     move=$(awk -v x="$fraction" 'BEGIN { m = int(x); if (x < 0 && m != x) m -= 1; print m }')
@@ -282,6 +400,9 @@ echo "preset_fraction = $fraction"
 echo "preset_runs = $attempt"
 echo "preset_period_low_ps = $period_low"
 echo "preset_period_high_ps = $period_high"
+echo "preset_gain_ppm_per_lsb = $(calc "1e6 * (1 - $period_low / $period_high)")"
+echo "preset_step_lag_ns = $step_lag_ns"
+echo "preset_drift_ppm = $drift"
 echo "preset_cpu_s = $(cpu_between preset_start preset_end)"
 
 # ------------------------------------------------------------------------
@@ -496,10 +617,11 @@ sed -e "s/^\.param fit_period  = 0 /.param fit_period  = $(calc "8e-3 * $period_
     -e "s/^\.param fit_code    = 0/.param fit_code    = $fine/" \
     -e "s/^\.param preset_fine = 235/.param preset_fine = $fine/" \
     -e "s/^\.param lag_start = 300/.param lag_start = $settle_lag_ps/" \
+    -e "s/^\.param tfll      = 50n /.param tfll      = ${step_lag_ns}n /" \
     -e "s/^\.param vdd       = 1.2/.param vdd       = $vdd/" \
     "$root/benches/loop_behav.sp" > settle.sp
 for fitted in "fit_period  = $(calc "8e-3 * $period_low") " "fit_slope   = $slope " \
-              "fit_code    = $fine" "preset_fine = $fine"; do
+              "fit_code    = $fine" "preset_fine = $fine" "tfll      = ${step_lag_ns}n "; do
     grep -qF "$fitted" settle.sp || fail "settling deck was not fitted ($fitted)"
 done
 ngspice -b settle.sp > settle.log 2>&1 || fail "settling run failed (see settle.log)"
@@ -574,7 +696,7 @@ set num_threads=1
 option method=trap
 * The DCO's state is given whole, so the run starts from it rather than
 * from an operating point, which the ring does not have.
-tran 20p ${stop_ns}n ${record_ns}n 20p uic
+tran 25p ${stop_ns}n ${record_ns}n 25p uic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v($top_control)

@@ -9,7 +9,7 @@ Suitra behavioural closed loop around the loop logic
 .param r0        = 1.6k     $ R_u/m at m = 2
 .param cfine     = 2.5f
 .param creserve  = 60p      $ C_S of two trim units
-.param tfll      = 50n
+.param tfll      = 50n      $ FLL step lag, the preset run's at a corner
 .param lag_start = 300      $ fb behind ref at restart, ps
 .param detune    = 1        $ preset fine code above the lock code, LSB
 .param freq_step = 0        $ relative DCO step at step_time
