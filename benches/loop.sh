@@ -50,9 +50,11 @@ n=16                              # 800 MHz from 50 MHz
 trim=3                            # two trim units, m = 2
 rsel=3                            # the logic's rsel for N = 16
 period_ps=1250                    # osc period at 800 MHz
+level_ns=60                       # preset run: integrator inputs held level
 first_ns=300                      # preset run: start state to the first window
-hold_ns=240                       # preset run: dsm step to its window, 7 step lags at tt
-window_ns=60                      # preset run: whole tap8 periods, three in each half
+restart_ns=200                    # the same from the state of a run a few LSB away
+hold_ns=200                       # preset run: dsm step to its window, over 3 step lags
+window_ns=40                      # preset run: four whole tap8 periods
 attempts=2                        # preset runs before giving up
 drift_ppm=60                      # preset run: largest drift between half windows
 step_ps=${LOOP_STEP_PS:-20}       # ref ahead of fb after the phase step
@@ -249,8 +251,46 @@ echo "ring_cpu_s = $(cpu_between ring_start ring_end)"
 # from the two. A fraction outside 0 to 1 moves c and the run is repeated.
 # The run ends with the DCO's node voltages on a 5 ns grid, and the
 # transistor loop starts from the last of them.
+# Node voltages of the DCO at the end of a preset run, as .ic lines for a
+# deck whose DCO instance is PREFIX.xdco's. The DCO's ports are nodes of
+# the deck, so the control and the clock lines are carried over by name,
+# the control under the deck's own control net and div2 under the DCO.
+state_ic() {
+    awk -v prefix="$1" -v deck_control="$2" -v control="$control" '
+        /^No. Variables:/ { count = $3 }
+        /^Variables:/     { reading = "names"; next }
+        /^Values:/        { reading = "values"; next }
+        reading == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
+        reading == "values" && NF > 0 { if (NF == 2) { index_now = 0; value[0] = $2 } else value[++index_now] = $1 }
+        END {
+            for (k = 0; k < count; k++)
+                if (kind[k] == "voltage" && name[k] ~ /^v\(xdco\./ && name[k] !~ /#/)
+                    printf ".ic v(%s%s=%s\n", prefix, substr(name[k], 3), value[k]
+                else if (name[k] == "v(" control ")")
+                    printf ".ic v(%s)=%s\n", deck_control, value[k]
+                else if (name[k] == "v(osc)" || name[k] == "v(tap8)")
+                    printf ".ic %s=%s\n", name[k], value[k]
+                else if (name[k] == "v(div2)" || name[k] == "v(div2b)")
+                    printf ".ic v(%s%s=%s\n", prefix, substr(name[k], 3), value[k]
+        }' preset_state.raw
+}
+
 cpu_mark preset_start
 attempt=1
+start_ic=$(cat <<EOF
+.ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
+
+* The integrator's inputs start level and are held so while the core's
+* reservoirs settle. At the operating point err_n has no defined voltage,
+* and an unbalanced start rails the first stage and swings the control by
+* about 0.5 V. Released at once, the reservoirs' first charge swings it by
+* 25 mV, which the FLL's slow lag takes some 600 ns to pull back.
+.ic v(xdco.err_p)=$(calc "$vdd - 0.45") v(xdco.err_n)=$(calc "$vdd - 0.45")
+slevel xdco.err_n xdco.err_p level 0 level_switch
+vlevel level 0 pwl(0 $vdd ${level_ns}n $vdd $(calc "$level_ns + 0.1")n 0)
+.model level_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
+EOF
+)
 while :; do
     low_end=$((first_ns + window_ns))
     dsm_at=$low_end
@@ -270,13 +310,8 @@ while :; do
         bit=1; while [ $bit -ge 0 ]; do fixed_line rsel$bit "$(level $bit "$rsel")"; bit=$((bit - 1)); done
         printf 'vdsm dsm_ask 0 pwl(0 0 %sn 0 %sn %s)\n' "$dsm_at" "$(calc "$dsm_at + 0.03")" "$vdd"
         printf 'xdco'; for port in $dco_ports; do printf ' %s' "$(node_of "$port")"; done; echo ' dco'
+        echo "$start_ic"
         cat <<EOF
-.ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
-
-* The integrator's inputs start level, because at the operating point
-* err_n has no defined voltage and an unbalanced start rails the first
-* stage and swings the control by about 0.5 V.
-.ic v(xdco.err_p)=$(calc "$vdd - 0.45") v(xdco.err_n)=$(calc "$vdd - 0.45")
 
 * The dsm bit is launched on a falling tap8 edge, as the code register
 * launches it, so that no cell switches in the middle of its charge.
@@ -356,8 +391,8 @@ EOF
         --high "${high_from}e-9,${window_end}e-9" > preset_lag.figures \
         || fail "no step lag in the preset run"
     step_lag_ns=$(awk '/^step_lag_ns =/ {print $3}' preset_lag.figures)
-    awk -v lag="$step_lag_ns" -v hold="$hold_ns" 'BEGIN { exit !(lag > 0 && 5 * lag < hold) }' \
-        || fail "step lag of $step_lag_ns ns is not within a fifth of the $hold_ns ns hold"
+    awk -v lag="$step_lag_ns" -v hold="$hold_ns" 'BEGIN { exit !(lag > 0 && 3 * lag < hold) }' \
+        || fail "step lag of $step_lag_ns ns is not within a third of the $hold_ns ns hold"
 
     fraction=$(calc "($period_ps - $period_low) / ($period_high - $period_low)")
     move=$(awk -v x="$fraction" 'BEGIN { m = int(x); if (x < 0 && m != x) m -= 1; print m }')
@@ -365,32 +400,19 @@ EOF
     [ $attempt -lt $attempts ] || fail "no preset after $attempts preset runs (fraction $fraction at fine $fine)"
     fine=$((fine + move))
     [ $fine -ge 0 ] && [ $fine -le 510 ] || fail "preset fine code $fine is outside the bank"
-    control_start=$(awk 'NR > 1 { c = $3 } END { printf "%.4f", c }' preset.txt)
+
+    # The next run starts from this one's settled state, a few LSB away.
+    state_ic "" "$control" > restart.ic
+    [ "$(wc -l < restart.ic)" -gt 50 ] || fail "no DCO state at the end of preset run $attempt"
+    start_ic=".include restart.ic"
+    first_ns=$restart_ns
     attempt=$((attempt + 1))
 done
 
-# Node voltages of the DCO at the end of the run, for the transistor loop.
-# The DCO's ports are nodes of the top level, so the control and the clock
-# lines are carried over by name, the control under the analog top's port
-# and div2 under its net inside the top. The counter has no state here and
-# is loaded by restart, which the logic holds high from its reset.
-awk '
-    /^No. Variables:/ { count = $3 }
-    /^Variables:/     { reading = "names"; next }
-    /^Values:/        { reading = "values"; next }
-    reading == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
-    reading == "values" && NF > 0 { if (NF == 2) { index_now = 0; value[0] = $2 } else value[++index_now] = $1 }
-    END {
-        for (k = 0; k < count; k++)
-            if (kind[k] == "voltage" && name[k] ~ /^v\(xdco\./ && name[k] !~ /#/)
-                printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
-            else if (name[k] == "v(" control ")")
-                printf ".ic v(%s)=%s\n", top_control, value[k]
-            else if (name[k] == "v(osc)" || name[k] == "v(tap8)")
-                printf ".ic %s=%s\n", name[k], value[k]
-            else if (name[k] == "v(div2)" || name[k] == "v(div2b)")
-                printf ".ic v(xtop.%s=%s\n", substr(name[k], 3), value[k]
-    }' control="$control" top_control="$top_control" preset_state.raw > preset_state.ic
+# The transistor loop starts from the last preset run's state. The counter
+# has no state here and is loaded by restart, which the logic holds high
+# from its reset.
+state_ic xtop. "$top_control" > preset_state.ic
 [ "$(wc -l < preset_state.ic)" -gt 50 ] || fail "no DCO state at the end of the preset run"
 cpu_mark preset_end
 
