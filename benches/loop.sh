@@ -51,10 +51,10 @@ trim=3                            # two trim units, m = 2
 rsel=3                            # the logic's rsel for N = 16
 period_ps=1250                    # osc period at 800 MHz
 level_ns=60                       # preset run: integrator inputs held level
-first_ns=300                      # preset run: start state to the first window
+first_ns=360                      # preset run: start state to the first window, 3.4 slow lags after release
 restart_ns=200                    # the same from the state of a run a few LSB away
 hold_ns=200                       # preset run: dsm step to its window, over 3 step lags
-window_ns=40                      # preset run: four whole tap8 periods
+window_ns=60                      # preset run: whole tap8 periods, three in each half
 attempts=2                        # preset runs before giving up
 drift_ppm=60                      # preset run: largest drift between half windows
 step_ps=${LOOP_STEP_PS:-20}       # ref ahead of fb after the phase step
@@ -280,13 +280,16 @@ attempt=1
 start_ic=$(cat <<EOF
 .ic v($control)=$control_start v(xdco.xcore.xu0.s)=0.4 v(xdco.xcore.xu1.s)=0.4
 
-* The integrator's inputs start level and are held so while the core's
-* reservoirs settle. At the operating point err_n has no defined voltage,
-* and an unbalanced start rails the first stage and swings the control by
-* about 0.5 V. Released at once, the reservoirs' first charge swings it by
-* 25 mV, which the FLL's slow lag takes some 600 ns to pull back.
+* The integrator's inputs start level, and they and the control are held
+* while the core's reservoirs settle. At the operating point err_n has no
+* defined voltage, and an unbalanced start rails the first stage and swings
+* the control by about 0.5 V. Released at once, the reservoirs' first
+* charge swings it by 25 mV, which the FLL's slow lag takes some 600 ns to
+* pull back.
 .ic v(xdco.err_p)=$(calc "$vdd - 0.45") v(xdco.err_n)=$(calc "$vdd - 0.45")
 slevel xdco.err_n xdco.err_p level 0 level_switch
+shold $control control_hold level 0 level_switch
+vhold control_hold 0 $control_start
 vlevel level 0 pwl(0 $vdd ${level_ns}n $vdd $(calc "$level_ns + 0.1")n 0)
 .model level_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 EOF
@@ -663,12 +666,12 @@ echo "settle_cpu_s = $(cpu_between settle_start settle_end)"
 # ------------------------------------------------------------------------
 # Transistor loop started in lock
 # ------------------------------------------------------------------------
-# Restart falls near 40 ns on the fast reference. The first fb edge after
-# it came near 125 ns at the typical corner, so the step's first comparison
-# falls near 145 ns.
+# Restart falls near 45 ns on the fast reference and the first fb edge
+# follows about 20 ns later, so the step's first comparison falls near
+# 87 ns. The run ends after the record that follows the last counted cycle.
 cpu_mark transistor_start
 record_ns=30
-stop_ns=$((190 + 20 * cycles))
+stop_ns=$((100 + 20 * cycles))
 {
     cat <<EOF
 * Suitra closed loop on transistors
@@ -716,9 +719,12 @@ aout
 .control
 set num_threads=1
 option method=trap
-* The DCO's state is given whole, so the run starts from it rather than
-* from an operating point, which the ring does not have.
-tran 25p ${stop_ns}n ${record_ns}n 25p uic
+* The operating point holds the DCO at the preset run's state, and a
+* 1 Gohm shunt on every node lets it converge with the counter and the
+* detector. A start with uic leaves the devices' inner nodes at 0 V, and
+* their first step kicked vctl to 1.38 V.
+option rshunt=1e9
+tran 25p ${stop_ns}n ${record_ns}n 25p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(osc) v(bb) i(vdd) v($top_control)
@@ -734,12 +740,12 @@ cpu_mark transistor_end
 # ------------------------------------------------------------------------
 # Transistor figures
 # ------------------------------------------------------------------------
-# Cycles are counted from the first comparison after the phase step, which
-# follows the first tracking record by about 20 ns, and the window allows
-# the step and the lock band.
+# Cycles are counted from the first comparison after the phase step, whose
+# reference edge comes 1 ns before the first tracking record, and the
+# window allows the step and the lock band.
 track_ns=$(awk 'NR > 1 && $2 == 1 { printf "%.3f", $1 * 1e9; exit }' transistor_codes.txt)
 [ -n "$track_ns" ] || fail "the filter never tracks in the transistor run"
-start_ns=$(calc "$track_ns + 9")
+start_ns=$(calc "$track_ns - 2")
 "$meas" lock loop.txt --ref 'v(ref)' --fb 'v(fb)' --osc 'v(osc)' --bb 'v(bb)' \
     --n "$n" --threshold "$(calc "$vdd / 2")" --codes transistor_codes.txt --from "${start_ns}e-9" \
     --band_ps "$band_ps" --run_limit "$run_limit" --window_ps "$(calc "$step_ps + $band_ps")" \
