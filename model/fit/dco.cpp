@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
+#include <limits>
 #include <ostream>
 #include <sstream>
 
@@ -60,13 +61,15 @@ void write_pwl(std::ostream& out, const std::string& name, const std::string& no
 // Prediction and schedule
 // ------------------------------------------------------------------------
 
+// The transistor core settles within about 1.4% of 8/(R_u C_sub) and about
+// 11% under the law with the reservoir term (failure note on the dco
+// bench's code prediction), so the reservoir term is left out.
 double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code)
 {
     const double c_sub = scale.capacitance_scale *
                          (design.fixed_f + code.coarse * design.coarse_unit_f +
                           (code.fine + code.dsm) * design.fine_unit_f);
-    const double c_s = scale.capacitance_scale * design.reservoir_f;
-    return 8.0 / scale.unit_resistor_ohm * (1.0 / c_sub + 1.0 / c_s);
+    return 8.0 / (scale.unit_resistor_ohm * c_sub);
 }
 
 int rsel_for(double frequency_hz)
@@ -88,24 +91,45 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
     schedule.frequency_low_hz  = options.low_hz;
     schedule.frequency_high_hz = options.high_hz;
 
-    // Base: coarse bit 0 and fine bit 8 clear, nearest the target, so that
-    // either bit adds about a sixth of the period and stays in range.
+    // Base: every bit to be toggled clear, so each toggle adds capacitance,
+    // and fine before and after the toggle inside the hop window 64 to 448
+    // where the loop runs. Of the codes within 0.2% of the target the one
+    // whose step is centred nearest fine 256 is taken.
+    int coarse_mask = 0, fine_mask = 0;
+    for (const std::string& label : options.bits) {
+        if (label.rfind("fine", 0) == 0)
+            fine_mask |= 1 << std::stoi(label.substr(4));
+        else if (label.rfind("coarse", 0) == 0)
+            coarse_mask |= 1 << std::stoi(label.substr(6));
+    }
+    if (options.bits.empty()) {
+        coarse_mask = 1;
+        fine_mask   = 256;
+    }
     Code base;
     double best = 1e300;
-    for (int coarse = 0; coarse < 32; coarse += 2)
-        for (int fine = 0; fine < 256; ++fine) {
+    for (int coarse = 0; coarse < 32; ++coarse)
+        for (int fine = 0; fine < 512; ++fine) {
+            if ((coarse & coarse_mask) || (fine & fine_mask))
+                continue;
             const Code code{coarse, fine, 0};
             const double error = std::fabs(predicted_frequency_hz(design, scale, code) - options.target_hz);
-            if (error < best) {
-                best = error;
+            const int toggled  = fine | fine_mask;
+            const double score = (error > 0.002 * options.target_hz ? error : 0.0) +
+                                 (fine >= 64 && toggled <= 448 ? 0.0 : 1e9) +
+                                 std::abs(fine + toggled - 512);
+            if (score < best) {
+                best = score;
                 base = code;
             }
         }
 
+    // rsel stays at the base's, as the logic sets it from N alone, so a
+    // step is the code's step only
     double time = 0.0;
+    const int rsel = rsel_for(predicted_frequency_hz(design, scale, base));
     auto add = [&](const std::string& label, const Code& code, double length, double vdd) {
-        const double f = predicted_frequency_hz(design, scale, code);
-        schedule.segments.push_back({label, time, time + length, code, rsel_for(f), vdd});
+        schedule.segments.push_back({label, time, time + length, code, rsel, vdd});
         time += length;
     };
     auto in_range = [&](const Code& code) {
@@ -139,7 +163,8 @@ Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, doubl
             last = toggled;
         }
     }
-    add("supply", last, options.supply_s, vdd_v * (1.0 + options.supply_step));
+    if (options.supply_s > 0.0)
+        add("supply", last, options.supply_s, vdd_v * (1.0 + options.supply_step));
     return schedule;
 }
 
@@ -467,9 +492,11 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         if (k == 0 && periods.size() > 1)
             step = std::fabs(periods[1] - periods[0]);
         r.settled = r.drift_s <= std::max(rule.tolerance * step, rule.floor * r.period_s);
-        if (!r.settled)
+        if (!r.settled && !rule.keep_unsettled)
             throw Error("segment " + s.label + " did not settle: drift " +
                         std::to_string(r.drift_s * 1e12) + " ps a period");
+        if (!r.settled && result.unsettled.empty())
+            result.unsettled = s.label;
         if (r.control_v < rail_margin || r.control_v > s.vdd_v - rail_margin)
             throw Error("segment " + s.label + ": control at a rail (" +
                         std::to_string(r.control_v) + " V)");
@@ -494,21 +521,27 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     const Code base_code      = schedule.segments.front().code;
     result.base_control_v     = base->control_v;
 
-    // supply residue with codes frozen, in fractional frequency per volt
-    const Segment& supply_segment = segment_of("supply");
-    const SegmentResult* supply   = find("supply");
-    const SegmentResult* before   = &result.segments[result.segments.size() - 2];
-    const Segment& before_segment = schedule.segments[schedule.segments.size() - 2];
-    const double dv = supply_segment.vdd_v - before_segment.vdd_v;
-    if (dv == 0.0)
-        throw Error("the supply segment has no supply step");
-    result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
-    result.bits_run      = schedule.segments.size() > 2;
+    // supply residue with codes frozen, in fractional frequency per volt,
+    // where the schedule ends on a supply step
+    const SegmentResult* supply = find("supply");
+    const std::size_t nominal   = result.segments.size() - (supply ? 1 : 0);
+    result.residue_measured     = supply != nullptr;
+    result.residue_per_v        = 0.0;
+    if (supply) {
+        const Segment& supply_segment = segment_of("supply");
+        const SegmentResult* before   = &result.segments[nominal - 1];
+        const Segment& before_segment = schedule.segments[nominal - 1];
+        const double dv = supply_segment.vdd_v - before_segment.vdd_v;
+        if (dv == 0.0)
+            throw Error("the supply segment has no supply step");
+        result.residue_per_v = -(supply->period_s - before->period_s) / before->period_s / dv;
+    }
+    result.bits_run = nominal > 1;
 
     // control against frequency over the segments at the nominal supply,
     // a least-squares line taken to the target
     double n = 0, mf = 0, mc = 0;
-    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+    for (std::size_t k = 0; k < nominal; ++k) {
         mf += 1.0 / result.segments[k].period_s;
         mc += result.segments[k].control_v;
         n += 1;
@@ -516,7 +549,7 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     mf /= n;
     mc /= n;
     double sfc = 0, sff = 0;
-    for (std::size_t k = 0; k + 1 < result.segments.size(); ++k) {
+    for (std::size_t k = 0; k < nominal; ++k) {
         const double df = 1.0 / result.segments[k].period_s - mf;
         sfc += df * (result.segments[k].control_v - mc);
         sff += df * df;
@@ -545,9 +578,9 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     // A bit that was not run takes the weight of the nearest bit that was,
     // scaled by its count of unit cells: the banks are binary counts of one
     // coarse and one fine cell, and the dsm bit is one fine cell.
-    auto fill = [](double* weights, const bool* measured, int count, const char* bus) {
+    auto fill = [&](double* weights, const bool* measured, int count, const char* bus) {
         for (int bit = 0; bit < count; ++bit) {
-            if (measured[bit])
+            if (measured[bit] || (bus[0] == 'c' && result.coarse_from_design))
                 continue;
             int nearest = -1;
             for (int other = 0; other < count; ++other)
@@ -559,6 +592,17 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
         }
     };
     fill(result.fine_bit_s, result.fine_measured, 9, "fine");
+
+    // With no coarse bit run, a coarse cell is C_u / c_f fine cells by design
+    result.coarse_from_design = true;
+    for (int bit = 0; bit < 5; ++bit)
+        result.coarse_from_design = result.coarse_from_design && !result.coarse_measured[bit];
+    if (result.coarse_from_design) {
+        const CoreDesign design;
+        for (int bit = 0; bit < 5; ++bit)
+            result.coarse_bit_s[bit] =
+                std::ldexp(result.fine_bit_s[0] * design.coarse_unit_f / design.fine_unit_f, bit);
+    }
     fill(result.coarse_bit_s, result.coarse_measured, 5, "coarse");
     if (!result.dsm_measured)
         result.dsm_s = result.fine_bit_s[0];
@@ -578,7 +622,9 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
     result.step_label         = first_step.label;
     result.step = fit_step(edges, first_step.start_s, first_step.end_s,
                            divide_tap * result.segments[0].period_s,
-                           divide_tap * result.segments[1].period_s);
+                           divide_tap * result.segments[1].period_s,
+                           std::numeric_limits<double>::infinity());
+    result.step_refused = result.step.worst > step_residual_bound || !result.unsettled.empty();
     return result;
 }
 

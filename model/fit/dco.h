@@ -49,7 +49,7 @@ struct Schedule {
     double               frequency_high_hz;
 };
 
-// Output frequency predicted at m = 2 from f = 8/(R_u C_sub k), k = C_S/(C_S + C_sub)
+// Output frequency predicted at m = 2 from f = 8/(R_u C_sub)
 double predicted_frequency_hz(const CoreDesign& design, const CornerScale& scale, const Code& code);
 
 // rsel as the logic sets it from N = f / 50 MHz
@@ -67,8 +67,8 @@ struct PlanOptions {
 };
 
 // Base code near the target, then one segment a bit with that bit toggled,
-// and a supply step with the last code frozen. A bit whose code leaves the
-// ring's range is not run.
+// and a supply step with the last code frozen where supply_s is above zero.
+// A bit whose code leaves the ring's range is not run.
 Schedule plan_schedule(const CoreDesign& design, const CornerScale& scale, double vdd_v,
                        const PlanOptions& options);
 
@@ -83,6 +83,7 @@ struct SettleRule {
     std::size_t window_cycles = 16;     // tap8 periods averaged at a segment's end
     double      tolerance     = 0.03;   // drift allowed, as a fraction of the step
     double      floor         = 1e-4;   // drift always allowed, as a fraction of the period
+    bool        keep_unsettled = false; // an unsettled segment refuses the fit instead of throwing
 };
 
 struct SegmentResult {
@@ -123,20 +124,26 @@ struct DcoFit {
     double                     period_base_s;
     double                     coarse_bit_s[5];
     bool                       coarse_measured[5];
+    bool                       coarse_from_design;   // no coarse bit run: C_u / c_f fine cells
     double                     fine_bit_s[9];
     bool                       fine_measured[9];
     double                     dsm_s;
     bool                       dsm_measured;
     StepResponse               step;
+    bool                       step_refused;   // worst misfit beyond step_residual_bound, or unsettled
+    std::string                unsettled;      // first segment that did not settle, if kept
     std::string                step_label;
     double                     residue_per_v;
+    bool                       residue_measured;   // the schedule ends on a supply step
     double                     base_control_v;
     bool                       bits_run;       // false: base and supply only
     double                     target_control_v;   // control at the target, from the code segments
 };
 
 // Output period = tap8 period / 8. A segment that does not settle, a
-// stopped oscillator or a control at a rail throws. A schedule of base and
+// stopped oscillator or a control at a rail throws. A step shape beyond
+// step_residual_bound is returned with step_refused set, so that its best
+// values still reach the loop bench. A schedule of base and
 // supply alone gives the residue only.
 DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& tap_column,
                const std::string& control_column, double threshold_v, const SettleRule& rule,
