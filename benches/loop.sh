@@ -783,15 +783,24 @@ fi
 # a reference P ps early matches the transistor run's lead of P ps. Both
 # runs are noiseless. The comparison is the rms difference of the phase
 # error over the first cycles after the step, in percent of the transistor
-# run's first phase error.
+# run's first phase error. A model that cannot run on the corner's file
+# fails its own row, model_agreement, and leaves the transistor figures
+# standing.
 if [ -n "$params" ]; then
     [ -x "$model" ] || fail "$model is not built (run make all)"
-    "$model" step --params "$params" --n "$n" --step-ps "-$step_ps" --noiseless \
-        > model_step.txt 2> model.log || fail "model step run failed (see model.log)"
-    { echo "cycle,phase_error_ps"
-      awk '!/^#/ && NF == 2 && $1 >= 0 { print $1 "," $2 }' model_step.txt; } > model_phase.csv
-    "$meas" compare --model model_phase.csv --transistor transistor_phase.csv --cycles "$cycles" \
-        || fail "model comparison failed"
+    if "$model" step --params "$params" --n "$n" --step-ps "-$step_ps" --noiseless \
+            > model_step.txt 2> model_step.log; then
+        { echo "cycle,phase_error_ps"
+          awk '!/^#/ && NF == 2 && $1 >= 0 { print $1 "," $2 }' model_step.txt; } > model_phase.csv
+        "$meas" compare --model model_phase.csv --transistor transistor_phase.csv --cycles "$cycles" \
+            > model_compare.figures 2> model_compare.log || true
+    fi
+    if grep -q '^model_error_pct = ' model_compare.figures 2> /dev/null; then
+        cat model_compare.figures
+    else
+        echo "loop: no model comparison (see model_step.log and model_compare.log), so model_error_pct fails" >&2
+        echo "model_error_pct = 999"
+    fi
 else
     echo "loop: no parameter file, so the model is not run and model_error_pct is not measured" >&2
 fi
