@@ -58,7 +58,7 @@ rsel=3                            # the logic's rsel for N = 16
 period_ps=1250                    # osc period at 800 MHz
 level_ns=60                       # preset run: integrator inputs held level
 first_ns=360                      # preset run: start state to the first window, 3.4 slow lags after release
-restart_ns=200                    # the same from the state of a run a few LSB away
+restart_ns=360                    # the same from the state of a run a few LSB away
 hold_ns=200                       # preset run: dsm step to its window, over 3 step lags
 window_ns=60                      # preset run: whole tap8 periods, three in each half
 attempts=2                        # preset runs before giving up

@@ -899,11 +899,11 @@ boost). The case stays in the bench as a miss.
 6.3 Transistor benches outside the sign-off
 -------------------------------------------
 
-The dco, fll_step and loop benches simulate the whole transistor DCO, which costs
+The dco and fll_step benches simulate the whole transistor DCO, which costs
 about 18 CPU-minutes a simulated microsecond (section 7). They are run one bench and
 corner at a time by ``make sweep`` from ``sweeps/transistor.toml``, and their rows
 stand in the pending list. The model bench has moved into the sign-off (section 6.5),
-and its earlier sweep runs are described below. The dco bench's figures below come from sweep runs of
+and so has the loop bench (section 6.6). Their earlier sweep runs are described below. The dco bench's figures below come from sweep runs of
 2026-12-20 on the circuits of commit c59a7ac (schematic), with holds of 600 ns. Those
 circuits predate the FLL's mend (the 3/4 mirror, the p+ poly R_u, the class-AB
 integrator output and the capacitors on err_p), the bias good latch and the regulator
@@ -1322,6 +1322,125 @@ At the slow corner the same deck read 810.207 MHz and -1345.6 ppm per 1% with a 
 runs with reltol 1e-4 and at most 200 ps. On the mended core the same deck at tt cost
 929 CPU-s with a fixed 20 ps step and 680 CPU-s with the bench's setting, both run at
 once on the same load.
+
+6.6 Loop bench
+--------------
+
+The loop bench (``benches/model.sh loop``, bench ``loop``) runs the model bench's
+transistor fits and the loop model, and then ``benches/loop.sh`` with the corner's
+parameter file. The whole transistor top costs about 3.5 CPU-s a simulated ns, because
+the ÷N counter and the detector double the DCO's cost, so a run settled from a small
+phase error with 20 locked cycles (at least 0.8 us) does not fit the corner's budget.
+The specification's two runs serve, after the bench's own preset run, and each figure
+names its run.
+
+- Ring run: the ring alone with its DCO loads at seven fixed controls, for the control
+  that gives the preset code's expected frequency (failure note on the preset run's
+  start).
+- Preset run: the transistor DCO alone at the preset code from that control, with
+  err_n switched to err_p and vctl held for the first 60 ns. Windows of 60 ns (whole
+  tap8 periods) open 300 ns after the release, with the dsm bit low and then high,
+  launched on a falling tap8 edge as the code register launches it. Each window's
+  halves must agree within 60 ppm. The two windows give the two-code gain and the
+  fraction for 800 MHz, and the edges either side of the step give the step lag, the
+  delay of a first-order response that loses the same phase. A fraction outside 0 to
+  1 moves the code, and a second run starts from the first one's state.
+- Settling run: a behavioural oscillator with the preset run's period and gain and a
+  first-order FLL with its step lag, a behavioural detector and dividers, and the real
+  logic in d_cosim, for 16 us from 300 ps of phase error through the acquisition
+  gears. lock_cycles counts the cycles at its end that hold the locked-cycle rule
+  (architecture, section 6).
+- Transistor run: the whole transistor analog top with the logic in d_cosim, from an
+  operating point held at the preset run's DCO state, with the filter in its tracking
+  gear at the preset code and fraction. The reference makes a 20 ps phase step, and
+  the run lasts 240 ns after it. transistor_cycles counts the cycles from the step's
+  first comparison that have N osc edges, a phase error within 40 ps, bb of the
+  error's sign and a code step against bb. The supply power of the analog top is read
+  over the same cycles where the output runs within 0.1% of 800 MHz.
+- Model run: ``suitra_model step`` on the corner's parameter file with the same step,
+  noiseless. model_error_pct is the rms difference of the two phase-error responses
+  over the 12 cycles, in percent of the transistor run's first phase error.
+
+The bench ran at the typical corner on commit 78f157e (schematic), twice in part.
+``signoff sim signoff/suitra.toml loop --corner tt`` ran the model part (760 CPU-s,
+its step fit refused, so the model's rows print failing values) and the ring run
+(25 CPU-s). Its first preset run gave a fraction outside 0 to 1, and the second,
+started 200 ns before its windows from the first one's state, had not settled (317
+ppm between the halves of its first window), so the run stopped and printed no lock,
+transistor or power figure. The loop part alone
+(``sh benches/loop.sh`` with a parameter file whose weights were scaled to the core
+bench's fine step at tt and whose base was set to the typical corner's 800 MHz code,
+not a fit) then ran through at tt. Its figures are in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 12 28
+
+   * - Figure (loop part alone, tt)
+     - Value
+     - Row
+     - Run (schematic)
+   * - ring control for the code's frequency (V)
+     - 0.5539
+     -
+     - ring run, 23.9 CPU-s
+   * - preset code, fraction for 800 MHz
+     - coarse 1, fine 345, 0.888
+     -
+     - preset run, one run, 965.5 CPU-s
+   * - two-code gain (ppm a fine LSB)
+     - 712
+     -
+     - preset run
+   * - step lag (ns)
+     - 53.6
+     -
+     - preset run
+   * - window drift between halves (ppm)
+     - 50.0
+     - under 60
+     - preset run
+   * - cycles held in lock at the end
+     - 568 of 796
+     - at least 20
+     - settling run, 22.9 CPU-s
+   * - mean and spread of the phase error in lock (ps, noiseless)
+     - -14.7, 3.4
+     -
+     - settling run
+   * - frequency error from the phase slope (ppm)
+     - 0.7
+     - under 10
+     - settling run
+   * - transistor cycles from the step
+     - 0 of 13
+     - at least 10
+     - transistor run, 1746.6 CPU-s
+   * - phase error at the step's first comparison and at the end (ps)
+     - -130, -270
+     -
+     - transistor run
+   * - osc frequency over the counted cycles (MHz)
+     - 800.405
+     -
+     - transistor run
+   * - supply power of the analog top (mW)
+     - 1.80
+     - at most 22
+     - transistor run; the logic's power is not included
+   * - model against the transistor run (%)
+     - 196.6
+     - at most 20
+     - model step run on that parameter file
+
+The transistor run did not start in lock. Its DCO started from the preset state, but
+in the first 30 ns the FLL moved vctl 4 mV above the preset's 0.5545 V, so the output
+ran at 809.8 MHz before the step and 800.4 MHz over the counted cycles. fb came 130 ps
+early at the step's first comparison instead of 20 ps late, and the loop drifted a
+further 140 ps in 12 cycles, so no cycle counted (failure note on the transistor
+run's start). The run of the whole loop part cost 2759 CPU-s (46 minutes), and with
+the model part's 760 CPU-s the bench would take about 59 CPU-minutes at tt, against
+the 45 planned.
 
 7 Simulation cost
 =================
