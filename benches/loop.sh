@@ -2,15 +2,15 @@
 # ------------------------------------------------------------------------
 # loop.sh  Closed loop on transistors, settling run and model
 # ------------------------------------------------------------------------
-# The whole transistor top costs about 3.5 CPU-s a simulated ns, the ÷N
+# The whole transistor top costs 3.5 to 5 CPU-s a simulated ns, the ÷N
 # counter and the detector doubling the DCO's cost, so a run settled from a
-# small phase error with 20 locked cycles (at least 0.8 us, about 47
+# small phase error with 20 locked cycles (at least 0.8 us, over 47
 # CPU-minutes) does not fit the corner's budget of 45 CPU-minutes with the
-# model part. The specification's two runs serve. Planned at tt: the ring
-# alone 0.21 us (about 25 CPU-s), the preset run 0.68 us of the DCO (about
-# 920), the settling run (under 60) and the transistor run 0.34 us of the
-# top (about 1200), about 36 CPU-minutes after the model part. Each figure
-# names its run:
+# model part. The specification's two runs serve. At tt the ring alone
+# (0.21 us) cost 24 CPU-s, the preset run (0.68 us of the DCO) 966, the
+# settling run 23 and the transistor run (0.34 us of the top) 1747, 46
+# CPU-minutes after the model part, over the 36 planned. Each figure names
+# its run:
 #   preset_*      transistor DCO alone at the preset code, dsm low and high:
 #                 the two-code gain and the step lag
 #   settle_*      settling run: behavioural oscillator and dividers with the
