@@ -406,7 +406,11 @@ Where the last column says "not yet covered", the rows stand in the pending list
      - serious
      - The loop bench measures its own presets, gain and lag, and the fit bound
        gates the model's rows only
-     - not yet covered (loop bench)
+     - partly: the loop bench (``sweeps/loop.toml``, outside the sign-off) measures its
+       own ring control, preset, two-code gain and step lag (``suitra_meas steplag``)
+       and goes on past a refused fit, and a model that cannot run fails only
+       model_agreement; a fit step that errors outright in ``benches/model.sh`` still
+       stops the bench, and its transistor run does not yet start in lock
    * - 36
      - The proportional step of 0.8 ps was below the DCO's random walk of 3.5 ps a
        reference cycle, and the gain register's kp field cannot double
