@@ -1715,19 +1715,18 @@ The table gives the cost of each bench.
    * - model (ring ladder 0.26 us, DCO step from a preset 0.38 to 0.44 us, 22 ring kicks, detector, noise)
      - 744 to 758 CPU-s a corner (runs of ab24063)
      - in the sign-off, three corners
-   * - loop (model's runs, up to two presets of 0.48 us, transistor 0.43 us)
-     - about 60 min
+   * - loop (model part; ring 0.21 us; preset 0.68 us of the DCO, up to two; settling run; transistor top 0.34 us)
+     - about 59 min at tt (760 + 2759 CPU-s, model part of 78f157e and loop part alone)
      - outside (three corners)
    * - loop model
      - 1.5 ms a simulated us
      - within the logic bench
 
 The block benches' CPU times were read from the process table while the sign-off ran.
-The transistor benches' times are estimated from the 1059 CPU-s a simulated us, and
-the sweep runs of section 6.3 on the mended FLL run somewhat slower: the model bench's
-3.4 us of DCO steps took 5123, 3863 and 3829 CPU-s at tt, slow and fast, and the
-fll_step bench's 3.65 us about 78 CPU-minutes at fast. The dco bench prints its own CPU seconds
-(cpu_s), which no row reads.
+The core, dco, model and loop benches print the CPU seconds of each ngspice process
+(cpu_s), which no row reads, and their figures above come from those lines. The
+fll_step bench's time is from its sweep run of 3.65 us on the mended FLL, about 78
+CPU-minutes at fast.
 
 The architecture budgets the core bench at 5 CPU-minutes a run (section 5). Its runs
 of commit 6ee431a cost 1934 to 2712 CPU-s of transient and about 20 of ``.noise``,
