@@ -1704,7 +1704,7 @@ The table gives the cost of each bench.
      - up to about 10 min (counter, swcap_core)
      - in the sign-off, 861 s on 8 cores
    * - core (5.3 us at tt, 6.3 us at slow, 4.6 us at fast, reltol 1e-4 and at most 200 ps a step)
-     - 37 min at tt and in each sample, 45 min at slow, 32 min at fast (runs of 6ee431a, transient, eight runs sharing the machine)
+     - 37 min at tt and in each sample, 45 min at slow, 32 min at fast (runs of 6ee431a, transient, eight runs sharing the machine); 2140, 2759 and 1798 CPU-s at tt, slow and fast and 2131 to 2174 in the samples in the sign-off run of 3a6cd67
      - in the sign-off, eight runs
    * - dco (ring reading, then the DCO for 4.5 us at tt, 6.1 us at slow and 3.9 us at fast)
      - 67 min at tt (153 + 3851 CPU-s), 62 min at fast (105 + 3600), about 95 at slow by its plan (runs of 7b74c22)
@@ -1713,7 +1713,7 @@ The table gives the cost of each bench.
      - about 80 min
      - outside (fast corner)
    * - model (ring ladder 0.26 us, DCO step from a preset 0.38 to 0.44 us, 22 ring kicks, detector, noise)
-     - 744 to 758 CPU-s a corner (runs of ab24063)
+     - 744 to 758 CPU-s a corner (runs of ab24063); 873, 881 and 795 CPU-s at tt, slow and fast in the sign-off run of 3a6cd67
      - in the sign-off, three corners
    * - loop (model part; ring 0.21 us; preset 0.68 us of the DCO, up to two; settling run; transistor top 0.34 us)
      - about 59 min at tt (760 + 2759 CPU-s, model part of 78f157e and loop part alone)
@@ -1721,6 +1721,12 @@ The table gives the cost of each bench.
    * - loop model
      - 1.5 ms a simulated us
      - within the logic bench
+
+A clean clone of commit 3a6cd67 ran ``.ci/run`` with an empty home folder while four
+development simulations shared the eight cores (a load of about 12). Its spec check
+took 5565 s (93 minutes) and ended SIGNOFF OPEN with 42 of 67 items passed, every
+failure on the pending list. That is over the 75 minutes that the sign-off may take,
+with the core bench's eight runs (about 305 CPU-minutes) the largest share.
 
 The block benches' CPU times were read from the process table while the sign-off ran.
 The core, dco, model and loop benches print the CPU seconds of each ngspice process
