@@ -228,25 +228,10 @@ done > ring_table.inc
 # ------------------------------------------------------------------------
 # Every code line follows the supply through a behavioural source, so the
 # segments change codes with alterparam. The supply ramps from 0 V for
-# power-on (sup0 = 0, en0 = 0) and starts at the full supply with en high
-# for a segment from a preset.
+# power-on (sup0 = 0, en0 = 0). A segment from a preset starts at the full
+# supply with en high, and a step segment moves the supply by k_step over
+# 5 ns from t_step.
 on_end=$(calc "$on_ns * $scale * 1e-9")
-windows="on:$on_end:$vdd"
-supply_points="0 {sup0} 50n {vdd} $on_end {vdd}"
-step_params=""
-at=$on_end
-k=1
-for item in $steps; do
-    name=${item%%:*} hold_ns=${item#*:}
-    case $name in up) new=1.05 ;; down) new=0.95 ;; esac
-    ramp_end=$(calc "$at + 5e-9")
-    at=$(calc "$at + $hold_ns * $scale * 1e-9")
-    supply_points="$supply_points $ramp_end {vdd*k$k} $at {vdd*k$k}"
-    step_params="$step_params k$k=$new"
-    windows="$windows,$name:$at:$(calc "$vdd * $new")"
-    k=$((k + 1))
-done
-stop=$at
 
 bit_params() {
     awk -v c="$1" -v f="$2" -v r="$3" 'BEGIN {
@@ -257,8 +242,8 @@ bit_params() {
 }
 
 {
-    echo ".param sup0=0 en0=0$step_params$(bit_params "$coarse" "$fine" "$rsel")"
-    echo "vdd vdd 0 pwl($supply_points)"
+    echo ".param sup0=0 en0=0 t_ramp=50n t_step=1 k_step=1$(bit_params "$coarse" "$fine" "$rsel")"
+    echo "vdd vdd 0 pwl(0 {sup0} {t_ramp} {vdd} {t_step} {vdd} {t_step + 5e-9} {vdd*k_step})"
     echo "venstep enstep 0 pwl(0 {en0} 60n {en0} 60.03n 1)"
     echo "ben ens 0 v=v(vdd)*v(enstep)"
     echo "ren ens en 1k"
@@ -271,16 +256,62 @@ bit_params() {
 } > sources.inc
 
 # ------------------------------------------------------------------------
+# Preset nodes
+# ------------------------------------------------------------------------
+# A segment from a preset starts from the whole state that the last segment
+# left, with every circuit node held by .ic, because the DCO finds no
+# operating point when only vctl and a few nodes are held (failure note on
+# the dco bench's preset). The supply, enable and code lines are left to
+# their sources, and the nodes inside the devices follow their terminals.
+: > empty.inc
+cat > nodes_control.inc <<EOF
+tran 10p 20p
+set filetype=ascii
+write nodes.raw
+EOF
+deck dco transient SOURCES="<sources.inc" PRESET="<empty.inc" SAVE="<empty.inc" CONTROL="<nodes_control.inc"
+mv transient.sp nodes.sp
+spice nodes
+awk '/^Variables:/ {inside = 1; next} /^Values:/ {exit}
+     inside && $3 == "voltage" { name = $2; sub(/^v\(/, "", name); sub(/\)$/, "", name); print name }' nodes.raw |
+    grep -v '#' |
+    grep -Ev '^(vdd|ens|enstep|en|lo|(coarse|fine|rsel)[0-9]s?)$' > held.txt || true
+held=$(wc -l < held.txt)
+[ "$held" -ge 100 ] && grep -qx vctl held.txt && grep -qx tap8 held.txt ||
+    fail "the node list holds $held nodes, or lacks vctl or tap8 (see nodes.raw)"
+awk '{ printf ".param ic_%d=0\n.ic v(%s)={ic_%d}\n", NR, $1, NR }' held.txt > preset.inc
+awk '{ printf ".save v(%s)\n", $1 }' held.txt > save.inc
+
+# ------------------------------------------------------------------------
 # Control of the transient
 # ------------------------------------------------------------------------
-# A preset holds err_n at err_p and the integrator slices at vctl, because
-# the whole DCO finds no operating point with the split and the offset that
-# a window reads. The integrator's charge is kept all the same: vctl and
-# the slices start above the ring reading's vctl by the split and the
-# offset, and fall by both as err_n leaves err_p.
-# Window means over the last four whole tap8 periods before T_END, kept for
-# the next segment's preset: S of both units, err_p, vctl, the integrator
-# slices' offset from vctl and the amplifier's input split err_p - err_n.
+# Values that outlive a plot are kept in variables, because a later
+# transient makes its own plot current.
+keep() {
+    echo "$1let $2_now = $3"
+    echo "$1set $2 = \"\$&$2_now\""
+}
+
+# The state at the last time point, kept for the next preset. last_vctl
+# starts from it and is replaced by the window's mean where a window exists.
+snapshot() {
+    awk '{ printf "let snap_now = v(%s)[length(time) - 1]\nset s_%d = \"$&snap_now\"\n", $1, NR }' held.txt
+    keep "" last_vctl "v(vctl)[length(time) - 1]"
+}
+
+# Preset from the kept state, with vctl and the integrator slices moved by
+# the variable named in $1 (none for a step segment)
+preset() {
+    awk -v move="$1" '
+        move != "" && ($1 == "vctl" || $1 ~ /^xdco\.xamp\.xslice[0-9]+\.ci$/) {
+            printf "let moved_now = $s_%d + $%s\nset m_%d = \"$&moved_now\"\nalterparam ic_%d=$m_%d\n", NR, move, NR, NR, NR
+            next
+        }
+        { printf "alterparam ic_%d=$s_%d\n", NR, NR }' held.txt
+}
+
+# Window over the last four whole tap8 periods before T_END at about FREQ:
+# its frequency and vctl's mean, for the next preset
 means() {
     cat <<EOF
 let e_a = -1
@@ -295,31 +326,13 @@ if e_a > 0
     if e_b <= $1
       let window_ok_now = 1
       set window_ok = "$&window_ok_now"
-      meas tran m_s0 avg v(xdco.xcore.xu0.s) from=\$&e_a to=\$&e_b
-      meas tran m_s1 avg v(xdco.xcore.xu1.s) from=\$&e_a to=\$&e_b
-      meas tran m_errp avg v(xdco.err_p) from=\$&e_a to=\$&e_b
-      meas tran m_errn avg v(xdco.err_n) from=\$&e_a to=\$&e_b
       meas tran m_vctl avg v(vctl) from=\$&e_a to=\$&e_b
-      meas tran m_ci0 avg v(xdco.xamp.xslice0.ci) from=\$&e_a to=\$&e_b
-      meas tran m_ci1 avg v(xdco.xamp.xslice1.ci) from=\$&e_a to=\$&e_b
-      let p_s0_now = m_s0
-      set p_s0 = "$&p_s0_now"
-      let p_s1_now = m_s1
-      set p_s1 = "$&p_s1_now"
-      let p_errp_now = m_errp
-      set p_errp = "$&p_errp_now"
-      let p_ci_now = m_ci0 - m_vctl
-      set p_ci = "$&p_ci_now"
-      let p_split_now = m_errp - m_errn
-      set p_split = "$&p_split_now"
-      let last_f_now = 32/(e_b - e_a)
-      set last_f = "$&last_f_now"
-      let last_vctl_now = m_vctl
-      set last_vctl = "$&last_vctl_now"
-    end
-  end
-end
 EOF
+    keep "      " last_f "32/(e_b - e_a)"
+    keep "      " last_vctl "m_vctl"
+    echo "    end"
+    echo "  end"
+    echo "end"
 }
 
 # vctl for frequency FP at rsel R from the ring table, by a quadratic
@@ -343,16 +356,6 @@ let $3 = rv[k - 1]*($1 - f1)*($1 - f2)/((f0 - f1)*(f0 - f2)) + rv[k]*($1 - f0)*(
 EOF
 }
 
-drawn='@n.xdco.xcore.xu0.xm1.nsg13_lv_nmos[l]'
-top_step=$(awk '$1 == "top" {print int(1e12 / (50 * $5) * 10) / 10}' codes.txt)
-
-# Values that outlive a plot are kept in variables, because a later
-# transient makes its own plot current.
-keep() {
-    echo "$1let $2_now = $3"
-    echo "$1set $2 = \"\$&$2_now\""
-}
-
 # After a window: the ratio of the measured frequency to the law's, and the
 # offset of the measured vctl from the ring reading's, for the next preset
 after_window() {
@@ -363,23 +366,46 @@ after_window() {
     echo "end"
 }
 
+drawn='@n.xdco.xcore.xu0.xm1.nsg13_lv_nmos[l]'
+top_step=$(awk '$1 == "top" {print int(1e12 / (50 * $5) * 10) / 10}' codes.txt)
+step_at_ns=2
+
 {
     cat ring_table.inc
 
     # Starting values, kept only when the power-on window is void, which
     # voids every figure anyway
-    for pair in law_ratio=1 v_offset=0 p_s0=0.4 p_s1=0.4 p_errp=0.6 p_ci=0 p_split=0 \
-                last_f=$top_hz last_vctl=0.6; do
+    for pair in law_ratio=1 v_offset=0 last_f=$top_hz last_vctl=0.6; do
         echo "set ${pair%%=*} = ${pair#*=}"
     done
+
     echo
-    echo "* power-on and supply step"
-    echo "tran ${top_step}p $stop 0 ${top_step}p"
-    echo "wrdata wave.txt v(tap8) v(vctl)"
+    echo "* power-on"
+    echo "tran ${top_step}p $on_end 0 ${top_step}p"
+    echo "wrdata wave_on.txt v(tap8) v(vctl)"
     keep "" drawn_first "$drawn"
+    snapshot
     means "$on_end" "$top_hz"
     after_window "$top_hz" 3
     echo "echo \"ring_offset_on_v = \$v_offset\" > offsets.txt"
+    echo "destroy all"
+
+    for item in $steps; do
+        name=${item%%:*} hold_ns=${item#*:}
+        case $name in up) new=1.05 ;; down) new=0.95 ;; esac
+        echo
+        echo "* supply step $name from the power-on's state"
+        for pair in sup0=$vdd en0=1 t_ramp=1n t_step=${step_at_ns}n k_step=$new $(bit_params "$coarse" "$fine" "$rsel"); do
+            echo "alterparam $pair"
+        done
+        preset ""
+        echo "reset"
+        echo "tran ${top_step}p $(calc "($step_at_ns + $hold_ns * $scale) * 1e-9") 0 ${top_step}p"
+        echo "wrdata seg_$name.txt v(tap8) v(vctl)"
+        echo "let start_now = v(vctl)[0]"
+        echo "echo \"start_vctl_${name}_v = \$&start_now\" >> offsets.txt"
+        echo "destroy all"
+    done
 
     while read -r name c f r hz length step; do
         case $name in top|law_overlap|pairs) continue ;; esac
@@ -388,26 +414,24 @@ after_window() {
         echo "let f_pred = $hz*\$law_ratio"
         ring_vctl f_pred "$r" v_ring
         keep "" v_pred "v_ring + \$v_offset"
-        keep "" v_start "v_pred_now + \$p_ci + \$p_split"
-        echo "alterparam sup0=$vdd"
-        echo "alterparam en0=1"
-        k=1
-        for item in $steps; do echo "alterparam k$k=1"; k=$((k + 1)); done
-        for pair in $(bit_params "$c" "$f" "$r"); do echo "alterparam $pair"; done
-        for node in vctl ci0 ci1; do echo "alterparam ic_$node=\$v_start"; done
-        for node in s0 s1 errp; do echo "alterparam ic_$node=\$p_$node"; done
-        echo "alterparam ic_errn=\$p_errp"
+        keep "" delta "v_pred_now - \$last_vctl"
+        for pair in sup0=$vdd en0=1 t_ramp=1n t_step=1 k_step=1 $(bit_params "$c" "$f" "$r"); do
+            echo "alterparam $pair"
+        done
+        preset delta
         echo "reset"
         echo "tran ${step}p $(calc "$length * 1e-9") 0 ${step}p"
         echo "wrdata seg_$name.txt v(tap8) v(vctl)"
+        echo "let start_now = v(vctl)[0]"
         echo "echo \"preset_vctl_${name}_v = \$v_pred\" >> offsets.txt"
-        echo "echo \"preset_s0_${name}_v = \$p_s0\" >> offsets.txt"
+        echo "echo \"start_vctl_${name}_v = \$&start_now\" >> offsets.txt"
+        snapshot
         means "$(calc "$length * 1e-9")" "$hz"
-        echo "echo \"settled_s0_${name}_v = \$p_s0\" >> offsets.txt"
         after_window "$hz" "$r"
+        keep "" drawn_last "$drawn"
+        echo "destroy all"
     done < codes.txt
     echo
-    keep "" drawn_last "$drawn"
     echo "echo \"drawn_first_l = \$drawn_first\" >> offsets.txt"
     echo "echo \"drawn_last_l = \$drawn_last\" >> offsets.txt"
 } > control.inc
@@ -415,18 +439,28 @@ after_window() {
 # ------------------------------------------------------------------------
 # Transient and windows
 # ------------------------------------------------------------------------
-deck dco transient SOURCES="<sources.inc" CONTROL="<control.inc"
+deck dco transient SOURCES="<sources.inc" PRESET="<preset.inc" SAVE="<save.inc" CONTROL="<control.inc"
 
-# A band segment whose operating point fails leaves no waveform, and every
-# band figure then prints a failing value, so an error there does not void
-# the power-on's figures. The power-on's waveform must exist.
+# A band segment that fails leaves no waveform, and every band figure then
+# prints a failing value, so an error there does not void the power-on's
+# figures. The power-on's waveform must exist.
 /usr/bin/time -f '%U %S' -o transient.cpu ngspice -b transient.sp > transient.log 2>&1 ||
     echo "dco: ngspice ended with an error status (see transient.log)" >&2
 awk 'END {print "cpu_s_transient", "=", $1 + $2}' transient.cpu >> cpu.figures
-[ -s wave.txt ] || fail "the power-on segment wrote no waveform (see transient.log)"
+[ -s wave_on.txt ] || fail "the power-on segment wrote no waveform (see transient.log)"
 errors=$(grep -c '^Error' transient.log || true)
-"$meas" dco wave.txt --window "$windows" --periods $periods --start on > windows.figures ||
+fallbacks=$(grep -c 'Starting source stepping' transient.log || true)
+"$meas" dco wave_on.txt --window "on:$on_end:$vdd" --periods $periods --start on > windows.figures ||
     fail "no window in the power-on run (see above)"
+for item in $steps; do
+    name=${item%%:*} hold_ns=${item#*:}
+    case $name in up) new=1.05 ;; down) new=0.95 ;; esac
+    end=$(calc "($step_at_ns + $hold_ns * $scale) * 1e-9")
+    if "$meas" dco "seg_$name.txt" --window "$name:$end:$(calc "$vdd * $new")" --periods $periods \
+        >> windows.figures 2> "seg_$name.err"; then :; else
+        echo "dco: no window in step $name: $(cat "seg_$name.err")" >&2
+    fi
+done
 for name in $bands; do
     length=$(awk -v name="$name" '$1 == name {print $6}' codes.txt)
     if "$meas" dco "seg_$name.txt" --window "$name:$(calc "$length * 1e-9"):$vdd" --periods $periods \
@@ -434,7 +468,6 @@ for name in $bands; do
         echo "dco: no window in segment $name: $(cat "seg_$name.err")" >&2
     fi
 done
-
 # The drawn device must read the same in the first and the last segment,
 # or the sample's mismatch was drawn again.
 first_l=$(value drawn_first_l offsets.txt)
@@ -553,9 +586,13 @@ cat windows.figures codes.txt | awk -v vdd="$vdd" -v drift_max="$drift_max" -v r
 awk '$1 == "top" || NF == 7 { printf "code_%s_coarse = %d\ncode_%s_fine = %d\nrsel_%s = %d\n", $1, $2, $1, $3, $1, $4 }
      $1 == "law_overlap" { printf "law_overlap_c%d_pct = %s\n", $2, $3 }' codes.txt
 echo "step_ps = $top_step"
-echo "stop_us = $(calc "$stop * 1e6")"
+simulated=$(awk -v on="$on_ns" -v steps="$steps" -v at="$step_at_ns" -v scale="$scale" '
+    BEGIN { t = on * scale; n = split(steps, item, " "); for (k = 1; k <= n; k++) { split(item[k], part, ":"); t += at + part[2] * scale } }
+    NF == 7 { t += $6 } END { printf "%.4g", t / 1000 }' codes.txt)
+echo "simulated_us = $simulated"
 # start_us is printed once, from dco.figures, which voids it with its window
 cat offsets.txt
 grep -v '^start_us ' windows.figures
 echo "transient_errors = $errors"
+echo "op_fallbacks = $fallbacks"
 cat dco.figures cpu.figures

@@ -19,12 +19,10 @@ rlo lo 0 1k
 * ------------------------------------------------------------------------
 * Preset
 * ------------------------------------------------------------------------
-* Every value is 0 V for power-on, where the supply starts at 0 V and the
-* operating point holds every node there anyway.
-.param ic_vctl=0 ic_ci0=0 ic_ci1=0 ic_s0=0 ic_s1=0 ic_errp=0 ic_errn=0
-.ic v(vctl)={ic_vctl} v(xdco.xamp.xslice0.ci)={ic_ci0} v(xdco.xamp.xslice1.ci)={ic_ci1}
-+ v(xdco.xcore.xu0.s)={ic_s0} v(xdco.xcore.xu1.s)={ic_s1}
-+ v(xdco.err_p)={ic_errp} v(xdco.err_n)={ic_errn}
+* Every circuit node has its own .ic parameter. Each is 0 V for power-on,
+* where the supply starts at 0 V and the operating point holds every node
+* there anyway.
+@PRESET@
 
 * ------------------------------------------------------------------------
 * DCO at m = 2 (trim 0011), dsm low
@@ -47,8 +45,7 @@ xltn tap_b  tap8  0   0   sg13_lv_nmos w=0.5u l=0.13u
 xlwa div2  0 cparasitic c=3f                          $ wire to the counter
 xlwb div2b 0 cparasitic c=3f
 
-.save v(vdd) v(tap8) v(vctl) v(xdco.vr) v(xdco.err_p) v(xdco.err_n)
-+ v(xdco.xcore.xu0.s) v(xdco.xcore.xu1.s) v(xdco.xamp.xslice0.ci) v(xdco.xamp.xslice1.ci)
+@SAVE@
 
 .control
 set num_threads=1
