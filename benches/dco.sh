@@ -21,17 +21,18 @@ done
 # Run lengths
 # ------------------------------------------------------------------------
 # Power-on settled within 0.02% by 1.25 us at tt and by about 2 us at slow
-# (architecture, section 5). In this bench's first runs a 5% supply step
-# kicked the frequency by 13% and then settled with a time constant of about
-# 70 ns at tt and 90 to 130 ns at slow, so a step's read waits about eight
-# of those, which brings the kick to 1e-4. The tt down step starts from +5%, twice as far. A band
-# segment from a preset waits four time constants, and the first, whose
-# preset comes from the power-on's code, six. DCO_SCALE stretches every
-# read, for comparisons.
+# (architecture, section 5), but the slow corner's window at 2.0 us in this
+# bench's runs of commit 7b74c22 still differed by 1.1e-4 between halves. In
+# the first runs a 5% supply step kicked the frequency by 13% and then
+# settled with a time constant of about 70 ns at tt and 90 to 130 ns at
+# slow, so a step's read waits about eight of those, which brings the kick
+# to 1e-4. Every step starts from the power-on's state. A band segment from
+# a preset waits four time constants, and the first, whose preset comes from
+# the power-on's code, six. DCO_SCALE stretches every read, for comparisons.
 scale=${DCO_SCALE:-1}
 case $corner in
-    tt)   on_ns=1300 steps="up:580 down:600" tau_ns=70 ;;
-    slow) on_ns=2000 steps="up:1000" tau_ns=120 ;;
+    tt)   on_ns=1300 steps="up:580 down:580" tau_ns=70 ;;
+    slow) on_ns=2200 steps="up:1000" tau_ns=120 ;;
     fast) on_ns=1300 steps="down:580" tau_ns=70 ;;
     *)    fail "no supply step is defined for corner $corner" ;;
 esac

@@ -51,6 +51,10 @@ xlwb div2b 0 cparasitic c=3f
 set num_threads=1
 option method=trap
 
+* KLU ran a fast corner power-on 9% faster than the default solver with
+* node voltages within 0.2 uV, and this deck runs no .noise.
+option klu
+
 * A 1 Gohm shunt on every node gives the dividers' dynamic nodes a DC
 * path at the first time point, and leaks under 0.1% of their charge a
 * cycle.
