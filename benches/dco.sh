@@ -31,13 +31,20 @@ done
 # the power-on's code, six. DCO_SCALE stretches every read, for comparisons.
 scale=${DCO_SCALE:-1}
 case $corner in
-    tt)   on_ns=1300 steps="up:580 down:580" tau_ns=70 ;;
-    slow) on_ns=2200 steps="up:1000" tau_ns=120 ;;
-    fast) on_ns=1300 steps="down:580" tau_ns=70 ;;
+    tt)   on_ns=1300 split_ns=300 steps="up:580 down:580" tau_ns=70 ;;
+    slow) on_ns=2200 split_ns=700 steps="up:1000" tau_ns=120 ;;
+    fast) on_ns=1300 split_ns=200 steps="down:580" tau_ns=70 ;;
     *)    fail "no supply step is defined for corner $corner" ;;
 esac
 first_tau=6
 next_tau=4
+
+# Until the FLL starts, the ring runs at 184 to 201 MHz with vctl at ground
+# (runs of commit 7b74c22, the FLL starting at about 0.24, 0.37 and 0.78 us
+# at fast, tt and slow). The power-on's first SPLIT_NS therefore takes the
+# step of a 260 MHz ring, and the rest continues from its whole state. The
+# bench fails if the ring ran faster than that before the split.
+split_mhz=260
 periods=4       # whole tap8 periods in a window
 drift_max=1e-4  # window halves, a fiftieth of the supply row
 rail_v=0.05     # vctl this near a rail leaves a free-running ring
@@ -369,6 +376,8 @@ after_window() {
 
 drawn='@n.xdco.xcore.xu0.xm1.nsg13_lv_nmos[l]'
 top_step=$(awk '$1 == "top" {print int(1e12 / (50 * $5) * 10) / 10}' codes.txt)
+split_step=$(awk -v f="$split_mhz" 'BEGIN {print int(1e6 / (50 * f) * 10) / 10}')
+split=$(awk -v s="$split_ns" -v on="$on_ns" -v scale="$scale" 'BEGIN {print (s < on * scale - 100) ? s * 1e-9 : 0}')
 step_at_ns=2
 
 {
@@ -381,12 +390,28 @@ step_at_ns=2
     done
 
     echo
-    echo "* power-on"
-    echo "tran ${top_step}p $on_end 0 ${top_step}p"
+    if [ "$split" = 0 ]; then
+        echo "* power-on"
+        echo "tran ${top_step}p $on_end 0 ${top_step}p"
+    else
+        echo "* power-on until the FLL starts"
+        echo "tran ${split_step}p $split 0 ${split_step}p"
+        echo "wrdata wave_start.txt v(tap8) v(vctl)"
+        snapshot
+        echo "destroy all"
+        echo
+        echo "* power-on from the state at the split"
+        for pair in sup0=$vdd en0=1 t_ramp=1n t_step=1 k_step=1 $(bit_params "$coarse" "$fine" "$rsel"); do
+            echo "alterparam $pair"
+        done
+        preset ""
+        echo "reset"
+        echo "tran ${top_step}p $(calc "$on_end - $split") 0 ${top_step}p"
+    fi
     echo "wrdata wave_on.txt v(tap8) v(vctl)"
     keep "" drawn_first "$drawn"
     snapshot
-    means "$on_end" "$top_hz"
+    means "$(calc "$on_end - $split")" "$top_hz"
     after_window "$top_hz" 3
     echo "echo \"ring_offset_on_v = \$v_offset\" > offsets.txt"
     echo "destroy all"
@@ -449,9 +474,31 @@ deck dco transient SOURCES="<sources.inc" PRESET="<preset.inc" SAVE="<save.inc" 
     echo "dco: ngspice ended with an error status (see transient.log)" >&2
 awk 'END {print "cpu_s_transient", "=", $1 + $2}' transient.cpu >> cpu.figures
 [ -s wave_on.txt ] || fail "the power-on segment wrote no waveform (see transient.log)"
+
+# Both parts of the power-on in one record, and the ring's fastest eight
+# periods before the split
+if [ "$split" = 0 ]; then
+    cp wave_on.txt wave_power.txt
+    start_fmax=0
+else
+    [ -s wave_start.txt ] || fail "the power-on's first part wrote no waveform (see transient.log)"
+    awk -v split="$split" 'FNR == 1 { if (NR == 1) print; next }
+        NR == FNR { if ($1 < split) print; next }
+        { $1 += split; print }' wave_start.txt wave_on.txt > wave_power.txt
+    start_fmax=$(awk -v threshold="$(calc "$vdd / 2")" 'NR > 1 {
+            if (NR > 2 && last < threshold && $2 >= threshold) {
+                edge = last_t + (threshold - last) * ($1 - last_t) / ($2 - last)
+                if (previous > 0 && 8 / (edge - previous) > fmax) fmax = 8 / (edge - previous)
+                previous = edge
+            }
+            last = $2; last_t = $1
+        } END { printf "%.6g", fmax / 1e6 }' wave_start.txt)
+    awk -v f="$start_fmax" -v limit="$split_mhz" 'BEGIN { exit !(f <= limit) }' ||
+        fail "the ring ran at $start_fmax MHz before the split, faster than the ${split_mhz} MHz its step allows"
+fi
 errors=$(grep -c '^Error' transient.log || true)
 fallbacks=$(grep -c 'Starting source stepping' transient.log || true)
-"$meas" dco wave_on.txt --window "on:$on_end:$vdd" --periods $periods --start on > windows.figures ||
+"$meas" dco wave_power.txt --window "on:$on_end:$vdd" --periods $periods --start on > windows.figures ||
     fail "no window in the power-on run (see above)"
 for item in $steps; do
     name=${item%%:*} hold_ns=${item#*:}
@@ -596,4 +643,6 @@ cat offsets.txt
 grep -v '^start_us ' windows.figures
 echo "transient_errors = $errors"
 echo "op_fallbacks = $fallbacks"
+echo "split_us = $(calc "$split * 1e6")"
+echo "start_fmax_mhz = $start_fmax"
 cat dco.figures cpu.figures

@@ -902,33 +902,41 @@ boost). The case stays in the bench as a miss.
 The dco bench (``benches/dco.sh``, bench ``dco`` in ``sweeps/dco.toml``) runs the
 transistor DCO (bias, ring, div2, tapdiv, sc_phase, swcap_core and fll_amp at m = 2,
 dsm low), one run a corner. It is built for the sign-off, but it stays a ``make sweep``
-target for now, because its corner runs cost 62 to about 95 CPU-minutes against the
-60 that a run may take, and its band segments from presets do not yet start at their
-presets at every corner (failure note on the dco bench's preset). The fll_step and
-loop benches are also run by ``make sweep`` from ``sweeps/transistor.toml``, and the
-model bench runs in the sign-off (section 6.5). A run first reads the kit replicas of
-R_u and cap_cmim at the corner, as the core bench does, and then the ring with div2,
-tapdiv, sc_phase and the DCO's loads alone, with vctl from a source at 0.40 to 0.80 V
-in steps of 50 mV at each rsel in use. This gives the ring's frequency against vctl.
-One ngspice process then runs every segment of the DCO.
+target for now, because its plan costs about 70 CPU-minutes at tt and 74 at slow
+against the 60 that a run may take. The fll_step and loop benches are also run by
+``make sweep`` from ``sweeps/transistor.toml``, and the model bench runs in the
+sign-off (section 6.5). A run first reads the kit replicas of R_u and cap_cmim at the
+corner, as the core bench does, and then the ring with div2, tapdiv, sc_phase and the
+DCO's loads alone, with vctl from a source at 0.40 to 0.80 V in steps of 50 mV at
+each rsel in use. This gives the ring's frequency against vctl. A short run of the
+DCO deck lists its circuit nodes, and one ngspice process then runs every segment of
+the DCO.
 
 The first segment powers the DCO up from a 50 ns supply ramp, with en rising at 60 ns
 and no preset, at the law's code for 830 MHz and rsel 3. The law's 800 MHz code
 settles 1.5% low on the fast corner's core (788 MHz), where it could not show the top
-of the range. The supply then steps by 5% in the same transient with the codes frozen:
-up and then down at tt, up at slow and down at fast, so it stays within 1.14 to
-1.26 V. Five band segments follow, each from a preset set with ``alterparam`` and
-``reset``. They read the bottom of the lowest band (fine 511 of the first band whose
-end reaches the law's 385 MHz) and both edges of the two adjacent pairs of bands with
-the least overlap by the law, from the band holding 800 MHz down to the lowest. A
-preset holds the codes, rsel for the law's frequency as the loop sets it, vctl, the
-integrator slices, S of the enabled units, err_p and err_n. vctl comes from the ring
-reading at the frequency that the law and the last window's ratio to it predict,
-corrected by the offset between the last window's vctl and the ring reading there. S
-and err_p are the last window's means. The whole DCO finds no operating point with
-err_n and the slices at the values that a window reads, so err_n starts at err_p and
-the slices at vctl, both raised by the window's split and offset so that the
-integrator keeps its charge (failure note on the dco bench's preset).
+of the range. Until the FLL starts, the ring runs at 184 to 201 MHz with vctl at
+ground, so the power-on's first 200 ns (fast), 300 ns (tt) or 700 ns (slow) take the
+step of a 260 MHz ring, and the bench fails if any eight ring periods before that
+split ran faster. The supply steps then start from the power-on's state and move the
+supply by 5% with the codes frozen: up and down at tt, up at slow and down at fast,
+so it stays within 1.14 to 1.26 V. Five band segments follow. They read the bottom of
+the lowest band (fine 511 of the first band whose end reaches the law's 385 MHz) and
+both edges of the two adjacent pairs of bands with the least overlap by the law, from
+the band holding 800 MHz down to the lowest. A segment's rsel follows the law's
+frequency as the loop sets it.
+
+Every segment after the first starts from a preset set with ``alterparam`` and
+``reset``. Each circuit node of the deck has its own ``.ic`` parameter, and a preset
+holds every node at its voltage at the last time point of the segment before it, so
+the operating point has nothing left to search for. Only vctl and the four
+integrator slices are moved, by the difference between the preset for vctl and the
+last window's mean of vctl. The preset for vctl comes from the ring reading at the
+frequency that the law and the last window's ratio to it predict, corrected by the
+offset between the last window's vctl and the ring reading there. The supply, enable
+and code lines are left to their sources. A preset of vctl, the slices, S and err
+alone found no operating point at several codes (failure note on the dco bench's
+preset).
 
 Every segment ends in a window of four whole tap8 periods between rising edges
 interpolated at half the supply (``suitra_meas dco``). A window counts when its halves
@@ -976,43 +984,57 @@ frequency by about 13% and settled with a time constant of about 70 ns at tt and
 to 130 ns at slow, so reads of 440 and 500 ns at tt and 640 ns at slow left windows
 whose halves differed by 2.9e-4 to 5.6e-4. The reads now wait about eight time
 constants after a step, six after the first band preset and four after the others.
-The table gives the plan in simulated microseconds of the DCO.
+The slow corner's power-on is read at 2.2 us, because its window at 2.0 us in the
+runs of commit 7b74c22 differed by 1.1e-4 between halves.
+
+Every segment of those runs took exactly one time point a maximum step (78,129
+points for 1.88 us at 24.1 ps at fast), so a segment costs its length over its step.
+The runs of 7b74c22 cost 31.8 ms a time point at tt, 26.4 at slow and 29.6 at fast
+with eight runs sharing the machine, and KLU takes 9% off that (section below). The
+table gives the plan in simulated microseconds and thousands of time points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 20 20 20
 
-   * - Segment (us)
+   * - Segment (us, thousand points)
      - tt
      - slow
      - fast
-   * - power-on at the 830 MHz code
-     - 1.30
-     - 2.00
-     - 1.30
+   * - power-on at the 830 MHz code, split
+     - 1.30, 45.4
+     - 2.20, 71.3
+     - 1.30, 48.2
    * - supply steps
-     - 0.58 (up), 0.60 (down)
-     - 1.00 (up)
-     - 0.58 (down)
+     - 0.58 up and 0.58 down, 48.3
+     - 1.00 up, 41.6
+     - 0.58 down, 24.1
    * - bottom segment
-     - 0.53
-     - 0.84
-     - 0.53
+     - 0.53, 10.2
+     - 0.84, 14.8
+     - 0.53, 9.7
    * - four pair segments
-     - 1.47
-     - 2.29
-     - 1.51
+     - 1.47, 35.1
+     - 2.29, 51.6
+     - 1.51, 32.4
    * - DCO in all
-     - 4.48
-     - 6.13
-     - 3.92
+     - 4.46, 139.0
+     - 6.33, 179.3
+     - 3.93, 114.6
+   * - CPU-minutes with the ring reading
+     - 69.6
+     - 74.2
+     - 53.2
 
-At the 950 to 1020 CPU-s a simulated microsecond of the first runs, a run costs about
-70 CPU-minutes at tt, 95 at slow and 62 at fast, with about two more for the ring
-reading. Every run is over the 60 CPU-minutes a run that the sign-off allows
-(architecture, section 5). A run cannot be split into two bench entries while every
-locked row of the bench reads a figure of the bench ``dco``, so the split waits on
-the specification's owner.
+Only the fast corner's run fits the 60 CPU-minutes a run that the sign-off allows
+(architecture, section 5). Without the split the power-on costs 8.5, 20.0 and 5.7
+thousand points more. A run cannot be split into two bench entries while every
+locked row of the bench reads a figure of the bench ``dco``. The next-least pair
+costs 17.6 thousand points at tt and 25.8 at slow, about 8.5 and 10.3 CPU-minutes,
+and the law puts its overlap within 0.6 points of the least pair's (58.4 and 59.0%
+at tt). Reading the least pair alone in the sign-off and the next-least in the
+sweep would bring tt to about 61 and slow to about 64 CPU-minutes, so band segments
+shorter than four time constants are needed as well, as far as their windows allow.
 
 The bench ran once at each corner on commit 7b74c22 (``signoff sim signoff/suitra.toml
 dco --corner CORNER --samples 0``, schematic, three runs sharing the machine with other

@@ -11,3 +11,7 @@ At the fast corner the bottom segment and the lower band's top of the first pair
 That window had not settled at its end (halves 0.20 apart), and the next preset, taken from it, failed the same way.
 At the typical corner the bottom segment found no operating point at all and its transient stopped, and at the slow corner no band segment ran, as the slow corner's operating point already failed in the earlier bench (failure note on the DCO's operating point).
 The band figures of those runs are failing values. An operating point that holds its presets at every corner is not found yet, and the bench now reads a band segment that fails as a failing figure instead of voiding the run.
+
+The fix is to hold the whole state. Every circuit node of the deck (514 of them, found by a short run before the transient) now has its own ``.ic`` parameter, and a segment starts from the node voltages at the last time point of the segment before it. Only vctl and the four integrator slices are moved, by the difference between the preset and the last window's mean of vctl, and the supply, enable and code lines are left to their sources. With every node held, the operating point has nothing left to search for, and the transient continues from a state that the circuit itself reached.
+In a development deck at the fast corner (200 ns of power-on, then two 60 ns segments at coarse 9 with fine 511 and fine 0, the second being the code that fell back on source stepping before) both operating points converged without gmin or source stepping, and vctl started at its preset.
+In a run of the bench at the slow corner with every read scaled to a tenth (commit aa73fa2, ``DCO_SCALE=0.1 signoff sim sweeps/transistor.toml dco --corner slow --samples 0 -j 1``, schematic, 430 CPU-s for the transient) the supply step segment and all five band segments started at their presets (vctl 0.5952 to 0.6667 V) with no fallback of the operating point. The windows of that run are too short to read and are not figures.
