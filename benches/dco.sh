@@ -27,8 +27,9 @@ done
 # settled with a time constant of about 70 ns at tt and 90 to 130 ns at
 # slow, so a step's read waits about eight of those, which brings the kick
 # to 1e-4. Every step starts from the power-on's state. A band segment from
-# a preset waits four time constants, and the first, whose preset comes from
-# the power-on's code, six. DCO_SCALE stretches every read, for comparisons.
+# a preset waits four time constants, and the first at each fine end, whose
+# preset comes from another fine end, six. DCO_SCALE stretches every read,
+# for comparisons.
 scale=${DCO_SCALE:-1}
 case $corner in
     tt)   on_ns=1300 split_ns=300 steps="up:580 down:580" tau_ns=70 ;;
@@ -126,9 +127,10 @@ awk -v r="$r_unit" -v s="$c_scale" -v tau="$tau_ns" -v first="$first_tau" -v nex
     }
     function segment(name, c, f,    hz, hold) {
         hz = law(c, f)
-        hold = ((count == 0 ? first : next_tau) * tau + 1.3 * 8 * periods / hz * 1e9) * scale
+        hold = ((count == 0 || f != last_fine ? first : next_tau) * tau + 1.3 * 8 * periods / hz * 1e9) * scale
         printf "%s %d %d %d %.6e %.1f %.1f\n", name, c, f, rsel(hz), hz, hold, int(1e12 / (50 * hz) * 10) / 10
         count++
+        last_fine = f
     }
     BEGIN {
         c_fix = 1.67e-12; c_unit = 0.6e-12; c_fine = 2.5e-15
@@ -156,13 +158,15 @@ awk -v r="$r_unit" -v s="$c_scale" -v tau="$tau_ns" -v first="$first_tau" -v nex
         if (least < 0 || next_least < 0) { print "no two adjacent bands between 800 and 385 MHz" > "/dev/stderr"; exit 1 }
         print "pairs", least, next_least
         count = 0
+        # Fine 511 first and then fine 0, each upward in frequency, because
+        # the ratio of the DCO to the law moves by about 1% between the two
+        # fine ends and a preset takes the ratio of the last segment
         segment("bottom", low, 511)
-        # upward in frequency from the bottom, so each preset lies near the last
         lower = least > next_least ? least : next_least
         upper = least > next_least ? next_least : least
         segment("pair" (lower == least ? 1 : 2) "_low", lower, 511)
-        segment("pair" (lower == least ? 1 : 2) "_high", lower + 1, 0)
         segment("pair" (upper == least ? 1 : 2) "_low", upper, 511)
+        segment("pair" (lower == least ? 1 : 2) "_high", lower + 1, 0)
         segment("pair" (upper == least ? 1 : 2) "_high", upper + 1, 0)
     }' > codes.txt || fail "no codes for the corner"
 set -- $(awk '$1 == "top" {print $2, $3, $5}' codes.txt)

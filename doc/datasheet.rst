@@ -990,8 +990,12 @@ runs of commit 7b74c22 differed by 1.1e-4 between halves.
 Every segment of those runs took exactly one time point a maximum step (78,129
 points for 1.88 us at 24.1 ps at fast), so a segment costs its length over its step.
 The runs of 7b74c22 cost 31.8 ms a time point at tt, 26.4 at slow and 29.6 at fast
-with eight runs sharing the machine, and KLU takes 9% off that (section below). The
-table gives the plan in simulated microseconds and thousands of time points.
+with eight runs sharing the machine, and KLU takes 9% off that. KLU ran 80 ns of the
+fast corner's power-on in 69.9 CPU-s against 76.8 for the default solver, with node
+voltages within 0.2 uV (tap8, vctl, osc, err_p and S of unit 0). The table gives the
+plan in simulated microseconds and thousands of time points, and its CPU at those
+rates. The fast corner's run of f88165e below cost 28.4 ms a time point with KLU, 5%
+more than this rate.
 
 .. list-table::
    :header-rows: 1
@@ -1014,27 +1018,40 @@ table gives the plan in simulated microseconds and thousands of time points.
      - 0.84, 14.8
      - 0.53, 9.7
    * - four pair segments
-     - 1.47, 35.1
-     - 2.29, 51.6
-     - 1.51, 32.4
+     - 1.61, 38.4
+     - 2.53, 57.0
+     - 1.65, 35.4
    * - DCO in all
-     - 4.46, 139.0
-     - 6.33, 179.3
-     - 3.93, 114.6
+     - 4.60, 142.3
+     - 6.57, 184.8
+     - 4.07, 117.6
    * - CPU-minutes with the ring reading
-     - 69.6
-     - 74.2
-     - 53.2
+     - 71.2
+     - 76.3
+     - 54.6
 
 Only the fast corner's run fits the 60 CPU-minutes a run that the sign-off allows
 (architecture, section 5). Without the split the power-on costs 8.5, 20.0 and 5.7
 thousand points more. A run cannot be split into two bench entries while every
 locked row of the bench reads a figure of the bench ``dco``. The next-least pair
-costs 17.6 thousand points at tt and 25.8 at slow, about 8.5 and 10.3 CPU-minutes,
-and the law puts its overlap within 0.6 points of the least pair's (58.4 and 59.0%
-at tt). Reading the least pair alone in the sign-off and the next-least in the
-sweep would bring tt to about 61 and slow to about 64 CPU-minutes, so band segments
-shorter than four time constants are needed as well, as far as their windows allow.
+costs 19.2 thousand points at tt and 28.5 at slow, about 9 and 11 CPU-minutes, and
+the law puts its overlap within 0.6 points of the least pair's (58.4 and 59.0% at
+tt). Reading the least pair alone in the sign-off and the next-least in the sweep
+would bring tt to about 62 and slow to about 65 CPU-minutes. Band segments shorter
+than four time constants are not open, because a window at four time constants in
+the fast corner's run below already differed by 7.5e-5 between halves.
+
+Mismatch samples for band_overlap_mismatch and supply_step_mismatch (five at tt)
+are not built yet. A sample skips the power-on's figures, but it still needs a state
+of its own to take presets from, because benches share no results. The plan for a
+sample run is the ring reading at the sample, a split power-on at the least pair's
+lower band top (fine 511, rsel 0, a step of about 47 ps), the upper band's bottom of
+that pair from its state, and the +5% and -5% steps from the state of the lower
+band's top. That is about 1.3 us of power-on, 0.4 us of band and 1.2 us of steps,
+some 60 thousand points or 31 CPU-minutes a sample, 155 for the five. Taking the
+steps at the 830 MHz code instead, from a preset segment there, adds about 43
+thousand points (21 CPU-minutes a sample). Either is more than the 15 CPU-minutes a
+sample in the architecture's budget (section 5), and no sample has run.
 
 The bench ran once at each corner on commit 7b74c22 (``signoff sim signoff/suitra.toml
 dco --corner CORNER --samples 0``, schematic, three runs sharing the machine with other
@@ -1102,6 +1119,59 @@ read -0.67% on the circuits before the core's mend, but only the fast corner's c
 from settled windows. The length of M1 in unit 0 read the same in the first and last
 segment of every run, which shows nothing at a corner, where no mismatch is drawn, and
 no mismatch sample has been run.
+
+The bench with presets from the whole state ran once at the fast corner on commit
+f88165e (``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``,
+schematic, with the CI sign-off's eight runs sharing the machine), before the
+power-on was split and before the band segments were reordered. Every segment's
+operating point converged without gmin or source stepping, and the table gives its
+windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Window (dco bench, fast, run of f88165e)
+     - Frequency (MHz)
+     - Halves; vctl preset, start, window (V)
+   * - power-on at the 830 MHz code
+     - 811.818
+     - 7.2e-6; none, 0, 0.4387
+   * - -5% step from the power-on's state
+     - 812.607 (+0.097%)
+     - 4.3e-5; none, 0.4376, 0.4345
+   * - bottom of the lowest band (coarse 9, fine 511)
+     - 359.192
+     - 2.0e-5; 0.3864, 0.3853, 0.3875
+   * - coarse 8, fine 511
+     - 386.869
+     - 7.5e-5; 0.4045, 0.3952, 0.4051
+   * - coarse 9, fine 0
+     - 427.409
+     - 1.3e-5; 0.4273, 0.4296, 0.4296
+   * - coarse 7, fine 511
+     - 419.023
+     - 2.5e-4 (void); 0.4268, 0.4286, 0.4246
+   * - coarse 8, fine 0
+     - 466.616
+     - 3.1e-5; 0.4504, 0.4440, 0.4523
+
+vctl starts off its preset by the ripple of the state it is taken from (23 mV peak
+to peak at the bottom band), because the slices move with it and keep the
+integrator's charge. The power-on window and start (0.748 us) are those of the
+continuous run of 7b74c22, and the -5% step read 812.607 MHz from the power-on's
+state against 812.604 MHz when it followed the power-on in the same transient, so the
+continuation from the whole state reached the same state as the run without it. The
+run printed f_high_mhz = 811.818, start_us = 0.748, fll_sign = 1 and
+supply_shift_pct = 0.097, which meet range_high, dco_start, dco_fll_sign and
+supply_step at fast, and failing values for the band rows and the settle row,
+because the segment at coarse 7 and fine 511 had not settled. Its preset took the
+ratio to the law from the segment at coarse 9 and fine 0, which differs from that of
+the fine 511 segments by about 0.9%, and vctl settled 2.2 mV from its preset. The
+band segments now run at fine 511 first and then at fine 0, and the first at each
+fine end waits six time constants. The run cost 3536 CPU-s (ring reading 120, node
+list 4, transient 3412, at 28.4 ms a time point), 58.9 CPU-minutes, inside the 60 a
+run. The length of M1 in unit 0 read the same in the first and last segment.
 
 The fll_step, model and loop benches simulate the whole transistor DCO too. They are
 run one bench and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``,

@@ -15,3 +15,5 @@ The band figures of those runs are failing values. An operating point that holds
 The fix is to hold the whole state. Every circuit node of the deck (514 of them, found by a short run before the transient) now has its own ``.ic`` parameter, and a segment starts from the node voltages at the last time point of the segment before it. Only vctl and the four integrator slices are moved, by the difference between the preset and the last window's mean of vctl, and the supply, enable and code lines are left to their sources. With every node held, the operating point has nothing left to search for, and the transient continues from a state that the circuit itself reached.
 In a development deck at the fast corner (200 ns of power-on, then two 60 ns segments at coarse 9 with fine 511 and fine 0, the second being the code that fell back on source stepping before) both operating points converged without gmin or source stepping, and vctl started at its preset.
 In a run of the bench at the slow corner with every read scaled to a tenth (commit aa73fa2, ``DCO_SCALE=0.1 signoff sim sweeps/transistor.toml dco --corner slow --samples 0 -j 1``, schematic, 430 CPU-s for the transient) the supply step segment and all five band segments started at their presets (vctl 0.5952 to 0.6667 V) with no fallback of the operating point. The windows of that run are too short to read and are not figures.
+In the full run at the fast corner on commit f88165e (``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``, schematic) the step segment and all five band segments converged without gmin or source stepping, and four of the five band windows settled (halves 1.3e-5 to 7.5e-5). The -5% step from the power-on's state read 812.607 MHz against 812.604 MHz when it followed the power-on in one transient.
+The window at coarse 7 and fine 511 had not settled (2.5e-4), because its preset took the ratio to the law from a fine 0 segment and vctl settled 2.2 mV from it. The band segments now run at fine 511 first and then at fine 0, and the first at each fine end waits six time constants.
