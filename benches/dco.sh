@@ -486,9 +486,9 @@ if [ "$split" = 0 ]; then
     start_fmax=0
 else
     [ -s wave_start.txt ] || fail "the power-on's first part wrote no waveform (see transient.log)"
-    awk -v split="$split" 'FNR == 1 { if (NR == 1) print; next }
-        NR == FNR { if ($1 < split) print; next }
-        { $1 += split; print }' wave_start.txt wave_on.txt > wave_power.txt
+    awk -v at="$split" 'FNR == 1 { if (NR == 1) print; next }
+        NR == FNR { if ($1 < at) print; next }
+        { $1 = sprintf("%.12e", $1 + at); print }' wave_start.txt wave_on.txt > wave_power.txt
     start_fmax=$(awk -v threshold="$(calc "$vdd / 2")" 'NR > 1 {
             if (NR > 2 && last < threshold && $2 >= threshold) {
                 edge = last_t + (threshold - last) * ($1 - last_t) / ($2 - last)
