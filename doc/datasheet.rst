@@ -902,7 +902,7 @@ boost). The case stays in the bench as a miss.
 The dco bench (``benches/dco.sh``, bench ``dco`` in ``sweeps/dco.toml``) runs the
 transistor DCO (bias, ring, div2, tapdiv, sc_phase, swcap_core and fll_amp at m = 2,
 dsm low), one run a corner. It is built for the sign-off, but it stays a ``make sweep``
-target for now, because its plan costs about 70 CPU-minutes at tt and 74 at slow
+target for now, because its plan costs about 71 CPU-minutes at tt and 76 at slow
 against the 60 that a run may take. The fll_step and loop benches are also run by
 ``make sweep`` from ``sweeps/transistor.toml``, and the model bench runs in the
 sign-off (section 6.5). A run first reads the kit replicas of R_u and cap_cmim at the
@@ -1172,6 +1172,16 @@ band segments now run at fine 511 first and then at fine 0, and the first at eac
 fine end waits six time constants. The run cost 3536 CPU-s (ring reading 120, node
 list 4, transient 3412, at 28.4 ms a time point), 58.9 CPU-minutes, inside the 60 a
 run. The length of M1 in unit 0 read the same in the first and last segment.
+
+A run with every read scaled to a quarter checked the split (commit 0a1404c,
+``DCO_SCALE=0.25`` with the same command at fast, transient 711 CPU-s). The first
+200 ns at a 76.9 ps step gave the ring periods of the 24.1 ps run within 0.2% (205.2,
+189.4, 183.4 and 181.0 MHz against 205.6, 189.6, 183.5 and 181.2 MHz), and the
+window at 325 ns, in the FLL's overshoot, read 1415.44 MHz with vctl at 1.0569 V
+against 1415.38 MHz and 1.0568 V in the continuous run of f88165e. Every segment of
+that run converged without gmin or source stepping. It stopped before its figures on
+an awk variable named after a reserved function, which commit 55f312e renames, and
+its scaled windows are not figures.
 
 The fll_step, model and loop benches simulate the whole transistor DCO too. They are
 run one bench and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``,
