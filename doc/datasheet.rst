@@ -983,7 +983,8 @@ of commit c4512c7 (power-on and steps only, 2288 CPU-s for 2.24 us at tt and 251
 frequency by about 13% and settled with a time constant of about 70 ns at tt and 90
 to 130 ns at slow, so reads of 440 and 500 ns at tt and 640 ns at slow left windows
 whose halves differed by 2.9e-4 to 5.6e-4. The reads now wait about eight time
-constants after a step, six after the first band preset and four after the others.
+constants after a step, six after the first band preset at each fine end and four
+after the others.
 The slow corner's power-on is read at 2.2 us, because its window at 2.0 us in the
 runs of commit 7b74c22 differed by 1.1e-4 between halves.
 
