@@ -1182,7 +1182,11 @@ window at 325 ns, in the FLL's overshoot, read 1415.44 MHz with vctl at 1.0569 V
 against 1415.38 MHz and 1.0568 V in the continuous run of f88165e. Every segment of
 that run converged without gmin or source stepping. It stopped before its figures on
 an awk variable named after a reserved function, which commit 55f312e renames, and
-its scaled windows are not figures.
+its scaled windows are not figures. The same scaled run on commit 55f312e (transient
+675 CPU-s, ring reading 90) went through to its figures, with the band segments at
+fine 511 first, every operating point converged, the fastest eight ring periods
+before the split at 205.2 MHz, and failing values for every row, as a scaled run's
+windows have not settled.
 
 The fll_step, model and loop benches simulate the whole transistor DCO too. They are
 run one bench and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``,
