@@ -902,33 +902,41 @@ boost). The case stays in the bench as a miss.
 The dco bench (``benches/dco.sh``, bench ``dco`` in ``sweeps/dco.toml``) runs the
 transistor DCO (bias, ring, div2, tapdiv, sc_phase, swcap_core and fll_amp at m = 2,
 dsm low), one run a corner. It is built for the sign-off, but it stays a ``make sweep``
-target for now, because its corner runs cost 62 to about 95 CPU-minutes against the
-60 that a run may take, and its band segments from presets do not yet start at their
-presets at every corner (failure note on the dco bench's preset). The fll_step and
-loop benches are also run by ``make sweep`` from ``sweeps/transistor.toml``, and the
-model bench runs in the sign-off (section 6.5). A run first reads the kit replicas of
-R_u and cap_cmim at the corner, as the core bench does, and then the ring with div2,
-tapdiv, sc_phase and the DCO's loads alone, with vctl from a source at 0.40 to 0.80 V
-in steps of 50 mV at each rsel in use. This gives the ring's frequency against vctl.
-One ngspice process then runs every segment of the DCO.
+target for now, because its plan costs about 71 CPU-minutes at tt and 76 at slow
+against the 60 that a run may take. The fll_step and loop benches are also run by
+``make sweep`` from ``sweeps/transistor.toml``, and the model bench runs in the
+sign-off (section 6.5). A run first reads the kit replicas of R_u and cap_cmim at the
+corner, as the core bench does, and then the ring with div2, tapdiv, sc_phase and the
+DCO's loads alone, with vctl from a source at 0.40 to 0.80 V in steps of 50 mV at
+each rsel in use. This gives the ring's frequency against vctl. A short run of the
+DCO deck lists its circuit nodes, and one ngspice process then runs every segment of
+the DCO.
 
 The first segment powers the DCO up from a 50 ns supply ramp, with en rising at 60 ns
 and no preset, at the law's code for 830 MHz and rsel 3. The law's 800 MHz code
 settles 1.5% low on the fast corner's core (788 MHz), where it could not show the top
-of the range. The supply then steps by 5% in the same transient with the codes frozen:
-up and then down at tt, up at slow and down at fast, so it stays within 1.14 to
-1.26 V. Five band segments follow, each from a preset set with ``alterparam`` and
-``reset``. They read the bottom of the lowest band (fine 511 of the first band whose
-end reaches the law's 385 MHz) and both edges of the two adjacent pairs of bands with
-the least overlap by the law, from the band holding 800 MHz down to the lowest. A
-preset holds the codes, rsel for the law's frequency as the loop sets it, vctl, the
-integrator slices, S of the enabled units, err_p and err_n. vctl comes from the ring
-reading at the frequency that the law and the last window's ratio to it predict,
-corrected by the offset between the last window's vctl and the ring reading there. S
-and err_p are the last window's means. The whole DCO finds no operating point with
-err_n and the slices at the values that a window reads, so err_n starts at err_p and
-the slices at vctl, both raised by the window's split and offset so that the
-integrator keeps its charge (failure note on the dco bench's preset).
+of the range. Until the FLL starts, the ring runs at 184 to 201 MHz with vctl at
+ground, so the power-on's first 200 ns (fast), 300 ns (tt) or 700 ns (slow) take the
+step of a 260 MHz ring, and the bench fails if any eight ring periods before that
+split ran faster. The supply steps then start from the power-on's state and move the
+supply by 5% with the codes frozen: up and down at tt, up at slow and down at fast,
+so it stays within 1.14 to 1.26 V. Five band segments follow. They read the bottom of
+the lowest band (fine 511 of the first band whose end reaches the law's 385 MHz) and
+both edges of the two adjacent pairs of bands with the least overlap by the law, from
+the band holding 800 MHz down to the lowest. A segment's rsel follows the law's
+frequency as the loop sets it.
+
+Every segment after the first starts from a preset set with ``alterparam`` and
+``reset``. Each circuit node of the deck has its own ``.ic`` parameter, and a preset
+holds every node at its voltage at the last time point of the segment before it, so
+the operating point has nothing left to search for. Only vctl and the four
+integrator slices are moved, by the difference between the preset for vctl and the
+last window's mean of vctl. The preset for vctl comes from the ring reading at the
+frequency that the law and the last window's ratio to it predict, corrected by the
+offset between the last window's vctl and the ring reading there. The supply, enable
+and code lines are left to their sources. A preset of vctl, the slices, S and err
+alone found no operating point at several codes (failure note on the dco bench's
+preset).
 
 Every segment ends in a window of four whole tap8 periods between rising edges
 interpolated at half the supply (``suitra_meas dco``). A window counts when its halves
@@ -975,44 +983,76 @@ of commit c4512c7 (power-on and steps only, 2288 CPU-s for 2.24 us at tt and 251
 frequency by about 13% and settled with a time constant of about 70 ns at tt and 90
 to 130 ns at slow, so reads of 440 and 500 ns at tt and 640 ns at slow left windows
 whose halves differed by 2.9e-4 to 5.6e-4. The reads now wait about eight time
-constants after a step, six after the first band preset and four after the others.
-The table gives the plan in simulated microseconds of the DCO.
+constants after a step, six after the first band preset at each fine end and four
+after the others.
+The slow corner's power-on is read at 2.2 us, because its window at 2.0 us in the
+runs of commit 7b74c22 differed by 1.1e-4 between halves.
+
+Every segment of those runs took exactly one time point a maximum step (78,129
+points for 1.88 us at 24.1 ps at fast), so a segment costs its length over its step.
+The runs of 7b74c22 cost 31.8 ms a time point at tt, 26.4 at slow and 29.6 at fast
+with eight runs sharing the machine, and KLU takes 9% off that. KLU ran 80 ns of the
+fast corner's power-on in 69.9 CPU-s against 76.8 for the default solver, with node
+voltages within 0.2 uV (tap8, vctl, osc, err_p and S of unit 0). The table gives the
+plan in simulated microseconds and thousands of time points, and its CPU at those
+rates. The fast corner's run of f88165e below cost 28.4 ms a time point with KLU, 5%
+more than this rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 20 20 20
 
-   * - Segment (us)
+   * - Segment (us, thousand points)
      - tt
      - slow
      - fast
-   * - power-on at the 830 MHz code
-     - 1.30
-     - 2.00
-     - 1.30
+   * - power-on at the 830 MHz code, split
+     - 1.30, 45.4
+     - 2.20, 71.3
+     - 1.30, 48.2
    * - supply steps
-     - 0.58 (up), 0.60 (down)
-     - 1.00 (up)
-     - 0.58 (down)
+     - 0.58 up and 0.58 down, 48.3
+     - 1.00 up, 41.6
+     - 0.58 down, 24.1
    * - bottom segment
-     - 0.53
-     - 0.84
-     - 0.53
+     - 0.53, 10.2
+     - 0.84, 14.8
+     - 0.53, 9.7
    * - four pair segments
-     - 1.47
-     - 2.29
-     - 1.51
+     - 1.61, 38.4
+     - 2.53, 57.0
+     - 1.65, 35.4
    * - DCO in all
-     - 4.48
-     - 6.13
-     - 3.92
+     - 4.60, 142.3
+     - 6.57, 184.8
+     - 4.07, 117.6
+   * - CPU-minutes with the ring reading
+     - 71.2
+     - 76.3
+     - 54.6
 
-At the 950 to 1020 CPU-s a simulated microsecond of the first runs, a run costs about
-70 CPU-minutes at tt, 95 at slow and 62 at fast, with about two more for the ring
-reading. Every run is over the 60 CPU-minutes a run that the sign-off allows
-(architecture, section 5). A run cannot be split into two bench entries while every
-locked row of the bench reads a figure of the bench ``dco``, so the split waits on
-the specification's owner.
+Only the fast corner's run fits the 60 CPU-minutes a run that the sign-off allows
+(architecture, section 5). Without the split the power-on costs 8.5, 20.0 and 5.7
+thousand points more. A run cannot be split into two bench entries while every
+locked row of the bench reads a figure of the bench ``dco``. The next-least pair
+costs 19.2 thousand points at tt and 28.5 at slow, about 9 and 11 CPU-minutes, and
+the law puts its overlap within 0.6 points of the least pair's (58.4 and 59.0% at
+tt). Reading the least pair alone in the sign-off and the next-least in the sweep
+would bring tt to about 62 and slow to about 65 CPU-minutes. Band segments shorter
+than four time constants are not open, because a window at four time constants in
+the fast corner's run below already differed by 7.5e-5 between halves.
+
+Mismatch samples for band_overlap_mismatch and supply_step_mismatch (five at tt)
+are not built yet. A sample skips the power-on's figures, but it still needs a state
+of its own to take presets from, because benches share no results. The plan for a
+sample run is the ring reading at the sample, a split power-on at the least pair's
+lower band top (fine 511, rsel 0, a step of about 47 ps), the upper band's bottom of
+that pair from its state, and the +5% and -5% steps from the state of the lower
+band's top. That is about 1.3 us of power-on, 0.4 us of band and 1.2 us of steps,
+some 60 thousand points or 31 CPU-minutes a sample, 155 for the five. Taking the
+steps at the 830 MHz code instead, from a preset segment there, adds about 43
+thousand points (21 CPU-minutes a sample). Either is more than the 15 CPU-minutes a
+sample in the architecture's budget (section 5), and no sample has run.
 
 The bench ran once at each corner on commit 7b74c22 (``signoff sim signoff/suitra.toml
 dco --corner CORNER --samples 0``, schematic, three runs sharing the machine with other
@@ -1080,6 +1120,73 @@ read -0.67% on the circuits before the core's mend, but only the fast corner's c
 from settled windows. The length of M1 in unit 0 read the same in the first and last
 segment of every run, which shows nothing at a corner, where no mismatch is drawn, and
 no mismatch sample has been run.
+
+The bench with presets from the whole state ran once at the fast corner on commit
+f88165e (``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``,
+schematic, with the CI sign-off's eight runs sharing the machine), before the
+power-on was split and before the band segments were reordered. Every segment's
+operating point converged without gmin or source stepping, and the table gives its
+windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Window (dco bench, fast, run of f88165e)
+     - Frequency (MHz)
+     - Halves; vctl preset, start, window (V)
+   * - power-on at the 830 MHz code
+     - 811.818
+     - 7.2e-6; none, 0, 0.4387
+   * - -5% step from the power-on's state
+     - 812.607 (+0.097%)
+     - 4.3e-5; none, 0.4376, 0.4345
+   * - bottom of the lowest band (coarse 9, fine 511)
+     - 359.192
+     - 2.0e-5; 0.3864, 0.3853, 0.3875
+   * - coarse 8, fine 511
+     - 386.869
+     - 7.5e-5; 0.4045, 0.3952, 0.4051
+   * - coarse 9, fine 0
+     - 427.409
+     - 1.3e-5; 0.4273, 0.4296, 0.4296
+   * - coarse 7, fine 511
+     - 419.023
+     - 2.5e-4 (void); 0.4268, 0.4286, 0.4246
+   * - coarse 8, fine 0
+     - 466.616
+     - 3.1e-5; 0.4504, 0.4440, 0.4523
+
+vctl starts off its preset by the ripple of the state it is taken from (23 mV peak
+to peak at the bottom band), because the slices move with it and keep the
+integrator's charge. The power-on window and start (0.748 us) are those of the
+continuous run of 7b74c22, and the -5% step read 812.607 MHz from the power-on's
+state against 812.604 MHz when it followed the power-on in the same transient, so the
+continuation from the whole state reached the same state as the run without it. The
+run printed f_high_mhz = 811.818, start_us = 0.748, fll_sign = 1 and
+supply_shift_pct = 0.097, which meet range_high, dco_start, dco_fll_sign and
+supply_step at fast, and failing values for the band rows and the settle row,
+because the segment at coarse 7 and fine 511 had not settled. Its preset took the
+ratio to the law from the segment at coarse 9 and fine 0, which differs from that of
+the fine 511 segments by about 0.9%, and vctl settled 2.2 mV from its preset. The
+band segments now run at fine 511 first and then at fine 0, and the first at each
+fine end waits six time constants. The run cost 3536 CPU-s (ring reading 120, node
+list 4, transient 3412, at 28.4 ms a time point), 58.9 CPU-minutes, inside the 60 a
+run. The length of M1 in unit 0 read the same in the first and last segment.
+
+A run with every read scaled to a quarter checked the split (commit 0a1404c,
+``DCO_SCALE=0.25`` with the same command at fast, transient 711 CPU-s). The first
+200 ns at a 76.9 ps step gave the ring periods of the 24.1 ps run within 0.2% (205.2,
+189.4, 183.4 and 181.0 MHz against 205.6, 189.6, 183.5 and 181.2 MHz), and the
+window at 325 ns, in the FLL's overshoot, read 1415.44 MHz with vctl at 1.0569 V
+against 1415.38 MHz and 1.0568 V in the continuous run of f88165e. Every segment of
+that run converged without gmin or source stepping. It stopped before its figures on
+an awk variable named after a reserved function, which commit 55f312e renames, and
+its scaled windows are not figures. The same scaled run on commit 55f312e (transient
+675 CPU-s, ring reading 90) went through to its figures, with the band segments at
+fine 511 first, every operating point converged, the fastest eight ring periods
+before the split at 205.2 MHz, and failing values for every row, as a scaled run's
+windows have not settled.
 
 The fll_step, model and loop benches simulate the whole transistor DCO too. They are
 run one bench and corner at a time by ``make sweep`` from ``sweeps/transistor.toml``,
