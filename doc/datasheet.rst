@@ -1813,9 +1813,9 @@ The table gives the cost of each bench.
    * - core (5.3 us at tt, 6.3 us at slow, 4.6 us at fast, reltol 1e-4 and at most 200 ps a step)
      - 37 min at tt and in each sample, 45 min at slow, 32 min at fast (runs of 6ee431a, transient, eight runs sharing the machine); 2140, 2759 and 1798 CPU-s at tt, slow and fast and 2131 to 2174 in the samples in the sign-off run of 3a6cd67
      - in the sign-off, eight runs
-   * - dco (ring reading, then the DCO for 4.5 us at tt, 6.1 us at slow and 3.9 us at fast)
-     - 67 min at tt (153 + 3851 CPU-s), 62 min at fast (105 + 3600), about 95 at slow by its plan (runs of 7b74c22)
-     - outside (three corners), over the 60 a run
+   * - dco (ring reading, node list, then the DCO for 4.6 us at tt, 6.6 us at slow and 4.1 us at fast)
+     - 59 min at fast (120 + 4 + 3412 CPU-s, run of f88165e), about 71 at tt and 76 at slow by its plan
+     - outside (three corners), tt and slow over the 60 a run
    * - fll_step (3.75 us)
      - about 80 min
      - outside (fast corner)
@@ -1893,10 +1893,10 @@ CPU-s a simulated us, against the aim of 850.
 The model bench fits the budget: its transistor runs (the ring's control ladder, one
 DCO step from a preset, kicks, noise and the detector) took 744 to 758 CPU-s a corner
 in the runs of commit ab24063, and it runs in the sign-off at every corner. The dco
-bench, rebuilt as one power-on and supply step followed by band segments from presets
-(section 6.3), still does not fit. Its plan is 4.5 us of the DCO at tt, 6.1 us at slow
-and 3.9 us at fast, and its runs of commit 7b74c22 cost 67 CPU-minutes at tt and 62 at
-fast, over the 60 a run. Its locked rows all read bench ``dco``, so the run cannot be
+bench, rebuilt as one power-on followed by supply and band segments, each from the
+whole state of the segment before (section 6.3), still does not fit at tt and slow. Its
+fast run of commit f88165e cost 58.9 CPU-minutes, and its plan is about 71 at tt and 76
+at slow, over the 60 a run. Its locked rows all read bench ``dco``, so the run cannot be
 split into two bench entries without leaving some of them unread. The fll_step and
 loop benches have not yet been planned into the budget. These three stay outside the
 sign-off, and their rows stand in the pending list with the best figures of their

@@ -31,8 +31,9 @@ step from a preset, and runs the loop model with each corner's tracking gains, b
 fit of the DCO step is refused at every corner, so the model rows print failing
 figures and stand in `signoff/pending`. The transistor DCO costs about 19 to 24
 CPU-minutes a simulated microsecond, so the dco, fll_step and loop benches still run
-outside continuous integration as `make sweep` (the dco bench, rebuilt from presets,
-costs 62 to about 95 CPU-minutes a corner against the 60 a run may take), and every row that they hold stands
+outside continuous integration as `make sweep` (the dco bench, whose segments start
+from the whole state of the segment before, cost 59 CPU-minutes at fast and about 71
+and 76 at tt and slow by its plan, against the 60 a run may take), and every row that they hold stands
 in `signoff/pending`.
 
 The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
@@ -43,20 +44,21 @@ with its corner and run.
 | ring supply pushing at 800 MHz, worst corner | 0.63% per 1% | at most 1% per 1% | ring bench, slow corner (schematic) |
 | bias start from enable, worst corner | 134 ns | at most 1000 ns | bias bench, fast corner (schematic) |
 | V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
-| DCO start from the supply ramp | 1.157 us (tt), 0.748 us (fast) | at most 3 us | dco bench runs of commit 7b74c22 (schematic), outside the sign-off |
-| settled DCO windows | 827.5 MHz (tt) and 811.8 MHz (fast) at the law's 830 MHz code, 359.2 MHz at the lowest band's bottom (fast) | 800 MHz and 400 MHz | dco bench runs of commit 7b74c22 (schematic), outside the sign-off |
+| DCO start from the supply ramp | 1.157 us (tt), 0.748 us (fast) | at most 3 us | dco bench runs of commits 7b74c22 (tt) and f88165e (fast) (schematic), outside the sign-off |
+| settled DCO windows | 827.5 MHz (tt) and 811.8 MHz (fast) at the law's 830 MHz code, 359.2 MHz at the lowest band's bottom (fast) | 800 MHz and 400 MHz | dco bench runs of commits 7b74c22 (tt) and f88165e (fast) (schematic), outside the sign-off |
 | fine step error against c_f/C_sub | 1.70% (tt), 0.37% (slow), 2.84% (fast), 1.17 to 2.00% (tt samples) | at most 20% | core bench, runs of commit 6ee431a (schematic) |
 | FLL term at 1 MHz, 800 MHz, m = 2 | -92.2 dBc/Hz (tt), -92.9 (slow), -92.6 (fast) | at most -92 dBc/Hz at tt | core bench, runs of commit 6ee431a (schematic) |
 | core supply residue | 147 and 223 ppm per 1% (tt, +5% and -5%), 390 (slow, +5%), 186 (fast, -5%) | at most 40 ppm per 1% | core bench, runs of commit 6ee431a (schematic) |
-| settled shift after a 5% supply step | 0.097% (fast, -5%), -0.075% (tt, +5%) | at most 0.5% | dco bench runs of commit 7b74c22 (schematic), outside the sign-off |
+| settled shift after a 5% supply step | 0.097% (fast, -5%), -0.075% (tt, +5%) | at most 0.5% | dco bench runs of commits f88165e (fast) and 7b74c22 (tt) (schematic), outside the sign-off |
 | cold start to clk_out, worst of N and corners | 53.7 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 9.81 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
 | failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
-The DCO figures come from the dco bench's first runs from presets, whose band
-segments did not yet start at their presets at tt and slow (datasheet, section 6.3).
+The DCO figures come from the dco bench's runs from presets. Its segments now start
+from the whole state of the segment before, but one band window of the fast run had
+not settled and tt and slow have not run with them (datasheet, section 6.3).
 The model figures come from the design parameter files with each corner's
 tracking gains (commit ab24063, `suitra_model figures`, seed 1), because the model
 bench's fit is refused at every corner (datasheet, section 6.5). They are not sign-off
