@@ -8,20 +8,8 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 
 namespace meas {
-
-namespace {
-
-std::string seconds(double t)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g s", t);
-    return text;
-}
-
-}  // namespace
 
 DcoReading read_dco_window(const Trace& tap8, const Trace& vctl, const DcoWindow& window, int periods)
 {

@@ -11,14 +11,14 @@
 
 namespace meas {
 
-namespace {
-
 std::string seconds(double t)
 {
     char text[32];
     std::snprintf(text, sizeof text, "%.6g s", t);
     return text;
 }
+
+namespace {
 
 double crossing(double t0, double v0, double t1, double v1, double threshold)
 {

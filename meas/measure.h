@@ -8,9 +8,13 @@
 
 #include <cmath>
 #include <cstddef>
+#include <string>
 #include <vector>
 
 namespace meas {
+
+// A time for messages, such as "1.5e-07 s"
+std::string seconds(double t);
 
 // Crossing times by linear interpolation, in seconds
 std::vector<double> rising_edges(const Trace& trace, double threshold);
