@@ -48,54 +48,14 @@ cd "$run"
 # ------------------------------------------------------------------------
 # Kit set-up and helpers
 # ------------------------------------------------------------------------
-{
-    echo "set num_threads=1"
-    echo "setcs sourcepath = ( \$sourcepath '$root' )"
-    for osdi in psp103 psp103_nqs r3_cmc mosvar; do
-        echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi'"
-    done
-} > .spiceinit
-
-# Figure NAME from a file of "name = value" lines
-value() {
-    found=$(awk -v name="$1" '$1 == name && $2 == "=" {found = $3} END {print found}' "$2")
-    [ -n "$found" ] || fail "no $1 in $2"
-    echo "$found"
-}
-
-# Deck NAME from its template, with @KEY@ replaced for every KEY=VALUE.
-# KEY=<FILE puts the lines of FILE in place of a line holding @KEY@ alone.
-deck() {
-    name=$1
-    shift
-    set -- "HEADER=$SIGNOFF_HEADER" "NETLIST=$SIGNOFF_NETLIST" "$@"
-    script=""
-    for pair in "$@"; do
-        key=${pair%%=*} text=${pair#*=}
-        case $text in
-            "<"*) script="$script -e /^@$key@\$/r${text#<} -e /^@$key@\$/d" ;;
-            *)    script="$script -e s#@$key@#$text#g" ;;
-        esac
-    done
-    # shellcheck disable=SC2086
-    sed $script "$root/benches/core/$name.sp" > "$name.sp"
-    ! grep -q '@[A-Z_0-9]*@' "$name.sp" || fail "$name.sp keeps a placeholder"
-}
-
-# Run NAME.sp alone and record its CPU seconds
-spice() {
-    /usr/bin/time -f '%U %S' -o "$1.cpu" ngspice -b "$1.sp" > "$1.log" 2>&1 ||
-        fail "$1 run failed (see $1.log)"
-    ! grep -q '^Error' "$1.log" || fail "$1 run reports an error (see $1.log)"
-    awk -v name="cpu_s_$1" 'END {print name, "=", $1 + $2}' "$1.cpu" >> cpu.figures
-}
+. "$root/benches/common.sh"
 
 : > cpu.figures
 
 # ------------------------------------------------------------------------
 # Corner scale and schedule
 # ------------------------------------------------------------------------
-deck replica
+deck core replica
 spice replica
 r_unit=$(value r_unit replica.log)
 c_scale=$(value c_scale replica.log)
@@ -109,7 +69,7 @@ r_half=$(value r_half replica.log)
 # Transient and settled figures
 # ------------------------------------------------------------------------
 stop=$(value core_stop_s plan.figures)
-deck transient SOURCES="<sources.inc" STEP="$step" RELTOL="$reltol" STOP="$stop"
+deck core transient SOURCES="<sources.inc" STEP="$step" RELTOL="$reltol" STOP="$stop"
 spice transient
 "$meas" core wave.txt --schedule schedule.txt --vdd "$vdd" --r-unit "$r_unit" --c-scale "$c_scale" \
     --replica "24.45:$r_unit,12.225:$r_half" > core.figures || fail "the core did not settle (see above)"
@@ -121,7 +81,7 @@ bank0=$(value bank_length_u0_um core.figures)
 bank1=$(value bank_length_u1_um core.figures)
 bank2=$(value bank_length_u2_um core.figures)
 bank3=$(value bank_length_u3_um core.figures)
-deck noise BANK0="$bank0" BANK1="$bank1" BANK2="$bank2" BANK3="$bank3"
+deck core noise BANK0="$bank0" BANK1="$bank1" BANK2="$bank2" BANK3="$bank3"
 spice noise
 "$meas" core-noise noise.log --output-hz 800e6 > noise.figures || fail "no noise figure"
 
