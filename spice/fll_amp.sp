@@ -23,7 +23,7 @@ xmt  tail ib vss vss sg13_lv_nmos w=8u l=1u          $ 20 uA tail
 
 * first stage
 xm1  d1 inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4   $ weak inversion, input near 0.6 V at 1.14 V
-xm2  o1 inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+xm2  o1 inpf tail vss sg13_lv_nmos w=20u l=0.5u ng=4
 xm3  d1 d1 vdd vdd sg13_lv_pmos w=8u l=0.5u           $ low V_SG leaves room for xm2
 xm4  o1 d1 vdd vdd sg13_lv_pmos w=8u l=0.5u
 
@@ -46,6 +46,36 @@ xrz  o1 cz vss rhigh w=1u l=0.5u                      $ above 1/gm of xm5, zero 
 xcc  cz out cap_cmim w=36.5u l=36.5u                  $ 2.0 pF
 
 * ------------------------------------------------------------------------
+* Reference low-pass
+* ------------------------------------------------------------------------
+* The integrator holds inn at inp, so whatever inp does reaches out
+* directly. err_p moves with the bank's current, and fed straight in it
+* made a proportional path that left a closed-loop pole near 85 ns at tt
+* beside the integrator's own 60 ns. inp therefore reaches the first stage
+* through a 2 us low-pass, which passes only the diode's mean. The filter
+* cap returns to vdd, since err_p sits a V_SG below vdd and moves with it.
+xrf  inp inpf vss rhigh w=0.5u l=70u                  $ 200 kohm
+xcf  vdd inpf cap_cmim w=81.6u l=81.6u                $ 10 pF
+
+* start bypass
+* A 2 us lag at start-up would hold inn away from err_p while the FLL pulls
+* in, and the copy reads about 0.17% per mV of drain offset. The low-pass is
+* shorted while the amplifier is off and for about 1.4 us after it starts,
+* by which time the loop has settled, so it opens on a settled err_p. The
+* delay is an rppd and MIM time constant, which spreads about 20% over the
+* corners where a current from ib spread five times.
+xtpre tmr  act  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xtsw  tmrs act  vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtres tmr  tmrs vss rppd w=0.5u l=1923u               $ 1 Mohm
+xtcap tmr  vss  cap_cmim w=36.5u l=36.5u              $ 2 pF, 1.4 us to half the supply
+xti1p tmrb tmr  vdd vdd sg13_lv_pmos w=0.3u l=1u      $ long, little crowbar on the slow ramp
+xti1n tmrb tmr  vss vss sg13_lv_nmos w=0.15u l=1u
+xti2p byp  tmrb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xti2n byp  tmrb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbypn inp  byp  inpf vss sg13_lv_nmos w=4u l=0.13u
+xbypp inp  tmrb inpf vdd sg13_lv_pmos w=8u l=0.13u
+
+* ------------------------------------------------------------------------
 * Integrating capacitor, one slice a trim unit
 * ------------------------------------------------------------------------
 * The error current grows with the number of enabled units, so each unit
@@ -53,12 +83,19 @@ xcc  cz out cap_cmim w=36.5u l=36.5u                  $ 2.0 pF
 * idle slice floats at its out side, so enabling it pulls vctl toward the
 * voltage of inn by up to half their difference, which the FLL then
 * recovers like any other error.
+*
+* xrz puts a zero on the mirror gate node's pole, which held the fast
+* corner's phase margin near 50 degrees. The switches are wide so that
+* their own resistance, which is several times higher at the slow corner,
+* stays well below xrz: at 4 and 8 um it set the slow corner's loop ringing
+* near 8 MHz.
 .subckt fll_amp_slice vdd vss inn out en
 xinv  enb en  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinn  enb en  vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtgn  ci  en  out vss sg13_lv_nmos w=4u   l=0.13u
-xtgp  ci  enb out vdd sg13_lv_pmos w=8u   l=0.13u
-xcint inn ci cap_cmim w=115u l=115u                   $ 20 pF, sets the FLL crossover
+xtgn  ci  en  out vss sg13_lv_nmos w=16u  l=0.13u
+xtgp  ci  enb out vdd sg13_lv_pmos w=32u  l=0.13u
+xrz   cz  ci  vss rppd w=2u l=9.2u                    $ 1.2 kohm, zero on the mirror pole
+xcint inn cz  cap_cmim w=103u l=103u                  $ 16 pF, sets the FLL crossover
 .ends fll_amp_slice
 
 xslice0 vdd vss inn out trim0 fll_amp_slice
