@@ -108,7 +108,7 @@ xso4 so3 so  vss rppd w=4u l=3.3u
 * The bank's charge pulses swung err_p by up to 290 mV at the slow corner,
 * which took M1 and M2 out of saturation at its foot, so each unit holds
 * err_p up with its own capacitor. It sits on the unit's gate node behind
-* the slice switches, so an idle unit's capacitor leaves err_p. Tied to
+* the unit's gate switches, so an idle unit's capacitor leaves err_p. Tied to
 * err_p itself, all four loaded one enabled diode at m = 1, whose pole then
 * set the FLL ringing with 16% overshoot at the fast corner.
 xcm  vdd gu cap_cmim w=73u l=73u                       $ 8 pF
