@@ -27,8 +27,11 @@ xrm3 rm2 sm  0 rppd w=8u l=3.3u
 * ------------------------------------------------------------------------
 * Amplifier, loaded by the ring
 * ------------------------------------------------------------------------
-ehold inn 0 cm 0 1
-vin inp cm dc 0 ac 1
+* The open-loop gain is read from inn, because inp reaches the first stage
+* through the amplifier's 2 us reference low-pass.
+ehold innh 0 cm 0 1
+vinn inn innh dc 0 ac 1
+vin inp cm dc 0
 vdda vdda 0 {vdd}
 xdut vdda 0 inp inn out ib_amp en ok en en en en fll_amp
 xlring vgpl out sgml 0 sg13_lv_nmos w=8u l=0.5u ng=2    $ control transconductor of the ring
@@ -51,7 +54,7 @@ echo "gain_db = $&gain_db"
 alter vin dc=v_os
 ac dec 40 1e3 1e9
 let a_mag = mag(v(out))
-let a_deg = 180*cph(v(out))/pi
+let a_deg = 180*cph(-v(out))/pi
 meas ac ugf when a_mag=1 fall=last
 meas ac a_at_ugf find a_deg at=ugf
 let pm = 180 + a_at_ugf
