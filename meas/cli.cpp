@@ -7,6 +7,7 @@
 #include "core.h"
 #include "dco.h"
 #include "lock.h"
+#include "loop_gain.h"
 #include "measure.h"
 #include "waveform.h"
 
@@ -164,6 +165,33 @@ core-noise LOG --output-hz F [--offset-hz F]
 
     LOG holds i_noise_density_mM (A^2/Hz at the offset) and i_compared_mM
     (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)).
+
+loop-gain FILE --db NAME --phase NAME --tap8-hz F [--fit-max-hz F]
+          [--zeros Z] [--poles P] [--max-error X]
+    crossover_mhz              first fall of |L| through 0 dB
+    phase_margin_deg           180 degrees plus the phase there
+    hold_deg                   phase of the tap8 hold there, half a period
+    phase_margin_hold_deg      the margin less the hold
+    gain_margin_db             -|L| where the phase with the hold is -180
+    zero_K_mhz, pole_K_mhz     roots of the fit below --fit-max-hz (20 MHz by
+                               default), positive in the left half plane;
+                               a complex pair adds zero_K_q or pole_K_q
+    fit_error_pct              rms of |fit/data - 1|
+
+    FILE holds the loop gain in dB and degrees against frequency. s L(s) is
+    fitted as a ratio of polynomials of degrees Z (2) and P (3), and a fit
+    whose error exceeds X (0.05) fails the run.
+
+ring-gain FILE SIGNAL --threshold V --levels END:VOLTS,... --target-hz F
+          [--periods P]
+    level_K_mhz                settled frequency of level K
+    control_v                  control for the target, interpolated
+    kvco_per_v                 (df/dv)/f at the target
+
+    A level's frequency is the mean of its last P (8) rising-edge periods
+    before END. A level whose halves differ by more than 5e-4 is left out
+    and prints level_K_settled as 0, and the target must lie between two
+    settled levels.
 
 Errors go to stderr with exit status 2, and no figure is printed after one.
 )";
@@ -451,6 +479,82 @@ Figures freqs_command(const Arguments& arguments)
                                                edges_between(edges, windows[k], windows[k + 1]));
         figures.emplace_back(name, decimal(1e-6 / period.mean));
     }
+    return figures;
+}
+
+std::vector<std::string> split_list(const std::string& text);
+
+Figures loop_gain_command(const Arguments& arguments)
+{
+    const std::vector<LoopPoint> points =
+        read_loop_gain(arguments.positional(0), arguments.text("db"), arguments.text("phase"));
+    const Margins margins = loop_margins(points, arguments.number("tap8-hz"));
+    const RationalFit fit = fit_loop_gain(points, arguments.number("fit-max-hz", 20e6),
+                                          whole_number("zeros", arguments.number("zeros", 2), 0),
+                                          whole_number("poles", arguments.number("poles", 3), 1));
+    const double max_error = arguments.number("max-error", 0.05);
+    if (!(fit.error <= max_error))
+        throw Error("the loop-gain fit misses the data by " + decimal(100.0 * fit.error) + "% rms");
+
+    Figures figures = {
+        {"crossover_mhz",         decimal(margins.crossover_hz * 1e-6)},
+        {"phase_margin_deg",      decimal(margins.phase_margin_deg)},
+        {"hold_deg",              decimal(margins.hold_deg)},
+        {"phase_margin_hold_deg", decimal(margins.phase_margin_hold_deg)},
+        {"gain_margin_db",        decimal(margins.gain_margin_db)},
+    };
+    const auto add = [&figures](const char* kind, const std::vector<Root>& roots) {
+        for (std::size_t k = 0; k < roots.size(); ++k) {
+            const std::string name = std::string(kind) + "_" + whole(k + 1);
+            figures.emplace_back(name + "_mhz", decimal(roots[k].hz * 1e-6));
+            if (roots[k].q != 0.0)
+                figures.emplace_back(name + "_q", decimal(roots[k].q));
+        }
+    };
+    add("zero", fit.zeros);
+    add("pole", fit.poles);
+    figures.emplace_back("fit_error_pct", decimal(100.0 * fit.error));
+    return figures;
+}
+
+Figures ring_gain_command(const Arguments& arguments)
+{
+    const std::string& path   = arguments.positional(0);
+    const std::string& signal = arguments.positional(1);
+    const int periods = whole_number("periods", arguments.number("periods", 8), 2);
+    const Waveform wave = read_wrdata(path, {signal});
+    const std::vector<double> edges = rising_edges(wave.trace(signal), arguments.number("threshold"));
+
+    Figures figures;
+    std::vector<double> volts, hz;
+    std::size_t count = 0;
+    for (const std::string& level : split_list(arguments.text("levels"))) {
+        const std::size_t colon = level.find(':');
+        if (colon == std::string::npos)
+            throw Error("--levels: '" + level + "' is not END:VOLTS");
+        const double end = parse_number(level.substr(0, colon), "--levels");
+        std::vector<double> inside;
+        for (double edge : edges)
+            if (edge < end)
+                inside.push_back(edge);
+        if (inside.size() < static_cast<std::size_t>(periods) + 1)
+            throw Error("fewer than " + whole(periods) + " periods before " + level.substr(0, colon) + " s");
+        const std::size_t last = inside.size() - 1;
+        const std::size_t half = static_cast<std::size_t>(periods) / 2;
+        const double early = (inside[last - half] - inside[last - 2 * half]) / half;
+        const double late  = (inside[last] - inside[last - half]) / half;
+        const std::string name = "level_" + whole(++count);
+        if (std::fabs(late / early - 1.0) > 5e-4) {
+            figures.emplace_back(name + "_settled", "0");
+            continue;
+        }
+        volts.push_back(parse_number(level.substr(colon + 1), "--levels"));
+        hz.push_back(2.0 * half / (inside[last] - inside[last - 2 * half]));
+        figures.emplace_back(name + "_mhz", decimal(hz.back() * 1e-6));
+    }
+    const RingGain gain = ring_gain(volts, hz, arguments.number("target-hz"));
+    figures.emplace_back("control_v", decimal(gain.control_v));
+    figures.emplace_back("kvco_per_v", decimal(gain.per_v));
     return figures;
 }
 
@@ -802,6 +906,8 @@ const std::vector<Command> commands = {
                  core_plan_command},
     {"core",    1, {"schedule", "vdd", "r-unit", "c-scale", "replica"}, core_command},
     {"core-noise", 1, {"output-hz", "offset-hz"}, core_noise_command},
+    {"loop-gain", 1, {"db", "phase", "tap8-hz", "fit-max-hz", "zeros", "poles", "max-error"}, loop_gain_command},
+    {"ring-gain", 2, {"threshold", "levels", "target-hz", "periods"}, ring_gain_command},
 };
 
 bool asks_for_help(const std::vector<std::string>& args)

@@ -81,7 +81,7 @@ Trace Waveform::trace(const std::string& name) const
     return Trace{time, column->second};
 }
 
-Waveform read_wrdata(const std::string& path, const std::vector<std::string>& names)
+Waveform read_wrdata(const std::string& path, const std::vector<std::string>& names, const std::string& scale)
 {
     std::ifstream file(path);
     if (!file)
@@ -92,8 +92,8 @@ Waveform read_wrdata(const std::string& path, const std::vector<std::string>& na
     if (!std::getline(file, line))
         throw Error(at_line(path, 1) + "empty file, expected a header of vector names");
     const std::vector<std::string> header = split_words(line);
-    if (header.empty() || header[0] != "time")
-        throw Error(at_line(path, 1) + "first column is not time "
+    if (header.empty() || header[0] != scale)
+        throw Error(at_line(path, 1) + "first column is not " + scale + " "
                     "(write it with wr_singlescale and wr_vecnames set)");
 
     // requested columns

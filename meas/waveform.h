@@ -29,7 +29,9 @@ struct Waveform {
     Trace trace(const std::string& name) const;
 };
 
-// Every row is checked, but only the named columns are kept.
-Waveform read_wrdata(const std::string& path, const std::vector<std::string>& names);
+// Every row is checked, but only the named columns are kept. The scale
+// column is time, or frequency for an .ac table, and fills Waveform::time.
+Waveform read_wrdata(const std::string& path, const std::vector<std::string>& names,
+                     const std::string& scale = "time");
 
 }  // namespace meas

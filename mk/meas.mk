@@ -6,7 +6,7 @@ MEAS_CXX      := g++
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -MMD -MP
 MEAS_OBJ      := $(BUILD)/obj/meas
 
-MEAS_LIB  := $(addprefix $(MEAS_OBJ)/,waveform.o measure.o lock.o core.o dco.o cli.o)
+MEAS_LIB  := $(addprefix $(MEAS_OBJ)/,waveform.o measure.o lock.o core.o dco.o loop_gain.o cli.o)
 MEAS_MAIN := $(MEAS_OBJ)/main.o
 MEAS_TEST := $(patsubst $(ROOT)/tests/meas/%.cpp,$(MEAS_OBJ)/tests/%.o,\
                  $(wildcard $(ROOT)/tests/meas/*.cpp))
