@@ -9,7 +9,7 @@ The fine cell's parasitic share adds about 1.4 points at the fast corner. The ef
 
 No circuit is changed. The cell's share moves the step by at most 1.4%, and the smallest switch and the smallest MIM are already in use. A fine step measured on this core must be compared with β = c_f/C_sub at the centre code of the ±16 LSB pair, with the design values c_f = 2.5 fF and C_sub = 1.67 pF + coarse·0.60 pF + fine·2.5 fF, that is β = 1/(668 + 240·coarse + fine). No corner scale is applied, because a common scale cancels in the ratio and the switch and bus parasitics do not scale. The reservoir factor is left out, because the core has no reservoir term. This design value is higher than the old one, and the row's 20% is unchanged. Against it the core reads 0.6% at tt, 1.4% at slow and 2.5% at fast.
 
-The runs below were made with the development deck dev/core_fine.sp (schematic, m = 2, trim 0011), run at each corner by dev/run_core_fine.sh, with codes chosen to hold 800 MHz. The tt and fast runs are at commit bfead47 with 40 tap8 periods after power-on, 24 a code and windows of 8. The slow run is at commit c97a589 with 96, 40 and 16, because at the slow corner the error current rings for about 25 periods after a code step and settles about 80 periods after power-on.
+The runs below were made with a development deck of the core clocked from a tap8 source (schematic, m = 2, trim 0011), with codes chosen to hold 800 MHz. The core bench has since replaced that deck, which was removed from the repository after commit 672c1ce. The tt and fast runs are at commit bfead47 with 40 tap8 periods after power-on, 24 a code and windows of 8. The slow run is at commit c97a589 with 96, 40 and 16, because at the slow corner the error current rings for about 25 periods after a code step and settles about 80 periods after power-on.
 
 .. list-table::
    :header-rows: 1
