@@ -1,5 +1,5 @@
 bias: bias good drops when the FLL starts at the slow corner
-=============================================================
+============================================================
 
 At the slow corner the DCO's FLL never settled. In the development deck of the DCO without its ÷N counter (supply ramp of 0.2 us, trim 0011, codes near 780 MHz), ok rose at 520 ns, fell again at 560 ns, and did the same at 850 and 940 ns, so fll_amp was disabled within 40 ns of each start and vctl stayed near 0 V with the ring at 195 MHz up to 1.4 us. Each time, the first swing of the FLL kicked V_R from 0.44 V down to 0.34 to 0.37 V and up to 0.51 V through the regulator gates on vg. The copy of the V_R current in xmokn then fell below a quarter of the loop current, okk rose to 0.77 to 1.03 V, and xmrn emptied the ok ramp capacitor at once. The earlier deck, with the idle units' regulators still on vg, started once at about 600 ns but went into a swing of 600 to 920 MHz, and at 1.85 us vctl fell back to 0 V with V_R at 0.28 V (ok was not saved in that run).
 

@@ -1,5 +1,5 @@
 bias: V_R too high at the fast corner
-======================================
+=====================================
 
 With V_R taken from the beta-multiplier current alone, V_R was 0.60 V at 125 C and the regulators of swcap_core were 31 mV short of saturation at the fast corner.
 The weak-inversion current is proportional to absolute temperature and the resistor ratio removes only the process spread.

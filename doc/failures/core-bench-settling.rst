@@ -1,5 +1,5 @@
 Core bench: slow settling at the slow corner and an unsettled window at the fast corner
-======================================================================================
+=======================================================================================
 
 The core bench reads each code at two tap8 rates, and every read waits for the error current to settle before its window of four tap8 periods. At the typical and fast corners a code change settles to 2e-5 of the frequency in 50 to 90 ns and a supply step in 120 to 170 ns. At the slow corner the error current rings at about 9 MHz (a period of 11 to 12 tap8 periods) and falls by about a third each half cycle, so a code change needs about 220 ns and a supply step up to 420 ns. The slow corner's reads are therefore held about three times longer, which makes its run about twice the cost of the typical corner's 3.8 us. The ringing is in the core and its bias, since err_n is held by a source, but which loop rings has not been shown.
 

@@ -1,5 +1,5 @@
 Core: fine step read against a reservoir factor that the core does not have
-============================================================================
+===========================================================================
 
 The dco bench's sweep runs on the circuits of commit c59a7ac read the fine step 11.5% from its design value at the typical corner and 26.1% at the fast corner, against a row of 20%. The design value was evaluated as β = (c_f/C_sub)·(1 − 8/(f·R0·C_S)) at the code in use (architecture, section 3.3), with the corner's R0 and C_S from a kit resistor and capacitor. The present core was clocked open loop from a tap8 source through a real driver and sc_phase, with err_n held at err_p through a measuring source, and each code's settled frequency was taken from the zero of the error current at two tap8 rates (101 and 99 MHz). These runs read 12.1% at tt, 11.0% at slow and 17.1% at fast against the same expression.
 

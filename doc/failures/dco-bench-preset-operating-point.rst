@@ -8,7 +8,7 @@ The bench now holds err_n at err_p and the slices and vctl together, and it rais
 
 The corner runs of commit 7b74c22 (schematic) showed that this is not yet enough.
 At the fast corner the bottom segment and the lower band's top of the first pair started at their presets (vctl within 1.2 mV and 0.6 mV of where it settled) and settled to 3.4e-5 and 8.8e-6 between window halves, but for the upper band's bottom of that pair gmin stepping failed and ngspice fell back on source stepping and its transient operating point, and vctl started at 1.229 V instead of its preset of 0.427 V.
-That window had not settled at its end (halves 0.20 apart), and the next preset, taken from it, failed the same way.
+That window had not settled at its end (halves 0.20 apart), and the next preset, taken from it, failed the same way. At the typical corner the record of the same run gives no operating point for that pair's upper band's bottom and then a void window of 540.981 MHz (halves 3.0e-4 apart). The fast run also read the FLL's sign from vctl's direction after the supply step, which the down step moved 4 mV the other way, so it printed a failing sign. The sign is now 1 when the power-on window and the windows after the steps count, since vctl starts at ground and a wrong sign would hold it at a rail.
 At the typical corner the bottom segment found no operating point at all and its transient stopped, and at the slow corner no band segment ran, as the slow corner's operating point already failed in the earlier bench (failure note on the DCO's operating point).
 The band figures of those runs are failing values. An operating point that holds its presets at every corner is not found yet, and the bench now reads a band segment that fails as a failing figure instead of voiding the run.
 

@@ -1,5 +1,5 @@
 dco: no operating point at the slow corner
-===========================================
+==========================================
 
 The DCO bench stopped at the slow corner because no operating point was found, by gmin stepping, source stepping or the transient ramp.
 The counter on its own fails the same way with restart low, since its dynamic nodes float while osc is static.

@@ -1,5 +1,5 @@
 fll_amp: too little margin at high trim on the fast corner
-=========================================================
+==========================================================
 
 The fll_step bench at the fast corner (schematic, sweep run of commit c59a7ac) stepped the fine code by 16 LSB at each trim from power-on. The FLL overshot by 1.9, 1.3, 18.0 and 35.9% at m = 1 to 4, its 10 to 90% rise times were 28.0, 19.3, 14.9 and 10.5 ns, and at m = 4 the trim change itself had not settled when the step came, so the bench printed no figure for its rows. At the typical corner the model bench's step rose to 0.92 of its size, dipped to 0.83 within 50 ns and then crept in with a lag of about 95 ns.
 

@@ -1,5 +1,5 @@
 Temperature ramp: the hop's residue is pulled in boost cycles and lock is lost
-===============================================================================
+==============================================================================
 
 With c_f 20% low and the tracking gains set for the quiet core's noise (K_P 131, K_I 65 at the typical corner), the temperature ramp hops once, but the hop leaves the fine code about 8 LSB short of its settled value (fine 146 after the hop against about 154), because the hop size learnt from the adjacent band is 303 LSB.
 The integrator alone would pull 8 LSB in about 5800 reference cycles, so the bb run grows beyond twice the in-lock limit and K_I is boosted.

@@ -1,5 +1,5 @@
 Model bench: the DCO step from a preset does not settle in 0.5 us
-==================================================================
+=================================================================
 
 The model bench runs one DCO code step from a preset, so that a corner stays under 15 CPU-minutes.
 vctl is preset at the ring's control for the base code's predicted frequency, and the reservoirs and err_p, err_n at the fll_noise run's operating point.
@@ -16,3 +16,5 @@ At the slow corner a fine bit 8 step from coarse 2, fine 0 left the band's rsel 
 The bench now takes a fine bit 7 step inside the hop window, and a segment that does not settle refuses the fit, so the model's rows print failing figures and the loop bench still gets the parameter file.
 In its runs of commit ab24063 the base did not settle at tt and slow (window drift 1.77 and 4.88 ps a period against about 0.98 ps), and at fast both segments settled but the step took 94% within 70 ns, held for about 30 ns and took the last 6% over 130 ns, which the fit's shape misses by 6.0% of the step.
 A settled step needs a longer run, or a preset of the FLL's slow state (err_p and its capacitors), which has not been found.
+
+In those runs the tt preset started the DCO at 821 MHz, which swung to 870 MHz and came back within 0.4% of its settled 805 MHz by 100 ns before the creep, and the fine bit 7 step took about 85% within 70 ns and then crept on. At the slow corner the start swung from 815 to 871 MHz, and the FLL was still ringing by 0.5% when the step came. A DCO run of 0.4 to 0.44 us is all that a corner's 15 CPU-minutes held at the 1130 to 1150 CPU-s a simulated us of these runs. On the fast corner's refused file the model would give a lock time of 51.5 us, a bandwidth of 2.65 to 2.81 MHz, 1.35 dB of peaking, 10.3 ps of jitter (estimate), no missed monitor case and no false flag, which the bench prints as comments only.

@@ -1,5 +1,5 @@
 swcap_core: simulation too slow with a gated driver per bit
-============================================================
+===========================================================
 
 With a NAND and inverter gating phi1 for every bit of every trim unit, the core held about 600 transistors and a transient took about 560 CPU seconds per simulated microsecond on its own.
 Almost all of them were drivers that switch every tap8 cycle.

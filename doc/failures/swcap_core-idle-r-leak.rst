@@ -1,5 +1,5 @@
 swcap_core: an idle unit's M2 leaks into err_n at the fast corner
-==================================================================
+=================================================================
 
 The core bench at the fast corner failed its settle check on the 800 MHz code's first read, 440 ns after power-on in the sign-off run of commit 8a0ea35 and 700 ns after it in a run with longer reads. The error current did not ring. It drifted by about 0.4 uA every 100 ns for as long as the read lasted, while M1's current and the reservoir voltage of the active units had settled within 1e-4.
 

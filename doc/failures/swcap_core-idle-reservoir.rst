@@ -1,5 +1,5 @@
 swcap_core: idle reservoirs held from the bias
-=============================================
+==============================================
 
 An idle trim unit held its 30 pF reservoir at V_R through a switch to the bias's vr node, so two idle units put 60 pF on vr and slowed the bias start to microseconds at the slow corner.
 An idle unit now keeps its regulator gates on vg and opens R_u at its ground end with a 40/0.13 um NMOS (about 5 ohm, inside R_u's corner spread).

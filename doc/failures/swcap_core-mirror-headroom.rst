@@ -1,5 +1,5 @@
 swcap_core: the degenerated mirror took the regulators' headroom at the slow corner
-==================================================================================
+===================================================================================
 
 The first degenerated mirror dropped 0.1 V across p+ poly source resistors, with a diode of 1200 um by 1 um in 40 fingers. In a copy of the swcap_core bench at the slow corner, which clocks the bank at its 800 and 400 MHz codes and so runs M1 at 150 to 166 uA per unit rather than the 119 uA of lock, M1 and M2 were out of saturation by 35 to 52 mV. The 0.1 V of the resistors was part of it. The rest was the finger width: at 62.5 uA and the slow corner, a 1200 um diode in 30 um fingers needs a V_SG of 518 mV, and the same device in 5 um fingers 421 mV.
 

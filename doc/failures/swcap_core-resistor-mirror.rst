@@ -1,5 +1,5 @@
 swcap_core: a resistor copy of the comparison puts the bank's signal on vctl
-===========================================================================
+============================================================================
 
 A comparison with p+ poly loads in place of the PMOS mirror was considered, because a resistor that drops 0.45 V has about a tenth of a weak-inversion device's noise for the same current. The diode side would be a resistor R_p from vdd to err_p, and the copy a resistor R_p/0.75 from vdd to err_n, which fll_amp holds at err_p, so that the copy carries 3/4 of M1's current.
 

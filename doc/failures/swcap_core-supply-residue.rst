@@ -1,5 +1,5 @@
 swcap_core: the settled frequency falls as the supply rises
-============================================================
+===========================================================
 
 The core bench's first run at the typical corner (100 ps step, commit c85f086, on the bias and comparison before their cascodes and degeneration) read the 800 MHz code (coarse 2, fine 110, trim 0011) at 797.27 MHz, 796.38 MHz after a +5% supply step (225 ppm per 1%) and 799.48 MHz after a -5% step (554 ppm per 1%). Both windows had settled. The frequency falls as the supply rises, with the codes fixed and err_n held at err_p, so the shift comes from the core and its bias, not from fll_amp or the ring. A 20 ps reference run later showed that the 100 ps step moves this figure by up to 75 ppm per 1%, so the core bench now runs at 20 ps.
 

@@ -1,5 +1,5 @@
 swcap_core: the FLL rings at the slow corner through vg
-======================================================
+=======================================================
 
 With bias good latched, the FLL started at the slow corner but its tap8 periods swung by up to ±6% at a period of about 50 ns and the swing was still ±0.5% 800 ns after the start. In the same development deck (the DCO without its ÷N counter, from a supply ramp, trim 0011, rsel 3, codes near 760 MHz) the 50 ns means settled, so the swing sat on top of a working loop.
 
