@@ -58,10 +58,10 @@ with its corner and run.
 
 The DCO figures come from the dco bench's runs from presets. Its segments now start
 from the whole state of the segment before, but one band window of the fast run had
-not settled and tt and slow have not run with them (datasheet, section 6.3).
+not settled and tt and slow have not run with them (datasheet, section 4.3).
 The model figures come from the design parameter files with each corner's
 tracking gains (commit ab24063, `suitra_model figures`, seed 1), because the model
-bench's fit is refused at every corner (datasheet, section 6.5). They are not sign-off
+bench's fit is refused at every corner (datasheet, section 4.5). They are not sign-off
 figures.
 
 ## Use
@@ -71,6 +71,7 @@ The commands below run from the repository's root.
 | Command | What it does |
 |---|---|
 | `make all` | builds the logic images, the loop model with the Verilated logic, the fit tool and the measurements |
+| `build/bin/suitra_model figures --params tests/cases/model/design_tt.params` | runs the loop model on the typical design parameter file (seed 1) and prints the tracking gains, the cold start of N = 8, 12 and 16 step by step against its budget, the jitter transfer, the jitter estimate, the monitor's misses and false flags, and the supply-ripple and noise-trim figures; it takes about 22 CPU-s |
 | `make check` | runs the C++, model and logic tests, prints the open items, then runs the whole sign-off |
 | `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_step or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
 
