@@ -472,3 +472,132 @@ Where the last column says "not yet covered", the rows stand in the pending list
        ppm per 1% on the core with wider coarse switches, which removed most of the
        slow corner's share); the dco bench's slow +5% step read -0.243% against an
        unsettled power-on window (runs of 7b74c22, outside the sign-off)
+
+5 Review of the quiet core and the first binding-row work
+=========================================================
+
+The landed design was read again after the quiet core and two landings of the
+binding-row work, with a clean clone's sign-off, the model bench's DCO step read period
+by period, and transistor DCO runs from power-on with a 5% supply step and a +16 LSB
+fine step. A reviewer then read the revised plan, which gave findings 50 to 54. The
+plan was updated for each finding below. Where the last column says that a run is open,
+the bench named there has not run on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - A +16 LSB fine step at m = 2 took 0.77 of its move within 64 ns at tt and the
+       rest through a mode of about 85 ns, so it came within 100 ppm only after about
+       400 ns (slow about 700 ns, fast about 220 ns); the model's fit was refused at
+       every corner and every dco and loop segment waited 360 to 600 ns
+     - serious
+     - The FLL's loop gain is measured at every corner and m on a linearised bench, and
+       the loop is designed so that one closed-loop time constant dominates, to the
+       targets of finding 50
+     - the fll_loop bench (a make target: the FLL's loop gain by .ac at tt, slow and
+       fast and m = 1, 2 and 4) and the model bench's 16-LSB step rows
+       ``fll_settle_ns`` and ``fll_overshoot_pct`` in the sign-off; neither has run, so
+       the run is open
+   * - 44
+     - The same clean clone's sign-off took 20.5 minutes on one 8-core machine (cost
+       deck about 500 CPU-s a simulated us) and about 50 minutes on the machine that
+       measured the plan (cost deck 1300 to 1450)
+     - serious
+     - Budgets in CPU-minutes of the faster machine, and every cost given beside the
+       cost deck's reading on the machine of its run
+     - the datasheet's cost table with the cost deck's reading (section 5); the clean
+       clone's run of the present sign-off that fills it is open
+   * - 45
+     - Five dco samples of about 31 CPU-minutes each for overlap and supply rows whose
+       settled frequencies the core alone sets, and five core samples that ran the
+       whole nominal schedule
+     - serious
+     - The mismatch rows of overlap and supply step read the core bench
+       (``core.overlap_min_pct``, ``core.supply_shift_pct``), the dco bench runs no
+       sample, and a core sample holds only its rows
+     - the core bench's ``overlap_min_pct`` and ``supply_shift_pct`` in every sample,
+       with no dco sample; the core bench does not print them yet, so the run is open
+       (band_overlap_mismatch and supply_step_mismatch stand in the pending list)
+   * - 46
+     - The model bench wrote 40 ppm per 1% into every parameter file while the core
+       reads 147 to 390 ppm per 1%, so the supply-ripple figure and the logic bench's
+       supply-step case were optimistic by 4 to 10 times
+     - moderate
+     - The model bench measures the residue at its corner, and the logic bench's
+       design files carry the core bench's residues
+     - the model bench's measured residue in its parameter file, and the logic bench's
+       design files carrying the core bench's residues; neither is built, so the run
+       is open
+   * - 47
+     - The datasheet held 1,931 lines, most of them histories of attempts with commit
+       hashes, and a block's figure at a corner could not be found without them
+     - moderate
+     - A datasheet of numbered sections with the design, ports, registers and each
+       figure at every corner with its run, and the histories in the failure notes
+     - the rewritten datasheet, whose histories moved into the failure notes
+   * - 48
+     - dev/ held a fine-step deck and its runner, which the core bench replaced and
+       nothing referenced
+     - minor
+     - Removed
+     - dev/ removed, and no file of the project names it
+   * - 49
+     - On the design parameter files the model gave 2.90 MHz of jitter-transfer
+       bandwidth at fast against 3 MHz, so a fitted gain 4% higher would fail the row
+     - moderate
+     - Gains set per corner from each fitted FLL step, so that the bandwidth keeps at
+       least 10% from both ends of 0.5 to 3 MHz, and the margins printed
+     - the model's per-corner gains and printed jitter-transfer margins; not built,
+       and the model bench's fit is refused at every corner, so the run is open
+   * - 50
+     - The loop gain spreads 1.41 times from tt to fast and 2.25 times from slow to
+       fast, so 100 ppm in 200 ns at tt needs a fast crossover of 5.45 MHz, over the
+       5 MHz rule and over a fifth of the reservoir pole
+     - serious
+     - Targets of 100 ppm in 300 ns at tt and fast and 500 ns at slow, with the fast
+       crossover at most a fifth of the reservoir pole with 45° of margin
+     - the 300 and 500 ns targets in the model bench's rows ``fll_settle_ns`` and
+       ``fll_overshoot_pct``, and the fll_loop bench's fast-corner crossover; both
+       runs are open
+   * - 51
+     - One dco run a corner does not fit: at slow the 800 MHz part and five band
+       segments take 79 to 88 CPU-minutes on the slower machine against 75
+     - serious
+     - The whole-DCO rows split over a dco bench (f_high, start, sign, settling and
+       supply step) and a bands bench (f_low and overlap), with range_low and
+       band_overlap reading bands
+     - not built yet: the bands bench is open in the pending list, and the dco bench
+       still reads the band segments outside the sign-off
+   * - 52
+     - A core sample held 12 of a corner run's 13 code points at two tap8 rates, about
+       28 CPU-minutes on the slower machine against 15, and a corner run about 45
+       against 30
+     - moderate
+     - Both schedules costed from their segments, and a sample reads one rate a code
+       with the slope measured in the same run where the row's margin allows, checked
+       once against two rates
+     - the core bench's sample schedule costed from its segments; not built, so the
+       run is open
+   * - 53
+     - 15 CPU-minutes hold 0.62 to 0.69 us of the DCO on the slower machine, less than
+       a settled base and a step from a preset, and the residue measurement adds 4 to 7
+     - serious
+     - The model line holds a settled preset, the 16-LSB step, the residue and the
+       kicks at about 10 CPU-minutes of the faster machine a corner
+     - the model bench's settled preset, step and residue within its budget; not
+       built (its runs of ab24063 hold a fine bit 7 step and refuse the fit), so the
+       run is open
+   * - 54
+     - Two edges give the overlap in MHz, but the share of the narrower band needs that
+       band's other edge, which a sample does not otherwise read
+     - minor
+     - Three edges a sample: both edges of the band that the law gives as the narrower
+       and the facing edge of its neighbour
+     - the core bench's three edges in every sample; not built, so the run is open
