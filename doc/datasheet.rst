@@ -142,7 +142,7 @@ Bits   Field            Reset  Function
 4      mon_valid        0      a monitor window has completed
 5      mon_fail         0      the last window was more than 0.30% off
 6      hop found        0      the hop size has been learnt
-15:7   hop size         240    learnt hop in fine LSB, a write sets the hop preset
+15:7   hop size                learnt hop in fine LSB, a write sets the hop preset (240)
 =====  ===============  =====  ================================================================
 
 MONCNT, address 6, reads the monitor and writes the power-on wait.
@@ -390,8 +390,8 @@ fit                                          refused, base   refused, base   ref
 FLL noise at 1 MHz, m = 2 (dBc/Hz)           -92.21          -92.90          -92.58          model bench ab24063
 ===========================================  ==============  ==============  ==============  ===================
 
-At tt the base crept by about 0.03% every 10 ns after its first 100 ns, against the
-0.98 ps a period that the step allows. At fast the step took about 94% within 70 ns,
+At tt the base crept by about 0.03% every 10 ns after its first 100 ns, so its window
+drifted 1.77 ps a period against the 0.98 ps that the step allows. At fast the step took about 94% within 70 ns,
 held for about 30 ns and took the last 6% over 130 ns (failure note "Model bench: the
 DCO step from a preset does not settle in 0.5 us").
 
@@ -515,26 +515,27 @@ with the cascoded bias and the degenerated comparison                  ff2d494  
 with 8 um coarse switches, grounded off cells and the idle R_u keeper  2f3d9fc  1441.5
 =====================================================================  =======  ====================
 
-The table gives each bench's CPU time from its named run. The benches print the CPU
-seconds of each ngspice process (``cpu_s``), which no row reads, and the block benches'
-times were read from the process table. The failure notes "DCO: the transient costs far
-more than its aim" and "dco bench: a run costs more than the sign-off allows" give
-where the time goes.
+The table gives each bench's CPU time from its named run, beside the cost deck's reading
+in CPU-s a simulated us on the machine of that run. The benches print the CPU seconds of
+each ngspice process (``cpu_s``), which no row reads, and the block benches' times were
+read from the process table. A new run takes a new row with its own machine's reading.
+The failure notes "DCO: the transient costs far more than its aim" and "dco bench: a run
+costs more than the sign-off allows" give where the time goes.
 
-================  ===============================================================================================  ===================================  ========
-Bench             CPU a run                                                                                        Run                                  Sign-off
-================  ===============================================================================================  ===================================  ========
-blocks and logic  up to about 10 CPU-minutes (counter, swcap_core), 861 s of wall time on 8 cores                  a sign-off run, commit not recorded  in
-core              2140, 2759 and 1798 CPU-s at tt, slow and fast, 2131 to 2174 in the samples                      signoff 3a6cd67                      in
-core              1690 to 2592 CPU-s                                                                               signoff 034e248                      in
-model             873, 881 and 795 CPU-s at tt, slow and fast                                                      signoff 3a6cd67                      in
-model             757, 758 and 744 CPU-s, of which the DCO steps 496, 458 and 444                                  model bench ab24063                  in
-dco               3536 CPU-s at fast                                                                               dco f88165e                          outside
-dco               ring reading and transient 153 and 3851 CPU-s at tt, 137 and 3291 at slow, 105 and 3600 at fast  dco 7b74c22                          outside
-fll_step          about 78 CPU-minutes at fast for 3.65 us                                                         its sweep run on the mended FLL      outside
-loop              760 CPU-s of the model part and 2759 of the loop part alone at tt                                loop 78f157e                         outside
-loop model        22.2 CPU-s for 21081 simulated us                                                                model 672c1ce                        in
-================  ===============================================================================================  ===================================  ========
+================  ===============================================================================================  ===================================  ================  ========
+Bench             CPU a run                                                                                        Run                                  Cost deck         Sign-off
+================  ===============================================================================================  ===================================  ================  ========
+blocks and logic  up to about 10 CPU-minutes (counter, swcap_core), 861 s of wall time on 8 cores                  a sign-off run, commit not recorded  1322.5 to 1441.5  in
+core              2140, 2759 and 1798 CPU-s at tt, slow and fast, 2131 to 2174 in the samples                      signoff 3a6cd67                      1322.5 to 1441.5  in
+core              1690 to 2592 CPU-s                                                                               signoff 034e248                      1322.5 to 1441.5  in
+model             873, 881 and 795 CPU-s at tt, slow and fast                                                      signoff 3a6cd67                      1322.5 to 1441.5  in
+model             757, 758 and 744 CPU-s, of which the DCO steps 496, 458 and 444                                  model bench ab24063                  1322.5 to 1441.5  in
+dco               3536 CPU-s at fast                                                                               dco f88165e                          1322.5 to 1441.5  outside
+dco               ring reading and transient 153 and 3851 CPU-s at tt, 137 and 3291 at slow, 105 and 3600 at fast  dco 7b74c22                          1322.5 to 1441.5  outside
+fll_step          about 78 CPU-minutes at fast for 3.65 us                                                         its sweep run on the mended FLL      1322.5 to 1441.5  outside
+loop              760 CPU-s of the model part and 2759 of the loop part alone at tt                                loop 78f157e                         1322.5 to 1441.5  outside
+loop model        22.2 CPU-s for 21081 simulated us                                                                model 672c1ce                        1322.5 to 1441.5  in
+================  ===============================================================================================  ===================================  ================  ========
 
 The sign-off run of 3a6cd67, with four development simulations sharing the eight cores
 (a load of about 12), took 5565 s (93 minutes) and ended SIGNOFF OPEN with 42 of 67
@@ -762,8 +763,8 @@ tap8 edges, each at a time in seconds, and an edge time is solved from the oscil
 phase. The DCO turns the codes into a period by the bit weights and the trim ratios,
 and follows a code change through a dead time, a share J with a fast lag and the rest
 with the integrator's lag. Supply steps reach the frequency through the ring's pushing,
-high-passed by the FLL, and through the FLL's settled residue. Every run has noise from
-seeded sources and prints its seed.
+high-passed by the FLL, and through the FLL's settled residue. Noise comes from seeded
+sources, and a run prints its seed.
 
 The parameters come from one text file a corner with the unit of each field in its
 name, and the model refuses a file with a missing or unparsed field by the field's
