@@ -16,3 +16,29 @@ The causes were then measured on the sign-off run's waveforms and on development
 The reads now wait 650 ns after power-on, 140 ns after a code change, 180 ns after a change of side and 400 ns after a supply step at tt and fast, and 750, 200, 260 and 420 ns at slow. These were chosen from the halves that a four-period window would have had at each point of the sign-off run of commit 8a0ea35, each held to half its allowance, and from the development decks on the mended core. The runs are 5.3, 4.6 and 6.3 us long at tt, fast and slow.
 
 With these reads and the mended core, every window of the runs of commit 6ee431a at tt, slow and fast and in the five mismatch samples at tt settled within its allowance (signoff sim, schematic).
+
+The table gives those read times and the settling that a window needed to hold its halves to half their allowance, read from every point of the sign-off run of commit 8a0ea35. A change of side takes 1.5 times its time for the 400 MHz code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling before a window (ns)
+     - tt, fast
+     - slow
+     - Needed at tt (slow)
+   * - power-on
+     - 650
+     - 750
+     - 440 (570)
+   * - code change on one side
+     - 140
+     - 200
+     - 40 to 100, about 140 for a carry (60 to 170)
+   * - change of side
+     - 180
+     - 260
+     - 70 to 165 (60 to 210)
+   * - supply step
+     - 400
+     - 420
+     - 150 to 310 (175 to 330)
