@@ -690,7 +690,8 @@ The values that were mended have their reasons in these failure notes:
 
 An idle unit opens R_u at its ground end, switches its mirror slice off and its
 regulators' gates to ground, and its keepers hold S and R_u's node near V_R, so the
-bias carries no reservoir. Enabling a unit kicks vctl by up to about 75 mV, which the
+bias carries no reservoir. The idle reservoirs sit 25 to 245 mV above V_R, and enabling
+a unit kicks vctl by up to about 75 mV, which the
 FLL recovers after every trim change. The MIM totals about 370 pF, above the 200 pF of
 the area budget.
 
