@@ -1,5 +1,5 @@
 Core bench: slow settling at the slow corner and an unsettled window at the fast corner
-======================================================================================
+=======================================================================================
 
 The core bench reads each code at two tap8 rates, and every read waits for the error current to settle before its window of four tap8 periods. At the typical and fast corners a code change settles to 2e-5 of the frequency in 50 to 90 ns and a supply step in 120 to 170 ns. At the slow corner the error current rings at about 9 MHz (a period of 11 to 12 tap8 periods) and falls by about a third each half cycle, so a code change needs about 220 ns and a supply step up to 420 ns. The slow corner's reads are therefore held about three times longer, which makes its run about twice the cost of the typical corner's 3.8 us. The ringing is in the core and its bias, since err_n is held by a source, but which loop rings has not been shown.
 
@@ -16,3 +16,29 @@ The causes were then measured on the sign-off run's waveforms and on development
 The reads now wait 650 ns after power-on, 140 ns after a code change, 180 ns after a change of side and 400 ns after a supply step at tt and fast, and 750, 200, 260 and 420 ns at slow. These were chosen from the halves that a four-period window would have had at each point of the sign-off run of commit 8a0ea35, each held to half its allowance, and from the development decks on the mended core. The runs are 5.3, 4.6 and 6.3 us long at tt, fast and slow.
 
 With these reads and the mended core, every window of the runs of commit 6ee431a at tt, slow and fast and in the five mismatch samples at tt settled within its allowance (signoff sim, schematic).
+
+The table gives those read times and the settling that a window needed to hold its halves to half their allowance, read from every point of the sign-off run of commit 8a0ea35. A change of side takes 1.5 times its time for the 400 MHz code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling before a window (ns)
+     - tt, fast
+     - slow
+     - Needed at tt (slow)
+   * - power-on
+     - 650
+     - 750
+     - 440 (570)
+   * - code change on one side
+     - 140
+     - 200
+     - 40 to 100, about 140 for a carry (60 to 170)
+   * - change of side
+     - 180
+     - 260
+     - 70 to 165 (60 to 210)
+   * - supply step
+     - 400
+     - 420
+     - 150 to 310 (175 to 330)
