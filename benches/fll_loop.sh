@@ -54,7 +54,16 @@ control=$(value control_v ring.figures)
 # ------------------------------------------------------------------------
 # Loop gain and its margins
 # ------------------------------------------------------------------------
-deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k
+echo "* none" > nodeset.inc
+deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k PASS=settle NODESET="<nodeset.inc"
+mv loop.sp settle.sp
+spice settle
+awk '$1 == "nodes" && $2 == "=" {
+    printf ".nodeset v(vring)=%s v(out)=%s v(err_p)=%s v(err_n)=%s v(xamp.inpf)=%s\n", $3, $3, $4, $5, $6
+    for (u = 0; u < 4; u++) printf "+ v(xcore.xu%d.s)=%s v(xcore.xu%d.r)=%s\n", u, $7, u, $8
+    printf "+ v(vg)=%s v(vr)=%s\n", $9, $10; found = 1
+} END { exit !found }' settle.log > nodeset.inc || fail "the settling transient printed no operating point"
+deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k PASS=ac NODESET="<nodeset.inc"
 spice loop
 : > loop.figures
 for m in 1 2 4; do

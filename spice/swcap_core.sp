@@ -107,11 +107,11 @@ xso4 so3 so  vss rppd w=4u l=3.3u
 
 * The bank's charge pulses swung err_p by up to 290 mV at the slow corner,
 * which took M1 and M2 out of saturation at its foot, so each unit holds
-* err_p up with its own capacitor. It sits on the unit's gate node behind
-* the unit's gate switches, so an idle unit's capacitor leaves err_p. Tied to
-* err_p itself, all four loaded one enabled diode at m = 1, whose pole then
-* set the FLL ringing with 16% overshoot at the fast corner.
-xcm  vdd gu cap_cmim w=73u l=73u                       $ 8 pF
+* err_p up with its own capacitor. The capacitors stay on err_p in idle
+* units too: on each unit's gate node, behind its gate switches, the pulses
+* left M2 short of saturation by up to 8 mV at the slow corner, so at m = 1
+* the four capacitors set the mirror's pole with one diode's conductance.
+xcm  vdd err_p cap_cmim w=73u l=73u                    $ 8 pF
 
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand

@@ -44,6 +44,12 @@ xrt rt 0 0 rppd w=2u l=32.75u
 vct ct 0 dc 0 ac 1
 xct ct 0 cap_cmim w=100u l=100u m=2
 
+* The operating points start from the end of a 3 us transient of the same
+* loop at m = 2, because at the slow corner the op found a false solution
+* at m = 1 and none at m = 2 on its own.
+.ic v(out)=@V0@ v(vring)=@V0@ v(err_p)={vdd-0.5} v(err_n)={vdd-0.5}
+@NODESET@
+
 .control
 set num_threads=1
 * A 1 Tohm shunt on every node lets the operating point converge at the
@@ -51,38 +57,53 @@ set num_threads=1
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1e6 1e6
-let c_s = mag(i(vct))/(2*pi*1e6)
-set c_s = "$&c_s"
-echo "c_s = $c_s"
-foreach m 1 2 4
-  alterparam t1 = 0
-  alterparam t2 = 0
-  alterparam t3 = 0
-  if $m > 1
-    alterparam t1 = 1
+set pass = @PASS@
+if $pass = settle
+  tran 1n 3u 0 1n uic
+  let last = length(v(vring)) - 1
+  let n_ctl = v(vring)[last]
+  let n_errp = v(err_p)[last]
+  let n_errn = v(err_n)[last]
+  let n_inpf = v(xamp.inpf)[last]
+  let n_s = v(xcore.xu0.s)[last]
+  let n_r = v(xcore.xu0.r)[last]
+  let n_vg = v(vg)[last]
+  let n_vr = v(vr)[last]
+  echo "nodes = $&n_ctl $&n_errp $&n_errn $&n_inpf $&n_s $&n_r $&n_vg $&n_vr"
+else
+  ac lin 1 1e6 1e6
+  let c_s = mag(i(vct))/(2*pi*1e6)
+  set c_s = "$&c_s"
+  echo "c_s = $c_s"
+  foreach m 1 2 4
+    alterparam t1 = 0
+    alterparam t2 = 0
+    alterparam t3 = 0
+    if $m > 1
+      alterparam t1 = 1
+    end
+    if $m > 2
+      alterparam t2 = 1
+      alterparam t3 = 1
+    end
+    reset
+    op
+    let gm_m1 = @n.xcore.xu0.xm1.nsg13_lv_nmos[gm]
+    let v_ctl = v(vring)
+    let v_s = v(xcore.xu0.s)
+    let r_unit = -0.4/i(vrt)
+    let pole = gm_m1/(2*pi*$c_s)
+    echo "gm_m1_m$m = $&gm_m1"
+    echo "vctl_m$m = $&v_ctl"
+    echo "v_s_m$m = $&v_s"
+    echo "r_unit_m$m = $&r_unit"
+    echo "reservoir_pole_m$m = $&pole"
+    ac dec 40 1e4 1e8
+    let loop = -v(out)/v(vring)
+    let gain_db = db(loop)
+    let phase_deg = 180*cph(loop)/pi
+    wrdata loop_m$m gain_db phase_deg
   end
-  if $m > 2
-    alterparam t2 = 1
-    alterparam t3 = 1
-  end
-  reset
-  op
-  let gm_m1 = @n.xcore.xu0.xm1.nsg13_lv_nmos[gm]
-  let v_ctl = v(vring)
-  let v_s = v(xcore.xu0.s)
-  let r_unit = -0.4/i(vrt)
-  let pole = gm_m1/(2*pi*$c_s)
-  echo "gm_m1_m$m = $&gm_m1"
-  echo "vctl_m$m = $&v_ctl"
-  echo "v_s_m$m = $&v_s"
-  echo "r_unit_m$m = $&r_unit"
-  echo "reservoir_pole_m$m = $&pole"
-  ac dec 40 1e4 1e8
-  let loop = -v(out)/v(vring)
-  let gain_db = db(loop)
-  let phase_deg = 180*cph(loop)/pi
-  wrdata loop_m$m gain_db phase_deg
 end
 .endc
 .end
