@@ -55,7 +55,7 @@ control=$(value control_v ring.figures)
 # Loop gain and its margins
 # ------------------------------------------------------------------------
 echo "* none" > nodeset.inc
-deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k PASS=settle NODESET="<nodeset.inc"
+deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k SETTLE=1 NODESET="<nodeset.inc"
 mv loop.sp settle.sp
 spice settle
 awk '$1 == "nodes" && $2 == "=" {
@@ -63,7 +63,7 @@ awk '$1 == "nodes" && $2 == "=" {
     for (u = 0; u < 4; u++) printf "+ v(xcore.xu%d.s)=%s v(xcore.xu%d.r)=%s\n", u, $7, u, $8
     printf "+ v(vg)=%s v(vr)=%s\n", $9, $10; found = 1
 } END { exit !found }' settle.log > nodeset.inc || fail "the settling transient printed no operating point"
-deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k PASS=ac NODESET="<nodeset.inc"
+deck fll_loop loop KVCO="$kvco" V0="$control" R_BANK=3.2k SETTLE=0 NODESET="<nodeset.inc"
 spice loop
 : > loop.figures
 for m in 1 2 4; do

@@ -85,17 +85,17 @@ xbypp inp  tmrb inpf vdd sg13_lv_pmos w=8u l=0.13u
 * recovers like any other error.
 *
 * xrz puts a zero near the mirror gate node's pole, which is slowest at
-* m = 1, where four units' err_p capacitors hang on one diode, and which
-* held the fast corner's margin near 50 degrees there. The switches are
-* wide so that their own resistance, several times higher at the slow
-* corner, stays well below xrz: at 4 and 8 um it set the slow corner's loop
-* ringing near 8 MHz.
+* m = 1, where four units' err_p capacitors hang on one diode. The
+* switches' own resistance adds to it and is several times higher at the
+* slow corner: at 4 and 8 um the slow corner rang near 8 MHz, and at 16 and
+* 32 um the loop there fell into a limit cycle of about 1 us at the control
+* for 800 MHz.
 .subckt fll_amp_slice vdd vss inn out en
 xinv  enb en  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinn  enb en  vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtgn  ci  en  out vss sg13_lv_nmos w=16u  l=0.13u
-xtgp  ci  enb out vdd sg13_lv_pmos w=32u  l=0.13u
-xrz   cz  ci  vss rppd w=2u l=15.4u                   $ 2 kohm, zero near the mirror pole at m = 1
+xtgn  ci  en  out vss sg13_lv_nmos w=8u   l=0.13u
+xtgp  ci  enb out vdd sg13_lv_pmos w=16u  l=0.13u
+xrz   cz  ci  vss rppd w=2u l=12.3u                   $ 1.6 kohm, zero near the mirror pole
 xcint inn cz  cap_cmim w=103u l=103u                  $ 16 pF, sets the FLL crossover
 .ends fll_amp_slice
 

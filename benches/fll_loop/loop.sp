@@ -44,7 +44,7 @@ xrt rt 0 0 rppd w=2u l=32.75u
 vct ct 0 dc 0 ac 1
 xct ct 0 cap_cmim w=100u l=100u m=2
 
-* The operating points start from the end of a 3 us transient of the same
+* The operating points start from the end of a 5 us transient of the same
 * loop at m = 2, because at the slow corner the op found a false solution
 * at m = 1 and none at m = 2 on its own.
 .ic v(out)=@V0@ v(vring)=@V0@ v(err_p)={vdd-0.5} v(err_n)={vdd-0.5}
@@ -57,9 +57,9 @@ set num_threads=1
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
-set pass = @PASS@
-if $pass = settle
-  tran 1n 3u 0 1n uic
+let settle = @SETTLE@
+if settle > 0
+  tran 1n 5u 0 1n uic
   let last = length(v(vring)) - 1
   let n_ctl = v(vring)[last]
   let n_errp = v(err_p)[last]
