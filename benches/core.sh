@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------
-# core.sh  Core bench: settled frequencies, fine step and FLL noise
+# core.sh  Core bench: settled frequencies, overlap, supply and FLL noise
 # ------------------------------------------------------------------------
 set -eu
 
@@ -36,6 +36,12 @@ case $corner in
 esac
 
 # The supply steps stay inside 1.14 to 1.26 V.
+# A mismatch sample (SIGNOFF_SEED set) reads only its rows' points.
+# CORE_RATES=two reads every point at two rates, to check the one-rate reads.
+points=corner
+[ -z "${SIGNOFF_SEED:-}" ] || points=sample
+rates=${CORE_RATES:-one}
+
 case $corner in
     tt)   steps=up,down ;;
     slow) steps=up ;;
@@ -63,7 +69,8 @@ r_half=$(value r_half replica.log)
 
 "$meas" core-plan --r-unit "$r_unit" --c-scale "$c_scale" --vdd "$vdd" --steps "$steps" \
     --first-ns "$first_ns" --code-ns "$code_ns" --rate-ns "$rate_ns" --supply-ns "$supply_ns" \
-    --schedule schedule.txt --sources sources.inc > plan.figures || fail "no schedule"
+    --points "$points" --rates "$rates" --schedule schedule.txt --sources sources.inc > plan.figures ||
+    fail "no schedule"
 
 # ------------------------------------------------------------------------
 # Transient and settled figures
@@ -77,12 +84,18 @@ spice transient
 # ------------------------------------------------------------------------
 # FLL noise at the settled bias point
 # ------------------------------------------------------------------------
+# The noise run also reads unit 0's drawn R_u after each of its resets, which
+# must equal the transient's reading, so a sample shows its draw kept.
 bank0=$(value bank_length_u0_um core.figures)
 bank1=$(value bank_length_u1_um core.figures)
 bank2=$(value bank_length_u2_um core.figures)
 bank3=$(value bank_length_u3_um core.figures)
 deck core noise BANK0="$bank0" BANK1="$bank1" BANK2="$bank2" BANK3="$bank3"
 spice noise
-"$meas" core-noise noise.log --output-hz 800e6 > noise.figures || fail "no noise figure"
+draw=$(value r_u0_draw transient.log)
+sampled=no
+[ "$points" = corner ] || sampled=yes
+"$meas" core-noise noise.log --output-hz 800e6 --draw "$draw" --sample "$sampled" > noise.figures ||
+    fail "no noise figure"
 
 cat plan.figures core.figures noise.figures cpu.figures

@@ -586,8 +586,17 @@ Figures core_plan_command(const Arguments& arguments)
     const double vdd = arguments.number("vdd");
     if (!(vdd > 0))
         throw Error("--vdd must be positive");
+    const std::string points = arguments.has("points") ? arguments.text("points") : "corner";
+    if (points != "corner" && points != "sample")
+        throw Error("--points must be corner or sample");
+    rule.sample = points == "sample";
+    const std::string rates = arguments.has("rates") ? arguments.text("rates") : "one";
+    if (rates != "one" && rates != "two")
+        throw Error("--rates must be one or two");
+    rule.two_rates = rates == "two";
 
-    const Plan plan = core_plan(corner_scale(arguments), split_list(arguments.text("steps")), rule);
+    const CornerScale scale = corner_scale(arguments);
+    const Plan plan = core_plan(scale, split_list(arguments.text("steps")), rule);
     write_schedule(arguments.text("schedule"), plan);
     std::ofstream sources(arguments.text("sources"));
     sources << pwl_sources(plan, vdd);
@@ -595,16 +604,21 @@ Figures core_plan_command(const Arguments& arguments)
     if (!sources)
         throw Error(arguments.text("sources") + ": write failed");
 
-    const Point& top = plan.points.front();
-    const Point& low = *std::find_if(plan.points.begin(), plan.points.end(),
-                                     [](const Point& point) { return point.name == "400"; });
-    return {
-        {"core_stop_s",     decimal(plan.stop_s)},
-        {"code_800_coarse", whole(static_cast<std::size_t>(top.code.coarse))},
-        {"code_800_fine",   whole(static_cast<std::size_t>(top.code.fine))},
-        {"code_400_coarse", whole(static_cast<std::size_t>(low.code.coarse))},
-        {"code_400_fine",   whole(static_cast<std::size_t>(low.code.fine))},
-    };
+    Figures figures = {{"core_stop_s", decimal(plan.stop_s)}};
+    for (const char* name : {"800", "400", "edge_narrow_top", "edge_narrow_bottom", "edge_facing"}) {
+        const std::size_t p = point_named(plan, name);
+        if (p == std::string::npos)
+            continue;
+        const Code& code = plan.points[p].code;
+        figures.emplace_back(std::string("code_") + name + "_coarse", whole(static_cast<std::size_t>(code.coarse)));
+        figures.emplace_back(std::string("code_") + name + "_fine",   whole(static_cast<std::size_t>(code.fine)));
+    }
+    const BandPair least = least_pair(scale, BankDesign());
+    figures.emplace_back("overlap_pair_coarse",   whole(static_cast<std::size_t>(least.coarse)));
+    figures.emplace_back("overlap_narrow_coarse", whole(static_cast<std::size_t>(least.narrow)));
+    figures.emplace_back("overlap_law_pct",       decimal(least.law_overlap_pct));
+    figures.emplace_back("segments",              whole(plan.segments.size()));
+    return figures;
 }
 
 // Rppd length for a resistance, from two replicas of one width
@@ -651,17 +665,48 @@ Figures core_command(const Arguments& arguments)
     names.insert(names.end(), signals.reservoir.begin(), signals.reservoir.end());
     const Waveform wave = read_wrdata(path, names);
 
+    // Settled points
     // The current into err_n falls as the bank draws more at a higher rate.
+    // The 800 MHz code's two rates give K, and a point read at its expected
+    // rate alone takes its zero from that read and K.
     std::map<std::string, Settled> settled;
     double drift = 0;
-    for (std::size_t p = 0; p < plan.points.size(); ++p) {
+    auto window = [&](std::size_t k, const Point& point) {
+        return read_window(wave, signals, plan.segments.at(k), 0.5 * vdd * point.supply, plan.window);
+    };
+    auto two_rates = [&](std::size_t p) {
         const Point& point = plan.points[p];
-        const double threshold = 0.5 * vdd * point.supply;
+        const std::size_t above = segment_at(plan, p, 1);
+        const std::size_t below = segment_at(plan, p, -1);
+        if (above == std::string::npos || below == std::string::npos)
+            throw Error("no read on both sides of the expected rate");
+        const bool above_first = above < below;
+        return settle_point(window(above_first ? above : below, point), window(above_first ? below : above, point),
+                            -1, settle_limit(point.name));
+    };
+    const std::size_t slope_point = point_named(plan, "800");
+    if (slope_point != 0)
+        throw Error("the schedule must begin with the 800 MHz code");
+    double relative_slope = 0;
+    double slope_per_hz = 0;
+    try {
+        settled["800"] = two_rates(slope_point);
+        const Window above = window(segment_at(plan, slope_point, 1), plan.points[slope_point]);
+        const Window below = window(segment_at(plan, slope_point, -1), plan.points[slope_point]);
+        slope_per_hz   = (above.current_a - below.current_a) / (above.rate_hz - below.rate_hz);
+        relative_slope = slope_per_hz * settled["800"].hz / 8.0;
+    } catch (const Error& error) {
+        throw Error("point 800: " + std::string(error.what()));
+    }
+    drift = settled["800"].drift;
+    for (std::size_t p = 1; p < plan.points.size(); ++p) {
+        const Point& point = plan.points[p];
         try {
-            const std::vector<std::size_t> pair = segments_of(plan, p);
-            const Window first  = read_window(wave, signals, plan.segments.at(pair.at(0)), threshold, plan.window);
-            const Window second = read_window(wave, signals, plan.segments.at(pair.at(1)), threshold, plan.window);
-            settled[point.name] = settle_point(first, second, -1, settle_limit(point.name));
+            const std::size_t own = segment_at(plan, p, 0);
+            if (own != std::string::npos)
+                settled[point.name] = settle_one_rate(window(own, point), relative_slope, settle_limit(point.name));
+            else
+                settled[point.name] = two_rates(p);
         } catch (const Error& error) {
             throw Error("point " + point.name + ": " + error.what());
         }
@@ -676,8 +721,6 @@ Figures core_command(const Arguments& arguments)
 
     // Fine step and carries
     const Point& top = plan.points.front();
-    if (top.name != "800")
-        throw Error("the schedule must begin with the 800 MHz code");
     const double f_minus = frequency("minus16");
     const double f_plus  = frequency("plus16");
     const double centre  = 0.5 * (f_minus + f_plus);
@@ -689,19 +732,28 @@ Figures core_command(const Arguments& arguments)
     const double carry_127 = (frequency("fine127") / frequency("fine128") - 1.0) / beta;
     const double carry_255 = (frequency("fine255") / frequency("fine256") - 1.0) / beta;
 
+    // Least overlapping pair
+    const BandPair least = least_pair(scale, bank);
+    const double overlap = overlap_pct(least, frequency("edge_narrow_top"), frequency("edge_narrow_bottom"),
+                                       frequency("edge_facing"));
+
     // Supply steps against the 800 MHz code at the corner's supply
     double residue = -1;
+    std::vector<Shift> shifts;
     Figures steps;
     for (const Point& point : plan.points) {
         if (point.supply == 1.0)
             continue;
-        const double per_pct = std::fabs(frequency(point.name) / frequency("800") - 1.0) * 1e6
-                               / (100.0 * std::fabs(point.supply - 1.0));
+        const double shift = frequency(point.name) / frequency("800") - 1.0;
+        const double per_pct = std::fabs(shift) * 1e6 / (100.0 * std::fabs(point.supply - 1.0));
+        shifts.push_back({point.name, 100.0 * shift});
         steps.emplace_back(point.name + "_ppm_per_pct", decimal(per_pct));
+        steps.emplace_back(point.name + "_shift_pct",   decimal(100.0 * shift));
         residue = std::max(residue, per_pct);
     }
     if (residue < 0)
         throw Error("the schedule has no supply step");
+    const Shift worst = worst_shift(shifts);
 
     // Bank resistors for the noise run
     const Settled& bias = settled["800"];
@@ -713,9 +765,11 @@ Figures core_command(const Arguments& arguments)
     }
     const double mean_length = 0.5 * (lengths[0] + lengths[1]);
 
-    Figures figures = {
-        {"f_800_mhz",           decimal(frequency("800") * 1e-6)},
-        {"f_400_mhz",           decimal(frequency("400") * 1e-6)},
+    Figures figures = {{"f_800_mhz", decimal(frequency("800") * 1e-6)}};
+    if (settled.count("400") != 0)
+        figures.emplace_back("f_400_mhz", decimal(frequency("400") * 1e-6));
+    const Figures rest = {
+        {"slope_a_per_hz",      decimal(slope_per_hz)},
         {"f_minus16_mhz",       decimal(f_minus * 1e-6)},
         {"f_plus16_mhz",        decimal(f_plus * 1e-6)},
         {"beta",                decimal(beta)},
@@ -725,9 +779,19 @@ Figures core_command(const Arguments& arguments)
         {"fine_step_error_plan_pct", decimal(100.0 * std::fabs(beta / plan_beta - 1.0))},
         {"carry_127_lsb",       decimal(carry_127)},
         {"carry_255_lsb",       decimal(carry_255)},
+        {"overlap_pair_coarse", whole(static_cast<std::size_t>(least.coarse))},
+        {"overlap_narrow_coarse", whole(static_cast<std::size_t>(least.narrow))},
+        {"f_edge_narrow_top_mhz",    decimal(frequency("edge_narrow_top") * 1e-6)},
+        {"f_edge_narrow_bottom_mhz", decimal(frequency("edge_narrow_bottom") * 1e-6)},
+        {"f_edge_facing_mhz",        decimal(frequency("edge_facing") * 1e-6)},
+        {"overlap_law_pct",     decimal(least.law_overlap_pct)},
+        {"overlap_min_pct",     decimal(overlap)},
     };
+    figures.insert(figures.end(), rest.begin(), rest.end());
     figures.insert(figures.end(), steps.begin(), steps.end());
     figures.emplace_back("supply_residue_ppm_per_pct", decimal(residue));
+    figures.emplace_back("supply_shift_signed_pct", decimal(worst.pct));
+    figures.emplace_back("supply_shift_pct", decimal(std::fabs(worst.pct)));
     figures.emplace_back("settle_drift_max", decimal(drift));
     figures.emplace_back("m1_u0_ua", decimal(bias.m1_a[0] * 1e6));
     figures.emplace_back("reservoir_u0_v", decimal(bias.reservoir_v[0]));
@@ -745,6 +809,9 @@ Figures core_noise_command(const Arguments& arguments)
     const double offset = arguments.number("offset-hz", 1e6);
     if (!(output > 0) || !(offset > 0))
         throw Error("--output-hz and --offset-hz must be positive");
+    const std::string sample = arguments.has("sample") ? arguments.text("sample") : "no";
+    if (sample != "yes" && sample != "no")
+        throw Error("--sample must be yes or no");
 
     std::ifstream file(path);
     if (!file)
@@ -760,7 +827,26 @@ Figures core_noise_command(const Arguments& arguments)
             values[name] = parse_number(text, path + ": " + name);
     }
 
+    // Drawn R_u of unit 0, read by the transient and after each reset here
+    // Units of the nominal models read exactly 1.
     Figures figures;
+    if (arguments.has("draw")) {
+        const double draw = arguments.number("draw");
+        for (const int m : {1, 2, 4}) {
+            const auto found = values.find("r_u0_draw_m" + std::to_string(m));
+            if (found == values.end())
+                throw Error(path + ": no drawn R_u at m = " + std::to_string(m));
+            if (std::fabs(found->second - draw) > 1e-5 * std::max(1.0, std::fabs(draw)))
+                throw Error("the drawn R_u of unit 0 reads " + decimal(found->second) + " at m = "
+                            + std::to_string(m) + " against " + decimal(draw) + " in the transient: the draw changed");
+        }
+        if (sample == "yes" && std::fabs(draw - 1.0) < 1e-6)
+            throw Error("the drawn R_u of unit 0 reads the nominal 1 in a sample: no mismatch acts");
+        figures.emplace_back("r_u0_draw", decimal(draw));
+    } else if (sample == "yes") {
+        throw Error("a sample needs --draw");
+    }
+
     for (const int m : {1, 2, 4}) {
         const std::string suffix = "_m" + std::to_string(m);
         const auto density = values.find("i_noise_density" + suffix);
@@ -798,10 +884,10 @@ const std::vector<Command> commands = {
     {"dco",     1, {"window", "periods", "start", "tolerance"}, dco_command},
     {"steplag", 2, {"threshold", "low", "launch", "high"}, steplag_command},
     {"core-plan", 0, {"r-unit", "c-scale", "vdd", "steps", "first-ns", "code-ns", "rate-ns", "supply-ns",
-                      "schedule", "sources", "spread"},
+                      "schedule", "sources", "spread", "points", "rates"},
                  core_plan_command},
     {"core",    1, {"schedule", "vdd", "r-unit", "c-scale", "replica"}, core_command},
-    {"core-noise", 1, {"output-hz", "offset-hz"}, core_noise_command},
+    {"core-noise", 1, {"output-hz", "offset-hz", "draw", "sample"}, core_noise_command},
 };
 
 bool asks_for_help(const std::vector<std::string>& args)

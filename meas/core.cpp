@@ -69,6 +69,11 @@ Code code_for(double hz, const CornerScale& scale, const BankDesign& bank)
     return code;
 }
 
+double law_reservoir_hz(const Code& code, const CornerScale& scale, const BankDesign& bank)
+{
+    return law_hz(code, scale, bank) + 8.0 / (scale.r_unit * scale.c_scale * bank.c_res);
+}
+
 double fine_step_design(const Code& code, const BankDesign& bank)
 {
     return bank.c_fine / sub_bank(code, bank);
@@ -78,6 +83,79 @@ double fine_step_plan(double hz, const Code& code, const CornerScale& scale, con
 {
     const double c = scale.c_scale;
     return (bank.c_fine / sub_bank(code, bank)) * (1.0 - 8.0 / (hz * scale.r_unit * c * bank.c_res));
+}
+
+// ------------------------------------------------------------------------
+// Least overlapping bands
+// ------------------------------------------------------------------------
+
+BandPair band_pair(int coarse, const CornerScale& scale, const BankDesign& bank)
+{
+    if (coarse < 0 || coarse > 30)
+        throw Error("no band pair starts at coarse " + std::to_string(coarse));
+    auto law = [&](int c, int fine) { return law_reservoir_hz(Code{c, fine}, scale, bank); };
+    const double upper_width = law(coarse, 0) - law(coarse, fine_end);
+    const double lower_width = law(coarse + 1, 0) - law(coarse + 1, fine_end);
+
+    BandPair pair;
+    pair.coarse = coarse;
+    pair.narrow = lower_width <= upper_width ? coarse + 1 : coarse;
+    pair.narrow_top    = Code{pair.narrow, 0};
+    pair.narrow_bottom = Code{pair.narrow, fine_end};
+    pair.facing = pair.narrow == coarse + 1 ? Code{coarse, fine_end} : Code{coarse + 1, 0};
+    pair.law_overlap_pct = overlap_pct(pair, law(pair.narrow, 0), law(pair.narrow, fine_end),
+                                       law(pair.facing.coarse, pair.facing.fine));
+    return pair;
+}
+
+BandPair least_pair(const CornerScale& scale, const BankDesign& bank)
+{
+    const int high = code_for(800e6, scale, bank).coarse;
+    const double c_low = 8.0 / (scale.r_unit * scale.c_scale * 385e6);
+    int low = static_cast<int>(std::ceil((c_low - bank.c_fix - fine_end * bank.c_fine) / bank.c_unit - 1e-6));
+    low = std::min(low, 31);
+    if (low <= high)
+        throw Error("no two adjacent bands between 800 and 385 MHz");
+
+    BandPair least = band_pair(high, scale, bank);
+    for (int c = high + 1; c < low; ++c) {
+        const BandPair pair = band_pair(c, scale, bank);
+        if (pair.law_overlap_pct < least.law_overlap_pct)
+            least = pair;
+    }
+    return least;
+}
+
+double overlap_pct(const BandPair& pair, double narrow_top_hz, double narrow_bottom_hz, double facing_hz)
+{
+    for (const double hz : {narrow_top_hz, narrow_bottom_hz, facing_hz})
+        if (!std::isfinite(hz) || !(hz > 0))
+            throw Error("a band edge is not a positive frequency");
+    const double width = narrow_top_hz - narrow_bottom_hz;
+    if (!(width > 0))
+        throw Error("the narrower band's fine 0 does not lie above its fine 511");
+
+    // top of the lower band over the bottom of the upper one
+    const double overlap = pair.narrow == pair.coarse + 1 ? narrow_top_hz - facing_hz : facing_hz - narrow_bottom_hz;
+    return 100.0 * overlap / width;
+}
+
+// ------------------------------------------------------------------------
+// Supply shift
+// ------------------------------------------------------------------------
+
+Shift worst_shift(const std::vector<Shift>& shifts)
+{
+    if (shifts.empty())
+        throw Error("no supply step to take a shift from");
+    Shift worst = shifts.front();
+    for (const Shift& shift : shifts) {
+        if (!std::isfinite(shift.pct))
+            throw Error("the shift of " + shift.name + " is not a number");
+        if (std::fabs(shift.pct) > std::fabs(worst.pct))
+            worst = shift;
+    }
+    return worst;
 }
 
 // ------------------------------------------------------------------------
@@ -106,6 +184,20 @@ double zero_rate(const RatePoint& first, const RatePoint& second, int slope_sign
     return low.rate_hz - low.current_a / slope;
 }
 
+double zero_from_one_rate(const RatePoint& point, double relative_slope_a)
+{
+    if (!std::isfinite(point.rate_hz) || !std::isfinite(point.current_a) || !(point.rate_hz > 0))
+        throw Error("a rate or current is not a finite number");
+    if (!std::isfinite(relative_slope_a) || relative_slope_a == 0)
+        throw Error("the run's slope is not a finite, non-zero current");
+
+    const double offset = point.current_a / relative_slope_a;
+    if (!(std::fabs(offset) <= one_rate_reach))
+        throw Error("the read lies " + number(100 * offset) + "% from its zero, beyond the "
+                    + number(100 * one_rate_reach) + "% over which the slope is taken as a line");
+    return point.rate_hz / (1.0 + offset);
+}
+
 // ------------------------------------------------------------------------
 // Schedule
 // ------------------------------------------------------------------------
@@ -126,7 +218,6 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
 
     // Points
     const Code top = code_for(800e6, scale, bank);
-    const Code low = code_for(400e6, scale, bank);
     auto add = [&](const std::string& name, Code code, double supply) {
         Point point;
         point.name        = name;
@@ -136,8 +227,8 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
         plan.points.push_back(point);
         return plan.points.size() - 1;
     };
+    const std::size_t slope_point = add("800", top, 1.0);
     std::vector<std::size_t> family;
-    family.push_back(add("800", top, 1.0));
     family.push_back(add("minus16", Code{top.coarse, top.fine - 16}, 1.0));
     family.push_back(add("plus16", Code{top.coarse, top.fine + 16}, 1.0));
 
@@ -151,7 +242,25 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
         for (const int fine : pair)
             family.push_back(add("fine" + std::to_string(fine), Code{top.coarse, fine}, 1.0));
     }
-    const std::size_t bottom = add("400", low, 1.0);
+
+    // the 400 MHz code and the least pair's edges, nearest first
+    std::vector<std::size_t> low_points;
+    if (!rule.sample)
+        low_points.push_back(add("400", code_for(400e6, scale, bank), 1.0));
+    const BandPair least = least_pair(scale, bank);
+    low_points.push_back(add("edge_narrow_top", least.narrow_top, 1.0));
+    low_points.push_back(add("edge_narrow_bottom", least.narrow_bottom, 1.0));
+    low_points.push_back(add("edge_facing", least.facing, 1.0));
+    double previous_hz = plan.points[family.back()].expected_hz;
+    for (auto next = low_points.begin(); next != low_points.end(); ++next) {
+        auto nearest = std::min_element(next, low_points.end(), [&](std::size_t a, std::size_t b) {
+            return std::fabs(std::log(plan.points[a].expected_hz / previous_hz))
+                   < std::fabs(std::log(plan.points[b].expected_hz / previous_hz));
+        });
+        std::iter_swap(next, nearest);
+        previous_hz = plan.points[*next].expected_hz;
+    }
+
     std::vector<std::size_t> supplies;
     for (const std::string& step : steps) {
         if (step == "up")
@@ -163,46 +272,51 @@ Plan core_plan(const CornerScale& scale, const std::vector<std::string>& steps, 
     }
 
     // Order of reads
-    // Codes of one side follow each other at the same offset from their
-    // own zero, so the mean current and the reservoir hardly move and a
-    // code change settles in a few periods. Side changes, the 400 MHz code
-    // and supply steps settle in full.
-    std::vector<std::pair<std::size_t, int>> order;
-    for (const std::size_t p : family)
-        order.emplace_back(p, 1);
-    order.emplace_back(bottom, 1);
-    order.emplace_back(bottom, -1);
-    for (auto p = family.rbegin(); p != family.rend(); ++p)
-        order.emplace_back(*p, -1);
+    // The 800 MHz code's two rates give the run's slope. Every other point
+    // is read once near its expected rate, so codes of one band follow each
+    // other near their zeros and a code change settles in a few periods. A
+    // two-rate plan reads every point on both sides, each starting on the
+    // side where the one before ended.
+    std::vector<std::pair<std::size_t, int>> order = {{slope_point, 1}, {slope_point, -1}};
+    std::vector<std::size_t> rest = family;
+    rest.insert(rest.end(), low_points.begin(), low_points.end());
+    rest.insert(rest.end(), supplies.begin(), supplies.end());
     int side = -1;
-    for (const std::size_t p : supplies) {
-        order.emplace_back(p, side);
-        order.emplace_back(p, -side);
-        side = -side;
+    for (const std::size_t p : rest) {
+        if (rule.two_rates) {
+            order.emplace_back(p, side);
+            order.emplace_back(p, -side);
+            side = -side;
+        } else {
+            order.emplace_back(p, 0);
+        }
     }
 
+    // Settling before each window
+    // A supply step, a rate change over 10%, and a change of band or of the
+    // offset from the expected rate each settle in full, a code change in a
+    // band at the same offset in code_s.
     double t = rule.clock_start_s;
     const Segment* before = nullptr;
-    for (const auto& [p, sign] : order) {
+    for (const auto& [p, offset] : order) {
         const Point& point = plan.points[p];
-        const double rate = point.expected_hz / 8.0 * (1.0 + sign * rule.spread);
+        const double rate = point.expected_hz / 8.0 * (1.0 + offset * rule.spread);
         double settle = rule.first_s;
         if (before != nullptr) {
             const Point& last = plan.points[before->point];
-            const bool same_side = (rate > point.expected_hz / 8.0) == (before->tap_hz > last.expected_hz / 8.0);
-            if (point.supply != last.supply)
-                settle = rule.supply_s;
-            else if (std::fabs(rate / before->tap_hz - 1.0) > 0.1)
-                settle = 1.5 * rule.rate_s;
-            else if (!same_side)
+            settle = rule.code_s;
+            if (point.code.coarse != last.code.coarse || offset != before->offset)
                 settle = rule.rate_s;
-            else
-                settle = rule.code_s;
+            if (std::fabs(rate / before->tap_hz - 1.0) > 0.1)
+                settle = 1.5 * rule.rate_s;
+            if (point.supply != last.supply)
+                settle = std::max(settle, rule.supply_s);
             if (point.name == "800")
                 settle = std::max(settle, rule.rate_s);
         }
         Segment segment;
         segment.point   = p;
+        segment.offset  = offset;
         segment.tap_hz  = rate;
         segment.periods = static_cast<int>(std::ceil(settle * rate)) + rule.window;
         segment.start_s = t;
@@ -224,6 +338,22 @@ std::vector<std::size_t> segments_of(const Plan& plan, std::size_t point)
     return found;
 }
 
+std::size_t segment_at(const Plan& plan, std::size_t point, int offset)
+{
+    for (std::size_t k = 0; k < plan.segments.size(); ++k)
+        if (plan.segments[k].point == point && plan.segments[k].offset == offset)
+            return k;
+    return std::string::npos;
+}
+
+std::size_t point_named(const Plan& plan, const std::string& name)
+{
+    for (std::size_t p = 0; p < plan.points.size(); ++p)
+        if (plan.points[p].name == name)
+            return p;
+    return std::string::npos;
+}
+
 void write_schedule(const std::string& path, const Plan& plan)
 {
     std::ofstream file(path);
@@ -235,7 +365,7 @@ void write_schedule(const std::string& path, const Plan& plan)
         file << "point " << point.name << ' ' << point.code.coarse << ' ' << point.code.fine << ' '
              << number(point.supply) << ' ' << number(point.expected_hz) << "\n";
     for (const Segment& segment : plan.segments)
-        file << "segment " << segment.point << ' ' << number(segment.tap_hz) << ' ' << segment.periods << ' '
+        file << "segment " << segment.point << ' ' << segment.offset << ' ' << number(segment.tap_hz) << ' ' << segment.periods << ' '
              << number(segment.start_s) << ' ' << number(segment.end_s) << "\n";
     file.close();
     if (!file)
@@ -270,8 +400,10 @@ Plan read_schedule(const std::string& path)
             plan.points.push_back(point);
         } else if (kind == "segment") {
             Segment segment;
-            ok = static_cast<bool>(fields >> segment.point >> segment.tap_hz >> segment.periods
-                                   >> segment.start_s >> segment.end_s);
+            ok = static_cast<bool>(fields >> segment.point >> segment.offset >> segment.tap_hz
+                                   >> segment.periods >> segment.start_s >> segment.end_s);
+            if (ok && (segment.offset < -1 || segment.offset > 1))
+                throw Error(where + "offset must be -1, 0 or 1");
             if (ok && segment.point >= plan.points.size())
                 throw Error(where + "segment of an unknown point");
             if (ok && !(segment.end_s > segment.start_s && segment.tap_hz > 0 && segment.periods > 0))
@@ -286,9 +418,16 @@ Plan read_schedule(const std::string& path)
     }
     if (plan.window < 2 || plan.points.empty())
         throw Error(path + ": incomplete schedule");
-    for (std::size_t p = 0; p < plan.points.size(); ++p)
-        if (segments_of(plan, p).size() != 2)
-            throw Error(path + ": point " + plan.points[p].name + " needs exactly two segments");
+    // each point at both offsets or at its own rate alone
+    for (std::size_t p = 0; p < plan.points.size(); ++p) {
+        int count[3] = {0, 0, 0};
+        for (const std::size_t k : segments_of(plan, p))
+            ++count[plan.segments[k].offset + 1];
+        const bool pair = count[0] == 1 && count[1] == 0 && count[2] == 1;
+        const bool one  = count[0] == 0 && count[1] == 1 && count[2] == 0;
+        if (!pair && !one)
+            throw Error(path + ": point " + plan.points[p].name + " needs one read at each side or one at its own rate");
+    }
     for (std::size_t k = 1; k < plan.segments.size(); ++k)
         if (plan.segments[k].start_s < plan.segments[k - 1].end_s)
             throw Error(path + ": segments overlap");
@@ -438,6 +577,8 @@ double settle_limit(const std::string& point)
 {
     if (point == "800" || point.compare(0, 7, "supply_") == 0)
         return 2e-5;
+    if (point.compare(0, 5, "edge_") == 0)
+        return 2e-4;
     return 6e-5;
 }
 
@@ -461,6 +602,21 @@ Settled settle_point(const Window& first, const Window& second, int slope_sign, 
     for (std::size_t k = 0; k < first.reservoir_v.size() && k < second.reservoir_v.size(); ++k)
         settled.reservoir_v.push_back(
             interpolate_at(zero, first.rate_hz, first.reservoir_v[k], second.rate_hz, second.reservoir_v[k]));
+    return settled;
+}
+
+Settled settle_one_rate(const Window& window, double relative_slope_a, double limit)
+{
+    const double zero = zero_from_one_rate({window.rate_hz, window.current_a}, relative_slope_a);
+
+    Settled settled;
+    settled.hz    = 8.0 * zero;
+    settled.drift = std::fabs(window.drift_a / relative_slope_a);
+    if (!(settled.drift <= limit))
+        throw Error("window halves differ by " + number(settled.drift) + " of the frequency, over the "
+                    + number(limit) + " allowed");
+    settled.m1_a        = window.m1_a;
+    settled.reservoir_v = window.reservoir_v;
     return settled;
 }
 

@@ -10,6 +10,15 @@ Suitra core bench: noise current of the comparison at the settled bias point
 
 .param t3=0 t2=0 t1=1 t0=1
 
+* bias and core first, drawn as in the transient
+xbias vdd 0 en vr ib_amp ib_ring vg ok bias
+xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u
+xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
+
+xdut vdd 0 vg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ trim3 trim2 trim1 trim0 err_p err_n swcap_core
+
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vt3 trim3 0 {t3*vdd}
@@ -17,19 +26,11 @@ vt2 trim2 0 {t2*vdd}
 vt1 trim1 0 {t1*vdd}
 vt0 trim0 0 {t0*vdd}
 
-xbias vdd 0 en vr ib_amp ib_ring vg ok bias
-xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u
-xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u
-xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
-
-xcore vdd 0 vg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ trim3 trim2 trim1 trim0 err_p err_n swcap_core
-
 * banks, lengths from the settled transient
-xbank0 xcore.xu0.s 0 0 rppd w=2u l=@BANK0@u
-xbank1 xcore.xu1.s 0 0 rppd w=2u l=@BANK1@u
-xbank2 xcore.xu2.s 0 0 rppd w=2u l=@BANK2@u
-xbank3 xcore.xu3.s 0 0 rppd w=2u l=@BANK3@u
+xbank0 xdut.xu0.s 0 0 rppd w=2u l=@BANK0@u
+xbank1 xdut.xu1.s 0 0 rppd w=2u l=@BANK1@u
+xbank2 xdut.xu2.s 0 0 rppd w=2u l=@BANK2@u
+xbank3 xdut.xu3.s 0 0 rppd w=2u l=@BANK3@u
 
 * err_n held at err_p's voltage, noise current read through the source
 vhold err_n 0 dc 0.7 ac 1
@@ -49,18 +50,20 @@ foreach m 1 2 4
     alterparam t3 = 1
   end
   reset
+  let r_u0_draw = @n.xdut.xu0.xru.nr1[nsmm_rsh]
+  echo "r_u0_draw_m$m = $&r_u0_draw"
   op
   let v_errp = v(err_p)
   alter vhold dc = $&v_errp
   op
-  let i_compared = @n.xcore.xu0.xm2.nsg13_lv_nmos[ids]
+  let i_compared = @n.xdut.xu0.xm2.nsg13_lv_nmos[ids]
   if $m > 1
-    let i_compared = i_compared + @n.xcore.xu1.xm2.nsg13_lv_nmos[ids]
+    let i_compared = i_compared + @n.xdut.xu1.xm2.nsg13_lv_nmos[ids]
   end
   if $m > 2
-    let i_compared = i_compared + @n.xcore.xu2.xm2.nsg13_lv_nmos[ids] + @n.xcore.xu3.xm2.nsg13_lv_nmos[ids]
+    let i_compared = i_compared + @n.xdut.xu2.xm2.nsg13_lv_nmos[ids] + @n.xdut.xu3.xm2.nsg13_lv_nmos[ids]
   end
-  let v_r = v(xcore.xu0.r)
+  let v_r = v(xdut.xu0.r)
   echo "i_compared_m$m = $&i_compared"
   echo "v_r_m$m = $&v_r"
   noise v(isense) vhold dec 1 1e6 1e6

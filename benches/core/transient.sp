@@ -6,6 +6,21 @@ Suitra core bench: error current of the core against the tap8 rate
 .include @NETLIST@
 
 * ------------------------------------------------------------------------
+* Bias and core, trim 0011, dsm low
+* ------------------------------------------------------------------------
+* A mismatch sample draws each device in the order of its instance, so the
+* bias and the core come first here and in the noise deck, which then
+* draw them alike.
+xbias vdd 0 en vr ib_amp ib_ring vg ok bias
+xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u          $ fll_amp enable gate
+xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u        $ fll_amp input mirror
+xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
+
+xdut vdd 0 vg phi1 phi2 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
++ lo lo hi hi err_p err_n swcap_core
+
+* ------------------------------------------------------------------------
 * Supply, clock and code sources
 * ------------------------------------------------------------------------
 @SOURCES@
@@ -27,20 +42,15 @@ xltn tap_b tap8 0   0   sg13_lv_nmos w=0.5u l=0.13u
 xwt  tap8 0 cparasitic c=10f                          $ wire estimate
 
 * ------------------------------------------------------------------------
-* Phase clocks and bias
+* Phase clocks
 * ------------------------------------------------------------------------
 xph  vdd 0 tap8 phi1 phi2 sc_phase
 xwp1 phi1 0 cparasitic c=10f                          $ wire estimate
 xwp2 phi2 0 cparasitic c=10f                          $ wire estimate
-
-xbias vdd 0 en vr ib_amp ib_ring vg ok bias
-xlok  okl ok 0 0 sg13_lv_nmos w=0.6u l=0.13u          $ fll_amp enable gate
-xlamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u        $ fll_amp input mirror
-xlrng ib_ring ib_ring 0 0 sg13_lv_nmos w=4u l=1u
-xwvg  vg 0 cparasitic c=30f                           $ wire estimate
+xwvg vg 0 cparasitic c=30f                            $ wire estimate
 
 * ------------------------------------------------------------------------
-* Codes through 1 kohm, trim 0011, dsm low
+* Codes through 1 kohm
 * ------------------------------------------------------------------------
 rk4 k4s coarse4 1k
 rk3 k3s coarse3 1k
@@ -57,9 +67,6 @@ rj2 j2s fine2 1k
 rj1 j1s fine1 1k
 rj0 j0s fine0 1k
 
-xdut vdd 0 vg phi1 phi2 coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lo
-+ lo lo hi hi err_p err_n swcap_core
 
 * ------------------------------------------------------------------------
 * err_n held at err_p, as fll_amp holds it
@@ -77,6 +84,8 @@ vmeas ehr err_n 0
 .control
 set num_threads=1
 option method=trap reltol=@RELTOL@
+let r_u0_draw = @n.xdut.xu0.xru.nr1[nsmm_rsh]
+echo "r_u0_draw = $&r_u0_draw"
 tran @STEP@ @STOP@
 set wr_singlescale
 set wr_vecnames
