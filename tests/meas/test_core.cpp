@@ -212,24 +212,63 @@ TEST_CASE(schedule_round_trip)
     rule.rate_s   = 30 * ns;
     rule.supply_s = 100 * ns;
     const meas::Plan plan = meas::core_plan(meas::CornerScale{3200.0, 1.0}, {"up", "down"}, rule);
-    CHECK(plan.points.size() == 10);
+    CHECK(plan.points.size() == 13);
     CHECK(plan.points.front().name == "800");
     CHECK(plan.points[7].name == "400");
-    CHECK(plan.segments.size() == 20);
+    CHECK(plan.segments.size() == 14);
+    CHECK(meas::segment_at(plan, 0, 1) == 0 && meas::segment_at(plan, 0, -1) == 1);
+    CHECK(meas::segment_at(plan, 0, 0) == std::string::npos);
 
     const std::string path = signals::scratch("core_schedule.txt");
     meas::write_schedule(path, plan);
     const meas::Plan back = meas::read_schedule(path);
     CHECK(back.segments.size() == plan.segments.size());
     CHECK_NEAR(back.stop_s, plan.stop_s, 1e-15);
-    for (std::size_t k = 0; k + 1 < back.segments.size(); ++k)
+    for (std::size_t k = 0; k + 1 < back.segments.size(); ++k) {
         CHECK_NEAR(back.segments[k].end_s, back.segments[k + 1].start_s, 1e-14);
+        CHECK(back.segments[k].offset == plan.segments[k].offset);
+    }
+}
+
+TEST_CASE(sample_and_two_rate_plans)
+{
+    meas::PlanRule rule;
+    rule.first_s  = 300 * ns;
+    rule.code_s   = 60 * ns;
+    rule.rate_s   = 30 * ns;
+    rule.supply_s = 100 * ns;
+    rule.sample   = true;
+    const meas::Plan sample = meas::core_plan(meas::CornerScale{3200.0, 1.0}, {"up", "down"}, rule);
+    CHECK(sample.points.size() == 12);
+    CHECK(meas::point_named(sample, "400") == std::string::npos);
+    CHECK(sample.segments.size() == 13);
+
+    rule.two_rates = true;
+    const meas::Plan both = meas::core_plan(meas::CornerScale{3200.0, 1.0}, {"up", "down"}, rule);
+    CHECK(both.segments.size() == 24);
+    for (std::size_t p = 0; p < both.points.size(); ++p) {
+        CHECK(meas::segment_at(both, p, 1) != std::string::npos);
+        CHECK(meas::segment_at(both, p, -1) != std::string::npos);
+    }
+    CHECK(both.stop_s > sample.stop_s);
+}
+
+TEST_CASE(schedule_refuses_a_point_read_three_ways)
+{
+    const std::string path = signals::scratch("core_mixed.txt");
+    signals::write_text(path, "window 4\nstop 1e-6\npoint 800 2 110 1 8e8\n"
+                              "segment 0 1 1.03e8 20 1e-7 2e-7\nsegment 0 0 1e8 20 2e-7 4e-7\n");
+    CHECK_THROWS_AS(meas::read_schedule(path), meas::Error);
+
+    const std::string offset = signals::scratch("core_offset.txt");
+    signals::write_text(offset, "window 4\nstop 1e-6\npoint 800 2 110 1 8e8\nsegment 0 2 1e8 20 1e-7 3e-7\n");
+    CHECK_THROWS_AS(meas::read_schedule(offset), meas::Error);
 }
 
 TEST_CASE(garbled_schedule_fails_the_core_command)
 {
     const std::string path = signals::scratch("core_garbled.txt");
-    signals::write_text(path, "window 4\nstop 1e-6\npoint 800 2 247 1 8e8\nsegment 0 1e8 zz 1e-7 2e-7\n");
+    signals::write_text(path, "window 4\nstop 1e-6\npoint 800 2 247 1 8e8\nsegment 0 1 1e8 zz 1e-7 2e-7\n");
     CHECK_THROWS_AS(meas::read_schedule(path), meas::Error);
 
     const Result result = run({"core", signals::case_file("clock.txt"), "--schedule", path, "--vdd", "1.2",
