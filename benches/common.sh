@@ -26,11 +26,11 @@ value() {
 
 # Deck NAME from its template in benches/DIR, with @KEY@ replaced for every
 # KEY=VALUE. KEY=<FILE puts the lines of FILE in place of a line holding
-# @KEY@ alone.
+# @KEY@ alone. A caller's HEADER, NETLIST or ROOT goes ahead of the default.
 deck() {
     dir=$1 name=$2
     shift 2
-    set -- "HEADER=$SIGNOFF_HEADER" "NETLIST=$SIGNOFF_NETLIST" "ROOT=$root" "$@"
+    set -- "$@" "HEADER=$SIGNOFF_HEADER" "NETLIST=$SIGNOFF_NETLIST" "ROOT=$root"
     script=""
     for pair in "$@"; do
         key=${pair%%=*} text=${pair#*=}

@@ -35,12 +35,14 @@ case $corner in
     *)    first_ns=650 code_ns=140 rate_ns=180 supply_ns=400 ;;
 esac
 
+# A corner run reads every code at two rates. A mismatch sample (SIGNOFF_SEED
+# set) reads only its rows' points, each at one rate but for the 800 MHz code,
+# whose two rates give the slope. CORE_RATES sets one or two for a check.
+points=corner rates=two
+[ -z "${SIGNOFF_SEED:-}" ] || { points=sample rates=one; }
+rates=${CORE_RATES:-$rates}
+
 # The supply steps stay inside 1.14 to 1.26 V.
-# A mismatch sample (SIGNOFF_SEED set) reads only its rows' points.
-# CORE_RATES=two reads every point at two rates, to check the one-rate reads.
-points=corner
-[ -z "${SIGNOFF_SEED:-}" ] || points=sample
-rates=${CORE_RATES:-one}
 
 case $corner in
     tt)   steps=up,down ;;
@@ -61,7 +63,15 @@ cd "$run"
 # ------------------------------------------------------------------------
 # Corner scale and schedule
 # ------------------------------------------------------------------------
-deck core replica
+# A sample's replicas take the corner's nominal models, so that it reads the
+# corner's own codes and pair rather than codes moved by the replicas' draw.
+header=$SIGNOFF_HEADER
+if [ "$points" = sample ]; then
+    sed -e 's/_mismatch *$//' -e '/^\.option seed/d' "$SIGNOFF_HEADER" > corner.spice
+    ! grep -qi 'mismatch\|seed' corner.spice || fail "corner.spice keeps a mismatch library or seed"
+    header=$run/corner.spice
+fi
+deck core replica HEADER="$header"
 spice replica
 r_unit=$(value r_unit replica.log)
 c_scale=$(value c_scale replica.log)
