@@ -35,9 +35,42 @@ case $corner in
     *)    first_ns=650 code_ns=140 rate_ns=180 supply_ns=400 ;;
 esac
 
-# A corner run reads every code at two rates. A mismatch sample (SIGNOFF_SEED
-# set) reads only its rows' points, each at one rate but for the 800 MHz code,
-# whose two rates give the slope. CORE_RATES sets one or two for a check.
+# ------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------
+# A corner run reads the 800 and 400 MHz codes, 16 LSB either side of the
+# first, the carries 127/128 and 255/256, both edges of the narrower band of
+# the least overlapping pair and the facing edge of its neighbour, and the
+# 800 MHz code after each supply step, every one at two rates, then .noise.
+# A mismatch sample (SIGNOFF_SEED set) drops the 400 MHz code and reads each
+# point at its expected rate alone, but for the 800 MHz code, whose two
+# rates give the run's slope. Each read waits its settling (ns, tt and fast
+# with slow in parentheses) and then holds four tap8 periods.
+#
+#   power-on                                     650  (750)
+#   code change in a band at the same offset     140  (200)
+#   change of band or of offset                  180  (260)
+#   rate change over 10%                         270  (390)
+#   supply step                                  400  (420)
+#
+# The table gives each run's reads and length from its schedule, and the
+# transient's CPU seconds on a machine whose cost deck read about 1000
+# CPU-s a simulated us of the DCO (schematic; the faster machine reads
+# about 500, so takes about half).
+#
+#   run                        reads   simulated   transient CPU-s
+#   tt corner                   26      7.12 us     @TT@
+#   slow corner                 24      8.67 us     @SLOW@
+#   fast corner                 24      6.34 us     @FAST@
+#   tt sample                   13      4.01 us     883
+#
+# One-rate reads were checked against two on sample 1 at tt (CORE_RATES=two,
+# 24 reads, 6.58 us, 1475 CPU-s). The differences against each row's margin:
+# fine step 0.04 of 18.4 points (plan's expression 0.04 of 6.6), carry
+# 127/128 0.005 of 0.37 LSB, carry 255/256 0.001 of 0.98 LSB, overlap 0.003
+# of 49.8 points, supply shift 0.008 of 0.39%. The supply residue moved by
+# 13 (+5%) and 17 (-5%) ppm per 1%, a row still missed by five times.
+# CORE_RATES=one or two overrides a run's rates for such checks.
 points=corner rates=two
 [ -z "${SIGNOFF_SEED:-}" ] || { points=sample rates=one; }
 rates=${CORE_RATES:-$rates}

@@ -7,4 +7,4 @@ A further device placed ahead of the core in a development deck moved the same r
 
 Both decks now begin with the bias, its loads and the core, in the same order, and every other instance follows. The transient reads unit 0's drawn R_u before its transient, and the noise run reads it again after each of its three resets. The bench fails if any reading differs, and in a sample also if the reading equals the nominal models' value of 1, which would mean that no mismatch acts.
 
-The kit replicas that set the codes are drawn as well, so a sample's codes can differ by a few fine LSB from the corner's (fine 113 against 110 in sample 1 at tt). Setting mm_ok = 0 on the replicas is no cure, because the kit's rppd then reads one standard deviation off its nominal value (3199.05 against 3194.55 ohm at tt). The sample therefore keeps its own drawn codes, which the rows of the samples allow since every one of them is read at the codes that the sample's run itself settles.
+The kit replicas that set the codes were drawn as well, so a sample read other codes and another pair than its corner (in sample 1 at tt the 800 MHz code at fine 113 against 110, and the least pair at coarse 6 and 7 against 5 and 6). Setting mm_ok = 0 on the replicas is no cure, because the kit's rppd then reads one standard deviation off its nominal value (3199.05 against 3194.55 ohm at tt). A sample's replica run now takes the corner's nominal models, written from the sample's header with the mismatch libraries and the seed removed, and reads the corner's own codes and pair.
