@@ -124,46 +124,72 @@ steplag FILE SIGNAL --threshold V --low T0,T1 --launch S --high T2,T3
 
 core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
           --code-ns T --rate-ns T --supply-ns T --schedule OUT --sources OUT
-          [--spread X]
+          [--spread X] [--points corner|sample] [--rates two|one]
     core_stop_s                end of the core bench's transient
-    code_800_coarse, code_800_fine, code_400_coarse, code_400_fine
+    code_NAME_coarse, code_NAME_fine   codes of 800, 400 and the edges
+    overlap_pair_coarse        upper band of the least overlapping pair
+    overlap_narrow_coarse      its narrower band
+    overlap_law_pct            its overlap by the law
+    segments                   reads in the schedule
 
     Codes come from the law 8/(R_u C_sub) at the corner's R_u and
-    C scale. Each point (a code at a supply) is read at two tap8 rates,
-    expected (1 -/+ X), X being 0.03 by default, each held for its settling
-    time plus four whole periods. Codes on one side of their zero follow
-    each other and take --code-ns; a change of side takes --rate-ns (1.5
-    times that for a rate change over 10%), a supply step --supply-ns. OUT of --sources holds PWL sources of the
+    C scale. The least overlapping pair is taken by the law with the
+    reservoir term among the bands from the one holding 800 MHz down to
+    the first whose fine end reaches 385 MHz. A corner plan reads the 800
+    and 400 MHz codes, 800 -/+ 16 LSB, fine 127, 128, 255 and 256, both edges
+    of the pair's narrower band, the facing edge of its neighbour and the
+    800 MHz code after each supply step; a sample plan leaves out the 400
+    MHz code. The 800 MHz code is read at expected (1 -/+ X), X being 0.03
+    by default; with --rates one (the default) every other point is read
+    once at its expected rate, with --rates two on both sides as well. Each
+    read is held for its settling time plus four whole periods. A code
+    change in a band at the same offset takes --code-ns; a change of band or
+    of offset --rate-ns (1.5 times that for a rate change over 10%), a
+    supply step --supply-ns. OUT of --sources holds PWL sources of the
     supply (vdd), the clock (vclk at clks) and the code bits (vk4..vk0 at
     k4s..k0s, vj8..vj0 at j8s..j0s), every level following the supply.
 
 core FILE --schedule S --vdd V --r-unit OHM --c-scale S --replica L:R,L:R
     f_800_mhz, f_400_mhz       settled frequencies of the law's codes
+                               (f_400 where the schedule holds it)
+    slope_a_per_hz             slope of the error current on the tap8 rate
+                               at the 800 MHz code
     beta, beta_design          fine step from 800 -/+ 16 LSB and c_f/C_sub
     fine_step_error_pct        |beta/beta_design - 1|
     beta_plan                  c_f/C_sub times the reservoir factor
     fine_step_error_plan_pct   |beta/beta_plan - 1|
     carry_127_lsb              (f127/f128 - 1)/beta, likewise carry_255_lsb
+    f_edge_NAME_mhz            settled edges of the least overlapping pair
+    overlap_min_pct            overlap from the three edges, as a share of
+                               the narrower band
+    supply_STEP_shift_pct      signed settled shift after each supply step
+    supply_shift_pct           the largest magnitude of these, and
+                               supply_shift_signed_pct its signed value
     supply_residue_ppm_per_pct worst settled shift per 1% of supply
     settle_drift_max           worst window-half difference, fraction of f
     bank_length_uK_um          rppd length of unit K's bank resistor
 
     FILE holds v(tap8), i(vmeas) (current into err_n) and, for units 0 and
     1, @n.xdut.xuK.xm1.nsg13_lv_nmos[ids] and v(xdut.xuK.s). A window is the
-    last four falling-edge periods of a segment. A point's frequency is 8
-    times the rate where its error current crosses zero, interpolated
-    between its two windows, which must lie on either side and fall with
-    the rate. Halves that differ by more than 2e-5 of f (the 800 MHz code
-    and its supply steps) or 6e-5 (the other codes) fail the run. The
-    bank resistor is V_S/I_M1 at the zero, and its length comes from two
-    rppd replicas (length in um, resistance in ohm); units 2 and 3 take the
-    mean of units 0 and 1.
+    last four falling-edge periods of a segment. A point read at two rates
+    settles at 8 times the rate where its error current crosses zero,
+    interpolated between its two windows, which must lie on either side and
+    fall with the rate. A point read at one rate takes its zero from the
+    line K (rate/zero - 1) through its current, K being the 800 MHz code's
+    slope times its zero, and fails beyond 5% from it. Halves that differ by more than 2e-5 of f
+    (the 800 MHz code and its supply steps), 2e-4 (the band edges) or 6e-5
+    (the other codes) fail the run. The bank resistor is V_S/I_M1 at the
+    zero, and its length comes from two rppd replicas (length in um,
+    resistance in ohm); units 2 and 3 take the mean of units 0 and 1.
 
-core-noise LOG --output-hz F [--offset-hz F]
+core-noise LOG --output-hz F [--offset-hz F] [--draw X] [--sample yes|no]
     fll_noise_mM_dbc_hz        FLL term for each m in LOG
+    r_u0_draw                  drawn R_u of unit 0, with --draw
 
     LOG holds i_noise_density_mM (A^2/Hz at the offset) and i_compared_mM
-    (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)).
+    (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)). With --draw, LOG's
+    r_u0_draw_mM must equal X (the transient's reading) at every m, and in
+    a sample X must differ from the nominal models' 1. A sample needs --draw.
 
 Errors go to stderr with exit status 2, and no figure is printed after one.
 )";

@@ -325,3 +325,25 @@ TEST_CASE(draw_kept_across_the_noise_runs_resets)
     CHECK(run({"core-noise", nominal, "--output-hz", "800e6", "--draw", "1", "--sample", "yes"}).status == 2);
     CHECK(run({"core-noise", nominal, "--output-hz", "800e6", "--draw", "1", "--sample", "no"}).status == 0);
 }
+
+TEST_CASE(core_plan_refuses_unknown_points_and_rates)
+{
+    const std::vector<std::string> base = {"core-plan", "--r-unit", "3200", "--c-scale", "1", "--vdd", "1.2",
+                                           "--steps", "up", "--first-ns", "650", "--code-ns", "140",
+                                           "--rate-ns", "180", "--supply-ns", "400",
+                                           "--schedule", signals::scratch("core_plan_cli.txt"),
+                                           "--sources", signals::scratch("core_plan_cli.inc")};
+    std::vector<std::string> args = base;
+    args.insert(args.end(), {"--points", "sample", "--rates", "one"});
+    const Result good = run(args);
+    CHECK(good.status == 0);
+    CHECK(figure(good.out, "segments") == 12);
+    CHECK(figure(good.out, "overlap_pair_coarse") == 5);
+
+    args = base;
+    args.insert(args.end(), {"--points", "samples"});
+    CHECK(run(args).status == 2);
+    args = base;
+    args.insert(args.end(), {"--rates", "three"});
+    CHECK(run(args).status == 2);
+}
