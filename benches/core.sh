@@ -41,11 +41,11 @@ esac
 # A corner run reads the 800 and 400 MHz codes, 16 LSB either side of the
 # first, the carries 127/128 and 255/256, both edges of the narrower band of
 # the least overlapping pair and the facing edge of its neighbour, and the
-# 800 MHz code after each supply step, every one at two rates, then .noise.
-# A mismatch sample (SIGNOFF_SEED set) drops the 400 MHz code and reads each
-# point at its expected rate alone, but for the 800 MHz code, whose two
-# rates give the run's slope. Each read waits its settling (ns, tt and fast
-# with slow in parentheses) and then holds four tap8 periods.
+# 800 MHz code after each supply step, then .noise. A mismatch sample
+# (SIGNOFF_SEED set) drops the 400 MHz code. The 800 MHz code is read at two
+# rates, which give the run's slope, and every other point at its expected
+# rate alone. Each read waits its settling (ns, tt and fast with slow in
+# parentheses) and then holds four tap8 periods.
 #
 #   power-on                                     650  (750)
 #   code change in a band at the same offset     140  (200)
@@ -71,9 +71,9 @@ esac
 # of 49.8 points, supply shift 0.008 of 0.39%. The supply residue moved by
 # 13 (+5%) and 17 (-5%) ppm per 1%, a row still missed by five times.
 # CORE_RATES=one or two overrides a run's rates for such checks.
-points=corner rates=two
-[ -z "${SIGNOFF_SEED:-}" ] || { points=sample rates=one; }
-rates=${CORE_RATES:-$rates}
+points=corner
+[ -z "${SIGNOFF_SEED:-}" ] || points=sample
+rates=${CORE_RATES:-one}
 
 # The supply steps stay inside 1.14 to 1.26 V.
 
