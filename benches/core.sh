@@ -58,19 +58,25 @@ esac
 # CPU-s a simulated us of the DCO (schematic; the faster machine reads
 # about 500, so takes about half).
 #
-#   run                        reads   simulated   transient CPU-s
-#   tt corner                   26      7.12 us     @TT@
-#   slow corner                 24      8.67 us     @SLOW@
-#   fast corner                 24      6.34 us     @FAST@
-#   tt sample                   13      4.01 us     883
+#   run            reads   simulated   transient CPU-s
+#   tt corner       14      4.29 us       854
+#   slow corner     13      5.15 us      1131
+#   fast corner     13      3.72 us      @FAST@
+#   tt sample       13      4.01 us       883
+#
+# Read at two rates a code, the corner runs took 1826 (tt, 26 reads,
+# 7.12 us), 2206 (slow, 24, 8.67 us) and 1257 CPU-s (fast, 24, 6.34 us),
+# over the corner budget at slow.
 #
 # One-rate reads were checked against two on sample 1 at tt (CORE_RATES=two,
 # 24 reads, 6.58 us, 1475 CPU-s). The differences against each row's margin:
 # fine step 0.04 of 18.4 points (plan's expression 0.04 of 6.6), carry
 # 127/128 0.005 of 0.37 LSB, carry 255/256 0.001 of 0.98 LSB, overlap 0.003
-# of 49.8 points, supply shift 0.008 of 0.39%. The supply residue moved by
-# 13 (+5%) and 17 (-5%) ppm per 1%, a row still missed by five times.
-# CORE_RATES=one or two overrides a run's rates for such checks.
+# of 49.8 points, supply shift 0.008 of 0.39%. At the tt and slow corners
+# the two differed by at most 0.04 points of fine step, 0.01 LSB of carry,
+# 0.004 points of overlap and 0.01% of supply shift. The supply residue
+# moved by 9 to 19 ppm per 1%, on a row still missed by four to ten times,
+# so its design work reads two rates (CORE_RATES=two).
 points=corner
 [ -z "${SIGNOFF_SEED:-}" ] || points=sample
 rates=${CORE_RATES:-one}
