@@ -61,7 +61,7 @@ esac
 #   run            reads   simulated   transient CPU-s
 #   tt corner       14      4.29 us       854
 #   slow corner     13      5.15 us      1131
-#   fast corner     13      3.72 us      @FAST@
+#   fast corner     13      3.72 us       770
 #   tt sample       13      4.01 us       883
 #
 # Read at two rates a code, the corner runs took 1826 (tt, 26 reads,
