@@ -59,7 +59,7 @@ esac
 # about 500, so takes about half).
 #
 #   run            reads   simulated   transient CPU-s
-#   tt corner       14      4.29 us       854
+#   tt corner       14      4.29 us       854, 956
 #   slow corner     13      5.15 us      1131
 #   fast corner     13      3.72 us       770
 #   tt sample       13      4.01 us       883
