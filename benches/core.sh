@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------
-# core.sh  Core bench: settled frequencies, fine step and FLL noise
+# core.sh  Core bench: settled frequencies, overlap, supply and FLL noise
 # ------------------------------------------------------------------------
 set -eu
 
@@ -35,7 +35,54 @@ case $corner in
     *)    first_ns=650 code_ns=140 rate_ns=180 supply_ns=400 ;;
 esac
 
+# ------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------
+# A corner run reads the 800 and 400 MHz codes, 16 LSB either side of the
+# first, the carries 127/128 and 255/256, both edges of the narrower band of
+# the least overlapping pair and the facing edge of its neighbour, and the
+# 800 MHz code after each supply step, then .noise. A mismatch sample
+# (SIGNOFF_SEED set) drops the 400 MHz code. The 800 MHz code is read at two
+# rates, which give the run's slope, and every other point at its expected
+# rate alone. Each read waits its settling (ns, tt and fast with slow in
+# parentheses) and then holds four tap8 periods.
+#
+#   power-on                                     650  (750)
+#   code change in a band at the same offset     140  (200)
+#   change of band or of offset                  180  (260)
+#   rate change over 10%                         270  (390)
+#   supply step                                  400  (420)
+#
+# The table gives each run's reads and length from its schedule, and the
+# transient's CPU seconds on a machine whose cost deck read about 1000
+# CPU-s a simulated us of the DCO (schematic; the faster machine reads
+# about 500, so takes about half).
+#
+#   run            reads   simulated   transient CPU-s
+#   tt corner       14      4.29 us       854, 956
+#   slow corner     13      5.15 us      1131
+#   fast corner     13      3.72 us       770
+#   tt sample       13      4.01 us       883
+#
+# Read at two rates a code, the corner runs took 1826 (tt, 26 reads,
+# 7.12 us), 2206 (slow, 24, 8.67 us) and 1257 CPU-s (fast, 24, 6.34 us),
+# over the corner budget at slow.
+#
+# One-rate reads were checked against two on sample 1 at tt (CORE_RATES=two,
+# 24 reads, 6.58 us, 1475 CPU-s). The differences against each row's margin:
+# fine step 0.04 of 18.4 points (plan's expression 0.04 of 6.6), carry
+# 127/128 0.005 of 0.37 LSB, carry 255/256 0.001 of 0.98 LSB, overlap 0.003
+# of 49.8 points, supply shift 0.008 of 0.39%. At the tt and slow corners
+# the two differed by at most 0.04 points of fine step, 0.01 LSB of carry,
+# 0.004 points of overlap and 0.01% of supply shift. The supply residue
+# moved by 9 to 19 ppm per 1%, on a row still missed by four to ten times,
+# so its design work reads two rates (CORE_RATES=two).
+points=corner
+[ -z "${SIGNOFF_SEED:-}" ] || points=sample
+rates=${CORE_RATES:-one}
+
 # The supply steps stay inside 1.14 to 1.26 V.
+
 case $corner in
     tt)   steps=up,down ;;
     slow) steps=up ;;
@@ -55,7 +102,15 @@ cd "$run"
 # ------------------------------------------------------------------------
 # Corner scale and schedule
 # ------------------------------------------------------------------------
-deck core replica
+# A sample's replicas take the corner's nominal models, so that it reads the
+# corner's own codes and pair rather than codes moved by the replicas' draw.
+header=$SIGNOFF_HEADER
+if [ "$points" = sample ]; then
+    sed -e 's/_mismatch *$//' -e '/^\.option seed/d' "$SIGNOFF_HEADER" > corner.spice
+    ! grep -qi 'mismatch\|seed' corner.spice || fail "corner.spice keeps a mismatch library or seed"
+    header=$run/corner.spice
+fi
+deck core replica HEADER="$header"
 spice replica
 r_unit=$(value r_unit replica.log)
 c_scale=$(value c_scale replica.log)
@@ -63,7 +118,8 @@ r_half=$(value r_half replica.log)
 
 "$meas" core-plan --r-unit "$r_unit" --c-scale "$c_scale" --vdd "$vdd" --steps "$steps" \
     --first-ns "$first_ns" --code-ns "$code_ns" --rate-ns "$rate_ns" --supply-ns "$supply_ns" \
-    --schedule schedule.txt --sources sources.inc > plan.figures || fail "no schedule"
+    --points "$points" --rates "$rates" --schedule schedule.txt --sources sources.inc > plan.figures ||
+    fail "no schedule"
 
 # ------------------------------------------------------------------------
 # Transient and settled figures
@@ -77,12 +133,18 @@ spice transient
 # ------------------------------------------------------------------------
 # FLL noise at the settled bias point
 # ------------------------------------------------------------------------
+# The noise run also reads unit 0's drawn R_u after each of its resets, which
+# must equal the transient's reading, so a sample shows its draw kept.
 bank0=$(value bank_length_u0_um core.figures)
 bank1=$(value bank_length_u1_um core.figures)
 bank2=$(value bank_length_u2_um core.figures)
 bank3=$(value bank_length_u3_um core.figures)
 deck core noise BANK0="$bank0" BANK1="$bank1" BANK2="$bank2" BANK3="$bank3"
 spice noise
-"$meas" core-noise noise.log --output-hz 800e6 > noise.figures || fail "no noise figure"
+draw=$(value r_u0_draw transient.log)
+sampled=no
+[ "$points" = corner ] || sampled=yes
+"$meas" core-noise noise.log --output-hz 800e6 --draw "$draw" --sample "$sampled" > noise.figures ||
+    fail "no noise figure"
 
 cat plan.figures core.figures noise.figures cpu.figures

@@ -125,46 +125,72 @@ steplag FILE SIGNAL --threshold V --low T0,T1 --launch S --high T2,T3
 
 core-plan --r-unit OHM --c-scale S --vdd V --steps up,down --first-ns T
           --code-ns T --rate-ns T --supply-ns T --schedule OUT --sources OUT
-          [--spread X]
+          [--spread X] [--points corner|sample] [--rates two|one]
     core_stop_s                end of the core bench's transient
-    code_800_coarse, code_800_fine, code_400_coarse, code_400_fine
+    code_NAME_coarse, code_NAME_fine   codes of 800, 400 and the edges
+    overlap_pair_coarse        upper band of the least overlapping pair
+    overlap_narrow_coarse      its narrower band
+    overlap_law_pct            its overlap by the law
+    segments                   reads in the schedule
 
     Codes come from the law 8/(R_u C_sub) at the corner's R_u and
-    C scale. Each point (a code at a supply) is read at two tap8 rates,
-    expected (1 -/+ X), X being 0.03 by default, each held for its settling
-    time plus four whole periods. Codes on one side of their zero follow
-    each other and take --code-ns; a change of side takes --rate-ns (1.5
-    times that for a rate change over 10%), a supply step --supply-ns. OUT of --sources holds PWL sources of the
+    C scale. The least overlapping pair is taken by the law with the
+    reservoir term among the bands from the one holding 800 MHz down to
+    the first whose fine end reaches 385 MHz. A corner plan reads the 800
+    and 400 MHz codes, 800 -/+ 16 LSB, fine 127, 128, 255 and 256, both edges
+    of the pair's narrower band, the facing edge of its neighbour and the
+    800 MHz code after each supply step; a sample plan leaves out the 400
+    MHz code. The 800 MHz code is read at expected (1 -/+ X), X being 0.03
+    by default; with --rates one (the default) every other point is read
+    once at its expected rate, with --rates two on both sides as well. Each
+    read is held for its settling time plus four whole periods. A code
+    change in a band at the same offset takes --code-ns; a change of band or
+    of offset --rate-ns (1.5 times that for a rate change over 10%), a
+    supply step --supply-ns. OUT of --sources holds PWL sources of the
     supply (vdd), the clock (vclk at clks) and the code bits (vk4..vk0 at
     k4s..k0s, vj8..vj0 at j8s..j0s), every level following the supply.
 
 core FILE --schedule S --vdd V --r-unit OHM --c-scale S --replica L:R,L:R
     f_800_mhz, f_400_mhz       settled frequencies of the law's codes
+                               (f_400 where the schedule holds it)
+    slope_a_per_hz             slope of the error current on the tap8 rate
+                               at the 800 MHz code
     beta, beta_design          fine step from 800 -/+ 16 LSB and c_f/C_sub
     fine_step_error_pct        |beta/beta_design - 1|
     beta_plan                  c_f/C_sub times the reservoir factor
     fine_step_error_plan_pct   |beta/beta_plan - 1|
     carry_127_lsb              (f127/f128 - 1)/beta, likewise carry_255_lsb
+    f_edge_NAME_mhz            settled edges of the least overlapping pair
+    overlap_min_pct            overlap from the three edges, as a share of
+                               the narrower band
+    supply_STEP_shift_pct      signed settled shift after each supply step
+    supply_shift_pct           the largest magnitude of these, and
+                               supply_shift_signed_pct its signed value
     supply_residue_ppm_per_pct worst settled shift per 1% of supply
     settle_drift_max           worst window-half difference, fraction of f
     bank_length_uK_um          rppd length of unit K's bank resistor
 
     FILE holds v(tap8), i(vmeas) (current into err_n) and, for units 0 and
     1, @n.xdut.xuK.xm1.nsg13_lv_nmos[ids] and v(xdut.xuK.s). A window is the
-    last four falling-edge periods of a segment. A point's frequency is 8
-    times the rate where its error current crosses zero, interpolated
-    between its two windows, which must lie on either side and fall with
-    the rate. Halves that differ by more than 2e-5 of f (the 800 MHz code
-    and its supply steps) or 6e-5 (the other codes) fail the run. The
-    bank resistor is V_S/I_M1 at the zero, and its length comes from two
-    rppd replicas (length in um, resistance in ohm); units 2 and 3 take the
-    mean of units 0 and 1.
+    last four falling-edge periods of a segment. A point read at two rates
+    settles at 8 times the rate where its error current crosses zero,
+    interpolated between its two windows, which must lie on either side and
+    fall with the rate. A point read at one rate takes its zero from the
+    line K (rate/zero - 1) through its current, K being the 800 MHz code's
+    slope times its zero, and fails beyond 5% from it. Halves that differ by more than 2e-5 of f
+    (the 800 MHz code and its supply steps), 2e-4 (the band edges) or 6e-5
+    (the other codes) fail the run. The bank resistor is V_S/I_M1 at the
+    zero, and its length comes from two rppd replicas (length in um,
+    resistance in ohm); units 2 and 3 take the mean of units 0 and 1.
 
-core-noise LOG --output-hz F [--offset-hz F]
+core-noise LOG --output-hz F [--offset-hz F] [--draw X] [--sample yes|no]
     fll_noise_mM_dbc_hz        FLL term for each m in LOG
+    r_u0_draw                  drawn R_u of unit 0, with --draw
 
     LOG holds i_noise_density_mM (A^2/Hz at the offset) and i_compared_mM
-    (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)).
+    (A). L is 10 log10(f^2 S_i / (2 I^2 offset^2)). With --draw, LOG's
+    r_u0_draw_mM must equal X (the transient's reading) at every m, and in
+    a sample X must differ from the nominal models' 1. A sample needs --draw.
 
 loop-gain FILE --db NAME --phase NAME --tap8-hz F [--fit-max-hz F]
           [--zeros Z] [--poles P] [--max-error X]
@@ -690,8 +716,17 @@ Figures core_plan_command(const Arguments& arguments)
     const double vdd = arguments.number("vdd");
     if (!(vdd > 0))
         throw Error("--vdd must be positive");
+    const std::string points = arguments.has("points") ? arguments.text("points") : "corner";
+    if (points != "corner" && points != "sample")
+        throw Error("--points must be corner or sample");
+    rule.sample = points == "sample";
+    const std::string rates = arguments.has("rates") ? arguments.text("rates") : "one";
+    if (rates != "one" && rates != "two")
+        throw Error("--rates must be one or two");
+    rule.two_rates = rates == "two";
 
-    const Plan plan = core_plan(corner_scale(arguments), split_list(arguments.text("steps")), rule);
+    const CornerScale scale = corner_scale(arguments);
+    const Plan plan = core_plan(scale, split_list(arguments.text("steps")), rule);
     write_schedule(arguments.text("schedule"), plan);
     std::ofstream sources(arguments.text("sources"));
     sources << pwl_sources(plan, vdd);
@@ -699,16 +734,21 @@ Figures core_plan_command(const Arguments& arguments)
     if (!sources)
         throw Error(arguments.text("sources") + ": write failed");
 
-    const Point& top = plan.points.front();
-    const Point& low = *std::find_if(plan.points.begin(), plan.points.end(),
-                                     [](const Point& point) { return point.name == "400"; });
-    return {
-        {"core_stop_s",     decimal(plan.stop_s)},
-        {"code_800_coarse", whole(static_cast<std::size_t>(top.code.coarse))},
-        {"code_800_fine",   whole(static_cast<std::size_t>(top.code.fine))},
-        {"code_400_coarse", whole(static_cast<std::size_t>(low.code.coarse))},
-        {"code_400_fine",   whole(static_cast<std::size_t>(low.code.fine))},
-    };
+    Figures figures = {{"core_stop_s", decimal(plan.stop_s)}};
+    for (const char* name : {"800", "400", "edge_narrow_top", "edge_narrow_bottom", "edge_facing"}) {
+        const std::size_t p = point_named(plan, name);
+        if (p == std::string::npos)
+            continue;
+        const Code& code = plan.points[p].code;
+        figures.emplace_back(std::string("code_") + name + "_coarse", whole(static_cast<std::size_t>(code.coarse)));
+        figures.emplace_back(std::string("code_") + name + "_fine",   whole(static_cast<std::size_t>(code.fine)));
+    }
+    const BandPair least = least_pair(scale, BankDesign());
+    figures.emplace_back("overlap_pair_coarse",   whole(static_cast<std::size_t>(least.coarse)));
+    figures.emplace_back("overlap_narrow_coarse", whole(static_cast<std::size_t>(least.narrow)));
+    figures.emplace_back("overlap_law_pct",       decimal(least.law_overlap_pct));
+    figures.emplace_back("segments",              whole(plan.segments.size()));
+    return figures;
 }
 
 // Rppd length for a resistance, from two replicas of one width
@@ -755,17 +795,48 @@ Figures core_command(const Arguments& arguments)
     names.insert(names.end(), signals.reservoir.begin(), signals.reservoir.end());
     const Waveform wave = read_wrdata(path, names);
 
+    // Settled points
     // The current into err_n falls as the bank draws more at a higher rate.
+    // The 800 MHz code's two rates give K, and a point read at its expected
+    // rate alone takes its zero from that read and K.
     std::map<std::string, Settled> settled;
     double drift = 0;
-    for (std::size_t p = 0; p < plan.points.size(); ++p) {
+    auto window = [&](std::size_t k, const Point& point) {
+        return read_window(wave, signals, plan.segments.at(k), 0.5 * vdd * point.supply, plan.window);
+    };
+    auto two_rates = [&](std::size_t p) {
         const Point& point = plan.points[p];
-        const double threshold = 0.5 * vdd * point.supply;
+        const std::size_t above = segment_at(plan, p, 1);
+        const std::size_t below = segment_at(plan, p, -1);
+        if (above == std::string::npos || below == std::string::npos)
+            throw Error("no read on both sides of the expected rate");
+        const bool above_first = above < below;
+        return settle_point(window(above_first ? above : below, point), window(above_first ? below : above, point),
+                            -1, settle_limit(point.name));
+    };
+    const std::size_t slope_point = point_named(plan, "800");
+    if (slope_point != 0)
+        throw Error("the schedule must begin with the 800 MHz code");
+    double relative_slope = 0;
+    double slope_per_hz = 0;
+    try {
+        settled["800"] = two_rates(slope_point);
+        const Window above = window(segment_at(plan, slope_point, 1), plan.points[slope_point]);
+        const Window below = window(segment_at(plan, slope_point, -1), plan.points[slope_point]);
+        slope_per_hz   = (above.current_a - below.current_a) / (above.rate_hz - below.rate_hz);
+        relative_slope = slope_per_hz * settled["800"].hz / 8.0;
+    } catch (const Error& error) {
+        throw Error("point 800: " + std::string(error.what()));
+    }
+    drift = settled["800"].drift;
+    for (std::size_t p = 1; p < plan.points.size(); ++p) {
+        const Point& point = plan.points[p];
         try {
-            const std::vector<std::size_t> pair = segments_of(plan, p);
-            const Window first  = read_window(wave, signals, plan.segments.at(pair.at(0)), threshold, plan.window);
-            const Window second = read_window(wave, signals, plan.segments.at(pair.at(1)), threshold, plan.window);
-            settled[point.name] = settle_point(first, second, -1, settle_limit(point.name));
+            const std::size_t own = segment_at(plan, p, 0);
+            if (own != std::string::npos)
+                settled[point.name] = settle_one_rate(window(own, point), relative_slope, settle_limit(point.name));
+            else
+                settled[point.name] = two_rates(p);
         } catch (const Error& error) {
             throw Error("point " + point.name + ": " + error.what());
         }
@@ -780,8 +851,6 @@ Figures core_command(const Arguments& arguments)
 
     // Fine step and carries
     const Point& top = plan.points.front();
-    if (top.name != "800")
-        throw Error("the schedule must begin with the 800 MHz code");
     const double f_minus = frequency("minus16");
     const double f_plus  = frequency("plus16");
     const double centre  = 0.5 * (f_minus + f_plus);
@@ -793,19 +862,28 @@ Figures core_command(const Arguments& arguments)
     const double carry_127 = (frequency("fine127") / frequency("fine128") - 1.0) / beta;
     const double carry_255 = (frequency("fine255") / frequency("fine256") - 1.0) / beta;
 
+    // Least overlapping pair
+    const BandPair least = least_pair(scale, bank);
+    const double overlap = overlap_pct(least, frequency("edge_narrow_top"), frequency("edge_narrow_bottom"),
+                                       frequency("edge_facing"));
+
     // Supply steps against the 800 MHz code at the corner's supply
     double residue = -1;
+    std::vector<Shift> shifts;
     Figures steps;
     for (const Point& point : plan.points) {
         if (point.supply == 1.0)
             continue;
-        const double per_pct = std::fabs(frequency(point.name) / frequency("800") - 1.0) * 1e6
-                               / (100.0 * std::fabs(point.supply - 1.0));
+        const double shift = frequency(point.name) / frequency("800") - 1.0;
+        const double per_pct = std::fabs(shift) * 1e6 / (100.0 * std::fabs(point.supply - 1.0));
+        shifts.push_back({point.name, 100.0 * shift});
         steps.emplace_back(point.name + "_ppm_per_pct", decimal(per_pct));
+        steps.emplace_back(point.name + "_shift_pct",   decimal(100.0 * shift));
         residue = std::max(residue, per_pct);
     }
     if (residue < 0)
         throw Error("the schedule has no supply step");
+    const Shift worst = worst_shift(shifts);
 
     // Bank resistors for the noise run
     const Settled& bias = settled["800"];
@@ -817,9 +895,11 @@ Figures core_command(const Arguments& arguments)
     }
     const double mean_length = 0.5 * (lengths[0] + lengths[1]);
 
-    Figures figures = {
-        {"f_800_mhz",           decimal(frequency("800") * 1e-6)},
-        {"f_400_mhz",           decimal(frequency("400") * 1e-6)},
+    Figures figures = {{"f_800_mhz", decimal(frequency("800") * 1e-6)}};
+    if (settled.count("400") != 0)
+        figures.emplace_back("f_400_mhz", decimal(frequency("400") * 1e-6));
+    const Figures rest = {
+        {"slope_a_per_hz",      decimal(slope_per_hz)},
         {"f_minus16_mhz",       decimal(f_minus * 1e-6)},
         {"f_plus16_mhz",        decimal(f_plus * 1e-6)},
         {"beta",                decimal(beta)},
@@ -829,9 +909,19 @@ Figures core_command(const Arguments& arguments)
         {"fine_step_error_plan_pct", decimal(100.0 * std::fabs(beta / plan_beta - 1.0))},
         {"carry_127_lsb",       decimal(carry_127)},
         {"carry_255_lsb",       decimal(carry_255)},
+        {"overlap_pair_coarse", whole(static_cast<std::size_t>(least.coarse))},
+        {"overlap_narrow_coarse", whole(static_cast<std::size_t>(least.narrow))},
+        {"f_edge_narrow_top_mhz",    decimal(frequency("edge_narrow_top") * 1e-6)},
+        {"f_edge_narrow_bottom_mhz", decimal(frequency("edge_narrow_bottom") * 1e-6)},
+        {"f_edge_facing_mhz",        decimal(frequency("edge_facing") * 1e-6)},
+        {"overlap_law_pct",     decimal(least.law_overlap_pct)},
+        {"overlap_min_pct",     decimal(overlap)},
     };
+    figures.insert(figures.end(), rest.begin(), rest.end());
     figures.insert(figures.end(), steps.begin(), steps.end());
     figures.emplace_back("supply_residue_ppm_per_pct", decimal(residue));
+    figures.emplace_back("supply_shift_signed_pct", decimal(worst.pct));
+    figures.emplace_back("supply_shift_pct", decimal(std::fabs(worst.pct)));
     figures.emplace_back("settle_drift_max", decimal(drift));
     figures.emplace_back("m1_u0_ua", decimal(bias.m1_a[0] * 1e6));
     figures.emplace_back("reservoir_u0_v", decimal(bias.reservoir_v[0]));
@@ -849,6 +939,9 @@ Figures core_noise_command(const Arguments& arguments)
     const double offset = arguments.number("offset-hz", 1e6);
     if (!(output > 0) || !(offset > 0))
         throw Error("--output-hz and --offset-hz must be positive");
+    const std::string sample = arguments.has("sample") ? arguments.text("sample") : "no";
+    if (sample != "yes" && sample != "no")
+        throw Error("--sample must be yes or no");
 
     std::ifstream file(path);
     if (!file)
@@ -864,7 +957,26 @@ Figures core_noise_command(const Arguments& arguments)
             values[name] = parse_number(text, path + ": " + name);
     }
 
+    // Drawn R_u of unit 0, read by the transient and after each reset here
+    // Units of the nominal models read exactly 1.
     Figures figures;
+    if (arguments.has("draw")) {
+        const double draw = arguments.number("draw");
+        for (const int m : {1, 2, 4}) {
+            const auto found = values.find("r_u0_draw_m" + std::to_string(m));
+            if (found == values.end())
+                throw Error(path + ": no drawn R_u at m = " + std::to_string(m));
+            if (std::fabs(found->second - draw) > 1e-5 * std::max(1.0, std::fabs(draw)))
+                throw Error("the drawn R_u of unit 0 reads " + decimal(found->second) + " at m = "
+                            + std::to_string(m) + " against " + decimal(draw) + " in the transient: the draw changed");
+        }
+        if (sample == "yes" && std::fabs(draw - 1.0) < 1e-6)
+            throw Error("the drawn R_u of unit 0 reads the nominal 1 in a sample: no mismatch acts");
+        figures.emplace_back("r_u0_draw", decimal(draw));
+    } else if (sample == "yes") {
+        throw Error("a sample needs --draw");
+    }
+
     for (const int m : {1, 2, 4}) {
         const std::string suffix = "_m" + std::to_string(m);
         const auto density = values.find("i_noise_density" + suffix);
@@ -902,10 +1014,10 @@ const std::vector<Command> commands = {
     {"dco",     1, {"window", "periods", "start", "tolerance"}, dco_command},
     {"steplag", 2, {"threshold", "low", "launch", "high"}, steplag_command},
     {"core-plan", 0, {"r-unit", "c-scale", "vdd", "steps", "first-ns", "code-ns", "rate-ns", "supply-ns",
-                      "schedule", "sources", "spread"},
+                      "schedule", "sources", "spread", "points", "rates"},
                  core_plan_command},
     {"core",    1, {"schedule", "vdd", "r-unit", "c-scale", "replica"}, core_command},
-    {"core-noise", 1, {"output-hz", "offset-hz"}, core_noise_command},
+    {"core-noise", 1, {"output-hz", "offset-hz", "draw", "sample"}, core_noise_command},
     {"loop-gain", 1, {"db", "phase", "tap8-hz", "fit-max-hz", "zeros", "poles", "max-error"}, loop_gain_command},
     {"ring-gain", 2, {"threshold", "levels", "target-hz", "periods"}, ring_gain_command},
 };
