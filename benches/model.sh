@@ -27,19 +27,28 @@ done
 # ------------------------------------------------------------------------
 # Operating point and run lengths
 # ------------------------------------------------------------------------
-# The DCO runs one fine bit 7 step from a preset. A bit 8 step (16% of
-# the period) at the slow corner left the band's rsel range and set the FLL
-# ringing. The DCO cost 1240 to 1350 CPU-s a simulated us in these runs
-# with the machine shared, so the segments are cut to keep each corner
-# under 15 CPU-minutes with the other decks (about 300 CPU-s). That is
-# shorter than the FLL's slow part needs: the base creeps about 0.03% every
-# 10 ns after its first 100 ns at tt, so the fit is refused there (failure
-# note on the model bench's preset step).
+# The DCO runs a 16-LSB fine step (fine bit 4) at m = 2 in the band that
+# holds 800 MHz, from a preset held for hold_ns, then a 5% supply step with
+# the codes frozen (down at tt and fast, up at slow, inside 1.14 to
+# 1.26 V). The step segment is the settling target of the FLL (300 ns at
+# tt and fast, 500 ns at slow) and four windows of two tap8 periods that
+# must stay inside the band. At the fast corner the same step runs at
+# m = 1 and m = 4, each from its own held preset without a supply step.
+#
+#   corner  base  step  supply  m = 1, m = 4     DCO total
+#   tt       300   380     380                    1.06 us
+#   slow     360   580     440                    1.38 us
+#   fast     300   380     380  2 x (300 + 380)   2.42 us
+#
+# On the cost deck's 997 CPU-s a simulated us (about 500 on the faster
+# machine) the DCO is about 1060, 1380 and 2410 CPU-s, and the other decks
+# about 200 CPU-s a corner.
 
+hold_ns=60
 case $corner in
-    slow) first_ns=160 segment_ns=240 ;;
-    fast) first_ns=150 segment_ns=230 ;;
-    *)    first_ns=200 segment_ns=240 ;;
+    slow) first_ns=360 segment_ns=580 supply_ns=440 supply_step=0.05  trims="" ;;
+    fast) first_ns=300 segment_ns=380 supply_ns=380 supply_step=-0.05 trims="1 4" ;;
+    *)    first_ns=300 segment_ns=380 supply_ns=380 supply_step=-0.05 trims="" ;;
 esac
 window=4                          # tap8 periods a settling window
 # The halves of a four-period window lie a quarter as far apart as those
@@ -47,7 +56,7 @@ window=4                          # tap8 periods a settling window
 tolerance=0.0075
 units=2                           # trim 0011
 output_hz=800e6
-bits=fine7
+bits=fine4
 
 # Control ladder of the ring, 30 ns a level after 50 ns at the first
 ladder_from=0.40
@@ -132,7 +141,8 @@ v_err=$(value v_err fll_noise.log)
 # DCO preset from the ring's control ladder
 # ------------------------------------------------------------------------
 step plan plan --predict predict.log --vdd "$vdd" --schedule schedule.txt --sources codes.inc \
-    --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns 0 --bits "$bits"
+    --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns "$supply_ns" \
+    --supply-step "$supply_step" --bits "$bits"
 rsel=$(value dco_base_rsel plan.figures)
 case $rsel in
     0) rsel1=0 rsel0=0 ;;
@@ -159,23 +169,63 @@ step preset control --wave ring_sweep.txt --osc 'v(osc)' --vdd "$vdd" --levels "
     --target "$(value dco_base_hz plan.figures)"
 
 # ------------------------------------------------------------------------
-# DCO code step
+# DCO code step and supply residue
 # ------------------------------------------------------------------------
-deck dco_steps STOP="$(value dco_stop_s plan.figures)" \
-    CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err"
-spice dco_steps
-step dco dco --schedule schedule.txt --wave dco.txt --vdd "$vdd" --control 'v(vctl)' \
+# Trim lines, trim3 first, and the .ic of each enabled reservoir for m units
+trim_lines() {
+    case $1 in
+        1) echo "lo lo lo hi" ;;
+        2) echo "lo lo hi hi" ;;
+        4) echo "hi hi hi hi" ;;
+        *) fail "no trim code for m = $1" ;;
+    esac
+}
+reservoirs() {
+    unit=0
+    while [ $unit -lt "$1" ]; do
+        echo ".ic v(xdco.xcore.xu$unit.s)=$v_r"
+        unit=$((unit + 1))
+    done > "reservoirs_m$1.inc"
+}
+
+# DCO run NAME at M units from the code sources CODES, up to STOP
+dco_run() {
+    name=$1 m=$2 codes=$3 stop=$4
+    reservoirs "$m"
+    # shellcheck disable=SC2046
+    set -- $(trim_lines "$m")
+    deck dco_steps CODES="$codes" WAVE="$name.txt" STOP="$stop" \
+        CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err" \
+        TRIM3="$1" TRIM2="$2" TRIM1="$3" TRIM0="$4" RESERVOIRS="<reservoirs_m$m.inc" \
+        HOLD_NS="$hold_ns" HOLD_END_NS="$hold_ns.1"
+    [ "$name" = dco_steps ] || mv dco_steps.sp "$name.sp"
+    spice "$name"
+}
+
+dco_run dco_steps "$units" codes.inc "$(value dco_stop_s plan.figures)"
+step dco dco --schedule schedule.txt --wave dco_steps.txt --vdd "$vdd" --control 'v(vctl)' \
     --window "$window" --tolerance "$tolerance" --unsettled refuse
 control=$(value dco_control_800mhz_v dco.figures)
+[ -n "$(value fll_residue_per_v dco.figures)" ] || fail "the supply segment gave no residue"
 
-# The FLL's settled supply residue is the core bench's row, so this bench
-# carries the architecture's bound of 40 ppm per 1% into the model (it
-# only moves the supply-ripple stretch figure) and says so in the file.
-residue=$(awk -v vdd="$vdd" 'BEGIN { printf "%.6g", 40e-6 / (0.01 * vdd) }')
-{
-    echo "# fll_residue_per_v is the architecture's bound, not measured here"
-    echo "fll_residue_per_v = $residue"
-} > residue.figures
+# The same step at the other trims, each from its own held preset
+: > trims.figures
+for m in $trims; do
+    step "plan_m$m" plan --predict predict.log --vdd "$vdd" --schedule "schedule_m$m.txt" \
+        --sources "codes_m$m.inc" --first-ns "$first_ns" --segment-ns "$segment_ns" --supply-ns 0 \
+        --bits "$bits"
+    dco_run "dco_steps_m$m" "$m" "codes_m$m.inc" "$(value dco_stop_s "plan_m$m.figures")"
+    step "dco_m$m" dco --schedule "schedule_m$m.txt" --wave "dco_steps_m$m.txt" --vdd "$vdd" \
+        --control 'v(vctl)' --window "$window" --tolerance "$tolerance" --unsettled refuse
+    if [ "$(value fll_settle_refused "dco_m$m.figures")" = 0 ]; then
+        echo "fll_settle_m${m}_ns = $(value fll_settle_ns "dco_m$m.figures")"
+        echo "fll_overshoot_m${m}_pct = $(value fll_overshoot_pct "dco_m$m.figures")"
+    else
+        grep '^# no settling' "dco_m$m.figures" | sed -e "s/^# /# m = $m: /"
+        echo "fll_settle_m${m}_ns = 9999"
+        echo "fll_overshoot_m${m}_pct = 999"
+    fi >> trims.figures
+done
 
 # ------------------------------------------------------------------------
 # Ring: pushing, impulse sensitivity and device noise
@@ -214,11 +264,17 @@ step detector detector --wave bbpfd_skew.txt --bb 'v(bb)' --cycles cycles.txt --
 # ------------------------------------------------------------------------
 # Parameter file and model
 # ------------------------------------------------------------------------
-"$fit" params --corner "$corner" --vdd "$vdd" dco.figures residue.figures pushing.figures \
+"$fit" params --corner "$corner" --vdd "$vdd" dco.figures pushing.figures \
     noise.figures fll.figures detector.figures > suitra_params.txt || fail "parameter file is incomplete"
 
 grep -hv '^#' cpu.figures preset.figures dco.figures pushing.figures isf.figures noise.figures \
     fll.figures detector.figures
+grep -h '^# no settling' dco.figures || true
+if [ "$(value fll_settle_refused dco.figures)" != 0 ]; then
+    echo "fll_settle_ns = 9999"
+    echo "fll_overshoot_pct = 999"
+fi
+cat trims.figures
 
 # A step shape beyond the fit's bound, or a segment that did not settle,
 # leaves the model's rows failing, but its parameter file still goes to the

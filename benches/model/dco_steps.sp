@@ -1,13 +1,12 @@
-Suitra model bench: DCO bit weights, FLL step response and supply residue
+Suitra model bench: DCO fine step from a held preset, its settling and supply residue
 * ------------------------------------------------------------------------
-* dco_steps.sp  DCO code steps at m = 2
+* dco_steps.sp  DCO code steps from a held preset
 * ------------------------------------------------------------------------
 * The run starts from a preset: vctl at the ring's control for the base
 * code's predicted frequency, the enabled reservoirs at V_R and err_p and
 * err_n at the comparison's operating point, read from the fll_noise run's
 * operating point. The bias reaches that state from power-on at every
-* corner (dco bench). The first segment takes out the preset's error
-* before the code step.
+* corner (dco bench).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/dco.sp
@@ -16,20 +15,31 @@ Suitra model bench: DCO bit weights, FLL step response and supply residue
 * Supply, codes and fixed controls
 * ------------------------------------------------------------------------
 * Code, rsel and supply schedule, written by suitra_fit plan
-.include codes.inc
+.include @CODES@
 
 rhi vdd hi 1k
 rlo lo 0 1k
 
 * ------------------------------------------------------------------------
-* DCO at trim 0011 (m = 2)
+* DCO at trim @TRIM3@ @TRIM2@ @TRIM1@ @TRIM0@
 * ------------------------------------------------------------------------
 xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dsm
-+ lo lo hi hi osc div2 div2b tap8 vctl dco
++ @TRIM3@ @TRIM2@ @TRIM1@ @TRIM0@ osc div2 div2b tap8 vctl dco
 
-.ic v(vctl)=@CONTROL_PRESET@ v(xdco.xcore.xu0.s)=@V_R@ v(xdco.xcore.xu1.s)=@V_R@
-+ v(xdco.err_p)=@V_ERR@ v(xdco.err_n)=@V_ERR@
+.ic v(vctl)=@CONTROL_PRESET@ v(xdco.err_p)=@V_ERR@ v(xdco.err_n)=@V_ERR@
+@RESERVOIRS@
+
+* Held preset: err_n is switched to err_p and vctl held at its preset for
+* the first @HOLD_NS@ ns, so the reservoirs and the mirror settle at the
+* ring's frequency before the FLL is released. Released at once, the
+* reservoirs' first charges reach the integrator and the base creeps for
+* the FLL's slow lag.
+slevel xdco.err_n xdco.err_p level 0 level_switch
+shold vctl control_hold level 0 level_switch
+vhold control_hold 0 @CONTROL_PRESET@
+vlevel level 0 pwl(0 1 @HOLD_NS@n 1 @HOLD_END_NS@n 0)
+.model level_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * next stages: output buffer, counter and logic inputs
 xlop osc_b osc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -59,6 +69,6 @@ option rshunt=1e9
 tran 20p @STOP@ 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata dco.txt v(tap8) v(vctl)
+wrdata @WAVE@ v(tap8) v(vctl)
 .endc
 .end

@@ -445,6 +445,57 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
 }
 
 // ------------------------------------------------------------------------
+// Settling time and overshoot
+// ------------------------------------------------------------------------
+
+StepSettling settle_step(const std::vector<double>& edges, double step_s, double end_s,
+                         double before_hz, const SettlingRule& rule)
+{
+    const std::vector<double> after = edges_between(edges, step_s, end_s);
+    const std::size_t w = rule.window;
+    if (w < 1 || before_hz <= 0.0)
+        throw Error("settling needs a window of at least one tap8 period and a frequency before the step");
+    if (after.size() < (rule.after + 2) * w + 1)
+        throw Error("too few tap8 periods after the code step to read its settling");
+
+    const std::size_t windows = after.size() - w;
+    std::vector<double> frequency(windows);
+    for (std::size_t k = 0; k < windows; ++k)
+        frequency[k] = static_cast<double>(w) / (after[k + w] - after[k]);
+
+    StepSettling result{};
+    result.before_hz = before_hz;
+    result.final_hz  = frequency.back();
+    const std::size_t last = after.size() - 1;
+    const std::size_t half = std::max<std::size_t>(1, w / 2);
+    if (last >= 2 * half) {
+        const double late  = half / (after[last] - after[last - half]);
+        const double early = half / (after[last - half] - after[last - 2 * half]);
+        result.final_drift = std::fabs(late / early - 1.0);
+    }
+    const double step = result.final_hz - before_hz;
+    if (!(std::fabs(step) > rule.band * result.final_hz))
+        throw Error("the code step moves the frequency by less than the settling band");
+    if (w >= 2 && result.final_drift > 0.25 * rule.band)
+        throw Error("the step's last window is still moving: halves differ by " +
+                    std::to_string(result.final_drift * 1e6) + " ppm");
+
+    std::size_t outside = windows;
+    double peak = 0.0;
+    for (std::size_t k = 0; k < windows; ++k) {
+        if (std::fabs(frequency[k] / result.final_hz - 1.0) > rule.band)
+            outside = k;
+        peak = std::max(peak, (frequency[k] - result.final_hz) / step);
+    }
+    if (outside != windows && outside + rule.after * w + 1 > windows)
+        throw Error("the frequency leaves the settling band within " + std::to_string(rule.after) +
+                    " windows of the segment's end");
+    result.settle_s  = (outside == windows ? after[w] : after[outside + w]) - step_s;
+    result.overshoot = peak;
+    return result;
+}
+
+// ------------------------------------------------------------------------
 // Segments
 // ------------------------------------------------------------------------
 

@@ -157,4 +157,26 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
                       double period_before_s, double period_after_s,
                       double residual_bound = step_residual_bound);
 
+// Settling of a code step, read on the mean frequency over sliding windows
+// of `window` whole tap8 periods from the first edge after the step
+struct StepSettling {
+    double settle_s;        // step to the end of the last window outside the band
+    double overshoot;       // peak beyond the final frequency, as a fraction of the step
+    double final_hz;        // tap8, the segment's last window
+    double before_hz;       // tap8, before the step
+    double final_drift;     // halves of the last window against each other, fraction of f
+};
+
+struct SettlingRule {
+    std::size_t window     = 2;       // tap8 periods a window
+    double      band       = 100e-6;  // fraction of the final frequency
+    std::size_t after      = 4;       // windows inside the band before the last one, at least
+};
+
+// Throws when the segment holds too few periods, the last window's halves
+// differ by more than a quarter of the band, or the band is left within
+// `after` windows of the segment's end.
+StepSettling settle_step(const std::vector<double>& edges, double step_s, double end_s,
+                         double before_hz, const SettlingRule& rule = SettlingRule());
+
 }  // namespace fit

@@ -23,12 +23,14 @@ using namespace fit;
 
 namespace {
 
+constexpr int divide_tap = 8;
+
 const char* usage =
     "usage: suitra_fit COMMAND [--option value]...\n"
     "  plan      --predict LOG --vdd V --schedule FILE --sources FILE\n"
-    "            [--first-ns N --segment-ns N --supply-ns N --bits LABEL,...]\n"
+    "            [--first-ns N --segment-ns N --supply-ns N --supply-step F --bits LABEL,...]\n"
     "  dco       --schedule FILE --wave FILE --vdd V [--tap SIGNAL --control SIGNAL --tolerance F]\n"
-    "            [--window N --unsettled fail|refuse]\n"
+    "            [--window N --unsettled fail|refuse --settle-window N]\n"
     "  control   --wave FILE --osc SIGNAL --vdd V --levels END:VOLTS,... --target HZ\n"
     "  pushing   --wave FILE --osc SIGNAL --vdd V --windows END:STEP,... [--cycles N]\n"
     "  kick-plan --frequency F --count N --charge C\n"
@@ -126,6 +128,7 @@ int plan(const Arguments& a)
     options.segment_s = a.number("segment-ns", options.segment_s * 1e9) * 1e-9;
     options.supply_s  = a.number("supply-ns", options.supply_s * 1e9) * 1e-9;
     options.bits      = split(a.text("bits", ""), ',');
+    options.supply_step = a.number("supply-step", options.supply_step);
     const double vdd  = a.number("vdd");
 
     const Schedule schedule = plan_schedule(CoreDesign{}, scale, vdd, options);
@@ -158,8 +161,10 @@ int dco(const Arguments& a)
                   << " s, control " << s.control_v << " V" << (s.settled ? "" : ", not settled") << "\n";
     if (!result.unsettled.empty())
         std::cout << "# segment " << result.unsettled << " did not settle, so the fit is refused\n";
-    if (result.residue_measured)
+    if (result.residue_measured) {
         print("fll_residue_per_v", result.residue_per_v);
+        print("fll_residue_ppm_per_pct", result.residue_per_v * 0.01 * a.number("vdd") * 1e6);
+    }
     print("dco_base_period_s", result.segments.front().period_s);
     print("dco_base_control_v", result.base_control_v);
     print("dco_control_800mhz_v", result.target_control_v);
@@ -196,6 +201,31 @@ int dco(const Arguments& a)
     std::cout << "# step misfit as a fraction of the step, rms and worst tap8 period, bound "
               << step_residual_bound << " on the worst\n";
     print("fll_step_refused", result.step_refused ? 1 : 0);
+
+    // Settling of the same step, over windows of whole tap8 periods
+    const Segment& step = schedule.segments[1];
+    SettlingRule settling;
+    settling.window = static_cast<std::size_t>(a.number("settle-window", static_cast<double>(settling.window)));
+    bool settle_read = result.unsettled.empty();
+    if (!settle_read)
+        std::cout << "# no settling figure: segment " << result.unsettled << " did not settle\n";
+    if (settle_read) {
+        try {
+            const StepSettling settled =
+                settle_step(rising_edges(table.time, table.column(tap), 0.5 * a.number("vdd")),
+                            step.start_s, step.end_s, 1.0 / (divide_tap * result.segments[0].period_s),
+                            settling);
+            std::cout << "# settling of " << step.label << " over windows of " << settling.window
+                      << " tap8 periods, band " << settling.band * 1e6 << " ppm, last window's halves "
+                      << settled.final_drift * 1e6 << " ppm apart\n";
+            print("fll_settle_ns", settled.settle_s * 1e9);
+            print("fll_overshoot_pct", 100.0 * settled.overshoot);
+        } catch (const Error& error) {
+            std::cout << "# no settling figure: " << error.what() << "\n";
+            settle_read = false;
+        }
+    }
+    print("fll_settle_refused", settle_read ? 0 : 1);
     return 0;
 }
 
