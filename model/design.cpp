@@ -41,14 +41,17 @@ struct Corner {
     double      v_r;            // V
     double      c_int_scale;    // cap_cmim, wcs at slow and bcs at fast
     double      fll_noise_dbc;  // dBc/Hz at 1 MHz, 800 MHz and m = 2
+    double      residue_ppm;    // settled shift per 1% of supply
 };
 
 // FLL noise at m = 2 from the core bench's own .noise run at its settled
-// bias point (commit 6ee431a, schematic)
+// bias point, and the core's settled supply residue for its 5% steps, the
+// worse of +5% (147) and -5% (223) at tt, +5% at slow and -5% at fast
+// (core bench runs of commit 6ee431a, schematic)
 const Corner corners[] = {
-    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00, -92.2},
-    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10, -92.9},
-    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90, -92.6},
+    {"tt",   1.20, 1.000, 1.00, 0.400, 1.00, -92.2, 223},
+    {"slow", 1.14, 1.177, 1.067, 0.442, 1.10, -92.9, 390},
+    {"fast", 1.26, 0.832, 0.900, 0.419, 0.90, -92.6, 186},
 };
 
 // The lag scales inversely with the FLL crossover I_unit (K_vco/f) / (2 pi C_int),
@@ -98,7 +101,8 @@ std::string design_params(const std::string& corner_name)
     line(text, "# 800 MHz code (k = %.3f) and scaled by the corner's R0 C of %.3f (the kit's", k, corner->rc_scale);
     line(text, "# rppd unit resistor and cap_cmim at this corner), and the FLL noise at m = 2");
     line(text, "# that the core bench's .noise run gives at this corner (commit 6ee431a,");
-    line(text, "# schematic), set by hand in model/design.cpp. The ring's");
+    line(text, "# schematic), set by hand in model/design.cpp, and the core's settled supply");
+    line(text, "# residue of %.0f ppm per 1%% from the same runs. The ring's", corner->residue_ppm);
     line(text, "# period jitter and flicker corner and the reference jitter are assumed");
     line(text, "# values, and the detector's resolution is the bbpfd bench's 1 ps, until");
     line(text, "# the model bench fits them.");
@@ -135,7 +139,7 @@ std::string design_params(const std::string& corner_name)
         line(text, "trim_ratio_m%d_s_per_s = 1.0", m);
     line(text, "%s", "");
 
-    // 1%/% open loop, 40 ppm per 1% of supply settled
+    // 1%/% open loop, the core bench's residue settled
     line(text, "# FLL");
     line(text, "fll_jump              = %.2f", typical_fll_jump);
     line(text, "fll_fast_lag_s        = %.3g", typical_fll_fast_lag_s);
@@ -143,7 +147,7 @@ std::string design_params(const std::string& corner_name)
     line(text, "fll_delay_s           = %.3g", typical_fll_delay_s);
     line(text, "fll_start_s           = 3e-6");
     line(text, "pushing_open_per_v    = %.4g", 0.01 / (0.01 * corner->vdd_v));
-    line(text, "fll_residue_per_v     = %.4g", 40e-6 / (0.01 * corner->vdd_v));
+    line(text, "fll_residue_per_v     = %.4g", corner->residue_ppm * 1e-6 / (0.01 * corner->vdd_v));
     line(text, "%s", "");
 
     line(text, "# Noise");
