@@ -24,7 +24,6 @@ namespace {
 const int    divide_ratios[]    = {8, 12, 16};
 const double start_limit_s      = 150e-6;
 const double hold_check_s       = 22e-6;
-const double jtf_amplitude_s    = 5e-12;
 const double jtf_window_s       = 250e-6;
 const double jtf_frequencies[]  = {0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6,
                                    2.0e6, 2.8e6, 4.0e6, 5.6e6, 8.0e6, 11e6};
@@ -285,8 +284,8 @@ int jitter_transfer(const Params& params, const FigureOptions& options)
 {
     int failures = 0;
     double least = 1e99, greatest = 0.0, peaking = 0.0;
-    for (int n : divide_ratios) {
-        JtfResult jtf = measure_jtf(params, n, options.seed + 100 + n, options, jtf_amplitude_s);
+    for (int n : jtf_divide_ratios) {
+        JtfResult jtf = measure_jtf(params, n, jtf_seed(options.seed, n), options, jtf_amplitude_s);
         if (!jtf.ok) {
             report_failure(failures, "jtf_bw_mhz and jtf_peaking_db", jtf.failure);
             continue;
@@ -307,6 +306,10 @@ int jitter_transfer(const Params& params, const FigureOptions& options)
         std::printf("jtf_bw_mhz = %.3f  # least of N = 8, 12, 16\n", least / 1e6);
         std::printf("jtf_bw_mhz = %.3f  # greatest of N = 8, 12, 16\n", greatest / 1e6);
         std::printf("jtf_peaking_db = %.2f  # worst of N = 8, 12, 16\n", peaking);
+        std::printf("jtf_margin_low_pct = %.1f  # least bandwidth above 0.5 MHz\n",
+                    100.0 * (least / 0.5e6 - 1.0));
+        std::printf("jtf_margin_high_pct = %.1f  # greatest bandwidth below 3 MHz\n",
+                    100.0 * (1.0 - greatest / 3e6));
     }
     return failures;
 }

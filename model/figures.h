@@ -27,6 +27,11 @@ struct FigureOptions {
 // the number of failed runs.
 int print_figures(const Params& params, const FigureOptions& options);
 
+// Divide ratios, seeds and amplitude of the jitter-transfer rows
+constexpr int    jtf_divide_ratios[] = {8, 12, 16};
+constexpr double jtf_amplitude_s     = 5e-12;
+inline std::uint64_t jtf_seed(std::uint64_t seed, int n) { return seed + 100 + n; }
+
 // Jitter transfer of a locked loop at one N
 struct JtfPoint {
     double frequency_hz;

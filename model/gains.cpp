@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 #include <vector>
 
 namespace model {
@@ -22,6 +23,9 @@ const double record_s      = 2e-3;
 const int    widest_field  = 63;    // in-lock run limit field, units of 2 cycles
 const int    widest_run    = 2 * widest_field;
 const double gain_grid[]   = {0.8, 1.0, 1.2};   // of the walk gain
+
+// Shares of the walk gain tried for the final gains, nearest first
+const double choice_grid[] = {1.0, 0.9, 1.1, 0.8, 1.2, 0.7, 1.3, 0.6, 1.4, 0.5};
 
 }  // namespace
 
@@ -130,6 +134,48 @@ int print_gain_search(const Params& params, std::uint64_t seed)
         }
     }
     return failures;
+}
+
+GainChoice choose_gains(const Params& params, std::uint64_t seed)
+{
+    const TrackingGains walk = tracking_gains(params);
+    GainChoice best{};
+    double best_margin = -1e300;
+    for (double share : choice_grid) {
+        GainChoice trial{};
+        trial.kp    = std::max(2, static_cast<int>(std::lround(share * walk.kp)));
+        trial.ki    = trial.kp / 2;
+        trial.share = static_cast<double>(trial.kp) / walk.kp;
+        FigureOptions options;
+        options.seed = seed;
+        options.kp   = trial.kp;
+        options.ki   = trial.ki;
+        bool locked  = true;
+        trial.least_hz = 1e300;
+        for (int n : jtf_divide_ratios) {
+            const JtfResult jtf = measure_jtf(params, n, jtf_seed(seed, n), options, jtf_amplitude_s);
+            if (!jtf.ok) {
+                locked = false;
+                break;
+            }
+            trial.least_hz    = std::min(trial.least_hz, jtf.bandwidth_hz);
+            trial.greatest_hz = std::max(trial.greatest_hz, jtf.bandwidth_hz);
+            trial.peaking_db  = std::max(trial.peaking_db, jtf.peaking_db);
+        }
+        if (!locked)
+            continue;
+        const double margin = std::min(trial.least_hz / jtf_low_hz - 1.0, 1.0 - trial.greatest_hz / jtf_high_hz);
+        trial.kept = margin >= jtf_margin && trial.peaking_db <= jtf_peaking_db;
+        if (trial.kept)
+            return trial;
+        if (margin > best_margin) {
+            best_margin = margin;
+            best        = trial;
+        }
+    }
+    if (best_margin == -1e300)
+        throw std::runtime_error("no gain near the walk keeps the loop locked through the jitter transfer");
+    return best;
 }
 
 }  // namespace model

@@ -143,7 +143,8 @@ int main(int argc, char** argv)
             return usage();
         Params params = load_params(params_path);
         TrackingGains gains = tracking_gains(params);
-        if (kp < 0 || ki < 0) {
+        const bool kp_given = kp >= 0 && ki >= 0;
+        if (!kp_given) {
             kp = gains.kp;
             ki = gains.ki;
         }
@@ -156,6 +157,21 @@ int main(int argc, char** argv)
             std::printf("tracking_ki = %d\n", gains.ki);
             if (command == "tracking")
                 return 0;
+
+            // Final gains: nearest the walk with the jitter transfer's margins
+            if (!kp_given) {
+                const GainChoice choice = choose_gains(params, seed);
+                kp = choice.kp;
+                ki = choice.ki;
+                std::printf("gain_kp = %d  # %.2f of the walk gain, K_P beta T_ref %.3f ps\n", kp,
+                            choice.share, choice.share * gains.step_s * 1e12);
+                std::printf("gain_ki = %d  # K_P / 128\n", ki);
+                std::printf("gain_kept = %d  # bandwidth %.3f to %.3f MHz over N, peaking %.2f dB, "
+                            "against %.2f to %.2f MHz and %.1f dB\n", choice.kept ? 1 : 0,
+                            choice.least_hz / 1e6, choice.greatest_hz / 1e6, choice.peaking_db,
+                            jtf_low_hz * (1 + jtf_margin) / 1e6, jtf_high_hz * (1 - jtf_margin) / 1e6,
+                            jtf_peaking_db);
+            }
             FigureOptions options;
             options.seed        = seed;
             options.kp          = kp;
