@@ -368,3 +368,51 @@ TEST_CASE(sources_step_each_line_at_its_segment)
           std::string::npos);
     CHECK(text.find("vdd vdd 0 pwl(0 1.2 1.1e-06 1.2 1.10003e-06 1.26)") != std::string::npos);
 }
+
+// The residue keeps its sign for a step down: a supply 0.06 V low that
+// lowers the frequency by 0.004 per volt, and one that raises it
+TEST_CASE(supply_step_down_gives_the_residue_and_its_sign)
+{
+    for (double residue : {0.004, -0.02}) {
+        fit::Schedule schedule = four_segments();
+        schedule.segments.erase(schedule.segments.begin() + 2);
+        schedule.segments[2].start_s = 700 * ns;
+        schedule.segments[2].end_s   = 1300 * ns;
+        schedule.segments[2].code    = schedule.segments[1].code;
+        schedule.segments[2].vdd_v   = 1.14;
+        const double periods[3] = {settled[0], settled[1], settled[1] / (1 - residue * 0.06)};
+        auto period = [&](double t) {
+            const double starts[3] = {0, 300 * ns, 700 * ns};
+            double frequency = 1 / (8 * periods[0]);
+            for (int k = 1; k < 3; ++k)
+                if (t > starts[k])
+                    frequency += (1 / (8 * periods[k]) - 1 / (8 * periods[k - 1])) *
+                                 (1 - std::exp(-(t - starts[k]) / (20 * ns)));
+            return 1 / frequency;
+        };
+        const std::vector<double> edges = signals::edges_of(period, 0, 1300 * ns, 1 * ps);
+        fit::Table table = signals::clock_table(edges, 30 * ps, 5 * ps, 1300 * ns, "v(tap8)");
+        signals::add_column(table, "v(vctl)", [](double) { return 0.6; });
+        const fit::DcoFit result = fit::fit_dco(schedule, table, "v(tap8)", "v(vctl)", 0.6, fit::SettleRule{});
+        CHECK(result.residue_measured);
+        CHECK_NEAR(result.residue_per_v, residue, 0.05 * std::fabs(residue));
+    }
+}
+
+// The bench's 16-LSB step: fine bit 4 toggled up from a base with it clear,
+// then the supply 5% down with that code frozen
+TEST_CASE(plan_of_a_fine_step_and_a_supply_step_down)
+{
+    fit::PlanOptions options;
+    options.bits        = {"fine4"};
+    options.supply_s    = 380e-9;
+    options.supply_step = -0.05;
+    const fit::Schedule schedule =
+        fit::plan_schedule(fit::CoreDesign{}, fit::CornerScale{3200, 1.0}, 1.2, options);
+    CHECK(schedule.segments.size() == 3);
+    const fit::Code base = schedule.segments[0].code;
+    CHECK((base.fine & 16) == 0);
+    CHECK(schedule.segments[1].code.fine == base.fine + 16);
+    CHECK(schedule.segments[2].code.fine == base.fine + 16);
+    CHECK_NEAR(schedule.segments[2].vdd_v, 1.14, 1e-12);
+}
