@@ -455,31 +455,31 @@ StepSettling settle_step(const std::vector<double>& edges, double step_s, double
     const std::size_t w = rule.window;
     if (w < 1 || before_hz <= 0.0)
         throw Error("settling needs a window of at least one tap8 period and a frequency before the step");
-    if (after.size() < (rule.after + 2) * w + 1)
+    if (after.size() < (rule.after + 3) * w + 1)
         throw Error("too few tap8 periods after the code step to read its settling");
 
+    // Sliding windows of w periods, one a tap8 edge
     const std::size_t windows = after.size() - w;
-    std::vector<double> frequency(windows);
-    for (std::size_t k = 0; k < windows; ++k)
+    std::vector<double> frequency(windows), centre(windows);
+    for (std::size_t k = 0; k < windows; ++k) {
         frequency[k] = static_cast<double>(w) / (after[k + w] - after[k]);
-
-    StepSettling result{};
-    result.before_hz = before_hz;
-    result.final_hz  = frequency.back();
-    const std::size_t last = after.size() - 1;
-    const std::size_t half = std::max<std::size_t>(1, w / 2);
-    if (last >= 2 * half) {
-        const double late  = half / (after[last] - after[last - half]);
-        const double early = half / (after[last - half] - after[last - 2 * half]);
-        result.final_drift = std::fabs(late / early - 1.0);
+        centre[k]    = 0.5 * (after[k] + after[k + w]);
     }
-    const double step = result.final_hz - before_hz;
-    if (!(std::fabs(step) > rule.band * result.final_hz))
-        throw Error("the code step moves the frequency by less than the settling band");
-    if (w >= 2 && result.final_drift > 0.25 * rule.band)
-        throw Error("the step's last window is still moving: halves differ by " +
-                    std::to_string(result.final_drift * 1e6) + " ppm");
 
+    // Final frequency over the last two windows, each against the other
+    StepSettling result{};
+    const std::size_t last = after.size() - 1;
+    result.before_hz   = before_hz;
+    result.final_hz    = static_cast<double>(2 * w) / (after[last] - after[last - 2 * w]);
+    result.final_drift = std::fabs(frequency[windows - 1] / frequency[windows - 1 - w] - 1.0);
+    const double step  = result.final_hz - before_hz;
+    if (!(std::fabs(step) > 2.0 * rule.band * result.final_hz))
+        throw Error("the code step moves the frequency by less than twice the settling band");
+    if (result.final_drift > rule.band)
+        throw Error("the step's last two windows differ by " + std::to_string(result.final_drift * 1e6) +
+                    " ppm, more than the band");
+
+    // Last window outside the band, and the peak beyond the final frequency
     std::size_t outside = windows;
     double peak = 0.0;
     for (std::size_t k = 0; k < windows; ++k) {
@@ -487,10 +487,10 @@ StepSettling settle_step(const std::vector<double>& edges, double step_s, double
             outside = k;
         peak = std::max(peak, (frequency[k] - result.final_hz) / step);
     }
-    if (outside != windows && outside + rule.after * w + 1 > windows)
+    if (outside != windows && outside + (rule.after + 2) * w + 1 > windows)
         throw Error("the frequency leaves the settling band within " + std::to_string(rule.after) +
-                    " windows of the segment's end");
-    result.settle_s  = (outside == windows ? after[w] : after[outside + w]) - step_s;
+                    " windows of the last two");
+    result.settle_s  = (outside == windows ? centre[0] : centre[outside + 1]) - step_s;
     result.overshoot = peak;
     return result;
 }

@@ -158,24 +158,28 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
                       double residual_bound = step_residual_bound);
 
 // Settling of a code step, read on the mean frequency over sliding windows
-// of `window` whole tap8 periods from the first edge after the step
+// of `window` whole tap8 periods from the first edge after the step. A
+// window's mean is taken at its centre.
 struct StepSettling {
-    double settle_s;        // step to the end of the last window outside the band
+    double settle_s;        // step to the centre of the first window from which every window stays in the band
     double overshoot;       // peak beyond the final frequency, as a fraction of the step
-    double final_hz;        // tap8, the segment's last window
+    double final_hz;        // tap8, mean of the segment's last two windows
     double before_hz;       // tap8, before the step
-    double final_drift;     // halves of the last window against each other, fraction of f
+    double final_drift;     // last window against the one before it, fraction of f
 };
 
+// One tap8 period carries about 50 ppm of numerical noise at a 20 ps time
+// step and a window of four about 25 ppm, so the band is read on windows
+// of four and the last two windows may differ by the band itself.
 struct SettlingRule {
-    std::size_t window     = 2;       // tap8 periods a window
-    double      band       = 100e-6;  // fraction of the final frequency
-    std::size_t after      = 4;       // windows inside the band before the last one, at least
+    std::size_t window = 4;       // tap8 periods a window
+    double      band   = 100e-6;  // fraction of the final frequency
+    std::size_t after  = 2;       // windows inside the band before the last two, at least
 };
 
-// Throws when the segment holds too few periods, the last window's halves
-// differ by more than a quarter of the band, or the band is left within
-// `after` windows of the segment's end.
+// Throws when the segment holds too few periods, the last two windows
+// differ by more than the band, or the band is left within `after` windows
+// of the final two.
 StepSettling settle_step(const std::vector<double>& edges, double step_s, double end_s,
                          double before_hz, const SettlingRule& rule = SettlingRule());
 

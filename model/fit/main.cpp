@@ -206,9 +206,11 @@ int dco(const Arguments& a)
     const Segment& step = schedule.segments[1];
     SettlingRule settling;
     settling.window = static_cast<std::size_t>(a.number("settle-window", static_cast<double>(settling.window)));
-    bool settle_read = result.unsettled.empty();
+    bool settle_read = result.segments[0].settled && result.segments[1].settled;
     if (!settle_read)
-        std::cout << "# no settling figure: segment " << result.unsettled << " did not settle\n";
+        std::cout << "# no settling figure: segment "
+                  << (result.segments[0].settled ? result.segments[1].label : result.segments[0].label)
+                  << " did not settle\n";
     if (settle_read) {
         try {
             const StepSettling settled =

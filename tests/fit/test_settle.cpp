@@ -44,17 +44,17 @@ double first_order_settle(double lag, double step)
 
 }  // namespace
 
-// A 60 ns lag crosses 100 ppm 275 ns after a 1% step. The reading is the
-// end of the last two-period window outside the band, so it lies up to
-// two tap8 periods after the crossing.
+// A 60 ns lag crosses 100 ppm 275 ns after a 1% step. A window's mean is
+// read at its centre, so the reading lies within a tap8 period or two of
+// the crossing.
 TEST_CASE(first_order_step_settles_at_its_crossing)
 {
     const double lag = 60 * ns;
     const fit::StepSettling result =
         fit::settle_step(step_edges(-0.01, first_order(lag)), step_at, end_at, before_hz);
     const double expected = first_order_settle(lag, -0.01);
-    CHECK(result.settle_s >= expected);
-    CHECK(result.settle_s <= expected + 25 * ns);
+    CHECK(result.settle_s >= expected - 5 * ns);
+    CHECK(result.settle_s <= expected + 15 * ns);
     CHECK(result.overshoot < 0.002);
     CHECK_NEAR(result.final_hz, 0.99 * before_hz, 1e-4 * before_hz);
 }
@@ -72,13 +72,13 @@ TEST_CASE(step_up_and_step_down_settle_alike)
 }
 
 // 1 - exp(-t/40 ns) cos(2 pi t / 200 ns) peaks 10.96% beyond the step at
-// 78.6 ns. Two-period windows take a little off the peak.
+// 78.6 ns. Four-period windows take about 6% of it off.
 TEST_CASE(ringing_step_gives_its_overshoot_both_ways)
 {
     auto ringing = [](double t) { return 1.0 - std::exp(-t / (40 * ns)) * std::cos(2 * M_PI * t / (200 * ns)); };
     for (double step : {-0.01, 0.01}) {
         const fit::StepSettling result = fit::settle_step(step_edges(step, ringing), step_at, end_at, before_hz);
-        CHECK(result.overshoot > 0.100);
+        CHECK(result.overshoot > 0.095);
         CHECK(result.overshoot < 0.112);
         // the envelope 0.01 exp(-t/40 ns) is under 100 ppm from 184 ns
         CHECK(result.settle_s < 200 * ns);
@@ -94,7 +94,7 @@ TEST_CASE(slow_step_still_moving_at_the_end_fails)
 TEST_CASE(band_left_near_the_end_fails)
 {
     auto blip = [](double t) {
-        const double since = t - (end_at - step_at - 70 * ns);
+        const double since = t - (end_at - step_at - 140 * ns);
         return 1.0 - std::exp(-t / (30 * ns)) + (since > 0 && since < 20 * ns ? 0.03 : 0.0);
     };
     CHECK_THROWS(fit::settle_step(step_edges(-0.01, blip), step_at, end_at, before_hz));
