@@ -1,0 +1,20 @@
+Model bench: a held preset does not remove the base creep of the quiet core's FLL
+==================================================================================
+
+The model bench now starts its DCO run from a held preset. For the first 60 ns err_n is switched to err_p and vctl is held at the ring's control for the base code, so that the reservoirs and the mirror settle at the ring's frequency before the FLL is released, as in the loop bench's preset run. The run then holds a 16-LSB fine step (fine bit 4, m = 2, in the band that holds 800 MHz) and a 5% supply step with the codes frozen.
+
+On the quiet core the preset's start is clean, but the base still creeps after it, because the creep is the FLL's slow closed-loop mode and not the reservoirs' first charges.
+At tt (commit 8eb1d30, schematic, coarse 1 fine 352 to 368) the frequency dips to 788.9 MHz within 12 ns of the release, is back at 796.3 MHz by 100 ns and then rises by about 110 ppm every 40 ns up to the step at 300 ns.
+At slow (same commit, coarse 1 fine 143 to 159) it rises from 803.6 MHz at 120 ns to 809.4 MHz at 360 ns, so the base window's halves differ by 960 ppm and the fit is refused.
+
+The 16-LSB step has the same two parts.
+At tt it takes a jump of 0.69 of the step with a fast lag of 23 ns and the rest with a lag of about 155 ns, and at the end of its 380 ns segment the fit puts it 4.5% of the step short of its settled value, so the frequency leaves the 100 ppm band too near the end and the bench gives no settling figure.
+At slow the jump is 0.63 and the lag about 265 ns.
+The supply step does not settle in its segment at either corner: at tt the -5% step takes the output from 786.1 to 639.4 MHz within 25 ns and it is still 0.3% short 370 ns later, and at slow the +5% step takes it to 906 MHz and it is still falling by 0.16% every 30 ns at the segment's end.
+The residue is therefore printed but refuses the fit (677 ppm per 1% at tt and 901 at slow, unsettled readings).
+
+The first tt run also failed on its last time point, with the time step too small exactly at the transient's stop time, which was the end of the last segment. The transient now runs 2 ns past the schedule.
+
+The single tap8 period carries about 50 ppm of numerical noise at the 20 ps time step, and a window of four periods about 25 ppm. The settling figure is therefore read on sliding windows of four whole tap8 periods, each at its centre, and the base is held to the halves of an eight-period window.
+
+The bench cannot settle these steps within its budget on the quiet core. The cure is the FLL with one dominant closed-loop time constant (the architecture's section on the FLL), and not a longer run.
