@@ -39,6 +39,18 @@ TEST_CASE(params_design_file_reads)
     CHECK_NEAR(p.fll_phase_noise_dbc_hz_1mhz, -92.2, 0.0);
 }
 
+// The design files carry the core bench's settled supply residue: the
+// worse of 147 and 223 ppm per 1% at tt, 390 at slow and 186 at fast
+TEST_CASE(params_design_files_carry_the_core_residue)
+{
+    const char* corners[]  = {"tt", "slow", "fast"};
+    const double residue[] = {223e-6, 390e-6, 186e-6};
+    for (int k = 0; k < 3; k++) {
+        Params p = load_params(harness::case_folder() + "/design_" + corners[k] + ".params");
+        CHECK_NEAR(p.fll_residue_per_v * 0.01 * p.vdd_v, residue[k], 0.5e-6);
+    }
+}
+
 TEST_CASE(params_missing_file_refused)
 {
     std::string message = refusal(harness::case_folder() + "/no_such_file.params");
