@@ -98,9 +98,10 @@ deck() {
             *)    script="$script -e s#@$key@#$text#g" ;;
         esac
     done
+    out=${deck_out:-$name}
     # shellcheck disable=SC2086
-    sed $script "$root/benches/model/$name.sp" > "$name.sp"
-    ! grep -q '@[A-Z_]*@' "$name.sp" || fail "$name.sp keeps a placeholder"
+    sed $script "$root/benches/model/$name.sp" > "$out.sp"
+    ! grep -q '@[A-Z_]*@' "$out.sp" || fail "$out.sp keeps a placeholder"
 }
 
 # Run NAME.sp alone and record its CPU seconds
@@ -188,20 +189,22 @@ reservoirs() {
     done > "reservoirs_m$1.inc"
 }
 
-# DCO run NAME at M units from the code sources CODES, to 2 ns past the
-# schedule's END. A transient that ended on the last segment's end failed
-# on its final time point (time step too small at 1.06 us at tt).
+# DCO run NAME at M units from the code sources CODES, to 2.01 ns past the
+# schedule's END. A transient whose stop time fell on a whole count of
+# its 20 ps steps failed on that last point with the time step too small
+# (1.06 and 1.062 us at tt), so the stop time lies between two steps.
 dco_run() {
     name=$1 m=$2 codes=$3
-    stop=$(awk -v end="$4" 'BEGIN { printf "%.6g", end + 2e-9 }')
+    stop=$(awk -v end="$4" 'BEGIN { printf "%.8g", end + 2.01e-9 }')
     reservoirs "$m"
     # shellcheck disable=SC2046
     set -- $(trim_lines "$m")
+    deck_out=$name
     deck dco_steps CODES="$codes" WAVE="$name.txt" STOP="$stop" \
         CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err" \
         TRIM3="$1" TRIM2="$2" TRIM1="$3" TRIM0="$4" RESERVOIRS="<reservoirs_m$m.inc" \
         HOLD_NS="$hold_ns" HOLD_END_NS="$hold_ns.1"
-    [ "$name" = dco_steps ] || mv dco_steps.sp "$name.sp"
+    deck_out=""
     spice "$name"
 }
 
