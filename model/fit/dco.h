@@ -174,7 +174,7 @@ struct StepSettling {
 struct SettlingRule {
     std::size_t window = 4;       // tap8 periods a window
     double      band   = 100e-6;  // fraction of the final frequency
-    std::size_t after  = 2;       // windows inside the band before the last two, at least
+    std::size_t after  = 0;       // windows inside the band before the last two, at least
 };
 
 // Throws when the segment holds too few periods, the last two windows

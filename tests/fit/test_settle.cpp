@@ -91,10 +91,12 @@ TEST_CASE(slow_step_still_moving_at_the_end_fails)
     CHECK_THROWS(fit::settle_step(step_edges(-0.01, first_order(300 * ns)), step_at, end_at, before_hz));
 }
 
+// A 3% blip 90 to 70 ns before the end puts windows outside the band that
+// overlap the last two, whose mean is the final frequency
 TEST_CASE(band_left_near_the_end_fails)
 {
     auto blip = [](double t) {
-        const double since = t - (end_at - step_at - 140 * ns);
+        const double since = t - (end_at - step_at - 90 * ns);
         return 1.0 - std::exp(-t / (30 * ns)) + (since > 0 && since < 20 * ns ? 0.03 : 0.0);
     };
     CHECK_THROWS(fit::settle_step(step_edges(-0.01, blip), step_at, end_at, before_hz));
