@@ -31,24 +31,26 @@ done
 # holds 800 MHz, from a preset held for hold_ns, then a 5% supply step with
 # the codes frozen (down at tt and fast, up at slow, inside 1.14 to
 # 1.26 V). The step segment is the settling target of the FLL (300 ns at
-# tt and fast, 500 ns at slow) and four windows of two tap8 periods that
-# must stay inside the band. At the fast corner the same step runs at
-# m = 1 and m = 4, each from its own held preset without a supply step.
+# tt and fast, 500 ns at slow), half a window to the window that settles,
+# and the last two windows of four tap8 periods, whose mean is the final
+# frequency. At the fast corner the same step runs at m = 1 and m = 4,
+# each from its own held preset without a supply step.
 #
 #   corner  base  step  supply  m = 1, m = 4     DCO total
-#   tt       300   380     380                    1.06 us
-#   slow     360   580     440                    1.38 us
-#   fast     300   380     380  2 x (300 + 380)   2.42 us
+#   tt       300   400     380                    1.08 us
+#   slow     360   600     440                    1.40 us
+#   fast     300   400     380  2 x (300 + 400)   2.48 us
 #
 # On the cost deck's 997 CPU-s a simulated us (about 500 on the faster
-# machine) the DCO is about 1060, 1380 and 2410 CPU-s, and the other decks
-# about 200 CPU-s a corner.
+# machine) the DCO is about 1080, 1400 and 2470 CPU-s, and the other decks
+# about 180 CPU-s a corner (1107 and 176 CPU-s at slow in the run of
+# 8eb1d30 on this machine).
 
 hold_ns=60
 case $corner in
-    slow) first_ns=360 segment_ns=580 supply_ns=440 supply_step=0.05  trims="" ;;
-    fast) first_ns=300 segment_ns=380 supply_ns=380 supply_step=-0.05 trims="1 4" ;;
-    *)    first_ns=300 segment_ns=380 supply_ns=380 supply_step=-0.05 trims="" ;;
+    slow) first_ns=360 segment_ns=600 supply_ns=440 supply_step=0.05  trims="" ;;
+    fast) first_ns=300 segment_ns=400 supply_ns=380 supply_step=-0.05 trims="1 4" ;;
+    *)    first_ns=300 segment_ns=400 supply_ns=380 supply_step=-0.05 trims="" ;;
 esac
 window=8                          # tap8 periods a settling window
 # Halves of four periods: one carries about 25 ppm of numerical noise, so
