@@ -34,8 +34,12 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 * the first @HOLD_NS@ ns, so the reservoirs and the mirror settle at the
 * ring's frequency before the FLL is released. Released at once, the
 * reservoirs' first charges reach the integrator and the base creeps for
-* the FLL's slow lag.
+* the FLL's slow lag. The amplifier's reference low-pass (2 us) is held at
+* err_p as well, as its start bypass holds it after power-on, because it
+* would otherwise keep the preset's err_p and pull the frequency by about
+* 0.17% per mV of the preset's error over its 2 us.
 slevel xdco.err_n xdco.err_p level 0 level_switch
+sfilter xdco.xamp.inpf xdco.err_p level 0 level_switch
 shold vctl control_hold level 0 level_switch
 vhold control_hold 0 @CONTROL_PRESET@
 vlevel level 0 pwl(0 1 @HOLD_NS@n 1 @HOLD_END_NS@n 0)
