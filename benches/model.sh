@@ -37,20 +37,23 @@ done
 # each from its own held preset without a supply step.
 #
 #   corner  base  step  supply  m = 1, m = 4     DCO total
-#   tt       300   400     380                    1.08 us
-#   slow     360   600     440                    1.40 us
-#   fast     300   400     380  2 x (300 + 400)   2.48 us
+#   tt       450   400     600                    1.45 us
+#   slow     600   600     700                    1.90 us
+#   fast     400   400     500  2 x (400 + 400)   2.90 us
 #
-# On the cost deck's 997 CPU-s a simulated us (about 500 on the faster
-# machine) the DCO is about 1080, 1400 and 2470 CPU-s, and the other decks
-# about 180 CPU-s a corner (1107 and 176 CPU-s at slow in the run of
-# 8eb1d30 on this machine).
+# The base and the supply step are longer than the code step, because the
+# release of the preset and the supply step leave a slower tail than the
+# step's 30 ns lag (about 60 ns at tt after the release; failure note on
+# the held preset). On the cost deck's 997 CPU-s a simulated us (about 500
+# on the faster machine) the DCO is about 1450, 1900 and 2900 CPU-s, and
+# the other decks about 180 CPU-s a corner (1071 and 179 CPU-s at tt in
+# the run of 85e06f0 on this machine).
 
 hold_ns=60
 case $corner in
-    slow) first_ns=360 segment_ns=600 supply_ns=440 supply_step=0.05  trims="" ;;
-    fast) first_ns=300 segment_ns=400 supply_ns=380 supply_step=-0.05 trims="1 4" ;;
-    *)    first_ns=300 segment_ns=400 supply_ns=380 supply_step=-0.05 trims="" ;;
+    slow) first_ns=600 segment_ns=600 supply_ns=700 supply_step=0.05  trims="" ;;
+    fast) first_ns=400 segment_ns=400 supply_ns=500 supply_step=-0.05 trims="1 4" ;;
+    *)    first_ns=450 segment_ns=400 supply_ns=600 supply_step=-0.05 trims="" ;;
 esac
 window=8                          # tap8 periods a settling window
 # Halves of four periods: one carries about 25 ppm of numerical noise, so
