@@ -49,11 +49,13 @@ done
 # the other decks about 180 CPU-s a corner (1071 and 179 CPU-s at tt in
 # the run of 85e06f0 on this machine).
 
+# The preset holds err_n and vctl for hold_ns and the amplifier's
+# reference low-pass at err_p up to bypass_ns, some 200 ns before the step.
 hold_ns=60
 case $corner in
-    slow) first_ns=600 segment_ns=600 supply_ns=700 supply_step=0.05  trims="" ;;
-    fast) first_ns=400 segment_ns=400 supply_ns=500 supply_step=-0.05 trims="1 4" ;;
-    *)    first_ns=450 segment_ns=400 supply_ns=600 supply_step=-0.05 trims="" ;;
+    slow) first_ns=600 bypass_ns=350 segment_ns=600 supply_ns=700 supply_step=0.05  trims="" ;;
+    fast) first_ns=400 bypass_ns=220 segment_ns=400 supply_ns=500 supply_step=-0.05 trims="1 4" ;;
+    *)    first_ns=450 bypass_ns=250 segment_ns=400 supply_ns=600 supply_step=-0.05 trims="" ;;
 esac
 window=8                          # tap8 periods a settling window
 # Halves of four periods: one carries about 25 ppm of numerical noise, so
@@ -208,7 +210,7 @@ dco_run() {
     deck dco_steps CODES="$codes" WAVE="$name.txt" STOP="$stop" \
         CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err" \
         TRIM3="$1" TRIM2="$2" TRIM1="$3" TRIM0="$4" RESERVOIRS="<reservoirs_m$m.inc" \
-        HOLD_NS="$hold_ns" HOLD_END_NS="$hold_ns.1"
+        HOLD_NS="$hold_ns" HOLD_END_NS="$hold_ns.1" BYPASS_NS="$bypass_ns" BYPASS_END_NS="$bypass_ns.1"
     deck_out=""
     spice "$name"
 }

@@ -34,12 +34,16 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 * the first @HOLD_NS@ ns, so the reservoirs and the mirror settle at the
 * ring's frequency before the FLL is released. Released at once, the
 * reservoirs' first charges reach the integrator and the base creeps for
-* the FLL's slow lag. The amplifier's reference low-pass (2 us) is held at
-* err_p as well, as its start bypass holds it after power-on, because it
-* would otherwise keep the preset's err_p and pull the frequency by about
-* 0.17% per mV of the preset's error over its 2 us.
+* the FLL's slow lag.
 slevel xdco.err_n xdco.err_p level 0 level_switch
-sfilter xdco.xamp.inpf xdco.err_p level 0 level_switch
+
+* The amplifier's reference low-pass (2 us) is held at err_p until
+* @BYPASS_NS@ ns, as its start bypass holds it after power-on, so that it
+* opens on a settled err_p. Opened with the preset, it kept the preset's
+* err_p and the base crept by about 1 ppm a ns at fast, since the copy
+* reads about 0.17% per mV of drain offset.
+sfilter xdco.xamp.inpf xdco.err_p bypass 0 level_switch
+vbypass bypass 0 pwl(0 1 @BYPASS_NS@n 1 @BYPASS_END_NS@n 0)
 shold vctl control_hold level 0 level_switch
 vhold control_hold 0 @CONTROL_PRESET@
 vlevel level 0 pwl(0 1 @HOLD_NS@n 1 @HOLD_END_NS@n 0)
