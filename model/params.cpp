@@ -126,8 +126,10 @@ Params parse_params(const std::string& text, const std::string& source)
     if (p.ring_period_jitter_s < 0 || p.bbpfd_sigma_s < 0 || p.ref_jitter_s < 0
         || p.ring_flicker_corner_hz < 0)
         throw ParamError(source + ": a noise field is negative");
-    if (p.fll_jump < 0.0 || p.fll_jump > 1.0)
-        throw ParamError(source + ": field fll_jump is not between 0 and 1");
+    // A negative jump is a fast pole in series with the lag, so it needs
+    // its fast lag
+    if (p.fll_jump < (p.fll_fast_lag_s > 0.0 ? -1.0 : 0.0) || p.fll_jump > 1.0)
+        throw ParamError(source + ": field fll_jump is not between 0 and 1 (-1 and 1 with a fast lag)");
     if (p.fll_fast_lag_s < 0.0 || p.fll_fast_lag_s >= p.fll_lag_s)
         throw ParamError(source + ": field fll_fast_lag_s is not from 0 to below fll_lag_s");
     return p;

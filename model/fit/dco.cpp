@@ -288,7 +288,9 @@ double mean_decay(double from_s, double to_s, double start_s, double lag_s)
 // The window mean of A (1 - J exp(-(t - start) / fast) - (1 - J) exp(-(t -
 // start) / lag)) after start is A fixed + A J per_jump, so for a start and
 // both lags the settled step A and the jump J come from a linear fit. A
-// jump outside 0 to 1 is clamped and A fitted alone.
+// negative J with a fast lag is a fast pole in series with the lag,
+// J = -fast/(lag - fast). A jump outside 0 to 1 (-1 to 1 with a fast lag)
+// is clamped and A fitted alone.
 StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double fast_lag_s,
                    double lag_s, std::vector<double>* errors = nullptr)
 {
@@ -318,7 +320,7 @@ StepTrial try_step(const std::vector<StepSample>& samples, double start_s, doubl
         const double jumped  = (spp * sqy - spq * spy) / determinant;
         trial.jump = settled > 0.0 ? jumped / settled : 0.0;
     }
-    trial.jump = std::clamp(trial.jump, 0.0, 1.0);
+    trial.jump = std::clamp(trial.jump, fast_lag_s > 0.0 ? -1.0 : 0.0, 1.0);
     const double sxx = spp + 2.0 * trial.jump * spq + trial.jump * trial.jump * sqq;
     trial.settled    = sxx > 0.0 ? (spy + trial.jump * sqy) / sxx : 0.0;
 

@@ -96,7 +96,7 @@ struct SegmentResult {
 
 // After the dead time the FLL takes `jump` of a code step as an exponential
 // of time constant fast_lag_s (0: at once) and the rest as one of lag_s,
-// in frequency
+// in frequency. A negative jump is a fast pole in series with the lag.
 struct StepResponse {
     double delay_s;
     double jump;

@@ -416,3 +416,21 @@ TEST_CASE(plan_of_a_fine_step_and_a_supply_step_down)
     CHECK(schedule.segments[2].code.fine == base.fine + 16);
     CHECK_NEAR(schedule.segments[2].vdd_v, 1.14, 1e-12);
 }
+
+// A 60 ns lag in series with a 10 ns pole after 5 ns of dead time is the
+// two-lag shape with a jump of -10/(60 - 10) = -0.2, taken within the bound
+TEST_CASE(lag_in_series_with_a_fast_pole)
+{
+    const double lag = 60 * ns, fast = 10 * ns, delay = 5 * ns, step = 100 * ns;
+    auto period = [=](double t) {
+        const double since = t - step - delay;
+        const double share =
+            since > 0 ? 1 - (lag * std::exp(-since / lag) - fast * std::exp(-since / fast)) / (lag - fast) : 0.0;
+        return step_period(share, 10 * ns, 10.1 * ns);
+    };
+    const std::vector<double> edges = signals::edges_of(period, 0, 600 * ns, 1 * ps);
+    const fit::StepResponse response = fit::fit_step(edges, step, 600 * ns, 10 * ns, 10.1 * ns);
+    CHECK_NEAR(response.lag_s, lag, 0.05 * lag);
+    CHECK(response.jump < -0.1);
+    CHECK(response.worst < 0.01);
+}

@@ -255,3 +255,31 @@ TEST_CASE(dco_ring_period_jitter)
     double mean = sum / count;
     CHECK_NEAR(std::sqrt(square / count - mean * mean), 0.5e-12, 0.03e-12);
 }
+
+// A 60 ns lag in series with a 10 ns pole: jump -0.2 with its fast lag.
+// The step starts with zero slope and is 0.0173 and 0.5590 of the way at
+// 5 and 60 ns.
+TEST_CASE(dco_fll_step_through_a_series_pole)
+{
+    Params p = design();
+    p.fll_jump       = -0.2;
+    p.fll_fast_lag_s = 10e-9;
+    p.fll_lag_s      = 60e-9;
+    p.fll_delay_s    = 0.0;
+    Random random(1);
+    Dco dco(p, random, false);
+    DcoCode before{2, 247, 0, 3};
+    DcoCode after{2, 263, 0, 3};
+    settle(dco, before, p);
+
+    double f_before = 1.0 / dco.settled_period_s(before);
+    double f_after  = 1.0 / dco.settled_period_s(after);
+    double start    = dco.time_s();
+    dco.apply_code(after);
+    const double times[]  = {5e-9, 60e-9};
+    const double shares[] = {0.0173, 0.5590};
+    for (int i = 0; i < 2; i++) {
+        dco.advance_to(start + times[i]);
+        CHECK_NEAR((dco.frequency_hz() - f_before) / (f_after - f_before), shares[i], 2e-4);
+    }
+}

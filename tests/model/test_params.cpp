@@ -104,3 +104,35 @@ TEST_CASE(params_jump_outside_unit_range_refused)
     }
     CHECK(contains(message, "fll_jump"));
 }
+
+// A fast pole in series with the lag reads as a negative jump with its
+// fast lag, and without one it is refused
+TEST_CASE(params_negative_jump_needs_its_fast_lag)
+{
+    std::ifstream file(harness::case_folder() + "/design_tt.params");
+    std::stringstream text;
+    text << file.rdbuf();
+    const std::string good = text.str();
+    auto with = [&](const std::string& field, const std::string& value) {
+        size_t at = good.find(field + " ");
+        return good.substr(0, at) + field + " = " + value + "\n" + good.substr(good.find('\n', at) + 1);
+    };
+    CHECK_NEAR(parse_params(with("fll_jump", "-0.2"), "series").fll_jump, -0.2, 0.0);
+    std::string slow_only = with("fll_jump", "-0.2");
+    size_t at = slow_only.find("fll_fast_lag_s ");
+    slow_only = slow_only.substr(0, at) + "fll_fast_lag_s = 0\n" + slow_only.substr(slow_only.find('\n', at) + 1);
+    std::string message;
+    try {
+        parse_params(slow_only, "no fast lag");
+    } catch (const ParamError& error) {
+        message = error.what();
+    }
+    CHECK(contains(message, "fll_jump"));
+    message.clear();
+    try {
+        parse_params(with("fll_jump", "-1.5"), "beyond");
+    } catch (const ParamError& error) {
+        message = error.what();
+    }
+    CHECK(contains(message, "fll_jump"));
+}
