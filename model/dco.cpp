@@ -4,6 +4,7 @@
 
 #include "dco.h"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -156,10 +157,13 @@ void Dco::finish_start()
 void Dco::move_target(double target_hz)
 {
     if (running_) {
+        // A negative jump cancels against the slow part only with the
+        // loop's own lag, so the power-on lag takes none of it
+        double jump = starting_ ? std::max(0.0, params_.fll_jump) : params_.fll_jump;
         double step = target_hz - target_hz_;
         if (params_.fll_fast_lag_s > 0.0)
-            fast_hz_ -= params_.fll_jump * step;
-        slow_hz_ -= (1.0 - params_.fll_jump) * step;
+            fast_hz_ -= jump * step;
+        slow_hz_ -= (1.0 - jump) * step;
     }
     target_hz_ = target_hz;
 }
