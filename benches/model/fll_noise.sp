@@ -27,6 +27,10 @@ hsense isense 0 vhold 1
 
 .control
 set num_threads=1
+
+* The core alone found no operating point at the slow corner without the
+* 1 Gohm shunts, whose current noise is 4kT/1e9 against about 5e-23 A^2/Hz
+option rshunt=1e9
 op
 let v_errp = v(err_p)
 alter vhold dc = $&v_errp
