@@ -201,18 +201,18 @@ reservoirs() {
 # its 20 ps steps failed on that last point with the time step too small
 # (1.06 and 1.062 us at tt), so the stop time lies between two steps.
 dco_run() {
-    name=$1 m=$2 codes=$3
+    run_name=$1 m=$2 codes=$3
     stop=$(awk -v end="$4" 'BEGIN { printf "%.8g", end + 2.01e-9 }')
     reservoirs "$m"
     # shellcheck disable=SC2046
     set -- $(trim_lines "$m")
-    deck_out=$name
-    deck dco_steps CODES="$codes" WAVE="$name.txt" STOP="$stop" \
+    deck_out=$run_name
+    deck dco_steps CODES="$codes" WAVE="$run_name.txt" STOP="$stop" \
         CONTROL_PRESET="$(value control_preset_v preset.figures)" V_R="$v_r" V_ERR="$v_err" \
         TRIM3="$1" TRIM2="$2" TRIM1="$3" TRIM0="$4" RESERVOIRS="<reservoirs_m$m.inc" \
         HOLD_NS="$hold_ns" HOLD_END_NS="$hold_ns.1" BYPASS_NS="$bypass_ns" BYPASS_END_NS="$bypass_ns.1"
     deck_out=""
-    spice "$name"
+    spice "$run_name"
 }
 
 dco_run dco_steps "$units" codes.inc "$(value dco_stop_s plan.figures)"
