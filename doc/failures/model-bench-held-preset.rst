@@ -18,3 +18,16 @@ The first tt run also failed on its last time point, with the time step too smal
 The single tap8 period carries about 50 ppm of numerical noise at the 20 ps time step, and a window of four periods about 25 ppm. The settling figure is therefore read on sliding windows of four whole tap8 periods, each at its centre, and the base is held to the halves of an eight-period window.
 
 The bench cannot settle these steps within its budget on the quiet core. The cure is the FLL with one dominant closed-loop time constant (the architecture's section on the FLL), and not a longer run.
+
+With the FLL's reference low-pass and zero resistors merged (commit b4a3b67, schematic), the 16-LSB step itself has the shape that the model wants.
+At tt it fits a lag of 29 ns in series with a pole of 9.3 ns after 13.6 ns of dead time, with a worst tap8 period 2.5% of the step off the fit, and it comes within 100 ppm about 222 ns after the code step with 0.04% overshoot (read on the run's waveform by the settling measurement, against a base that had not settled).
+At fast it comes within 100 ppm about 260 ns after the step with 0.6% overshoot, read the same way.
+The fit now takes a fast pole in series with the lag as a negative jump with its fast lag, which the model applies only after its power-on lag; applied during power-on, the negative share against the long start lag drove the model's frequency below zero and its cold start never ended.
+
+The base and the supply step still refuse the fit in those runs.
+Released together with err_n and vctl, the reference low-pass (2 us) kept the preset's err_p, and the base crept by about 1 ppm a ns at fast (eight-period window's halves 105 ppm apart at 300 ns).
+At tt the release dipped the output to 788.8 MHz and the base came back with about 60 ns, so its halves were still 256 ppm apart at 300 ns.
+The -5% supply step at tt dipped the output to 663 MHz and it was still 540 ppm off 370 ns later, while at fast the same step settled and read -40 ppm per 1%.
+The bench now holds the low-pass at err_p until some 200 ns before the step, as the amplifier's start bypass holds it after power-on, and runs a longer base and supply segment (450 and 600 ns at tt).
+
+The core alone in the FLL noise deck found no operating point at the slow corner with the merged core, and now runs with 1 Gohm shunts on every node, whose noise is about a millionth of the core's.
