@@ -31,3 +31,6 @@ The -5% supply step at tt dipped the output to 663 MHz and it was still 540 ppm 
 The bench now holds the low-pass at err_p until some 200 ns before the step, as the amplifier's start bypass holds it after power-on, and runs a longer base and supply segment (450 and 600 ns at tt).
 
 The core alone in the FLL noise deck found no operating point at the slow corner with the merged core, and now runs with 1 Gohm shunts on every node, whose noise is about a millionth of the core's.
+
+With the bypass held to 350 ns at the slow corner (commit ed9e5aa, schematic, coarse 1 fine 143 to 159), the FLL did not settle at all: from the release at 60 ns to the end of the run at 1.9 us the output swung between about 690 and 950 MHz with a period of about 240 ns, so no segment settled and the fit was refused. The quiet core's run at slow did not swing. The cause is not yet found, and the bench has not been run at slow without the bypass hold.
+At fast on the same commit the base, the step and the supply step settled: the step came within 100 ppm in 242 ns with 0.71% overshoot, and the supply residue read -70 ppm per 1% for the -5% step. Its fit was refused (worst tap8 period 5.4% of the step off), because the step dips about 3% beyond its final frequency within 90 ns and then creeps by about 1 ppm a ns, which neither the lag nor the series pole holds.
