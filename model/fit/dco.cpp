@@ -288,7 +288,9 @@ double mean_decay(double from_s, double to_s, double start_s, double lag_s)
 // The window mean of A (1 - J exp(-(t - start) / fast) - (1 - J) exp(-(t -
 // start) / lag)) after start is A fixed + A J per_jump, so for a start and
 // both lags the settled step A and the jump J come from a linear fit. A
-// jump outside 0 to 1 is clamped and A fitted alone.
+// negative J with a fast lag is a fast pole in series with the lag,
+// J = -fast/(lag - fast). A jump outside 0 to 1 (-1 to 1 with a fast lag)
+// is clamped and A fitted alone.
 StepTrial try_step(const std::vector<StepSample>& samples, double start_s, double fast_lag_s,
                    double lag_s, std::vector<double>* errors = nullptr)
 {
@@ -318,7 +320,7 @@ StepTrial try_step(const std::vector<StepSample>& samples, double start_s, doubl
         const double jumped  = (spp * sqy - spq * spy) / determinant;
         trial.jump = settled > 0.0 ? jumped / settled : 0.0;
     }
-    trial.jump = std::clamp(trial.jump, 0.0, 1.0);
+    trial.jump = std::clamp(trial.jump, fast_lag_s > 0.0 ? -1.0 : 0.0, 1.0);
     const double sxx = spp + 2.0 * trial.jump * spq + trial.jump * trial.jump * sqq;
     trial.settled    = sxx > 0.0 ? (spy + trial.jump * sqy) / sxx : 0.0;
 
@@ -442,6 +444,57 @@ StepResponse fit_step(const std::vector<double>& edges, double step_s, double en
         throw PoorStepFit(text.str());
     }
     return response;
+}
+
+// ------------------------------------------------------------------------
+// Settling time and overshoot
+// ------------------------------------------------------------------------
+
+StepSettling settle_step(const std::vector<double>& edges, double step_s, double end_s,
+                         double before_hz, const SettlingRule& rule)
+{
+    const std::vector<double> after = edges_between(edges, step_s, end_s);
+    const std::size_t w = rule.window;
+    if (w < 1 || before_hz <= 0.0)
+        throw Error("settling needs a window of at least one tap8 period and a frequency before the step");
+    if (after.size() < (rule.after + 3) * w + 1)
+        throw Error("too few tap8 periods after the code step to read its settling");
+
+    // Sliding windows of w periods, one a tap8 edge
+    const std::size_t windows = after.size() - w;
+    std::vector<double> frequency(windows), centre(windows);
+    for (std::size_t k = 0; k < windows; ++k) {
+        frequency[k] = static_cast<double>(w) / (after[k + w] - after[k]);
+        centre[k]    = 0.5 * (after[k] + after[k + w]);
+    }
+
+    // Final frequency over the last two windows, each against the other
+    StepSettling result{};
+    const std::size_t last = after.size() - 1;
+    result.before_hz   = before_hz;
+    result.final_hz    = static_cast<double>(2 * w) / (after[last] - after[last - 2 * w]);
+    result.final_drift = std::fabs(frequency[windows - 1] / frequency[windows - 1 - w] - 1.0);
+    const double step  = result.final_hz - before_hz;
+    if (!(std::fabs(step) > 2.0 * rule.band * result.final_hz))
+        throw Error("the code step moves the frequency by less than twice the settling band");
+    if (result.final_drift > rule.band)
+        throw Error("the step's last two windows differ by " + std::to_string(result.final_drift * 1e6) +
+                    " ppm, more than the band");
+
+    // Last window outside the band, and the peak beyond the final frequency
+    std::size_t outside = windows;
+    double peak = 0.0;
+    for (std::size_t k = 0; k < windows; ++k) {
+        if (std::fabs(frequency[k] / result.final_hz - 1.0) > rule.band)
+            outside = k;
+        peak = std::max(peak, (frequency[k] - result.final_hz) / step);
+    }
+    if (outside != windows && outside + (rule.after + 2) * w + 1 > windows)
+        throw Error("the frequency leaves the settling band within " + std::to_string(rule.after) +
+                    " windows of the last two");
+    result.settle_s  = (outside == windows ? centre[0] : centre[outside + 1]) - step_s;
+    result.overshoot = peak;
+    return result;
 }
 
 // ------------------------------------------------------------------------

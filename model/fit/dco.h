@@ -96,7 +96,7 @@ struct SegmentResult {
 
 // After the dead time the FLL takes `jump` of a code step as an exponential
 // of time constant fast_lag_s (0: at once) and the rest as one of lag_s,
-// in frequency
+// in frequency. A negative jump is a fast pole in series with the lag.
 struct StepResponse {
     double delay_s;
     double jump;
@@ -156,5 +156,31 @@ DcoFit fit_dco(const Schedule& schedule, const Table& table, const std::string& 
 StepResponse fit_step(const std::vector<double>& edges, double step_s, double end_s,
                       double period_before_s, double period_after_s,
                       double residual_bound = step_residual_bound);
+
+// Settling of a code step, read on the mean frequency over sliding windows
+// of `window` whole tap8 periods from the first edge after the step. A
+// window's mean is taken at its centre.
+struct StepSettling {
+    double settle_s;        // step to the centre of the first window from which every window stays in the band
+    double overshoot;       // peak beyond the final frequency, as a fraction of the step
+    double final_hz;        // tap8, mean of the segment's last two windows
+    double before_hz;       // tap8, before the step
+    double final_drift;     // last window against the one before it, fraction of f
+};
+
+// One tap8 period carries about 50 ppm of numerical noise at a 20 ps time
+// step and a window of four about 25 ppm, so the band is read on windows
+// of four and the last two windows may differ by the band itself.
+struct SettlingRule {
+    std::size_t window = 4;       // tap8 periods a window
+    double      band   = 100e-6;  // fraction of the final frequency
+    std::size_t after  = 0;       // windows inside the band before the last two, at least
+};
+
+// Throws when the segment holds too few periods, the last two windows
+// differ by more than the band, or the band is left within `after` windows
+// of the final two.
+StepSettling settle_step(const std::vector<double>& edges, double step_s, double end_s,
+                         double before_hz, const SettlingRule& rule = SettlingRule());
 
 }  // namespace fit
