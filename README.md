@@ -73,7 +73,7 @@ The commands below run from the repository's root.
 | `make all` | builds the logic images, the loop model with the Verilated logic, the fit tool and the measurements |
 | `build/bin/suitra_model figures --params tests/cases/model/design_tt.params` | runs the loop model on the typical design parameter file (seed 1) and prints the tracking gains, the cold start of N = 8, 12 and 16 step by step against its budget, the jitter transfer, the jitter estimate, the monitor's misses and false flags, and the supply-ripple and noise-trim figures; it takes about 22 CPU-s |
 | `make check` | runs the C++, model and logic tests, prints the open items, then runs the whole sign-off |
-| `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_step or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
+| `make sweep BENCH=dco CORNER=tt` | runs one transistor bench (dco, fll_loop or loop) at one corner from `sweeps/transistor.toml`, outside the sign-off |
 
 `make check` is the test command that continuous integration runs (`.ci/run`).
 
