@@ -183,7 +183,9 @@ ring sim             ``signoff sim`` of the ring bench for its supply current, c
 core 6ee431a         ``signoff sim signoff/suitra.toml core``, each corner and five samples at tt, commit 6ee431a  schematic
 dco 7b74c22          ``signoff sim signoff/suitra.toml dco --corner CORNER --samples 0``, commit 7b74c22           schematic
 dco f88165e          ``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``, commit f88165e     schematic
-fll_step c2eb934     sweep run of the fll_step bench at fast with its mended read windows, FLL of commit c2eb934   schematic
+sim e6b07d3          ``signoff sim signoff/suitra.toml fll_amp`` at each corner, commit e6b07d3                    schematic
+fll_loop e6b07d3     ``signoff sim sweeps/transistor.toml fll_loop``, each corner, commit e6b07d3                  schematic
+linear e6b07d3       fll_loop bench's circuit in a development deck, 1.02% bank step, commit e6b07d3               schematic
 model bench ab24063  ``signoff sim signoff/suitra.toml model --corner CORNER --samples 0 -j 1``, commit ab24063    schematic
 model ab24063        ``suitra_model figures --params tests/cases/model/design_CORNER.params``, commit ab24063      model
 model 672c1ce        the same command at tt, commit 672c1ce                                                        model
@@ -221,9 +223,9 @@ ring: vctl at 800 MHz, rsel 3 (V)          0.553   0.692   0.435                
 ring: vctl at 400 MHz, rsel 0 (V)          0.515   0.630   0.413                  signoff 53e7cc4
 ring: supply current at 800 MHz (uA)       284     256     379                    ring sim
 swcap_core: least saturation margin (mV)   213.3   38.7    87.6    at least 25    signoff 034e248
-fll_amp: open-loop gain (dB)               51.1    54.6    42.5    at least 40    signoff 034e248
-fll_amp: unity-gain frequency (MHz)        11.0    11.5    13.5    at least 8     signoff 034e248
-fll_amp: phase margin (deg)                81      96      70      at least 45    signoff 034e248
+fll_amp: open-loop gain (dB)               51.1    54.6    42.5    at least 40    sim e6b07d3
+fll_amp: unity-gain frequency (MHz)        14.7    11.2    19.9    at least 8     sim e6b07d3
+fll_amp: phase margin (deg)                72      86      71      at least 45    sim e6b07d3
 sc_phase: least gap (ps)                   303.6   395.4   251.9   at least 150   signoff 53e7cc4
 div2: highest frequency divided (MHz)      2800    2800    2800    at least 1100  signoff 53e7cc4
 counter: count errors, N = 8, 15, 16       0       0       0       0              sim 1d8a975
@@ -344,26 +346,47 @@ and only the fast corner's comes from settled windows on both sides of a step.
 --------------------------
 
 The FLL's step sets how long every transistor segment waits, how the model fits the
-DCO and how much lag the PLL carries. The fll_step bench (``benches/fll_step.sp``,
-outside the sign-off) steps the fine code by 16 LSB at each trim from power-on at
-rsel 3. Its run voided itself, because the trim change from m = 1 to 2 had not settled
-before the m = 2 step, so it printed no figure for its rows, and the table gives the
-readings of its windows (failure note "fll_step bench: the read of a step ran into the
-next trim change").
+DCO and how much lag the PLL carries. fll_amp takes err_p through a 2 µs low-pass, so
+the integrator's reference does not follow the bank's current, and each integrating
+slice carries a 1.6 kΩ zero resistor (section 7.4). The fll_loop bench (a make target,
+``make sweep BENCH=fll_loop CORNER=CORNER``) breaks the loop at vctl and reads its gain
+by ``.ac`` at the settled bias point, with bias, swcap_core and fll_amp on transistors,
+each enabled bank as a behavioural conductance and the ring as its relative gain read
+on its own control ladder. The tap8 hold at 800 MHz is half a 10 ns period. The table
+gives its figures.
 
-=========================================  ====  ====  ======================  ============  ================
-Parameter (16 LSB fine step, rsel 3)       tt    slow  fast                    Limit         Run
-=========================================  ====  ====  ======================  ============  ================
-overshoot at m = 1, 2, 3, 4 (%)                        1.4, 2.0, 1.4, 2.5      at most 23    fll_step c2eb934
-10 to 90% rise at m = 1, 2, 3, 4 (ns)                  60.6, 66.7, 71.3, 68.1                fll_step c2eb934
-0.35 over the rise, m = 1, 2, 3, 4 (MHz)               5.8, 5.2, 4.9, 5.1      at most 5 at  fll_step c2eb934
-                                                                               m = 4
-=========================================  ====  ====  ======================  ============  ================
+==============================================  ==================  ==================  ============  ================
+Parameter (800 MHz, m = 1, 2, 4)                tt                  fast                Limit         Run
+==============================================  ==================  ==================  ============  ================
+ring's relative gain (per V) at its control     3.16 at 0.553 V     3.93 at 0.435 V                   fll_loop e6b07d3
+crossover (MHz)                                 2.48, 2.79, 2.97    3.77, 4.48, 4.95                  fll_loop e6b07d3
+phase margin with the hold (deg)                61.7, 72.9, 79.5    48.4, 58.5, 65.1    at least 45   fll_loop e6b07d3
+gain margin with the hold (dB)                  12.6, 11.2, 9.6     10.3, 9.1, 8.0                    fll_loop e6b07d3
+reservoir pole, M1's gm over C_S (MHz)          15.5                15.7                              fll_loop e6b07d3
+crossover over the reservoir pole               0.16, 0.18, 0.19    0.24, 0.28, 0.31    at most 0.2   fll_loop e6b07d3
+==============================================  ==================  ==================  ============  ================
 
-The architecture's targets (section 3.4) are a 16-LSB step within 100 ppm of its final
-frequency in at most 300 ns at tt and fast and 500 ns at slow with at most 10%
-overshoot, and a fast-corner crossover at or below a fifth of the reservoir pole with
-45° of margin. The model bench's DCO step is given in section 4.5.
+At the slow corner the bench's settling transient settles, but the ``.ac`` finds no
+operating point at m = 1, so slow has no loop-gain figure. The fast corner's crossover
+is above a fifth of the reservoir pole at every m, because the zero resistor that damps
+m = 1 holds the loop gain up past the integrator's own crossover (failure note "FLL:
+the slice switches and the mirror's pole at m = 1 shaped the loop").
+
+The same circuit with a 1.02% step of the bank's conductance, each corner at its own
+control, gives the linearised step below (no hold, no switched bank). The time is to
+1% of the step, which is 100 ppm of a 16-LSB step.
+
+==========================  ======  ======  ============  ==============  ===============
+Linearised step             tt      slow    fast, m = 2   fast, m = 1     Run
+==========================  ======  ======  ============  ==============  ===============
+to 1% of the step (ns)      267     460     151           186             linear e6b07d3
+overshoot (%)               0       1.7     0.9           11.8            linear e6b07d3
+==========================  ======  ======  ============  ==============  ===============
+
+Before the low-pass, the DCO's +16 LSB step at tt took 0.77 of its move within 64 ns
+and the rest through a mode of about 85 ns, and came within 100 ppm only after about
+400 ns (failure note "FLL: a proportional path through err_p slowed the closed
+loop"). The model bench's 16-LSB step on the transistor DCO is given in section 4.5.
 
 4.5 Model bench
 ---------------
@@ -698,13 +721,27 @@ the area budget.
 7.4 FLL amplifier
 -----------------
 
-``fll_amp`` is a two-stage Miller amplifier that integrates on one 20 pF slice per
-enabled unit, so the FLL's loop gain does not grow with the trim (failure note
-"fll_amp: loop gain grows with the trim"). Its sink is driven class AB from the first
-stage through 2 pF, because the mirror returns the bank's charge in pulses of about
-twice the mean current (failure note "fll_amp: too little margin at high trim on the
-fast corner"). It holds vctl at vss, where the ring is slowest, until en and ok are
-both high, so the loop starts by pulling vctl up.
+``fll_amp`` is a two-stage Miller amplifier that integrates on one slice per enabled
+unit, so the FLL's loop gain does not grow with the trim (failure note "fll_amp: loop
+gain grows with the trim"). Its sink is driven class AB from the first stage through
+2 pF, because the mirror returns the bank's charge in pulses of about twice the mean
+current (failure note "fll_amp: too little margin at high trim on the fast corner").
+It holds vctl at vss, where the ring is slowest, until en and ok are both high, so the
+loop starts by pulling vctl up.
+
+The table gives the FLL parts of the amplifier. The reference low-pass removes the
+proportional path through err_p that slowed the closed loop, and the start bypass
+keeps the low-pass from holding the integrator's reference away from err_p while the
+loop pulls in after power-on, since the copy reads about 0.17% per mV of drain offset.
+
+=======================  ==========================================  ==============================================
+Part                     Value                                       Reason
+=======================  ==========================================  ==============================================
+reference low-pass       200 kΩ rhigh, 10 pF to vdd (2 µs)           passes only err_p's mean to the first stage
+start bypass             shorted while off and 1.4 µs after start    rppd and MIM delay, about 20% over the corners
+slice                    16 pF in series with 1.6 kΩ rppd            crossover, and a zero near the mirror's pole
+slice switches           8 and 16 µm                                 stable at the slow corner's control
+=======================  ==========================================  ==============================================
 
 7.5 Ring
 --------
