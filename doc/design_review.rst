@@ -502,9 +502,11 @@ the bench named there has not run on the present design.
        the loop is designed so that one closed-loop time constant dominates, to the
        targets of finding 50
      - the fll_loop bench (a make target: the FLL's loop gain by .ac at tt, slow and
-       fast and m = 1, 2 and 4) and the model bench's 16-LSB step rows
-       ``fll_settle_ns`` and ``fll_overshoot_pct`` in the sign-off; neither has run, so
-       the run is open
+       fast and m = 1, 2 and 4; tt and fast run, slow finds no operating point) and
+       the model bench's 16-LSB step rows ``fll_settle_ns`` and ``fll_overshoot_pct``
+       in the sign-off (datasheet, sections 4.4 and 4.5); the slow mode was err_p's
+       proportional path, shown on the fll_loop bench's deck (failure note "FLL: a
+       proportional path through err_p slowed the closed loop")
    * - 44
      - The same clean clone's sign-off took 20.5 minutes on one 8-core machine (cost
        deck about 500 CPU-s a simulated us) and about 50 minutes on the machine that
@@ -522,9 +524,9 @@ the bench named there has not run on the present design.
      - The mismatch rows of overlap and supply step read the core bench
        (``core.overlap_min_pct``, ``core.supply_shift_pct``), the dco bench runs no
        sample, and a core sample holds only its rows
-     - the core bench's ``overlap_min_pct`` and ``supply_shift_pct`` in every sample,
-       with no dco sample; the core bench does not print them yet, so the run is open
-       (band_overlap_mismatch and supply_step_mismatch stand in the pending list)
+     - the core bench's ``overlap_min_pct`` and ``supply_shift_pct`` at every corner
+       and in every sample, with no dco sample (band_overlap_mismatch and
+       supply_step_mismatch in the sign-off)
    * - 46
      - The model bench wrote 40 ppm per 1% into every parameter file while the core
        reads 147 to 390 ppm per 1%, so the supply-ripple figure and the logic bench's
@@ -532,9 +534,9 @@ the bench named there has not run on the present design.
      - moderate
      - The model bench measures the residue at its corner, and the logic bench's
        design files carry the core bench's residues
-     - the model bench's measured residue in its parameter file, and the logic bench's
-       design files carrying the core bench's residues; neither is built, so the run
-       is open
+     - the model bench's residue from the supply step on its own DCO run, written into
+       its parameter file, and the logic bench's design files carrying the core
+       bench's residues (223, 390 and 186 ppm per 1%)
    * - 47
      - The datasheet held 1,931 lines, most of them histories of attempts with commit
        hashes, and a block's figure at a corner could not be found without them
@@ -554,8 +556,9 @@ the bench named there has not run on the present design.
      - moderate
      - Gains set per corner from each fitted FLL step, so that the bandwidth keeps at
        least 10% from both ends of 0.5 to 3 MHz, and the margins printed
-     - the model's per-corner gains and printed jitter-transfer margins; not built,
-       and the model bench's fit is refused at every corner, so the run is open
+     - the model's per-corner gains with the printed margins ``jtf_margin_low_pct``
+       and ``jtf_margin_high_pct``; they rest on an accepted fit, which no corner has
+       yet (pending list, model rows)
    * - 50
      - The loop gain spreads 1.41 times from tt to fast and 2.25 times from slow to
        fast, so 100 ppm in 200 ns at tt needs a fast crossover of 5.45 MHz, over the
@@ -563,9 +566,10 @@ the bench named there has not run on the present design.
      - serious
      - Targets of 100 ppm in 300 ns at tt and fast and 500 ns at slow, with the fast
        crossover at most a fifth of the reservoir pole with 45° of margin
-     - the 300 and 500 ns targets in the model bench's rows ``fll_settle_ns`` and
-       ``fll_overshoot_pct``, and the fll_loop bench's fast-corner crossover; both
-       runs are open
+     - the 300 and 500 ns targets in the model bench's rows ``fll_settle``,
+       ``fll_settle_slow`` and ``fll_overshoot`` at every corner and m = 1 and 4 at
+       fast, and the fll_loop bench's fast-corner crossover, which misses a fifth of
+       the reservoir pole (pending list, fll_loop_crossover_share)
    * - 51
      - One dco run a corner does not fit: at slow the 800 MHz part and five band
        segments take 79 to 88 CPU-minutes on the slower machine against 75
@@ -583,21 +587,22 @@ the bench named there has not run on the present design.
      - Both schedules costed from their segments, and a sample reads one rate a code
        with the slope measured in the same run where the row's margin allows, checked
        once against two rates
-     - the core bench's sample schedule costed from its segments; not built, so the
-       run is open
+     - the core bench's plan in its head comment, a sample reading one rate a code
+       (800 MHz at two), checked once against two rates on sample 1
    * - 53
      - 15 CPU-minutes hold 0.62 to 0.69 us of the DCO on the slower machine, less than
        a settled base and a step from a preset, and the residue measurement adds 4 to 7
      - serious
      - The model line holds a settled preset, the 16-LSB step, the residue and the
        kicks at about 10 CPU-minutes of the faster machine a corner
-     - the model bench's settled preset, step and residue within its budget; not
-       built (its runs of ab24063 hold a fine bit 7 step and refuse the fit), so the
-       run is open
+     - the model bench's held preset, 16-LSB step and supply step in one DCO run,
+       planned in its head comment (failure note "Model bench: a held preset does not
+       remove the base creep of the quiet core's FLL")
    * - 54
      - Two edges give the overlap in MHz, but the share of the narrower band needs that
        band's other edge, which a sample does not otherwise read
      - minor
      - Three edges a sample: both edges of the band that the law gives as the narrower
        and the facing edge of its neighbour
-     - the core bench's three edges in every sample; not built, so the run is open
+     - the core bench's three edges of the least pair by the law at every corner and
+       in every sample
