@@ -187,6 +187,7 @@ sim e6b07d3          ``signoff sim signoff/suitra.toml fll_amp`` at each corner,
 fll_loop e6b07d3     ``signoff sim sweeps/transistor.toml fll_loop``, each corner, commit e6b07d3                  schematic
 linear e6b07d3       fll_loop bench's circuit in a development deck, 1.02% bank step, commit e6b07d3               schematic
 model bench ab24063  ``signoff sim signoff/suitra.toml model --corner CORNER --samples 0 -j 1``, commit ab24063    schematic
+model bench 1ca2e44  the same command at each corner on commit 1ca2e44, with the FLL of e6b07d3                     schematic
 model ab24063        ``suitra_model figures --params tests/cases/model/design_CORNER.params``, commit ab24063      model
 model 672c1ce        the same command at tt, commit 672c1ce                                                        model
 logic ab24063        ``signoff sim signoff/suitra.toml logic``, commit ab24063                                     model
@@ -393,30 +394,35 @@ loop"). The model bench's 16-LSB step on the transistor DCO is given in section 
 
 The model bench (``benches/model.sh``) runs in the sign-off at every corner. Its decks
 read the kit's R_u and cap_cmim scale, the FLL noise at m = 2, the ring's control
-ladder, a DCO fine bit 7 step from a preset, the ring's open-loop pushing, 22 charge
-kicks for the ISF, the ring's ``.noise`` at 24 bias points and the detector's skew
-sweep. A segment whose window halves differ by more than 0.75% of the step, or a step
-that misses a jump with a fast and a slow lag by more than 3% at any tap8 period,
-refuses the fit. The model's rows then print failing values, and the parameter file is
-still written for the loop bench. The file carries the plan's 40 ppm per 1% as the
-FLL's supply residue. The table gives the bench's figures.
+ladder, one DCO run from a held preset, the ring's open-loop pushing, 22 charge kicks
+for the ISF, the ring's ``.noise`` at 24 bias points and the detector's skew sweep. The
+DCO run holds err_n at err_p and vctl for 60 ns and the amplifier's reference at err_p
+until about 200 ns before the step, then steps fine bit 4 (16 LSB, m = 2) and then the
+supply by 5% with the codes frozen. At fast the same step runs at m = 1 and m = 4. The
+step's settling time is read on windows of four whole tap8 periods, to within 100 ppm
+of the mean of the last two windows, and the supply step gives the FLL's residue for
+the parameter file. An unsettled base or a step that misses a lag with a fast pole in
+series by more than 3% at any tap8 period refuses the fit, and the model's rows then
+print failing values. The table gives the bench's figures.
 
 ===========================================  ==============  ==============  ==============  ===================
 Parameter                                    tt              slow            fast            Run
 ===========================================  ==============  ==============  ==============  ===================
-base code (coarse, fine)                     2, 112          1, 127          3, 127          model bench ab24063
-base and step segments (ns)                  200, 240        160, 240        150, 230        model bench ab24063
-settled period at the base (ps)              1242.1          1213.3          1256.1          model bench ab24063
-drift between the base window's halves (ps)  1.77            4.88            0.56            model bench ab24063
-fit                                          refused, base   refused, base   refused, worst  model bench ab24063
-                                             not settled     not settled     period 6.0%
-FLL noise at 1 MHz, m = 2 (dBc/Hz)           -92.21          -92.90          -92.58          model bench ab24063
+base code (coarse, fine)                     1, 352          1, 143          3, 135          model bench 1ca2e44
+base, step and supply segments (ns)          450, 400, 600   600, 600, 700   400, 400, 500   model bench 1ca2e44
+drift between the base window's halves (fs)  115             506             206             model bench 1ca2e44
+16-LSB step to 100 ppm (ns)                  255.3           no figure       no figure       model bench 1ca2e44
+overshoot (%)                                0.11            no figure       no figure       model bench 1ca2e44
+FLL residue (ppm per 1%)                     -123 (-5%)      -265 (+5%)      -58 (-5%)       model bench 1ca2e44
+fit                                          refused, shape  refused, base   refused, base   model bench 1ca2e44
+DCO run's CPU (s, this machine)              1382            1880            1084 at m = 2   model bench 1ca2e44
 ===========================================  ==============  ==============  ==============  ===================
 
-At tt the base crept by about 0.03% every 10 ns after its first 100 ns, so its window
-drifted 1.77 ps a period against the 0.98 ps that the step allows. At fast the step took about 94% within 70 ns,
-held for about 30 ns and took the last 6% over 130 ns (failure note "Model bench: the
-DCO step from a preset does not settle in 0.5 us").
+At tt the step took about 94% of its move within 100 ns and the rest over about 150 ns.
+At slow the base still swung from the preset's release when the step came, and the
+step rang near 7 MHz, about 0.01% off 600 ns after the step. At fast the release
+dipped the base by about 0.5% some 150 ns before the step (failure note "Model bench: a
+held preset does not remove the base creep of the quiet core's FLL").
 
 4.6 Loop in the model
 ---------------------

@@ -24,17 +24,20 @@ power-on: band search, hop learning, acquisition, lock detection, noise trim, ba
 hops, the monitor and N_CNT. The C++ loop model runs around the Verilated logic. Every
 block bench meets its rows at the typical, slow and fast corners. The core bench
 (sc_phase, swcap_core and bias with tap8 from a clock source) runs in the sign-off at
-every corner and mismatch sample and meets every row but the supply residue, which
-stands in `signoff/pending` after three recorded attempts. The model bench runs in the
-sign-off at every corner: it measures the ring, the FLL noise, the detector and a DCO
-step from a preset, and runs the loop model with each corner's tracking gains, but its
-fit of the DCO step is refused at every corner, so the model rows print failing
-figures and stand in `signoff/pending`. The transistor DCO costs about 19 to 24
-CPU-minutes a simulated microsecond, so the dco, fll_step and loop benches still run
-outside continuous integration as `make sweep` (the dco bench, whose segments start
-from the whole state of the segment before, cost 59 CPU-minutes at fast and about 71
-and 76 at tt and slow by its plan, against the 60 a run may take), and every row that they hold stands
-in `signoff/pending`.
+every corner and mismatch sample. It reads the band overlap and the supply shift in
+every sample and meets every row but the supply residue, which stands in
+`signoff/pending` after three recorded attempts.
+
+The FLL's amplifier takes its reference through a 2 us low-pass, with a start bypass,
+and each integrating slice has a zero resistor, so the proportional path through the
+mirror diode that slowed the closed loop is gone. The fll_loop bench (`make sweep
+BENCH=fll_loop`) reads the FLL's loop gain at tt and fast. The model bench runs in the
+sign-off at every corner and takes a 16-LSB step of the transistor DCO from a held
+preset. At tt the step settles to 100 ppm in 255 ns, but the fit of its shape is
+refused at every corner, and at slow and fast the base before the step does not
+settle, so the step and model rows stand in `signoff/pending`. The dco and loop benches
+still run outside continuous integration as `make sweep`, and every row that they hold
+stands in `signoff/pending`.
 
 The table gives the main figures. The datasheet (doc/datasheet.rst) gives every figure
 with its corner and run.
@@ -53,6 +56,8 @@ with its corner and run.
 | cold start to clk_out, worst of N and corners | 53.7 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 9.81 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
+| FLL 16-LSB step to 100 ppm, typical corner | 255 ns | at most 300 ns | model bench, development run of commit 1ca2e44 (schematic) |
+| FLL phase margin with the tap8 hold, m = 1, 2, 4 | 61.7, 72.9, 79.5 deg (tt), 48.4, 58.5, 65.1 deg (fast) | at least 45 deg | fll_loop bench, runs of commit e6b07d3 (schematic) |
 | failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
 
