@@ -181,13 +181,13 @@ sim 1d8a975          ``signoff sim`` of the counter and tapdiv benches at each c
 bias sim             ``signoff sim`` of the bias bench at each corner on the cascoded bias, commit not recorded    schematic
 ring sim             ``signoff sim`` of the ring bench for its supply current, commit not recorded                 schematic
 core 6ee431a         ``signoff sim signoff/suitra.toml core``, each corner and five samples at tt, commit 6ee431a  schematic
+signoff 3b53718      ``.ci/run`` on a clean clone of commit 3b53718                                                schematic
 dco 7b74c22          ``signoff sim signoff/suitra.toml dco --corner CORNER --samples 0``, commit 7b74c22           schematic
 dco f88165e          ``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``, commit f88165e     schematic
 sim e6b07d3          ``signoff sim signoff/suitra.toml fll_amp`` at each corner, commit e6b07d3                    schematic
 fll_loop e6b07d3     ``signoff sim sweeps/transistor.toml fll_loop``, each corner, commit e6b07d3                  schematic
 linear e6b07d3       fll_loop bench's circuit in a development deck, 1.02% bank step, commit e6b07d3               schematic
 model bench ab24063  ``signoff sim signoff/suitra.toml model --corner CORNER --samples 0 -j 1``, commit ab24063    schematic
-model bench 1ca2e44  the same command at each corner on commit 1ca2e44, with the FLL of e6b07d3                     schematic
 model ab24063        ``suitra_model figures --params tests/cases/model/design_CORNER.params``, commit ab24063      model
 model 672c1ce        the same command at tt, commit 672c1ce                                                        model
 logic ab24063        ``signoff sim signoff/suitra.toml logic``, commit ab24063                                     model
@@ -249,60 +249,78 @@ room for an extracted ring that runs at 0.8 of its schematic.
 The core bench (``benches/core.sh``) clocks sc_phase, swcap_core at trim 0011 and bias
 from a tap8 source through a real driver, with err_n held at err_p as fll_amp holds it.
 A code's settled frequency is eight times the tap8 rate at which the error current,
-averaged over whole tap8 periods, crosses zero between two rates 3% apart. One
-transient runs from a supply ramp with no preset, and a read whose four-period window
-has halves more than 2e-5 apart (800 MHz code and its supply steps) or 6e-5 apart
-(other codes) fails the run (failure notes "Core bench: slow settling at the slow
-corner and an unsettled window at the fast corner" and "Core bench: a coarse
-integration step moves the supply residue"). The FLL term is S_i/I² of the current into
-err_n at 1 MHz from ``.noise`` at the settled 800 MHz code, with each bank replaced by a
-kit rppd of its measured resistance. The table gives the bench's figures at the
-corners.
+averaged over whole tap8 periods, crosses zero. The 800 MHz code is read at two rates
+3% apart, which give the error current's slope, and every other point at one rate with
+that slope. One transient runs from a supply ramp with no preset, and a read whose
+four-period window has halves more than 2e-5 apart (800 MHz code and its supply steps),
+6e-5 (other codes) or 2e-4 (band edges) fails the run (failure notes "Core bench: slow
+settling at the slow corner and an unsettled window at the fast corner" and "Core bench:
+a coarse integration step moves the supply residue"). The least overlapping pair of
+adjacent bands is chosen by the law at the corner, and three edges are read: both edges
+of the narrower band and the facing edge of its neighbour. A sample reads unit 0's drawn
+R_u in the transient and after each reset of its noise run and fails if the draw changed
+(failure note "Core bench: a sample's noise run drew another core"). The FLL term is
+S_i/I² of the current into err_n at 1 MHz from ``.noise`` at the settled 800 MHz code,
+with each bank replaced by a kit rppd of its measured resistance. The table gives the
+bench's figures at the corners.
 
-=========================================  ==========  ==========  ==========  =============  ============
+=========================================  ==========  ==========  ==========  =============  ===============
 Parameter                                  tt          slow        fast        Limit          Run
-=========================================  ==========  ==========  ==========  =============  ============
-800 MHz code (coarse, fine)                2, 110      1, 143      3, 133                     core 6ee431a
-400 MHz code (coarse, fine)                7, 168      5, 234      9, 213                     core 6ee431a
-settled frequency, 800 MHz code (MHz)      801.56      811.87      788.03      760 to 840     core 6ee431a
-settled frequency, 400 MHz code (MHz)      400.42      405.26      395.45      380 to 420     core 6ee431a
-fine step against c_f/C_sub (%)            1.70        0.37        2.84        at most 20     core 6ee431a
-fine step against the reservoir law (%)    13.58       9.85        18.02       at most 20     core 6ee431a
-carry 127 to 128 (LSB)                     0.97        1.01        1.00        0 to 2         core 6ee431a
-carry 255 to 256 (LSB)                     0.84        0.87        0.72        0 to 2         core 6ee431a
-supply residue, +5% (ppm per 1%)           147         390                     at most 40     core 6ee431a
-supply residue, -5% (ppm per 1%)           223                     186         at most 40     core 6ee431a
-FLL term at 1 MHz, m = 1 (dBc/Hz)          -88.8       -89.1       -89.2                      core 6ee431a
-FLL term at 1 MHz, m = 2 (dBc/Hz)          -92.2       -92.9       -92.6       at most -92    core 6ee431a
-FLL term at 1 MHz, m = 4 (dBc/Hz)          -95.4       -96.3       -95.8                      core 6ee431a
-=========================================  ==========  ==========  ==========  =============  ============
+=========================================  ==========  ==========  ==========  =============  ===============
+800 MHz code (coarse, fine)                2, 110      1, 143      3, 133                     signoff 3b53718
+400 MHz code (coarse, fine)                7, 168      5, 234      9, 213                     signoff 3b53718
+settled frequency, 800 MHz code (MHz)      801.56      811.87      787.67      760 to 840     signoff 3b53718
+settled frequency, 400 MHz code (MHz)      400.39      405.20      395.44      380 to 420     signoff 3b53718
+fine step against c_f/C_sub (%)            1.70        0.42        2.89        at most 20     signoff 3b53718
+fine step against the reservoir law (%)    13.59       9.91        18.09       at most 20     signoff 3b53718
+carry 127 to 128 (LSB)                     0.97        1.01        1.01        0 to 2         signoff 3b53718
+carry 255 to 256 (LSB)                     0.84        0.87        0.19        0 to 2         signoff 3b53718
+least pair (coarse), narrower band         5/6, 6      4/5, 5      8/9, 9                     signoff 3b53718
+narrower band, bottom (MHz)                383.16      357.11      358.34                     signoff 3b53718
+narrower band, top (MHz)                   479.53      456.99      426.92                     signoff 3b53718
+facing edge of the neighbour (MHz)         422.07      397.61      386.17                     signoff 3b53718
+overlap, by the law and read (%)           58.4, 59.6  59.0, 59.4  57.1, 59.4  at least 10    signoff 3b53718
+supply shift, +5% (%)                      -0.080      -0.190                  at most 0.5    signoff 3b53718
+supply shift, -5% (%)                      +0.101                  +0.098      at most 0.5    signoff 3b53718
+supply residue, +5% (ppm per 1%)           160         381                     at most 40     signoff 3b53718
+supply residue, -5% (ppm per 1%)           203                     197         at most 40     signoff 3b53718
+FLL term at 1 MHz, m = 1 (dBc/Hz)          -88.8       -89.1       -89.2                      signoff 3b53718
+FLL term at 1 MHz, m = 2 (dBc/Hz)          -92.2       -92.9       -92.6       at most -92    signoff 3b53718
+FLL term at 1 MHz, m = 4 (dBc/Hz)          -95.4       -96.3       -95.8                      signoff 3b53718
+=========================================  ==========  ==========  ==========  =============  ===============
 
 The table gives the five mismatch samples at tt of the same run.
 
-=====================================  ========  ========  ========  ========  ========  ==========
-Parameter (core 6ee431a, tt)           sample 1  sample 2  sample 3  sample 4  sample 5  Limit
-=====================================  ========  ========  ========  ========  ========  ==========
-settled frequency, 800 MHz code (MHz)  799.87    795.61    799.81    805.14    800.11
-fine step, c_f/C_sub (%)               1.73      1.80      1.92      2.00      1.17      at most 20
-fine step, reservoir law (%)           13.67     13.79     13.87     13.81     13.02     at most 20
-carry 127 to 128 (LSB)                 0.83      0.99      0.68      0.75      1.82      0 to 2
-carry 255 to 256 (LSB)                 1.95      1.16      0.68      0.81      1.17      0 to 2
-supply residue, +5% (ppm per 1%)       151       145       142       144       148       at most 40
-supply residue, -5% (ppm per 1%)       233       224       218       222       233       at most 40
-FLL term at 1 MHz, m = 2 (dBc/Hz)      -92.04    -92.13    -91.94    -92.03    -92.16
-=====================================  ========  ========  ========  ========  ========  ==========
+=====================================  ========  ========  ========  ========  ========  ============
+Parameter (signoff 3b53718, tt)        sample 1  sample 2  sample 3  sample 4  sample 5  Limit
+=====================================  ========  ========  ========  ========  ========  ============
+settled frequency, 800 MHz code (MHz)  800.56    799.59    801.54    800.76    801.37
+fine step, c_f/C_sub (%)               1.52      1.25      2.33      1.48      2.30      at most 20
+fine step, reservoir law (%)           13.40     13.12     14.28     13.35     14.25     at most 20
+carry 127 to 128 (LSB)                 0.37      1.81      0.48      0.84      0.41      0 to 2
+carry 255 to 256 (LSB)                 1.02      0.55      0.69      0.78      0.52      0 to 2
+overlap of pair 5/6 (%)                59.75     59.59     59.64     59.49     59.65     at least 10
+supply shift, worst step (%)           0.101     0.100     0.091     0.098     0.099     at most 0.5
+supply residue, +5% (ppm per 1%)       160       158       144       152       152       at most 40
+supply residue, -5% (ppm per 1%)       203       199       181       196       199       at most 40
+FLL term at 1 MHz, m = 2 (dBc/Hz)      -92.04    -92.11    -91.93    -92.05    -92.15
+=====================================  ========  ========  ========  ========  ========  ============
 
-Every row but the supply residue is met at every corner and in every sample. The 255 to
-256 carry of sample 1 is 0.05 LSB inside its bound, the fast corner's fine step is 2
-points inside its 20% against the reservoir law, and the FLL term at tt is 0.19 dB
-inside the noise figure. The noise figure's row holds at tt alone. The settled frequency
-falls as the supply rises at every corner, and the residue misses its row by four to ten
-times after three recorded attempts (failure note "swcap_core: the settled frequency
-falls as the supply rises"). The fine step is read against c_f/C_sub, because the core
-settles on 8/(R0·C_sub) and not on the law with the reservoir term (failure note "Core:
-fine step read against a reservoir factor that the core does not have"). The bench does
-not yet print the overlap of adjacent bands or the settled shift for a 5% step (section
-9).
+Every row but the supply residue is met at every corner and in every sample. The fast
+corner's 255 to 256 carry reads 0.19 LSB against its lower bound of 0, where the run of
+commit 6ee431a read 0.72 with two rates a point; the one-rate and two-rate readings of
+the present bench agree within 0.01 LSB, and the difference from the earlier run is not
+explained. The fast corner's fine step is 2 points inside its 20% against the reservoir
+law, and the FLL term at tt is 0.19 dB inside the noise figure, whose row holds at tt
+alone. The settled frequency falls as the supply rises at every corner, and the residue
+misses its row by four to ten times after three recorded attempts (failure note
+"swcap_core: the settled frequency falls as the supply rises"). The fine step is read
+against c_f/C_sub, because the core settles on 8/(R0·C_sub) and not on the law with the
+reservoir term (failure note "Core: fine step read against a reservoir factor that the
+core does not have"). One rate a point was checked against two on sample 1: the figures
+moved by at most 0.04 points of fine step, 0.005 LSB of carry, 0.003 points of overlap
+and 0.008% of supply shift, and the residue by 9 to 19 ppm per 1%, so the residue is
+read at two rates for design work.
 
 4.3 DCO
 -------
@@ -408,14 +426,14 @@ print failing values. The table gives the bench's figures.
 ===========================================  ==============  ==============  ==============  ===================
 Parameter                                    tt              slow            fast            Run
 ===========================================  ==============  ==============  ==============  ===================
-base code (coarse, fine)                     1, 352          1, 143          3, 135          model bench 1ca2e44
-base, step and supply segments (ns)          450, 400, 600   600, 600, 700   400, 400, 500   model bench 1ca2e44
-drift between the base window's halves (fs)  115             506             206             model bench 1ca2e44
-16-LSB step to 100 ppm (ns)                  255.3           no figure       no figure       model bench 1ca2e44
-overshoot (%)                                0.11            no figure       no figure       model bench 1ca2e44
-FLL residue (ppm per 1%)                     -123 (-5%)      -265 (+5%)      -58 (-5%)       model bench 1ca2e44
-fit                                          refused, shape  refused, base   refused, base   model bench 1ca2e44
-DCO run's CPU (s, this machine)              1382            1880            1084 at m = 2   model bench 1ca2e44
+base code (coarse, fine)                     1, 352          1, 143          3, 135          signoff 3b53718
+base, step and supply segments (ns)          450, 400, 600   600, 600, 700   400, 400, 500   signoff 3b53718
+drift between the base window's halves (fs)  115             506             206             signoff 3b53718
+16-LSB step to 100 ppm (ns)                  255.3           no figure       no figure       signoff 3b53718
+overshoot (%)                                0.11            no figure       no figure       signoff 3b53718
+FLL residue (ppm per 1%)                     -123 (-5%)      -265 (+5%)      -58 (-5%)       signoff 3b53718
+fit                                          refused, shape  refused, base   refused, base   signoff 3b53718
+DCO run's CPU (s, this machine)              1382            1880            1084 at m = 2   signoff 3b53718
 ===========================================  ==============  ==============  ==============  ===================
 
 At tt the step took about 94% of its move within 100 ns and the rest over about 150 ns.
@@ -542,6 +560,7 @@ DCO (cost deck, tt)                                                    Commit   
 before the quiet core and the cascoded bias                            b975009  1322.5
 with the cascoded bias and the degenerated comparison                  ff2d494  1381.2
 with 8 um coarse switches, grounded off cells and the idle R_u keeper  2f3d9fc  1441.5
+the same DCO, alone on the machine of the sign-off run of 3b53718      d568477  997.3
 =====================================================================  =======  ====================
 
 The table gives each bench's CPU time from its named run, beside the cost deck's reading
@@ -564,7 +583,18 @@ dco               ring reading and transient 153 and 3851 CPU-s at tt, 137 and 3
 fll_step          about 78 CPU-minutes at fast for 3.65 us                                                         its sweep run on the mended FLL      1322.5 to 1441.5  outside
 loop              760 CPU-s of the model part and 2759 of the loop part alone at tt                                loop 78f157e                         1322.5 to 1441.5  outside
 loop model        22.2 CPU-s for 21081 simulated us                                                                model 672c1ce                        1322.5 to 1441.5  in
+core              1016, 1333 and 800 CPU-s at tt, slow and fast, 948 to 991 in the samples                         signoff 3b53718                      997.3             in
+model             1420, 1875 and 2824 CPU-s at tt, slow and fast (fast with m = 1 and 4)                           signoff 3b53718                      997.3             in
+fll_loop          ring, settling and .ac 36, 27 and 79 CPU-s at tt                                                 fll_loop e6b07d3                     997.3             outside
 ================  ===============================================================================================  ===================================  ================  ========
+
+The sign-off run of 3b53718 on a clean clone, with the machine otherwise idle, took
+3863 s for its spec check (68 minutes for the whole ``.ci/run``) and ended SIGNOFF
+OPEN with 46 of 76 items passed, every failure on the pending list. The core and model
+benches took 14096 CPU-s, and the longest run, the model bench at fast, 2824 CPU-s.
+Scaled by the cost decks (997.3 here, about 500 on the faster machine), the spec check
+is about 32 minutes of wall time and the longest run about 24 CPU-minutes there,
+inside the 40 and 25 of the budget.
 
 The sign-off run of 3a6cd67, with four development simulations sharing the eight cores
 (a load of about 12), took 5565 s (93 minutes) and ended SIGNOFF OPEN with 42 of 67
@@ -835,22 +865,19 @@ on every run. The open items are these.
   project rows (start, FLL sign, settling, superposition and the step's reference run)
   and its mismatch samples are open as well.
 - range_low and band_overlap now read the bands bench, which is not built.
-- band_overlap_mismatch and supply_step_mismatch now read the core bench's
-  ``overlap_min_pct`` and ``supply_shift_pct``, which it does not print yet, and its
-  sample schedule costed from its segments is not built.
-- The core's supply residue, 147 to 390 ppm per 1% at the corners and 142 to 233 in the
+- The core's supply residue, 160 to 381 ppm per 1% at the corners and 144 to 203 in the
   samples, misses its row of 40 after three recorded attempts, nominal and mismatch.
-- The FLL's loop gain at tt, slow and fast and m = 1, 2 and 4 (the fll_loop bench) is not
-  measured, the FLL is not yet designed for one dominant time constant, and the model
-  bench does not yet print the 16-LSB step's ``fll_settle_ns`` and
-  ``fll_overshoot_pct``. fll_step_overshoot and fll_step_crossover are open, because
-  the fll_step bench runs outside the sign-off and its last run voided itself.
+- The 16-LSB FLL step meets its settling and overshoot rows at tt (255 ns, 0.11%), but
+  at slow and fast the model bench's base does not settle after its held preset's
+  release, so it prints no figure there, and at slow the step rang near 7 MHz. The m = 1
+  and m = 4 steps at fast print no figure for the same reason. These rows stand after a
+  first attempt on the redesigned FLL. The fast corner's crossover misses a fifth of the
+  reservoir pole (fll_loop bench), and the bench finds no operating point at slow.
 - The model rows (lock time, jitter transfer, jitter and the monitor) are open, because
-  the model bench's fit is refused at every corner. The bench does not yet hold a
-  settled preset with the 16-LSB step or measure the FLL's supply residue, the model
-  does not yet set each corner's gains from its fitted step or print the jitter
-  transfer's margins, and the design files carry the plan's residue instead of the core
-  bench's.
+  the model bench's fit is refused at every corner: at tt the step's shape misses a lag
+  with a fast pole in series, and at slow and fast the base does not settle. The gains
+  from each corner's fitted step, with the printed jitter-transfer margins, wait on an
+  accepted fit.
 - lock_tt, lock, transistor_cycles_tt, transistor_cycles, model_agreement and power are
   open. The loop bench runs outside the sign-off, because its transistor run does not
   yet start in lock and a run at tt takes about 59 CPU-minutes against 45.

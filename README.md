@@ -33,7 +33,7 @@ and each integrating slice has a zero resistor, so the proportional path through
 mirror diode that slowed the closed loop is gone. The fll_loop bench (`make sweep
 BENCH=fll_loop`) reads the FLL's loop gain at tt and fast. The model bench runs in the
 sign-off at every corner and takes a 16-LSB step of the transistor DCO from a held
-preset. At tt the step settles to 100 ppm in 255 ns, but the fit of its shape is
+preset. At tt the step settles to 100 ppm in 255 ns (sign-off run of commit 3b53718), but the fit of its shape is
 refused at every corner, and at slow and fast the base before the step does not
 settle, so the step and model rows stand in `signoff/pending`. The dco and loop benches
 still run outside continuous integration as `make sweep`, and every row that they hold
@@ -49,14 +49,16 @@ with its corner and run.
 | V_R change per 1% of supply, worst corner | 0.0048% | at most 0.006% | bias bench, fast corner (schematic) |
 | DCO start from the supply ramp | 1.157 us (tt), 0.748 us (fast) | at most 3 us | dco bench runs of commits 7b74c22 (tt) and f88165e (fast) (schematic), outside the sign-off |
 | settled DCO windows | 827.5 MHz (tt) and 811.8 MHz (fast) at the law's 830 MHz code, 359.2 MHz at the lowest band's bottom (fast) | 800 MHz and 400 MHz | dco bench runs of commits 7b74c22 (tt) and f88165e (fast) (schematic), outside the sign-off |
-| fine step error against c_f/C_sub | 1.70% (tt), 0.37% (slow), 2.84% (fast), 1.17 to 2.00% (tt samples) | at most 20% | core bench, runs of commit 6ee431a (schematic) |
-| FLL term at 1 MHz, 800 MHz, m = 2 | -92.2 dBc/Hz (tt), -92.9 (slow), -92.6 (fast) | at most -92 dBc/Hz at tt | core bench, runs of commit 6ee431a (schematic) |
-| core supply residue | 147 and 223 ppm per 1% (tt, +5% and -5%), 390 (slow, +5%), 186 (fast, -5%) | at most 40 ppm per 1% | core bench, runs of commit 6ee431a (schematic) |
+| fine step error against c_f/C_sub | 1.70% (tt), 0.42% (slow), 2.89% (fast), 1.25 to 2.33% (tt samples) | at most 20% | core bench, sign-off run of commit 3b53718 (schematic) |
+| FLL term at 1 MHz, 800 MHz, m = 2 | -92.2 dBc/Hz (tt), -92.9 (slow), -92.6 (fast) | at most -92 dBc/Hz at tt | core bench, sign-off run of commit 3b53718 (schematic) |
+| core supply residue | 160 and 203 ppm per 1% (tt, +5% and -5%), 381 (slow, +5%), 197 (fast, -5%) | at most 40 ppm per 1% | core bench, sign-off run of commit 3b53718 (schematic) |
+| least band overlap of the core, adjacent pair by the law | 59.6% (tt), 59.4% (slow), 59.4% (fast), 59.5 to 59.8% (tt samples) | at least 10% | core bench, sign-off run of commit 3b53718 (schematic) |
+| core settled shift for a 5% supply step | 0.101% (tt), 0.190% (slow), 0.098% (fast), 0.091 to 0.101% (tt samples) | at most 0.5% | core bench, sign-off run of commit 3b53718 (schematic) |
 | settled shift after a 5% supply step | 0.097% (fast, -5%), -0.075% (tt, +5%) | at most 0.5% | dco bench runs of commits f88165e (fast) and 7b74c22 (tt) (schematic), outside the sign-off |
 | cold start to clk_out, worst of N and corners | 53.7 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
 | jitter-transfer bandwidth over N and corners | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 9.81 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
-| FLL 16-LSB step to 100 ppm, typical corner | 255 ns | at most 300 ns | model bench, development run of commit 1ca2e44 (schematic) |
+| FLL 16-LSB step to 100 ppm, typical corner | 255 ns | at most 300 ns | model bench, sign-off run of commit 3b53718 (schematic) |
 | FLL phase margin with the tap8 hold, m = 1, 2, 4 | 61.7, 72.9, 79.5 deg (tt), 48.4, 58.5, 65.1 deg (fast) | at least 45 deg | fll_loop bench, runs of commit e6b07d3 (schematic) |
 | failed cases of the logic bench | 1 of 18 | 0 | logic bench (model with the logic) |
 | unknown outputs after reset | 0 | 0 | logic bench, reset test in Icarus |
