@@ -620,8 +620,6 @@ Figures steplag_command(const Arguments& arguments)
 // DCO bench
 // ------------------------------------------------------------------------
 
-std::vector<std::string> split_list(const std::string& text);
-
 std::vector<DcoWindow> parse_dco_windows(const std::string& text)
 {
     std::vector<DcoWindow> windows;
