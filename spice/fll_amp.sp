@@ -63,7 +63,12 @@ xcf  vdd inpf cap_cmim w=81.6u l=81.6u                $ 10 pF
 * shorted while the amplifier is off and for about 1.4 us after it starts,
 * by which time the loop has settled, so it opens on a settled err_p. The
 * delay is an rppd and MIM time constant, which spreads about 20% over the
-* corners where a current from ib spread five times.
+* corners where a current from ib spread five times. The bypass passes
+* through 10 kohm, a 100 ns lag on the filter cap: err_p carries a ripple
+* of about 6 mV at the tap8 rate, and a bare switch left inpf on whatever
+* part of it fell at the instant it opened, up to 0.3% of frequency that
+* the 2 us low-pass then took to decay. Behind 10 kohm inpf holds err_p's
+* mean to about 0.1 mV, and the loop is settled long before 1.4 us.
 xtpre tmr  act  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtsw  tmrs act  vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtres tmr  tmrs vss rppd w=0.5u l=1923u               $ 1 Mohm
@@ -72,8 +77,9 @@ xti1p tmrb tmr  vdd vdd sg13_lv_pmos w=0.3u l=1u      $ long, little crowbar on 
 xti1n tmrb tmr  vss vss sg13_lv_nmos w=0.15u l=1u
 xti2p byp  tmrb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xti2n byp  tmrb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbypn inp  byp  inpf vss sg13_lv_nmos w=4u l=0.13u
-xbypp inp  tmrb inpf vdd sg13_lv_pmos w=8u l=0.13u
+xrb   inp  inpb vss rhigh w=0.5u l=3.7u                $ 10 kohm, averages err_p's ripple
+xbypn inpb byp  inpf vss sg13_lv_nmos w=4u l=0.13u
+xbypp inpb tmrb inpf vdd sg13_lv_pmos w=8u l=0.13u
 
 * ------------------------------------------------------------------------
 * Integrating capacitor, one slice a trim unit

@@ -37,12 +37,25 @@ xdco vdd 0 hi rsel1 rsel0 coarse4 coarse3 coarse2 coarse1 coarse0
 * the FLL's slow lag.
 slevel xdco.err_n xdco.err_p level 0 level_switch
 
-* The amplifier's reference low-pass (2 us) is held at err_p until
-* @BYPASS_NS@ ns, as its start bypass holds it after power-on, so that it
-* opens on a settled err_p. Opened with the preset, it kept the preset's
-* err_p and the base crept by about 1 ppm a ns at fast, since the copy
-* reads about 0.17% per mV of drain offset.
-sfilter xdco.xamp.inpf xdco.err_p bypass 0 level_switch
+* The amplifier's reference low-pass (2 us) is held until @BYPASS_NS@ ns,
+* as its start bypass holds it after power-on, so that it opens on a
+* settled err_p. Opened with the preset, it kept the preset's err_p and the
+* base crept by about 1 ppm a ns at fast, since the copy reads about 0.17%
+* per mV of drain offset. It is held at err_p's mean and not at err_p
+* itself: err_p carries a ripple of about 6 mV at the tap8 rate, and a
+* switch opened on err_p kept whatever part of it fell at that instant
+* (1.3 mV over the mean at tt, a 0.3% jump that took the 2 us low-pass to
+* decay). Two buffered 25 ns lags give the mean to about 25 uV at the
+* tap8 rate and follow err_p's settling within about 50 ns, and the
+* buffers load err_p with nothing.
+eavg1 avg1i 0 xdco.err_p 0 1
+ravg1 avg1i avg1 25k
+cavg1 avg1 0 1p
+eavg2 avg2i 0 avg1 0 1
+ravg2 avg2i avg2 25k
+cavg2 avg2 0 1p
+eavg3 avg3 0 avg2 0 1
+sfilter xdco.xamp.inpf avg3 bypass 0 level_switch
 vbypass bypass 0 pwl(0 1 @BYPASS_NS@n 1 @BYPASS_END_NS@n 0)
 shold vctl control_hold level 0 level_switch
 vhold control_hold 0 @CONTROL_PRESET@
