@@ -414,7 +414,7 @@ The model bench (``benches/model.sh``) runs in the sign-off at every corner. Its
 read the kit's R_u and cap_cmim scale, the FLL noise at m = 2, the ring's control
 ladder, one DCO run from a held preset, the ring's open-loop pushing, 22 charge kicks
 for the ISF, the ring's ``.noise`` at 24 bias points and the detector's skew sweep. The
-DCO run holds err_n at err_p and vctl for 60 ns and the amplifier's reference at err_p
+DCO run holds err_n at err_p and vctl for 60 ns and the amplifier's reference at err_p's mean
 until about 200 ns before the step, then steps fine bit 4 (16 LSB, m = 2) and then the
 supply by 5% with the codes frozen. At fast the same step runs at m = 1 and m = 4. The
 step's settling time is read on windows of four whole tap8 periods, to within 100 ppm
@@ -426,21 +426,29 @@ print failing values. The table gives the bench's figures.
 ===========================================  ==============  ==============  ==============  ===================
 Parameter                                    tt              slow            fast            Run
 ===========================================  ==============  ==============  ==============  ===================
-base code (coarse, fine)                     1, 352          1, 143          3, 135          signoff 3b53718
-base, step and supply segments (ns)          450, 400, 600   600, 600, 700   400, 400, 500   signoff 3b53718
-drift between the base window's halves (fs)  115             506             206             signoff 3b53718
-16-LSB step to 100 ppm (ns)                  255.3           no figure       no figure       signoff 3b53718
-overshoot (%)                                0.11            no figure       no figure       signoff 3b53718
-FLL residue (ppm per 1%)                     -123 (-5%)      -265 (+5%)      -58 (-5%)       signoff 3b53718
-fit                                          refused, shape  refused, base   refused, base   signoff 3b53718
-DCO run's CPU (s, this machine)              1382            1880            1084 at m = 2   signoff 3b53718
+base code (coarse, fine)                     1, 352          1, 143          3, 135          model 8bc7e1b
+base, step and supply segments (ns)          450, 400, 600   600, 600, 700   400, 400, 500   model 8bc7e1b
+drift between the base window's halves (fs)  1.6             192             107             model 8bc7e1b
+16-LSB step to 100 ppm, m = 2 (ns)           242.6           no figure       232.2           model 8bc7e1b
+overshoot, m = 2 (%)                         0.04            no figure       3.4             model 8bc7e1b
+16-LSB step to 100 ppm, m = 1 and 4 (ns)                                     none, 254.7     model 8bc7e1b
+overshoot, m = 1 and 4 (%)                                                   none, 0.14      model 8bc7e1b
+FLL residue (ppm per 1%)                     -129 (-5%)      -253 (+5%)      -59 (-5%)       model 8bc7e1b
+fit                                          refused, 3.27%  refused, base   refused, 7.5%   model 8bc7e1b
+DCO run's CPU (s, this machine)              1168            1554            1032 at m = 2   model 8bc7e1b
 ===========================================  ==============  ==============  ==============  ===================
 
-At tt the step took about 94% of its move within 100 ns and the rest over about 150 ns.
-At slow the base still swung from the preset's release when the step came, and the
-step rang near 7 MHz, about 0.01% off 600 ns after the step. At fast the release
-dipped the base by about 0.5% some 150 ns before the step (failure note "Model bench: a
-held preset does not remove the base creep of the quiet core's FLL").
+The figures are schematic, from the model bench's runs of commit 8bc7e1b, one corner
+each on the machine of the sign-off run below. The hold of the reference low-pass now
+opens on err_p's mean: opened on err_p itself it kept a sample of err_p's 6 mV ripple
+at the tap8 rate, which jumped the base by 0.3 to 0.45% (failure note "FLL: a bypass
+opened on err_p's ripple left the reference off its mean"). At tt the step reaches 0.94
+of its size within 105 ns and closes the rest with about 70 ns, which misses the fit's
+lag with a fast pole in series by 3.27% of the step against 3%. At fast it goes 3.4%
+beyond the step and then 4% short of it at 135 ns. At slow the loop rings near 7 MHz,
+so the base does not settle, and at fast and m = 1 the step goes about 16% beyond its
+final frequency. In the sign-off run of commit 3b53718 the same step read 255.3 ns at
+tt and no figure at slow and fast, whose bases crept after the hold opened.
 
 4.6 Loop in the model
 ---------------------
@@ -774,7 +782,7 @@ loop pulls in after power-on, since the copy reads about 0.17% per mV of drain o
 Part                     Value                                       Reason
 =======================  ==========================================  ==============================================
 reference low-pass       200 kΩ rhigh, 10 pF to vdd (2 µs)           passes only err_p's mean to the first stage
-start bypass             shorted while off and 1.4 µs after start    rppd and MIM delay, about 20% over the corners
+start bypass             10 kΩ, shorted off and 1.4 µs after start   rppd and MIM delay, about 20% over the corners; 10 kΩ averages err_p's ripple
 slice                    16 pF in series with 1.6 kΩ rppd            crossover, and a zero near the mirror's pole
 slice switches           8 and 16 µm                                 stable at the slow corner's control
 =======================  ==========================================  ==============================================
