@@ -66,9 +66,11 @@ xcf  vdd inpf cap_cmim w=81.6u l=81.6u                $ 10 pF
 * corners where a current from ib spread five times. The bypass passes
 * through 10 kohm, a 100 ns lag on the filter cap: err_p carries a ripple
 * of about 6 mV at the tap8 rate, and a bare switch left inpf on whatever
-* part of it fell at the instant it opened, up to 0.3% of frequency that
-* the 2 us low-pass then took to decay. Behind 10 kohm inpf holds err_p's
-* mean to about 0.1 mV, and the loop is settled long before 1.4 us.
+* part of it fell at the instant it opened, 0.3 to 0.45% of frequency in
+* the model bench, which the 2 us low-pass then took to decay. 10 kohm
+* takes the ripple down about 60 times at the tap8 rate (by the time
+* constant, not a run); the start through this path has not yet run on
+* the dco bench.
 xtpre tmr  act  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtsw  tmrs act  vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtres tmr  tmrs vss rppd w=0.5u l=1923u               $ 1 Mohm
