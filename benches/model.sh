@@ -38,14 +38,15 @@ done
 #
 #   corner  base  step  supply  m = 1, m = 4     DCO total
 #   tt       450   400     600                    1.45 us
-#   slow     600   600     700                    1.90 us
+#   slow     800   600     700                    2.10 us
 #   fast     400   400     500  2 x (400 + 400)   2.90 us
 #
 # The base and the supply step are longer than the code step, because the
 # release of the preset and the supply step leave a slower tail than the
 # step's 30 ns lag (about 60 ns at tt after the release; failure note on
-# the held preset). On the cost deck's 997 CPU-s a simulated us (about 500
-# on the faster machine) the DCO is about 1450, 1900 and 2900 CPU-s, and
+# the held preset). At the slow corner the release rings near 7 MHz and
+# was still 0.02% off at 600 ns, so its base runs 800 ns. On the cost deck's 997 CPU-s a simulated us (about 500
+# on the faster machine) the DCO is about 1450, 2100 and 2900 CPU-s, and
 # the other decks about 180 CPU-s a corner (1071 and 179 CPU-s at tt in
 # the run of 85e06f0 on this machine).
 
@@ -53,7 +54,7 @@ done
 # reference low-pass at err_p up to bypass_ns, some 200 ns before the step.
 hold_ns=60
 case $corner in
-    slow) first_ns=600 bypass_ns=350 segment_ns=600 supply_ns=700 supply_step=0.05  trims="" ;;
+    slow) first_ns=800 bypass_ns=350 segment_ns=600 supply_ns=700 supply_step=0.05  trims="" ;;
     fast) first_ns=400 bypass_ns=220 segment_ns=400 supply_ns=500 supply_step=-0.05 trims="1 4" ;;
     *)    first_ns=450 bypass_ns=250 segment_ns=400 supply_ns=600 supply_step=-0.05 trims="" ;;
 esac
