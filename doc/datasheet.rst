@@ -186,7 +186,6 @@ dco 7b74c22          ``signoff sim signoff/suitra.toml dco --corner CORNER --sam
 dco f88165e          ``signoff sim sweeps/transistor.toml dco --corner fast --samples 0 -j 1``, commit f88165e     schematic
 sim e6b07d3          ``signoff sim signoff/suitra.toml fll_amp`` at each corner, commit e6b07d3                    schematic
 fll_loop e6b07d3     ``signoff sim sweeps/transistor.toml fll_loop``, each corner, commit e6b07d3                  schematic
-fll_loop dad46b7     ``signoff sim sweeps/transistor.toml fll_loop --corner CORNER -j 1``, tt and fast, dad46b7   schematic
 linear e6b07d3       fll_loop bench's circuit in a development deck, 1.02% bank step, commit e6b07d3               schematic
 model bench ab24063  ``signoff sim signoff/suitra.toml model --corner CORNER --samples 0 -j 1``, commit ab24063    schematic
 model ab24063        ``suitra_model figures --params tests/cases/model/design_CORNER.params``, commit ab24063      model
@@ -378,24 +377,19 @@ gives its figures.
 ==============================================  ==================  ==================  ============  ================
 Parameter (800 MHz, m = 1, 2, 4)                tt                  fast                Limit         Run
 ==============================================  ==================  ==================  ============  ================
-ring's relative gain (per V) at its control     3.16 at 0.553 V     3.93 at 0.435 V                   fll_loop dad46b7
-crossover (MHz)                                 2.75, 2.79, 2.83    4.15, 4.38, 4.53                  fll_loop dad46b7
-phase margin with the hold (deg)                71.5, 72.9, 72.6    60.2, 59.6, 57.8    at least 45   fll_loop dad46b7
-gain margin with the hold (dB)                  11.0, 11.3, 10.6    9.3, 9.3, 8.9                     fll_loop dad46b7
-reservoir pole, M1's gm over C_S (MHz)          15.5                15.7                              fll_loop dad46b7
-crossover over the reservoir pole               0.18, 0.18, 0.18    0.26, 0.28, 0.29    at most 0.2   fll_loop dad46b7
+ring's relative gain (per V) at its control     3.16 at 0.553 V     3.93 at 0.435 V                   fll_loop e6b07d3
+crossover (MHz)                                 2.48, 2.79, 2.97    3.77, 4.48, 4.95                  fll_loop e6b07d3
+phase margin with the hold (deg)                61.7, 72.9, 79.5    48.4, 58.5, 65.1    at least 45   fll_loop e6b07d3
+gain margin with the hold (dB)                  12.6, 11.2, 9.6     10.3, 9.1, 8.0                    fll_loop e6b07d3
+reservoir pole, M1's gm over C_S (MHz)          15.5                15.7                              fll_loop e6b07d3
+crossover over the reservoir pole               0.16, 0.18, 0.19    0.24, 0.28, 0.31    at most 0.2   fll_loop e6b07d3
 ==============================================  ==================  ==================  ============  ================
 
 At the slow corner the bench's settling transient settles, but the ``.ac`` finds no
-operating point at m = 1, so slow has no loop-gain figure. Each unit's err_p capacitor
-is now switched with its unit, so the mirror's pole and the loop are nearly the same at
-every m (failure note "FLL: four err_p capacitors on one diode slowed the mirror at
-m = 1"). The fast corner's crossover stays above a fifth of the reservoir pole, because
-the zero resistor holds the loop gain up past the integrator's own crossover (failure
-note "FLL: the slice switches and the mirror's pole at m = 1 shaped the loop"). Before
-the switched capacitors the same bench read 2.48, 2.79 and 2.97 MHz at tt and 3.77,
-4.48 and 4.95 MHz at fast, with 48.4° of margin at fast and m = 1 (run of commit
-e6b07d3).
+operating point at m = 1, so slow has no loop-gain figure. The fast corner's crossover
+is above a fifth of the reservoir pole at every m, because the zero resistor that damps
+m = 1 holds the loop gain up past the integrator's own crossover (failure note "FLL:
+the slice switches and the mirror's pole at m = 1 shaped the loop").
 
 The same circuit with a 1.02% step of the bank's conductance, each corner at its own
 control, gives the linearised step below (no hold, no switched bank). The time is to
@@ -453,7 +447,10 @@ of its size within 105 ns and closes the rest with about 70 ns, which misses the
 lag with a fast pole in series by 3.27% of the step against 3%. At fast it goes 3.4%
 beyond the step and then 4% short of it at 135 ns. At slow the loop rings near 7 MHz,
 so the base does not settle, and at fast and m = 1 the step goes about 16% beyond its
-final frequency. In the sign-off run of commit 3b53718 the same step read 255.3 ns at
+final frequency. The slow base now runs 800 ns instead of 600. In the model bench
+run of commit dad46b7, whose err_p capacitors were switched with their units (unchanged
+at m = 2, and since taken out), the slow step read 481.4 ns and 0.04% from a settled
+base (failure note "FLL: four err_p capacitors on one diode slowed the mirror at m = 1"). In the sign-off run of commit 3b53718 the same step read 255.3 ns at
 tt and no figure at slow and fast, whose bases crept after the hold opened.
 
 4.6 Loop in the model
@@ -745,7 +742,7 @@ mirror                1200 um and 900 um by 1 um, 5 um fingers, own wells       
 mirror degeneration   87 mV in 232 ohm p+ poly segments, 3 and 4                 noise figure, the count sets the 3/4 ratio
 mirror gate switches  8 um and 16 um                                             the larger gates must not lag at 1 MHz
 C_R on R_u's node     20 pF                                                      vg's noise reaches M1 and M2 alike
-err_p to vdd          16 pF a unit, switched at its vdd plate by a 200 um PMOS   holds err_p through the pulses, one mirror pole at every m
+err_p to vdd          8 pF                                                       holds the diode node through the bank's pulses
 regulator gate        1.25 pF                                                    stops a ring through vg at the slow corner
 idle keepers          1/100 of M1 and of M2, fed from vdd                        hold an idle unit's S and R_u node near V_R
 ====================  =========================================================  ==============================================================
@@ -762,10 +759,10 @@ The values that were mended have their reasons in these failure notes:
 - "swcap_core: an idle unit's M2 leaks into err_n at the fast corner"
 
 An idle unit opens R_u at its ground end, switches its mirror slice off and its
-regulators' gates to ground, leaves its err_p capacitor's vdd plate floating, and its
-keepers hold S and R_u's node near V_R, so the bias carries no reservoir. The idle reservoirs sit 25 to 245 mV above V_R, and enabling
+regulators' gates to ground, and its keepers hold S and R_u's node near V_R, so the
+bias carries no reservoir. The idle reservoirs sit 25 to 245 mV above V_R, and enabling
 a unit kicks vctl by up to about 75 mV, which the
-FLL recovers after every trim change. The MIM totals about 400 pF, above the 200 pF of
+FLL recovers after every trim change. The MIM totals about 370 pF, above the 200 pF of
 the area budget.
 
 7.4 FLL amplifier

@@ -107,16 +107,11 @@ xso4 so3 so  vss rppd w=4u l=3.3u
 
 * The bank's charge pulses swung err_p by up to 290 mV at the slow corner,
 * which took M1 and M2 out of saturation at its foot, so each unit holds
-* err_p up with its own capacitor. The capacitor is switched at its vdd
-* plate, so err_p carries the capacitors of the enabled units only and the
-* mirror's pole is the same at every trim. With the four capacitors left on
-* err_p at m = 1, one diode's conductance set that pole near 3 MHz and the
-* fast corner's step at m = 1 went 18% beyond its final frequency. On the
-* gate node behind the gate switches instead, the pulses left M2 short of
-* saturation at the slow corner. An idle unit's plate floats, so its
-* capacitor loads err_p with the plate's parasitic only.
-xcmsw cmt  enb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 $ sized for about 15 ohm at full V_SG
-xcm   cmt  err_p cap_cmim w=103u l=103u                   $ 16 pF, 32 pF at m = 2 as before
+* err_p up with its own capacitor. The capacitors stay on err_p in idle
+* units too: on each unit's gate node, behind its gate switches, the pulses
+* left M2 short of saturation by up to 8 mV at the slow corner, so at m = 1
+* the four capacitors set the mirror's pole with one diode's conductance.
+xcm  vdd err_p cap_cmim w=73u l=73u                    $ 8 pF
 
 * phase clocks of this unit
 xp1n  vdd vss phi1 en p1b swcap_nand
