@@ -45,8 +45,9 @@ done
 # release of the preset and the supply step leave a slower tail than the
 # step's 30 ns lag (about 60 ns at tt after the release; failure note on
 # the held preset). At the slow corner the release rings near 7 MHz and
-# was still 0.02% off at 600 ns, so its base runs 800 ns. On the cost deck's 997 CPU-s a simulated us (about 500
-# on the faster machine) the DCO is about 1450, 2100 and 2900 CPU-s, and
+# was still 0.02% off at 600 ns, so its base runs 800 ns. On the cost
+# deck's 997 CPU-s a simulated us (about 500 on the faster machine) the
+# DCO is about 1450, 2100 and 2900 CPU-s, and
 # the other decks about 180 CPU-s a corner (1071 and 179 CPU-s at tt in
 # the run of 85e06f0 on this machine).
 

@@ -450,7 +450,8 @@ so the base does not settle, and at fast and m = 1 the step goes about 16% beyon
 final frequency. The slow base now runs 800 ns instead of 600. In the model bench
 run of commit dad46b7, whose err_p capacitors were switched with their units (unchanged
 at m = 2, and since taken out), the slow step read 481.4 ns and 0.04% from a settled
-base (failure note "FLL: four err_p capacitors on one diode slowed the mirror at m = 1"). In the sign-off run of commit 3b53718 the same step read 255.3 ns at
+base (failure note "FLL: four err_p capacitors on one diode slowed the mirror at
+m = 1"). In the sign-off run of commit 3b53718 the same step read 255.3 ns at
 tt and no figure at slow and fast, whose bases crept after the hold opened.
 
 4.6 Loop in the model
