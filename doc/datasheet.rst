@@ -460,6 +460,8 @@ tt and no figure at slow and fast, whose bases crept after the hold opened.
 The table gives the loop model's figures on the design parameter files (section 8)
 with each corner's tracking gains. They are design-value figures, not sign-off
 figures. Lock time is the worst cold start of N = 8, 12 and 16 from enable to clk_out.
+The jitter transfer is read with a 5 ps (peak) sinusoidal phase modulation of the
+reference; a bang-bang loop's transfer depends on that amplitude.
 The jitter is an estimate from the ISF and the device noise of the file, integrated
 from 10 kHz to 25 MHz at 800 MHz.
 
@@ -872,19 +874,24 @@ Every row not yet met and every part not yet built stands in the sign-off's pend
 list (``signoff/pending``) with its reason, and continuous integration prints that list
 on every run. The open items are these.
 
-- range_high and supply_step read the dco bench, which runs outside the sign-off
-  because its plan costs about 71 and 76 CPU-minutes at tt and slow against 60. Its
-  project rows (start, FLL sign, settling, superposition and the step's reference run)
-  and its mismatch samples are open as well.
+- range_high reads the dco bench, which runs outside the sign-off because its plan
+  costs about 71 and 76 CPU-minutes at tt and slow against 60. Its project rows (start,
+  FLL sign, settling, superposition and the step's reference run) and its mismatch
+  samples are open as well.
+- supply_step reads the model bench's 5% supply step at least 1 us after the step,
+  which the model bench does not print, because its supply segments end 500 to 700 ns
+  after the step.
 - range_low and band_overlap now read the bands bench, which is not built.
 - The core's supply residue, 160 to 381 ppm per 1% at the corners and 144 to 203 in the
   samples, misses its row of 40 after three recorded attempts, nominal and mismatch.
-- The 16-LSB FLL step meets its settling and overshoot rows at tt (255 ns, 0.11%), but
-  at slow and fast the model bench's base does not settle after its held preset's
-  release, so it prints no figure there, and at slow the step rang near 7 MHz. The m = 1
-  and m = 4 steps at fast print no figure for the same reason. These rows stand after a
-  first attempt on the redesigned FLL. The fast corner's crossover misses a fifth of the
-  reservoir pole (fll_loop bench), and the bench finds no operating point at slow.
+- The 16-LSB FLL step meets its settling and overshoot rows at m = 2 at tt, slow and
+  fast, and at m = 4 at fast. At m = 1 both rows stand after their third attempt. The
+  fast corner's crossover misses a fifth of the reservoir pole (fll_loop bench), and the
+  bench finds no operating point at slow. At the slow corner the transistor DCO fails to
+  settle at the N = 8 code (coarse 5, fine 234, rsel 0) after power-on and after a 5%
+  supply step, because the FLL rings near 7 MHz, so range_low, range_high, band_overlap
+  and supply_step are failing there and not only unmeasured. The ringing at slow grows
+  towards the low end of rsel 0, where N = 8 locks.
 - The model rows (lock time, jitter transfer, jitter and the monitor) are open, because
   the model bench's fit is refused at every corner: at tt the step's shape misses a lag
   with a fast pole in series, and at slow and fast the base does not settle. The gains

@@ -606,3 +606,9 @@ the bench named there has not run on the present design.
        and the facing edge of its neighbour
      - the core bench's three edges of the least pair by the law at every corner and
        in every sample
+   * - 55
+     - Documents named slow's 7 MHz ringing only at 800 MHz, and no jitter-transfer
+       amplitude
+     - moderate
+     - Both stated: slow's unsettled N = 8 code, and the 5 ps modulation
+     - pending list's four oscillator rows; datasheet sections 4.6 and 9; README

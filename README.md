@@ -56,7 +56,7 @@ with its corner and run.
 | core settled shift for a 5% supply step | 0.101% (tt), 0.190% (slow), 0.098% (fast), 0.091 to 0.101% (tt samples) | at most 0.5% | core bench, sign-off run of commit 3b53718 (schematic) |
 | settled shift after a 5% supply step | 0.097% (fast, -5%), -0.075% (tt, +5%) | at most 0.5% | dco bench runs of commits f88165e (fast) and 7b74c22 (tt) (schematic), outside the sign-off |
 | cold start to clk_out, worst of N and corners | 53.7 us | at most 60 us | loop model on the design parameter files (model, not fitted) |
-| jitter-transfer bandwidth over N and corners | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
+| jitter-transfer bandwidth over N and corners, read with a 5 ps (peak) sinusoidal phase modulation of the reference | 1.92 to 2.90 MHz | 0.5 to 3 MHz | loop model on the design parameter files (model, not fitted) |
 | integrated jitter at 800 MHz, typical corner | 9.81 ps (estimate) | at most 15 ps | loop model on the design parameter file (model, not fitted) |
 | FLL 16-LSB step to 100 ppm, typical corner | 255 ns | at most 300 ns | model bench, sign-off run of commit 3b53718 (schematic) |
 | FLL phase margin with the tap8 hold, m = 1, 2, 4 | 61.7, 72.9, 79.5 deg (tt), 48.4, 58.5, 65.1 deg (fast) | at least 45 deg | fll_loop bench, runs of commit e6b07d3 (schematic) |
