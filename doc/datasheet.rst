@@ -355,11 +355,13 @@ coarse 8, fine 0                                                                
 ===============================  =========================  =========================  =========================  ============  ===========
 
 The fast run of f88165e printed ``f_high_mhz`` = 811.818, ``start_us`` = 0.748,
-``fll_sign`` = 1 and ``supply_shift_pct`` = 0.097, which meet range_high, dco_start,
-dco_fll_sign and supply_step at fast, and failing values for the band and settle rows,
-because the window at coarse 7 and fine 511 had not settled. The runs of 7b74c22 at tt
-and slow printed no figure that passes. Their shifts are read from the windows above,
-and only the fast corner's comes from settled windows on both sides of a step.
+``fll_sign`` = 1 and ``supply_shift_pct`` = 0.097, which meet range_high, dco_start and
+dco_fll_sign at fast, and failing values for the band and settle rows, because the
+window at coarse 7 and fine 511 had not settled. supply_step now reads the model
+bench's supply step, so the dco bench's 0.097% stands outside that row. The runs of
+7b74c22 at tt and slow printed no figure that passes. Their shifts are read from the
+windows above, and only the fast corner's comes from settled windows on both sides of a
+step.
 
 4.4 FLL loop gain and step
 --------------------------
